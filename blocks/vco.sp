@@ -1,0 +1,21 @@
+* three-stage current-starved ring with a 15-segment band bank per stage
+
+.subckt vco VCTRL BAND3 BAND2 BAND1 BAND0 EN NBIAS CK CKB VDD VSS
+
+* NBIAS is left unconnected on purpose. The ring current comes from VCTRL and VDD alone,
+* because a share from the V/R bias would follow rscale and widen the span the bands must cover.
+
+* bias and band code
+xvi VCTRL EN PB NB VDD VSS vco_vi
+xdecode BAND3 BAND2 BAND1 BAND0 T15 T14 T13 T12 T11 T10 T9 T8 T7 T6 T5 T4 T3 T2 T1 VDD VSS vco_decode
+
+* ring
+* Only the first stage sees EN, so a disabled ring rests with RING1 high, RING2 low and RING3 high.
+xstage1 RING3 EN PB NB T15 T14 T13 T12 T11 T10 T9 T8 T7 T6 T5 T4 T3 T2 T1 RING1 VDD VSS vco_stage
+xstage2 RING1 VDD PB NB T15 T14 T13 T12 T11 T10 T9 T8 T7 T6 T5 T4 T3 T2 T1 RING2 VDD VSS vco_stage
+xstage3 RING2 VDD PB NB T15 T14 T13 T12 T11 T10 T9 T8 T7 T6 T5 T4 T3 T2 T1 RING3 VDD VSS vco_stage
+
+* clock outputs, CK low while disabled
+xsplit RING2 CK CKB VDD VSS vco_split
+
+.ends vco

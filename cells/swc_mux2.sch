@@ -1,0 +1,48 @@
+v {xschem version=3.4.6 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+C {devices/ipin.sym} -400 -300 0 0 {name=p1 lab=S}
+C {devices/ipin.sym} -400 -240 0 0 {name=p2 lab=SB}
+C {devices/ipin.sym} -400 -180 0 0 {name=p3 lab=A}
+C {devices/ipin.sym} -400 -120 0 0 {name=p4 lab=B}
+C {devices/opin.sym} -400 -60 0 0 {name=p5 lab=Y}
+C {devices/iopin.sym} -400 0 0 0 {name=p6 lab=VDD}
+C {devices/iopin.sym} -400 60 0 0 {name=p7 lab=VSS}
+C {devices/nfet.sym} 0 260 0 0 {name=N1 model=nmos_rvt l=20n nfin=1}
+C {devices/lab_pin.sym} 20 230 0 1 {name=l1 lab=Y}
+C {devices/lab_pin.sym} 20 290 0 1 {name=l2 lab=A}
+C {devices/lab_pin.sym} 20 260 0 1 {name=l3 lab=VSS}
+C {devices/lab_pin.sym} -20 260 0 0 {name=l4 lab=S}
+T {1 fin: passes A into one flop input} -60 305 0 0 0.16 0.16 {}
+C {devices/pfet.sym} 0 -260 0 0 {name=N2 model=pmos_rvt l=20n nfin=1}
+C {devices/lab_pin.sym} 20 -230 0 1 {name=l5 lab=Y}
+C {devices/lab_pin.sym} 20 -290 0 1 {name=l6 lab=A}
+C {devices/lab_pin.sym} 20 -260 0 1 {name=l7 lab=VDD}
+C {devices/lab_pin.sym} -20 -260 0 0 {name=l8 lab=SB}
+T {1 fin, completes the A gate} -60 -215 0 0 0.16 0.16 {}
+C {devices/nfet.sym} 450 260 0 0 {name=N3 model=nmos_rvt l=20n nfin=1}
+C {devices/lab_pin.sym} 470 230 0 1 {name=l9 lab=Y}
+C {devices/lab_pin.sym} 470 290 0 1 {name=l10 lab=B}
+C {devices/lab_pin.sym} 470 260 0 1 {name=l11 lab=VSS}
+C {devices/lab_pin.sym} 430 260 0 0 {name=l12 lab=SB}
+T {1 fin: passes B into one flop input} 390 305 0 0 0.16 0.16 {}
+C {devices/pfet.sym} 450 -260 0 0 {name=N4 model=pmos_rvt l=20n nfin=1}
+C {devices/lab_pin.sym} 470 -230 0 1 {name=l13 lab=Y}
+C {devices/lab_pin.sym} 470 -290 0 1 {name=l14 lab=B}
+C {devices/lab_pin.sym} 470 -260 0 1 {name=l15 lab=VDD}
+C {devices/lab_pin.sym} 430 -260 0 0 {name=l16 lab=S}
+T {1 fin, completes the B gate} 390 -215 0 0 0.16 0.16 {}
+C {devices/capa.sym} 0 1140 0 0 {name=C1 value="\{0.15f*wire\}"}
+C {devices/lab_pin.sym} 0 1110 0 0 {name=l17 lab=Y}
+C {devices/lab_pin.sym} 0 1170 0 0 {name=l18 lab=VSS}
+C {devices/capa.sym} 200 1140 0 0 {name=C2 value="\{0.15f*wire\}"}
+C {devices/lab_pin.sym} 200 1110 0 0 {name=l19 lab=A}
+C {devices/lab_pin.sym} 200 1170 0 0 {name=l20 lab=VSS}
+C {devices/capa.sym} 400 1140 0 0 {name=C3 value="\{0.15f*wire\}"}
+C {devices/lab_pin.sym} 400 1110 0 0 {name=l21 lab=B}
+C {devices/lab_pin.sym} 400 1170 0 0 {name=l22 lab=VSS}
+T {Y = A while S is high, B while S is low} -400 -420 0 0 0.22 0.22 {}
+T {minimum length throughout: logic levels, where matching and flicker noise do not matter} -400 -450 0 0 0.22 0.22 {}
