@@ -16,6 +16,9 @@ TARGET_HZ = RATIO / REF_PERIOD
 START_ERROR = 150e-12
 LOCK_TOLERANCE = 20e-12
 SETTLE_CYCLES = 90
+RING_STOP = 3e-9
+BAND_STEP = 1.074
+GAIN_GUESS = 1.2
 POWER_CYCLES = 20
 RELEASE_CYCLE = 3
 TRIM = 16
@@ -38,6 +41,14 @@ nn2 OUT mid VSS VSS nmos_rvt l=20n nfin=3
 np2 OUT mid VDD VDD pmos_rvt l=20n nfin=3
 cmid mid VSS {0.15f*wire}
 .ends bench_driver
+"""
+
+
+# the IP has no unique operating point (dynamic latches, flops without reset), so every run starts from zero with
+# the supplies ramping
+SUPPLIES = """
+vdd VDD 0 pwl(0 0 200p {vdd})
+vbench VDDB 0 pwl(0 0 200p {vdd})
 """
 
 
@@ -65,6 +76,16 @@ def bits(value, width):
     return [(value >> bit) & 1 for bit in reversed(range(width))]
 
 
+def static_codes(codes, vdd):
+    """Codes that stay put during a run come from DC sources through 1 kOhm, a real source impedance that costs no
+    transistors in the deck."""
+    lines = []
+    for name, level in codes.items():
+        lines.append(f"v{name.lower()} {name}_in 0 pwl(0 0 200p {vdd if level else 0})")
+        lines.append(f"r{name.lower()} {name}_in {name} 1k")
+    return lines
+
+
 def reference_wave(setup, stop, vdd, edge=20e-12):
     """PWL points of the reference. An extra pulse between the first two feedback edges sets the detector's state,
     because a feedback edge that comes before any reference edge would make it pair each reference edge with the
@@ -76,10 +97,14 @@ def reference_wave(setup, stop, vdd, edge=20e-12):
     for start, width in zip(rises, [REF_PERIOD / 2] * len(rises)):
         width = min(width, REF_PERIOD / 8) if start == setup.extra_pulse else width
         points += [(start, 0.0), (start + edge, vdd), (start + width, vdd), (start + width + edge, 0.0)]
-    return " ".join(f"{time:.6e} {level:g}" for time, level in points if time >= 0)
+    kept = [points[0]]
+    for time, level in points[1:]:
+        if time > kept[-1][0]:
+            kept.append((time, level))
+    return " ".join(f"{time:.6e} {level:g}" for time, level in kept)
 
 
-def deck(point, place, blocks, setup, stop, vctrl_source=False, record=()):
+def deck(point, place, blocks, setup, stop, record=()):
     """One deck of the whole IP with static codes through bench drivers on their own supply."""
     vdd = point.vdd
     codes = {"EN": 1, "NB2": 1, "NB1": 1, "NB0": 0, "NA1": 0, "NA0": 0, "FORCE": 0, "SEL1": 0, "SEL0": 0,
@@ -89,12 +114,9 @@ def deck(point, place, blocks, setup, stop, vctrl_source=False, record=()):
     lines = [f"* fwdclk loop at {point.name}", spicerun.includes(point, place)]
     lines += [f'.include "{spicerun.ROOT / path}"' for path in blocks]
     lines += [RC_DRIVER if any("dev/behavioural" in path for path in blocks) else DRIVER]
-    lines += ["vdd VDD 0 {vdd}", "vbench VDDB 0 {vdd}"]
+    lines += [SUPPLIES]
 
-    # static codes
-    for name, level in codes.items():
-        lines.append(f"v{name.lower()} {name}_in 0 {vdd if level else 0}")
-        lines.append(f"x{name.lower()} {name}_in {name} VDDB 0 bench_driver")
+    lines += static_codes(codes, vdd)
 
     # dump held until the release, then the pump acts
     if setup.dump:
@@ -110,61 +132,88 @@ def deck(point, place, blocks, setup, stop, vctrl_source=False, record=()):
     lines.append("xip REF EN BAND3 BAND2 BAND1 BAND0 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 NB2 NB1 NB0 NA1 NA0 FORCE SEL1 SEL0 DUMP "
                  "WCLR OUTEN BYPASS CLK_OUT FDIV FP WIDE HOLDUP HOLDDN VCTRL VDD 0 fwdclk")
     lines.append("cload CLK_OUT 0 20f")
-    if vctrl_source:
-        lines.append(f"vctrl VCTRL 0 {setup.vctrl:.6f}")
-    else:
-        lines.append(f".ic v(VCTRL)={setup.vctrl:.6f} v(xip.VZ)={setup.vctrl:.6f}")
-    saved = " ".join(f"v({name})" for name in ("REF", "FDIV", "xip.CK", "VCTRL", *record))
-    lines += [
+    lines.append(f".ic v(VCTRL)={setup.vctrl:.6f} v(xip.VZ)={setup.vctrl:.6f}")
+    lines += control(("REF", "FDIV", "xip.CK", "VCTRL", *record), stop)
+    return "\n".join(lines)
+
+
+def control(nodes, stop):
+    saved = " ".join(f"v({name})" for name in nodes)
+    return [
         ".control",
         "set wr_singlescale", "set wr_vecnames",
         f"save {saved} i(vdd)",
-        f"tran 0.5p {stop:.6e} 0 2p uic" if vctrl_source else f"tran 0.5p {stop:.6e} 0 2p",
+        f"tran 0.5p {stop:.6e} 0 2p uic",
         f"wrdata waves.txt {saved} i(vdd)",
         "echo run_complete",
         ".endc",
         ".option method=trap",
         ".end",
     ]
+
+
+def ring_deck(point, place, blocks, band, vctrl):
+    """The ring with its real loads (prescaler, retime, output buffer into 20 fF), VCTRL held by a source."""
+    vdd = point.vdd
+    lines = [f"* fwdclk ring at {point.name}", spicerun.includes(point, place)]
+    lines += [f'.include "{spicerun.ROOT / path}"' for path in blocks if "fwdclk" not in path]
+    lines += [RC_DRIVER if any("dev/behavioural" in path for path in blocks) else DRIVER, SUPPLIES]
+    codes = {"EN": 1, "ENV": 1, "ENR": 0, "MC": 0, "CLR": 0} | dict(zip(("BAND3", "BAND2", "BAND1", "BAND0"), bits(band, 4)))
+    lines += static_codes(codes, vdd)
+    lines += [
+        f"vctrl VCTRL 0 {vctrl:.6f}",
+        "vrefin REF 0 0",
+        "xvco VCTRL BAND3 BAND2 BAND1 BAND0 EN 0 CK CKB VDD 0 vco",
+        "xpsc CK CKB MC FP VDD 0 prescaler",
+        "cfp FP 0 2f",
+        "xret CK ENV ENVQ CLR VDD 0 retime",
+        "xout CK REF ENVQ ENR OUT VDD 0 outbuf",
+        "cload OUT 0 20f",
+    ]
+    lines += control(("CK",), RING_STOP)
     return "\n".join(lines)
 
 
 def ring_frequency(point, place, blocks, band, vctrl):
-    """Steady CK frequency of the ring inside the whole IP, VCTRL held by a source."""
+    """Steady CK frequency of the ring with its real loads, VCTRL held by a source."""
     folder = place / f"ring_b{band}_v{vctrl:.4f}"
     folder.mkdir(exist_ok=True)
-    spicerun.run(deck(point, folder, blocks, Setup(band, vctrl, dump=True), 4e-9, vctrl_source=True), folder, "ring")
-    table = spicerun.waves(folder / "waves.txt", until=4e-9)
-    rises = edges.crossings(table["time"], table["v(xip.ck)"], point.vdd / 2)
-    rises = rises[rises > 1.5e-9]
+    spicerun.run(ring_deck(point, folder, blocks, band, vctrl), folder, "ring")
+    table = spicerun.waves(folder / "waves.txt", until=RING_STOP)
+    rises = edges.crossings(table["time"], table["v(ck)"], point.vdd / 2)
+    rises = rises[rises > RING_STOP / 3]
     if rises.size < 5:
         raise spicerun.SimulationError(f"the ring gave {rises.size} edges in band {band} at {vctrl:.3f} V")
     return 1 / edges.period(rises)
 
 
 def find_setup(point, place, blocks, log):
-    """The band whose VMID frequency lies nearest 6 GHz, then VCTRL for 6 GHz by the secant rule."""
+    """The band whose VMID frequency lies within half a band step of 6 GHz, then VCTRL for 6 GHz by the secant rule."""
     vmid, low, high = 0.5 * point.vdd, 0.32 * point.vdd, 0.68 * point.vdd
-    lower, upper = 0, 15
-    while lower < upper:
-        band = (lower + upper) // 2
-        if ring_frequency(point, place, blocks, band, vmid) < TARGET_HZ:
-            lower = band + 1
-        else:
-            upper = band
-    candidates = {band: ring_frequency(point, place, blocks, band, vmid) for band in {max(lower - 1, 0), lower}}
-    band = min(candidates, key=lambda one: abs(np.log(candidates[one] / TARGET_HZ)))
-    points = [(vmid, candidates[band]), (vmid + 0.04, ring_frequency(point, place, blocks, band, vmid + 0.04))]
-    for _ in range(3):
+    band, tried = 8, {}
+    for _ in range(5):
+        tried[band] = ring_frequency(point, place, blocks, band, vmid)
+        step = int(np.clip(np.round(np.log(TARGET_HZ / tried[band]) / np.log(BAND_STEP)), -15, 15))
+        following = int(np.clip(band + step, 0, 15))
+        if following == band or following in tried:
+            break
+        band = following
+    band = min(tried, key=lambda one: abs(np.log(tried[one] / TARGET_HZ)))
+    guess = vmid + float(np.clip(np.log(TARGET_HZ / tried[band]) / GAIN_GUESS, -0.1, 0.1))
+    guess = guess if abs(guess - vmid) > 0.005 else vmid + 0.02
+    points = [(vmid, tried[band]), (guess, ring_frequency(point, place, blocks, band, guess))]
+    for _ in range(4):
+        if abs(points[-1][1] / TARGET_HZ - 1) < 2e-4:
+            break
         (v0, f0), (v1, f1) = points[-2:]
         if f1 == f0:
             raise spicerun.SimulationError(f"the ring does not tune in band {band}")
-        vnext = min(max(v1 + (TARGET_HZ - f1) * (v1 - v0) / (f1 - f0), low), high)
+        vnext = float(np.clip(v1 + (TARGET_HZ - f1) * (v1 - v0) / (f1 - f0), low, high))
         points.append((vnext, ring_frequency(point, place, blocks, band, vnext)))
-        if abs(points[-1][1] / TARGET_HZ - 1) < 2e-4:
-            break
     vctrl, frequency = points[-1]
-    kvco = (points[1][1] - points[0][1]) / 0.04
+    (v0, f0), (v1, f1) = points[:2]
+    kvco = (f1 - f0) / (v1 - v0)
+    log.write(f"bands at VMID (GHz): { {key: round(value / 1e9, 4) for key, value in sorted(tried.items())} }\n")
     log.write(f"band {band}, VCTRL {vctrl:.4f} V gives {frequency / 1e9:.4f} GHz; Kvco {kvco / 1e9:.3f} GHz/V\n")
     if abs(frequency / TARGET_HZ - 1) > 2e-3:
         raise spicerun.SimulationError(f"no VCTRL in the window gives 6 GHz in band {band}")
@@ -181,9 +230,12 @@ def place_reference(point, place, blocks, setup, log):
     level = point.vdd / 2
     feedback = edges.crossings(table["time"], table["v(fdiv)"], level)
     reference = edges.crossings(table["time"], table["v(ref)"], level)
-    if feedback.size < RELEASE_CYCLE + 1 or reference.size < 1:
-        raise spicerun.SimulationError("the divider or the reference driver gave too few edges in the open-loop run")
-    driver_delay = reference[0] - setup.ref_delay - 10e-12
+    if feedback.size < RELEASE_CYCLE + 1:
+        raise spicerun.SimulationError("the divider gave too few edges in the open-loop run")
+    # the first edge comes while the supplies ramp, so the driver is timed on the second
+    if reference.size < 2:
+        raise spicerun.SimulationError("the reference driver gave too few edges in the open-loop run")
+    driver_delay = reference[1] - setup.ref_delay - REF_PERIOD - 10e-12
     delay = feedback[1] - START_ERROR - driver_delay
     extra = feedback[0] + REF_PERIOD / 4
     release = feedback[1] + (RELEASE_CYCLE - 1) * REF_PERIOD + REF_PERIOD / 2

@@ -79,7 +79,7 @@ def header(point, place):
         lines += [f".include {KIT}/models/ngspice/7nm_{point.process.upper()}.pm", ".option seed=1"]
     lines += [f".temp {point.temp:g}", f".param vdd={point.vdd:g}"]
     lines += [f".param {key}={value:g}" for key, value in point.params.items()]
-    path = place / "header.spice"
+    path = place / "corner.spice"
     path.write_text("\n".join(lines) + "\n")
     return path
 

@@ -1,0 +1,426 @@
+"""Bench of the phase detector and charge pump with the loop filter."""
+
+import dataclasses
+import pathlib
+import re
+import sys
+
+import numpy as np
+
+import edges
+import pumpmeasure
+import spicerun
+
+REF_PERIOD = 4e-9
+FB_WIDTH = 600e-12
+EDGE = 30e-12
+FIRST_EDGE = 24e-9
+LEAD = 0.5e-9
+TRIM = 16
+VCTRL_STEPS = (-0.08, 0.0, 0.08)
+SWEEP = (-16e-12, 16e-12)
+ZERO_PERIODS = 2
+MAX_STEP = 5e-12
+RETRY_STEP = 2e-12
+SETTLED = 1e-3
+MEASURED_CODES = (0, 1, 2, 4, 8, 16, 31)
+KVCO_FALLBACK = 0.6 * 6e9
+TARGET_HZ = 6e9
+KVCO_STEP = 0.04
+BAND_STEP = 0.074
+WIDE_COARSE = np.arange(100e-12, 461e-12, 40e-12)
+WIDE_FINE = 5
+
+DRIVER = """
+.subckt bench_driver IN OUT VDD VSS
+rin IN GATE 1k
+nn1 mid GATE VSS VSS nmos_rvt l=20n nfin=2
+np1 mid GATE VDD VDD pmos_rvt l=20n nfin=2
+nn2 OUT mid VSS VSS nmos_rvt l=20n nfin=3
+np2 OUT mid VDD VDD pmos_rvt l=20n nfin=3
+cmid mid VSS {0.15f*wire}
+.ends bench_driver
+"""
+
+LOAD = """
+.subckt bench_load A Y VDD VSS
+nn1 Y A VSS VSS nmos_rvt l=20n nfin=1
+np1 Y A VDD VDD pmos_rvt l=20n nfin=1
+cy Y VSS {0.15f*wire}
+.ends bench_load
+"""
+
+# diode of the bias block, fed from the bench supply when blocks/bias.sp cannot be used
+BIAS_DIODE = """
+ibias VDDB NBIAS {10u/rscale}
+nbias NBIAS NBIAS 0 0 nmos_rvt l=40n nfin=4
+cnbias NBIAS 0 {0.15f*wire}
+"""
+BIAS_BLOCK = "xbias VDD NBIAS PBIAS VDD 0 bias"
+
+FILTER = """
+rfilter VCTRL VZ {3k*rscale}
+cfilter VZ 0 {48p*cscale}
+cripple VCTRL 0 {2p*cscale}
+"""
+
+# ASAP7 stacks find no operating point at 0 and 25 C without a shunt, and 10 GOhm a node adds at most 74 pA.
+# The charge tolerance is cut to suit node charges near 1e-17 C, or the step control fails at clock edges.
+OPTIONS = ".option method=trap rshunt=1e10 chgtol=1e-16"
+
+# The detector has no unique operating point, and ASAP7 devices turn to nan on the way to one at some corners,
+# so the pump transients start from power-up with the detector clear and the filter and dump node preset. The
+# first edge waits for the bias block to start.
+RAMP = 100e-12
+SUPPLIES = "vdd VDD 0 pwl(0 0 {ramp:g} {{vdd}})\nvbench VDDB 0 pwl(0 0 {ramp:g} {{vdd}})".format(ramp=RAMP)
+PFD_CLEAR = ".ic v(UP)=0 v(DN)=0"
+
+
+@dataclasses.dataclass
+class Parts:
+    """Neighbouring blocks, used when their files and cells are in the netlist."""
+    lpf: bool
+    bias: bool
+
+    @classmethod
+    def found(cls):
+        return cls(lpf=usable("lpf"), bias=usable("bias"))
+
+    def blocks(self, *own):
+        return [*own, *(["lpf"] if self.lpf else []), *(["bias"] if self.bias else [])]
+
+    def bias_lines(self):
+        return [BIAS_BLOCK if self.bias else BIAS_DIODE]
+
+
+def defined(paths):
+    names = set()
+    for path in paths:
+        names.update(name.lower() for name in re.findall(r"(?im)^\s*\.subckt\s+(\S+)", pathlib.Path(path).read_text()))
+    return names
+
+
+def usable(block):
+    """A block is used when its file exists and every subcircuit it needs is in the netlist."""
+    path = spicerun.ROOT / "blocks" / f"{block}.sp"
+    if not path.exists():
+        print(f"note: no blocks/{block}.sp, stand-in used", file=sys.stderr)
+        return False
+    wanted = {line.split()[-1].lower() for line in path.read_text().splitlines()
+              if line[:1].lower() == "x" and "=" not in line.split()[-1]}
+    missing = wanted - defined([*spicerun.netlist(), path])
+    if missing:
+        print(f"note: blocks/{block}.sp needs {', '.join(sorted(missing))}, not in the netlist; stand-in used",
+              file=sys.stderr)
+        return False
+    return True
+
+
+def pwl(times, levels):
+    points = " ".join(f"{time:.6e} {level:.6g}" for time, level in zip(times, levels))
+    return f"pwl({points})"
+
+
+def clock_source(name, node, rises, width, vdd):
+    times, levels = [0.0], [0.0]
+    for rise in rises:
+        for start, low, high in ((rise, 0.0, vdd), (rise + width, vdd, 0.0)):
+            times += [start - EDGE / 2, start + EDGE / 2]
+            levels += [low, high]
+    return f"v{name} {node}_in 0 {pwl(times, levels)}\nx{name} {node}_in {node} VDDB 0 bench_driver"
+
+
+def analog_lines(parts):
+    """Bias, pump and filter of the pump transient, with an ammeter between pump and filter."""
+    trim = " ".join("VDD" if (TRIM >> bit) & 1 else "0" for bit in (4, 3, 2, 1, 0))
+    holds = "HOLDUP HOLDDN" if parts.lpf else "0 0"
+    lines = [*parts.bias_lines(), f"xcp UP UPB DN DNB {holds} 0 {trim} NBIAS PUMP VDD 0 cp", "vmeter PUMP VCTRL 0"]
+    lines.append("xlpf VCTRL VZ 0 0 0 HOLDUP HOLDDN NBIAS VDD 0 lpf" if parts.lpf else FILTER)
+    return lines
+
+
+def pump_deck(point, place, offsets, vctrl, parts, control=(), max_step=MAX_STEP):
+    """Detector, pump and filter from power-up with VCTRL preset, one reference period for each feedback offset
+    once the bias has started. Lines in control run before the transient."""
+    vdd = point.vdd
+    rises = FIRST_EDGE + REF_PERIOD * np.arange(len(offsets))
+    stop = rises[-1] + REF_PERIOD - LEAD + 10e-12
+    lines = [f"* pfdcp at {point.name}, VCTRL preset to {vctrl:.4f} V",
+             spicerun.includes(point, place, parts.blocks("pfd", "cp")),
+             DRIVER, LOAD, OPTIONS, SUPPLIES,
+             clock_source("ref", "REF", rises, REF_PERIOD / 2, vdd),
+             clock_source("fb", "FB", rises + np.asarray(offsets), FB_WIDTH, vdd),
+             "xpfd REF FB UP UPB DN DNB WIDE 0 VDD 0 pfd",
+             "xwide WIDE WIDEB VDD 0 bench_load",
+             *analog_lines(parts), PFD_CLEAR, f".ic v(VCTRL)={vctrl:.6f} v(VZ)={vctrl:.6f} v(xcp.DMP)={vctrl:.6f}"]
+    saved = "v(REF) v(FB) v(UP) v(DN) v(VCTRL) v(NBIAS) v(xcp.DMP) i(vmeter) i(vdd)"
+    lines += [".control", *control, "set wr_singlescale", "set wr_vecnames", f"save {saved}",
+              f"tran 1p {stop:.6e} 0 {max_step:g} uic", f"wrdata waves.txt {saved}", "echo run_complete",
+              ".endc", ".end"]
+    return "\n".join(lines), rises, stop
+
+
+def transient(deck, folder):
+    """Run the deck that deck(max_step) writes. The step can collapse at a clock edge after a quiet stretch, so
+    a run that loses it is repeated once with a shorter maximum step."""
+    for max_step in (MAX_STEP, RETRY_STEP):
+        text, rises, stop = deck(max_step)
+        try:
+            spicerun.run(text, folder, "run")
+            return rises, stop
+        except spicerun.SimulationError:
+            log = (folder / "run.log").read_text(errors="replace").lower()
+            if "timestep too small" not in log or max_step == RETRY_STEP:
+                raise
+            print(f"note: {folder.name}: step lost at {max_step:g} s, run again at {RETRY_STEP:g} s", file=sys.stderr)
+
+
+def run_offsets(point, place, name, offsets, vctrl, parts, control=()):
+    """One transient: per period the measured REF-to-FB offset and the charge into the filter, and the waves."""
+    folder = place / name
+    folder.mkdir(exist_ok=True)
+    rises, stop = transient(lambda step: pump_deck(point, folder, offsets, vctrl, parts, control, step), folder)
+    table = spicerun.waves(folder / "waves.txt", until=stop)
+    time = table["time"]
+    ref = edges.crossings(time, table["v(ref)"], point.vdd / 2)
+    fb = edges.crossings(time, table["v(fb)"], point.vdd / 2)
+    if ref.size != len(offsets) or fb.size != len(offsets):
+        raise spicerun.SimulationError(f"{name}: {ref.size} REF and {fb.size} FB edges for {len(offsets)} periods")
+    for node in ("v(nbias)", "v(xcp.dmp)"):
+        drift = np.interp(rises[0], time, table[node]) - np.interp(rises[0] - 1e-9, time, table[node])
+        if abs(drift) > SETTLED:
+            raise spicerun.SimulationError(f"{name}: {node} still moves by {drift * 1e3:.2f} mV/ns at the first edge")
+    bounds = np.concatenate((rises - LEAD, [rises[-1] + REF_PERIOD - LEAD]))
+    charge = pumpmeasure.charges(time, table["i(vmeter)"], bounds)
+    return fb - ref, charge, table, bounds
+
+
+def static_point(point, place, vctrl, parts, label, control=()):
+    """Zero-charge offset at one VCTRL preset: two offsets that bracket the usual zero, then two periods at the
+    zero so found, whose second gives the ripple."""
+    offsets, charges, _, _ = run_offsets(point, place, f"sweep_{label}", SWEEP, vctrl, parts, control)
+    guess = pumpmeasure.secant_zero(offsets, charges)
+
+    measured, charge, table, bounds = run_offsets(point, place, f"zero_{label}", [guess] * ZERO_PERIODS, vctrl,
+                                                  parts, control)
+    offsets, charges = [*offsets, measured[-1]], [*charges, charge[-1]]
+    try:
+        zero = pumpmeasure.zero_offset(offsets, charges)
+    except edges.MeasureError:
+        zero = pumpmeasure.secant_zero(offsets, charges)
+
+    time = table["time"]
+    start, stop = bounds[-2], bounds[-1]
+    inside = (time >= start) & (time <= stop)
+    ripple = pumpmeasure.fundamental(time, table["v(vctrl)"], start, stop - start)
+    up = pumpmeasure.pulse_widths(time[inside], table["v(up)"][inside], point.vdd / 2)
+    dn = pumpmeasure.pulse_widths(time[inside], table["v(dn)"][inside], point.vdd / 2)
+    if up.size != 1 or dn.size != 1:
+        raise spicerun.SimulationError(f"{label}: {up.size} UP and {dn.size} DN pulses in the last period")
+    power = -np.trapezoid(table["i(vdd)"][inside], time[inside]) / (stop - start) * point.vdd
+    return dict(zero=zero, ripple=ripple, up=up[0], dn=dn[0], power=power)
+
+
+def trim_deck(point, place, parts):
+    """Operating points of bias and pump alone: Icp at the codes that set one bit each, at code 31 as a check,
+    and at both ends of the VCTRL window with 50 mV margin at TRIM = 16."""
+    vdd = point.vdd
+    steer = {"up": (vdd, 0, 0, vdd), "dn": (0, vdd, vdd, 0)}
+    lines = [f"* pump current at {point.name}", spicerun.includes(point, place, ["cp", *(["bias"] if parts.bias else [])]),
+             OPTIONS, "vdd VDD 0 {vdd}", "vbench VDDB 0 {vdd}", *parts.bias_lines(),
+             "vup UP 0 0", "vupb UPB 0 {vdd}", "vdn DN 0 0", "vdnb DNB 0 {vdd}",
+             *(f"vtrim{bit} TRIM{bit} 0 0" for bit in (4, 3, 2, 1, 0)),
+             "vctrl VCTRL 0 {vdd/2}",
+             "xcp UP UPB DN DNB 0 0 0 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 NBIAS VCTRL VDD 0 cp",
+             ".control"]
+    for side, levels in steer.items():
+        lines += [f"alter {name} dc={level:g}" for name, level in zip(("vup", "vupb", "vdn", "vdnb"), levels)]
+        for code in MEASURED_CODES:
+            lines += [f"alter vtrim{bit} dc={vdd * ((code >> bit) & 1):g}" for bit in (4, 3, 2, 1, 0)]
+            lines += ["op", "let icp = abs(i(vctrl))", f"echo icp_{side}_{code} = $&icp"]
+
+    lines += [f"alter vtrim{bit} dc={vdd * ((TRIM >> bit) & 1):g}" for bit in (4, 3, 2, 1, 0)]
+    low, high = 0.32 * vdd - 0.05, 0.68 * vdd + 0.05
+    for side, levels in steer.items():
+        lines += [f"alter {name} dc={level:g}" for name, level in zip(("vup", "vupb", "vdn", "vdnb"), levels)]
+        lines += [f"dc vctrl {low:.6f} {high:.6f} {(high - low) / 2:.6f}", "let icp = abs(i(vctrl))"]
+        for index, name in enumerate(("low", "mid", "high")):
+            lines += [f"let point = icp[{index}]", f"echo window_{side}_{name} = $&point"]
+    lines += ["echo run_complete", ".endc", ".end"]
+    return "\n".join(lines)
+
+
+def trim_figures(point, place, parts):
+    """Icp at TRIM = 16, the largest step between codes and the droop of either side at the window ends.
+    Every code is built from the single-bit currents, since the units add, and code 31 must agree within 1%."""
+    folder = place / "trim"
+    folder.mkdir(exist_ok=True)
+    log = spicerun.run(trim_deck(point, folder, parts), folder, "trim")
+    currents = {}
+    for side in ("up", "dn"):
+        found = {code: spicerun.measured(log, f"icp_{side}_{code}") for code in MEASURED_CODES}
+        weights = np.array([found[1 << bit] - found[0] for bit in range(5)])
+        currents[side] = found[0] + ((np.arange(32)[:, None] >> np.arange(5)) & 1) @ weights
+        if abs(currents[side][31] / found[31] - 1) > 0.01:
+            raise spicerun.SimulationError(f"{side} current at code 31 is {found[31]:.4g} A, the bits add to "
+                                           f"{currents[side][31]:.4g} A")
+    with open(folder / "icp.csv", "w") as out:
+        out.write("trim,up_ua,dn_ua\n")
+        for code in range(32):
+            out.write(f"{code},{currents['up'][code] * 1e6:.4f},{currents['dn'][code] * 1e6:.4f}\n")
+    icp = (currents["up"] + currents["dn"]) / 2
+    steps = 100 * (icp[1:] / icp[:-1] - 1)
+    if np.any(steps <= 0):
+        raise spicerun.SimulationError("pump current does not rise with every trim code")
+    window = {(side, name): spicerun.measured(log, f"window_{side}_{name}")
+              for side in ("up", "dn") for name in ("low", "mid", "high")}
+    droop = max(100 * (1 - window[side, name] / window[side, "mid"]) for side in ("up", "dn") for name in ("low", "high"))
+    return icp[TRIM], float(steps.max()), droop
+
+
+def wide_deck(point, place, offsets, max_step=MAX_STEP):
+    """The detector alone, the feedback lag stepped once a period and WIDE cleared between periods."""
+    vdd = point.vdd
+    rises = FIRST_EDGE + REF_PERIOD * np.arange(offsets.size)
+    stop = rises[-1] + REF_PERIOD
+    clear = rises + REF_PERIOD / 2
+    lines = [f"* pfd WIDE window at {point.name}", spicerun.includes(point, place, ["pfd"]), DRIVER, LOAD, OPTIONS,
+             SUPPLIES,
+             clock_source("ref", "REF", rises, REF_PERIOD / 2, vdd),
+             clock_source("fb", "FB", rises + offsets, FB_WIDTH, vdd),
+             clock_source("clr", "WCLR", np.concatenate(([FIRST_EDGE / 2], clear)), 400e-12, vdd),
+             "xpfd REF FB UP UPB DN DNB WIDE WCLR VDD 0 pfd", PFD_CLEAR,
+             "xwide WIDE WIDEB VDD 0 bench_load",
+             *(f"xload{name} {name} {name}L VDD 0 bench_load" for name in ("UP", "UPB", "DN", "DNB")),
+             ".control", "set wr_singlescale", "set wr_vecnames", "save v(UP) v(WIDE)",
+             f"tran 1p {stop:.6e} 0 {max_step:g} uic", "wrdata waves.txt v(UP) v(WIDE)", "echo run_complete",
+             ".endc", ".end"]
+    return "\n".join(lines), rises, stop
+
+
+def wide_flags(point, place, name, offsets):
+    """UP pulse widths, and the first period in which WIDE was set."""
+    folder = place / name
+    folder.mkdir(exist_ok=True)
+    rises, stop = transient(lambda step: wide_deck(point, folder, offsets, step), folder)
+    table = spicerun.waves(folder / "waves.txt", until=stop)
+    time = table["time"]
+    widths = pumpmeasure.pulse_widths(time, table["v(up)"], point.vdd / 2)
+    sets = edges.crossings(time, table["v(wide)"], point.vdd / 2)
+    if widths.size != rises.size:
+        raise spicerun.SimulationError(f"{name}: {widths.size} UP pulses for {rises.size} periods")
+    flagged = np.array([edges.count_between(sets, rise, rise + REF_PERIOD / 2) > 0 for rise in rises])
+    if flagged.all() or not flagged.any():
+        raise spicerun.SimulationError(f"{name}: the WIDE threshold lies outside the swept pulse widths")
+    first = int(np.argmax(flagged))
+    if first == 0 or not flagged[first:].all():
+        raise spicerun.SimulationError(f"{name}: WIDE does not switch once from clear to set as UP widens")
+    return widths, first
+
+
+def wide_window(point, place):
+    """Shortest UP pulse that sets WIDE, midway between the longest that does not and it, from a coarse and a
+    fine sweep of the feedback lag."""
+    _, first = wide_flags(point, place, "wide_coarse", WIDE_COARSE)
+    fine = np.linspace(WIDE_COARSE[first - 1], WIDE_COARSE[first], WIDE_FINE + 2)
+    widths, first = wide_flags(point, place, "wide_fine", fine)
+    return (widths[first - 1] + widths[first]) / 2
+
+
+def ring_frequency(point, place, band, vctrl, parts, prescaler):
+    """Steady CK frequency of the ring with VCTRL held through the filter resistor, loaded by the prescaler."""
+    folder = place / f"ring_b{band}_{vctrl:.4f}"
+    folder.mkdir(exist_ok=True)
+    bits = " ".join("VDD" if (band >> bit) & 1 else "0" for bit in (3, 2, 1, 0))
+    stop = 4e-9
+    blocks = ["vco", *(["prescaler"] if prescaler else []), *(["bias"] if parts.bias else [])]
+    lines = [f"* ring at {point.name}, band {band}", spicerun.includes(point, folder, blocks), LOAD, OPTIONS,
+             "vdd VDD 0 {vdd}", "vbench VDDB 0 {vdd}", *parts.bias_lines(),
+             f"vctrl VCTRL_in 0 {vctrl:.6f}", "rctrl VCTRL_in VCTRL {3k*rscale}",
+             f"xvco VCTRL {bits} VDD NBIAS CK CKB VDD 0 vco"]
+    if prescaler:
+        lines += ["xpsc CK CKB 0 FP VDD 0 prescaler", "xfp FP FPB VDD 0 bench_load"]
+    else:
+        lines += ["xck CK CKL VDD 0 bench_load", "xckb CKB CKBL VDD 0 bench_load"]
+
+    # a ring has no operating point to start from
+    lines += [".control", "set wr_singlescale", "set wr_vecnames", "save v(CK)",
+              f"tran 0.5p {stop:.6e} 0 2p uic", "wrdata waves.txt v(CK)", "echo run_complete", ".endc", ".end"]
+    spicerun.run("\n".join(lines), folder, "ring")
+    table = spicerun.waves(folder / "waves.txt", until=stop)
+    rises = edges.crossings(table["time"], table["v(ck)"], point.vdd / 2)
+    rises = rises[rises > 1.5e-9]
+    if rises.size < 5:
+        raise spicerun.SimulationError(f"the ring gave {rises.size} edges in band {band}")
+    return 1 / edges.period(rises)
+
+
+def ring_gain(point, place, parts):
+    """Kvco at 6 GHz: the band whose VMID frequency lies nearest 6 GHz, then two VCTRL values in it. The search
+    starts from band 8 and the nominal band step."""
+    vmid = point.vdd / 2
+    prescaler = usable("prescaler")
+    measured = {}
+
+    def frequency(band, vctrl=vmid):
+        if (band, vctrl) not in measured:
+            measured[band, vctrl] = ring_frequency(point, place, band, vctrl, parts, prescaler)
+        return measured[band, vctrl]
+
+    band = int(np.clip(round(8 + np.log(TARGET_HZ / frequency(8)) / np.log(1 + BAND_STEP)), 0, 15))
+    slow = frequency(band) < TARGET_HZ
+    step = 1 if slow else -1
+    while 0 <= band + step <= 15 and (frequency(band + step) < TARGET_HZ) == slow:
+        band += step
+    candidates = [candidate for candidate in (band, band + step) if 0 <= candidate <= 15]
+    band = min(candidates, key=lambda candidate: abs(frequency(candidate) - TARGET_HZ))
+    high, low = frequency(band, vmid + KVCO_STEP), frequency(band, vmid - KVCO_STEP)
+    if high <= low:
+        raise spicerun.SimulationError(f"the ring slows as VCTRL rises in band {band}")
+    print(f"note: Kvco taken in band {band}", file=sys.stderr)
+    return (high - low) / (2 * KVCO_STEP)
+
+
+def gain(point, place, parts):
+    """Ring gain in Hz/V, and whether it came from the vco block."""
+    if usable("vco"):
+        return ring_gain(point, place, parts), True
+    print("note: Kvco taken as 0.6 of 6 GHz per volt and not printed", file=sys.stderr)
+    return KVCO_FALLBACK, False
+
+
+def main():
+    point = spicerun.corner()
+    place = spicerun.folder("pfdcp", point)
+    parts = Parts.found()
+    kvco, simulated = gain(point, place, parts)
+    if simulated:
+        spicerun.figure("kvco_ghz_per_v", kvco / 1e9)
+
+    results = []
+    for step in VCTRL_STEPS:
+        label = f"{step * 1000:+.0f}mV"
+        found = static_point(point, place, point.vdd / 2 + step, parts, label)
+        results.append(found)
+        print(f"note: VMID{label}: zero at {found['zero'] * 1e12:.2f} ps, ripple {found['ripple'] * 1e6:.2f} uV, "
+              f"UP {found['up'] * 1e12:.1f} ps, DN {found['dn'] * 1e12:.1f} ps", file=sys.stderr)
+
+    icp, step, droop = trim_figures(point, place, parts)
+    window = wide_window(point, place)
+
+    spicerun.figure("static_phase_ps", abs(pumpmeasure.worst_magnitude([r["zero"] for r in results])) * 1e12)
+    spicerun.figure("spur_dbc", max(pumpmeasure.spur_dbc(r["ripple"], kvco, 1 / REF_PERIOD) for r in results))
+    spicerun.figure("pulse_ps", min(min(r["up"], r["dn"]) for r in results) * 1e12)
+    spicerun.figure("power_uw", max(r["power"] for r in results) * 1e6)
+    spicerun.figure("icp_ua", icp * 1e6)
+    spicerun.figure("trim_step_pct", step)
+    spicerun.figure("window_droop_pct", droop)
+    spicerun.figure("wide_window_ps", window * 1e12)
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (spicerun.SimulationError, edges.MeasureError) as error:
+        print(f"pfdcp: {error}", file=sys.stderr)
+        sys.exit(1)

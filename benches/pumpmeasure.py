@@ -1,0 +1,107 @@
+"""Charge, zero-charge offset, ripple and spur of a phase detector and charge pump."""
+
+import math
+
+import numpy as np
+
+from edges import MeasureError, _checked, crossings
+
+
+def charges(time, current, bounds):
+    """Charge carried by current between each pair of consecutive bounds, by the trapezoid rule on the
+    samples with the ends interpolated."""
+    time, current = _checked(time, current)
+    bounds = np.asarray(bounds, dtype=float)
+    if bounds.size < 2 or np.any(np.diff(bounds) <= 0):
+        raise MeasureError("charge needs at least two increasing bounds")
+    if bounds[0] < time[0] or bounds[-1] > time[-1]:
+        raise MeasureError("a bound lies outside the waveform")
+    running = np.concatenate(([0.0], np.cumsum(np.diff(time) * (current[1:] + current[:-1]) / 2)))
+    return np.diff(np.interp(bounds, time, running))
+
+
+def zero_offset(offsets, charges_per_period):
+    """Offset at which the net charge is zero, by linear interpolation between the two nearest points that
+    bracket it. More charge must flow as the feedback lags further, so a falling fit is refused."""
+    offsets = np.asarray(offsets, dtype=float)
+    charge = np.asarray(charges_per_period, dtype=float)
+    if offsets.ndim != 1 or offsets.shape != charge.shape or offsets.size < 2:
+        raise MeasureError("offsets and charges need the same length, at least 2")
+    if not (np.all(np.isfinite(offsets)) and np.all(np.isfinite(charge))):
+        raise MeasureError("an offset or charge is not finite")
+    order = np.argsort(offsets)
+    offsets, charge = offsets[order], charge[order]
+    if np.any(np.diff(offsets) <= 0):
+        raise MeasureError("two points share an offset")
+    if np.polyfit(offsets, charge, 1)[0] <= 0:
+        raise MeasureError("charge does not rise with the feedback lag: the sign is swapped")
+    found = []
+    for index in range(offsets.size - 1):
+        low, high = charge[index], charge[index + 1]
+        if low <= 0 <= high and high > low:
+            zero = offsets[index] - low * (offsets[index + 1] - offsets[index]) / (high - low)
+            found.append((offsets[index + 1] - offsets[index], zero))
+    if not found:
+        raise MeasureError("no pair of offsets brackets zero charge")
+    return min(found)[1]
+
+
+def secant_zero(offsets, charges_per_period):
+    """Zero of the line through the two points of least charge, for a zero that no pair brackets."""
+    offsets = np.asarray(offsets, dtype=float)
+    charge = np.asarray(charges_per_period, dtype=float)
+    if offsets.ndim != 1 or offsets.shape != charge.shape or offsets.size < 2:
+        raise MeasureError("offsets and charges need the same length, at least 2")
+    if not (np.all(np.isfinite(offsets)) and np.all(np.isfinite(charge))):
+        raise MeasureError("an offset or charge is not finite")
+    first, second = np.argsort(np.abs(charge))[:2]
+    if offsets[first] == offsets[second]:
+        raise MeasureError("two points share an offset")
+    slope = (charge[second] - charge[first]) / (offsets[second] - offsets[first])
+    if slope <= 0:
+        raise MeasureError("charge does not rise with the feedback lag: the sign is swapped")
+    return offsets[first] - charge[first] / slope
+
+
+def fundamental(time, value, start, period, harmonic=1):
+    """Amplitude of one harmonic of value over the period from start, after the straight line through the two
+    ends is taken out, so that a slow drift does not count as ripple."""
+    time, value = _checked(time, value)
+    stop = start + period
+    if period <= 0 or start < time[0] or stop > time[-1]:
+        raise MeasureError("the period lies outside the waveform")
+    inside = (time > start) & (time < stop)
+    grid = np.concatenate(([start], time[inside], [stop]))
+    samples = np.interp(grid, time, value)
+    samples = samples - (samples[0] + (samples[-1] - samples[0]) * (grid - start) / period)
+    phase = np.exp(-2j * math.pi * harmonic * (grid - start) / period)
+    product = samples * phase
+    integral = np.sum(np.diff(grid) * (product[1:] + product[:-1]) / 2)
+    return float(2 * abs(integral) / period)
+
+
+def spur_dbc(amplitude, kvco, fref):
+    """Sideband of narrow-band FM by a ripple of the given amplitude (V) through kvco (Hz/V) at fref (Hz)."""
+    if not (amplitude > 0 and kvco > 0 and fref > 0):
+        raise MeasureError("spur needs a positive ripple, gain and reference frequency")
+    beta = kvco * amplitude / fref
+    return 20 * math.log10(beta / 2)
+
+
+def pulse_widths(time, value, level):
+    """Width of every whole high pulse of value about level."""
+    rises, falls = crossings(time, value, level, "rise"), crossings(time, value, level, "fall")
+    widths = []
+    for rise in rises:
+        later = falls[falls > rise]
+        if later.size:
+            widths.append(later[0] - rise)
+    return np.asarray(widths)
+
+
+def worst_magnitude(values):
+    """The value of largest magnitude, sign kept."""
+    values = np.asarray(values, dtype=float)
+    if values.size == 0 or not np.all(np.isfinite(values)):
+        raise MeasureError("worst of nothing or of a value that is not finite")
+    return float(values[np.argmax(np.abs(values))])
