@@ -15,13 +15,16 @@ RATIO = 24
 TARGET_HZ = RATIO / REF_PERIOD
 START_ERROR = 150e-12
 LOCK_TOLERANCE = 20e-12
-SETTLE_CYCLES = 90
+SETTLE_CYCLES = 60
 RING_STOP = 3e-9
 BAND_STEP = 1.074
 GAIN_GUESS = 1.2
 POWER_CYCLES = 20
 RELEASE_CYCLE = 3
 TRIM = 16
+
+# 50 steps a ring cycle at the target; at 2 ps the whole-transistor loop took twice as long for the same edges
+LONGEST_STEP = 1 / TARGET_HZ / 50
 BLOCKS = ("bias", "pfd", "cp", "lpf", "vco", "prescaler", "swallow", "retime", "outbuf")
 STAND_INS = {"prescaler": "divider", "swallow": "divider", "retime": "output", "outbuf": "output"}
 
@@ -143,7 +146,7 @@ def control(nodes, stop):
         ".control",
         "set wr_singlescale", "set wr_vecnames",
         f"save {saved} i(vdd)",
-        f"tran 0.5p {stop:.6e} 0 2p uic",
+        f"tran 0.5p {stop:.6e} 0 {LONGEST_STEP:.3e} uic",
         f"wrdata waves.txt {saved} i(vdd)",
         "echo run_complete",
         ".endc",
