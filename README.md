@@ -1,0 +1,69 @@
+# fwdclk
+
+fwdclk is an integer-N clock IP for ASAP7 that multiplies a 250 MHz reference by N = 16 to 24, giving a 4.0 to 6.0 GHz forwarded clock for a die-to-die link. It runs from 0.7 V ±5% between 0 and 105 °C and drives a 20 fF link-driver load. A three-stage current-starved ring with a 15-segment band bank is locked by a tri-state phase-frequency detector and a current-steering charge pump into a clamped second-order RC filter. The feedback divider is a pulse-swallow divider (N = 4B + A) around a 4/5 prescaler whose 2/3 core is built from dual-phase dynamic pseudo-NMOS ((DP)²) latches.
+
+This is a pre-layout design on predictive models. Every analog block is a transistor-level schematic; the SystemVerilog logic (band search, pump trim, lock detection and registers) and the real-number model are not built yet, so the loop is run from preset codes.
+
+```
+ REF_CLK ──┬────────────────────────────────────────────────────────────┐
+           v                                                            v
+        ┌─────┐ UP,DN ┌────┐ VCTRL ┌─────────┐ CK,CKB ┌────────┐   ┌────────┐
+        │ pfd ├──────>│ cp ├──┬───>│ vco     ├──┬────>│ retime ├──>│ outbuf ├──> CLK_OUT (20 fF)
+        └──▲──┘       └─▲──┘  │    │ 16 bands│  │     └────────┘   └────────┘
+           │FDIV    TRIM│   ┌─┴────┴──┐      │  v
+           │            │   │ lpf     │      │ ┌────────────┐ FP ┌──────────┐
+           │            │   │ clamp,  │ BAND │ │ prescaler  ├───>│ swallow  │
+           │            │   │ force   │      │ │ 4/5, (DP)² │<───┤ B and A  │
+           │            │   └─────────┘      │ └────────────┘ MC └────┬─────┘
+           └────────────┼────────────────────┼──────────────────────────┘ FDIV
+                        │                    │
+                 static codes and logic (not built yet): N, BAND, TRIM, FORCE, DUMP, OUT_EN
+ bias: beta multiplier and V/R reference ──> NBIAS for the pump and comparators
+```
+
+## Results
+
+Each figure comes from the schematic (no layout exists) and names its bench and corner. A row marked pending is listed in `signoff/pending` with its reason.
+
+| Row | Limit | Figure | Run |
+|---|---|---|---|
+| range_low | at most 4.0 GHz | 2.14 to 2.29 GHz | ring bench, tt, 0 and 105 °C, schematic |
+| range_high | at least 6.0 GHz | 8.83 to 9.89 GHz | ring bench, tt, 0 and 105 °C, schematic |
+| band_overlap | at least 8% | 15.1 to 17.0% | ring bench, tt, 0 and 105 °C, schematic |
+| divide_all_n | 0 miscounted cases | 0 | divider bench, tt, 0 and 105 °C, schematic |
+| mc_loop | at most 2 input cycles | 0.63 to 0.67 cycles | divider bench, tt, 0 and 105 °C, schematic |
+| latch_low | at most 140 mV | 95.2 to 95.3 mV | latch bench, tt, 0 and 105 °C, schematic |
+| static_phase | at most 20 ps | 2.1 ps | pfdcp bench, tt, schematic |
+| ref_spur | at most -35 dBc | -78.8 dBc | pfdcp bench, tt, schematic |
+| output_pulse | at least 70 ps | 82.6 ps | output bench, tt, schematic |
+
+## Set-up
+
+The project needs ngspice with the OSDI BSIM-CMG model of the ASAP7 PDK under `$PDK_ROOT/asap7`, xschem, Python 3 and the `signoff` command, which judges every row of the specification. A run is signed off only when `signoff run` ends with the line SIGNOFF PASS; SIGNOFF OPEN means that every failing item is listed in `signoff/pending`.
+
+```
+python3 -m pip install -r requirements.txt
+make netlists
+```
+
+## Use
+
+| Command | What it does |
+|---|---|
+| `make test` | netlists every cell and runs the tests of the benches' measurement code |
+| `make loop-tt` | the whole transistor loop at the typical corner (`signoff sim signoff/fwdclk.toml loop --corner tt`) |
+| `make bench-ring CORNER=ss` | one block bench at one corner |
+| `make signoff` | every bench at every corner, judged against the locked limits |
+| `make ci` | what CI runs: `.ci/run` |
+
+## Layout of the repository
+
+| Folder | Contents |
+|---|---|
+| `cells/` | leaf cells as xschem schematics, with the project's ASAP7 device symbols |
+| `blocks/` | blocks as SPICE subcircuits over the leaf cells, and the top level `fwdclk.sp` |
+| `benches/` | command benches run by `signoff`, and their measurement code |
+| `dev/` | development benches and behavioural stand-ins, outside sign-off |
+| `doc/` | block conventions, review table and design failures |
+| `signoff/` | the configuration, the locked limits and the pending list |
+| `tests/` | tests of the measurement code; inputs written here are in `tests/cases/` |
