@@ -2,8 +2,10 @@ Design review
 =============
 
 The plan was reviewed before design work by reviewers who had no part in it, working concrete cases by hand and by
-arithmetic. Each finding below was fixed in the plan. The last column names the bench or run that covers it in this
-project, or says that the part is not built yet.
+arithmetic, and a second reading of the revised plan added findings 12 to 19. Each finding below was fixed in the plan,
+and where a later finding changes an earlier fix the later one stands (the bands of finding 3 are those of finding 18,
+and the pfdcp points of finding 1 span the whole window). The last column names the bench or run that covers it in
+this project, or says that the part is not built yet.
 
 .. list-table::
    :header-rows: 1
@@ -20,7 +22,7 @@ project, or says that the part is not built yet.
      - high
      - No device conducts onto VCTRL inside the window. Comparators against VLO and VHI raise HOLDUP and HOLDDN,
        which steer the pump's UP or DN current to its dump node.
-     - ``pfdcp`` bench (static phase at VMID and VMID ± 80 mV, every corner); ``loop`` bench lock rows
+     - ``pfdcp`` bench (static phase at VLO + 20 mV, VMID and VHI − 20 mV, every corner); ``loop`` bench lock rows
    * - 2
      - The band search counts at VMID, so at ss the fastest band counts short of the target for N = 24 although it
        locks at a higher VCTRL, and cold start ends in ERR[0]. N = 16 at ff in the slowest band is the mirror case.
@@ -86,3 +88,62 @@ project, or says that the part is not built yet.
      - The retime flop works on CK's falling edge and is cleared while the ring is off; REF has its own enable
        retimed on REF's falling edge; the two gated clocks are ORed and never enabled together.
      - ``output`` bench (OUT_EN and bypass toggled at many phases, ring enabled and disabled)
+   * - 12
+     - The band is chosen once, with the target up to half a band step from its VMID frequency. Locked at 0.665 V
+       3.7% above VMID, the ring slows by about 10% when the supply rises to 0.735 V at a fixed starving current,
+       VCTRL reaches VHI, HOLDUP blocks the pump and lock is lost with no new search. Warming adds its own shift.
+     - high
+     - A drift budget: at a fixed tap a band moves by at most 5% over the supply and temperature ranges (a V-I
+       converter that moves with the ladder), bands of at least 24%, and a hold lasting 4 FDIV cycles in lock drops
+       LOCK and relocks from the current band.
+     - ``ring_drift`` bench rows ring_drift and ring_guard; the relock on a hold is not built yet (logic bench)
+   * - 13
+     - Static phase error and spur were judged with matched pump devices. Four independent source devices at
+       15 mV each give about 30% UP/DN mismatch, 24 ps at one sigma with an 80 ps reset pulse.
+     - high
+     - Each source and mirror device split into at least 16 devices, reset on-time at most 40 ps, and a mismatch
+       bench with at least 20 fixed seeds on every detector, pump, amplifier, comparator and bias device.
+     - ``pfdcp_mismatch`` bench at tt and ss, worst seed against the static_phase and ref_spur limits
+   * - 14
+     - With ideal complementary clocks on the prescaler and mismatch on divider devices only, about 1 ps sigma of
+       splitter skew (3 ps at three sigma) escapes the benches while the latches miscount at 6.6 GHz.
+     - medium
+     - The divider and mismatch benches drive the prescaler through the real splitter from a single-ended source,
+       with mismatch on splitter and drive devices too, and print the worst CK/CKB overlap.
+     - ``divider`` bench overlap_ps, ``divider_mismatch`` bench overlap_ps at the worst seed, ``latch`` bench
+       overlap budget
+   * - 15
+     - With BAND_OVR on a band whose VHI frequency is 0.1% short of the target, VCTRL rests at VHI and the feedback
+       edge slips about 4 ps a cycle. The detector widths stay short for tens of cycles and the count looks right,
+       so LOCK rises although the loop cannot lock.
+     - high
+     - HOLDUP and HOLDDN reach the lock detector through synchronisers and restart its count; false lock is
+       counted from cycle slips of the model's own phases.
+     - not built yet (logic bench hold cases, model false_lock case)
+   * - 16
+     - Drift budgeted at a fixed VCTRL misses that the window's taps move with the supply, so a lock made at
+       0.735 V and 0 °C needs more than VHI at 0.665 V and 105 °C.
+     - high
+     - Drift is defined and benched at the ladder taps as the ladder gives them at each supply and temperature.
+     - ``ring_drift`` bench, measured at the taps
+   * - 17
+     - The guard inside the window was smaller than the band search's resolution and the comparator offset.
+     - high
+     - Ring gain of about 1.0 f/V, bands of at least 24%, a guard of drift plus half a step plus one count plus
+       three sigma of comparator offset (at least 20 mV), and comparator inputs split to 5 mV at one sigma.
+     - ``ring_drift`` bench row ring_guard; ``pfdcp_mismatch`` at both window ends with comparator devices drawn
+   * - 18
+     - The end bands had no room for drift, so at ss a cold start or an N = 24 write ends in ERR[0] once the supply
+       rises, and N = 16 at ff is the mirror case.
+     - high
+     - At every supply and temperature the fastest band at ss reaches 6.0 GHz by V2 and the slowest band at ff
+       reaches 4.0 GHz by V1; a search after an error starts from the slowest band.
+     - ``ring_drift`` bench rows end_band_high (ss) and end_band_low (ff); the search after an error is not built
+       yet (logic bench)
+   * - 19
+     - Degeneration alone could not match the pump and keep a 0.25 V window at 0.665 V, so near the clamps the
+       sources would leave saturation.
+     - high
+     - UP and DN matched by averaging with little degeneration, compliance at most 200 mV a side at ss, and the
+       window at 0.32 to 0.68 of VDD.
+     - ``pfdcp`` bench at VLO + 20 mV, VMID and VHI − 20 mV, matched and in the mismatch run
