@@ -62,10 +62,19 @@ def phase_errors(reference, feedback):
     return reference[keep], error[keep]
 
 
+def clock_counts(feedback, clock):
+    """Clock edges in each feedback period, from one feedback edge up to the next."""
+    feedback = np.asarray(feedback, dtype=float)
+    if feedback.size < 2:
+        raise MeasureError("a count needs two feedback edges")
+    return [count_between(clock, start, stop) for start, stop in zip(feedback[:-1], feedback[1:])]
+
+
 def locked_cycles(reference, feedback, clock, ratio, tolerance):
-    """Reference cycles, counted back from the last whole one, in which the clock gave exactly ratio edges between
-    consecutive feedback edges and the phase error stayed within tolerance."""
-    reference, feedback, clock = (np.asarray(x, dtype=float) for x in (reference, feedback, clock))
+    """Reference cycles, counted back from the last whole one, in which the phase error stayed within tolerance and,
+    where a clock is given, the clock gave exactly ratio edges between consecutive feedback edges. Pass clock=None
+    only for a divider that counts by construction."""
+    reference, feedback = np.asarray(reference, dtype=float), np.asarray(feedback, dtype=float)
     times, error = phase_errors(reference, feedback)
     locked = 0
     for index in range(times.size - 1, 0, -1):
@@ -73,10 +82,20 @@ def locked_cycles(reference, feedback, clock, ratio, tolerance):
         fb_before = times[index - 1] + error[index - 1]
         if abs(times[index] - times[index - 1] - period(reference)) > period(reference) / 4:
             break
-        if count_between(clock, fb_before, fb_now) != ratio or abs(error[index]) > tolerance:
+        if clock is not None and count_between(clock, fb_before, fb_now) != ratio:
+            break
+        if abs(error[index]) > tolerance:
             break
         locked += 1
     return locked
+
+
+def correction_pct(error):
+    """How much of the first phase error is gone by the last, in percent; negative where it grew."""
+    error = np.asarray(error, dtype=float)
+    if error.size < 2 or error[0] == 0:
+        raise MeasureError("a correction needs two phase errors and a first one that is not zero")
+    return float(100 * (abs(error[0]) - abs(error[-1])) / abs(error[0]))
 
 
 def overlap(time, first, second, level):

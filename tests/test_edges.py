@@ -88,3 +88,33 @@ def test_too_few_edges_fail():
         edges.phase_errors([1e-9], [1e-9])
     with pytest.raises(edges.MeasureError):
         edges.crossings([0, 1], [0, 1], 0.5, "both")
+
+
+def test_locked_cycles_without_a_clock_judges_phase_alone():
+    reference = np.arange(40) * 4e-9
+    error = np.where(np.arange(40) < 31, -30e-12, -15e-12)
+    assert edges.locked_cycles(reference, reference + error, None, 24, 20e-12) == 9
+    assert edges.locked_cycles(reference, reference - error, None, 24, 20e-12) == 9
+
+
+def test_clock_counts_per_feedback_period():
+    feedback = np.arange(4) * 4e-9 + 1e-12
+    clock = list(np.arange(0, 3 * 24) * 4e-9 / 24 + 2e-12)
+    del clock[30]
+    assert edges.clock_counts(feedback, clock) == [24, 23, 24]
+    with pytest.raises(edges.MeasureError):
+        edges.clock_counts(feedback[:1], clock)
+
+
+@pytest.mark.parametrize("first, last, expected", [(30e-12, 3e-12, 90.0), (-30e-12, -3e-12, 90.0),
+                                                   (30e-12, -3e-12, 90.0), (30e-12, 60e-12, -100.0),
+                                                   (-30e-12, -60e-12, -100.0)])
+def test_correction_follows_the_magnitude(first, last, expected):
+    assert edges.correction_pct([first, 10e-12, last]) == pytest.approx(expected)
+
+
+def test_correction_needs_two_errors():
+    with pytest.raises(edges.MeasureError):
+        edges.correction_pct([30e-12])
+    with pytest.raises(edges.MeasureError):
+        edges.correction_pct([0.0, 1e-12])
