@@ -3,6 +3,8 @@
 
 import sys
 
+import numpy as np
+
 import divmeasure
 import edges
 import spicerun
@@ -10,6 +12,14 @@ import spicerun
 CORE = (3.6e9, 5.0e9, 6.6e9)
 WIDE = (3.4e9, 7.0e9)
 LOOP = 6.6e9
+
+# above every band's VHI after drift: the prescaler must still divide by 4 or 5 so that the loop pulls back
+TOGGLE = 7.5e9
+
+# transistor instances of the deck, for the mismatch bench
+PARTS = {"xdrv": "swc_inv", "xsplit": "vco_split", "xpsc": "prescaler", "xswc": "swallow", "xfd1": "swc_inv",
+         "xfd2": "swc_inv", "xnb2": "swc_inv", "xnb1": "swc_inv", "xnb0": "swc_inv", "xna1": "swc_inv",
+         "xna0": "swc_inv"}
 
 # held while the counters leave their power-up state, then one terminal count each
 START = 16
@@ -42,8 +52,9 @@ def state_table():
     return "\n".join(lines) + "\n"
 
 
-def deck(point, place, name, frequency, stop):
+def deck(point, place, name, frequency, stop, control=()):
     period = 1 / frequency
+    lines = "\n".join(control)
     step = min(period / 50, LONGEST_STEP)
     return f"""* divider at {frequency / 1e9:g} GHz
 {spicerun.includes(point, place, ["prescaler", "swallow"])}
@@ -80,10 +91,11 @@ xna1 s1 na1 vdd 0 swc_inv
 xna0 s0 na0 vdd 0 swc_inv
 
 .control
+{lines}
 set wr_singlescale
 set wr_vecnames
 tran {step / 2:.3g} {stop:.6g} 0 {step:.3g} uic
-wrdata {name}.txt v(in) v(ck) v(xpsc.q1) v(fp) v(mc) v(fdiv) v(nb2) v(nb1) v(nb0) v(na1) v(na0)
+wrdata {name}.txt v(in) v(ck) v(ckb) v(xpsc.q1) v(fp) v(mc) v(fdiv) v(nb2) v(nb1) v(nb0) v(na1) v(na0)
 rusage all
 echo run_complete
 .endc
@@ -91,19 +103,21 @@ echo run_complete
 """
 
 
-def simulate(point, place, frequency):
+def simulate(point, place, frequency, control=()):
     """One transient through the whole sequence. Its length allows the sequencer's reset, six FP periods for the first
-    terminal count, one period more at START before the changes begin, the sequence and two cycles to spare."""
+    terminal count, one period more at START before the changes begin, the sequence and two cycles to spare. Lines
+    in control run before the transient."""
     period = 1 / frequency
     stop = float(f"{RELEASE + (6 * 5 + (SETTLE - 1) * (START + 1) + sum(SEQUENCE) + 2) * period:.6g}")
     name = f"divider_{frequency / 1e9:g}ghz"
     (place / f"{name}_states.txt").write_text(state_table())
-    spicerun.run(deck(point, place, name, frequency, stop), place, name)
+    spicerun.run(deck(point, place, name, frequency, stop, control), place, name)
     return spicerun.waves(place / f"{name}.txt", until=stop)
 
 
 def check(point, table, frequency):
-    """The values of N that miscount at this frequency, and the worst modulus-control loop delay in input cycles."""
+    """The values of N that miscount at this frequency, the worst modulus-control loop delay in input cycles and the
+    worst CK/CKB overlap."""
     time, vdd, period = table["time"], point.vdd, 1 / frequency
     rises = edges.crossings(time, table["v(fdiv)"], vdd / 2, "rise")
     rises = rises[rises > RELEASE]
@@ -129,26 +143,42 @@ def check(point, table, frequency):
     if frequency == LOOP:
         delay = divmeasure.loop_delay(time, table["v(ck)"], table["v(xpsc.q1)"], table["v(fp)"], table["v(mc)"],
                                       vdd, rises[first]) / period
+    overlap = divmeasure.clock_overlap(time, table["v(ck)"], table["v(ckb)"], vdd, RELEASE)
     seen = min(max(rises.size - 1 - first, 0), len(SEQUENCE))
     print(f"divider: {frequency / 1e9:g} GHz, {seen} of {len(SEQUENCE)} periods seen, "
-          f"miscounted N {sorted(wrong) or 'none'}", file=sys.stderr, flush=True)
-    return wrong, delay
+          f"miscounted N {sorted(wrong) or 'none'}, overlap {overlap * 1e12:.2f} ps", file=sys.stderr, flush=True)
+    return wrong, delay, overlap
+
+
+def toggles(point, table, frequency):
+    """Whether FP divides by 4 or 5 in every period after the sequencer's release, to the end of the run."""
+    time, period = table["time"], 1 / frequency
+    rises = edges.crossings(time, table["v(fp)"], point.vdd / 2, "rise")
+    rises = rises[rises > RELEASE]
+    running = divmeasure.keeps_dividing(rises, period, time[-1])
+    ratios = sorted({int(ratio) for ratio in np.round(divmeasure.lengths(rises, period))}) if rises.size > 1 else []
+    print(f"divider: {frequency / 1e9:g} GHz, FP divides by {ratios or 'nothing'}, "
+          f"{'still' if running else 'not'} dividing by 4 or 5", file=sys.stderr, flush=True)
+    return running
 
 
 def main():
     point = spicerun.corner()
     place = spicerun.folder("divider", point)
-    miscounts = {}
+    miscounts, overlaps = {}, {}
     delay = None
     for frequency in sorted(CORE + WIDE):
-        wrong, found = check(point, simulate(point, place, frequency), frequency)
+        wrong, found, overlaps[frequency] = check(point, simulate(point, place, frequency), frequency)
         miscounts[frequency] = len(wrong)
         delay = found if found is not None else delay
     if delay is None:
         raise edges.MeasureError("no modulus-control delay at the loop frequency")
+    running = toggles(point, simulate(point, place, TOGGLE), TOGGLE)
     spicerun.figure("miscounts", sum(miscounts[frequency] for frequency in CORE))
     spicerun.figure("mc_delay_cycles", delay, digits=4)
     spicerun.figure("miscounts_wide", sum(miscounts[frequency] for frequency in WIDE))
+    spicerun.figure("overlap_ps", max(overlaps.values()) * 1e12, digits=4)
+    spicerun.figure("toggles_75", int(running))
     return 0
 
 

@@ -83,3 +83,32 @@ def loop_delay(time, ck, q1, fp, mc, vdd, start):
     if not swings:
         raise MeasureError("MC never moves")
     return max(end - launch(middle, stages) for middle, end in swings)
+
+
+def clock_overlap(time, ck, ckb, vdd, start=0.0):
+    """Longest stretch after start in which CK and CKB stand on the same side of half swing, both high or both low.
+    The latch bench sets its overlap budget from the both-low stretch at the same level; a both-high stretch opens
+    the nmos of both stages of a latch at once, so it is held to the same budget."""
+    time = np.asarray(time, dtype=float)
+    if time.ndim != 1 or time.size < 2:
+        raise MeasureError("time needs at least 2 samples")
+    keep = time >= start
+    if np.count_nonzero(keep) < 2:
+        raise MeasureError(f"the record ends before {start:.4g} s")
+    time, ck, ckb = time[keep], np.asarray(ck, dtype=float)[keep], np.asarray(ckb, dtype=float)[keep]
+    for name, clock in (("CK", ck), ("CKB", ckb)):
+        if edges.crossings(time, clock, vdd / 2, "rise").size == 0:
+            raise MeasureError(f"{name} never rises after {start:.4g} s")
+    return max(edges.overlap(time, ck, ckb, vdd / 2), edges.overlap(time, vdd - ck, vdd - ckb, vdd / 2))
+
+
+def keeps_dividing(rises, period, stop, ratios=(4, 5)):
+    """Whether every period of the prescaler output lasts one of the ratios in input periods, within a quarter period,
+    and the output is still running at stop: the last rise lies less than the largest ratio before it."""
+    found = lengths(rises, period)
+    if found.size < 2:
+        return False
+    off = np.min(np.abs(found[:, None] - np.asarray(ratios, dtype=float)[None, :]), axis=1)
+    if np.any(off >= 0.25):
+        return False
+    return bool((stop - rises[-1]) / period < max(ratios) + 0.25)

@@ -15,96 +15,234 @@ C {devices/lab_pin.sym} -20 200 0 0 {name=l2 lab=IN}
 C {devices/lab_pin.sym} 20 170 0 1 {name=l3 lab=VDD}
 C {devices/lab_pin.sym} 20 200 0 1 {name=l4 lab=VDD}
 C {devices/nfet.sym} 420 200 0 0 {name=N2 model=nmos_rvt l=20n nfin=2}
-C {devices/lab_pin.sym} 440 170 0 1 {name=l5 lab=x}
+C {devices/lab_pin.sym} 440 230 0 1 {name=l5 lab=VSS}
 C {devices/lab_pin.sym} 400 200 0 0 {name=l6 lab=IN}
-C {devices/lab_pin.sym} 440 230 0 1 {name=l7 lab=VSS}
+C {devices/lab_pin.sym} 440 170 0 1 {name=l7 lab=x}
 C {devices/lab_pin.sym} 440 200 0 1 {name=l8 lab=VSS}
-C {devices/pfet.sym} 840 200 0 0 {name=N3 model=pmos_rvt l=20n nfin=8}
+C {devices/pfet.sym} 840 200 0 0 {name=N3 model=pmos_rvt l=20n nfin=2}
 C {devices/lab_pin.sym} 860 230 0 1 {name=l9 lab=y}
 C {devices/lab_pin.sym} 820 200 0 0 {name=l10 lab=x}
 C {devices/lab_pin.sym} 860 170 0 1 {name=l11 lab=VDD}
 C {devices/lab_pin.sym} 860 200 0 1 {name=l12 lab=VDD}
-C {devices/nfet.sym} 1260 200 0 0 {name=N4 model=nmos_rvt l=20n nfin=2}
-C {devices/lab_pin.sym} 1280 170 0 1 {name=l13 lab=y}
+C {devices/pfet.sym} 1260 200 0 0 {name=N4 model=pmos_rvt l=20n nfin=2}
+C {devices/lab_pin.sym} 1280 230 0 1 {name=l13 lab=y}
 C {devices/lab_pin.sym} 1240 200 0 0 {name=l14 lab=x}
-C {devices/lab_pin.sym} 1280 230 0 1 {name=l15 lab=VSS}
-C {devices/lab_pin.sym} 1280 200 0 1 {name=l16 lab=VSS}
-C {devices/pfet.sym} 1680 200 0 0 {name=N5 model=pmos_rvt l=20n nfin=10}
-C {devices/lab_pin.sym} 1700 230 0 1 {name=l17 lab=CKB}
-C {devices/lab_pin.sym} 1660 200 0 0 {name=l18 lab=y}
+C {devices/lab_pin.sym} 1280 170 0 1 {name=l15 lab=VDD}
+C {devices/lab_pin.sym} 1280 200 0 1 {name=l16 lab=VDD}
+C {devices/pfet.sym} 1680 200 0 0 {name=N5 model=pmos_rvt l=20n nfin=2}
+C {devices/lab_pin.sym} 1700 230 0 1 {name=l17 lab=y}
+C {devices/lab_pin.sym} 1660 200 0 0 {name=l18 lab=x}
 C {devices/lab_pin.sym} 1700 170 0 1 {name=l19 lab=VDD}
 C {devices/lab_pin.sym} 1700 200 0 1 {name=l20 lab=VDD}
-C {devices/nfet.sym} 2100 200 0 0 {name=N6 model=nmos_rvt l=20n nfin=4}
-C {devices/lab_pin.sym} 2120 170 0 1 {name=l21 lab=CKB}
-C {devices/lab_pin.sym} 2080 200 0 0 {name=l22 lab=y}
-C {devices/lab_pin.sym} 2120 230 0 1 {name=l23 lab=VSS}
-C {devices/lab_pin.sym} 2120 200 0 1 {name=l24 lab=VSS}
-C {devices/nfet.sym} 0 420 0 0 {name=N7 model=nmos_rvt l=20n nfin=2}
-C {devices/lab_pin.sym} 20 390 0 1 {name=l25 lab=x}
-C {devices/lab_pin.sym} -20 420 0 0 {name=l26 lab=VDD}
-C {devices/lab_pin.sym} 20 450 0 1 {name=l27 lab=z}
+C {devices/pfet.sym} 2100 200 0 0 {name=N6 model=pmos_rvt l=20n nfin=2}
+C {devices/lab_pin.sym} 2120 230 0 1 {name=l21 lab=y}
+C {devices/lab_pin.sym} 2080 200 0 0 {name=l22 lab=x}
+C {devices/lab_pin.sym} 2120 170 0 1 {name=l23 lab=VDD}
+C {devices/lab_pin.sym} 2120 200 0 1 {name=l24 lab=VDD}
+C {devices/nfet.sym} 0 420 0 0 {name=N7 model=nmos_rvt l=20n nfin=1}
+C {devices/lab_pin.sym} 20 450 0 1 {name=l25 lab=VSS}
+C {devices/lab_pin.sym} -20 420 0 0 {name=l26 lab=x}
+C {devices/lab_pin.sym} 20 390 0 1 {name=l27 lab=y}
 C {devices/lab_pin.sym} 20 420 0 1 {name=l28 lab=VSS}
-C {devices/pfet.sym} 420 420 0 0 {name=N8 model=pmos_rvt l=20n nfin=4}
-C {devices/lab_pin.sym} 440 450 0 1 {name=l29 lab=z}
-C {devices/lab_pin.sym} 400 420 0 0 {name=l30 lab=VSS}
-C {devices/lab_pin.sym} 440 390 0 1 {name=l31 lab=x}
-C {devices/lab_pin.sym} 440 420 0 1 {name=l32 lab=VDD}
-C {devices/pfet.sym} 840 420 0 0 {name=N9 model=pmos_rvt l=20n nfin=10}
-C {devices/lab_pin.sym} 860 450 0 1 {name=l33 lab=CK}
-C {devices/lab_pin.sym} 820 420 0 0 {name=l34 lab=z}
-C {devices/lab_pin.sym} 860 390 0 1 {name=l35 lab=VDD}
-C {devices/lab_pin.sym} 860 420 0 1 {name=l36 lab=VDD}
-C {devices/nfet.sym} 1260 420 0 0 {name=N10 model=nmos_rvt l=20n nfin=4}
-C {devices/lab_pin.sym} 1280 390 0 1 {name=l37 lab=CK}
-C {devices/lab_pin.sym} 1240 420 0 0 {name=l38 lab=z}
-C {devices/lab_pin.sym} 1280 450 0 1 {name=l39 lab=VSS}
-C {devices/lab_pin.sym} 1280 420 0 1 {name=l40 lab=VSS}
-C {devices/pfet.sym} 1680 420 0 0 {name=N11 model=pmos_rvt l=20n nfin=1}
-C {devices/lab_pin.sym} 1700 450 0 1 {name=l41 lab=CK}
-C {devices/lab_pin.sym} 1660 420 0 0 {name=l42 lab=CKB}
+C {devices/nfet.sym} 420 420 0 0 {name=N8 model=nmos_rvt l=20n nfin=1}
+C {devices/lab_pin.sym} 440 450 0 1 {name=l29 lab=VSS}
+C {devices/lab_pin.sym} 400 420 0 0 {name=l30 lab=x}
+C {devices/lab_pin.sym} 440 390 0 1 {name=l31 lab=y}
+C {devices/lab_pin.sym} 440 420 0 1 {name=l32 lab=VSS}
+C {devices/nfet.sym} 840 420 0 0 {name=N9 model=nmos_rvt l=20n nfin=1}
+C {devices/lab_pin.sym} 860 450 0 1 {name=l33 lab=VSS}
+C {devices/lab_pin.sym} 820 420 0 0 {name=l34 lab=x}
+C {devices/lab_pin.sym} 860 390 0 1 {name=l35 lab=y}
+C {devices/lab_pin.sym} 860 420 0 1 {name=l36 lab=VSS}
+C {devices/pfet.sym} 1260 420 0 0 {name=N10 model=pmos_rvt l=20n nfin=2}
+C {devices/lab_pin.sym} 1280 450 0 1 {name=l37 lab=CKB}
+C {devices/lab_pin.sym} 1240 420 0 0 {name=l38 lab=y}
+C {devices/lab_pin.sym} 1280 390 0 1 {name=l39 lab=VDD}
+C {devices/lab_pin.sym} 1280 420 0 1 {name=l40 lab=VDD}
+C {devices/pfet.sym} 1680 420 0 0 {name=N11 model=pmos_rvt l=20n nfin=2}
+C {devices/lab_pin.sym} 1700 450 0 1 {name=l41 lab=CKB}
+C {devices/lab_pin.sym} 1660 420 0 0 {name=l42 lab=y}
 C {devices/lab_pin.sym} 1700 390 0 1 {name=l43 lab=VDD}
 C {devices/lab_pin.sym} 1700 420 0 1 {name=l44 lab=VDD}
-C {devices/nfet.sym} 2100 420 0 0 {name=N12 model=nmos_rvt l=20n nfin=1}
-C {devices/lab_pin.sym} 2120 390 0 1 {name=l45 lab=CK}
-C {devices/lab_pin.sym} 2080 420 0 0 {name=l46 lab=CKB}
-C {devices/lab_pin.sym} 2120 450 0 1 {name=l47 lab=VSS}
-C {devices/lab_pin.sym} 2120 420 0 1 {name=l48 lab=VSS}
-C {devices/pfet.sym} 0 640 0 0 {name=N13 model=pmos_rvt l=20n nfin=1}
+C {devices/pfet.sym} 2100 420 0 0 {name=N12 model=pmos_rvt l=20n nfin=2}
+C {devices/lab_pin.sym} 2120 450 0 1 {name=l45 lab=CKB}
+C {devices/lab_pin.sym} 2080 420 0 0 {name=l46 lab=y}
+C {devices/lab_pin.sym} 2120 390 0 1 {name=l47 lab=VDD}
+C {devices/lab_pin.sym} 2120 420 0 1 {name=l48 lab=VDD}
+C {devices/pfet.sym} 0 640 0 0 {name=N13 model=pmos_rvt l=20n nfin=2}
 C {devices/lab_pin.sym} 20 670 0 1 {name=l49 lab=CKB}
-C {devices/lab_pin.sym} -20 640 0 0 {name=l50 lab=CK}
+C {devices/lab_pin.sym} -20 640 0 0 {name=l50 lab=y}
 C {devices/lab_pin.sym} 20 610 0 1 {name=l51 lab=VDD}
 C {devices/lab_pin.sym} 20 640 0 1 {name=l52 lab=VDD}
-C {devices/nfet.sym} 420 640 0 0 {name=N14 model=nmos_rvt l=20n nfin=1}
-C {devices/lab_pin.sym} 440 610 0 1 {name=l53 lab=CKB}
-C {devices/lab_pin.sym} 400 640 0 0 {name=l54 lab=CK}
-C {devices/lab_pin.sym} 440 670 0 1 {name=l55 lab=VSS}
-C {devices/lab_pin.sym} 440 640 0 1 {name=l56 lab=VSS}
-C {devices/capa.sym} 840 640 0 0 {name=C1 value="\{0.15f*wire\}"}
-C {devices/lab_pin.sym} 840 610 0 1 {name=l57 lab=x}
-C {devices/lab_pin.sym} 840 670 0 1 {name=l58 lab=VSS}
-C {devices/capa.sym} 1260 640 0 0 {name=C2 value="\{0.15f*wire\}"}
-C {devices/lab_pin.sym} 1260 610 0 1 {name=l59 lab=y}
-C {devices/lab_pin.sym} 1260 670 0 1 {name=l60 lab=VSS}
-C {devices/capa.sym} 1680 640 0 0 {name=C3 value="\{0.15f*wire\}"}
-C {devices/lab_pin.sym} 1680 610 0 1 {name=l61 lab=z}
-C {devices/lab_pin.sym} 1680 670 0 1 {name=l62 lab=VSS}
-C {devices/capa.sym} 2100 640 0 0 {name=C4 value="\{0.15f*wire\}"}
-C {devices/lab_pin.sym} 2100 610 0 1 {name=l63 lab=CK}
-C {devices/lab_pin.sym} 2100 670 0 1 {name=l64 lab=VSS}
-C {devices/capa.sym} 0 860 0 0 {name=C5 value="\{0.15f*wire\}"}
-C {devices/lab_pin.sym} 0 830 0 1 {name=l65 lab=CKB}
-C {devices/lab_pin.sym} 0 890 0 1 {name=l66 lab=VSS}
+C {devices/pfet.sym} 420 640 0 0 {name=N14 model=pmos_rvt l=20n nfin=2}
+C {devices/lab_pin.sym} 440 670 0 1 {name=l53 lab=CKB}
+C {devices/lab_pin.sym} 400 640 0 0 {name=l54 lab=y}
+C {devices/lab_pin.sym} 440 610 0 1 {name=l55 lab=VDD}
+C {devices/lab_pin.sym} 440 640 0 1 {name=l56 lab=VDD}
+C {devices/nfet.sym} 840 640 0 0 {name=N15 model=nmos_rvt l=20n nfin=1}
+C {devices/lab_pin.sym} 860 670 0 1 {name=l57 lab=VSS}
+C {devices/lab_pin.sym} 820 640 0 0 {name=l58 lab=y}
+C {devices/lab_pin.sym} 860 610 0 1 {name=l59 lab=CKB}
+C {devices/lab_pin.sym} 860 640 0 1 {name=l60 lab=VSS}
+C {devices/nfet.sym} 1260 640 0 0 {name=N16 model=nmos_rvt l=20n nfin=1}
+C {devices/lab_pin.sym} 1280 670 0 1 {name=l61 lab=VSS}
+C {devices/lab_pin.sym} 1240 640 0 0 {name=l62 lab=y}
+C {devices/lab_pin.sym} 1280 610 0 1 {name=l63 lab=CKB}
+C {devices/lab_pin.sym} 1280 640 0 1 {name=l64 lab=VSS}
+C {devices/nfet.sym} 1680 640 0 0 {name=N17 model=nmos_rvt l=20n nfin=1}
+C {devices/lab_pin.sym} 1700 670 0 1 {name=l65 lab=VSS}
+C {devices/lab_pin.sym} 1660 640 0 0 {name=l66 lab=y}
+C {devices/lab_pin.sym} 1700 610 0 1 {name=l67 lab=CKB}
+C {devices/lab_pin.sym} 1700 640 0 1 {name=l68 lab=VSS}
+C {devices/nfet.sym} 2100 640 0 0 {name=N18 model=nmos_rvt l=20n nfin=1}
+C {devices/lab_pin.sym} 2120 670 0 1 {name=l69 lab=VSS}
+C {devices/lab_pin.sym} 2080 640 0 0 {name=l70 lab=y}
+C {devices/lab_pin.sym} 2120 610 0 1 {name=l71 lab=CKB}
+C {devices/lab_pin.sym} 2120 640 0 1 {name=l72 lab=VSS}
+C {devices/nfet.sym} 0 860 0 0 {name=N19 model=nmos_rvt l=20n nfin=1}
+C {devices/lab_pin.sym} 20 890 0 1 {name=l73 lab=z}
+C {devices/lab_pin.sym} -20 860 0 0 {name=l74 lab=VDD}
+C {devices/lab_pin.sym} 20 830 0 1 {name=l75 lab=x}
+C {devices/lab_pin.sym} 20 860 0 1 {name=l76 lab=VSS}
+C {devices/nfet.sym} 420 860 0 0 {name=N20 model=nmos_rvt l=20n nfin=1}
+C {devices/lab_pin.sym} 440 890 0 1 {name=l77 lab=z}
+C {devices/lab_pin.sym} 400 860 0 0 {name=l78 lab=VDD}
+C {devices/lab_pin.sym} 440 830 0 1 {name=l79 lab=x}
+C {devices/lab_pin.sym} 440 860 0 1 {name=l80 lab=VSS}
+C {devices/pfet.sym} 840 860 0 0 {name=N21 model=pmos_rvt l=20n nfin=1}
+C {devices/lab_pin.sym} 860 890 0 1 {name=l81 lab=z}
+C {devices/lab_pin.sym} 820 860 0 0 {name=l82 lab=VSS}
+C {devices/lab_pin.sym} 860 830 0 1 {name=l83 lab=x}
+C {devices/lab_pin.sym} 860 860 0 1 {name=l84 lab=VDD}
+C {devices/pfet.sym} 1260 860 0 0 {name=N22 model=pmos_rvt l=20n nfin=1}
+C {devices/lab_pin.sym} 1280 890 0 1 {name=l85 lab=z}
+C {devices/lab_pin.sym} 1240 860 0 0 {name=l86 lab=VSS}
+C {devices/lab_pin.sym} 1280 830 0 1 {name=l87 lab=x}
+C {devices/lab_pin.sym} 1280 860 0 1 {name=l88 lab=VDD}
+C {devices/pfet.sym} 1680 860 0 0 {name=N23 model=pmos_rvt l=20n nfin=1}
+C {devices/lab_pin.sym} 1700 890 0 1 {name=l89 lab=z}
+C {devices/lab_pin.sym} 1660 860 0 0 {name=l90 lab=VSS}
+C {devices/lab_pin.sym} 1700 830 0 1 {name=l91 lab=x}
+C {devices/lab_pin.sym} 1700 860 0 1 {name=l92 lab=VDD}
+C {devices/pfet.sym} 2100 860 0 0 {name=N24 model=pmos_rvt l=20n nfin=1}
+C {devices/lab_pin.sym} 2120 890 0 1 {name=l93 lab=z}
+C {devices/lab_pin.sym} 2080 860 0 0 {name=l94 lab=VSS}
+C {devices/lab_pin.sym} 2120 830 0 1 {name=l95 lab=x}
+C {devices/lab_pin.sym} 2120 860 0 1 {name=l96 lab=VDD}
+C {devices/pfet.sym} 0 1080 0 0 {name=N25 model=pmos_rvt l=20n nfin=2}
+C {devices/lab_pin.sym} 20 1110 0 1 {name=l97 lab=CK}
+C {devices/lab_pin.sym} -20 1080 0 0 {name=l98 lab=z}
+C {devices/lab_pin.sym} 20 1050 0 1 {name=l99 lab=VDD}
+C {devices/lab_pin.sym} 20 1080 0 1 {name=l100 lab=VDD}
+C {devices/pfet.sym} 420 1080 0 0 {name=N26 model=pmos_rvt l=20n nfin=2}
+C {devices/lab_pin.sym} 440 1110 0 1 {name=l101 lab=CK}
+C {devices/lab_pin.sym} 400 1080 0 0 {name=l102 lab=z}
+C {devices/lab_pin.sym} 440 1050 0 1 {name=l103 lab=VDD}
+C {devices/lab_pin.sym} 440 1080 0 1 {name=l104 lab=VDD}
+C {devices/pfet.sym} 840 1080 0 0 {name=N27 model=pmos_rvt l=20n nfin=2}
+C {devices/lab_pin.sym} 860 1110 0 1 {name=l105 lab=CK}
+C {devices/lab_pin.sym} 820 1080 0 0 {name=l106 lab=z}
+C {devices/lab_pin.sym} 860 1050 0 1 {name=l107 lab=VDD}
+C {devices/lab_pin.sym} 860 1080 0 1 {name=l108 lab=VDD}
+C {devices/pfet.sym} 1260 1080 0 0 {name=N28 model=pmos_rvt l=20n nfin=2}
+C {devices/lab_pin.sym} 1280 1110 0 1 {name=l109 lab=CK}
+C {devices/lab_pin.sym} 1240 1080 0 0 {name=l110 lab=z}
+C {devices/lab_pin.sym} 1280 1050 0 1 {name=l111 lab=VDD}
+C {devices/lab_pin.sym} 1280 1080 0 1 {name=l112 lab=VDD}
+C {devices/pfet.sym} 1680 1080 0 0 {name=N29 model=pmos_rvt l=20n nfin=2}
+C {devices/lab_pin.sym} 1700 1110 0 1 {name=l113 lab=CK}
+C {devices/lab_pin.sym} 1660 1080 0 0 {name=l114 lab=z}
+C {devices/lab_pin.sym} 1700 1050 0 1 {name=l115 lab=VDD}
+C {devices/lab_pin.sym} 1700 1080 0 1 {name=l116 lab=VDD}
+C {devices/nfet.sym} 2100 1080 0 0 {name=N30 model=nmos_rvt l=20n nfin=1}
+C {devices/lab_pin.sym} 2120 1110 0 1 {name=l117 lab=VSS}
+C {devices/lab_pin.sym} 2080 1080 0 0 {name=l118 lab=z}
+C {devices/lab_pin.sym} 2120 1050 0 1 {name=l119 lab=CK}
+C {devices/lab_pin.sym} 2120 1080 0 1 {name=l120 lab=VSS}
+C {devices/nfet.sym} 0 1300 0 0 {name=N31 model=nmos_rvt l=20n nfin=1}
+C {devices/lab_pin.sym} 20 1330 0 1 {name=l121 lab=VSS}
+C {devices/lab_pin.sym} -20 1300 0 0 {name=l122 lab=z}
+C {devices/lab_pin.sym} 20 1270 0 1 {name=l123 lab=CK}
+C {devices/lab_pin.sym} 20 1300 0 1 {name=l124 lab=VSS}
+C {devices/nfet.sym} 420 1300 0 0 {name=N32 model=nmos_rvt l=20n nfin=1}
+C {devices/lab_pin.sym} 440 1330 0 1 {name=l125 lab=VSS}
+C {devices/lab_pin.sym} 400 1300 0 0 {name=l126 lab=z}
+C {devices/lab_pin.sym} 440 1270 0 1 {name=l127 lab=CK}
+C {devices/lab_pin.sym} 440 1300 0 1 {name=l128 lab=VSS}
+C {devices/nfet.sym} 840 1300 0 0 {name=N33 model=nmos_rvt l=20n nfin=1}
+C {devices/lab_pin.sym} 860 1330 0 1 {name=l129 lab=VSS}
+C {devices/lab_pin.sym} 820 1300 0 0 {name=l130 lab=z}
+C {devices/lab_pin.sym} 860 1270 0 1 {name=l131 lab=CK}
+C {devices/lab_pin.sym} 860 1300 0 1 {name=l132 lab=VSS}
+C {devices/pfet.sym} 1260 1300 0 0 {name=N34 model=pmos_rvt l=20n nfin=1}
+C {devices/lab_pin.sym} 1280 1330 0 1 {name=l133 lab=CK}
+C {devices/lab_pin.sym} 1240 1300 0 0 {name=l134 lab=CKB}
+C {devices/lab_pin.sym} 1280 1270 0 1 {name=l135 lab=VDD}
+C {devices/lab_pin.sym} 1280 1300 0 1 {name=l136 lab=VDD}
+C {devices/nfet.sym} 1680 1300 0 0 {name=N35 model=nmos_rvt l=20n nfin=1}
+C {devices/lab_pin.sym} 1700 1330 0 1 {name=l137 lab=VSS}
+C {devices/lab_pin.sym} 1660 1300 0 0 {name=l138 lab=CKB}
+C {devices/lab_pin.sym} 1700 1270 0 1 {name=l139 lab=CK}
+C {devices/lab_pin.sym} 1700 1300 0 1 {name=l140 lab=VSS}
+C {devices/pfet.sym} 2100 1300 0 0 {name=N36 model=pmos_rvt l=20n nfin=1}
+C {devices/lab_pin.sym} 2120 1330 0 1 {name=l141 lab=CKB}
+C {devices/lab_pin.sym} 2080 1300 0 0 {name=l142 lab=CK}
+C {devices/lab_pin.sym} 2120 1270 0 1 {name=l143 lab=VDD}
+C {devices/lab_pin.sym} 2120 1300 0 1 {name=l144 lab=VDD}
+C {devices/nfet.sym} 0 1520 0 0 {name=N37 model=nmos_rvt l=20n nfin=1}
+C {devices/lab_pin.sym} 20 1550 0 1 {name=l145 lab=VSS}
+C {devices/lab_pin.sym} -20 1520 0 0 {name=l146 lab=CK}
+C {devices/lab_pin.sym} 20 1490 0 1 {name=l147 lab=CKB}
+C {devices/lab_pin.sym} 20 1520 0 1 {name=l148 lab=VSS}
+C {devices/capa.sym} 420 1520 0 0 {name=C1 value="\{0.15f*wire\}"}
+C {devices/lab_pin.sym} 420 1490 0 1 {name=l149 lab=x}
+C {devices/lab_pin.sym} 420 1550 0 1 {name=l150 lab=VSS}
+C {devices/capa.sym} 840 1520 0 0 {name=C2 value="\{0.15f*wire\}"}
+C {devices/lab_pin.sym} 840 1490 0 1 {name=l151 lab=y}
+C {devices/lab_pin.sym} 840 1550 0 1 {name=l152 lab=VSS}
+C {devices/capa.sym} 1260 1520 0 0 {name=C3 value="\{0.15f*wire\}"}
+C {devices/lab_pin.sym} 1260 1490 0 1 {name=l153 lab=z}
+C {devices/lab_pin.sym} 1260 1550 0 1 {name=l154 lab=VSS}
+C {devices/capa.sym} 1680 1520 0 0 {name=C4 value="\{0.15f*wire\}"}
+C {devices/lab_pin.sym} 1680 1490 0 1 {name=l155 lab=CK}
+C {devices/lab_pin.sym} 1680 1550 0 1 {name=l156 lab=VSS}
+C {devices/capa.sym} 2100 1520 0 0 {name=C5 value="\{0.15f*wire\}"}
+C {devices/lab_pin.sym} 2100 1490 0 1 {name=l157 lab=CKB}
+C {devices/lab_pin.sym} 2100 1550 0 1 {name=l158 lab=VSS}
 T {input inverter, light load on the ring node} -60 250 0 0 0.18 0.18 {}
 T {input inverter, light load on the ring node} 360 250 0 0 0.18 0.18 {}
-T {CKB path, first inverter} 780 250 0 0 0.18 0.18 {}
-T {CKB path, first inverter} 1200 250 0 0 0.18 0.18 {}
-T {CKB driver, 10 to 4 fins put the crossing near half swing} 1620 250 0 0 0.18 0.18 {}
-T {CKB driver, 10 to 4 fins put the crossing near half swing} 2040 250 0 0 0.18 0.18 {}
-T {always-on pass gate, matches the extra inverter of CKB} -60 470 0 0 0.18 0.18 {}
-T {always-on pass gate, matches the extra inverter of CKB} 360 470 0 0 0.18 0.18 {}
-T {CK driver, 10 to 4 fins put the crossing near half swing} 780 470 0 0 0.18 0.18 {}
-T {CK driver, 10 to 4 fins put the crossing near half swing} 1200 470 0 0 0.18 0.18 {}
-T {keeper, weak against the drivers} 1620 470 0 0 0.18 0.18 {}
-T {keeper, weak against the drivers} 2040 470 0 0 0.18 0.18 {}
-T {keeper, weak against the drivers} -60 690 0 0 0.18 0.18 {}
-T {keeper, weak against the drivers} 360 690 0 0 0.18 0.18 {}
+T {CKB path, first inverter, 8 fins in four} 780 250 0 0 0.18 0.18 {}
+T {CKB path, first inverter, 8 fins in four} 1200 250 0 0 0.18 0.18 {}
+T {CKB path, first inverter, 8 fins in four} 1620 250 0 0 0.18 0.18 {}
+T {CKB path, first inverter, 8 fins in four} 2040 250 0 0 0.18 0.18 {}
+T {CKB path, 3 fins: y falls as fast as z rises} -60 470 0 0 0.18 0.18 {}
+T {CKB path, 3 fins: y falls as fast as z rises} 360 470 0 0 0.18 0.18 {}
+T {CKB path, 3 fins: y falls as fast as z rises} 780 470 0 0 0.18 0.18 {}
+T {CKB driver, 10 fins in five} 1200 470 0 0 0.18 0.18 {}
+T {CKB driver, 10 fins in five} 1620 470 0 0 0.18 0.18 {}
+T {CKB driver, 10 fins in five} 2040 470 0 0 0.18 0.18 {}
+T {CKB driver, 10 fins in five} -60 690 0 0 0.18 0.18 {}
+T {CKB driver, 10 fins in five} 360 690 0 0 0.18 0.18 {}
+T {CKB driver, 4 fins in four} 780 690 0 0 0.18 0.18 {}
+T {CKB driver, 4 fins in four} 1200 690 0 0 0.18 0.18 {}
+T {CKB driver, 4 fins in four} 1620 690 0 0 0.18 0.18 {}
+T {CKB driver, 4 fins in four} 2040 690 0 0 0.18 0.18 {}
+T {always-on pass gate, matches the extra inverter of CKB} -60 910 0 0 0.18 0.18 {}
+T {always-on pass gate, matches the extra inverter of CKB} 360 910 0 0 0.18 0.18 {}
+T {always-on pass gate, matches the extra inverter of CKB} 780 910 0 0 0.18 0.18 {}
+T {always-on pass gate, matches the extra inverter of CKB} 1200 910 0 0 0.18 0.18 {}
+T {always-on pass gate, matches the extra inverter of CKB} 1620 910 0 0 0.18 0.18 {}
+T {always-on pass gate, matches the extra inverter of CKB} 2040 910 0 0 0.18 0.18 {}
+T {CK driver, 10 fins in five} -60 1130 0 0 0.18 0.18 {}
+T {CK driver, 10 fins in five} 360 1130 0 0 0.18 0.18 {}
+T {CK driver, 10 fins in five} 780 1130 0 0 0.18 0.18 {}
+T {CK driver, 10 fins in five} 1200 1130 0 0 0.18 0.18 {}
+T {CK driver, 10 fins in five} 1620 1130 0 0 0.18 0.18 {}
+T {CK driver, 4 fins in four} 2040 1130 0 0 0.18 0.18 {}
+T {CK driver, 4 fins in four} -60 1350 0 0 0.18 0.18 {}
+T {CK driver, 4 fins in four} 360 1350 0 0 0.18 0.18 {}
+T {CK driver, 4 fins in four} 780 1350 0 0 0.18 0.18 {}
+T {keeper, weak against the drivers} 1200 1350 0 0 0.18 0.18 {}
+T {keeper, weak against the drivers} 1620 1350 0 0 0.18 0.18 {}
+T {keeper, weak against the drivers} 2040 1350 0 0 0.18 0.18 {}
+T {keeper, weak against the drivers} -60 1570 0 0 0.18 0.18 {}

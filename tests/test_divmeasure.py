@@ -125,3 +125,85 @@ def test_loop_delay_without_a_swing_or_a_launch_fails():
     garbled[100] = np.nan
     with pytest.raises(MeasureError):
         divmeasure.loop_delay(time, ck, q1, fp, garbled, VDD, 0.0)
+
+
+def clocks(period, stop, low_gap=0.0, high_gap=0.0, ramp=10e-12):
+    """CK rising at k periods and falling half a period later, with CKB falling high_gap after CK rises (both high)
+    and rising low_gap after CK falls (both low)."""
+    ck = [cycle * period + offset for cycle in range(1, int(stop / period)) for offset in (0, period / 2)]
+    ckb = [cycle * period + offset for cycle in range(1, int(stop / period))
+           for offset in (high_gap, period / 2 + low_gap)]
+    time, ck_wave = wave(stop, ck, ramp=ramp)
+    return time, ck_wave, wave(stop, ckb, ramp=ramp, start_high=True)[1]
+
+
+def test_overlap_both_low_known_answer():
+    time, ck, ckb = clocks(150e-12, 2e-9, low_gap=2.5e-12)
+    assert divmeasure.clock_overlap(time, ck, ckb, VDD) == pytest.approx(2.5e-12, abs=0.05e-12)
+    # slower edges leave the half-swing overlap alone
+    time, ck, ckb = clocks(150e-12, 2e-9, low_gap=2.5e-12, ramp=30e-12)
+    assert divmeasure.clock_overlap(time, ck, ckb, VDD) == pytest.approx(2.5e-12, abs=0.05e-12)
+
+
+def test_overlap_takes_the_worse_of_both_high_and_both_low():
+    time, ck, ckb = clocks(150e-12, 2e-9, low_gap=1.0e-12, high_gap=3.0e-12)
+    assert divmeasure.clock_overlap(time, ck, ckb, VDD) == pytest.approx(3.0e-12, abs=0.05e-12)
+    time, ck, ckb = clocks(150e-12, 2e-9, low_gap=3.0e-12, high_gap=1.0e-12)
+    assert divmeasure.clock_overlap(time, ck, ckb, VDD) == pytest.approx(3.0e-12, abs=0.05e-12)
+    # the names of the two clocks do not matter
+    assert divmeasure.clock_overlap(time, ckb, ck, VDD) == pytest.approx(3.0e-12, abs=0.05e-12)
+
+
+def test_overlap_of_clean_complements_is_small():
+    time, ck, ckb = clocks(150e-12, 2e-9)
+    assert divmeasure.clock_overlap(time, ck, ckb, VDD) < 0.05e-12
+    # CKB rising early holds both high, not both low
+    time, ck, ckb = clocks(150e-12, 2e-9, low_gap=-2e-12)
+    assert divmeasure.clock_overlap(time, ck, ckb, VDD) == pytest.approx(2e-12, abs=0.05e-12)
+
+
+def test_overlap_only_after_start():
+    time, ck, ckb = clocks(150e-12, 2e-9)
+    late = ckb.copy()
+    late[time < 0.6e-9] = np.interp(time[time < 0.6e-9] - 4e-12, time, ckb)
+    assert divmeasure.clock_overlap(time, ck, late, VDD) == pytest.approx(4e-12, abs=0.1e-12)
+    assert divmeasure.clock_overlap(time, ck, late, VDD, 0.7e-9) < 0.1e-12
+
+
+def test_overlap_of_a_stopped_or_garbled_clock_fails():
+    time, ck, ckb = clocks(150e-12, 2e-9)
+    with pytest.raises(MeasureError):
+        divmeasure.clock_overlap(time, ck, np.full(time.size, VDD), VDD)
+    with pytest.raises(MeasureError):
+        divmeasure.clock_overlap(time, ck, ckb, VDD, 3e-9)
+    garbled = ckb.copy()
+    garbled[300] = np.nan
+    with pytest.raises(MeasureError):
+        divmeasure.clock_overlap(time, ck, garbled, VDD)
+
+
+def fp_rises(period, ratios, start=1e-9):
+    return start + np.concatenate(([0], np.cumsum(ratios))) * period
+
+
+def test_keeps_dividing_by_four_or_five():
+    period = 1 / 7.5e9
+    rises = fp_rises(period, [4, 5, 4, 4, 5])
+    assert divmeasure.keeps_dividing(rises, period, rises[-1] + 3 * period)
+    # a period of 3, or of 8 (an edge lost), is not a toggle by 4 or 5
+    rises = fp_rises(period, [4, 5, 3, 4])
+    assert not divmeasure.keeps_dividing(rises, period, rises[-1] + period)
+    rises = fp_rises(period, [4, 8, 5])
+    assert not divmeasure.keeps_dividing(rises, period, rises[-1] + period)
+    # the same edges against an input at half the frequency divide by 2 or 2.5
+    rises = fp_rises(period, [4, 5, 4])
+    assert not divmeasure.keeps_dividing(rises, 2 * period, rises[-1] + period)
+
+
+def test_a_prescaler_that_stops_does_not_keep_dividing():
+    period = 1 / 7.5e9
+    rises = fp_rises(period, [4, 5, 4, 5])
+    assert not divmeasure.keeps_dividing(rises, period, rises[-1] + 20 * period)
+    assert not divmeasure.keeps_dividing(rises[:2], period, rises[1] + period)
+    with pytest.raises(MeasureError):
+        divmeasure.keeps_dividing(rises[::-1], period, rises[0])
