@@ -7,7 +7,7 @@ SCHEMATICS := $(wildcard cells/*.sch)
 NETLISTS := $(patsubst cells/%.sch,build/cells/%.spice,$(SCHEMATICS))
 BENCHES := ring divider latch pfdcp output loop
 
-.PHONY: all netlists test signoff ci clean $(addprefix bench-,$(BENCHES)) loop-tt
+.PHONY: all netlists test signoff ci clean $(addprefix bench-,$(BENCHES)) loop-tt loop-full
 
 all: netlists
 
@@ -28,6 +28,10 @@ $(addprefix bench-,$(BENCHES)): bench-%: netlists
 
 loop-tt: CORNER = tt
 loop-tt: bench-loop
+
+# the whole transistor loop settling from the start error in one run, two hours a corner here, so outside CI
+loop-full: netlists
+	$(PYTHON) benches/loop.py --full --corner $(CORNER)
 
 signoff: netlists
 	signoff run $(CONFIG)

@@ -1,7 +1,10 @@
-"""Closed loop on transistors at N = 24: find the band and VCTRL for 6 GHz, preset them, start with a phase error
-and run until the loop has settled."""
+"""Closed loop at N = 24: find the band and VCTRL for 6 GHz on transistors, preset them, and run the loop. By
+default the settling run has a behavioural ring and divider fitted to the transistor ring at the corner, and a second
+run, all transistors, starts near lock and shows the count and the sign of the correction. With --full one run of the
+whole transistor loop settles from the start error."""
 
 import argparse
+import concurrent.futures
 import dataclasses
 import sys
 
@@ -14,13 +17,33 @@ REF_PERIOD = 4e-9
 RATIO = 24
 TARGET_HZ = RATIO / REF_PERIOD
 START_ERROR = 150e-12
+LOCK_ERROR = 30e-12
 LOCK_TOLERANCE = 20e-12
 SETTLE_CYCLES = 60
+LOCK_CYCLES = 10
+POWER_LOCK_CYCLES = 8
 RING_STOP = 3e-9
 BAND_STEP = 1.074
 GAIN_GUESS = 1.2
 POWER_CYCLES = 20
 RELEASE_CYCLE = 3
+
+# the first FDIV edge after power-up can come while the supplies ramp, so edges are taken after this
+STARTED = 1e-9
+
+# behavioural settling run: FB edges at FB_FIRST + k REF_PERIOD, pump released two cycles later. The first edges
+# wait for the bias block to start, as in the pfdcp bench, because detector edges before that stop the time step
+# ("timestep too small").
+FB_FIRST = 24e-9
+SETTLE_RELEASE = FB_FIRST + 2.5 * REF_PERIOD
+SETTLE_CYCLES_BEHAVIOURAL = 64
+# the sine-driven FB crosses about 27 ps later than a PWL edge through the same driver, so the reference source is
+# set this far ahead of FB for a start error of about 150 ps
+SETTLE_OFFSET = 125e-12
+# trap stops soon after the first FB edge at any step above a few picoseconds ("timestep too small"), so this
+# run takes gear at 10 ps, which passes and costs a third of trap at 3.3 ps
+SETTLE_STEP = 10e-12
+SETTLE_METHOD = "gear"
 TRIM = 16
 
 # 50 steps a ring cycle at the target; at 2 ps the whole-transistor loop took twice as long for the same edges
@@ -63,6 +86,7 @@ class Setup:
     extra_pulse: float = None
     release: float = 0.0
     dump: bool = False
+    tuning: list = dataclasses.field(default_factory=list)
 
 
 def files(behavioural):
@@ -90,21 +114,20 @@ def static_codes(codes, vdd):
 
 
 def reference_wave(setup, stop, vdd, edge=20e-12):
-    """PWL points of the reference. An extra pulse between the first two feedback edges sets the detector's state,
-    because a feedback edge that comes before any reference edge would make it pair each reference edge with the
+    """PWL points of the reference. An extra narrow pulse before the first paired edges sets the detector's state,
+    because a feedback edge caught before any reference edge would make it pair each reference edge with the
     feedback edge before it, a whole period away."""
-    rises = [setup.ref_delay + k * REF_PERIOD for k in range(int(stop / REF_PERIOD) + 2)]
+    pulses = [(setup.ref_delay + k * REF_PERIOD, REF_PERIOD / 2) for k in range(int(stop / REF_PERIOD) + 2)]
     if setup.extra_pulse is not None:
-        rises.insert(0, setup.extra_pulse)
-    points = [(0.0, 0.0)]
-    for start, width in zip(rises, [REF_PERIOD / 2] * len(rises)):
-        width = min(width, REF_PERIOD / 8) if start == setup.extra_pulse else width
+        pulses.append((setup.extra_pulse, REF_PERIOD / 8))
+    points = []
+    for start, width in sorted(pulses):
+        if start < 0 or (points and start <= points[-1][0]):
+            raise ValueError(f"reference pulse at {start:.4e} s overlaps the one before")
         points += [(start, 0.0), (start + edge, vdd), (start + width, vdd), (start + width + edge, 0.0)]
-    kept = [points[0]]
-    for time, level in points[1:]:
-        if time > kept[-1][0]:
-            kept.append((time, level))
-    return " ".join(f"{time:.6e} {level:g}" for time, level in kept)
+    if points[0][0] > 0:
+        points.insert(0, (0.0, 0.0))
+    return " ".join(f"{time:.6e} {level:g}" for time, level in points)
 
 
 def deck(point, place, blocks, setup, stop, record=()):
@@ -140,17 +163,17 @@ def deck(point, place, blocks, setup, stop, record=()):
     return "\n".join(lines)
 
 
-def control(nodes, stop):
+def control(nodes, stop, step=LONGEST_STEP, method="trap"):
     saved = " ".join(f"v({name})" for name in nodes)
     return [
         ".control",
         "set wr_singlescale", "set wr_vecnames",
         f"save {saved} i(vdd)",
-        f"tran 0.5p {stop:.6e} 0 {LONGEST_STEP:.3e} uic",
+        f"tran 0.5p {stop:.6e} 0 {step:.3e} uic",
         f"wrdata waves.txt {saved} i(vdd)",
         "echo run_complete",
         ".endc",
-        ".option method=trap",
+        f".option method={method}",
         ".end",
     ]
 
@@ -191,7 +214,8 @@ def ring_frequency(point, place, blocks, band, vctrl):
 
 
 def find_setup(point, place, blocks, log):
-    """The band whose VMID frequency lies within half a band step of 6 GHz, then VCTRL for 6 GHz by the secant rule."""
+    """The band whose VMID frequency lies within half a band step of 6 GHz, then VCTRL for 6 GHz by the secant rule.
+    Every frequency measured in that band is kept for the behavioural ring."""
     vmid, low, high = 0.5 * point.vdd, 0.32 * point.vdd, 0.68 * point.vdd
     band, tried = 8, {}
     for _ in range(5):
@@ -214,65 +238,168 @@ def find_setup(point, place, blocks, log):
         vnext = float(np.clip(v1 + (TARGET_HZ - f1) * (v1 - v0) / (f1 - f0), low, high))
         points.append((vnext, ring_frequency(point, place, blocks, band, vnext)))
     vctrl, frequency = points[-1]
-    (v0, f0), (v1, f1) = points[:2]
-    kvco = (f1 - f0) / (v1 - v0)
     log.write(f"bands at VMID (GHz): { {key: round(value / 1e9, 4) for key, value in sorted(tried.items())} }\n")
-    log.write(f"band {band}, VCTRL {vctrl:.4f} V gives {frequency / 1e9:.4f} GHz; Kvco {kvco / 1e9:.3f} GHz/V\n")
+    log.write(f"band {band}, VCTRL {vctrl:.4f} V gives {frequency / 1e9:.4f} GHz\n")
     if abs(frequency / TARGET_HZ - 1) > 2e-3:
         raise spicerun.SimulationError(f"no VCTRL in the window gives 6 GHz in band {band}")
-    return Setup(band, vctrl)
+    return Setup(band, vctrl, tuning=points)
 
 
-def place_reference(point, place, blocks, setup, log):
-    """Open-loop run with the pump dumped: feedback edge times, and the reference delay that gives the start error."""
+def tuning_fit(points):
+    """Ring frequency against VCTRL through the measured points: a parabola from three points on, else a line."""
+    controls = np.array([control for control, _ in points], dtype=float)
+    frequencies = np.array([frequency for _, frequency in points], dtype=float)
+    distinct = np.unique(np.round(controls, 6)).size
+    if distinct < 2 or not np.all(np.isfinite(frequencies)):
+        raise edges.MeasureError("a tuning curve needs two distinct VCTRL points")
+    return np.polyfit(controls, frequencies, min(2, distinct - 1))
+
+
+def place_reference(point, place, blocks, setup, error, log):
+    """Open-loop run with the pump dumped, long enough for the first FDIV edge after power-up: the reference delay
+    that gives the wanted phase error, and an early narrow reference pulse that clears whatever the detector caught
+    while the supplies ramped."""
     folder = place / "open"
     folder.mkdir(exist_ok=True)
-    stop = (RELEASE_CYCLE + 2) * REF_PERIOD
+    stop = STARTED + 1.5 * REF_PERIOD
     spicerun.run(deck(point, folder, blocks, dataclasses.replace(setup, dump=True), stop), folder, "open")
     table = spicerun.waves(folder / "waves.txt", until=stop)
     level = point.vdd / 2
     feedback = edges.crossings(table["time"], table["v(fdiv)"], level)
     reference = edges.crossings(table["time"], table["v(ref)"], level)
-    if feedback.size < RELEASE_CYCLE + 1:
-        raise spicerun.SimulationError("the divider gave too few edges in the open-loop run")
-    # the first edge comes while the supplies ramp, so the driver is timed on the second
-    if reference.size < 2:
-        raise spicerun.SimulationError("the reference driver gave too few edges in the open-loop run")
-    driver_delay = reference[1] - setup.ref_delay - REF_PERIOD - 10e-12
-    delay = feedback[1] - START_ERROR - driver_delay
-    extra = feedback[0] + REF_PERIOD / 4
-    release = feedback[1] + (RELEASE_CYCLE - 1) * REF_PERIOD + REF_PERIOD / 2
-    log.write(f"feedback edges {feedback[:RELEASE_CYCLE + 1] * 1e9} ns, reference driver delay {driver_delay * 1e12:.1f} ps\n")
-    return dataclasses.replace(setup, ref_delay=delay, extra_pulse=extra, release=release)
+    feedback, reference = feedback[feedback > STARTED], reference[reference > STARTED]
+    if feedback.size < 1 or reference.size < 1:
+        raise spicerun.SimulationError("no FDIV or REF edge after power-up in the open-loop run")
+    # the reference source starts its pulses at whole periods here, so the rest is its latency to the crossing
+    latency = reference[0] - np.ceil(STARTED / REF_PERIOD) * REF_PERIOD
+    delay = feedback[0] - error - latency
+    log.write(f"first FDIV edge {feedback[0] * 1e9:.4f} ns, reference latency {latency * 1e12:.1f} ps\n")
+    return dataclasses.replace(setup, ref_delay=delay, extra_pulse=STARTED)
 
 
-def closed_loop(point, place, blocks, setup, log):
-    """The settling run; returns (locked cycles, initial phase error, power)."""
-    folder = place / "closed"
-    folder.mkdir(exist_ok=True)
-    stop = setup.release + SETTLE_CYCLES * REF_PERIOD
-    spicerun.run(deck(point, folder, blocks, setup, stop), folder, "closed")
-    table = spicerun.waves(folder / "waves.txt", until=stop)
+def transistor_errors(point, folder, table, release):
+    """Reference edges after the release, phase errors, feedback and CK edges of a transistor run."""
     time, level = table["time"], point.vdd / 2
     reference = edges.crossings(time, table["v(ref)"], level)
     feedback = edges.crossings(time, table["v(fdiv)"], level)
     clock = edges.crossings(time, table["v(xip.ck)"], level)
-    reference = reference[reference > setup.release]
+    reference = reference[reference > release]
     times, error = edges.phase_errors(reference, feedback)
+    np.savetxt(folder / "phase_error.txt", np.column_stack((times, error)), header="reference_edge_s phase_error_s")
+    return reference, feedback, clock, times, error
+
+
+def supply_power(point, table, since):
+    time = table["time"]
+    window = time >= since
+    if np.count_nonzero(window) < 2:
+        raise edges.MeasureError("no samples in the power window")
+    current = np.trapezoid(table["i(vdd)"][window], time[window]) / (time[window][-1] - time[window][0])
+    return -current * point.vdd
+
+
+def lock_run(point, place, blocks, setup, log):
+    """All transistors, started LOCK_ERROR from lock: the count in every FDIV period, how much of the error is gone
+    after LOCK_CYCLES, and the supply power in lock."""
+    folder = place / "lock"
+    folder.mkdir(exist_ok=True)
+    release = setup.ref_delay + 2.5 * REF_PERIOD
+    stop = release + LOCK_CYCLES * REF_PERIOD
+    spicerun.run(deck(point, folder, blocks, dataclasses.replace(setup, release=release), stop), folder, "lock")
+    table = spicerun.waves(folder / "waves.txt", until=stop)
+    reference, feedback, clock, times, error = transistor_errors(point, folder, table, release)
+    if times.size < LOCK_CYCLES - 1:
+        raise spicerun.SimulationError(f"{times.size} reference cycles with a feedback edge after the release")
+    counted = feedback[(feedback > release - REF_PERIOD) & (feedback < stop)]
+    counts = edges.clock_counts(counted, clock)
+    log.write(f"lock run: phase error by cycle (ps) {np.round(error * 1e12, 1).tolist()}, CK edges per FDIV period "
+              f"{counts}\n")
+    power = supply_power(point, table, reference[-POWER_LOCK_CYCLES - 1])
+    return sum(count != RATIO for count in counts), edges.correction_pct(error), error[0], power
+
+
+def settle_deck(point, place, setup, stop):
+    """Bias, detector, pump and filter on transistors; the ring and divider as one phase integrator fitted to the
+    transistor ring, whose FB edges come at FB_FIRST + k REF_PERIOD while VCTRL gives 6 GHz."""
+    vdd = point.vdd
+    fit = tuning_fit(setup.tuning)
+    frequency = " + ".join(f"({coefficient:.9e})*pow(V(VCTRL), {power})"
+                           for power, coefficient in zip(range(len(fit) - 1, -1, -1), fit))
+    codes = {"EN": 1, "FORCE": 0, "SEL1": 0, "SEL0": 0, "WCLR": 0}
+    codes |= dict(zip(("TRIM4", "TRIM3", "TRIM2", "TRIM1", "TRIM0"), bits(TRIM, 5)))
+    lines = [f"* fwdclk settling run at {point.name}, behavioural ring and divider", spicerun.includes(point, place)]
+    lines += [f'.include "{spicerun.ROOT / "blocks" / block}.sp"' for block in ("bias", "pfd", "cp", "lpf")]
+    # as in the pfdcp bench: a shunt for the stacks and a charge tolerance that suits node charges near 1e-17 C
+    lines += [".option rshunt=1e10 chgtol=1e-16", DRIVER, SUPPLIES]
+    lines += static_codes(codes, vdd)
+    lines.append(f"vdump DUMP_in 0 pwl(0 {vdd} {setup.release:.6e} {vdd} {setup.release + 20e-12:.6e} 0)")
+    lines.append("xdump DUMP_in DUMP VDDB 0 bench_driver")
+    lines.append(f"vref REF_in 0 pwl({reference_wave(setup, stop, vdd)})")
+    lines.append("xref REF_in REF VDDB 0 bench_driver")
+    lines += [
+        "xbias EN NBIAS PBIAS VDD 0 bias",
+        "xpfd REF FB UP UPB DN DNB WIDE WCLR VDD 0 pfd",
+        "xcp UP UPB DN DNB HOLDUP HOLDDN DUMP TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 NBIAS VCTRL VDD 0 cp",
+        "xlpf VCTRL VZ FORCE SEL1 SEL0 HOLDUP HOLDDN NBIAS VDD 0 lpf",
+        "* the ring's own V-I converter loads VCTRL",
+        "xvi VCTRL EN PB NB VDD 0 vco_vi",
+        "* FDIV phase lead in cycles, integrated from the fitted ring frequency",
+        f"bphase 0 LEAD I = 1e-9*({frequency} - {TARGET_HZ:.6e})/{RATIO}",
+        "cphase LEAD 0 1n",
+        "rphase LEAD 0 1e15",
+        "* a sine held low until a quarter period before its first rise; the driver squares it, since a B-source",
+        "* edge at the detector stops the time step",
+        f"bfeedback FB_in 0 V = {vdd / 4:.6g}*(1 + sin(6.283185307179586*(time*{1 / REF_PERIOD:.6e} + V(LEAD) - "
+        f"{FB_FIRST / REF_PERIOD:.6g})))*(1 + tanh((time - {FB_FIRST - REF_PERIOD / 4:.6e})/50e-12))",
+        "xfb FB_in FB VDDB 0 bench_driver",
+        f".ic v(VCTRL)={setup.vctrl:.6f} v(VZ)={setup.vctrl:.6f} v(LEAD)=0",
+    ]
+    lines += control(("REF", "FB", "VCTRL"), stop, SETTLE_STEP, SETTLE_METHOD)
+    return "\n".join(lines)
+
+
+def settle_run(point, place, setup, log):
+    """The settling run with the behavioural ring and divider; returns (locked cycles, initial phase error)."""
+    folder = place / "settle"
+    folder.mkdir(exist_ok=True)
+    setup = dataclasses.replace(setup, ref_delay=FB_FIRST - SETTLE_OFFSET, release=SETTLE_RELEASE,
+                                extra_pulse=FB_FIRST - SETTLE_OFFSET + 0.55 * REF_PERIOD)
+    stop = SETTLE_RELEASE + SETTLE_CYCLES_BEHAVIOURAL * REF_PERIOD
+    spicerun.run(settle_deck(point, folder, setup, stop), folder, "settle")
+    table = spicerun.waves(folder / "waves.txt", until=stop)
+    time, level = table["time"], point.vdd / 2
+    reference = edges.crossings(time, table["v(ref)"], level)
+    feedback = edges.crossings(time, table["v(fb)"], level)
+    reference = reference[reference > SETTLE_RELEASE]
+    times, error = edges.phase_errors(reference, feedback)
+    if times.size < SETTLE_CYCLES_BEHAVIOURAL - 2:
+        raise spicerun.SimulationError(f"{times.size} reference cycles with a feedback edge after the release")
+    np.savetxt(folder / "phase_error.txt", np.column_stack((times, error)), header="reference_edge_s phase_error_s")
+    log.write(f"settling run: phase error by cycle (ps) {np.round(error * 1e12, 1).tolist()}\n")
+    # the behavioural divider counts exactly RATIO ring cycles by construction, so only the phase is judged
+    return edges.locked_cycles(reference, feedback, None, RATIO, LOCK_TOLERANCE), abs(error[0])
+
+
+def full_run(point, place, blocks, setup, log):
+    """The whole transistor loop from the start error; returns (locked cycles, initial phase error, power)."""
+    folder = place / "closed"
+    folder.mkdir(exist_ok=True)
+    release = setup.ref_delay + RELEASE_CYCLE * REF_PERIOD + REF_PERIOD / 2
+    stop = release + SETTLE_CYCLES * REF_PERIOD
+    spicerun.run(deck(point, folder, blocks, dataclasses.replace(setup, release=release), stop), folder, "closed")
+    table = spicerun.waves(folder / "waves.txt", until=stop)
+    reference, feedback, clock, times, error = transistor_errors(point, folder, table, release)
     if times.size < POWER_CYCLES + 2:
         raise spicerun.SimulationError("too few reference cycles with a feedback edge after the release")
-    locked = edges.locked_cycles(reference, feedback, clock, RATIO, LOCK_TOLERANCE)
-    window = time >= reference[-POWER_CYCLES - 1]
-    current = np.trapezoid(table["i(vdd)"][window], time[window]) / (time[window][-1] - time[window][0])
-    power = -current * point.vdd
-    np.savetxt(folder / "phase_error.txt", np.column_stack((times, error)), header="reference_edge_s phase_error_s")
     log.write(f"phase error by cycle (ps): {np.round(error * 1e12, 1).tolist()}\n")
-    return locked, abs(error[0]), power
+    locked = edges.locked_cycles(reference, feedback, clock, RATIO, LOCK_TOLERANCE)
+    return locked, abs(error[0]), supply_power(point, table, reference[-POWER_CYCLES - 1])
 
 
 def main(arguments=None):
     parser = argparse.ArgumentParser()
     parser.add_argument("--behavioural", default="", help="comma-separated blocks to take from dev/behavioural")
+    parser.add_argument("--full", action="store_true", help="settle the whole transistor loop in one run")
     parser.add_argument("--corner", default=None)
     args = parser.parse_args(arguments)
     behavioural = [name for name in args.behavioural.split(",") if name]
@@ -282,13 +409,26 @@ def main(arguments=None):
     point = spicerun.corner(args.corner)
     place = spicerun.folder("loop", point)
     blocks = files(behavioural)
-    with open(place / "loop.log", "w") as log:
+    with open(place / "loop.log", "w", buffering=1) as log:
         setup = find_setup(point, place, blocks, log)
-        setup = place_reference(point, place, blocks, setup, log)
-        locked, initial, power = closed_loop(point, place, blocks, setup, log)
+        if args.full:
+            setup = place_reference(point, place, blocks, setup, START_ERROR, log)
+            locked, initial, power = full_run(point, place, blocks, setup, log)
+        else:
+            # the two runs share nothing but the setup, so they run side by side, each in its own folder
+            with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
+                settling = pool.submit(settle_run, point, place, setup, log)
+                setup_lock = place_reference(point, place, blocks, setup, LOCK_ERROR, log)
+                miscounts, correction, lock_start, power = lock_run(point, place, blocks, setup_lock, log)
+                locked, initial = settling.result()
     spicerun.figure("locked_cycles", locked)
     spicerun.figure("initial_phase_ps", initial * 1e12)
     spicerun.figure("power_mw", power * 1e3)
+    if not args.full:
+        spicerun.figure("lock_run_miscounts", miscounts)
+        spicerun.figure("lock_run_start_ps", lock_start * 1e12)
+        spicerun.figure("lock_run_correction_pct", correction)
+        spicerun.figure("kvco_ghz_per_v", np.polyval(np.polyder(tuning_fit(setup.tuning)), setup.vctrl) / 1e9)
     spicerun.figure("band", setup.band)
     spicerun.figure("vctrl_v", setup.vctrl)
 
