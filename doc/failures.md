@@ -5,3 +5,23 @@ Each entry gives what failed, its cause and the fix. Figures name their run.
 ## Loop bench too slow at a 2 ps time step
 
 The whole transistor loop (1,172 BSIM-CMG devices, 3,014 circuit equations) ran 25 time points a second at tt with the time step capped at 2 ps, so a 90-cycle settling run would have taken more than two hours a corner. The cost is in the device evaluations: about 3.5 Newton iterations a point and about 12 µs a device evaluation on this machine, measured with `rusage` on the first nanosecond of the open-loop deck. The cap was raised to 1/50 of the 6 GHz ring period (3.3 ps), 50 steps a cycle being enough for frequency and phase, and the settling run was cut from 90 to 60 reference cycles after the pump is released. With the pump current (61 µA) and ring gain (6.97 GHz/V) of the pfdcp bench at tt, the loop's unity-gain frequency is about 8.5 MHz, a time constant of about five reference periods.
+
+## Whole transistor loop over 30 minutes a corner
+
+Even at 3.3 ps the whole transistor loop simulates about 18 s a nanosecond at tt on one core of this machine: the 20 ns open-loop run took 6 minutes, so a settling run of 60 reference cycles takes well over an hour a corner. The specification allows two runs in its place where the transistor loop would take over 30 minutes, so the loop bench now settles the loop with a behavioural ring and divider fitted to the transistor ring at the corner, and shows the count and the sign of the correction in ten reference cycles on transistors started 30 ps from lock. The one-run transistor settling stays as `make loop-full`.
+
+## Settling run stopped at the first feedback edge
+
+The first settling deck drove FB from a B-source with a sharp time-dependent edge, and ngspice stopped at the first FB edge with "timestep too small" (trouble reported at the EN node) with trap at a 20 ps step, with or without the pfdcp bench's shunt and charge tolerance, and with the edge slowed tenfold. The same deck with a PULSE source on FB passed, because ngspice restarts its integration at a source's breakpoints. Detector edges before the bias block had started failed the same way. Trap at 3.3 ps and gear at 10 ps both passed the edge, and trap at 20 ps with damping (xmu = 0.4) did not. The fix is a FB source that is a sine squared by the bench driver, held low until 24 ns, and gear at a 10 ps step, a third of the cost of trap at 3.3 ps.
+
+## Settling run started 1.16 ns from lock
+
+The sine of the behavioural divider had a quarter-period phase term left over from the sharp-edged source, so FB crossed a quarter period late and the run started 1,160 ps from lock. The term was removed and the run was repeated.
+
+## Settling run too short for the filter zero's tail
+
+With 48 reference cycles after the release and a 177 ps start, the settling run at tt gave only 9 locked cycles: the phase error crossed zero after 10 cycles, undershot to −29 ps and returned at the time constant of the filter zero (R C1 = 144 ns, about 40 cycles), reaching −17 ps at the end. The run was lengthened to 64 cycles and the reference offset was set so that the start error is near 150 ps, because the sine-driven FB crosses about 27 ps later than a PWL edge through the same driver.
+
+## Start error 10 ps short
+
+The placement of the reference counted the half of its 20 ps edge twice, so a run set for 30 ps started at 18 ps. The latency is now taken whole from the reference's first edge after power-up.
