@@ -1,8 +1,5 @@
 """Bench of the phase detector and charge pump with the loop filter."""
 
-import dataclasses
-import pathlib
-import re
 import sys
 
 import numpy as np
@@ -14,17 +11,20 @@ import spicerun
 REF_PERIOD = 4e-9
 FB_WIDTH = 600e-12
 EDGE = 30e-12
-FIRST_EDGE = 24e-9
+START_UP = 24e-9
+SETTLE = 5e-9
+PRESET_WAIT = 1e-9
+STATE_SPAN = 100e-12
 LEAD = 0.5e-9
 TRIM = 16
-VCTRL_STEPS = (-0.08, 0.0, 0.08)
+WINDOW = (0.32, 0.68)
+GUARD = 0.02
 SWEEP = (-16e-12, 16e-12)
-ZERO_PERIODS = 2
 MAX_STEP = 5e-12
+SWEEP_STEP = 10e-12
 RETRY_STEP = 2e-12
 SETTLED = 1e-3
 MEASURED_CODES = (0, 1, 2, 4, 8, 16, 31)
-KVCO_FALLBACK = 0.6 * 6e9
 TARGET_HZ = 6e9
 KVCO_STEP = 0.04
 BAND_STEP = 0.074
@@ -50,70 +50,25 @@ cy Y VSS {0.15f*wire}
 .ends bench_load
 """
 
-# diode of the bias block, fed from the bench supply when blocks/bias.sp cannot be used
-BIAS_DIODE = """
-ibias VDDB NBIAS {10u/rscale}
-nbias NBIAS NBIAS 0 0 nmos_rvt l=40n nfin=4
-cnbias NBIAS 0 {0.15f*wire}
-"""
-BIAS_BLOCK = "xbias VDD NBIAS PBIAS VDD 0 bias"
-
-FILTER = """
-rfilter VCTRL VZ {3k*rscale}
-cfilter VZ 0 {48p*cscale}
-cripple VCTRL 0 {2p*cscale}
-"""
+BIAS = "xbias VDD NBIAS PBIAS VDD 0 bias"
 
 # ASAP7 stacks find no operating point at 0 and 25 C without a shunt, and 10 GOhm a node adds at most 74 pA.
 # The charge tolerance is cut to suit node charges near 1e-17 C, or the step control fails at clock edges.
 OPTIONS = ".option method=trap rshunt=1e10 chgtol=1e-16"
 
 # The detector has no unique operating point, and ASAP7 devices turn to nan on the way to one at some corners,
-# so the pump transients start from power-up with the detector clear and the filter and dump node preset. The
-# first edge waits for the bias block to start.
+# so one run from power-up with the detector clear and the filter and dump node preset waits for the bias block
+# to start. Each pump transient then starts from an operating point with every node held at its end.
 RAMP = 100e-12
 SUPPLIES = "vdd VDD 0 pwl(0 0 {ramp:g} {{vdd}})\nvbench VDDB 0 pwl(0 0 {ramp:g} {{vdd}})".format(ramp=RAMP)
+STEADY_SUPPLIES = "vdd VDD 0 {vdd}\nvbench VDDB 0 {vdd}"
 PFD_CLEAR = ".ic v(UP)=0 v(DN)=0"
 
 
-@dataclasses.dataclass
-class Parts:
-    """Neighbouring blocks, used when their files and cells are in the netlist."""
-    lpf: bool
-    bias: bool
-
-    @classmethod
-    def found(cls):
-        return cls(lpf=usable("lpf"), bias=usable("bias"))
-
-    def blocks(self, *own):
-        return [*own, *(["lpf"] if self.lpf else []), *(["bias"] if self.bias else [])]
-
-    def bias_lines(self):
-        return [BIAS_BLOCK if self.bias else BIAS_DIODE]
-
-
-def defined(paths):
-    names = set()
-    for path in paths:
-        names.update(name.lower() for name in re.findall(r"(?im)^\s*\.subckt\s+(\S+)", pathlib.Path(path).read_text()))
-    return names
-
-
-def usable(block):
-    """A block is used when its file exists and every subcircuit it needs is in the netlist."""
-    path = spicerun.ROOT / "blocks" / f"{block}.sp"
-    if not path.exists():
-        print(f"note: no blocks/{block}.sp, stand-in used", file=sys.stderr)
-        return False
-    wanted = {line.split()[-1].lower() for line in path.read_text().splitlines()
-              if line[:1].lower() == "x" and "=" not in line.split()[-1]}
-    missing = wanted - defined([*spicerun.netlist(), path])
-    if missing:
-        print(f"note: blocks/{block}.sp needs {', '.join(sorted(missing))}, not in the netlist; stand-in used",
-              file=sys.stderr)
-        return False
-    return True
+def points(vdd):
+    """VCTRL presets of the static phase runs: 20 mV inside either clamp and VMID, by label."""
+    low, high = (fraction * vdd for fraction in WINDOW)
+    return {"vlo+20mV": low + GUARD, "vmid": vdd / 2, "vhi-20mV": high - GUARD}
 
 
 def pwl(times, levels):
@@ -130,40 +85,63 @@ def clock_source(name, node, rises, width, vdd):
     return f"v{name} {node}_in 0 {pwl(times, levels)}\nx{name} {node}_in {node} VDDB 0 bench_driver"
 
 
-def analog_lines(parts):
+def analog_lines():
     """Bias, pump and filter of the pump transient, with an ammeter between pump and filter."""
     trim = " ".join("VDD" if (TRIM >> bit) & 1 else "0" for bit in (4, 3, 2, 1, 0))
-    holds = "HOLDUP HOLDDN" if parts.lpf else "0 0"
-    lines = [*parts.bias_lines(), f"xcp UP UPB DN DNB {holds} 0 {trim} NBIAS PUMP VDD 0 cp", "vmeter PUMP VCTRL 0"]
-    lines.append("xlpf VCTRL VZ 0 0 0 HOLDUP HOLDDN NBIAS VDD 0 lpf" if parts.lpf else FILTER)
-    return lines
+    return [BIAS, f"xcp UP UPB DN DNB HOLDUP HOLDDN 0 {trim} NBIAS PUMP VDD 0 cp", "vmeter PUMP VCTRL 0",
+            "xlpf VCTRL VZ 0 0 0 HOLDUP HOLDDN NBIAS VDD 0 lpf"]
 
 
-def pump_deck(point, place, offsets, vctrl, parts, control=(), max_step=MAX_STEP):
-    """Detector, pump and filter from power-up with VCTRL preset, one reference period for each feedback offset
-    once the bias has started. Lines in control run before the transient."""
+def pump_circuit(point, place, rises, offsets):
+    """Bench drivers, detector, pump, filter and bias, REF rising at each of rises and FB offsets later."""
     vdd = point.vdd
-    rises = FIRST_EDGE + REF_PERIOD * np.arange(len(offsets))
+    return [spicerun.includes(point, place, ["pfd", "cp", "lpf", "bias"]), DRIVER, LOAD, OPTIONS,
+            clock_source("ref", "REF", rises, REF_PERIOD / 2, vdd),
+            clock_source("fb", "FB", rises + np.asarray(offsets), FB_WIDTH, vdd),
+            "xpfd REF FB UP UPB DN DNB WIDE 0 VDD 0 pfd", "xwide WIDE WIDEB VDD 0 bench_load", *analog_lines()]
+
+
+def preset_lines(vctrl, preset):
+    """.ic lines that hold every node of the preset through the operating point, with the detector clear and
+    the filter at vctrl."""
+    held = dict(preset, up=0.0, dn=0.0, vctrl=vctrl, vz=vctrl)
+    return [f".ic v({node})={value:.6f}" for node, value in held.items()]
+
+
+def start_up_deck(point, place, vctrl, preset=None, control=(), max_step=SWEEP_STEP):
+    """The pump circuit with both clocks low, from power-up or from the preset node voltages, every node voltage
+    written near the end."""
+    if preset is None:
+        stop, start, uic = START_UP, [SUPPLIES, PFD_CLEAR, f".ic v(VCTRL)={vctrl:.6f} v(VZ)={vctrl:.6f} "
+                                                           f"v(xcp.DMP)={vctrl:.6f}"], " uic"
+    else:
+        stop, start, uic = SETTLE, [STEADY_SUPPLIES, *preset_lines(vctrl, preset)], ""
+    lines = [f"* pfdcp start-up at {point.name}, VCTRL preset to {vctrl:.4f} V",
+             *pump_circuit(point, place, np.zeros(0), np.zeros(0)), *start,
+             ".control", *control, "set wr_singlescale", "set wr_vecnames",
+             f"tran 1p {stop:.6e} {stop - STATE_SPAN:.6e} {max_step:g}{uic}", "wrdata state.txt all",
+             "echo run_complete", ".endc", ".end"]
+    return "\n".join(lines), np.zeros(0), stop
+
+
+def pump_deck(point, place, offsets, vctrl, preset, control=(), max_step=MAX_STEP):
+    """Detector, pump and filter from the preset node voltages, one reference period for each feedback offset.
+    Lines in control run before the transient."""
+    rises = PRESET_WAIT + REF_PERIOD * np.arange(len(offsets))
     stop = rises[-1] + REF_PERIOD - LEAD + 10e-12
-    lines = [f"* pfdcp at {point.name}, VCTRL preset to {vctrl:.4f} V",
-             spicerun.includes(point, place, parts.blocks("pfd", "cp")),
-             DRIVER, LOAD, OPTIONS, SUPPLIES,
-             clock_source("ref", "REF", rises, REF_PERIOD / 2, vdd),
-             clock_source("fb", "FB", rises + np.asarray(offsets), FB_WIDTH, vdd),
-             "xpfd REF FB UP UPB DN DNB WIDE 0 VDD 0 pfd",
-             "xwide WIDE WIDEB VDD 0 bench_load",
-             *analog_lines(parts), PFD_CLEAR, f".ic v(VCTRL)={vctrl:.6f} v(VZ)={vctrl:.6f} v(xcp.DMP)={vctrl:.6f}"]
+    lines = [f"* pfdcp at {point.name}, VCTRL preset to {vctrl:.4f} V", *pump_circuit(point, place, rises, offsets),
+             STEADY_SUPPLIES, *preset_lines(vctrl, preset)]
     saved = "v(REF) v(FB) v(UP) v(DN) v(VCTRL) v(NBIAS) v(xcp.DMP) i(vmeter) i(vdd)"
     lines += [".control", *control, "set wr_singlescale", "set wr_vecnames", f"save {saved}",
-              f"tran 1p {stop:.6e} 0 {max_step:g} uic", f"wrdata waves.txt {saved}", "echo run_complete",
+              f"tran 1p {stop:.6e} 0 {max_step:g}", f"wrdata waves.txt {saved}", "echo run_complete",
               ".endc", ".end"]
     return "\n".join(lines), rises, stop
 
 
-def transient(deck, folder):
+def transient(deck, folder, first_step=MAX_STEP):
     """Run the deck that deck(max_step) writes. The step can collapse at a clock edge after a quiet stretch, so
     a run that loses it is repeated once with a shorter maximum step."""
-    for max_step in (MAX_STEP, RETRY_STEP):
+    for max_step in (first_step, RETRY_STEP):
         text, rises, stop = deck(max_step)
         try:
             spicerun.run(text, folder, "run")
@@ -175,34 +153,56 @@ def transient(deck, folder):
             print(f"note: {folder.name}: step lost at {max_step:g} s, run again at {RETRY_STEP:g} s", file=sys.stderr)
 
 
-def run_offsets(point, place, name, offsets, vctrl, parts, control=()):
+def start_up(point, place, vctrl, label, preset=None, control=()):
+    """Every node voltage of the pump circuit with the clocks low, by node name: once the bias has started from
+    power-up, or once the circuit has settled from the preset. Device-internal nodes and branch currents are
+    left out."""
+    folder = place / (f"start_{label}" if preset is None else f"settle_{label}")
+    folder.mkdir(exist_ok=True)
+    _, stop = transient(lambda step: start_up_deck(point, folder, vctrl, preset, control, step), folder, SWEEP_STEP)
+    table = spicerun.waves(folder / "state.txt", until=stop)
+    time = table["time"]
+    for node in ("nbias", "xcp.dmp", "vctrl", "holdup", "holddn"):
+        if node not in table:
+            raise spicerun.SimulationError(f"{folder.name}: no voltage of {node}")
+    for node in ("nbias", "xcp.dmp"):
+        if abs(table[node][-1] - table[node][0]) > SETTLED * (time[-1] - time[0]) / 1e-9:
+            raise spicerun.SimulationError(f"{folder.name}: {node} still moves at {stop * 1e9:g} ns, "
+                                           f"{table[node][-1]:.4f} V with VCTRL at {vctrl:.4f} V")
+    for node in ("holdup", "holddn"):
+        if table[node][-1] > point.vdd / 2:
+            raise spicerun.SimulationError(f"{folder.name}: {node.upper()} is set with VCTRL at {vctrl:.4f} V")
+    return {node: float(values[-1]) for node, values in table.items() if node != "time" and "#" not in node}
+
+
+def run_offsets(point, place, name, offsets, vctrl, preset, control=(), first_step=MAX_STEP):
     """One transient: per period the measured REF-to-FB offset and the charge into the filter, and the waves."""
     folder = place / name
     folder.mkdir(exist_ok=True)
-    rises, stop = transient(lambda step: pump_deck(point, folder, offsets, vctrl, parts, control, step), folder)
+    rises, stop = transient(lambda step: pump_deck(point, folder, offsets, vctrl, preset, control, step), folder,
+                            first_step)
     table = spicerun.waves(folder / "waves.txt", until=stop)
     time = table["time"]
     ref = edges.crossings(time, table["v(ref)"], point.vdd / 2)
     fb = edges.crossings(time, table["v(fb)"], point.vdd / 2)
     if ref.size != len(offsets) or fb.size != len(offsets):
         raise spicerun.SimulationError(f"{name}: {ref.size} REF and {fb.size} FB edges for {len(offsets)} periods")
+    bounds = np.concatenate((rises - LEAD, [rises[-1] + REF_PERIOD - LEAD]))
     for node in ("v(nbias)", "v(xcp.dmp)"):
-        drift = np.interp(rises[0], time, table[node]) - np.interp(rises[0] - 1e-9, time, table[node])
+        drift = (np.interp(bounds[0], time, table[node]) - table[node][0]) / (bounds[0] / 1e-9)
         if abs(drift) > SETTLED:
             raise spicerun.SimulationError(f"{name}: {node} still moves by {drift * 1e3:.2f} mV/ns at the first edge")
-    bounds = np.concatenate((rises - LEAD, [rises[-1] + REF_PERIOD - LEAD]))
     charge = pumpmeasure.charges(time, table["i(vmeter)"], bounds)
     return fb - ref, charge, table, bounds
 
 
-def static_point(point, place, vctrl, parts, label, control=()):
-    """Zero-charge offset at one VCTRL preset: two offsets that bracket the usual zero, then two periods at the
-    zero so found, whose second gives the ripple."""
-    offsets, charges, _, _ = run_offsets(point, place, f"sweep_{label}", SWEEP, vctrl, parts, control)
+def static_point(point, place, vctrl, label, preset, control=()):
+    """Zero-charge offset at one VCTRL preset: two offsets that bracket the usual zero, then one period at the
+    zero so found, which gives the ripple. The sweep only aims the second run, so it takes a longer step."""
+    offsets, charges, _, _ = run_offsets(point, place, f"sweep_{label}", SWEEP, vctrl, preset, control, SWEEP_STEP)
     guess = pumpmeasure.secant_zero(offsets, charges)
 
-    measured, charge, table, bounds = run_offsets(point, place, f"zero_{label}", [guess] * ZERO_PERIODS, vctrl,
-                                                  parts, control)
+    measured, charge, table, bounds = run_offsets(point, place, f"zero_{label}", [guess], vctrl, preset, control)
     offsets, charges = [*offsets, measured[-1]], [*charges, charge[-1]]
     try:
         zero = pumpmeasure.zero_offset(offsets, charges)
@@ -221,13 +221,13 @@ def static_point(point, place, vctrl, parts, label, control=()):
     return dict(zero=zero, ripple=ripple, up=up[0], dn=dn[0], power=power)
 
 
-def trim_deck(point, place, parts):
+def trim_deck(point, place):
     """Operating points of bias and pump alone: Icp at the codes that set one bit each, at code 31 as a check,
     and at both ends of the VCTRL window with 50 mV margin at TRIM = 16."""
     vdd = point.vdd
     steer = {"up": (vdd, 0, 0, vdd), "dn": (0, vdd, vdd, 0)}
-    lines = [f"* pump current at {point.name}", spicerun.includes(point, place, ["cp", *(["bias"] if parts.bias else [])]),
-             OPTIONS, "vdd VDD 0 {vdd}", "vbench VDDB 0 {vdd}", *parts.bias_lines(),
+    lines = [f"* pump current at {point.name}", spicerun.includes(point, place, ["cp", "bias"]),
+             OPTIONS, "vdd VDD 0 {vdd}", BIAS,
              "vup UP 0 0", "vupb UPB 0 {vdd}", "vdn DN 0 0", "vdnb DNB 0 {vdd}",
              *(f"vtrim{bit} TRIM{bit} 0 0" for bit in (4, 3, 2, 1, 0)),
              "vctrl VCTRL 0 {vdd/2}",
@@ -250,12 +250,12 @@ def trim_deck(point, place, parts):
     return "\n".join(lines)
 
 
-def trim_figures(point, place, parts):
+def trim_figures(point, place):
     """Icp at TRIM = 16, the largest step between codes and the droop of either side at the window ends.
     Every code is built from the single-bit currents, since the units add, and code 31 must agree within 1%."""
     folder = place / "trim"
     folder.mkdir(exist_ok=True)
-    log = spicerun.run(trim_deck(point, folder, parts), folder, "trim")
+    log = spicerun.run(trim_deck(point, folder), folder, "trim")
     currents = {}
     for side in ("up", "dn"):
         found = {code: spicerun.measured(log, f"icp_{side}_{code}") for code in MEASURED_CODES}
@@ -281,14 +281,14 @@ def trim_figures(point, place, parts):
 def wide_deck(point, place, offsets, max_step=MAX_STEP):
     """The detector alone, the feedback lag stepped once a period and WIDE cleared between periods."""
     vdd = point.vdd
-    rises = FIRST_EDGE + REF_PERIOD * np.arange(offsets.size)
+    rises = START_UP + REF_PERIOD * np.arange(offsets.size)
     stop = rises[-1] + REF_PERIOD
     clear = rises + REF_PERIOD / 2
     lines = [f"* pfd WIDE window at {point.name}", spicerun.includes(point, place, ["pfd"]), DRIVER, LOAD, OPTIONS,
              SUPPLIES,
              clock_source("ref", "REF", rises, REF_PERIOD / 2, vdd),
              clock_source("fb", "FB", rises + offsets, FB_WIDTH, vdd),
-             clock_source("clr", "WCLR", np.concatenate(([FIRST_EDGE / 2], clear)), 400e-12, vdd),
+             clock_source("clr", "WCLR", np.concatenate(([START_UP / 2], clear)), 400e-12, vdd),
              "xpfd REF FB UP UPB DN DNB WIDE WCLR VDD 0 pfd", PFD_CLEAR,
              "xwide WIDE WIDEB VDD 0 bench_load",
              *(f"xload{name} {name} {name}L VDD 0 bench_load" for name in ("UP", "UPB", "DN", "DNB")),
@@ -327,21 +327,17 @@ def wide_window(point, place):
     return (widths[first - 1] + widths[first]) / 2
 
 
-def ring_frequency(point, place, band, vctrl, parts, prescaler):
+def ring_frequency(point, place, band, vctrl):
     """Steady CK frequency of the ring with VCTRL held through the filter resistor, loaded by the prescaler."""
     folder = place / f"ring_b{band}_{vctrl:.4f}"
     folder.mkdir(exist_ok=True)
     bits = " ".join("VDD" if (band >> bit) & 1 else "0" for bit in (3, 2, 1, 0))
     stop = 4e-9
-    blocks = ["vco", *(["prescaler"] if prescaler else []), *(["bias"] if parts.bias else [])]
-    lines = [f"* ring at {point.name}, band {band}", spicerun.includes(point, folder, blocks), LOAD, OPTIONS,
-             "vdd VDD 0 {vdd}", "vbench VDDB 0 {vdd}", *parts.bias_lines(),
+    lines = [f"* ring at {point.name}, band {band}", spicerun.includes(point, folder, ["vco", "prescaler", "bias"]),
+             LOAD, OPTIONS, "vdd VDD 0 {vdd}", BIAS,
              f"vctrl VCTRL_in 0 {vctrl:.6f}", "rctrl VCTRL_in VCTRL {3k*rscale}",
-             f"xvco VCTRL {bits} VDD NBIAS CK CKB VDD 0 vco"]
-    if prescaler:
-        lines += ["xpsc CK CKB 0 FP VDD 0 prescaler", "xfp FP FPB VDD 0 bench_load"]
-    else:
-        lines += ["xck CK CKL VDD 0 bench_load", "xckb CKB CKBL VDD 0 bench_load"]
+             f"xvco VCTRL {bits} VDD NBIAS CK CKB VDD 0 vco", "xpsc CK CKB 0 FP VDD 0 prescaler",
+             "xfp FP FPB VDD 0 bench_load"]
 
     # a ring has no operating point to start from
     lines += [".control", "set wr_singlescale", "set wr_vecnames", "save v(CK)",
@@ -355,16 +351,15 @@ def ring_frequency(point, place, band, vctrl, parts, prescaler):
     return 1 / edges.period(rises)
 
 
-def ring_gain(point, place, parts):
+def ring_gain(point, place):
     """Kvco at 6 GHz: the band whose VMID frequency lies nearest 6 GHz, then two VCTRL values in it. The search
     starts from band 8 and the nominal band step."""
     vmid = point.vdd / 2
-    prescaler = usable("prescaler")
     measured = {}
 
     def frequency(band, vctrl=vmid):
         if (band, vctrl) not in measured:
-            measured[band, vctrl] = ring_frequency(point, place, band, vctrl, parts, prescaler)
+            measured[band, vctrl] = ring_frequency(point, place, band, vctrl)
         return measured[band, vctrl]
 
     band = int(np.clip(round(8 + np.log(TARGET_HZ / frequency(8)) / np.log(1 + BAND_STEP)), 0, 15))
@@ -381,31 +376,20 @@ def ring_gain(point, place, parts):
     return (high - low) / (2 * KVCO_STEP)
 
 
-def gain(point, place, parts):
-    """Ring gain in Hz/V, and whether it came from the vco block."""
-    if usable("vco"):
-        return ring_gain(point, place, parts), True
-    print("note: Kvco taken as 0.6 of 6 GHz per volt and not printed", file=sys.stderr)
-    return KVCO_FALLBACK, False
-
-
 def main():
     point = spicerun.corner()
     place = spicerun.folder("pfdcp", point)
-    parts = Parts.found()
-    kvco, simulated = gain(point, place, parts)
-    if simulated:
-        spicerun.figure("kvco_ghz_per_v", kvco / 1e9)
+    kvco = ring_gain(point, place)
+    spicerun.figure("kvco_ghz_per_v", kvco / 1e9)
 
     results = []
-    for step in VCTRL_STEPS:
-        label = f"{step * 1000:+.0f}mV"
-        found = static_point(point, place, point.vdd / 2 + step, parts, label)
+    for label, vctrl in points(point.vdd).items():
+        found = static_point(point, place, vctrl, label, start_up(point, place, vctrl, label))
         results.append(found)
-        print(f"note: VMID{label}: zero at {found['zero'] * 1e12:.2f} ps, ripple {found['ripple'] * 1e6:.2f} uV, "
+        print(f"note: {label}: zero at {found['zero'] * 1e12:.2f} ps, ripple {found['ripple'] * 1e6:.2f} uV, "
               f"UP {found['up'] * 1e12:.1f} ps, DN {found['dn'] * 1e12:.1f} ps", file=sys.stderr)
 
-    icp, step, droop = trim_figures(point, place, parts)
+    icp, step, droop = trim_figures(point, place)
     window = wide_window(point, place)
 
     spicerun.figure("static_phase_ps", abs(pumpmeasure.worst_magnitude([r["zero"] for r in results])) * 1e12)

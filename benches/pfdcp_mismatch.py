@@ -1,7 +1,9 @@
 """Detector and pump bench with a threshold offset drawn for every device."""
 
+import concurrent.futures
 import pathlib
 import sys
+import zlib
 
 import numpy as np
 
@@ -10,8 +12,9 @@ import pfdcp
 import pumpmeasure
 import spicerun
 
-SEEDS = tuple(range(1, 11))
-TOP = {"xpfd": "pfd", "xcp": "cp"}
+SEEDS = tuple(range(1, 21))
+TOP = {"xpfd": "pfd", "xcp": "cp", "xlpf": "lpf", "xbias": "bias"}
+WORKERS = 2
 
 
 def subcircuits(paths):
@@ -55,37 +58,84 @@ def devices(paths, top):
 
 
 def offsets(names, seed, sigma):
-    """alter lines that give each device a threshold offset from a Gaussian of the seed."""
-    draw = np.random.default_rng(seed).normal(0.0, sigma, len(names))
-    return [f"alter @{name}[delvtrand] = {value:.6e}" for name, value in zip(names, draw)]
+    """alter lines that give each device a threshold offset from a Gaussian of the seed. Each top-level block
+    draws from its own stream, so that a change of one block leaves the offsets of the others as they were."""
+    blocks = {}
+    for name in names:
+        blocks.setdefault(name.split(".")[1], []).append(name)
+    lines = []
+    for block, members in blocks.items():
+        draw = np.random.default_rng([seed, zlib.crc32(block.encode())]).normal(0.0, sigma, len(members))
+        lines += [f"alter @{name}[delvtrand] = {value:.6e}" for name, value in zip(members, draw)]
+    return lines
+
+
+def worst(figures, key):
+    """The seed and point whose figure has the largest key, with that figure."""
+    if not figures:
+        raise edges.MeasureError("no seed gave a figure")
+    return max(figures.items(), key=lambda item: key(item[1]))
+
+
+def run_seed(point, place, names, seed, sigma, presets):
+    """Zero-charge offset and ripple of one seed at every VCTRL point, each settled from the matched circuit's
+    node voltages there. Every point is tried before a failure is raised."""
+    folder = place / f"seed{seed}"
+    folder.mkdir(exist_ok=True)
+    control = offsets(names, seed, sigma)
+    found, errors = {}, []
+    for label, vctrl in pfdcp.points(point.vdd).items():
+        try:
+            settled = pfdcp.start_up(point, folder, vctrl, label, presets[label], control)
+            result = pfdcp.static_point(point, folder, vctrl, label, settled, control)
+        except (spicerun.SimulationError, edges.MeasureError) as error:
+            errors.append(f"{label}: {error}")
+            continue
+        found[seed, label] = result["zero"], result["ripple"]
+    if errors:
+        raise spicerun.SimulationError("; ".join(errors))
+    return found
 
 
 def main():
     point = spicerun.corner()
     place = spicerun.folder("pfdcp_mismatch", point)
-    sigma = point.params.get("sigma_vt", 0.015)
-    parts = pfdcp.Parts.found()
+    if "sigma_vt" not in point.params:
+        raise spicerun.SimulationError("the corner gives no sigma_vt")
+    sigma = point.params["sigma_vt"]
     paths = [*spicerun.netlist(), *(spicerun.ROOT / "blocks" / f"{block}.sp" for block in TOP.values())]
     names = devices(paths, TOP)
     print(f"note: {len(names)} devices drawn with sigma {sigma * 1000:g} mV", file=sys.stderr)
 
-    kvco, _ = pfdcp.gain(point, place, parts)
+    # each seed works in its own folder, the ring gain and the start-up runs in the bench's
+    with concurrent.futures.ProcessPoolExecutor(WORKERS) as pool:
+        gain = pool.submit(pfdcp.ring_gain, point, place)
+        starts = {label: pool.submit(pfdcp.start_up, point, place, vctrl, label)
+                  for label, vctrl in pfdcp.points(point.vdd).items()}
+        presets = {label: job.result() for label, job in starts.items()}
+        jobs = [pool.submit(run_seed, point, place, names, seed, sigma, presets) for seed in SEEDS]
+        found, failed = {}, []
+        for seed, job in zip(SEEDS, jobs):
+            try:
+                found.update(job.result())
+            except (spicerun.SimulationError, edges.MeasureError) as error:
+                failed.append(seed)
+                print(f"note: seed {seed} failed: {error}", file=sys.stderr)
+        for (seed, label), (zero, ripple) in sorted(found.items()):
+            print(f"note: seed {seed} {label}: zero at {zero * 1e12:.2f} ps, ripple {ripple * 1e6:.2f} uV",
+                  file=sys.stderr)
+        kvco = gain.result()
 
-    zeros, spurs = [], []
-    for seed in SEEDS:
-        folder = place / f"seed{seed}"
-        folder.mkdir(exist_ok=True)
-        control = offsets(names, seed, sigma)
-        for step in pfdcp.VCTRL_STEPS:
-            label = f"{step * 1000:+.0f}mV"
-            found = pfdcp.static_point(point, folder, point.vdd / 2 + step, parts, label, control)
-            zeros.append(found["zero"])
-            spurs.append(pumpmeasure.spur_dbc(found["ripple"], kvco, 1 / pfdcp.REF_PERIOD))
-            print(f"note: seed {seed} VMID{label}: zero at {found['zero'] * 1e12:.2f} ps, "
-                  f"spur {spurs[-1]:.1f} dBc", file=sys.stderr)
-
-    spicerun.figure("static_phase_ps", abs(pumpmeasure.worst_magnitude(zeros)) * 1e12)
-    spicerun.figure("spur_dbc", max(spurs))
+    if failed:
+        raise spicerun.SimulationError(f"{len(failed)} of {len(SEEDS)} seeds failed: {', '.join(map(str, failed))}")
+    figures = {key: (zero, pumpmeasure.spur_dbc(ripple, kvco, 1 / pfdcp.REF_PERIOD))
+               for key, (zero, ripple) in found.items()}
+    (seed, label), (zero, _) = worst(figures, lambda figure: abs(figure[0]))
+    print(f"note: worst static phase at seed {seed} {label}", file=sys.stderr)
+    spicerun.figure("static_phase_ps", abs(zero) * 1e12)
+    (seed, label), (_, spur) = worst(figures, lambda figure: figure[1])
+    print(f"note: worst spur at seed {seed} {label}", file=sys.stderr)
+    spicerun.figure("spur_dbc", spur)
     spicerun.figure("seeds", len(SEEDS))
     spicerun.figure("sigma_mv", sigma * 1000)
 

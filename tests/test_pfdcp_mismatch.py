@@ -1,6 +1,7 @@
 import numpy as np
 import pytest
 
+import edges
 import pfdcp_mismatch
 import spicerun
 
@@ -50,3 +51,44 @@ def test_offsets_repeat_for_a_seed_and_follow_sigma():
     values = np.array([float(line.split("=")[-1]) for line in first])
     assert np.std(values) == pytest.approx(0.015, rel=0.05)
     assert first[0].startswith("alter @n.x0.n1[delvtrand] = ")
+
+
+def test_walk_reaches_every_block_of_the_bench(tmp_path):
+    cells = tmp_path / "cells.spice"
+    cells.write_text(CELLS)
+    blocks = tmp_path / "blocks.sp"
+    blocks.write_text("".join(f".subckt {cell} A B VDD VSS\nxin A B VDD VSS pair\n.ends {cell}\n"
+                              for cell in pfdcp_mismatch.TOP.values()))
+    names = pfdcp_mismatch.devices([cells, blocks], pfdcp_mismatch.TOP)
+    assert len(names) == 2 * len(pfdcp_mismatch.TOP)
+    assert {name.split(".")[1] for name in names} == {"xpfd", "xcp", "xlpf", "xbias"}
+
+
+def test_continuation_lines_and_comments(tmp_path):
+    path = tmp_path / "wrap.spice"
+    path.write_text("* pair\n.subckt wrap A VDD VSS\n* N9 A A VSS VSS nmos_rvt\nN1 A A\n+ VSS VSS nmos_rvt l=20n nfin=1\n"
+                    ".ends\n")
+    assert pfdcp_mismatch.subcircuits([path])["wrap"] == (["n1"], [])
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_worst_static_phase_in_both_orders(order):
+    figures = {(1, "vmid"): (3e-12, -80.0), (2, "vlo+20mV"): (-9e-12, -70.0), (3, "vhi-20mV"): (6e-12, -60.0)}
+    figures = dict(list(figures.items())[::order])
+    key, (zero, _) = pfdcp_mismatch.worst(figures, lambda figure: abs(figure[0]))
+    assert key == (2, "vlo+20mV") and zero == -9e-12
+    key, (_, spur) = pfdcp_mismatch.worst(figures, lambda figure: figure[1])
+    assert key == (3, "vhi-20mV") and spur == -60.0
+
+
+def test_worst_of_nothing_fails():
+    with pytest.raises(edges.MeasureError):
+        pfdcp_mismatch.worst({}, abs)
+
+
+def test_a_block_keeps_its_offsets_when_another_block_changes():
+    first = [f"n.xcp.x{index}.n1" for index in range(5)] + [f"n.xbias.x{index}.n1" for index in range(3)]
+    second = [f"n.xcp.x{index}.n1" for index in range(9)] + [f"n.xbias.x{index}.n1" for index in range(3)]
+    before, after = pfdcp_mismatch.offsets(first, 5, 0.015), pfdcp_mismatch.offsets(second, 5, 0.015)
+    assert before[-3:] == after[-3:]
+    assert before[:5] == after[:5]
