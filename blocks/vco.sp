@@ -2,8 +2,9 @@
 
 .subckt vco VCTRL BAND3 BAND2 BAND1 BAND0 EN NBIAS CK CKB VDD VSS
 
-* NBIAS is left unconnected on purpose. The ring current comes from VCTRL and VDD alone,
-* because a share from the V/R bias would follow rscale and widen the span the bands must cover.
+* NBIAS is left unconnected. The V-I converter makes its own current, VCTRL over a resistor plus a
+* floor from a diode near its zero temperature coefficient, so that a band keeps its frequency at each
+* ladder tap over supply and temperature.
 
 * bias and band code
 xvi VCTRL EN PB NB VDD VSS vco_vi

@@ -26,37 +26,37 @@ C {devices/ipin.sym} -300 920 0 0 {name=p19 lab=T1}
 C {devices/opin.sym} -300 960 0 0 {name=p20 lab=OUT}
 C {devices/iopin.sym} -300 1000 0 0 {name=p21 lab=VDD}
 C {devices/iopin.sym} -300 1040 0 0 {name=p22 lab=VSS}
-C {devices/pfet.sym} 0 200 0 0 {name=N1 model=pmos_rvt l=52n nfin=112}
+C {devices/pfet.sym} 0 200 0 0 {name=N1 model=pmos_rvt l=52n nfin=1}
 C {devices/lab_pin.sym} 20 230 0 1 {name=l1 lab=OUT}
 C {devices/lab_pin.sym} -20 200 0 0 {name=l2 lab=IN}
 C {devices/lab_pin.sym} 20 170 0 1 {name=l3 lab=VDD}
 C {devices/lab_pin.sym} 20 200 0 1 {name=l4 lab=VDD}
-C {devices/nfet.sym} 420 200 0 0 {name=N2 model=nmos_rvt l=52n nfin=34}
+C {devices/nfet.sym} 420 200 0 0 {name=N2 model=nmos_rvt l=52n nfin=2}
 C {devices/lab_pin.sym} 440 170 0 1 {name=l5 lab=OUT}
 C {devices/lab_pin.sym} 400 200 0 0 {name=l6 lab=IN}
 C {devices/lab_pin.sym} 440 230 0 1 {name=l7 lab=sa}
 C {devices/lab_pin.sym} 440 200 0 1 {name=l8 lab=VSS}
-C {devices/nfet.sym} 840 200 0 0 {name=N3 model=nmos_rvt l=52n nfin=68}
+C {devices/nfet.sym} 840 200 0 0 {name=N3 model=nmos_rvt l=52n nfin=2}
 C {devices/lab_pin.sym} 860 170 0 1 {name=l9 lab=sa}
 C {devices/lab_pin.sym} 820 200 0 0 {name=l10 lab=EN}
 C {devices/lab_pin.sym} 860 230 0 1 {name=l11 lab=VSS}
 C {devices/lab_pin.sym} 860 200 0 1 {name=l12 lab=VSS}
-C {devices/pfet.sym} 1260 200 0 0 {name=N4 model=pmos_rvt l=52n nfin=126}
+C {devices/pfet.sym} 1260 200 0 0 {name=N4 model=pmos_rvt l=52n nfin=320}
 C {devices/lab_pin.sym} 1280 230 0 1 {name=l13 lab=sp}
 C {devices/lab_pin.sym} 1240 200 0 0 {name=l14 lab=PB}
 C {devices/lab_pin.sym} 1280 170 0 1 {name=l15 lab=VDD}
 C {devices/lab_pin.sym} 1280 200 0 1 {name=l16 lab=VDD}
-C {devices/pfet.sym} 1680 200 0 0 {name=N5 model=pmos_rvt l=52n nfin=126}
+C {devices/pfet.sym} 1680 200 0 0 {name=N5 model=pmos_lvt l=20n nfin=96}
 C {devices/lab_pin.sym} 1700 230 0 1 {name=l17 lab=OUT}
 C {devices/lab_pin.sym} 1660 200 0 0 {name=l18 lab=IN}
 C {devices/lab_pin.sym} 1700 170 0 1 {name=l19 lab=sp}
 C {devices/lab_pin.sym} 1700 200 0 1 {name=l20 lab=VDD}
-C {devices/nfet.sym} 2100 200 0 0 {name=N6 model=nmos_rvt l=52n nfin=31}
+C {devices/nfet.sym} 2100 200 0 0 {name=N6 model=nmos_lvt l=20n nfin=48}
 C {devices/lab_pin.sym} 2120 170 0 1 {name=l21 lab=OUT}
 C {devices/lab_pin.sym} 2080 200 0 0 {name=l22 lab=IN}
 C {devices/lab_pin.sym} 2120 230 0 1 {name=l23 lab=sn}
 C {devices/lab_pin.sym} 2120 200 0 1 {name=l24 lab=VSS}
-C {devices/nfet.sym} 0 420 0 0 {name=N7 model=nmos_rvt l=52n nfin=31}
+C {devices/nfet.sym} 0 420 0 0 {name=N7 model=nmos_rvt l=52n nfin=640}
 C {devices/lab_pin.sym} 20 390 0 1 {name=l25 lab=sn}
 C {devices/lab_pin.sym} -20 420 0 0 {name=l26 lab=NB}
 C {devices/lab_pin.sym} 20 450 0 1 {name=l27 lab=VSS}
@@ -243,13 +243,17 @@ C {devices/lab_pin.sym} 420 2210 0 1 {name=l158 lab=VSS}
 C {devices/capa.sym} 840 2180 0 0 {name=C34 value="\{0.15f*wire\}"}
 C {devices/lab_pin.sym} 840 2150 0 1 {name=l159 lab=m15}
 C {devices/lab_pin.sym} 840 2210 0 1 {name=l160 lab=VSS}
-T {fixed inverter, sets each band's floor at VLO} -60 250 0 0 0.18 0.18 {}
-T {fixed inverter, sized with N3 for equal rise and fall} 360 250 0 0 0.18 0.18 {}
-T {opens the fixed pull-down while EN is low} 780 250 0 0 0.18 0.18 {}
-T {starving source, follows VCTRL through PB} 1200 250 0 0 0.18 0.18 {}
-T {starved inverter PMOS, as wide as its source} 1620 250 0 0 0.18 0.18 {}
-T {starved inverter NMOS, as wide as its sink} 2040 250 0 0 0.18 0.18 {}
-T {starving sink, follows VCTRL through NB} -60 470 0 0 0.18 0.18 {}
+C {devices/capa.sym} 1260 2180 0 0 {name=C35 value="\{12f*cscale\}"}
+C {devices/lab_pin.sym} 1260 2150 0 1 {name=l161 lab=OUT}
+C {devices/lab_pin.sym} 1260 2210 0 1 {name=l162 lab=VSS}
+T {fixed load, sets the fastest band and the spacing of the bands} 1200 2230 0 0 0.18 0.18 {}
+T {keeper, holds the stage level while the ring is disabled} -60 250 0 0 0.18 0.18 {}
+T {keeper, weak so that the starved current sets the delay} 360 250 0 0 0.18 0.18 {}
+T {opens the keeper pull-down while EN is low} 780 250 0 0 0.18 0.18 {}
+T {starving source, 5 times the PB diode, wide enough to stay saturated} 1200 250 0 0 0.18 0.18 {}
+T {switch at minimum length and lvt, so that the starving source and not the switch sets the delay} 1620 250 0 0 0.18 0.18 {}
+T {switch at minimum length and lvt} 2040 250 0 0 0.18 0.18 {}
+T {starving sink, 5 times the NB diode; an NMOS fin carries about half a PMOS fin} -60 470 0 0 0.18 0.18 {}
 T {holds OUT high while EN is low, small to load OUT little} 360 470 0 0 0.18 0.18 {}
 T {segment 1, on while BAND is below 1} 780 470 0 0 0.18 0.18 {}
 T {8 fins keep 2 pi f Ron C1 near 0.1 in band 0} 1200 470 0 0 0.18 0.18 {}
@@ -281,5 +285,5 @@ T {segment 14, on while BAND is below 14} 1620 1350 0 0 0.18 0.18 {}
 T {8 fins keep 2 pi f Ron C14 near 0.1 in band 13} 2040 1350 0 0 0.18 0.18 {}
 T {segment 15, on while BAND is below 15} -60 1570 0 0 0.18 0.18 {}
 T {8 fins keep 2 pi f Ron C15 near 0.1 in band 14} 360 1570 0 0 0.18 0.18 {}
-T {segment values give equal steps of 8.45% at tt, BAND = 15 has none on} -300 70 0 0 0.22 0.22 {}
-T {ring devices at l = 52n for flicker noise, which also sets the fastest band near 9.5 GHz at tt} -300 40 0 0 0.22 0.22 {}
+T {with the fixed load the steps run from about 9% in the slow bands to 12% in the fast ones at tt, BAND = 15 has none on} -300 70 0 0 0.22 0.22 {}
+T {starving devices at l = 52n for flicker noise, switches at 20n for speed} -300 40 0 0 0.22 0.22 {}
