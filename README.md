@@ -36,6 +36,17 @@ Each figure comes from the schematic (no layout exists) and names its bench and 
 | static_phase | at most 20 ps | 2.1 ps | pfdcp bench, tt, schematic |
 | ref_spur | at most -35 dBc | -78.8 dBc | pfdcp bench, tt, schematic |
 | output_pulse | at least 70 ps | 82.6 ps | output bench, tt, schematic |
+| lock_typical, lock_corners | at least 20 locked cycles | 33 cycles | loop bench settling run, tt, schematic with behavioural ring and divider |
+| lock_start | at least 100 ps | 154 ps | loop bench settling run, tt |
+| power | at most 20 mW | 0.71 mW | loop bench transistor run in lock, tt, schematic |
+| lock_run_count (own row) | 0 miscounted periods | 0 of 10 | loop bench transistor run near lock, tt, schematic |
+| lock_run_correction (own row) | at least 50% | 92% of a 28 ps start error | loop bench transistor run near lock, tt, schematic |
+
+The loop bench first measures the transistor ring with its real loads at the corner, chooses the band and VCTRL for 6.0 GHz (band 11, 0.325 V at tt), and then makes two runs side by side. The settling run keeps bias, detector, pump and filter as transistors and replaces the ring and divider by a phase integrator fitted to the measured tuning curve; it starts about 150 ps from lock and runs 64 reference cycles. The transistor run is the whole IP, started 30 ps from lock, for ten reference cycles; it checks that every FDIV period holds exactly 24 ring cycles and that the loop removes the error. The whole transistor loop simulates at about 18 s a nanosecond on one core here, so a settling run on transistors alone takes over an hour a corner and is kept as `make loop-full`. At tt the loop bench takes about 18 minutes.
+
+![Loop at tt](doc/plots/lock_tt.png) ![Ring bands at tt](doc/plots/tuning_tt.png)
+
+The plots are written by `tools/plots.py` from the run folders of the ring bench (tt, 0 °C) and the loop bench (tt).
 
 ## Set-up
 
