@@ -2,7 +2,7 @@
 
 .subckt cp UP UPB DN DNB HOLDUP HOLDDN DUMP TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 NBIAS VCTRL VDD VSS
 
-* source bias
+* source bias, 32 replicas so that UP matches DN by averaging
 xbias1 NBIAS PB VDD VSS cp_mirror
 xbias2 NBIAS PB VDD VSS cp_mirror
 xbias3 NBIAS PB VDD VSS cp_mirror
@@ -11,6 +11,30 @@ xbias5 NBIAS PB VDD VSS cp_mirror
 xbias6 NBIAS PB VDD VSS cp_mirror
 xbias7 NBIAS PB VDD VSS cp_mirror
 xbias8 NBIAS PB VDD VSS cp_mirror
+xbias9 NBIAS PB VDD VSS cp_mirror
+xbias10 NBIAS PB VDD VSS cp_mirror
+xbias11 NBIAS PB VDD VSS cp_mirror
+xbias12 NBIAS PB VDD VSS cp_mirror
+xbias13 NBIAS PB VDD VSS cp_mirror
+xbias14 NBIAS PB VDD VSS cp_mirror
+xbias15 NBIAS PB VDD VSS cp_mirror
+xbias16 NBIAS PB VDD VSS cp_mirror
+xbias17 NBIAS PB VDD VSS cp_mirror
+xbias18 NBIAS PB VDD VSS cp_mirror
+xbias19 NBIAS PB VDD VSS cp_mirror
+xbias20 NBIAS PB VDD VSS cp_mirror
+xbias21 NBIAS PB VDD VSS cp_mirror
+xbias22 NBIAS PB VDD VSS cp_mirror
+xbias23 NBIAS PB VDD VSS cp_mirror
+xbias24 NBIAS PB VDD VSS cp_mirror
+xbias25 NBIAS PB VDD VSS cp_mirror
+xbias26 NBIAS PB VDD VSS cp_mirror
+xbias27 NBIAS PB VDD VSS cp_mirror
+xbias28 NBIAS PB VDD VSS cp_mirror
+xbias29 NBIAS PB VDD VSS cp_mirror
+xbias30 NBIAS PB VDD VSS cp_mirror
+xbias31 NBIAS PB VDD VSS cp_mirror
+xbias32 NBIAS PB VDD VSS cp_mirror
 
 * trim selects
 xtrim4 TRIM4 NBIAS PB NG4 PG4 VDD VSS cp_trimbit
