@@ -13,6 +13,7 @@ FB_WIDTH = 600e-12
 EDGE = 30e-12
 START_UP = 24e-9
 SETTLE = 5e-9
+SETTLE_ROUNDS = 3
 PRESET_WAIT = 1e-9
 STATE_SPAN = 100e-12
 LEAD = 0.5e-9
@@ -155,24 +156,32 @@ def transient(deck, folder, first_step=MAX_STEP):
 
 def start_up(point, place, vctrl, label, preset=None, control=()):
     """Every node voltage of the pump circuit with the clocks low, by node name: once the bias has started from
-    power-up, or once the circuit has settled from the preset. Device-internal nodes and branch currents are
+    power-up, or once the circuit has settled from the preset. A slow dump amplifier at low bias can need
+    more than one settling run, each from the end of the last. Device-internal nodes and branch currents are
     left out."""
     folder = place / (f"start_{label}" if preset is None else f"settle_{label}")
     folder.mkdir(exist_ok=True)
-    _, stop = transient(lambda step: start_up_deck(point, folder, vctrl, preset, control, step), folder, SWEEP_STEP)
-    table = spicerun.waves(folder / "state.txt", until=stop)
-    time = table["time"]
-    for node in ("nbias", "xcp.dmp", "vctrl", "holdup", "holddn"):
-        if node not in table:
-            raise spicerun.SimulationError(f"{folder.name}: no voltage of {node}")
-    for node in ("nbias", "xcp.dmp"):
-        if abs(table[node][-1] - table[node][0]) > SETTLED * (time[-1] - time[0]) / 1e-9:
-            raise spicerun.SimulationError(f"{folder.name}: {node} still moves at {stop * 1e9:g} ns, "
-                                           f"{table[node][-1]:.4f} V with VCTRL at {vctrl:.4f} V")
+    for attempt in range(1 if preset is None else SETTLE_ROUNDS):
+        _, stop = transient(lambda step: start_up_deck(point, folder, vctrl, preset, control, step), folder,
+                            SWEEP_STEP)
+        table = spicerun.waves(folder / "state.txt", until=stop)
+        for node in ("nbias", "xcp.dmp", "vctrl", "holdup", "holddn"):
+            if node not in table:
+                raise spicerun.SimulationError(f"{folder.name}: no voltage of {node}")
+        time = table["time"]
+        moving = [node for node in ("nbias", "xcp.dmp")
+                  if abs(table[node][-1] - table[node][0]) > SETTLED * (time[-1] - time[0]) / 1e-9]
+        preset = {node: float(values[-1]) for node, values in table.items() if node != "time" and "#" not in node}
+        if not moving:
+            break
+    if moving:
+        node = moving[0]
+        raise spicerun.SimulationError(f"{folder.name}: {node} still moves after {attempt + 1} runs, "
+                                       f"{table[node][-1]:.4f} V with VCTRL at {vctrl:.4f} V")
     for node in ("holdup", "holddn"):
         if table[node][-1] > point.vdd / 2:
             raise spicerun.SimulationError(f"{folder.name}: {node.upper()} is set with VCTRL at {vctrl:.4f} V")
-    return {node: float(values[-1]) for node, values in table.items() if node != "time" and "#" not in node}
+    return preset
 
 
 def run_offsets(point, place, name, offsets, vctrl, preset, control=(), first_step=MAX_STEP):
