@@ -203,7 +203,8 @@ echo run_complete
 def enable_check(point, place, band):
     """Supply current and clock levels with EN low, and the delay from EN rising to the first CK rise."""
     name = f"enable_band{band:02d}"
-    rise, stop = 0.5e-9, 1.5e-9
+    # the V-I converter's amplifiers take a few nanoseconds to slew from off
+    rise, stop = 0.5e-9, 8e-9
     spicerun.run(deck(point, place, name, band, "VMID", 1 / 6e9, stop, enable_at=rise), place, name)
     table = spicerun.waves(place / f"{name}.txt", until=stop)
     time, vdd = table["time"], point.vdd

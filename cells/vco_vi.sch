@@ -54,190 +54,196 @@ C {devices/res.sym} 420 420 0 0 {name=R2 value="\{60k*rscale\}"}
 C {devices/lab_pin.sym} 420 390 0 1 {name=l27 lab=rb}
 C {devices/lab_pin.sym} 420 450 0 1 {name=l28 lab=vd}
 T {start-up, and a small ratiometric share against the ring's own supply slope} 360 470 0 0 0.18 0.18 {}
-C {devices/nfet.sym} 840 420 0 0 {name=N7 model=nmos_slvt l=52n nfin=16}
-C {devices/lab_pin.sym} 860 390 0 1 {name=l29 lab=da}
-C {devices/lab_pin.sym} 820 420 0 0 {name=l30 lab=sa}
-C {devices/lab_pin.sym} 860 450 0 1 {name=l31 lab=ta}
+C {devices/nfet.sym} 840 420 0 0 {name=N28 model=nmos_rvt l=20n nfin=1}
+C {devices/lab_pin.sym} 860 390 0 1 {name=l29 lab=vd}
+C {devices/lab_pin.sym} 820 420 0 0 {name=l30 lab=ENB}
+C {devices/lab_pin.sym} 860 450 0 1 {name=l31 lab=VSS}
 C {devices/lab_pin.sym} 860 420 0 1 {name=l32 lab=VSS}
-T {input pair in weak inversion, works from VLO at 0.665 V} 780 470 0 0 0.18 0.18 {}
-C {devices/nfet.sym} 1260 420 0 0 {name=N8 model=nmos_slvt l=52n nfin=16}
-C {devices/lab_pin.sym} 1280 390 0 1 {name=l33 lab=ga}
-C {devices/lab_pin.sym} 1240 420 0 0 {name=l34 lab=VCTRL}
+T {holds the floor diode off while EN is low, so that the disabled state has one solution} 780 470 0 0 0.18 0.18 {}
+C {devices/nfet.sym} 1260 420 0 0 {name=N7 model=nmos_slvt l=52n nfin=16}
+C {devices/lab_pin.sym} 1280 390 0 1 {name=l33 lab=da}
+C {devices/lab_pin.sym} 1240 420 0 0 {name=l34 lab=sa}
 C {devices/lab_pin.sym} 1280 450 0 1 {name=l35 lab=ta}
 C {devices/lab_pin.sym} 1280 420 0 1 {name=l36 lab=VSS}
-T {input pair, VCTRL only sees a gate} 1200 470 0 0 0.18 0.18 {}
-C {devices/nfet.sym} 1680 420 0 0 {name=N9 model=nmos_slvt l=52n nfin=16}
-C {devices/lab_pin.sym} 1700 390 0 1 {name=l37 lab=ta}
-C {devices/lab_pin.sym} 1660 420 0 0 {name=l38 lab=tb}
-C {devices/lab_pin.sym} 1700 450 0 1 {name=l39 lab=VSS}
+T {input pair in weak inversion, works from VLO at 0.665 V} 1200 470 0 0 0.18 0.18 {}
+C {devices/nfet.sym} 1680 420 0 0 {name=N8 model=nmos_slvt l=52n nfin=16}
+C {devices/lab_pin.sym} 1700 390 0 1 {name=l37 lab=ga}
+C {devices/lab_pin.sym} 1660 420 0 0 {name=l38 lab=VCTRL}
+C {devices/lab_pin.sym} 1700 450 0 1 {name=l39 lab=ta}
 C {devices/lab_pin.sym} 1700 420 0 1 {name=l40 lab=VSS}
-T {tail, 4 uA} 1620 470 0 0 0.18 0.18 {}
-C {devices/pfet.sym} 2100 420 0 0 {name=N10 model=pmos_lvt l=52n nfin=2}
-C {devices/lab_pin.sym} 2120 390 0 1 {name=l41 lab=VDD}
-C {devices/lab_pin.sym} 2080 420 0 0 {name=l42 lab=da}
-C {devices/lab_pin.sym} 2120 450 0 1 {name=l43 lab=da}
-C {devices/lab_pin.sym} 2120 420 0 1 {name=l44 lab=VDD}
-T {load at the pass device's density, so that ga sits at da and the offset stays small} 2040 470 0 0 0.18 0.18 {}
-C {devices/pfet.sym} 0 640 0 0 {name=N11 model=pmos_lvt l=52n nfin=2}
+T {input pair, VCTRL only sees a gate} 1620 470 0 0 0.18 0.18 {}
+C {devices/nfet.sym} 2100 420 0 0 {name=N9 model=nmos_slvt l=52n nfin=16}
+C {devices/lab_pin.sym} 2120 390 0 1 {name=l41 lab=ta}
+C {devices/lab_pin.sym} 2080 420 0 0 {name=l42 lab=tb}
+C {devices/lab_pin.sym} 2120 450 0 1 {name=l43 lab=VSS}
+C {devices/lab_pin.sym} 2120 420 0 1 {name=l44 lab=VSS}
+T {tail, 4 uA} 2040 470 0 0 0.18 0.18 {}
+C {devices/pfet.sym} 0 640 0 0 {name=N10 model=pmos_lvt l=52n nfin=2}
 C {devices/lab_pin.sym} 20 610 0 1 {name=l45 lab=VDD}
 C {devices/lab_pin.sym} -20 640 0 0 {name=l46 lab=da}
-C {devices/lab_pin.sym} 20 670 0 1 {name=l47 lab=ga}
+C {devices/lab_pin.sym} 20 670 0 1 {name=l47 lab=da}
 C {devices/lab_pin.sym} 20 640 0 1 {name=l48 lab=VDD}
-T {load} -60 690 0 0 0.18 0.18 {}
-C {devices/capa.sym} 420 640 0 0 {name=C1 value="\{40f*cscale\}"}
-C {devices/lab_pin.sym} 420 610 0 1 {name=l49 lab=ga}
-C {devices/lab_pin.sym} 420 670 0 1 {name=l50 lab=VDD}
-T {dominant pole of the control loop} 360 690 0 0 0.18 0.18 {}
-C {devices/pfet.sym} 840 640 0 0 {name=N12 model=pmos_lvt l=52n nfin=40}
-C {devices/lab_pin.sym} 860 610 0 1 {name=l51 lab=VDD}
-C {devices/lab_pin.sym} 820 640 0 0 {name=l52 lab=ga}
-C {devices/lab_pin.sym} 860 670 0 1 {name=l53 lab=sa}
-C {devices/lab_pin.sym} 860 640 0 1 {name=l54 lab=VDD}
-T {pass device, about 1 uA a fin at VMID} 780 690 0 0 0.18 0.18 {}
-C {devices/res.sym} 1260 640 0 0 {name=R3 value="\{10k*rscale\}"}
-C {devices/lab_pin.sym} 1260 610 0 1 {name=l55 lab=sa}
-C {devices/lab_pin.sym} 1260 670 0 1 {name=l56 lab=VSS}
-T {control current, VCTRL over 10k} 1200 690 0 0 0.18 0.18 {}
-C {devices/pfet.sym} 1680 640 0 0 {name=N13 model=pmos_lvt l=52n nfin=40}
-C {devices/lab_pin.sym} 1700 610 0 1 {name=l57 lab=VDD}
-C {devices/lab_pin.sym} 1660 640 0 0 {name=l58 lab=ga}
-C {devices/lab_pin.sym} 1700 670 0 1 {name=l59 lab=NB}
-C {devices/lab_pin.sym} 1700 640 0 1 {name=l60 lab=VDD}
-T {copy of the control current} 1620 690 0 0 0.18 0.18 {}
-C {devices/pfet.sym} 2100 640 0 0 {name=N14 model=pmos_rvt l=20n nfin=1}
+T {load at the pass device's density, so that ga sits at da and the offset stays small} -60 690 0 0 0.18 0.18 {}
+C {devices/pfet.sym} 420 640 0 0 {name=N11 model=pmos_lvt l=52n nfin=2}
+C {devices/lab_pin.sym} 440 610 0 1 {name=l49 lab=VDD}
+C {devices/lab_pin.sym} 400 640 0 0 {name=l50 lab=da}
+C {devices/lab_pin.sym} 440 670 0 1 {name=l51 lab=ga}
+C {devices/lab_pin.sym} 440 640 0 1 {name=l52 lab=VDD}
+T {load} 360 690 0 0 0.18 0.18 {}
+C {devices/capa.sym} 840 640 0 0 {name=C1 value="\{40f*cscale\}"}
+C {devices/lab_pin.sym} 840 610 0 1 {name=l53 lab=ga}
+C {devices/lab_pin.sym} 840 670 0 1 {name=l54 lab=VDD}
+T {dominant pole of the control loop} 780 690 0 0 0.18 0.18 {}
+C {devices/pfet.sym} 1260 640 0 0 {name=N12 model=pmos_lvt l=52n nfin=40}
+C {devices/lab_pin.sym} 1280 610 0 1 {name=l55 lab=VDD}
+C {devices/lab_pin.sym} 1240 640 0 0 {name=l56 lab=ga}
+C {devices/lab_pin.sym} 1280 670 0 1 {name=l57 lab=sa}
+C {devices/lab_pin.sym} 1280 640 0 1 {name=l58 lab=VDD}
+T {pass device, about 1 uA a fin at VMID} 1200 690 0 0 0.18 0.18 {}
+C {devices/res.sym} 1680 640 0 0 {name=R3 value="\{10k*rscale\}"}
+C {devices/lab_pin.sym} 1680 610 0 1 {name=l59 lab=sa}
+C {devices/lab_pin.sym} 1680 670 0 1 {name=l60 lab=VSS}
+T {control current, VCTRL over 10k} 1620 690 0 0 0.18 0.18 {}
+C {devices/pfet.sym} 2100 640 0 0 {name=N13 model=pmos_lvt l=52n nfin=40}
 C {devices/lab_pin.sym} 2120 610 0 1 {name=l61 lab=VDD}
-C {devices/lab_pin.sym} 2080 640 0 0 {name=l62 lab=EN}
-C {devices/lab_pin.sym} 2120 670 0 1 {name=l63 lab=ga}
+C {devices/lab_pin.sym} 2080 640 0 0 {name=l62 lab=ga}
+C {devices/lab_pin.sym} 2120 670 0 1 {name=l63 lab=NB}
 C {devices/lab_pin.sym} 2120 640 0 1 {name=l64 lab=VDD}
-T {holds the pass device off while EN is low} 2040 690 0 0 0.18 0.18 {}
-C {devices/nfet.sym} 0 860 0 0 {name=N15 model=nmos_slvt l=52n nfin=16}
-C {devices/lab_pin.sym} 20 830 0 1 {name=l65 lab=db}
-C {devices/lab_pin.sym} -20 860 0 0 {name=l66 lab=sb}
-C {devices/lab_pin.sym} 20 890 0 1 {name=l67 lab=tf}
-C {devices/lab_pin.sym} 20 860 0 1 {name=l68 lab=VSS}
-T {input pair, as in the control amplifier} -60 910 0 0 0.18 0.18 {}
-C {devices/nfet.sym} 420 860 0 0 {name=N16 model=nmos_slvt l=52n nfin=16}
-C {devices/lab_pin.sym} 440 830 0 1 {name=l69 lab=gb}
-C {devices/lab_pin.sym} 400 860 0 0 {name=l70 lab=vd}
+T {copy of the control current} 2040 690 0 0 0.18 0.18 {}
+C {devices/pfet.sym} 0 860 0 0 {name=N14 model=pmos_rvt l=20n nfin=1}
+C {devices/lab_pin.sym} 20 830 0 1 {name=l65 lab=VDD}
+C {devices/lab_pin.sym} -20 860 0 0 {name=l66 lab=EN}
+C {devices/lab_pin.sym} 20 890 0 1 {name=l67 lab=ga}
+C {devices/lab_pin.sym} 20 860 0 1 {name=l68 lab=VDD}
+T {holds the pass device off while EN is low} -60 910 0 0 0.18 0.18 {}
+C {devices/nfet.sym} 420 860 0 0 {name=N15 model=nmos_slvt l=52n nfin=16}
+C {devices/lab_pin.sym} 440 830 0 1 {name=l69 lab=db}
+C {devices/lab_pin.sym} 400 860 0 0 {name=l70 lab=sb}
 C {devices/lab_pin.sym} 440 890 0 1 {name=l71 lab=tf}
 C {devices/lab_pin.sym} 440 860 0 1 {name=l72 lab=VSS}
-T {input pair} 360 910 0 0 0.18 0.18 {}
-C {devices/nfet.sym} 840 860 0 0 {name=N17 model=nmos_slvt l=52n nfin=16}
-C {devices/lab_pin.sym} 860 830 0 1 {name=l73 lab=tf}
-C {devices/lab_pin.sym} 820 860 0 0 {name=l74 lab=tb}
-C {devices/lab_pin.sym} 860 890 0 1 {name=l75 lab=VSS}
+T {input pair, as in the control amplifier} 360 910 0 0 0.18 0.18 {}
+C {devices/nfet.sym} 840 860 0 0 {name=N16 model=nmos_slvt l=52n nfin=16}
+C {devices/lab_pin.sym} 860 830 0 1 {name=l73 lab=gb}
+C {devices/lab_pin.sym} 820 860 0 0 {name=l74 lab=vd}
+C {devices/lab_pin.sym} 860 890 0 1 {name=l75 lab=tf}
 C {devices/lab_pin.sym} 860 860 0 1 {name=l76 lab=VSS}
-T {tail, 4 uA} 780 910 0 0 0.18 0.18 {}
-C {devices/pfet.sym} 1260 860 0 0 {name=N18 model=pmos_lvt l=52n nfin=2}
-C {devices/lab_pin.sym} 1280 830 0 1 {name=l77 lab=VDD}
-C {devices/lab_pin.sym} 1240 860 0 0 {name=l78 lab=db}
-C {devices/lab_pin.sym} 1280 890 0 1 {name=l79 lab=db}
-C {devices/lab_pin.sym} 1280 860 0 1 {name=l80 lab=VDD}
-T {load at the pass device's density} 1200 910 0 0 0.18 0.18 {}
-C {devices/pfet.sym} 1680 860 0 0 {name=N19 model=pmos_lvt l=52n nfin=2}
+T {input pair} 780 910 0 0 0.18 0.18 {}
+C {devices/nfet.sym} 1260 860 0 0 {name=N17 model=nmos_slvt l=52n nfin=16}
+C {devices/lab_pin.sym} 1280 830 0 1 {name=l77 lab=tf}
+C {devices/lab_pin.sym} 1240 860 0 0 {name=l78 lab=tb}
+C {devices/lab_pin.sym} 1280 890 0 1 {name=l79 lab=VSS}
+C {devices/lab_pin.sym} 1280 860 0 1 {name=l80 lab=VSS}
+T {tail, 4 uA} 1200 910 0 0 0.18 0.18 {}
+C {devices/pfet.sym} 1680 860 0 0 {name=N18 model=pmos_lvt l=52n nfin=2}
 C {devices/lab_pin.sym} 1700 830 0 1 {name=l81 lab=VDD}
 C {devices/lab_pin.sym} 1660 860 0 0 {name=l82 lab=db}
-C {devices/lab_pin.sym} 1700 890 0 1 {name=l83 lab=gb}
+C {devices/lab_pin.sym} 1700 890 0 1 {name=l83 lab=db}
 C {devices/lab_pin.sym} 1700 860 0 1 {name=l84 lab=VDD}
-T {load} 1620 910 0 0 0.18 0.18 {}
-C {devices/capa.sym} 2100 860 0 0 {name=C2 value="\{40f*cscale\}"}
-C {devices/lab_pin.sym} 2100 830 0 1 {name=l85 lab=gb}
-C {devices/lab_pin.sym} 2100 890 0 1 {name=l86 lab=VDD}
-T {dominant pole of the floor loop} 2040 910 0 0 0.18 0.18 {}
-C {devices/pfet.sym} 0 1080 0 0 {name=N20 model=pmos_lvt l=52n nfin=72}
-C {devices/lab_pin.sym} 20 1050 0 1 {name=l87 lab=VDD}
-C {devices/lab_pin.sym} -20 1080 0 0 {name=l88 lab=gb}
-C {devices/lab_pin.sym} 20 1110 0 1 {name=l89 lab=sb}
-C {devices/lab_pin.sym} 20 1080 0 1 {name=l90 lab=VDD}
-T {pass device, about 1 uA a fin} -60 1130 0 0 0.18 0.18 {}
-C {devices/res.sym} 420 1080 0 0 {name=R4 value="\{5.6k*rscale\}"}
-C {devices/lab_pin.sym} 420 1050 0 1 {name=l91 lab=sb}
-C {devices/lab_pin.sym} 420 1110 0 1 {name=l92 lab=VSS}
-T {floor current, the diode voltage over 5.6k} 360 1130 0 0 0.18 0.18 {}
-C {devices/pfet.sym} 840 1080 0 0 {name=N21 model=pmos_lvt l=52n nfin=72}
-C {devices/lab_pin.sym} 860 1050 0 1 {name=l93 lab=VDD}
-C {devices/lab_pin.sym} 820 1080 0 0 {name=l94 lab=gb}
-C {devices/lab_pin.sym} 860 1110 0 1 {name=l95 lab=NB}
-C {devices/lab_pin.sym} 860 1080 0 1 {name=l96 lab=VDD}
-T {copy of the floor current} 780 1130 0 0 0.18 0.18 {}
-C {devices/pfet.sym} 1260 1080 0 0 {name=N22 model=pmos_rvt l=20n nfin=1}
+T {load at the pass device's density} 1620 910 0 0 0.18 0.18 {}
+C {devices/pfet.sym} 2100 860 0 0 {name=N19 model=pmos_lvt l=52n nfin=2}
+C {devices/lab_pin.sym} 2120 830 0 1 {name=l85 lab=VDD}
+C {devices/lab_pin.sym} 2080 860 0 0 {name=l86 lab=db}
+C {devices/lab_pin.sym} 2120 890 0 1 {name=l87 lab=gb}
+C {devices/lab_pin.sym} 2120 860 0 1 {name=l88 lab=VDD}
+T {load} 2040 910 0 0 0.18 0.18 {}
+C {devices/capa.sym} 0 1080 0 0 {name=C2 value="\{40f*cscale\}"}
+C {devices/lab_pin.sym} 0 1050 0 1 {name=l89 lab=gb}
+C {devices/lab_pin.sym} 0 1110 0 1 {name=l90 lab=VDD}
+T {dominant pole of the floor loop} -60 1130 0 0 0.18 0.18 {}
+C {devices/pfet.sym} 420 1080 0 0 {name=N20 model=pmos_lvt l=52n nfin=72}
+C {devices/lab_pin.sym} 440 1050 0 1 {name=l91 lab=VDD}
+C {devices/lab_pin.sym} 400 1080 0 0 {name=l92 lab=gb}
+C {devices/lab_pin.sym} 440 1110 0 1 {name=l93 lab=sb}
+C {devices/lab_pin.sym} 440 1080 0 1 {name=l94 lab=VDD}
+T {pass device, about 1 uA a fin} 360 1130 0 0 0.18 0.18 {}
+C {devices/res.sym} 840 1080 0 0 {name=R4 value="\{5.6k*rscale\}"}
+C {devices/lab_pin.sym} 840 1050 0 1 {name=l95 lab=sb}
+C {devices/lab_pin.sym} 840 1110 0 1 {name=l96 lab=VSS}
+T {floor current, the diode voltage over 5.6k} 780 1130 0 0 0.18 0.18 {}
+C {devices/pfet.sym} 1260 1080 0 0 {name=N21 model=pmos_lvt l=52n nfin=72}
 C {devices/lab_pin.sym} 1280 1050 0 1 {name=l97 lab=VDD}
-C {devices/lab_pin.sym} 1240 1080 0 0 {name=l98 lab=EN}
-C {devices/lab_pin.sym} 1280 1110 0 1 {name=l99 lab=gb}
+C {devices/lab_pin.sym} 1240 1080 0 0 {name=l98 lab=gb}
+C {devices/lab_pin.sym} 1280 1110 0 1 {name=l99 lab=NB}
 C {devices/lab_pin.sym} 1280 1080 0 1 {name=l100 lab=VDD}
-T {holds the pass device off while EN is low} 1200 1130 0 0 0.18 0.18 {}
-C {devices/nfet.sym} 1680 1080 0 0 {name=N23 model=nmos_rvt l=52n nfin=128}
-C {devices/lab_pin.sym} 1700 1050 0 1 {name=l101 lab=NB}
-C {devices/lab_pin.sym} 1660 1080 0 0 {name=l102 lab=NB}
-C {devices/lab_pin.sym} 1700 1110 0 1 {name=l103 lab=VSS}
-C {devices/lab_pin.sym} 1700 1080 0 1 {name=l104 lab=VSS}
-T {NB diode, 128 fins against 640 in each starving NMOS} 1620 1130 0 0 0.18 0.18 {}
-C {devices/nfet.sym} 2100 1080 0 0 {name=N24 model=nmos_rvt l=20n nfin=1}
+T {copy of the floor current} 1200 1130 0 0 0.18 0.18 {}
+C {devices/pfet.sym} 1680 1080 0 0 {name=N22 model=pmos_rvt l=20n nfin=1}
+C {devices/lab_pin.sym} 1700 1050 0 1 {name=l101 lab=VDD}
+C {devices/lab_pin.sym} 1660 1080 0 0 {name=l102 lab=EN}
+C {devices/lab_pin.sym} 1700 1110 0 1 {name=l103 lab=gb}
+C {devices/lab_pin.sym} 1700 1080 0 1 {name=l104 lab=VDD}
+T {holds the pass device off while EN is low} 1620 1130 0 0 0.18 0.18 {}
+C {devices/nfet.sym} 2100 1080 0 0 {name=N23 model=nmos_rvt l=52n nfin=128}
 C {devices/lab_pin.sym} 2120 1050 0 1 {name=l105 lab=NB}
-C {devices/lab_pin.sym} 2080 1080 0 0 {name=l106 lab=ENB}
+C {devices/lab_pin.sym} 2080 1080 0 0 {name=l106 lab=NB}
 C {devices/lab_pin.sym} 2120 1110 0 1 {name=l107 lab=VSS}
 C {devices/lab_pin.sym} 2120 1080 0 1 {name=l108 lab=VSS}
-T {holds NB at VSS while EN is low} 2040 1130 0 0 0.18 0.18 {}
-C {devices/nfet.sym} 0 1300 0 0 {name=N25 model=nmos_rvt l=52n nfin=128}
-C {devices/lab_pin.sym} 20 1270 0 1 {name=l109 lab=PB}
-C {devices/lab_pin.sym} -20 1300 0 0 {name=l110 lab=NB}
+T {NB diode, 128 fins against 640 in each starving NMOS} 2040 1130 0 0 0.18 0.18 {}
+C {devices/nfet.sym} 0 1300 0 0 {name=N24 model=nmos_rvt l=20n nfin=1}
+C {devices/lab_pin.sym} 20 1270 0 1 {name=l109 lab=NB}
+C {devices/lab_pin.sym} -20 1300 0 0 {name=l110 lab=ENB}
 C {devices/lab_pin.sym} 20 1330 0 1 {name=l111 lab=VSS}
 C {devices/lab_pin.sym} 20 1300 0 1 {name=l112 lab=VSS}
-T {copies the summed current to the PMOS diode} -60 1350 0 0 0.18 0.18 {}
-C {devices/pfet.sym} 420 1300 0 0 {name=N26 model=pmos_rvt l=52n nfin=64}
-C {devices/lab_pin.sym} 440 1270 0 1 {name=l113 lab=VDD}
-C {devices/lab_pin.sym} 400 1300 0 0 {name=l114 lab=PB}
-C {devices/lab_pin.sym} 440 1330 0 1 {name=l115 lab=PB}
-C {devices/lab_pin.sym} 440 1300 0 1 {name=l116 lab=VDD}
-T {PB diode, 64 fins against 320 in each starving PMOS} 360 1350 0 0 0.18 0.18 {}
-C {devices/pfet.sym} 840 1300 0 0 {name=N27 model=pmos_rvt l=20n nfin=1}
+T {holds NB at VSS while EN is low} -60 1350 0 0 0.18 0.18 {}
+C {devices/nfet.sym} 420 1300 0 0 {name=N25 model=nmos_rvt l=52n nfin=128}
+C {devices/lab_pin.sym} 440 1270 0 1 {name=l113 lab=PB}
+C {devices/lab_pin.sym} 400 1300 0 0 {name=l114 lab=NB}
+C {devices/lab_pin.sym} 440 1330 0 1 {name=l115 lab=VSS}
+C {devices/lab_pin.sym} 440 1300 0 1 {name=l116 lab=VSS}
+T {copies the summed current to the PMOS diode} 360 1350 0 0 0.18 0.18 {}
+C {devices/pfet.sym} 840 1300 0 0 {name=N26 model=pmos_rvt l=52n nfin=64}
 C {devices/lab_pin.sym} 860 1270 0 1 {name=l117 lab=VDD}
-C {devices/lab_pin.sym} 820 1300 0 0 {name=l118 lab=EN}
+C {devices/lab_pin.sym} 820 1300 0 0 {name=l118 lab=PB}
 C {devices/lab_pin.sym} 860 1330 0 1 {name=l119 lab=PB}
 C {devices/lab_pin.sym} 860 1300 0 1 {name=l120 lab=VDD}
-T {holds PB at VDD while EN is low} 780 1350 0 0 0.18 0.18 {}
-C {devices/capa.sym} 1260 1300 0 0 {name=C3 value="\{0.15f*wire\}"}
-C {devices/lab_pin.sym} 1260 1270 0 1 {name=l121 lab=PB}
-C {devices/lab_pin.sym} 1260 1330 0 1 {name=l122 lab=VSS}
-C {devices/capa.sym} 1680 1300 0 0 {name=C4 value="\{0.15f*wire\}"}
-C {devices/lab_pin.sym} 1680 1270 0 1 {name=l123 lab=NB}
-C {devices/lab_pin.sym} 1680 1330 0 1 {name=l124 lab=VSS}
-C {devices/capa.sym} 2100 1300 0 0 {name=C5 value="\{0.15f*wire\}"}
-C {devices/lab_pin.sym} 2100 1270 0 1 {name=l125 lab=ENB}
-C {devices/lab_pin.sym} 2100 1330 0 1 {name=l126 lab=VSS}
-C {devices/capa.sym} 0 1520 0 0 {name=C6 value="\{0.15f*wire\}"}
-C {devices/lab_pin.sym} 0 1490 0 1 {name=l127 lab=rb}
-C {devices/lab_pin.sym} 0 1550 0 1 {name=l128 lab=VSS}
-C {devices/capa.sym} 420 1520 0 0 {name=C7 value="\{0.15f*wire\}"}
-C {devices/lab_pin.sym} 420 1490 0 1 {name=l129 lab=tb}
-C {devices/lab_pin.sym} 420 1550 0 1 {name=l130 lab=VSS}
-C {devices/capa.sym} 840 1520 0 0 {name=C8 value="\{0.15f*wire\}"}
-C {devices/lab_pin.sym} 840 1490 0 1 {name=l131 lab=vd}
-C {devices/lab_pin.sym} 840 1550 0 1 {name=l132 lab=VSS}
-C {devices/capa.sym} 1260 1520 0 0 {name=C9 value="\{0.15f*wire\}"}
-C {devices/lab_pin.sym} 1260 1490 0 1 {name=l133 lab=da}
-C {devices/lab_pin.sym} 1260 1550 0 1 {name=l134 lab=VSS}
-C {devices/capa.sym} 1680 1520 0 0 {name=C10 value="\{0.15f*wire\}"}
-C {devices/lab_pin.sym} 1680 1490 0 1 {name=l135 lab=ga}
-C {devices/lab_pin.sym} 1680 1550 0 1 {name=l136 lab=VSS}
-C {devices/capa.sym} 2100 1520 0 0 {name=C11 value="\{0.15f*wire\}"}
-C {devices/lab_pin.sym} 2100 1490 0 1 {name=l137 lab=ta}
-C {devices/lab_pin.sym} 2100 1550 0 1 {name=l138 lab=VSS}
-C {devices/capa.sym} 0 1740 0 0 {name=C12 value="\{0.15f*wire\}"}
-C {devices/lab_pin.sym} 0 1710 0 1 {name=l139 lab=sa}
-C {devices/lab_pin.sym} 0 1770 0 1 {name=l140 lab=VSS}
-C {devices/capa.sym} 420 1740 0 0 {name=C13 value="\{0.15f*wire\}"}
-C {devices/lab_pin.sym} 420 1710 0 1 {name=l141 lab=db}
-C {devices/lab_pin.sym} 420 1770 0 1 {name=l142 lab=VSS}
-C {devices/capa.sym} 840 1740 0 0 {name=C14 value="\{0.15f*wire\}"}
-C {devices/lab_pin.sym} 840 1710 0 1 {name=l143 lab=gb}
-C {devices/lab_pin.sym} 840 1770 0 1 {name=l144 lab=VSS}
-C {devices/capa.sym} 1260 1740 0 0 {name=C15 value="\{0.15f*wire\}"}
-C {devices/lab_pin.sym} 1260 1710 0 1 {name=l145 lab=tf}
-C {devices/lab_pin.sym} 1260 1770 0 1 {name=l146 lab=VSS}
-C {devices/capa.sym} 1680 1740 0 0 {name=C16 value="\{0.15f*wire\}"}
-C {devices/lab_pin.sym} 1680 1710 0 1 {name=l147 lab=sb}
-C {devices/lab_pin.sym} 1680 1770 0 1 {name=l148 lab=VSS}
-T {0.15 fF wire load on every driven net} -60 1790 0 0 0.18 0.18 {}
+T {PB diode, 64 fins against 320 in each starving PMOS} 780 1350 0 0 0.18 0.18 {}
+C {devices/pfet.sym} 1260 1300 0 0 {name=N27 model=pmos_rvt l=20n nfin=1}
+C {devices/lab_pin.sym} 1280 1270 0 1 {name=l121 lab=VDD}
+C {devices/lab_pin.sym} 1240 1300 0 0 {name=l122 lab=EN}
+C {devices/lab_pin.sym} 1280 1330 0 1 {name=l123 lab=PB}
+C {devices/lab_pin.sym} 1280 1300 0 1 {name=l124 lab=VDD}
+T {holds PB at VDD while EN is low} 1200 1350 0 0 0.18 0.18 {}
+C {devices/capa.sym} 1680 1300 0 0 {name=C3 value="\{0.15f*wire\}"}
+C {devices/lab_pin.sym} 1680 1270 0 1 {name=l125 lab=PB}
+C {devices/lab_pin.sym} 1680 1330 0 1 {name=l126 lab=VSS}
+C {devices/capa.sym} 2100 1300 0 0 {name=C4 value="\{0.15f*wire\}"}
+C {devices/lab_pin.sym} 2100 1270 0 1 {name=l127 lab=NB}
+C {devices/lab_pin.sym} 2100 1330 0 1 {name=l128 lab=VSS}
+C {devices/capa.sym} 0 1520 0 0 {name=C5 value="\{0.15f*wire\}"}
+C {devices/lab_pin.sym} 0 1490 0 1 {name=l129 lab=ENB}
+C {devices/lab_pin.sym} 0 1550 0 1 {name=l130 lab=VSS}
+C {devices/capa.sym} 420 1520 0 0 {name=C6 value="\{0.15f*wire\}"}
+C {devices/lab_pin.sym} 420 1490 0 1 {name=l131 lab=rb}
+C {devices/lab_pin.sym} 420 1550 0 1 {name=l132 lab=VSS}
+C {devices/capa.sym} 840 1520 0 0 {name=C7 value="\{0.15f*wire\}"}
+C {devices/lab_pin.sym} 840 1490 0 1 {name=l133 lab=tb}
+C {devices/lab_pin.sym} 840 1550 0 1 {name=l134 lab=VSS}
+C {devices/capa.sym} 1260 1520 0 0 {name=C8 value="\{0.15f*wire\}"}
+C {devices/lab_pin.sym} 1260 1490 0 1 {name=l135 lab=vd}
+C {devices/lab_pin.sym} 1260 1550 0 1 {name=l136 lab=VSS}
+C {devices/capa.sym} 1680 1520 0 0 {name=C9 value="\{0.15f*wire\}"}
+C {devices/lab_pin.sym} 1680 1490 0 1 {name=l137 lab=da}
+C {devices/lab_pin.sym} 1680 1550 0 1 {name=l138 lab=VSS}
+C {devices/capa.sym} 2100 1520 0 0 {name=C10 value="\{0.15f*wire\}"}
+C {devices/lab_pin.sym} 2100 1490 0 1 {name=l139 lab=ga}
+C {devices/lab_pin.sym} 2100 1550 0 1 {name=l140 lab=VSS}
+C {devices/capa.sym} 0 1740 0 0 {name=C11 value="\{0.15f*wire\}"}
+C {devices/lab_pin.sym} 0 1710 0 1 {name=l141 lab=ta}
+C {devices/lab_pin.sym} 0 1770 0 1 {name=l142 lab=VSS}
+C {devices/capa.sym} 420 1740 0 0 {name=C12 value="\{0.15f*wire\}"}
+C {devices/lab_pin.sym} 420 1710 0 1 {name=l143 lab=sa}
+C {devices/lab_pin.sym} 420 1770 0 1 {name=l144 lab=VSS}
+C {devices/capa.sym} 840 1740 0 0 {name=C13 value="\{0.15f*wire\}"}
+C {devices/lab_pin.sym} 840 1710 0 1 {name=l145 lab=db}
+C {devices/lab_pin.sym} 840 1770 0 1 {name=l146 lab=VSS}
+C {devices/capa.sym} 1260 1740 0 0 {name=C14 value="\{0.15f*wire\}"}
+C {devices/lab_pin.sym} 1260 1710 0 1 {name=l147 lab=gb}
+C {devices/lab_pin.sym} 1260 1770 0 1 {name=l148 lab=VSS}
+C {devices/capa.sym} 1680 1740 0 0 {name=C15 value="\{0.15f*wire\}"}
+C {devices/lab_pin.sym} 1680 1710 0 1 {name=l149 lab=tf}
+C {devices/lab_pin.sym} 1680 1770 0 1 {name=l150 lab=VSS}
+C {devices/capa.sym} 2100 1740 0 0 {name=C16 value="\{0.15f*wire\}"}
+C {devices/lab_pin.sym} 2100 1710 0 1 {name=l151 lab=sb}
+C {devices/lab_pin.sym} 2100 1770 0 1 {name=l152 lab=VSS}
+T {0.15 fF wire load on every driven net} -60 2010 0 0 0.18 0.18 {}
 T {ring current = VCTRL / R3 + a floor from the diode N6, both copied into NB and PB} -300 70 0 0 0.22 0.22 {}
 T {with the ladder taps ratiometric, a band keeps its frequency over supply and temperature at each tap} -300 100 0 0 0.22 0.22 {}
