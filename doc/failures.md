@@ -25,3 +25,15 @@ With 48 reference cycles after the release and a 177 ps start, the settling run 
 ## Start error 10 ps short
 
 The placement of the reference counted the half of its 20 ps edge twice, so a run set for 30 ps started at 18 ps. The latency is now taken whole from the reference's first edge after power-up.
+
+## Splitter overlap over the 2 ps budget
+
+Driven from a sine through one inverter at 6.6 GHz and tt, the first splitter left CK and CKB both low for 2.63 ps with matched devices, and 3.59 ps at the worst of six seeds with 15 mV on the splitter and drive devices, beyond the latch's own 3.1 ps tolerance. The inverter that pulls the CKB path low had two fins, so that path was slower on its falling edge than the CK path through the pass gate, and the skew spread with the offsets of the five or so devices on each path. Three fixes were tried on a splitter-and-prescaler deck with mismatch on splitter and drive devices only.
+
+| Attempt | Change | Result |
+|---|---|---|
+| 1 | CKB-path pull-down from 2 to 3 fins | 0.37 ps matched; 1.96 ps at the worst of 20 seeds, too near 2 ps |
+| 2 | attempt 1 and keepers from 1 to 2 fins | 1.92 ps at the worst of 20 seeds, no real gain, dropped |
+| 3 | attempt 1 and every device on the skew paths split into repeated unit devices | 0.94 ps at the worst of 20 seeds at tt; 1.39 ps at the worst of 10 seeds at ss |
+
+Attempt 3 was kept. The splitter's input inverter is unchanged, so the ring sees the same load.
