@@ -22,14 +22,15 @@ LOCK_TOLERANCE = 20e-12
 SETTLE_CYCLES = 60
 LOCK_CYCLES = 10
 POWER_LOCK_CYCLES = 8
-RING_STOP = 3e-9
+RING_STOP = 7.5e-9
 BAND_STEP = 1.074
 GAIN_GUESS = 1.2
 POWER_CYCLES = 20
 RELEASE_CYCLE = 3
 
-# the first FDIV edge after power-up can come while the supplies ramp, so edges are taken after this
-STARTED = 1e-9
+# the V-I converter starts about 3.4 ns after power-up and the ring has settled by 5 ns at tt; FDIV edges before
+# then, one during the supply ramp included, are not used
+STARTED = 5e-9
 
 # behavioural settling run: FB edges at FB_FIRST + k REF_PERIOD, pump released two cycles later. The first edges
 # wait for the bias block to start, as in the pfdcp bench, because detector edges before that stop the time step
@@ -207,7 +208,7 @@ def ring_frequency(point, place, blocks, band, vctrl):
     spicerun.run(ring_deck(point, folder, blocks, band, vctrl), folder, "ring")
     table = spicerun.waves(folder / "waves.txt", until=RING_STOP)
     rises = edges.crossings(table["time"], table["v(ck)"], point.vdd / 2)
-    rises = rises[rises > RING_STOP / 3]
+    rises = rises[rises > STARTED]
     if rises.size < 5:
         raise spicerun.SimulationError(f"the ring gave {rises.size} edges in band {band} at {vctrl:.3f} V")
     return 1 / edges.period(rises)
@@ -256,12 +257,12 @@ def tuning_fit(points):
 
 
 def place_reference(point, place, blocks, setup, error, log):
-    """Open-loop run with the pump dumped, long enough for the first FDIV edge after power-up: the reference delay
-    that gives the wanted phase error, and an early narrow reference pulse that clears whatever the detector caught
-    while the supplies ramped."""
+    """Open-loop run with the pump dumped, long enough for the first FDIV edge once the ring has started: the
+    reference delay that gives the wanted phase error, and a narrow reference pulse half a period before it that
+    clears whatever the detector caught while the ring started."""
     folder = place / "open"
     folder.mkdir(exist_ok=True)
-    stop = STARTED + 1.5 * REF_PERIOD
+    stop = STARTED + 1.25 * REF_PERIOD
     spicerun.run(deck(point, folder, blocks, dataclasses.replace(setup, dump=True), stop), folder, "open")
     table = spicerun.waves(folder / "waves.txt", until=stop)
     level = point.vdd / 2
@@ -274,7 +275,7 @@ def place_reference(point, place, blocks, setup, error, log):
     latency = reference[0] - np.ceil(STARTED / REF_PERIOD) * REF_PERIOD
     delay = feedback[0] - error - latency
     log.write(f"first FDIV edge {feedback[0] * 1e9:.4f} ns, reference latency {latency * 1e12:.1f} ps\n")
-    return dataclasses.replace(setup, ref_delay=delay, extra_pulse=STARTED)
+    return dataclasses.replace(setup, ref_delay=delay, extra_pulse=feedback[0] - REF_PERIOD / 2)
 
 
 def transistor_errors(point, folder, table, release):
