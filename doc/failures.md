@@ -37,3 +37,17 @@ Driven from a sine through one inverter at 6.6 GHz and tt, the first splitter le
 | 3 | attempt 1 and every device on the skew paths split into repeated unit devices | 0.94 ps at the worst of 20 seeds at tt; 1.39 ps at the worst of 10 seeds at ss |
 
 Attempt 3 was kept. The splitter's input inverter is unchanged, so the ring sees the same load.
+
+## Ring drift over supply and temperature
+
+The first ring drifted 33.7% at tt (band 11 at VHI over 0.665 to 0.735 V and 0 to 105 °C, ring_drift bench), and a band locked at 0.735 V needed a VCTRL 341 mV outside the clamp window at 0.665 V. The V-I converter put VCTRL on an lvt gate, so at a ratiometric tap its current rose much faster than VDD, and an unstarved fixed inverter carried 60 to 75% of each stage's current: band 10 at VMID went from 5.21 to 6.47 GHz between 0.665 and 0.735 V and fell 6 to 9% from 0 to 105 °C.
+
+| Attempt | Change | Worst spread at one tap |
+|---|---|---|
+| 1 | amplifier-driven V-I (VCTRL held across a resistor, a floor of half VDD), fixed inverter removed, 52 nm rvt switches | 25.6% (band 11, VMID): the starving devices sat in triode, so the ring was not current-limited |
+| 2 | 20 nm lvt switches, wider starving devices | 6.8, 8.1 and 9.5% at VLO, VMID and VHI: at a fixed current the ring slows 0.5 to 3.2% as VDD rises, so a current proportional to VDD overshoots |
+| 3 | floor current from a self-biased slvt diode near its zero-temperature-coefficient point | band 11 within 3.2%, but the stage capacitance fell from about 34 to 9 fF and band 15 ran at 13.6 to 17 GHz with 7.9% |
+| 4 | 52 nm switches for more capacitance | band 15 at 9.3 to 11.5%, from temperature |
+| 5 | 20 nm lvt switches, starving devices of 320 and 640 fins, a fixed 12 fF load a stage, 60 kΩ start-up resistor | 4.76% (band 15 at V2), guard 41.8 mV |
+
+Attempt 5 was kept; a 120 kΩ start-up resistor was also tried and made band 11 at VLO worse. The margin on the 5% drift row is thin at tt, and the converter now takes about 3.4 ns to start after power-up.
