@@ -37,6 +37,8 @@ loop-full: netlists
 sweeps: netlists
 	signoff sim sweeps/fwdclk-sweeps.toml divider_mismatch --corner tt
 	signoff sim sweeps/fwdclk-sweeps.toml divider_mismatch --corner ss
+	signoff sim sweeps/fwdclk-sweeps.toml pfdcp_mismatch --corner tt
+	signoff sim sweeps/fwdclk-sweeps.toml pfdcp_mismatch --corner ss
 
 signoff: netlists
 	signoff run $(CONFIG)

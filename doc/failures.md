@@ -51,3 +51,15 @@ The first ring drifted 33.7% at tt (band 11 at VHI over 0.665 to 0.735 V and 0 t
 | 5 | 20 nm lvt switches, starving devices of 320 and 640 fins, a fixed 12 fF load a stage, 60 kΩ start-up resistor | 4.76% (band 15 at V2), guard 41.8 mV |
 
 Attempt 5 was kept; a 120 kΩ start-up resistor was also tried and made band 11 at VLO worse. The margin on the 5% drift row is thin at tt, and the converter now takes about 3.4 ns to start after power-up.
+
+## Pump and comparators under mismatch
+
+With 15 mV of threshold offset on every detector, pump, comparator and bias device (pfdcp_mismatch bench, tt, 20 seeds), the first cut failed in three ways, each fixed at its cause.
+
+| Attempt | Cause found | Fix | Result |
+|---|---|---|---|
+| 1 | comparator offset: 7 of 20 seeds raised HOLDUP 20 mV below VHI or HOLDDN 20 mV above VLO, or left the dump amplifier unsettled; the comparator alone showed 28 mV sigma over 60 seeds | comparator input devices split into 16 single fins a side, loads into single fins | 8.6 mV sigma at tt and 8.7 mV at ss, so the 20 mV guard holds at three sigma with the 6 mV hysteresis; the plan's 5 mV would need about 2.5 times the fins |
+| 2 | bias spread: the pump current ranged from 32 to 119 µA over the seeds, and low-bias seeds left the dump amplifier unable to hold its node (−29 ps at VLO + 20 mV) | amplifier, loads, mirrors and diodes of the V/R reference split into single fins of the same total size | pump current 55 ± 8.7 µA |
+| 3 | UP/DN mismatch of 12.6% rms (22% worst) from 8 source-bias replicas gave 21.5 ps at VLO + 20 mV | 32 source-bias replicas | 5.3% rms (12% worst); worst static phase 17.2 ps, worst spur −72.4 dBc |
+
+A slow dump amplifier on a low-bias seed still moved its node 2.7 mV/ns after 5 ns, so the bench settles such a seed again from where it stopped, up to three times.

@@ -12,3 +12,20 @@ The divider bench at 3.6 and 6.6 GHz, N written through 16 to 24 at each termina
 | ss | not run yet | | | | |
 
 The locked rows divide_mismatch, mismatch_seeds and mismatch_sigma stay on the pending list until the sweep runs in CI.
+
+## Detector and pump mismatch
+
+The pfdcp bench at VLO + 20 mV, VMID and VHI − 20 mV, with a threshold offset drawn for each of the 843 devices of the detector, pump, filter comparators and bias, seeds 1 to 20, each block from its own random stream. It takes 24 minutes on two workers at tt, 48 core-minutes a corner.
+
+| Corner | Worst static phase | Worst spur at 6 GHz | Seeds | Run |
+|---|---|---|---|---|
+| tt | 17.2 ps (seed 14, VLO + 20 mV) | −72.4 dBc (seed 19, VHI − 20 mV) | 20 | `pfdcp_mismatch` bench, tt, schematic |
+| ss | not run yet | | | |
+
+| Point at tt | Mean | Sigma | Worst |
+|---|---|---|---|
+| VLO + 20 mV | −1.9 ps | 7.9 ps | −17.2 ps |
+| VMID | −1.4 ps | 4.8 ps | −8.3 ps |
+| VHI − 20 mV | +2.7 ps | 4.7 ps | +11.1 ps |
+
+The 20 ps limit holds at tt, but three sigma at VLO + 20 mV is about 24 ps, so the plan's budget of 12 ps at three sigma is not met, and another seed set could miss the limit. The DC mismatch of the UP and DN currents (5.3% rms with 32 source-bias replicas) explains little of the spread at VLO + 20 mV; the DN side near its headroom and the dump amplifier's offset at the low end have not been examined yet.
