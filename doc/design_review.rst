@@ -103,15 +103,16 @@ this project, or says that the part is not built yet.
      - high
      - Each source and mirror device split into at least 16 devices, reset on-time at most 40 ps, and a mismatch
        bench with at least 20 fixed seeds on every detector, pump, amplifier, comparator and bias device.
-     - ``pfdcp_mismatch`` bench at tt and ss, worst seed against the static_phase and ref_spur limits
+     - ``pfdcp_mismatch`` sweep (``make sweeps``), worst seed against the static_phase and ref_spur limits; run at tt
+       (17.2 ps, −72.4 dBc), ss not run yet
    * - 14
      - With ideal complementary clocks on the prescaler and mismatch on divider devices only, about 1 ps sigma of
        splitter skew (3 ps at three sigma) escapes the benches while the latches miscount at 6.6 GHz.
      - medium
      - The divider and mismatch benches drive the prescaler through the real splitter from a single-ended source,
        with mismatch on splitter and drive devices too, and print the worst CK/CKB overlap.
-     - ``divider`` bench overlap_ps, ``divider_mismatch`` bench overlap_ps at the worst seed, ``latch`` bench
-       overlap budget
+     - ``divider`` bench row divider_overlap; ``divider_mismatch`` sweep (``make sweeps``) overlap at the worst seed,
+       run at tt (1.38 ps); ``latch`` bench overlap budget
    * - 15
      - With BAND_OVR on a band whose VHI frequency is 0.1% short of the target, VCTRL rests at VHI and the feedback
        edge slips about 4 ps a cycle. The detector widths stay short for tens of cycles and the count looks right,
@@ -131,7 +132,7 @@ this project, or says that the part is not built yet.
      - high
      - Ring gain of about 1.0 f/V, bands of at least 24%, a guard of drift plus half a step plus one count plus
        three sigma of comparator offset (at least 20 mV), and comparator inputs split to 5 mV at one sigma.
-     - ``ring_drift`` bench row ring_guard; ``pfdcp_mismatch`` at both window ends with comparator devices drawn
+     - ``ring_drift`` bench row ring_guard; ``pfdcp_mismatch`` sweep at both window ends with comparator devices drawn
    * - 18
      - The end bands had no room for drift, so at ss a cold start or an N = 24 write ends in ERR[0] once the supply
        rises, and N = 16 at ff is the mirror case.
@@ -146,4 +147,4 @@ this project, or says that the part is not built yet.
      - high
      - UP and DN matched by averaging with little degeneration, compliance at most 200 mV a side at ss, and the
        window at 0.32 to 0.68 of VDD.
-     - ``pfdcp`` bench at VLO + 20 mV, VMID and VHI − 20 mV, matched and in the mismatch run
+     - ``pfdcp`` bench at VLO + 20 mV, VMID and VHI − 20 mV, matched, and the ``pfdcp_mismatch`` sweep
