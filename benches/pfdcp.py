@@ -32,6 +32,9 @@ BAND_STEP = 0.074
 WIDE_COARSE = np.arange(100e-12, 461e-12, 40e-12)
 WIDE_FINE = 5
 
+# the ring's V-I converter starts about 3.4 ns after power-up at tt and later at ss
+RING_SETTLED = 6e-9
+
 DRIVER = """
 .subckt bench_driver IN OUT VDD VSS
 rin IN GATE 1k
@@ -341,7 +344,7 @@ def ring_frequency(point, place, band, vctrl):
     folder = place / f"ring_b{band}_{vctrl:.4f}"
     folder.mkdir(exist_ok=True)
     bits = " ".join("VDD" if (band >> bit) & 1 else "0" for bit in (3, 2, 1, 0))
-    stop = 4e-9
+    stop = RING_SETTLED + 2.5e-9
     lines = [f"* ring at {point.name}, band {band}", spicerun.includes(point, folder, ["vco", "prescaler", "bias"]),
              LOAD, OPTIONS, "vdd VDD 0 {vdd}", BIAS,
              f"vctrl VCTRL_in 0 {vctrl:.6f}", "rctrl VCTRL_in VCTRL {3k*rscale}",
@@ -354,7 +357,7 @@ def ring_frequency(point, place, band, vctrl):
     spicerun.run("\n".join(lines), folder, "ring")
     table = spicerun.waves(folder / "waves.txt", until=stop)
     rises = edges.crossings(table["time"], table["v(ck)"], point.vdd / 2)
-    rises = rises[rises > 1.5e-9]
+    rises = rises[rises > RING_SETTLED]
     if rises.size < 5:
         raise spicerun.SimulationError(f"the ring gave {rises.size} edges in band {band}")
     return 1 / edges.period(rises)
