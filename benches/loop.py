@@ -22,15 +22,15 @@ LOCK_TOLERANCE = 20e-12
 SETTLE_CYCLES = 60
 LOCK_CYCLES = 10
 POWER_LOCK_CYCLES = 8
-RING_STOP = 7.5e-9
+RING_STOP = 10.5e-9
 BAND_STEP = 1.074
 GAIN_GUESS = 1.2
 POWER_CYCLES = 20
 RELEASE_CYCLE = 3
 
-# the V-I converter starts about 3.4 ns after power-up and the ring has settled by 5 ns at tt; FDIV edges before
-# then, one during the supply ramp included, are not used
-STARTED = 5e-9
+# the V-I converter starts about 3.4 ns after power-up at tt and 3.8 ns at ss, where the ring still runs 0.5% slow
+# at 5 ns and has settled by 8 ns; FDIV edges before then, one during the supply ramp included, are not used
+STARTED = 8e-9
 
 # behavioural settling run: FB edges at FB_FIRST + k REF_PERIOD, pump released two cycles later. The first edges
 # wait for the bias block to start, as in the pfdcp bench, because detector edges before that stop the time step
@@ -42,8 +42,9 @@ SETTLE_CYCLES_BEHAVIOURAL = 64
 # set this far ahead of FB for a start error of about 150 ps
 SETTLE_OFFSET = 125e-12
 # trap stops soon after the first FB edge at any step above a few picoseconds ("timestep too small"), so this
-# run takes gear at 10 ps, which passes and costs a third of trap at 3.3 ps
-SETTLE_STEP = 10e-12
+# run takes gear at 10 ps, which passes at tt and costs a third of trap at 3.3 ps. At ff gear stopped the same way
+# at 10 ps, so a run that stops is repeated at the next smaller step.
+SETTLE_STEPS = (10e-12, 5e-12, 2.5e-12)
 SETTLE_METHOD = "gear"
 TRIM = 16
 
@@ -319,7 +320,7 @@ def lock_run(point, place, blocks, setup, log):
     return sum(count != RATIO for count in counts), edges.correction_pct(error), error[0], power
 
 
-def settle_deck(point, place, setup, stop):
+def settle_deck(point, place, setup, stop, step):
     """Bias, detector, pump and filter on transistors; the ring and divider as one phase integrator fitted to the
     transistor ring, whose FB edges come at FB_FIRST + k REF_PERIOD while VCTRL gives 6 GHz."""
     vdd = point.vdd
@@ -355,7 +356,7 @@ def settle_deck(point, place, setup, stop):
         "xfb FB_in FB VDDB 0 bench_driver",
         f".ic v(VCTRL)={setup.vctrl:.6f} v(VZ)={setup.vctrl:.6f} v(LEAD)=0",
     ]
-    lines += control(("REF", "FB", "VCTRL"), stop, SETTLE_STEP, SETTLE_METHOD)
+    lines += control(("REF", "FB", "VCTRL"), stop, step, SETTLE_METHOD)
     return "\n".join(lines)
 
 
@@ -366,7 +367,15 @@ def settle_run(point, place, setup, log):
     setup = dataclasses.replace(setup, ref_delay=FB_FIRST - SETTLE_OFFSET, release=SETTLE_RELEASE,
                                 extra_pulse=FB_FIRST - SETTLE_OFFSET + 0.55 * REF_PERIOD)
     stop = SETTLE_RELEASE + SETTLE_CYCLES_BEHAVIOURAL * REF_PERIOD
-    spicerun.run(settle_deck(point, folder, setup, stop), folder, "settle")
+    for step in SETTLE_STEPS:
+        try:
+            spicerun.run(settle_deck(point, folder, setup, stop, step), folder, "settle")
+            break
+        except spicerun.SimulationError as error:
+            stalled = "timestep too small" in (folder / "settle.log").read_text(errors="replace").lower()
+            if not stalled or step == SETTLE_STEPS[-1]:
+                raise
+            log.write(f"settling run stopped at a {step * 1e12:g} ps step: {error}\n")
     table = spicerun.waves(folder / "waves.txt", until=stop)
     time, level = table["time"], point.vdd / 2
     reference = edges.crossings(time, table["v(ref)"], level)
