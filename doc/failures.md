@@ -63,3 +63,15 @@ With 15 mV of threshold offset on every detector, pump, comparator and bias devi
 | 3 | UP/DN mismatch of 12.6% rms (22% worst) from 8 source-bias replicas gave 21.5 ps at VLO + 20 mV | 32 source-bias replicas | 5.3% rms (12% worst); worst static phase 17.2 ps, worst spur −72.4 dBc |
 
 A slow dump amplifier on a low-bias seed still moved its node 2.7 mV/ns after 5 ns, so the bench settles such a seed again from where it stopped, up to three times.
+
+## Ring gain measured before the converter had started
+
+After the compensated V-I converter went in, the pfdcp bench failed at tt and ss in the sign-off run with "the ring gave 4 edges in band 8" (1 edge at ss), because its ring deck counted edges from 1.5 ns of a 4 ns run while the converter takes about 3.4 ns to start. The ring deck now runs 8.5 ns and counts from 6 ns; pfdcp then gave 2.15 ps and −79.4 dBc at tt and 3.92 ps and −83.5 dBc at ss (pfdcp bench, schematic).
+
+## Loop started off frequency at ss
+
+In the sign-off run at ss the transistor run of the loop bench started at −30.6 ps instead of +30 ps and the error grew to −131 ps in ten cycles, converging as after a frequency step (lock_run_correction −328%). The ring deck had measured the ring between 5 and 7.5 ns, while at ss the converter was still speeding the ring up (6.000 GHz at 5 ns, 6.031 GHz at 7 ns), so the VCTRL solved for 6 GHz left the settled ring about 0.5% fast. The ring is now measured between 8 and 10.5 ns and FDIV edges are taken from 8 ns.
+
+## Settling run stalled at ff
+
+The settling run stopped at ff with "timestep too small" at 42 ns with gear at 10 ps, on a falling FB edge after the pump was released. A run that stalls is now repeated at 5 ps and then 2.5 ps.
