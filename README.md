@@ -23,26 +23,28 @@ This is a pre-layout design on predictive models. Every analog block is a transi
 
 ## Results
 
-Each figure comes from the schematic (no layout exists) and names its bench and corner. A row marked pending is listed in `signoff/pending` with its reason.
+Each figure comes from the schematic (no layout exists) and names its bench and corner; the slow and fast corners are in the datasheet (`doc/datasheet.md`). Rows not met yet are listed in `signoff/pending` with their reason and best figure.
 
 | Row | Limit | Figure | Run |
 |---|---|---|---|
-| range_low | at most 4.0 GHz | 2.14 to 2.29 GHz | ring bench, tt, 0 and 105 °C, schematic |
-| range_high | at least 6.0 GHz | 8.83 to 9.89 GHz | ring bench, tt, 0 and 105 °C, schematic |
-| band_overlap | at least 8% | 15.1 to 17.0% | ring bench, tt, 0 and 105 °C, schematic |
+| range_low | at most 4.0 GHz | 1.89 to 1.90 GHz | ring bench, tt, 0 and 105 °C, schematic |
+| range_high | at least 6.0 GHz | 9.85 to 9.98 GHz | ring bench, tt, 0 and 105 °C, schematic |
+| band_overlap | at least 8% | 11.6 to 13.4% | ring bench, tt, 0 and 105 °C, schematic |
+| ring_drift (own row) | at most 5% | 4.76% | ring_drift bench, tt, schematic |
 | divide_all_n | 0 miscounted cases | 0 | divider bench, tt, 0 and 105 °C, schematic |
 | mc_loop | at most 2 input cycles | 0.63 to 0.67 cycles | divider bench, tt, 0 and 105 °C, schematic |
+| divider_overlap (own row) | at most 2 ps | 0.84 to 1.16 ps | divider bench, tt, 0 and 105 °C, schematic |
 | latch_low | at most 140 mV | 95.2 to 95.3 mV | latch bench, tt, 0 and 105 °C, schematic |
-| static_phase | at most 20 ps | 2.1 ps | pfdcp bench, tt, schematic |
-| ref_spur | at most -35 dBc | -78.8 dBc | pfdcp bench, tt, schematic |
+| static_phase | at most 20 ps | 2.15 ps | pfdcp bench, tt, schematic |
+| ref_spur | at most -35 dBc | -79.4 dBc | pfdcp bench, tt, schematic |
 | output_pulse | at least 70 ps | 82.6 ps | output bench, tt, schematic |
-| lock_typical, lock_corners | at least 20 locked cycles | 33 cycles | loop bench settling run, tt, schematic with behavioural ring and divider |
-| lock_start | at least 100 ps | 154 ps | loop bench settling run, tt |
-| power | at most 20 mW | 0.71 mW | loop bench transistor run in lock, tt, schematic |
+| lock_typical, lock_corners | at least 20 locked cycles | 26 cycles | loop bench settling run, tt, schematic with behavioural ring and divider |
+| lock_start | at least 100 ps | 157 ps | loop bench settling run, tt |
+| power | at most 20 mW | 0.90 mW | loop bench transistor run in lock, tt, schematic |
 | lock_run_count (own row) | 0 miscounted periods | 0 of 10 | loop bench transistor run near lock, tt, schematic |
-| lock_run_correction (own row) | at least 50% | 92% of a 28 ps start error | loop bench transistor run near lock, tt, schematic |
+| lock_run_correction (own row) | at least 50% | 89% of a 30 ps start error | loop bench transistor run near lock, tt, schematic |
 
-The loop bench first measures the transistor ring with its real loads at the corner, chooses the band and VCTRL for 6.0 GHz (band 11, 0.325 V at tt), and then makes two runs side by side. The settling run keeps bias, detector, pump and filter as transistors and replaces the ring and divider by a phase integrator fitted to the measured tuning curve; it starts about 150 ps from lock and runs 64 reference cycles. The transistor run is the whole IP, started 30 ps from lock, for ten reference cycles; it checks that every FDIV period holds exactly 24 ring cycles and that the loop removes the error. The whole transistor loop simulates at about 18 s a nanosecond on one core here, so a settling run on transistors alone takes over an hour a corner and is kept as `make loop-full`. At tt the loop bench takes about 18 minutes.
+The loop bench first measures the transistor ring with its real loads at the corner, chooses the band and VCTRL for 6.0 GHz (band 11, 0.359 V at tt), and then makes two runs side by side. The settling run keeps bias, detector, pump and filter as transistors and replaces the ring and divider by a phase integrator fitted to the measured tuning curve; it starts about 150 ps from lock and runs 64 reference cycles. The transistor run is the whole IP, started 30 ps from lock, for ten reference cycles; it checks that every FDIV period holds exactly 24 ring cycles and that the loop removes the error. The whole transistor loop simulated at about 18 s a nanosecond on one core here in its first cut (1,172 devices, now 1,461), so a settling run on transistors alone takes over an hour a corner and is kept as `make loop-full`. At tt the loop bench takes about 19 minutes.
 
 ![Loop at tt](doc/plots/lock_tt.png) ![Ring bands at tt](doc/plots/tuning_tt.png)
 

@@ -37,12 +37,46 @@ These are the pins of the analog core (`blocks/fwdclk.sp`). The register port, L
 
 ## Performance
 
-The table is filled from the sign-off run named under it. Rows marked pending are listed in `signoff/pending` with their reason and best figure.
+Each figure is the worst over 0 and 105 °C where the row runs at both, from the schematic. The ring, drift, divider, latch and output figures come from the whole sign-off run (`.ci/run`, `signoff run signoff/fwdclk.toml`) of the design as committed with this datasheet. The pfdcp and loop figures come from `signoff sim` runs of the same circuits after two bench fixes (the ring gain and the ring settling time, see the design failures); the first sign-off run stopped on those two faults. The lock, pfdcp and mismatch figures are listed separately below.
+
+| Row | Limit | tt | ss | ff | Bench |
+|---|---|---|---|---|---|
+| range_low | at most 4.0 GHz | 1.90 GHz | 1.36 GHz | 2.84 GHz | ring |
+| range_high | at least 6.0 GHz | 9.85 GHz | 7.47 GHz | 13.2 GHz | ring |
+| band_overlap | at least 8% | 11.6% | 8.19% | 15.2% | ring |
+| ring_drift (own row) | at most 5% | 4.76% | 5.24%, missed | 4.83% | ring_drift |
+| ring_guard (own row) | at least 20 mV | 41.8 mV | 20.6 mV | 51.9 mV | ring_drift |
+| end_band_high (own row, ss) | at least 6.0 GHz | | 7.33 GHz | | ring_drift |
+| end_band_low (own row, ff) | at most 4.0 GHz | | | 2.93 GHz | ring_drift |
+| divide_all_n | 0 cases | 0 | 0 | 0 | divider |
+| divider_wide (own row, 3.4 and 7.0 GHz) | 0 cases | 0 | 0 | 0 | divider |
+| divider_toggle (own row, 7.5 GHz) | divides by 4 or 5 | yes | yes | yes | divider |
+| divider_overlap (own row) | at most 2 ps | 1.16 ps | 0.98 ps | 1.32 ps | divider |
+| mc_loop | at most 2 cycles | 0.67 | 0.86 | 0.55 | divider |
+| latch_low | at most 140 mV | 95.3 mV | 80.9 mV | 116.9 mV | latch |
+| output_pulse | at least 70 ps | 82.6 ps | 81.0 ps | 82.6 ps | output |
+| static_phase | at most 20 ps | 2.15 ps | 3.92 ps | 1.95 ps | pfdcp |
+| ref_spur | at most −35 dBc | −79.4 dBc | −83.5 dBc | −74.6 dBc | pfdcp |
+| power | at most 20 mW | 0.90 mW | | | loop, transistor run in lock |
+
+The pump current at mid code is 60.9 µA at tt, 48.8 µA at ss and 80.1 µA at ff, and the ring gain at 6 GHz is 5.4, 5.0 and 5.3 GHz/V (pfdcp bench). The reset on-time of the detector is 37 ps at tt and 51 ps at ss, over the 40 ps budget of the plan.
+
+### Loop
+
+The loop rows come from the loop bench's settling run (bias, detector, pump and filter on transistors, ring and divider behavioural and fitted to the transistor ring at the corner) and its ten-cycle transistor run started 30 ps from lock. Only tt is met so far; ss and ff are on the pending list with their figures.
+
+### Mismatch
+
+The divider and the detector and pump mismatch sweeps run outside CI (`make sweeps`) and are recorded in `doc/sweeps.md`.
 
 ## Doubled wire loads
 
-The stretch rows repeat the ring and divider benches with 0.3 fF on every local net, as a stand-in for layout. The figures are in the performance table under the rows ending in `_wire2`.
+The stretch rows repeat the ring and divider benches with 0.3 fF on every local net, as a stand-in for layout. With doubled wire loads the worst fastest-band frequency falls from 7.47 to 6.89 GHz at ss, so the margin on range_high drops from 1.47 to 0.89 GHz; the slowest band barely moves (1.36 GHz at ss), the least band overlap rises from 8.19 to 9.54%, and the divider still counts every N (whole sign-off run, schematic).
+
+## Sign-off table
+
+`signoff` writes a table of every row (`build/signoff/fwdclk/spec/table.md`) at the end of each run; it is not committed, since it changes with every run.
 
 ## Simulation cost
 
-The first divider deck (prescaler, swallow counters, splitter and drive, 260 BSIM-CMG devices, 3.6 GHz at tt and 0 °C) ran 21,348 time points in 236 s on one core of the 2.0 GHz machine used here: 90 time points a second, 3.4 Newton iterations a point and about 11 µs a device evaluation. The whole transistor loop (1,461 devices) simulates about 18 s a nanosecond, so the loop bench settles the loop with a behavioural ring and divider and keeps the transistor run to ten reference cycles.
+The first divider deck (prescaler, swallow counters, splitter and drive, 260 BSIM-CMG devices, 3.6 GHz at tt and 0 °C) ran 21,348 time points in 236 s on one core of the 2.0 GHz machine used here: 90 time points a second, 3.4 Newton iterations a point and about 11 µs a device evaluation. The whole transistor loop simulated about 18 s a nanosecond in its first cut (1,172 devices; the loop now has 1,461), so the loop bench settles the loop with a behavioural ring and divider and keeps the transistor run to ten reference cycles. The whole sign-off run took 58 minutes on 8 cores.
