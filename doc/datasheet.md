@@ -63,7 +63,18 @@ The pump current at mid code is 60.9 µA at tt, 48.8 µA at ss and 80.1 µA at f
 
 ### Loop
 
-The loop rows come from the loop bench's settling run (bias, detector, pump and filter on transistors, ring and divider behavioural and fitted to the transistor ring at the corner) and its ten-cycle transistor run started 30 ps from lock. Only tt is met so far; ss and ff are on the pending list with their figures.
+The loop rows come from the loop bench's settling run (bias, detector, pump and filter on transistors, ring and divider behavioural and fitted to the transistor ring at the corner, 64 reference cycles) and its ten-cycle transistor run of the whole IP started 30 ps from lock.
+
+| Figure | Limit | tt | ss | ff | Run |
+|---|---|---|---|---|---|
+| band and VCTRL for 6.0 GHz | | 11, 0.359 V | 14, 0.316 V | 7, 0.386 V | transistor ring with its loads |
+| locked_cycles (lock_typical, lock_corners) | at least 20 | 26 | 12, missed | 30 | settling run |
+| initial_phase_ps (lock_start) | at least 100 ps | 156 ps | 176 ps | 139 ps | settling run |
+| lock_run_count (own row) | 0 periods | 0 | 0 | 0 | transistor run |
+| lock_run_correction (own row) | at least 50% | 93% | 84% | 98% | transistor run |
+| power | at most 20 mW | 0.90 mW | 0.69 mW | 1.23 mW | transistor run, last 8 cycles |
+
+At every corner the error crosses zero after about 10 cycles and undershoots by 26 to 28 ps, then returns at the rate of the filter zero (R C1 of 144 ns at tt, 207 ns at ss), so at ss the error is back within 20 ps only after about 50 cycles. These figures come from `signoff sim signoff/fwdclk.toml loop` at each corner on the committed circuits.
 
 ### Mismatch
 

@@ -75,3 +75,7 @@ In the sign-off run at ss the transistor run of the loop bench started at −30.
 ## Settling run stalled at ff
 
 The settling run stopped at ff with "timestep too small" at 42 ns with gear at 10 ps, on a falling FB edge after the pump was released. A run that stalls is now repeated at 5 ps and then 2.5 ps.
+
+## Loop at ss: too few locked cycles
+
+At ss the settling run gives 12 locked cycles against 20 (loop bench, schematic with behavioural ring and divider). The loop recovers from its undershoot of about 28 ps at the filter zero's rate, which is slower at ss because R and C1 are both 20% high, so the error is within 20 ps only in the last 12 of 64 cycles. No fix has been tried yet; a longer settling run would show whether the loop then holds 20 cycles, and a larger pump current or ring gain after trim would move the zero's share of the response.
