@@ -37,7 +37,7 @@ These are the pins of the analog core (`blocks/fwdclk.sp`). The register port, L
 
 ## Performance
 
-Each figure is the worst over 0 and 105 °C where the row runs at both, from the schematic. The ring, drift, divider, latch and output figures come from the whole sign-off run (`.ci/run`, `signoff run signoff/fwdclk.toml`) of the design as committed with this datasheet. The pfdcp and loop figures come from `signoff sim` runs of the same circuits after two bench fixes (the ring gain and the ring settling time, see the design failures); the first sign-off run stopped on those two faults. The lock, pfdcp and mismatch figures are listed separately below.
+Each figure is the worst over 0 and 105 °C where the row runs at both, from the schematic. Every figure in this table and in the loop table comes from the whole sign-off run (`.ci/run`, `signoff run signoff/fwdclk.toml`, 50 minutes on 8 cores, SIGNOFF OPEN) of the circuits and benches as committed with this datasheet. The mismatch figures are listed separately below.
 
 | Row | Limit | tt | ss | ff | Bench |
 |---|---|---|---|---|---|
@@ -74,7 +74,7 @@ The loop rows come from the loop bench's settling run (bias, detector, pump and 
 | lock_run_correction (own row) | at least 50% | 93% | 84% | 98% | transistor run |
 | power | at most 20 mW | 0.90 mW | 0.69 mW | 1.23 mW | transistor run, last 8 cycles |
 
-At every corner the error crosses zero after about 10 cycles and undershoots by 26 to 28 ps, then returns at the rate of the filter zero (R C1 of 144 ns at tt, 207 ns at ss), so at ss the error is back within 20 ps only after about 50 cycles. These figures come from `signoff sim signoff/fwdclk.toml loop` at each corner on the committed circuits.
+At every corner the error crosses zero after about 10 cycles and undershoots by 26 to 28 ps, then returns at the rate of the filter zero (R C1 of 144 ns at tt, 207 ns at ss), so at ss the error is back within 20 ps only after about 50 cycles. These figures come from the same sign-off run, and equal those of `signoff sim signoff/fwdclk.toml loop` at each corner.
 
 ### Mismatch
 
@@ -90,4 +90,4 @@ The stretch rows repeat the ring and divider benches with 0.3 fF on every local 
 
 ## Simulation cost
 
-The first divider deck (prescaler, swallow counters, splitter and drive, 260 BSIM-CMG devices, 3.6 GHz at tt and 0 °C) ran 21,348 time points in 236 s on one core of the 2.0 GHz machine used here: 90 time points a second, 3.4 Newton iterations a point and about 11 µs a device evaluation. The whole transistor loop simulated about 18 s a nanosecond in its first cut (1,172 devices; the loop now has 1,461), so the loop bench settles the loop with a behavioural ring and divider and keeps the transistor run to ten reference cycles. The whole sign-off run took 58 minutes on 8 cores.
+The first divider deck (prescaler, swallow counters, splitter and drive, 260 BSIM-CMG devices, 3.6 GHz at tt and 0 °C) ran 21,348 time points in 236 s on one core of the 2.0 GHz machine used here: 90 time points a second, 3.4 Newton iterations a point and about 11 µs a device evaluation. The whole transistor loop simulated about 18 s a nanosecond in its first cut (1,172 devices; the loop now has 1,461), so the loop bench settles the loop with a behavioural ring and divider and keeps the transistor run to ten reference cycles. The whole sign-off run took 50 minutes on 8 cores.
