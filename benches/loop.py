@@ -46,7 +46,14 @@ SETTLE_OFFSET = 125e-12
 # at 10 ps, so a run that stops is repeated at the next smaller step.
 SETTLE_STEPS = (10e-12, 5e-12, 2.5e-12)
 SETTLE_METHOD = "gear"
-TRIM = 16
+
+# pump trim as the logic chooses it: counts over 64 reference periods at the V1 and V2 taps of the band
+TRIM_PERIODS = 64
+TRIM_GAIN = 684
+TRIM_UNITS = 24
+TRIM_MID = 16
+TRIM_TAPS = (0.356, 0.644)
+SWALLOW_B = 6
 
 # 50 steps a ring cycle at the target; at 2 ps the whole-transistor loop took twice as long for the same edges
 LONGEST_STEP = 1 / TARGET_HZ / 50
@@ -89,6 +96,8 @@ class Setup:
     release: float = 0.0
     dump: bool = False
     tuning: list = dataclasses.field(default_factory=list)
+    trim: int = None
+    taps: list = dataclasses.field(default_factory=list)
 
 
 def files(behavioural):
@@ -102,6 +111,8 @@ def files(behavioural):
 
 
 def bits(value, width):
+    if value is None or not 0 <= value < 2 ** width:
+        raise ValueError(f"{value} is no {width}-bit code")
     return [(value >> bit) & 1 for bit in reversed(range(width))]
 
 
@@ -138,7 +149,7 @@ def deck(point, place, blocks, setup, stop, record=()):
     codes = {"EN": 1, "NB2": 1, "NB1": 1, "NB0": 0, "NA1": 0, "NA0": 0, "FORCE": 0, "SEL1": 0, "SEL0": 0,
              "WCLR": 0, "OUTEN": 1, "BYPASS": 0}
     codes |= dict(zip(("BAND3", "BAND2", "BAND1", "BAND0"), bits(setup.band, 4)))
-    codes |= dict(zip(("TRIM4", "TRIM3", "TRIM2", "TRIM1", "TRIM0"), bits(TRIM, 5)))
+    codes |= dict(zip(("TRIM4", "TRIM3", "TRIM2", "TRIM1", "TRIM0"), bits(setup.trim, 5)))
     lines = [f"* fwdclk loop at {point.name}", spicerun.includes(point, place)]
     lines += [f'.include "{spicerun.ROOT / path}"' for path in blocks]
     lines += [RC_DRIVER if any("dev/behavioural" in path for path in blocks) else DRIVER]
@@ -247,6 +258,31 @@ def find_setup(point, place, blocks, log):
     return Setup(band, vctrl, tuning=points)
 
 
+def trim_code(low_hz, high_hz, ratio=RATIO, swallow=SWALLOW_B):
+    """The pump code whose (24 + TRIM) times the count difference between the V1 and V2 taps lies nearest
+    TRIM_GAIN times B, with counts of both FP edges over TRIM_PERIODS reference periods."""
+    low_hz, high_hz = float(low_hz), float(high_hz)
+    if not (np.isfinite(low_hz) and np.isfinite(high_hz) and 0 < low_hz < high_hz):
+        raise edges.MeasureError(f"no trim from ring frequencies {low_hz:.4g} and {high_hz:.4g} Hz")
+    scale = 2 * TRIM_PERIODS * swallow * REF_PERIOD / ratio
+    difference = scale * (high_hz - low_hz)
+    codes = np.arange(32)
+    return int(codes[np.argmin(np.abs((TRIM_UNITS + codes) * difference - TRIM_GAIN * swallow))])
+
+
+def choose_trim(point, place, blocks, setup, log):
+    """The ring at the V1 and V2 taps of the chosen band, both runs at once, and the trim the logic would pick."""
+    taps = [fraction * point.vdd for fraction in TRIM_TAPS]
+    with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
+        low, high = pool.map(lambda vctrl: ring_frequency(point, place, blocks, setup.band, vctrl), taps)
+    code = trim_code(low, high)
+    ratio = (TRIM_UNITS + code) / (TRIM_UNITS + TRIM_MID)
+    log.write(f"V1 {taps[0]:.4f} V gives {low / 1e9:.4f} GHz, V2 {taps[1]:.4f} V gives {high / 1e9:.4f} GHz\n")
+    print(f"note: trim code {code} from {low / 1e9:.4f} GHz at V1 and {high / 1e9:.4f} GHz at V2 in band "
+          f"{setup.band}, Icp {ratio:.3f} of mid code", flush=True)
+    return dataclasses.replace(setup, trim=code, taps=[(taps[0], low), (taps[1], high)])
+
+
 def tuning_fit(points):
     """Ring frequency against VCTRL through the measured points: a parabola from three points on, else a line."""
     controls = np.array([control for control, _ in points], dtype=float)
@@ -328,7 +364,7 @@ def settle_deck(point, place, setup, stop, step):
     frequency = " + ".join(f"({coefficient:.9e})*pow(V(VCTRL), {power})"
                            for power, coefficient in zip(range(len(fit) - 1, -1, -1), fit))
     codes = {"EN": 1, "FORCE": 0, "SEL1": 0, "SEL0": 0, "WCLR": 0}
-    codes |= dict(zip(("TRIM4", "TRIM3", "TRIM2", "TRIM1", "TRIM0"), bits(TRIM, 5)))
+    codes |= dict(zip(("TRIM4", "TRIM3", "TRIM2", "TRIM1", "TRIM0"), bits(setup.trim, 5)))
     lines = [f"* fwdclk settling run at {point.name}, behavioural ring and divider", spicerun.includes(point, place)]
     lines += [f'.include "{spicerun.ROOT / "blocks" / block}.sp"' for block in ("bias", "pfd", "cp", "lpf")]
     # as in the pfdcp bench: a shunt for the stacks and a charge tolerance that suits node charges near 1e-17 C
@@ -421,6 +457,7 @@ def main(arguments=None):
     blocks = files(behavioural)
     with open(place / "loop.log", "w", buffering=1) as log:
         setup = find_setup(point, place, blocks, log)
+        setup = choose_trim(point, place, blocks, setup, log)
         if args.full:
             setup = place_reference(point, place, blocks, setup, START_ERROR, log)
             locked, initial, power = full_run(point, place, blocks, setup, log)
@@ -440,6 +477,7 @@ def main(arguments=None):
         spicerun.figure("lock_run_correction_pct", correction)
         spicerun.figure("kvco_ghz_per_v", np.polyval(np.polyder(tuning_fit(setup.tuning)), setup.vctrl) / 1e9)
     spicerun.figure("band", setup.band)
+    spicerun.figure("trim", setup.trim)
     spicerun.figure("vctrl_v", setup.vctrl)
 
 
