@@ -7,6 +7,7 @@ import argparse
 import concurrent.futures
 import dataclasses
 import sys
+from time import monotonic
 
 import numpy as np
 
@@ -37,7 +38,12 @@ STARTED = 8e-9
 # ("timestep too small").
 FB_FIRST = 24e-9
 SETTLE_RELEASE = FB_FIRST + 2.5 * REF_PERIOD
-SETTLE_CYCLES_BEHAVIOURAL = 64
+# after its undershoot the error returns no faster than the filter zero, R C1 (207 ns or 52 reference periods at ss),
+# so the settling run lasts 2.5 of those, and never less than the 64 cycles that suffice at tt and ff
+FILTER_R = 3e3
+FILTER_C1 = 48e-12
+SETTLE_ZERO_SPANS = 2.5
+SETTLE_CYCLES_LEAST = 64
 # the sine-driven FB crosses about 27 ps later than a PWL edge through the same driver, so the reference source is
 # set this far ahead of FB for a start error of about 150 ps
 SETTLE_OFFSET = 125e-12
@@ -356,6 +362,14 @@ def lock_run(point, place, blocks, setup, log):
     return sum(count != RATIO for count in counts), edges.correction_pct(error), error[0], power
 
 
+def settle_cycles(point):
+    """Reference cycles of the settling run after the release, from the filter zero at the corner."""
+    zero = FILTER_R * point.rscale * FILTER_C1 * point.cscale
+    if not zero > 0:
+        raise edges.MeasureError(f"no filter zero from rscale {point.rscale} and cscale {point.cscale}")
+    return max(SETTLE_CYCLES_LEAST, int(np.ceil(SETTLE_ZERO_SPANS * zero / REF_PERIOD)))
+
+
 def settle_deck(point, place, setup, stop, step):
     """Bias, detector, pump and filter on transistors; the ring and divider as one phase integrator fitted to the
     transistor ring, whose FB edges come at FB_FIRST + k REF_PERIOD while VCTRL gives 6 GHz."""
@@ -402,7 +416,9 @@ def settle_run(point, place, setup, log):
     folder.mkdir(exist_ok=True)
     setup = dataclasses.replace(setup, ref_delay=FB_FIRST - SETTLE_OFFSET, release=SETTLE_RELEASE,
                                 extra_pulse=FB_FIRST - SETTLE_OFFSET + 0.55 * REF_PERIOD)
-    stop = SETTLE_RELEASE + SETTLE_CYCLES_BEHAVIOURAL * REF_PERIOD
+    cycles = settle_cycles(point)
+    stop = SETTLE_RELEASE + cycles * REF_PERIOD
+    began = monotonic()
     for step in SETTLE_STEPS:
         try:
             spicerun.run(settle_deck(point, folder, setup, stop, step), folder, "settle")
@@ -418,7 +434,8 @@ def settle_run(point, place, setup, log):
     feedback = edges.crossings(time, table["v(fb)"], level)
     reference = reference[reference > SETTLE_RELEASE]
     times, error = edges.phase_errors(reference, feedback)
-    if times.size < SETTLE_CYCLES_BEHAVIOURAL - 2:
+    log.write(f"settling run: {cycles} cycles in {(monotonic() - began) / 60:.1f} min\n")
+    if times.size < cycles - 2:
         raise spicerun.SimulationError(f"{times.size} reference cycles with a feedback edge after the release")
     np.savetxt(folder / "phase_error.txt", np.column_stack((times, error)), header="reference_edge_s phase_error_s")
     log.write(f"settling run: phase error by cycle (ps) {np.round(error * 1e12, 1).tolist()}\n")
@@ -456,8 +473,10 @@ def main(arguments=None):
     place = spicerun.folder("loop", point)
     blocks = files(behavioural)
     with open(place / "loop.log", "w", buffering=1) as log:
+        began = monotonic()
         setup = find_setup(point, place, blocks, log)
         setup = choose_trim(point, place, blocks, setup, log)
+        log.write(f"band, VCTRL and trim in {(monotonic() - began) / 60:.1f} min\n")
         if args.full:
             setup = place_reference(point, place, blocks, setup, START_ERROR, log)
             locked, initial, power = full_run(point, place, blocks, setup, log)
@@ -467,7 +486,9 @@ def main(arguments=None):
                 settling = pool.submit(settle_run, point, place, setup, log)
                 setup_lock = place_reference(point, place, blocks, setup, LOCK_ERROR, log)
                 miscounts, correction, lock_start, power = lock_run(point, place, blocks, setup_lock, log)
+                log.write(f"open and lock runs done at {(monotonic() - began) / 60:.1f} min\n")
                 locked, initial = settling.result()
+        log.write(f"loop bench in {(monotonic() - began) / 60:.1f} min\n")
     spicerun.figure("locked_cycles", locked)
     spicerun.figure("initial_phase_ps", initial * 1e12)
     spicerun.figure("power_mw", power * 1e3)

@@ -3,6 +3,7 @@ import pytest
 
 import edges
 import loop
+import spicerun
 
 
 def test_tuning_fit_recovers_a_parabola():
@@ -86,3 +87,19 @@ def test_bits_refuses_a_missing_or_wide_code():
         loop.bits(None, 5)
     with pytest.raises(ValueError):
         loop.bits(32, 5)
+
+
+def test_settling_run_spans_the_filter_zero_at_each_corner():
+    # R C1 is 144 ns at tt and 207 ns at ss; at ff 2.5 spans (58 cycles) fall below the least run
+    assert loop.settle_cycles(spicerun.corner("tt")) == 90
+    assert loop.settle_cycles(spicerun.corner("ss")) == 130
+    assert loop.settle_cycles(spicerun.corner("ff")) == 64
+
+
+def test_settling_run_needs_the_passive_scales():
+    point = spicerun.corner("tt")
+    del point.params["rscale"]
+    with pytest.raises(AttributeError):
+        loop.settle_cycles(point)
+    with pytest.raises(edges.MeasureError):
+        loop.settle_cycles(spicerun.corner("tt", cscale=0))
