@@ -1,0 +1,274 @@
+module fwdclk_seq #(
+  parameter int BIAS_CYCLES = 64,
+  parameter int FORCE_CYCLES = 25,
+  parameter int BAND_SETTLE = 2,
+  parameter int TAP_SETTLE = 16,
+  parameter int N_WAIT = 64,
+  parameter int SEARCH_PERIODS = 16,
+  parameter int TRIM_PERIODS = 64,
+  parameter int TRIM_GAIN = 684,
+  parameter int LOCK_TIMEOUT = 1000,
+  parameter int COUNT_BITS = 12
+) (
+  input  logic                  clk,
+  input  logic                  rst_n,
+  input  logic                  enable,
+  input  logic                  band_ovr,
+  input  logic                  trim_ovr,
+  input  logic [3:0]            band_reg,
+  input  logic [4:0]            trim_reg,
+  input  logic [4:0]            ndiv,
+  input  logic                  wrote,
+  input  logic                  restart,
+  input  logic                  restart_bottom,
+  input  logic                  n_settled,
+  input  logic                  count_busy,
+  input  logic                  count_done,
+  input  logic [COUNT_BITS-1:0] count,
+  input  logic                  lock_ref,
+  output logic                  count_start,
+  output logic [6:0]            count_periods,
+  output logic                  en,
+  output logic [3:0]            band,
+  output logic [4:0]            trim,
+  output logic                  force_vctrl,
+  output logic [1:0]            sel,
+  output logic                  dump,
+  output logic                  closed,
+  output logic                  locked,
+  output logic [2:0]            state_code,
+  output logic [2:0]            err
+);
+  localparam logic [1:0] VMID = 2'd0, V1 = 2'd1, V2 = 2'd2;
+  localparam int LONGEST = LOCK_TIMEOUT > BIAS_CYCLES + N_WAIT + FORCE_CYCLES + TAP_SETTLE ?
+                           LOCK_TIMEOUT : BIAS_CYCLES + N_WAIT + FORCE_CYCLES + TAP_SETTLE;
+  localparam int TIMER_BITS = $clog2(LONGEST + 1);
+  localparam int WIDE = COUNT_BITS + 10;
+
+  typedef enum logic [3:0] {
+    OFF, BIAS, FORCE,
+    SEARCH_SETTLE, SEARCH_COUNT, END_SETTLE, END_COUNT,
+    LOW_SETTLE, LOW_COUNT, HIGH_SETTLE, HIGH_COUNT, FIT,
+    CLOSE, LOCKED, ERROR
+  } state_t;
+
+  state_t state;
+  logic [TIMER_BITS-1:0] timer;
+  logic first, up, from_bottom, retried;
+  logic [3:0] last_band;
+  logic [COUNT_BITS-1:0] last_count, low_count;
+  logic signed [WIDE-1:0] slope, product;
+  logic [4:0] code;
+
+  logic [2:0] b;
+  logic [COUNT_BITS-1:0] target;
+  logic signed [WIDE-1:0] goal;
+  logic below, above, dir_up, reached, at_end, keep_this, settled;
+
+  // search and trim arithmetic
+  assign b = ndiv[4:2];
+  assign target = COUNT_BITS'(2 * SEARCH_PERIODS) * b;
+  assign goal = WIDE'(TRIM_GAIN) * $signed({1'b0, b});
+  assign below = count < target;
+  assign above = count > target;
+  assign dir_up = first ? below : up;
+  assign reached = dir_up ? !below : !above;
+  assign at_end = dir_up ? band == 4'd15 : band == 4'd0;
+  assign keep_this = dir_up ? count - target <= target - last_count : target - count <= last_count - target;
+
+  always_comb
+    case (state)
+      SEARCH_SETTLE: settled = timer >= TIMER_BITS'(BAND_SETTLE);
+      END_SETTLE, LOW_SETTLE, HIGH_SETTLE: settled = timer >= TIMER_BITS'(TAP_SETTLE);
+      default: settled = 1'b0;
+    endcase
+
+  assign count_start = settled && !count_busy;
+  assign count_periods = state == LOW_SETTLE || state == HIGH_SETTLE ? 7'(TRIM_PERIODS) : 7'(SEARCH_PERIODS);
+
+  always_ff @(posedge clk or negedge rst_n) begin : step
+    state_t next;
+    logic again;
+    next = state;
+    again = 1'b0;
+
+    if (!rst_n) begin
+      state <= OFF;
+      timer <= '0;
+      first <= 1'b1;
+      up <= 1'b1;
+      from_bottom <= 1'b1;
+      retried <= 1'b0;
+      last_band <= '0;
+      last_count <= '0;
+      low_count <= '0;
+      slope <= '0;
+      product <= '0;
+      code <= '0;
+      band <= '0;
+      trim <= 5'd16;
+      err <= '0;
+      en <= 1'b0;
+      force_vctrl <= 1'b1;
+      dump <= 1'b1;
+      sel <= VMID;
+      closed <= 1'b0;
+      locked <= 1'b0;
+      state_code <= 3'd0;
+    end else begin
+      case (state)
+        BIAS:
+          if (timer >= TIMER_BITS'(BIAS_CYCLES - 1)) next = FORCE;
+
+        // a code bound for the swallow counters is waited for, but not forever, so that a
+        // divider that gives no FDIV ends in a search error rather than a hang
+        FORCE:
+          if (timer >= TIMER_BITS'(FORCE_CYCLES - 1) && (n_settled || timer >= TIMER_BITS'(N_WAIT - 1)))
+            if (band_ovr) begin
+              band <= band_reg;
+              if (trim_ovr) begin
+                trim <= trim_reg;
+                next = CLOSE;
+              end else
+                next = LOW_SETTLE;
+            end else begin
+              if (from_bottom) band <= '0;
+              from_bottom <= 1'b0;
+              first <= 1'b1;
+              next = SEARCH_SETTLE;
+            end
+
+        SEARCH_SETTLE, END_SETTLE, LOW_SETTLE, HIGH_SETTLE:
+          if (count_start) next = state_t'(state + 4'd1);
+
+        SEARCH_COUNT:
+          if (count_done) begin
+            up <= dir_up;
+            if (reached) begin
+              if (!first && !keep_this) band <= last_band;
+              if (trim_ovr) begin
+                trim <= trim_reg;
+                next = CLOSE;
+              end else
+                next = LOW_SETTLE;
+            end else if (at_end) begin
+              first <= 1'b0;
+              sel <= dir_up ? V2 : V1;
+              next = END_SETTLE;
+            end else begin
+              first <= 1'b0;
+              last_band <= band;
+              last_count <= count;
+              band <= dir_up ? band + 4'd1 : band - 4'd1;
+              next = SEARCH_SETTLE;
+            end
+          end
+
+        // the end band counted once more at V2 (or V1) before the reference is called
+        // unreachable
+        END_COUNT:
+          if (count_done) begin
+            if (reached) begin
+              if (trim_ovr) begin
+                trim <= trim_reg;
+                next = CLOSE;
+              end else
+                next = LOW_SETTLE;
+            end else begin
+              err <= up ? 3'b001 : 3'b010;
+              next = ERROR;
+            end
+          end
+
+        LOW_COUNT:
+          if (count_done) begin
+            low_count <= count;
+            next = HIGH_SETTLE;
+          end
+
+        HIGH_COUNT:
+          if (count_done) begin
+            slope <= WIDE'(count) - WIDE'(low_count);
+            product <= 24 * (WIDE'(count) - WIDE'(low_count));
+            code <= '0;
+            next = FIT;
+          end
+
+        // pump code with (24 + code) times the count slope nearest TRIM_GAIN times B
+        FIT:
+          if (code == 5'd31 || 2 * product + slope >= 2 * goal) begin
+            trim <= code;
+            next = CLOSE;
+          end else begin
+            code <= code + 5'd1;
+            product <= product + slope;
+          end
+
+        CLOSE:
+          if (lock_ref) begin
+            retried <= 1'b0;
+            next = LOCKED;
+          end else if (timer >= TIMER_BITS'(LOCK_TIMEOUT - 1)) begin
+            if (retried) begin
+              err <= 3'b100;
+              next = ERROR;
+            end else begin
+              retried <= 1'b1;
+              next = FORCE;
+            end
+          end
+
+        LOCKED:
+          if (!lock_ref) next = FORCE;
+
+        default: ;
+      endcase
+
+      // register events
+      if (!enable) begin
+        next = OFF;
+        err <= '0;
+        retried <= 1'b0;
+      end else if (state == OFF) begin
+        next = BIAS;
+        from_bottom <= 1'b1;
+      end else if (state == ERROR && wrote) begin
+        next = FORCE;
+        from_bottom <= 1'b1;
+        err <= '0;
+        retried <= 1'b0;
+      end else if (restart && state != BIAS && state != ERROR) begin
+        next = FORCE;
+        again = 1'b1;
+        retried <= 1'b0;
+        if (restart_bottom) from_bottom <= 1'b1;
+      end
+
+      if (next != state || again) timer <= '0;
+      else if (timer != '1) timer <= timer + 1'b1;
+      state <= next;
+
+      en <= next != OFF;
+      force_vctrl <= next != CLOSE && next != LOCKED;
+      dump <= next != CLOSE && next != LOCKED;
+      closed <= next == CLOSE || next == LOCKED;
+      locked <= next == LOCKED;
+      case (next)
+        END_SETTLE, END_COUNT: ;
+        LOW_SETTLE, LOW_COUNT: sel <= V1;
+        HIGH_SETTLE, HIGH_COUNT: sel <= V2;
+        default: sel <= VMID;
+      endcase
+      case (next)
+        OFF: state_code <= 3'd0;
+        BIAS: state_code <= 3'd1;
+        FORCE: state_code <= 3'd2;
+        SEARCH_SETTLE, SEARCH_COUNT, END_SETTLE, END_COUNT: state_code <= 3'd3;
+        LOW_SETTLE, LOW_COUNT, HIGH_SETTLE, HIGH_COUNT, FIT: state_code <= 3'd4;
+        CLOSE: state_code <= 3'd5;
+        LOCKED: state_code <= 3'd6;
+        default: state_code <= 3'd7;
+      endcase
+    end
+  end
+endmodule
