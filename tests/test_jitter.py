@@ -1,0 +1,264 @@
+import functools
+import math
+import pathlib
+import sys
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent / "model"))
+
+import jitter  # noqa: E402
+import spicerun  # noqa: E402
+
+CARRIER = 6e9
+LOW, HIGH = jitter.BAND
+BOLTZMANN_300 = 1.380649e-23 * 300.0
+
+
+def first_order(frequency, corner):
+    return corner / (1j * frequency)
+
+
+def uniform_phases(count=24):
+    return 2 * math.pi * np.arange(count) / count
+
+
+# integration
+
+def test_white_plateau_gives_its_hand_computed_jitter():
+    frequency = jitter.frequency_grid()
+    found = jitter.rms_jitter(frequency, np.full(frequency.size, 1e-12), CARRIER)
+    # sqrt(1e-12 * 124e6) / (2 pi 6e9)
+    assert found == pytest.approx(2.9540e-13, rel=1e-4)
+
+
+def test_falling_density_integrates_on_the_log_grid():
+    frequency = jitter.frequency_grid()
+    found = jitter.rms_jitter(frequency, 1e-3 / frequency ** 2, CARRIER)
+    exact = math.sqrt(1e-3 * (1 / LOW - 1 / HIGH)) / (2 * math.pi * CARRIER)
+    assert found == pytest.approx(exact, rel=1e-3)
+
+
+def test_negative_or_short_density_fails():
+    frequency = jitter.frequency_grid()
+    with pytest.raises(jitter.EstimateError):
+        jitter.rms_jitter(frequency, np.full(frequency.size, -1e-12), CARRIER)
+    with pytest.raises(jitter.EstimateError):
+        jitter.rms_jitter(frequency, np.full(frequency.size - 1, 1e-12), CARRIER)
+
+
+def test_interpolation_is_exact_for_a_power_law_and_refuses_to_extrapolate():
+    frequency = np.array([1e6, 1e8, 1e10])
+    found = jitter.interpolate(frequency, 1e-16 / frequency, [1e7, 3e9])
+    assert found == pytest.approx([1e-23, 1e-16 / 3e9], rel=1e-9)
+    with pytest.raises(jitter.EstimateError):
+        jitter.interpolate(frequency, 1e-16 / frequency, 2e10)
+    with pytest.raises(jitter.EstimateError):
+        jitter.interpolate(frequency, np.array([1e-22, 0.0, 1e-22]), 1e7)
+
+
+# impulse sensitivity
+
+def test_sine_isf_has_its_known_rms_and_no_dc():
+    phase = uniform_phases()
+    rms, dc = jitter.isf_figures(phase, np.sin(phase))
+    assert rms == pytest.approx(1 / math.sqrt(2), rel=1e-9)
+    assert dc == pytest.approx(0.0, abs=1e-12)
+
+
+def test_isf_with_offset_in_shuffled_order():
+    phase = uniform_phases()
+    gamma = 0.2 + 0.5 * np.sin(phase)
+    order = np.random.default_rng(1).permutation(phase.size)
+    rms, dc = jitter.isf_figures(phase[order], gamma[order])
+    assert dc == pytest.approx(0.2, rel=1e-9)
+    assert rms == pytest.approx(math.sqrt(0.04 + 0.125), rel=1e-9)
+
+
+def test_cycle_mean_needs_distinct_phases():
+    with pytest.raises(jitter.EstimateError):
+        jitter.cycle_mean([0.0, 1.0, 1.0, 2.0], [1.0, 2.0, 3.0, 4.0])
+    with pytest.raises(jitter.EstimateError):
+        jitter.cycle_mean([0.0, 1.0], [1.0, 2.0])
+
+
+def test_stage_noise_through_a_sine_sensitivity_folds_half_the_white_noise():
+    phase = uniform_phases()
+    white = 1e-23
+    baseband = np.full((phase.size, 5), white)
+    found = jitter.stage_rate_density(phase, 3e13 * np.sin(phase), baseband, np.full(phase.size, white))
+    assert found == pytest.approx(np.full(5, (3e13) ** 2 * white / 2), rel=1e-9)
+
+
+def test_stage_noise_through_a_constant_sensitivity_passes_the_offset_noise():
+    phase = uniform_phases()
+    baseband = np.tile([4e-23, 1e-23], (phase.size, 1))
+    found = jitter.stage_rate_density(phase, np.full(phase.size, 2e13), baseband, np.full(phase.size, 1e-23))
+    assert found == pytest.approx([(2e13) ** 2 * 4e-23, (2e13) ** 2 * 1e-23], rel=1e-9)
+
+
+def test_rate_to_phase_divides_by_the_angular_offset():
+    assert jitter.phase_from_rate(1e6, 4 * math.pi ** 2 * 1e12) == pytest.approx(1.0)
+
+
+def test_period_jitter_of_white_phase_noise():
+    # L = -100 dBc/Hz at 1 MHz on 6 GHz: sigma^2 = L f^2 / f0^3
+    assert jitter.cycle_jitter_variance(2e-10, 1e6, CARRIER) == pytest.approx(1e-10 * 1e12 / CARRIER ** 3)
+
+
+# kicks
+
+def edge_runs(shifts, kicks, period, count=60):
+    base = np.arange(count) * period + 0.3 * period
+    moved = base + sum(shift * (base > kick) for shift, kick in zip(shifts, kicks))
+    return [base, base + period / 2], [moved, moved + period / 2]
+
+
+def test_kick_shifts_come_back_with_their_signs():
+    period = 1 / CARRIER
+    kicks = np.array([5, 15, 25, 35]) * period + 0.1 * period
+    shifts = np.array([0.4e-12, -0.25e-12, 0.1e-12, -0.5e-12])
+    reference, kicked = edge_runs(shifts, kicks, period)
+    found, scatter = jitter.kick_shifts(reference, kicked, kicks, period)
+    assert found == pytest.approx(shifts, abs=1e-18)
+    assert scatter == pytest.approx(0.0, abs=1e-18)
+    found, _ = jitter.kick_shifts(kicked, reference, kicks, period)
+    assert found == pytest.approx(-shifts, abs=1e-18)
+
+
+def test_kick_runs_that_do_not_match_fail():
+    period = 1 / CARRIER
+    kicks = np.array([5, 15, 25]) * period
+    reference, kicked = edge_runs([1e-13, 1e-13, 1e-13], kicks, period)
+    with pytest.raises(jitter.EstimateError):
+        jitter.kick_shifts(reference, [kicked[0][:-1], kicked[1]], kicks, period)
+    with pytest.raises(jitter.EstimateError):
+        jitter.kick_shifts(reference, [kicked[0] + period / 2, kicked[1]], kicks, period)
+    with pytest.raises(jitter.EstimateError):
+        jitter.kick_shifts(reference, kicked, kicks[::-1], period)
+
+
+def test_kick_phase_after_the_last_rising_edge():
+    period = 1 / CARRIER
+    rises = np.arange(10) * period
+    found = jitter.kick_phases([3.25 * period, 7.75 * period], rises, period)
+    assert found == pytest.approx([math.pi / 2, 3 * math.pi / 2])
+    with pytest.raises(jitter.EstimateError):
+        jitter.kick_phases([-period], rises, period)
+
+
+# sources and the loop
+
+def test_resistor_noise_at_both_ends_of_the_filter():
+    high = jitter.resistor_current(1e9, 3e3, 48e-12, 300.0 - 273.15)
+    assert high == pytest.approx(4 * BOLTZMANN_300 / 3e3, rel=1e-5)
+    low = jitter.resistor_current(1e3, 3e3, 48e-12, 300.0 - 273.15)
+    assert low == pytest.approx(4 * BOLTZMANN_300 * 3e3 * (2 * math.pi * 1e3 * 48e-12) ** 2, rel=1e-5)
+
+
+def test_gated_white_noise_scales_by_the_duty():
+    assert jitter.gated_current(1e-22, 1e-22, 0.01) == pytest.approx(1e-24)
+    assert jitter.gated_current(2e-22, 1e-22, 0.01) == pytest.approx(1e-4 * 2e-22 + 0.0099 * 1e-22)
+    with pytest.raises(jitter.EstimateError):
+        jitter.gated_current(1e-22, 1e-22, 1.5)
+
+
+def test_edge_noise_on_every_reference_edge_returns_its_sigma_over_the_whole_band():
+    frequency = jitter.frequency_grid()
+    density = np.full(frequency.size, jitter.timing_phase(1e-12, CARRIER))
+    found = jitter.rms_jitter(frequency, density, CARRIER)
+    assert found == pytest.approx(1e-12 * math.sqrt(124 / 125), rel=1e-6)
+
+
+def test_loop_shapes_split_the_power_at_the_corner():
+    own, passed = jitter.loop_shapes(functools.partial(first_order, corner=5e6), [5e6])
+    assert own == pytest.approx([0.5])
+    assert passed == pytest.approx([0.5])
+    with pytest.raises(jitter.EstimateError):
+        jitter.loop_shapes(lambda frequency: complex("nan"), [5e6])
+
+
+def test_output_jitter_shapes_each_source_its_own_way():
+    frequency = jitter.frequency_grid()
+    corner, flat, ratio, icp = 5e6, np.full(frequency.size, 1.0), 24, 60e-6
+    loop = functools.partial(first_order, corner=corner)
+    spread = math.atan(HIGH / corner) - math.atan(LOW / corner)
+    found = jitter.output_jitter(frequency, CARRIER, loop, ratio, icp, 1e-3 / frequency ** 2, 1e-24 * flat,
+                                 0 * flat, 0 * flat)
+    ring = math.sqrt(1e-3 / corner * spread) / (2 * math.pi * CARRIER)
+    pump = math.sqrt(1e-24 * corner * spread) / (icp * jitter.REFERENCE_HZ)
+    assert found["ring"] == pytest.approx(1e12 * ring, rel=1e-3)
+    assert found["pump"] == pytest.approx(1e12 * pump, rel=1e-3)
+    assert found["resistor"] == 0 and found["pfd_divider"] == 0
+    assert found["total"] == pytest.approx(math.hypot(found["ring"], found["pump"]))
+
+
+def test_charge_pump_loop_has_the_filter_zero_and_two_integrators():
+    loop = functools.partial(jitter.charge_pump_loop, icp=60e-6, kvco=5e9, ratio=24, resistor=3e3, c1=48e-12,
+                             c2=2e-12)
+    low = loop(1e3)
+    assert abs(low) == pytest.approx(60e-6 * 5e9 / (24 * 50e-12 * (2 * math.pi * 1e3) ** 2), rel=1e-3)
+    assert np.angle(low, deg=True) == pytest.approx(-180, abs=0.5)
+
+
+# ngspice output
+
+def test_noise_file_is_read_as_squared_density(tmp_path):
+    path = tmp_path / "noise.txt"
+    path.write_text(" frequency onoise_spectrum\n 1e6 2e-12\n 1e7 1e-12\n")
+    frequency, density = jitter.read_noise(path)
+    assert frequency == pytest.approx([1e6, 1e7])
+    assert density == pytest.approx([4e-24, 1e-24])
+
+
+@pytest.mark.parametrize("text", ["", " frequency onoise_spectrum\n 1e6 2e-12\n 1e7 nan\n",
+                                  " frequency inoise_spectrum\n 1e6 2e-12\n 1e7 1e-12\n",
+                                  " frequency onoise_spectrum\n 1e7 2e-12\n 1e6 1e-12\n",
+                                  " frequency onoise_spectrum\n 1e6 2e-12\n 1e7 0\n",
+                                  " frequency onoise_spectrum\n 1e6 2e-12 3\n"])
+def test_garbled_noise_file_fails(tmp_path, text):
+    path = tmp_path / "noise.txt"
+    path.write_text(text)
+    with pytest.raises((jitter.EstimateError, spicerun.SimulationError, ValueError)):
+        jitter.read_noise(path)
+
+
+def test_missing_noise_file_fails(tmp_path):
+    with pytest.raises(spicerun.SimulationError):
+        jitter.read_noise(tmp_path / "absent.txt")
+
+
+def stage_log(count, drop=None):
+    lines = []
+    for index in range(count):
+        lines += [f"node_{index} = 4e-14", f"nb_{index} = -1e-3", f"pb_{index} = -2e-3"]
+    return "\n".join(line for line in lines if not line.startswith(f"{drop} ")) + "\nrun_complete\n"
+
+
+def fake_stage_run(monkeypatch, log, files):
+    def run(deck, place, name):
+        for index in range(files):
+            (place / f"stage_{index}.txt").write_text(" frequency onoise_spectrum\n 1e5 1e-11\n 1e11 1e-11\n")
+        return log
+    monkeypatch.setattr(spicerun, "run", run)
+    monkeypatch.setattr(spicerun, "includes", lambda point, place, blocks=(): "* cells")
+
+
+def test_stage_noise_reads_every_state(tmp_path, monkeypatch):
+    fake_stage_run(monkeypatch, stage_log(3), 3)
+    states = [(0.1, 0.2, 0.3)] * 3
+    baseband, carrier, slopes, capacitance = jitter.stage_noise(
+        spicerun.corner("tt"), tmp_path, 11, {"nb": 0.35, "pb": 0.3}, states, CARRIER, [1e6, 1e8])
+    assert baseband == pytest.approx(np.full((3, 2), 1e-22))
+    assert carrier == pytest.approx(np.full(3, 1e-22))
+    assert slopes["pb"] == pytest.approx([-2e-3] * 3)
+    assert capacitance == pytest.approx(4e-14)
+
+
+@pytest.mark.parametrize("drop, files", [("nb_1", 3), ("node_2", 3), (None, 2)])
+def test_stage_noise_with_a_missing_measure_or_file_fails(tmp_path, monkeypatch, drop, files):
+    fake_stage_run(monkeypatch, stage_log(3, drop), files)
+    with pytest.raises(spicerun.SimulationError):
+        jitter.stage_noise(spicerun.corner("tt"), tmp_path, 11, {"nb": 0.35, "pb": 0.3}, [(0.1, 0.2, 0.3)] * 3,
+                           CARRIER, [1e6, 1e8])
