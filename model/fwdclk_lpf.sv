@@ -115,10 +115,7 @@ module fwdclk_lpf (
   task plan();
     real total, mean, spread, settled;
     if (force_vctrl === 1'b1) begin
-      if ($isunknown(sel) || sel == 2'd3) begin
-        violations++;
-        $display("%t fwdclk_lpf: FORCE with SEL = %b", $realtime, sel);
-      end
+      if ($isunknown(sel) || sel == 2'd3) report($sformatf("FORCE with SEL = %b", sel));
       base = tap_volts();
       slope = 0.0;
       decay = va - base;
@@ -159,10 +156,7 @@ module fwdclk_lpf (
     end
     vctrl = va;
     if (va < 0.0 || va > vdd) begin
-      if (!outside) begin
-        violations++;
-        $display("%t fwdclk_lpf: VCTRL %.4f V outside the rails", $realtime, va);
-      end
+      if (!outside) report($sformatf("VCTRL %.4f V outside the rails", va));
       outside = 1'b1;
     end else
       outside = 1'b0;
@@ -207,5 +201,10 @@ module fwdclk_lpf (
   // comparators, transport delay
   always @(above or bias_ready) holdup <= #(CMP_DELAY_PS) (above && bias_ready === 1'b1);
   always @(below or bias_ready) holddn <= #(CMP_DELAY_PS) (below && bias_ready === 1'b1);
+
+  task report(input string message);
+    violations++;
+    if (violations <= 10) $display("%t fwdclk_lpf: %s", $realtime, message);
+  endtask
 
 endmodule

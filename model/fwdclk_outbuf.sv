@@ -31,11 +31,14 @@ module fwdclk_outbuf (
 
   always @(out) begin
     if ($realtime - last_edge < shortest_half_ps) shortest_half_ps = $realtime - last_edge;
-    if ($realtime - last_edge < SHORTEST_ALLOWED_PS) begin
-      violations++;
-      $display("%t fwdclk_outbuf: CLK_OUT half-period %.1f ps", $realtime, $realtime - last_edge);
-    end
+    if ($realtime - last_edge < SHORTEST_ALLOWED_PS)
+      report($sformatf("CLK_OUT half-period %.1f ps", $realtime - last_edge));
     last_edge = $realtime;
   end
+
+  task report(input string message);
+    violations++;
+    if (violations <= 10) $display("%t fwdclk_outbuf: %s", $realtime, message);
+  endtask
 
 endmodule
