@@ -48,7 +48,7 @@ module cold_start_tb;
     $display("lock_us %.4f state %0d band %0d trim %0d err %b", locked_at * 1e-6, status_state, status_band,
              status_trim, status_err);
     $display("vctrl %.4f phase_error_ps %.2f slips %0d locked_slips %0d shortest_half_ps %.1f violations %0d",
-             dut.analog.lpf.vctrl_now(), dut.phase_error_ps, dut.slip_count, dut.locked_slip_count,
+             dut.analog.lpf.vctrl_now(), dut.slips.phase_error_ps, dut.slips.slip_count, dut.slips.locked_slip_count,
              dut.shortest_half_ps(), dut.violations());
     $finish;
   end

@@ -1,0 +1,87 @@
+`timescale 1ps/1fs
+`include "fwdclk_params.svh"
+`include "fwdclk_segment.sv"
+
+// Known cases for the model's own checks (+case=): output pulses, counter codes, VCTRL rails and cycle slips.
+module checks_tb;
+
+  string name;
+
+  // output pulses through outbuf, ring clock enabled
+  logic ck = 1'b0, out;
+  fwdclk_outbuf outbuf (.ck(ck), .ref_clk(1'b0), .env(1'b1), .enr(1'b0), .out(out));
+
+  task pulses(input real first_ps, input real second_ps);
+    #1000 ck = 1'b1;
+    #(first_ps) ck = 1'b0;
+    #1000 ck = 1'b1;
+    #(second_ps) ck = 1'b0;
+    #1000;
+    $display("shortest_half_ps %.1f violations %0d", outbuf.shortest_half_ps, outbuf.violations);
+  endtask
+
+  // counter codes
+  logic fp = 1'b0, mc, fdiv;
+  logic [2:0] nb;
+  logic [1:0] na;
+  fwdclk_swallow swallow (.fp(fp), .nb(nb), .na(na), .mc(mc), .fdiv(fdiv));
+
+  task codes(input logic [2:0] b, input logic [1:0] a);
+    nb = b;
+    na = a;
+    repeat (20) #250 fp = !fp;
+    $display("violations %0d", swallow.violations);
+  endtask
+
+  // VCTRL against the rails
+  logic holdup, holddn;
+  real vctrl;
+  fwdclk_segment::segment_t segment;
+  fwdclk_lpf lpf (.current_ua(0.0), .force_vctrl(1'b0), .sel(2'd0), .bias_ready(1'b1), .vdd(0.7), .holdup(holdup),
+                  .holddn(holddn), .vctrl(vctrl), .segment(segment));
+
+  task rails(input real volts);
+    #1000 lpf.preset(volts);
+    #1000 $display("violations %0d", lpf.violations);
+  endtask
+
+  // slips: FDIV period against a 4 ns reference, with LOCK held
+  logic ref_clk = 1'b0, feedback = 1'b0, lock = 1'b0;
+  fwdclk_slips slips (.ref_clk(ref_clk), .fdiv(feedback), .lock(lock));
+
+  task slipping(input real period_ps, input real wobble_ps, input logic locked);
+    lock = locked;
+    fork
+      repeat (40) begin
+        ref_clk = 1'b1;
+        #2000 ref_clk = 1'b0;
+        #2000;
+      end
+      for (int cycle = 0; cycle < 40; cycle++) begin
+        #(period_ps + ((cycle % 2) ? wobble_ps : -wobble_ps) - 200.0) feedback = 1'b1;
+        #200 feedback = 1'b0;
+      end
+    join
+    $display("slips %0d locked_slips %0d", slips.slip_count, slips.locked_slip_count);
+  endtask
+
+  initial begin
+    if (!$value$plusargs("case=%s", name)) $fatal(1, "checks_tb needs +case=");
+    if (name == "pulse_short_first") pulses(60.0, 90.0);
+    else if (name == "pulse_short_last") pulses(90.0, 60.0);
+    else if (name == "pulse_long") pulses(100.0, 90.0);
+    else if (name == "n_24") codes(3'd6, 2'd0);
+    else if (name == "n_15") codes(3'd3, 2'd3);
+    else if (name == "b_below_a") codes(3'd2, 2'd3);
+    else if (name == "n_unknown") codes(3'bx01, 2'd0);
+    else if (name == "vctrl_inside") rails(0.3);
+    else if (name == "vctrl_above") rails(0.8);
+    else if (name == "vctrl_below") rails(-0.05);
+    else if (name == "slip_locked") slipping(4100.0, 0.0, 1'b1);
+    else if (name == "slip_unlocked") slipping(4100.0, 0.0, 1'b0);
+    else if (name == "aligned_locked") slipping(4000.0, 5.0, 1'b1);
+    else $fatal(1, "checks_tb: unknown case %s", name);
+    $finish;
+  end
+
+endmodule
