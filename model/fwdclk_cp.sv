@@ -15,12 +15,10 @@ module fwdclk_cp (
 
   // an unknown control steers the current away, as an undriven gate would leave the switch
   always @* begin
-    real unit;
     current_ua = 0.0;
     if (bias_ready === 1'b1 && dump === 1'b0 && !$isunknown(trim)) begin
-      unit = cp_current_ua(int'(trim));
-      if (up === 1'b1 && holdup === 1'b0) current_ua += unit;
-      if (dn === 1'b1 && holddn === 1'b0) current_ua -= unit * (1.0 + CP_DN_MISMATCH);
+      if (up === 1'b1 && holdup === 1'b0) current_ua += cp_up_ua(int'(trim));
+      if (dn === 1'b1 && holddn === 1'b0) current_ua -= cp_dn_ua(int'(trim));
     end
   end
 

@@ -199,8 +199,8 @@ module fwdclk_lpf (
   end
 
   // comparators, transport delay
-  always @(above or bias_ready) holdup <= #(CMP_DELAY_PS) (above && bias_ready === 1'b1);
-  always @(below or bias_ready) holddn <= #(CMP_DELAY_PS) (below && bias_ready === 1'b1);
+  always @(above or bias_ready) holdup <= #(CMP_HI_DELAY_PS) (above && bias_ready === 1'b1);
+  always @(below or bias_ready) holddn <= #(CMP_LO_DELAY_PS) (below && bias_ready === 1'b1);
 
   task report(input string message);
     violations++;

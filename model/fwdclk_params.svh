@@ -1,6 +1,6 @@
 // Block parameters of the real-number model at one corner. The model bench rewrites this file from the
-// transistor block simulations at each corner; the values below are a hand-written start at tt (25 C, 0.70 V,
-// schematic).
+// transistor block simulations at each corner.
+// The values below are a hand-written start at tt (25 C, 0.70 V, schematic).
 `ifndef FWDCLK_PARAMS_SVH
 `define FWDCLK_PARAMS_SVH
 
@@ -8,29 +8,28 @@ package fwdclk_params;
 
   // corner
   localparam string CORNER = "tt";
-  localparam real VDD_V = 0.70;
+  localparam real VDD_V = 0.7000;
   localparam real TEMP_C = 25.0;
-  localparam real RSCALE = 1.0;
-  localparam real CSCALE = 1.0;
+  localparam real RSCALE = 1.0000;
+  localparam real CSCALE = 1.0000;
 
   // bias
-  localparam real BIAS_START_NS = 8.0;
+  localparam real BIAS_START_NS = 8.000;
 
   // pfd
-  localparam real PFD_CLK_Q_PS = 15.0;
-  localparam real PFD_RESET_PS = 45.0;
-  localparam real PFD_WIDE_PS = 250.0;
+  localparam real PFD_CLK_Q_PS = 15.00;
+  localparam real PFD_RESET_PS = 45.00;
+  localparam real PFD_WIDE_PS = 250.00;
 
-  // cp: UP current by code, DN current is UP times (1 + CP_DN_MISMATCH)
-  localparam real CP_DN_MISMATCH = 0.0;
-  function automatic real cp_current_ua(input int trim);
-    case (trim)
+  // cp: UP and DN current of each TRIM code
+  function automatic real cp_up_ua(input int code);
+    case (code)
        0: return 36.540;
        1: return 38.062;
        2: return 39.585;
        3: return 41.108;
        4: return 42.630;
-       5: return 44.152;
+       5: return 44.153;
        6: return 45.675;
        7: return 47.197;
        8: return 48.720;
@@ -38,7 +37,7 @@ package fwdclk_params;
       10: return 51.765;
       11: return 53.288;
       12: return 54.810;
-      13: return 56.332;
+      13: return 56.333;
       14: return 57.855;
       15: return 59.377;
       16: return 60.900;
@@ -52,7 +51,45 @@ package fwdclk_params;
       24: return 73.080;
       25: return 74.602;
       26: return 76.125;
-      27: return 77.647;
+      27: return 77.648;
+      28: return 79.170;
+      29: return 80.692;
+      30: return 82.215;
+      31: return 83.737;
+      default: return 0.0;
+    endcase
+  endfunction
+
+  function automatic real cp_dn_ua(input int code);
+    case (code)
+       0: return 36.540;
+       1: return 38.062;
+       2: return 39.585;
+       3: return 41.108;
+       4: return 42.630;
+       5: return 44.153;
+       6: return 45.675;
+       7: return 47.197;
+       8: return 48.720;
+       9: return 50.242;
+      10: return 51.765;
+      11: return 53.288;
+      12: return 54.810;
+      13: return 56.333;
+      14: return 57.855;
+      15: return 59.377;
+      16: return 60.900;
+      17: return 62.422;
+      18: return 63.945;
+      19: return 65.468;
+      20: return 66.990;
+      21: return 68.513;
+      22: return 70.035;
+      23: return 71.558;
+      24: return 73.080;
+      25: return 74.602;
+      26: return 76.125;
+      27: return 77.648;
       28: return 79.170;
       29: return 80.692;
       30: return 82.215;
@@ -62,29 +99,30 @@ package fwdclk_params;
   endfunction
 
   // lpf: nominal passives, scaled by RSCALE and CSCALE in the model
-  localparam real LPF_R_KOHM = 3.0;
-  localparam real LPF_C1_PF = 48.0;
-  localparam real LPF_C2_PF = 2.0;
-  localparam real LPF_CPAR_PF = 0.3;
+  localparam real LPF_R_KOHM = 3.0000;
+  localparam real LPF_C1_PF = 48.0000;
+  localparam real LPF_C2_PF = 2.0000;
+  localparam real LPF_CPAR_PF = 0.3000;
 
   // ladder taps as fractions of VDD
-  localparam real TAP_VLO = 0.32;
-  localparam real TAP_V1 = 0.356;
-  localparam real TAP_VMID = 0.50;
-  localparam real TAP_V2 = 0.644;
-  localparam real TAP_VHI = 0.68;
+  localparam real TAP_VLO = 0.3200;
+  localparam real TAP_V1 = 0.3560;
+  localparam real TAP_VMID = 0.5000;
+  localparam real TAP_V2 = 0.6440;
+  localparam real TAP_VHI = 0.6800;
 
   // comparators and forcing switches
-  localparam real CMP_DELAY_PS = 300.0;
-  localparam real CMP_HI_OFFSET_MV = 0.0;
-  localparam real CMP_LO_OFFSET_MV = 0.0;
-  localparam real FORCE_VCTRL_TAU_NS = 2.0;
-  localparam real FORCE_VZ_TAU_NS = 20.0;
+  localparam real CMP_HI_DELAY_PS = 300.00;
+  localparam real CMP_LO_DELAY_PS = 300.00;
+  localparam real CMP_HI_OFFSET_MV = 0.00;
+  localparam real CMP_LO_OFFSET_MV = 0.00;
+  localparam real FORCE_VCTRL_TAU_NS = 2.000;
+  localparam real FORCE_VZ_TAU_NS = 20.000;
 
-  // vco: frequency in GHz of each band at the VLO, VMID and VHI taps of VDD_V
-  localparam real VCO_START_NS = 3.4;
-  function automatic real ring_vlo_ghz(input int band);
-    case (band)
+  // vco: frequency of each band at the VLO, VMID and VHI taps of VDD_V
+  localparam real VCO_START_NS = 3.400;
+  function automatic real ring_vlo_ghz(input int code);
+    case (code)
        0: return 1.8932;
        1: return 2.0688;
        2: return 2.2617;
@@ -105,8 +143,8 @@ package fwdclk_params;
     endcase
   endfunction
 
-  function automatic real ring_vmid_ghz(input int band);
-    case (band)
+  function automatic real ring_vmid_ghz(input int code);
+    case (code)
        0: return 2.1487;
        1: return 2.3477;
        2: return 2.5664;
@@ -127,8 +165,8 @@ package fwdclk_params;
     endcase
   endfunction
 
-  function automatic real ring_vhi_ghz(input int band);
-    case (band)
+  function automatic real ring_vhi_ghz(input int code);
+    case (code)
        0: return 2.4086;
        1: return 2.6314;
        2: return 2.8763;
@@ -149,18 +187,18 @@ package fwdclk_params;
     endcase
   endfunction
 
-  // prescaler: the modulus-control loop (CK edge to FP, FP to MC at the core) is 0.65 input cycles at 6.6 GHz
-  localparam real PSC_FP_DELAY_PS = 45.0;
+  // prescaler: PSC_FP_DELAY_PS and SWC_MC_DELAY_PS make up the modulus-control loop
+  localparam real PSC_FP_DELAY_PS = 45.00;
   localparam real PSC_MC_SAMPLE_CYCLES = 2.0;
-  localparam real PSC_FMAX_GHZ = 7.5;
+  localparam real PSC_FMAX_GHZ = 7.500;
 
   // swallow counters
-  localparam real SWC_MC_DELAY_PS = 53.5;
-  localparam real SWC_FDIV_DELAY_PS = 35.0;
+  localparam real SWC_MC_DELAY_PS = 53.48;
+  localparam real SWC_FDIV_DELAY_PS = 35.00;
 
   // retime and outbuf
-  localparam real RETIME_DELAY_PS = 20.0;
-  localparam real OUTBUF_DELAY_PS = 25.0;
+  localparam real RETIME_DELAY_PS = 20.00;
+  localparam real OUTBUF_DELAY_PS = 25.00;
 
 endpackage
 

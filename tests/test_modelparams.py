@@ -1,0 +1,83 @@
+import copy
+import json
+import math
+
+import pytest
+
+import modelparams
+import modelsim
+from modelparams import ParameterError
+
+TYPICAL = json.loads((modelsim.ROOT / "tests/cases/model_params_tt.json").read_text())
+NOTE = "The values below are a hand-written start at tt (25 C, 0.70 V, schematic)."
+
+PROBE = """`timescale 1ps/1fs
+`include "fwdclk_params.svh"
+module probe;
+  import fwdclk_params::*;
+  initial begin
+    $display("%s %.4f %.4f %.4f %.3f %.3f", CORNER, ring_vmid_ghz(11), LPF_R_KOHM * RSCALE, LPF_C1_PF * CSCALE,
+             cp_up_ua(16), cp_dn_ua(16));
+    $display("%.2f %.2f %.2f", SWC_MC_DELAY_PS, CMP_HI_DELAY_PS, TAP_V1);
+  end
+endmodule
+"""
+
+
+def probe(parameters, folder):
+    modelparams.write(parameters, folder / "fwdclk_params.svh")
+    (folder / "probe.sv").write_text(PROBE)
+    binary = modelsim.compile_model([folder / "probe.sv"], folder / "probe", params=folder)
+    return [line.split() for line in modelsim.run(binary)]
+
+
+def test_committed_file_is_the_typical_rendering():
+    assert (modelsim.MODEL / "fwdclk_params.svh").read_text() == modelparams.render(TYPICAL, NOTE)
+
+
+def test_typical_values_reach_the_model(tmp_path):
+    first, second = probe(TYPICAL, tmp_path)
+    assert first[0] == "tt"
+    assert [float(value) for value in first[1:]] == pytest.approx([5.9559, 3.0, 48.0, 60.9, 60.9], abs=1e-3)
+    # 0.65 cycles at 6.6 GHz less the 45 ps FP delay
+    assert [float(value) for value in second] == pytest.approx([53.48, 300.0, 0.36], abs=0.01)
+
+
+def test_scaled_passives_are_not_scaled_twice(tmp_path):
+    slow = copy.deepcopy(TYPICAL) | {"corner": "ss", "rscale": 1.2, "cscale": 1.2, "r_ohm": 3600.0,
+                                     "c1_f": 57.6e-12, "c2_f": 2.4e-12}
+    first, _ = probe(slow, tmp_path)
+    assert float(first[2]) == pytest.approx(3.6, abs=1e-3)
+    assert float(first[3]) == pytest.approx(57.6, abs=1e-3)
+
+
+def test_mismatch_puts_dn_above_up():
+    parameters = TYPICAL | {"updn_mismatch_pct": 4.0}
+    up, dn = modelparams.pump_sides(parameters)
+    assert up[16] == pytest.approx(60.9e-6 * 0.98)
+    assert dn[16] == pytest.approx(60.9e-6 * 1.02)
+
+
+def test_measured_sides_are_used_as_given():
+    up = [1e-6 * (30 + code) for code in range(32)]
+    dn = [1e-6 * (31 + code) for code in range(32)]
+    assert modelparams.pump_sides(TYPICAL | {"icp_up_a": up, "icp_dn_a": dn}) == (up, dn)
+
+
+@pytest.mark.parametrize("change", [
+    lambda p: p.pop("pfd_reset_s"),
+    lambda p: p["bands"].pop(),
+    lambda p: p["bands"][3].update(vmid_hz=math.nan),
+    lambda p: p["bands"][3].pop("vhi_hz"),
+    lambda p: p["icp_a"].pop(),
+    lambda p: p.update(icp_a=[0.0] * 32),
+    lambda p: p["ladder"].update(VLO=0.6),
+    lambda p: p.update(corner="t t"),
+    lambda p: p.update(vdd="0.7 V"),
+    lambda p: p.update(mc_delay_cycles=0.1),
+])
+def test_missing_or_garbled_figures_are_refused(change):
+    parameters = copy.deepcopy(TYPICAL)
+    change(parameters)
+    with pytest.raises(ParameterError):
+        modelparams.render(parameters)
