@@ -1,11 +1,8 @@
 #!/usr/bin/env python3
-"""Random jitter of the locked clock, 1 to 125 MHz, as an estimate.
+"""Random jitter of the locked clock, 1 to 125 MHz, estimated from simulated sensitivities and device noise.
 
-ngspice has no periodic noise analysis and its devices are silent in a transient, so the ring's phase noise is
-built from its impulse sensitivity function (charge kicks in one transient) and the current noise of one stage
-frozen at points of the cycle (.noise), after Hajimiri and Lee. The V-I converter, the pump and the filter
-resistor come from .noise at their bias points, and the detector and divider from an edge-noise estimate scaled
-from the ring stage. Each source is shaped by the loop and integrated over the band.
+ngspice has no periodic noise analysis and its devices are silent in a transient, so no simulation gives this
+figure directly, and every result here is an estimate.
 """
 
 import argparse
@@ -47,7 +44,8 @@ RING_NODES = ("xvco.ring1", "xvco.ring2", "xvco.ring3")
 NOISE_SWEEP = "dec 10 1e6 2e10"
 CAPACITANCE_HZ = 1e9
 
-# NB and PB are driven together in one small-signal run, PB a quarter cycle behind, and told apart by phase
+# NB and PB are driven together in one small-signal run, PB at 90 degrees, so that the real and imaginary parts of
+# the held current are the two slopes
 SLOPE_HZ = 1e3
 
 # The reset on-time is taken at the detector's limit unless the caller has measured it, which can only
@@ -174,7 +172,8 @@ def isf_figures(phase, gamma):
 
 
 def stage_rate_density(phase, sensitivity, baseband, carrier):
-    """Density of d(phi)/dt, rad^2/s^2/Hz, from one stage's noise current frozen at each phase of the cycle.
+    """Density of d(phi)/dt, rad^2/s^2/Hz, from one stage's noise current frozen at each phase of the cycle, after
+    A. Hajimiri and T. H. Lee, "A general theory of phase noise in electrical oscillators" (IEEE JSSC, 1998).
 
     sensitivity is the phase step per injected charge (rad/C) at each phase, baseband the current noise density
     (A^2/Hz) at each phase and offset (phases x offsets), carrier that at the oscillation frequency. The noise at
@@ -523,36 +522,48 @@ def charge_pump_loop(frequency, icp, kvco, ratio, resistor, c1, c2):
 TYPICAL = dict(band=11, vctrl=0.359, icp=60.9e-6, kvco=5.3e9, resistor=3e3, c1=48e-12, c2=2e-12)
 
 
-def lock_point(point, place, target, band):
-    """VCTRL at which band runs at target, from the middle of the window."""
+def lock_point(point, place, target, band=None):
+    """Band and VCTRL at which the ring runs at target. Without a band, the band is stepped from the typical one
+    by the VMID frequencies."""
+    if band is None:
+        band = TYPICAL["band"]
+        for _ in range(4):
+            found = ring.simulate(point, place, band, point.vdd / 2, target).frequency
+            step = round(math.log(target / found) / math.log(ring.STEP))
+            if step == 0:
+                break
+            band = min(max(band + step, 0), 15)
     control, _ = ring.solve(point, place, band, target, point.vdd / 2)
-    return control
+    return band, control
 
 
 def main():
     parser = argparse.ArgumentParser(description="random jitter estimate of the locked clock at one corner")
     parser.add_argument("--corner", default="tt")
     parser.add_argument("--ratio", type=int, default=24)
-    parser.add_argument("--band", type=int, help="ring band (default: the typical lock band)")
+    parser.add_argument("--band", type=int, help="ring band (default: typical at tt, else searched)")
     parser.add_argument("--vctrl", type=float, help="VCTRL at lock (default: typical at tt, else solved)")
     parser.add_argument("--trim", type=int, default=16)
+    parser.add_argument("--icp", type=float, help="pump current in A (default: typical)")
     args = parser.parse_args()
     point = spicerun.corner(args.corner)
     place = spicerun.folder("jitter", point)
-    band = TYPICAL["band"] if args.band is None else args.band
-    vctrl = args.vctrl
-    if vctrl is None:
-        if point.name == "tt" and band == TYPICAL["band"] and args.ratio == 24:
-            vctrl = TYPICAL["vctrl"]
-        else:
-            solving = place / "lock"
-            solving.mkdir(exist_ok=True)
-            vctrl = lock_point(point, solving, args.ratio * REFERENCE_HZ, band)
+    band, vctrl = args.band, args.vctrl
+    typical = point.name == "tt" and args.ratio == 24 and band in (None, TYPICAL["band"])
+    if vctrl is None and typical:
+        band, vctrl = TYPICAL["band"], TYPICAL["vctrl"]
+    elif vctrl is None:
+        solving = place / "lock"
+        solving.mkdir(exist_ok=True)
+        band, vctrl = lock_point(point, solving, args.ratio * REFERENCE_HZ, band)
+    elif band is None:
+        parser.error("--vctrl needs --band")
+    icp = TYPICAL["icp"] if args.icp is None else args.icp
     resistor = TYPICAL["resistor"] * point.rscale
     c1, c2 = TYPICAL["c1"] * point.cscale, TYPICAL["c2"] * point.cscale
-    loop = functools.partial(charge_pump_loop, icp=TYPICAL["icp"], kvco=TYPICAL["kvco"], ratio=args.ratio,
-                             resistor=resistor, c1=c1, c2=c2)
-    found = estimate(point, place, band, vctrl, loop, args.ratio, TYPICAL["icp"], resistor, c1, trim=args.trim)
+    loop = functools.partial(charge_pump_loop, icp=icp, kvco=TYPICAL["kvco"], ratio=args.ratio, resistor=resistor,
+                             c1=c1, c2=c2)
+    found = estimate(point, place, band, vctrl, loop, args.ratio, icp, resistor, c1, trim=args.trim)
     for name in (*SOURCES, "total"):
         print(f"{name} = {found[name]:.4f} ps")
 
