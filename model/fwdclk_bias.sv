@@ -7,15 +7,18 @@ module fwdclk_bias (
 );
   import fwdclk_params::*;
 
-  always begin
+  int number = 0;
+  int timer = 0;
+
+  initial ready = 1'b0;
+
+  // a delayed write of its own number, so a later EN change retires the timer
+  always @(en) begin
+    number++;
     ready = 1'b0;
-    wait (en === 1'b1);
-    fork
-      #(BIAS_START_NS * 1e3) ready = 1'b1;
-      wait (en !== 1'b1);
-    join_any
-    disable fork;
-    wait (en !== 1'b1);
+    if (en === 1'b1) timer <= #(BIAS_START_NS * 1e3) number;
   end
+
+  always @(timer) if (timer == number && en === 1'b1) ready = 1'b1;
 
 endmodule

@@ -112,8 +112,21 @@ module fwdclk_lpf (
     return -1.0;
   endfunction
 
+  real        planned_current, planned_vdd;
+  logic       planned_force;
+  logic [1:0] planned_sel;
+
+  function automatic bit moved();
+    return current_ua != planned_current || force_vctrl !== planned_force || sel !== planned_sel
+           || vdd != planned_vdd || preset_due;
+  endfunction
+
   task plan();
     real total, mean, spread, settled;
+    planned_current = current_ua;
+    planned_force = force_vctrl;
+    planned_sel = sel;
+    planned_vdd = vdd;
     if (force_vctrl === 1'b1) begin
       if ($isunknown(sel) || sel == 2'd3) report($sformatf("FORCE with SEL = %b", sel));
       base = tap_volts();
@@ -162,6 +175,10 @@ module fwdclk_lpf (
       outside = 1'b0;
   endtask
 
+  // crossing timer: a delayed write of its own number, so a later event retires it
+  int crossing_number = 0;
+  int crossing_timer = 0;
+
   initial begin
     real to_high, to_low, next;
     bit timed, was_above, was_below;
@@ -173,20 +190,12 @@ module fwdclk_lpf (
       to_low = crossing(vlo(), below);
       next = to_high;
       if (to_low >= 0.0 && (next < 0.0 || to_low < next)) next = to_low;
-      timed = 1'b0;
-      fork
-        if (next >= 0.0) begin
-          #(next);
-          timed = 1'b1;
-        end else
-          @(restart);
-        @(current_ua);
-        @(force_vctrl);
-        @(sel);
-        @(vdd);
-        @(restart);
-      join_any
-      disable fork;
+      crossing_number++;
+      if (next >= 0.0) crossing_timer <= #(next) crossing_number;
+      do begin
+        @(crossing_timer or current_ua or force_vctrl or sel or vdd or restart);
+        timed = crossing_timer == crossing_number;
+      end while (!timed && !moved());
       was_above = above;
       was_below = below;
       advance();

@@ -108,20 +108,37 @@ module fwdclk_vco (
     return interval * wanted / cycles(interval);
   endfunction
 
-  // V-I converter start
-  always begin
+  // V-I converter start; a timer is a delayed write of its own number, so a later EN change retires it
+  int start_number = 0;
+  int start_timer = 0;
+  wire powered = en === 1'b1 && bias_ready === 1'b1;
+
+  initial started = 1'b0;
+
+  always @(powered) begin
+    start_number++;
     started = 1'b0;
-    wait (en === 1'b1 && bias_ready === 1'b1);
-    fork
-      #(VCO_START_NS * 1e3) started = 1'b1;
-      wait (!(en === 1'b1 && bias_ready === 1'b1));
-    join_any
-    disable fork;
-    wait (!(en === 1'b1 && bias_ready === 1'b1));
+    if (powered) start_timer <= #(VCO_START_NS * 1e3) start_number;
   end
 
-  always begin
+  always @(start_timer) if (start_timer == start_number && powered) started = 1'b1;
+
+  // ring edges, by the same kind of timer
+  int edge_number = 0;
+  int edge_timer = 0;
+
+  task schedule();
     real interval;
+    edge_number++;
+    interval = time_to(0.5 - phase);
+    if (interval >= 0.0) edge_timer <= #(interval) edge_number;
+  endtask
+
+  function automatic bit inputs_moved();
+    return segment !== held_segment || band !== held_band || drift != held_drift || vdd != held_vdd;
+  endfunction
+
+  always begin
     bit timed;
     ck = 1'b0;
     ckb = 1'b1;
@@ -129,30 +146,21 @@ module fwdclk_vco (
     wait (started === 1'b1);
     hold_inputs();
     at_since();
+    schedule();
     while (started === 1'b1) begin
-      interval = time_to(0.5 - phase);
-      timed = 1'b0;
-      fork
-        if (interval >= 0.0) begin
-          #(interval);
-          timed = 1'b1;
-        end else
-          @(started);
-        @(segment);
-        @(band);
-        @(drift);
-        @(vdd);
-        @(started);
-      join_any
-      disable fork;
-      phase += cycles($realtime - since);
-      hold_inputs();
-      at_since();
-      // an edge due in the same step as another event can wake on that event instead
-      if (timed || phase > 0.5 - 1e-9) begin
-        phase -= 0.5;
-        ck = !ck;
-        ckb = !ck;
+      @(edge_timer or segment or band or drift or vdd or started);
+      timed = edge_timer == edge_number;
+      if (timed || inputs_moved()) begin
+        phase += cycles($realtime - since);
+        hold_inputs();
+        at_since();
+        // an edge due in the same step as another event can wake on that event first
+        if (timed || phase > 0.5 - 1e-9) begin
+          phase -= 0.5;
+          ck = !ck;
+          ckb = !ck;
+        end
+        schedule();
       end
     end
   end

@@ -1,6 +1,7 @@
 `timescale 1ps/1fs
 
-// Cold start of the model with the logic: reset, then N from +n= (24 when absent) until LOCK or +stop_us=.
+// Cold start of the model with the logic: reset, then N from +n= (24 when absent) until LOCK or +stop_us=, and
+// +after_us= (1 when absent) in lock.
 module cold_start_tb;
 
   logic       ref_clk = 1'b0;
@@ -15,6 +16,7 @@ module cold_start_tb;
 
   int  ratio = 24;
   real stop_us = 6.0;
+  real after_us = 1.0;
   real locked_at = -1.0;
 
   fwdclk_model dut (
@@ -26,25 +28,30 @@ module cold_start_tb;
 
   always @(posedge lock) if (locked_at < 0.0) locked_at = $realtime;
 
+  task write_ndiv(input int value);
+    @(negedge ref_clk) begin
+      reg_we = 1'b1;
+      reg_addr = 2'd1;
+      reg_wdata = value;
+    end
+    @(negedge ref_clk) reg_we = 1'b0;
+  endtask
+
   initial begin
     void'($value$plusargs("n=%d", ratio));
     void'($value$plusargs("stop_us=%f", stop_us));
+    void'($value$plusargs("after_us=%f", after_us));
     #1 rst_n = 1'b0;
     #10000 rst_n = 1'b1;
-    if (ratio != 24) begin
-      @(negedge ref_clk) begin
-        reg_we = 1'b1;
-        reg_addr = 2'd1;
-        reg_wdata = ratio;
-      end
-      @(negedge ref_clk) reg_we = 1'b0;
-    end
+    // the register port leaves reset a few reference cycles after RST_N
+    repeat (4) @(negedge ref_clk);
+    if (ratio != 24) write_ndiv(ratio);
     fork
       wait (lock === 1'b1);
       #(stop_us * 1e6);
     join_any
     disable fork;
-    if (lock === 1'b1) #(1e6);
+    if (lock === 1'b1) #(after_us * 1e6);
     $display("lock_us %.4f state %0d band %0d trim %0d err %b", locked_at * 1e-6, status_state, status_band,
              status_trim, status_err);
     $display("vctrl %.4f phase_error_ps %.2f slips %0d locked_slips %0d shortest_half_ps %.1f violations %0d",
