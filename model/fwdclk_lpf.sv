@@ -58,7 +58,7 @@ module fwdclk_lpf (
   endtask
 
   function automatic real vctrl_now();
-    return voltage(segment, $realtime);
+    vctrl_now = voltage(segment, $realtime);
   endfunction
 
   function automatic real tap_volts();

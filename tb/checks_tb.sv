@@ -45,6 +45,42 @@ module checks_tb;
     #1000 $display("violations %0d", lpf.violations);
   endtask
 
+  // a pump held on drives VCTRL into a comparator
+  logic pump_up = 1'b0, pump_dn = 1'b0, clamp_high, clamp_low;
+  real pumped_ua, clamped;
+  fwdclk_segment::segment_t clamp_segment;
+  fwdclk_cp pump (.up(pump_up), .dn(pump_dn), .holdup(clamp_high), .holddn(clamp_low), .dump(1'b0), .trim(5'd16),
+                  .bias_ready(1'b1), .current_ua(pumped_ua));
+  fwdclk_lpf clamp (.current_ua(pumped_ua), .force_vctrl(1'b0), .sel(2'd0), .bias_ready(1'b1), .vdd(0.7),
+                    .holdup(clamp_high), .holddn(clamp_low), .vctrl(clamped), .segment(clamp_segment));
+
+  task clamping(input real volts, input logic upward);
+    real start, highest, lowest;
+    // the holds settle from the preset before the pump starts
+    #1000 clamp.preset(volts);
+    #1000 start = $realtime;
+    pump_up = upward;
+    pump_dn = !upward;
+    fork
+      begin
+        if (upward) @(posedge clamp_high);
+        else @(posedge clamp_low);
+        $display("hold_ps %.2f", $realtime - start);
+      end
+      begin
+        highest = -1.0;
+        lowest = 2.0;
+        #20000;
+        repeat (2000) begin
+          #100;
+          if (clamp.vctrl_now() > highest) highest = clamp.vctrl_now();
+          if (clamp.vctrl_now() < lowest) lowest = clamp.vctrl_now();
+        end
+      end
+    join
+    $display("vctrl_min %.4f vctrl_max %.4f violations %0d", lowest, highest, clamp.violations);
+  endtask
+
   // slips: FDIV period against a 4 ns reference, with LOCK held
   logic ref_clk = 1'b0, feedback = 1'b0, lock = 1'b0;
   fwdclk_slips slips (.ref_clk(ref_clk), .fdiv(feedback), .lock(lock));
@@ -77,6 +113,8 @@ module checks_tb;
     else if (name == "vctrl_inside") rails(0.3);
     else if (name == "vctrl_above") rails(0.8);
     else if (name == "vctrl_below") rails(-0.05);
+    else if (name == "clamp_high") clamping(0.40, 1'b1);
+    else if (name == "clamp_low") clamping(0.30, 1'b0);
     else if (name == "slip_locked") slipping(4100.0, 0.0, 1'b1);
     else if (name == "slip_unlocked") slipping(4100.0, 0.0, 1'b0);
     else if (name == "aligned_locked") slipping(4000.0, 5.0, 1'b1);

@@ -13,12 +13,12 @@ TB = modelsim.ROOT / "tb"
 SEGMENT = modelsim.MODEL / "fwdclk_segment.sv"
 VCO = modelsim.MODEL / "fwdclk_vco.sv"
 DIVIDER = [VCO, modelsim.MODEL / "fwdclk_prescaler.sv", modelsim.MODEL / "fwdclk_swallow.sv"]
-CHECKED = [modelsim.MODEL / f"fwdclk_{name}.sv" for name in ("lpf", "swallow", "outbuf", "slips")]
+CHECKED = [modelsim.MODEL / f"fwdclk_{name}.sv" for name in ("cp", "lpf", "swallow", "outbuf", "slips")]
 STEP = ["+band=11", "+trim=16", "+vctrl=0.3580", "+step_ps=-150", "+cycles=100"]
 
 
 def table(function):
-    """Band frequencies of one ring function in the parameter file."""
+    """Values by code of one case function in the parameter file."""
     text = PARAMS.read_text()
     body = re.search(rf"function automatic real {function}\(.*?endfunction", text, re.S)
     assert body, f"{function} is not in {PARAMS}"
@@ -65,6 +65,13 @@ def test_ring_between_taps_lies_between_their_frequencies(build):
     lines = modelsim.run(binary, ["+band=11", "+vctrl=0.30"])
     found = float(next(line for line in lines if line.startswith("frequency_ghz ")).split()[1])
     assert table("ring_vlo_ghz")[11] < found < table("ring_vmid_ghz")[11]
+
+
+def test_drift_set_while_running_scales_the_ring(build):
+    binary = build("ring", [VCO, TB / "ring_tb.sv"])
+    lines = modelsim.run(binary, ["+band=11", "+vctrl=0.3500", "+drift=0.95"])
+    found = float(next(line for line in lines if line.startswith("frequency_ghz ")).split()[1])
+    assert found == pytest.approx(0.95 * table("ring_vmid_ghz")[11], rel=1e-4)
 
 
 @pytest.mark.parametrize("ratio", [24, 17])
@@ -158,6 +165,41 @@ def test_step_reader_reads_units():
 def test_model_checks(build, case, expected):
     binary = build("checks", [*CHECKED, TB / "checks_tb.sv"])
     assert expected in modelsim.run(binary, [f"+case={case}"])
+
+
+def hold_time_ps(start, level):
+    """Time for a pump held on at TRIM = 16 to carry VCTRL from start to level, plus the comparator delay, from
+    the closed form of the filter with the typical parameters."""
+    text = PARAMS.read_text()
+
+    def value(name):
+        return float(re.search(rf"{name} = ([\d.]+);", text)[1])
+
+    current = table("cp_up_ua")[16] if level > start else -table("cp_dn_ua")[16]
+    ca, cb = value("LPF_C2_PF") + value("LPF_CPAR_PF"), value("LPF_C1_PF")
+    total, resistance = ca + cb, value("LPF_R_KOHM")
+    tau = resistance * ca * cb / total * 1e3
+    settled = current * resistance * cb / total * 1e-3
+
+    def beyond(time):
+        volts = start + current / total * 1e-6 * time + cb / total * settled * (1 - np.exp(-time / tau))
+        return (volts - level) * np.sign(current) > 0
+
+    low, high = 0.0, 1e6
+    for _ in range(100):
+        low, high = (low, (low + high) / 2) if beyond((low + high) / 2) else ((low + high) / 2, high)
+    return high + value("CMP_HI_DELAY_PS" if level > start else "CMP_LO_DELAY_PS")
+
+
+@pytest.mark.parametrize("case, start, level", [("clamp_high", 0.40, 0.68 * 0.70), ("clamp_low", 0.30, 0.32 * 0.70)])
+def test_comparator_holds_the_pump_at_the_window(build, case, start, level):
+    binary = build("checks", [*CHECKED, TB / "checks_tb.sv"])
+    lines = modelsim.run(binary, [f"+case={case}"])
+    hold = float(next(line for line in lines if line.startswith("hold_ps ")).split()[1])
+    assert hold == pytest.approx(hold_time_ps(start, level), abs=0.5)
+    words = next(line for line in lines if line.startswith("vctrl_min ")).split()
+    assert abs(float(words[1]) - level) < 0.01 and abs(float(words[3]) - level) < 0.01
+    assert words[5] == "0"
 
 
 def test_checks_bench_refuses_an_unknown_case(build):
