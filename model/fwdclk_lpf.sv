@@ -10,7 +10,7 @@ module fwdclk_lpf (
   input  real                      vdd,
   output logic                     holdup,
   output logic                     holddn,
-  output real                      vctrl,
+  output real                      vctrl,     // at the last filter event; vctrl_now() gives it at any time
   output fwdclk_segment::segment_t segment
 );
   import fwdclk_params::*;
@@ -19,11 +19,11 @@ module fwdclk_lpf (
   localparam real HORIZON_PS = 1e9;
 
   real resistance_kohm = LPF_R_KOHM * RSCALE;
-  real ca_pf = LPF_C2_PF * CSCALE + LPF_CPAR_PF;
-  real cb_pf = LPF_C1_PF * CSCALE;
+  real c_ctrl_pf = LPF_C2_PF * CSCALE + LPF_CPAR_PF;
+  real c_z_pf = LPF_C1_PF * CSCALE;
 
   // node voltages at the last event
-  real va, vb, since;
+  real v_ctrl, v_z, since;
 
   // VCTRL and VZ from that event on
   real base, slope, decay, tau;
@@ -37,8 +37,8 @@ module fwdclk_lpf (
   event restart;
 
   initial begin
-    va = 0.0;
-    vb = 0.0;
+    v_ctrl = 0.0;
+    v_z = 0.0;
     since = 0.0;
     vctrl = 0.0;
     above = 1'b0;
@@ -127,29 +127,31 @@ module fwdclk_lpf (
     planned_force = force_vctrl;
     planned_sel = sel;
     planned_vdd = vdd;
+    // the pump current is constant between events, so both nodes follow closed forms until the next one
     if (force_vctrl === 1'b1) begin
       if ($isunknown(sel) || sel == 2'd3) report($sformatf("FORCE with SEL = %b", sel));
+      // the forcing switches overpower the pump, whose current is left out while they are on
       base = tap_volts();
       slope = 0.0;
-      decay = va - base;
+      decay = v_ctrl - base;
       tau = FORCE_VCTRL_TAU_NS * 1e3;
       vz_base = base;
       vz_slope = 0.0;
-      vz_decay = vb - base;
+      vz_decay = v_z - base;
       vz_tau = FORCE_VZ_TAU_NS * 1e3;
     end else begin
       // charge moves between the nodes with one time constant while the mean follows the pump current
-      total = ca_pf + cb_pf;
-      mean = (ca_pf * va + cb_pf * vb) / total;
-      spread = va - vb;
-      settled = current_ua * resistance_kohm * cb_pf / total * 1e-3;
-      tau = resistance_kohm * ca_pf * cb_pf / total * 1e3;
+      total = c_ctrl_pf + c_z_pf;
+      mean = (c_ctrl_pf * v_ctrl + c_z_pf * v_z) / total;
+      spread = v_ctrl - v_z;
+      settled = current_ua * resistance_kohm * c_z_pf / total * 1e-3;
+      tau = resistance_kohm * c_ctrl_pf * c_z_pf / total * 1e3;
       slope = current_ua / total * 1e-6;
-      base = mean + cb_pf / total * settled;
-      decay = cb_pf / total * (spread - settled);
-      vz_base = mean - ca_pf / total * settled;
+      base = mean + c_z_pf / total * settled;
+      decay = c_z_pf / total * (spread - settled);
+      vz_base = mean - c_ctrl_pf / total * settled;
       vz_slope = slope;
-      vz_decay = -ca_pf / total * (spread - settled);
+      vz_decay = -c_ctrl_pf / total * (spread - settled);
       vz_tau = tau;
     end
     segment = pack(since, base, slope, decay, tau);
@@ -158,18 +160,18 @@ module fwdclk_lpf (
   task advance();
     real offset;
     offset = $realtime - since;
-    va = at(offset);
-    vb = vz_base + vz_slope * offset;
-    if (vz_tau > 0.0) vb += vz_decay * $exp(-offset / vz_tau);
+    v_ctrl = at(offset);
+    v_z = vz_base + vz_slope * offset;
+    if (vz_tau > 0.0) v_z += vz_decay * $exp(-offset / vz_tau);
     since = $realtime;
     if (preset_due) begin
-      va = preset_volts;
-      vb = preset_volts;
+      v_ctrl = preset_volts;
+      v_z = preset_volts;
       preset_due = 1'b0;
     end
-    vctrl = va;
-    if (va < 0.0 || va > vdd) begin
-      if (!outside) report($sformatf("VCTRL %.4f V outside the rails", va));
+    vctrl = v_ctrl;
+    if (v_ctrl < 0.0 || v_ctrl > vdd) begin
+      if (!outside) report($sformatf("VCTRL %.4f V outside the rails", v_ctrl));
       outside = 1'b1;
     end else
       outside = 1'b0;
@@ -199,8 +201,8 @@ module fwdclk_lpf (
       was_above = above;
       was_below = below;
       advance();
-      above = va > vhi();
-      below = va < vlo();
+      above = v_ctrl > vhi();
+      below = v_ctrl < vlo();
       // a crossing wake can land a femtosecond short of the level
       if (timed && next == to_high) above = !was_above;
       if (timed && next == to_low) below = !was_below;
