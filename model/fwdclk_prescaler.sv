@@ -22,6 +22,7 @@ module fwdclk_prescaler (
     if ($realtime - accepted >= 1e3 / PSC_FMAX_GHZ) begin
       accepted = $realtime;
       count++;
+      // the core takes the modulus this many input cycles into each output cycle, so MC must have moved by then
       if (count == SAMPLE_EDGE) begin
         modulus = (mc === 1'b1) ? 5 : 4;
         fp <= #(PSC_FP_DELAY_PS) 1'b0;

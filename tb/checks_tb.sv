@@ -2,7 +2,8 @@
 `include "fwdclk_params.svh"
 `include "fwdclk_segment.sv"
 
-// Known cases for the model's own checks (+case=): output pulses, counter codes, VCTRL rails and cycle slips.
+// Known cases for the model's own checks and the detector (+case=): output pulses, counter codes, VCTRL rails,
+// comparator holds, detector pulses and cycle slips.
 module checks_tb;
 
   string name;
@@ -81,6 +82,29 @@ module checks_tb;
     $display("vctrl_min %.4f vctrl_max %.4f violations %0d", lowest, highest, clamp.violations);
   endtask
 
+  // detector pulses for a lead of REF over FB (negative when FB leads), then WCLR
+  logic detector_ref = 1'b0, detector_fb = 1'b0, wclr = 1'b0, up, dn, wide;
+  real up_rise, dn_rise, up_ps, dn_ps;
+  fwdclk_pfd pfd (.ref_clk(detector_ref), .fb(detector_fb), .wclr(wclr), .up(up), .dn(dn), .wide(wide));
+
+  always @(posedge up) up_rise = $realtime;
+  always @(negedge up) up_ps = $realtime - up_rise;
+  always @(posedge dn) dn_rise = $realtime;
+  always @(negedge dn) dn_ps = $realtime - dn_rise;
+
+  task detecting(input real lead_ps);
+    #1000;
+    fork
+      #(lead_ps < 0.0 ? -lead_ps : 0.0) detector_ref = 1'b1;
+      #(lead_ps < 0.0 ? 0.0 : lead_ps) detector_fb = 1'b1;
+    join
+    #1000;
+    $display("up_ps %.2f dn_ps %.2f wide %b", up_ps, dn_ps, wide);
+    #100 wclr = 1'b1;
+    #100 wclr = 1'b0;
+    $display("wide after wclr %b", wide);
+  endtask
+
   // slips: FDIV period against a 4 ns reference, with LOCK held
   logic ref_clk = 1'b0, feedback = 1'b0, lock = 1'b0;
   fwdclk_slips slips (.ref_clk(ref_clk), .fdiv(feedback), .lock(lock));
@@ -115,6 +139,10 @@ module checks_tb;
     else if (name == "vctrl_below") rails(-0.05);
     else if (name == "clamp_high") clamping(0.40, 1'b1);
     else if (name == "clamp_low") clamping(0.30, 1'b0);
+    else if (name == "ref_leads_200") detecting(200.0);
+    else if (name == "ref_leads_300") detecting(300.0);
+    else if (name == "fb_leads_200") detecting(-200.0);
+    else if (name == "fb_leads_300") detecting(-300.0);
     else if (name == "slip_locked") slipping(4100.0, 0.0, 1'b1);
     else if (name == "slip_unlocked") slipping(4100.0, 0.0, 1'b0);
     else if (name == "aligned_locked") slipping(4000.0, 5.0, 1'b1);

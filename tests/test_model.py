@@ -13,7 +13,7 @@ TB = modelsim.ROOT / "tb"
 SEGMENT = modelsim.MODEL / "fwdclk_segment.sv"
 VCO = modelsim.MODEL / "fwdclk_vco.sv"
 DIVIDER = [VCO, modelsim.MODEL / "fwdclk_prescaler.sv", modelsim.MODEL / "fwdclk_swallow.sv"]
-CHECKED = [modelsim.MODEL / f"fwdclk_{name}.sv" for name in ("cp", "lpf", "swallow", "outbuf", "slips")]
+CHECKED = [modelsim.MODEL / f"fwdclk_{name}.sv" for name in ("pfd", "cp", "lpf", "swallow", "outbuf", "slips")]
 STEP = ["+band=11", "+trim=16", "+vctrl=0.3580", "+step_ps=-150", "+cycles=100"]
 
 
@@ -200,6 +200,19 @@ def test_comparator_holds_the_pump_at_the_window(build, case, start, level):
     words = next(line for line in lines if line.startswith("vctrl_min ")).split()
     assert abs(float(words[1]) - level) < 0.01 and abs(float(words[3]) - level) < 0.01
     assert words[5] == "0"
+
+
+@pytest.mark.parametrize("case, up, dn, wide", [
+    ("ref_leads_200", 245.0, 45.0, "0"), ("ref_leads_300", 345.0, 45.0, "1"),
+    ("fb_leads_200", 45.0, 245.0, "0"), ("fb_leads_300", 45.0, 345.0, "1"),
+])
+def test_detector_widths_and_wide_flag(build, case, up, dn, wide):
+    # widths are the lead plus the 45 ps reset on-time; WIDE needs a pulse over the 250 ps window
+    binary = build("checks", [*CHECKED, TB / "checks_tb.sv"])
+    lines = modelsim.run(binary, [f"+case={case}"])
+    words = next(line for line in lines if line.startswith("up_ps ")).split()
+    assert (float(words[1]), float(words[3]), words[5]) == (pytest.approx(up), pytest.approx(dn), wide)
+    assert "wide after wclr 0" in lines
 
 
 def test_checks_bench_refuses_an_unknown_case(build):
