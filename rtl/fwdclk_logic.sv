@@ -108,7 +108,7 @@ module fwdclk_logic #(
   // LOCK and the output gate fall straight from the FDIV-domain detector, which keeps
   // running when the reference has stopped
   assign lock = lock_fdiv && closed;
-  assign out_en = lock_fdiv && out_ok;
+  assign out_en = lock_fdiv && out_ok && locked;
 
   assign status_band = band;
   assign status_trim = trim;
