@@ -48,6 +48,10 @@ CAPACITANCE_HZ = 1e9
 # the held current are the two slopes
 SLOPE_HZ = 1e3
 
+# bounds on one state of the stage against the median of all, and on its current slopes (A/V)
+SPREAD = 3.0
+SLOPE_LIMIT = 0.1
+
 # The reset on-time is taken at the detector's limit unless the caller has measured it, which can only
 # overstate the pump's share.
 RESET_ON_TIME = 40e-12
@@ -302,30 +306,26 @@ echo run_complete
     return text, kicks, stop
 
 
-def stage_deck(point, place, band, bias, states):
-    """One ring stage with its input, output and the next stage's output held at each state of the cycle: the
-    output node's capacitance, the slopes of the stage's current against NB and PB, and the noise of the current
-    into the held output. The next stage is there as the load whose gates the output charges."""
-    lines = [f"* ring stage noise at {len(states)} points of the cycle, band {band}",
+def stage_deck(point, place, band, bias, state):
+    """One ring stage with its input and output held at one state of the cycle: the slopes of the stage's current
+    against NB and PB, the capacitance of its output node, and the noise of the current into the held output.
+    The next stage's gates are left out, since with them the default solver returns false currents at some
+    states, and they add about a tenth to the node capacitance."""
+    held_in, held_out = state
+    taps = " ".join(f"t{n}" for n in range(15, 0, -1))
+    lines = [f"* ring stage noise, band {band}, input {held_in:.4f} V, output {held_out:.4f} V",
              spicerun.includes(point, place), ".option rshunt=1e9", "",
-             "vsup vdd 0 {vdd}", f"vnb nb 0 {bias['nb']:.6f} ac 0", f"vpb pb 0 {bias['pb']:.6f} ac 0",
-             band_sources(band),
-             "xdecode band3 band2 band1 band0 " + " ".join(f"t{n}" for n in range(15, 0, -1)) + " vdd 0 vco_decode",
-             "vin in 0 0", "vhold out 0 0 ac 1", "hsense sense 0 vhold 1",
-             "xstage in vdd pb nb " + " ".join(f"t{n}" for n in range(15, 0, -1)) + " out vdd 0 vco_stage",
-             "vnext next 0 0",
-             "xload out vdd pb nb " + " ".join(f"t{n}" for n in range(15, 0, -1)) + " next vdd 0 vco_stage", "",
-             ".control", "set wr_singlescale", "set wr_vecnames", "set numdgt=10"]
-    for index, (held_in, held_out, held_next) in enumerate(states):
-        lines += [f"alter vin dc={held_in:.6f}", f"alter vhold dc={held_out:.6f}", f"alter vnext dc={held_next:.6f}",
-                  "alter vhold acmag=0", "alter vnb acmag=1", "alter vpb acmag=1", "alter vpb acphase=90",
-                  f"ac lin 1 {SLOPE_HZ:g} {SLOPE_HZ:g}", f"let nb_{index} = real(i(vhold))",
-                  f"let pb_{index} = imag(i(vhold))", f"print nb_{index} pb_{index}",
-                  "alter vnb acmag=0", "alter vpb acmag=0", "alter vhold acmag=1",
-                  f"ac lin 1 {CAPACITANCE_HZ:g} {CAPACITANCE_HZ:g}",
-                  f"let node_{index} = -imag(i(vhold)) / (2 * pi * {CAPACITANCE_HZ:g})", f"print node_{index}"]
-        lines += [f"noise v(sense) vhold {NOISE_SWEEP}", "setplot previous", f"wrdata stage_{index}.txt onoise_spectrum"]
-    lines += ["echo run_complete", ".endc", ".end"]
+             "vsup vdd 0 {vdd}", f"vnb nb 0 {bias['nb']:.6f} ac 1", f"vpb pb 0 {bias['pb']:.6f} ac 1 90",
+             band_sources(band), f"xdecode band3 band2 band1 band0 {taps} vdd 0 vco_decode",
+             f"vin in 0 {held_in:.6f}", f"vhold out 0 {held_out:.6f} ac 0", "hsense sense 0 vhold 1",
+             f"xstage in vdd pb nb {taps} out vdd 0 vco_stage", "",
+             ".control", "set wr_singlescale", "set wr_vecnames", "set numdgt=10",
+             f"ac lin 1 {SLOPE_HZ:g} {SLOPE_HZ:g}", "let nb = real(i(vhold))", "let pb = imag(i(vhold))", "print nb pb",
+             "alter vnb acmag=0", "alter vpb acmag=0", "alter vhold acmag=1",
+             f"ac lin 1 {CAPACITANCE_HZ:g} {CAPACITANCE_HZ:g}",
+             f"let node = -imag(i(vhold)) / (2 * pi * {CAPACITANCE_HZ:g})", "print node",
+             f"noise v(sense) vhold {NOISE_SWEEP}", "setplot previous", "wrdata stage.txt onoise_spectrum",
+             "echo run_complete", ".endc", ".end"]
     return "\n".join(lines)
 
 
@@ -398,30 +398,43 @@ def ring_sensitivity(point, place, band, vctrl, period, pool):
 
     reference = tables["reference"]
     states = [tuple(float(np.interp(kick, reference["time"], reference[f"v({node})"]))
-                    for node in ("xvco.ring3", "xvco.ring1", "xvco.ring2")) for kick in kicks]
+                    for node in ("xvco.ring3", "xvco.ring1")) for kick in kicks]
     span = (reference["time"] >= kicks[0]) & (reference["time"] <= stop)
     bias = {name: float(reference[f"v(xvco.{name})"][span].mean()) for name in ("nb", "pb")}
     return dict(phase=phase, sensitivity=sensitivity, states=states, bias=bias, period=measured, scatter=scatter)
 
 
-def stage_noise(point, place, band, bias, states, carrier_hz, offsets):
-    """Noise of one stage at each state: the density at the offsets and at the carrier, the slopes of the stage's
-    current against NB and PB, and the mean capacitance of its output node."""
-    folder = place / "stage"
-    folder.mkdir(exist_ok=True)
-    log = spicerun.run(stage_deck(point, folder, band, bias, states), folder, "stage")
-    baseband, carrier, slopes, capacitance = [], [], {"nb": [], "pb": []}, []
-    for index in range(len(states)):
-        capacitance.append(spicerun.measured(log, f"node_{index}"))
-        frequency, density = read_noise(folder / f"stage_{index}.txt")
-        baseband.append(interpolate(frequency, density, offsets))
-        carrier.append(float(interpolate(frequency, density, carrier_hz)))
-        for name in slopes:
-            slopes[name].append(spicerun.measured(log, f"{name}_{index}"))
-    if min(capacitance) <= 0:
-        raise EstimateError("the stage output shows no capacitance")
-    return (np.array(baseband), np.array(carrier), {name: np.array(values) for name, values in slopes.items()},
-            float(np.mean(capacitance)))
+def stage_point(point, place, band, bias, state, carrier_hz, offsets):
+    log = spicerun.run(stage_deck(point, place, band, bias, state), place, "stage")
+    frequency, density = read_noise(place / "stage.txt")
+    return (interpolate(frequency, density, offsets), float(interpolate(frequency, density, carrier_hz)),
+            spicerun.measured(log, "nb"), spicerun.measured(log, "pb"),
+            spicerun.measured(log, "node"))
+
+
+def stage_noise(point, place, band, bias, states, carrier_hz, offsets, pool):
+    """Noise of one stage at each state, one deck a state: the density at the offsets and at the carrier, the
+    slopes of the stage's current against NB and PB, and the mean capacitance of its output node. ASAP7 stacks
+    can settle on a false operating point, so a state whose capacitance, slopes or noise lie far from the
+    others' is an error."""
+    jobs = []
+    for index, state in enumerate(states):
+        folder = place / "stage" / f"state{index:02d}"
+        folder.mkdir(parents=True, exist_ok=True)
+        jobs.append(pool.submit(stage_point, point, folder, band, bias, state, carrier_hz, offsets))
+    found = [job.result() for job in jobs]
+    baseband = np.array([row[0] for row in found])
+    carrier, nb, pb, capacitance = (np.array([row[column] for row in found]) for column in range(1, 5))
+    typical_capacitance, typical_noise = np.median(capacitance), np.median(carrier)
+    false = [index for index in range(len(states))
+             if not typical_capacitance / SPREAD < capacitance[index] < typical_capacitance * SPREAD
+             or max(abs(nb[index]), abs(pb[index])) > SLOPE_LIMIT
+             or not typical_noise / SPREAD ** 2 < carrier[index] < typical_noise * SPREAD ** 2]
+    if false:
+        raise EstimateError(f"false stage operating point at states {false}: capacitance "
+                            f"{', '.join(f'{1e15 * capacitance[index]:.3g}' for index in false)} fF against "
+                            f"{1e15 * typical_capacitance:.3g} fF typical")
+    return baseband, carrier, {"nb": nb, "pb": pb}, float(np.mean(capacitance))
 
 
 def converter_noise(point, place, vctrl, frequency_slopes, offsets):
@@ -462,9 +475,9 @@ def estimate(point, place, band, vctrl, open_loop, ratio, icp, resistor, capacit
     with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
         kicked = ring_sensitivity(point, place, band, vctrl, 1 / carrier, pool)
         ring_hz = 1 / kicked["period"]
-        stage_job = pool.submit(stage_noise, point, place, band, kicked["bias"], kicked["states"], ring_hz, offsets)
         pump_job = pool.submit(pump_noise, point, place, vctrl, trim, offsets)
-        baseband, at_carrier, slopes, capacitance = stage_job.result()
+        baseband, at_carrier, slopes, capacitance = stage_noise(point, place, band, kicked["bias"], kicked["states"],
+                                                                ring_hz, offsets, pool)
         pump_density, pump_reference, up_current, both_current = pump_job.result()
 
     phase, sensitivity = kicked["phase"], kicked["sensitivity"]

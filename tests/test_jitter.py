@@ -229,36 +229,63 @@ def test_missing_noise_file_fails(tmp_path):
         jitter.read_noise(tmp_path / "absent.txt")
 
 
-def stage_log(count, drop=None):
-    lines = []
-    for index in range(count):
-        lines += [f"node_{index} = 4e-14", f"nb_{index} = -1e-3", f"pb_{index} = -2e-3"]
-    return "\n".join(line for line in lines if not line.startswith(f"{drop} ")) + "\nrun_complete\n"
+class Inline:
+    """A pool that runs each job at once, for the stage decks."""
+
+    def submit(self, function, *args):
+        result = function(*args)
+
+        class Done:
+            def result(self):
+                return result
+        return Done()
 
 
-def fake_stage_run(monkeypatch, log, files):
+STATES = [(0.1, 0.2), (0.2, 0.4), (0.3, 0.6)]
+
+
+def fake_stage_run(monkeypatch, drop=None, bad=None, missing=None):
     def run(deck, place, name):
-        for index in range(files):
-            (place / f"stage_{index}.txt").write_text(" frequency onoise_spectrum\n 1e5 1e-11\n 1e11 1e-11\n")
-        return log
+        index = int(place.name[-2:])
+        node = 4e-9 if index == bad else 4e-14
+        if index != missing:
+            (place / "stage.txt").write_text(" frequency onoise_spectrum\n 1e5 1e-11\n 1e11 1e-11\n")
+        lines = ["nb = -1e-3", "pb = -2e-3", f"node = {node}"]
+        if index == 1 and drop:
+            lines = [line for line in lines if not line.startswith(drop + " ")]
+        return "\n".join(lines) + "\nrun_complete\n"
     monkeypatch.setattr(spicerun, "run", run)
     monkeypatch.setattr(spicerun, "includes", lambda point, place, blocks=(): "* cells")
 
 
+def run_stage(tmp_path):
+    return jitter.stage_noise(spicerun.corner("tt"), tmp_path, 11, {"nb": 0.35, "pb": 0.3}, STATES, CARRIER,
+                              [1e6, 1e8], Inline())
+
+
 def test_stage_noise_reads_every_state(tmp_path, monkeypatch):
-    fake_stage_run(monkeypatch, stage_log(3), 3)
-    states = [(0.1, 0.2, 0.3)] * 3
-    baseband, carrier, slopes, capacitance = jitter.stage_noise(
-        spicerun.corner("tt"), tmp_path, 11, {"nb": 0.35, "pb": 0.3}, states, CARRIER, [1e6, 1e8])
+    fake_stage_run(monkeypatch)
+    baseband, carrier, slopes, capacitance = run_stage(tmp_path)
     assert baseband == pytest.approx(np.full((3, 2), 1e-22))
     assert carrier == pytest.approx(np.full(3, 1e-22))
     assert slopes["pb"] == pytest.approx([-2e-3] * 3)
     assert capacitance == pytest.approx(4e-14)
 
 
-@pytest.mark.parametrize("drop, files", [("nb_1", 3), ("node_2", 3), (None, 2)])
-def test_stage_noise_with_a_missing_measure_or_file_fails(tmp_path, monkeypatch, drop, files):
-    fake_stage_run(monkeypatch, stage_log(3, drop), files)
+@pytest.mark.parametrize("drop", ["nb", "node"])
+def test_stage_noise_with_a_missing_measure_fails(tmp_path, monkeypatch, drop):
+    fake_stage_run(monkeypatch, drop=drop)
     with pytest.raises(spicerun.SimulationError):
-        jitter.stage_noise(spicerun.corner("tt"), tmp_path, 11, {"nb": 0.35, "pb": 0.3}, [(0.1, 0.2, 0.3)] * 3,
-                           CARRIER, [1e6, 1e8])
+        run_stage(tmp_path)
+
+
+def test_stage_noise_with_a_missing_spectrum_fails(tmp_path, monkeypatch):
+    fake_stage_run(monkeypatch, missing=2)
+    with pytest.raises(spicerun.SimulationError):
+        run_stage(tmp_path)
+
+
+def test_false_operating_point_fails(tmp_path, monkeypatch):
+    fake_stage_run(monkeypatch, bad=0)
+    with pytest.raises(jitter.EstimateError, match="states \\[0\\]"):
+        run_stage(tmp_path)
