@@ -12,7 +12,9 @@ from time import monotonic
 import numpy as np
 
 import edges
+import modelsim
 import spicerun
+import stepmodel
 
 REF_PERIOD = 4e-9
 RATIO = 24
@@ -411,7 +413,7 @@ def settle_deck(point, place, setup, stop, step):
 
 
 def settle_run(point, place, setup, log):
-    """The settling run with the behavioural ring and divider; returns (locked cycles, initial phase error)."""
+    """The settling run with the behavioural ring and divider: locked cycles, reference edges and phase errors."""
     folder = place / "settle"
     folder.mkdir(exist_ok=True)
     setup = dataclasses.replace(setup, ref_delay=FB_FIRST - SETTLE_OFFSET, release=SETTLE_RELEASE,
@@ -440,7 +442,67 @@ def settle_run(point, place, setup, log):
     np.savetxt(folder / "phase_error.txt", np.column_stack((times, error)), header="reference_edge_s phase_error_s")
     log.write(f"settling run: phase error by cycle (ps) {np.round(error * 1e12, 1).tolist()}\n")
     # the behavioural divider counts exactly RATIO ring cycles by construction, so only the phase is judged
-    return edges.locked_cycles(reference, feedback, None, RATIO, LOCK_TOLERANCE), abs(error[0])
+    return edges.locked_cycles(reference, feedback, None, RATIO, LOCK_TOLERANCE), times, error
+
+
+def pump_deck(point, place, setup):
+    """Operating points of bias and pump at the preset trim, UP and then DN steered onto VCTRL held at lock."""
+    vdd = point.vdd
+    steer = {"up": (vdd, 0, 0, vdd), "dn": (0, vdd, vdd, 0)}
+    trim = [f"vtrim{bit} TRIM{bit} 0 {vdd * level:g}" for bit, level in zip((4, 3, 2, 1, 0), bits(setup.trim, 5))]
+    lines = [f"* pump current at {point.name}", spicerun.includes(point, place, ["cp", "bias"]),
+             ".option rshunt=1e10", "vdd VDD 0 {vdd}", "xbias VDD NBIAS PBIAS VDD 0 bias",
+             "vup UP 0 0", "vupb UPB 0 {vdd}", "vdn DN 0 0", "vdnb DNB 0 {vdd}", *trim,
+             f"vctrl VCTRL 0 {setup.vctrl:.6f}",
+             "xcp UP UPB DN DNB 0 0 0 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 NBIAS VCTRL VDD 0 cp", ".control"]
+    for side, levels in steer.items():
+        lines += [f"alter {name} dc={level:g}" for name, level in zip(("vup", "vupb", "vdn", "vdnb"), levels)]
+        lines += ["op", "let icp = i(vctrl)", f"echo icp_{side} = $&icp"]
+    lines += ["echo run_complete", ".endc", ".end"]
+    return "\n".join(lines)
+
+
+def pump_current(point, place, setup):
+    """UP and DN currents of the pump at the preset trim and the lock VCTRL, each in amperes."""
+    folder = place / "pump"
+    folder.mkdir(exist_ok=True)
+    text = spicerun.run(pump_deck(point, folder, setup), folder, "pump")
+    # current into the source's plus node reads positive, so UP charging VCTRL does and DN does not
+    up, down = spicerun.measured(text, "icp_up"), -spicerun.measured(text, "icp_dn")
+    if not (up > 0 and down > 0):
+        raise spicerun.SimulationError(f"pump currents {up:.4g} A up and {down:.4g} A down have the wrong sign")
+    return up, down
+
+
+def model_error_pct(model, transistor, start):
+    """Largest difference of two phase-error sequences, cycle by cycle, in percent of the start error."""
+    model, transistor = np.asarray(model, dtype=float), np.asarray(transistor, dtype=float)
+    if model.ndim != 1 or model.size < 2 or model.shape != transistor.shape:
+        raise edges.MeasureError(f"phase errors of {model.shape} and {transistor.shape} cycles do not pair up")
+    if not (np.all(np.isfinite(model)) and np.all(np.isfinite(transistor)) and np.isfinite(start) and start != 0):
+        raise edges.MeasureError("a phase error or the start error is missing or not finite")
+    return float(100 * np.max(np.abs(model - transistor)) / abs(start))
+
+
+def model_comparison(point, place, setup, times, error, log):
+    """The model's response to the settling run's start error, from this bench's own pump current and tuning fit,
+    against the settling run cycle by cycle."""
+    if times.size < 2 or np.any(np.abs(np.diff(times) - REF_PERIOD) > REF_PERIOD / 4):
+        raise edges.MeasureError("the settling run skips reference cycles, so it cannot be paired with the model")
+    up, down = pump_current(point, place, setup)
+    if not stepmodel.PARAMETERS.exists():
+        raise stepmodel.ModelError(f"missing file {stepmodel.PARAMETERS}")
+    text = stepmodel.parameters(stepmodel.PARAMETERS.read_text(), point, setup.trim, up, down, setup.band,
+                                tuning_fit(setup.tuning))
+    print(f"note: model step run with Icp {up * 1e6:.2f} uA up and {down * 1e6:.2f} uA down at trim {setup.trim}, "
+          f"the corner's passive scales and band {setup.band} fitted to this bench's ring runs; the other "
+          f"model parameters are those of the typical parameter file, since this bench measures none of them",
+          flush=True)
+    began = monotonic()
+    model = stepmodel.step_response(place / "model", text, setup.band, setup.trim, setup.vctrl, error[0], error.size)
+    log.write(f"model step run in {(monotonic() - began) / 60:.1f} min: phase error by cycle (ps) "
+              f"{np.round(model * 1e12, 1).tolist()}\n")
+    return model_error_pct(model, error, error[0])
 
 
 def full_run(point, place, blocks, setup, log):
@@ -487,8 +549,8 @@ def main(arguments=None):
                 setup_lock = place_reference(point, place, blocks, setup, LOCK_ERROR, log)
                 miscounts, correction, lock_start, power = lock_run(point, place, blocks, setup_lock, log)
                 log.write(f"open and lock runs done at {(monotonic() - began) / 60:.1f} min\n")
-                locked, initial = settling.result()
-        log.write(f"loop bench in {(monotonic() - began) / 60:.1f} min\n")
+                locked, times, error = settling.result()
+                initial = abs(error[0])
     spicerun.figure("locked_cycles", locked)
     spicerun.figure("initial_phase_ps", initial * 1e12)
     spicerun.figure("power_mw", power * 1e3)
@@ -500,11 +562,15 @@ def main(arguments=None):
     spicerun.figure("band", setup.band)
     spicerun.figure("trim", setup.trim)
     spicerun.figure("vctrl_v", setup.vctrl)
+    if not args.full:
+        with open(place / "loop.log", "a", buffering=1) as log:
+            spicerun.figure("model_error_pct", model_comparison(point, place, setup, times, error, log))
+            log.write(f"loop bench in {(monotonic() - began) / 60:.1f} min\n")
 
 
 if __name__ == "__main__":
     try:
         main()
-    except (spicerun.SimulationError, edges.MeasureError) as error:
+    except (spicerun.SimulationError, edges.MeasureError, modelsim.ModelError) as error:
         print(f"loop bench failed: {error}", file=sys.stderr)
         sys.exit(1)

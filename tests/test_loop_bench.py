@@ -103,3 +103,30 @@ def test_settling_run_needs_the_passive_scales():
         loop.settle_cycles(point)
     with pytest.raises(edges.MeasureError):
         loop.settle_cycles(spicerun.corner("tt", cscale=0))
+
+
+def test_model_error_known_answer():
+    transistor = [150e-12, 80e-12, 10e-12, -20e-12]
+    model = [150e-12, 95e-12, 12e-12, -20e-12]
+    assert loop.model_error_pct(model, transistor, 150e-12) == pytest.approx(10.0)
+
+
+def test_model_error_takes_the_worst_cycle_in_either_order_and_sign():
+    first = [150e-12, 100e-12, 40e-12, 0.0]
+    second = [150e-12, 70e-12, 45e-12, 6e-12]
+    assert loop.model_error_pct(first, second, 150e-12) == pytest.approx(20.0)
+    assert loop.model_error_pct(second, first, 150e-12) == pytest.approx(20.0)
+    assert loop.model_error_pct(first[::-1], second[::-1], -150e-12) == pytest.approx(20.0)
+
+
+@pytest.mark.parametrize("model, transistor, start", [
+    ([1e-12, 2e-12, 3e-12], [1e-12, 2e-12], 150e-12),
+    ([], [], 150e-12),
+    ([1e-12], [1e-12], 150e-12),
+    ([1e-12, float("nan")], [1e-12, 2e-12], 150e-12),
+    ([1e-12, 2e-12], [1e-12, 2e-12], 0.0),
+    ([1e-12, 2e-12], [1e-12, 2e-12], float("nan")),
+])
+def test_model_error_refuses_missing_or_mismatched_data(model, transistor, start):
+    with pytest.raises(edges.MeasureError):
+        loop.model_error_pct(model, transistor, start)
