@@ -52,10 +52,6 @@ SLOPE_HZ = 1e3
 SPREAD = 3.0
 SLOPE_LIMIT = 0.1
 
-# The reset on-time is taken at the detector's limit unless the caller has measured it, which can only
-# overstate the pump's share.
-RESET_ON_TIME = 40e-12
-
 # gates an FDIV or REF edge passes from CK or the pad to UP and DN: prescaler 3, swallow counter 3, detector 2 a side
 EDGE_GATES = 10
 
@@ -448,6 +444,14 @@ def converter_noise(point, place, vctrl, frequency_slopes, offsets):
     return 1e18 * interpolate(frequency, density, offsets), gain
 
 
+def check_pump(up, both, icp):
+    """The pump deck must show UP within a factor of ten of icp and DN cancelling most of it."""
+    if not 0.1 * icp < up < 10 * icp:
+        raise EstimateError(f"the pump gives {1e6 * up:.2f} uA with UP on, against {1e6 * icp:.2f} uA")
+    if abs(both) > 0.5 * up:
+        raise EstimateError(f"the pump gives {1e6 * both:.2f} uA with both sources on: DN is not on")
+
+
 def pump_noise(point, place, vctrl, trim, offsets):
     """Current noise of the pump with both sources on (A^2/Hz) at the offsets and at the reference frequency,
     and the UP current."""
@@ -460,8 +464,7 @@ def pump_noise(point, place, vctrl, trim, offsets):
     return interpolate(frequency, density, offsets), float(interpolate(frequency, density, REFERENCE_HZ)), up, both
 
 
-def estimate(point, place, band, vctrl, open_loop, ratio, icp, resistor, capacitor, trim=16,
-             on_time=RESET_ON_TIME):
+def estimate(point, place, band, vctrl, open_loop, ratio, icp, resistor, capacitor, on_time, trim=16):
     """Integrated random jitter of the output, 1 to 125 MHz, in ps rms, for each source and in total.
 
     open_loop(f) is the loop's complex open-loop gain, icp the pump current (A) at the trim code trim, resistor and
@@ -493,8 +496,7 @@ def estimate(point, place, band, vctrl, open_loop, ratio, icp, resistor, capacit
     stage_sigma2 = cycle_jitter_variance(phase_from_rate(BAND[0], white_rate), BAND[0], ring_hz) / (2 * STAGES)
     edge_sigma = math.sqrt(EDGE_GATES * stage_sigma2)
 
-    if up_current < 0.1 * icp:
-        raise EstimateError(f"the pump gives {1e6 * up_current:.2f} uA with UP on, against {1e6 * icp:.2f} uA")
+    check_pump(up_current, both_current, icp)
     pump_current = gated_current(pump_density, pump_reference, on_time * REFERENCE_HZ)
     found = output_jitter(offsets, carrier, open_loop, ratio, icp, stage_phase + converter_phase, pump_current,
                           resistor_current(offsets, resistor, capacitor, point.temp), timing_phase(edge_sigma, carrier))
@@ -558,6 +560,7 @@ def main():
     parser.add_argument("--vctrl", type=float, help="VCTRL at lock (default: typical at tt, else solved)")
     parser.add_argument("--trim", type=int, default=16)
     parser.add_argument("--icp", type=float, help="pump current in A (default: typical)")
+    parser.add_argument("--on-time", type=float, default=40, help="reset on-time of the detector in ps")
     args = parser.parse_args()
     point = spicerun.corner(args.corner)
     place = spicerun.folder("jitter", point)
@@ -576,7 +579,8 @@ def main():
     c1, c2 = TYPICAL["c1"] * point.cscale, TYPICAL["c2"] * point.cscale
     loop = functools.partial(charge_pump_loop, icp=icp, kvco=TYPICAL["kvco"], ratio=args.ratio, resistor=resistor,
                              c1=c1, c2=c2)
-    found = estimate(point, place, band, vctrl, loop, args.ratio, icp, resistor, c1, trim=args.trim)
+    found = estimate(point, place, band, vctrl, loop, args.ratio, icp, resistor, c1, args.on_time * 1e-12,
+                     trim=args.trim)
     for name in (*SOURCES, "total"):
         print(f"{name} = {found[name]:.4f} ps")
 

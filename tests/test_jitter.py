@@ -164,6 +164,13 @@ def test_gated_white_noise_scales_by_the_duty():
         jitter.gated_current(1e-22, 1e-22, 1.5)
 
 
+def test_pump_check_needs_both_sources_on():
+    jitter.check_pump(60e-6, 0.3e-6, 61e-6)
+    for up, both in ((60e-6, 59e-6), (60e-6, -40e-6), (1e-6, 0.0), (1e-3, 0.0)):
+        with pytest.raises(jitter.EstimateError):
+            jitter.check_pump(up, both, 61e-6)
+
+
 def test_edge_noise_on_every_reference_edge_returns_its_sigma_over_the_whole_band():
     frequency = jitter.frequency_grid()
     density = np.full(frequency.size, jitter.timing_phase(1e-12, CARRIER))
