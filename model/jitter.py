@@ -196,12 +196,12 @@ def phase_from_rate(frequency, rate_density):
     return np.asarray(rate_density, float) / (2 * math.pi * np.asarray(frequency, float)) ** 2
 
 
-def kick_shifts(reference, kicked, kicks, period, skip=KICK_SKIP):
+def kick_shifts(reference, kicked, kicks, period, skip=KICK_SKIP, guard=KICK_WIDTH):
     """Time shift of later edges caused by each kick, in seconds, positive where edges come late.
 
     reference and kicked are lists of edge-time arrays, one for each node and direction, from runs that differ
-    only by the kicks. The shift of a kick is the mean offset of the edges from skip periods after it to the next
-    kick, less the mean offset after the kick before (or before the first kick). The largest standard deviation
+    only by the kicks. The shift of a kick is the mean offset of the edges from skip periods after it to guard
+    before the next kick, less the mean offset after the kick before (or before the first kick). The largest standard deviation
     of the offsets between two kicks comes back too, as a check that the ring has settled."""
     kicks = np.asarray(kicks, float)
     if kicks.size < 3 or np.any(np.diff(kicks) <= skip * period):
@@ -217,7 +217,7 @@ def kick_shifts(reference, kicked, kicks, period, skip=KICK_SKIP):
         times.append(base)
     offsets, times = np.concatenate(offsets), np.concatenate(times)
     starts = np.concatenate(([-np.inf], kicks + skip * period))
-    stops = np.concatenate((kicks, [times.max() + period]))
+    stops = np.concatenate((kicks - guard, [times.max() + period]))
     levels, scatter = [], 0.0
     for start, stop in zip(starts, stops):
         inside = (times >= start) & (times < stop)

@@ -127,6 +127,21 @@ def test_kick_shifts_come_back_with_their_signs():
     assert found == pytest.approx(-shifts, abs=1e-18)
 
 
+def test_edge_inside_a_kick_is_left_out():
+    period = 1 / CARRIER
+    kicks = np.array([5.3, 15.3, 25.3, 35.3]) * period + 0.5e-12
+    shifts = np.array([0.4e-12, -0.25e-12, 0.1e-12, -0.5e-12])
+    reference, kicked = edge_runs(shifts, kicks, period)
+    inside = int(np.argmin(np.abs(reference[0] - kicks[1])))
+    assert abs(reference[0][inside] - kicks[1]) < 1e-12
+    kicked[0][inside] += 0.3e-12
+    found, scatter = jitter.kick_shifts(reference, kicked, kicks, period)
+    assert found == pytest.approx(shifts, abs=1e-18)
+    assert scatter == pytest.approx(0.0, abs=1e-18)
+    _, scatter = jitter.kick_shifts(reference, kicked, kicks, period, guard=0.0)
+    assert scatter > 0.05e-12
+
+
 def test_kick_runs_that_do_not_match_fail():
     period = 1 / CARRIER
     kicks = np.array([5, 15, 25]) * period
