@@ -40,11 +40,12 @@ STARTED = 8e-9
 # ("timestep too small").
 FB_FIRST = 24e-9
 SETTLE_RELEASE = FB_FIRST + 2.5 * REF_PERIOD
-# after its undershoot the error returns no faster than the filter zero, R C1 (207 ns or 52 reference periods at ss),
-# so the settling run lasts 2.5 of those, and never less than the 64 cycles that suffice at tt and ff
+# after its undershoot the error returns at the rate of the filter zero, R C1 (207 ns or 52 reference periods at
+# ss). At ss it was back within 20 ps after 1.3 R C1, so a run of two R C1 leaves about a third of it locked and
+# takes about 25 minutes there. The run is never shorter than the 64 cycles that suffice at ff.
 FILTER_R = 3e3
 FILTER_C1 = 48e-12
-SETTLE_ZERO_SPANS = 2.5
+SETTLE_ZERO_SPANS = 2.0
 SETTLE_CYCLES_LEAST = 64
 # the sine-driven FB crosses about 27 ps later than a PWL edge through the same driver, so the reference source is
 # set this far ahead of FB for a start error of about 150 ps

@@ -90,9 +90,9 @@ def test_bits_refuses_a_missing_or_wide_code():
 
 
 def test_settling_run_spans_the_filter_zero_at_each_corner():
-    # R C1 is 144 ns at tt and 207 ns at ss; at ff 2.5 spans (58 cycles) fall below the least run
-    assert loop.settle_cycles(spicerun.corner("tt")) == 90
-    assert loop.settle_cycles(spicerun.corner("ss")) == 130
+    # R C1 is 144 ns at tt and 207 ns at ss; at ff two spans (46 cycles) fall below the least run
+    assert loop.settle_cycles(spicerun.corner("tt")) == 72
+    assert loop.settle_cycles(spicerun.corner("ss")) == 104
     assert loop.settle_cycles(spicerun.corner("ff")) == 64
 
 
