@@ -104,15 +104,15 @@ def loop_shapes(open_loop, frequency):
     return np.abs(1 / (1 + gain)) ** 2, np.abs(gain / (1 + gain)) ** 2
 
 
-def output_jitter(frequency, carrier_hz, open_loop, ratio, icp, ring_phase, pump_current, resistor_current,
+def output_jitter(frequency, carrier_hz, open_loop, ratio, icp, ring_phase, pump_current, filter_current,
                   edge_phase):
     """Jitter in ps rms over the frequencies given of each source after the loop, and their root sum of squares.
     ring_phase and edge_phase are phase densities at the output (rad^2/Hz) of the free-running ring and of the
-    edge noise, pump_current and resistor_current current densities into VCTRL (A^2/Hz)."""
+    edge noise, pump_current and filter_current (the resistor) current densities into VCTRL (A^2/Hz)."""
     own, passed = loop_shapes(open_loop, frequency)
     to_phase = (2 * math.pi * ratio / icp) ** 2
     shaped = {"ring": ring_phase * own, "pump": pump_current * to_phase * passed,
-              "resistor": resistor_current * to_phase * passed, "pfd_divider": edge_phase * passed}
+              "resistor": filter_current * to_phase * passed, "pfd_divider": edge_phase * passed}
     found = {name: 1e12 * rms_jitter(frequency, density, carrier_hz) for name, density in shaped.items()}
     found["total"] = math.sqrt(sum(value ** 2 for value in found.values()))
     return found
@@ -361,7 +361,7 @@ def pump_deck(point, place, vctrl, trim):
 
 def ring_sensitivity(point, place, band, vctrl, period, pool):
     """Kicked and reference transients of the ring: the phase step per charge at each kick's phase, the node
-    voltages there, the mean NB and PB, the measured period and the node capacitance seen by the kick."""
+    voltages there, the mean NB and PB, the measured period and the largest scatter of the edges between kicks."""
     runs = {}
     for label, charge in (("reference", 0.0), ("kicked", KICK_CHARGE)):
         folder = place / f"ring_{label}"
@@ -372,6 +372,10 @@ def ring_sensitivity(point, place, band, vctrl, period, pool):
     for label, (folder, job) in runs.items():
         job.result()
         tables[label] = spicerun.waves(folder / "kick.txt", until=stop)
+        missing = [name for name in (*(f"v({node})" for node in RING_NODES), "v(xvco.nb)", "v(xvco.pb)")
+                   if name not in tables[label]]
+        if missing:
+            raise EstimateError(f"{folder / 'kick.txt'} lacks {', '.join(missing)}")
 
     level = point.vdd / 2
     edge_sets = {}

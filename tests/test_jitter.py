@@ -311,3 +311,54 @@ def test_false_operating_point_fails(tmp_path, monkeypatch):
     fake_stage_run(monkeypatch, bad=0)
     with pytest.raises(jitter.EstimateError, match="states \\[0\\]"):
         run_stage(tmp_path)
+
+
+def fake_kick_run(monkeypatch, shifts, frequency=CARRIER, drop=None):
+    period = 1 / frequency
+    kicks = jitter.kick_times(1 / CARRIER)
+    stop = kicks[-1] + jitter.KICK_CYCLES / CARRIER
+
+    def run(deck, place, name):
+        time = np.arange(0.0, stop + period, period / 100)
+        delay = np.zeros_like(time)
+        if place.name == "ring_kicked":
+            for kick, shift in zip(kicks, shifts):
+                delay += shift * (time > kick)
+        columns = {"time": time}
+        for index, node in enumerate(jitter.RING_NODES):
+            columns[f"v({node})"] = 0.35 + 0.3 * np.sin(2 * np.pi * ((time - delay) / period - index / 3))
+        columns["v(xvco.nb)"] = np.full(time.size, 0.34)
+        columns["v(xvco.pb)"] = np.full(time.size, 0.31)
+        columns.pop(drop, None)
+        np.savetxt(place / "kick.txt", np.column_stack(list(columns.values())), header=" ".join(columns),
+                   comments="")
+        return "run_complete"
+    monkeypatch.setattr(spicerun, "run", run)
+    monkeypatch.setattr(spicerun, "includes", lambda point, place, blocks=(): "* cells")
+
+
+def ring_run(tmp_path):
+    return jitter.ring_sensitivity(spicerun.corner("tt"), tmp_path, 11, 0.36, 1 / CARRIER, Inline())
+
+
+def test_ring_sensitivity_from_known_kicks(tmp_path, monkeypatch):
+    shifts = 0.4e-12 * np.cos(2 * np.pi * np.arange(jitter.KICKS) / jitter.KICKS)
+    fake_kick_run(monkeypatch, shifts)
+    found = ring_run(tmp_path)
+    expected = -2 * np.pi * shifts * CARRIER / jitter.KICK_CHARGE
+    assert found["sensitivity"] == pytest.approx(expected, rel=0.01, abs=1e-3 * np.abs(expected).max())
+    assert found["period"] == pytest.approx(1 / CARRIER, rel=1e-6)
+    assert found["bias"] == pytest.approx({"nb": 0.34, "pb": 0.31})
+    assert len(found["states"]) == jitter.KICKS
+
+
+def test_ring_off_the_lock_frequency_fails(tmp_path, monkeypatch):
+    fake_kick_run(monkeypatch, np.zeros(jitter.KICKS) + 1e-13, frequency=1.05 * CARRIER)
+    with pytest.raises(jitter.EstimateError, match="lock frequency"):
+        ring_run(tmp_path)
+
+
+def test_ring_run_without_a_node_fails(tmp_path, monkeypatch):
+    fake_kick_run(monkeypatch, np.zeros(jitter.KICKS) + 1e-13, drop="v(xvco.pb)")
+    with pytest.raises(jitter.EstimateError, match="lacks"):
+        ring_run(tmp_path)
