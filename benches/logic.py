@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
-"""Logic bench: the Icarus reset test and, once the real-number model is in the tree, the self-checking bench
-of the logic around it."""
+"""Logic bench: the Icarus reset test and, once the real-number model is in the tree, the self-checking benches of
+the logic: around the model, around an ideal ring, and of the counter and the lock detector alone."""
 
 import argparse
 import os
@@ -10,11 +10,14 @@ import shutil
 import subprocess
 import sys
 
+import modelsim
+
 ROOT = pathlib.Path(__file__).resolve().parent.parent
-MODEL = ROOT / "model" / "fwdclk_model.sv"
+MODEL = ROOT / "model"
 RESET_FIGURES = ("reset_checks", "reset_unknowns")
 BENCH_FIGURES = ("checks", "failures", "unreachable_flagged")
-TIMEOUT = {"reset": 300, "bench": 1800}
+UNIT_FIGURES = ("checks", "failures")
+TIMEOUT = {"reset": 300, "bench": 1800, "unit": 600}
 
 
 class BenchError(RuntimeError):
@@ -66,12 +69,13 @@ def run(command, place, timeout, log):
     return result.stdout
 
 
-def simulate(name, sources, top, place, timeout, defines=()):
+def simulate(name, sources, top, place, timeout, defines=(), includes=()):
     """Compiles the sources with Icarus and runs them; the simulation's printed text."""
     image = place / f"{name}.vvp"
     image.unlink(missing_ok=True)
     run([tool("iverilog"), "-g2012", "-Wall", "-Wno-timescale", "-Wno-implicit-dimensions", "-s", top,
-         *(f"-D{define}" for define in defines), "-o", str(image), *map(str, sources)],
+         *(f"-D{define}" for define in defines), *(f"-I{folder}" for folder in includes), "-o", str(image),
+         *map(str, sources)],
         place, timeout, f"{name}_compile.log")
     return run([tool("vvp"), "-n", str(image)], place, timeout, f"{name}.log")
 
@@ -84,13 +88,37 @@ def reset_test(place, root=ROOT):
     return figures
 
 
-def logic_bench(place):
-    sources = [ROOT / "tb" / "logic_tb.sv", *sorted((ROOT / "model").glob("*.sv")), *rtl_sources()]
-    text = simulate("bench", sources, "logic_tb", place, TIMEOUT["bench"])
-    figures = parse(text, BENCH_FIGURES)
+def model_sources():
+    """The model's analog blocks and slip monitor, in the order the model's own benches compile them."""
+    sources = [*modelsim.ANALOG, MODEL / "fwdclk_slips.sv"]
+    missing = [str(source) for source in sources if not source.is_file()]
+    if missing:
+        raise BenchError(f"model files missing: {', '.join(missing)}")
+    return sources
+
+
+def model_bench(place, root=ROOT):
+    sources = [ROOT / "tb" / "logic_tb.sv", *model_sources(), *rtl_sources(root)]
+    figures = parse(simulate("bench", sources, "logic_tb", place, TIMEOUT["bench"], includes=[MODEL]), BENCH_FIGURES)
     if figures["checks"] == 0:
         raise BenchError("the logic bench made no check")
     return figures
+
+
+def unit_benches(place, root=ROOT):
+    """Checks and failures of each bench that runs without the model."""
+    tb, rtl = ROOT / "tb", root / "rtl"
+    benches = {
+        "fcount": ("fcount_tb", [tb / "fcount_tb.sv", rtl / "fwdclk_fcount.sv", rtl / "fwdclk_sync.sv"], ()),
+        "lockdet": ("lockdet_tb", [tb / "lockdet_tb.sv", rtl / "fwdclk_lockdet.sv", rtl / "fwdclk_sync.sv"], ()),
+        "ideal": ("logic_tb", [tb / "logic_tb.sv", tb / "ideal_ring.sv", *rtl_sources(root)], ["IDEAL_RING"]),
+    }
+    found = {}
+    for name, (top, sources, defines) in benches.items():
+        found[name] = parse(simulate(name, sources, top, place, TIMEOUT["unit"], defines), UNIT_FIGURES)
+        if found[name]["checks"] == 0:
+            raise BenchError(f"the {name} bench made no check")
+    return found
 
 
 def main():
@@ -105,12 +133,17 @@ def main():
     print(f"reset_unknowns = {figures['reset_unknowns']}")
     if args.reset_only:
         return
-    if not MODEL.exists():
+    if not (MODEL / "fwdclk_model.sv").exists():
         print("note: model/fwdclk_model.sv is not in the tree, so the logic bench around the model did not run")
         return
-    figures = logic_bench(place)
-    for name in BENCH_FIGURES:
-        print(f"{name} = {figures[name]}")
+    units = unit_benches(place)
+    figures = model_bench(place)
+    for name, found in units.items():
+        print(f"{name}_failures = {found['failures']}")
+    print(f"model_failures = {figures['failures']}")
+    print(f"checks = {figures['checks'] + sum(found['checks'] for found in units.values())}")
+    print(f"failures = {figures['failures'] + sum(found['failures'] for found in units.values())}")
+    print(f"unreachable_flagged = {figures['unreachable_flagged']}")
 
 
 if __name__ == "__main__":

@@ -248,7 +248,9 @@ module fwdclk_seq #(
       else if (timer != '1) timer <= timer + 1'b1;
       state <= next;
 
-      en <= next != OFF;
+      // the ring stays enabled one cycle past the output gate, so that the retime flop closes the
+      // gate on a whole clock pulse before the ring stop clears it
+      en <= next != OFF || state != OFF;
       force_vctrl <= next != CLOSE && next != LOCKED;
       dump <= next != CLOSE && next != LOCKED;
       closed <= next == CLOSE || next == LOCKED;

@@ -24,7 +24,6 @@ module ideal_ring (
   real gain = 0.62;
   real ref_ps = 4000.0;
   logic lockable = 1'b1;
-  logic forced_hold = 1'b0;
 
   real level;
   logic aligned = 1'b0;
@@ -57,7 +56,7 @@ module ideal_ring (
   end
 
   // control voltage: a tap while forced, else where the loop needs it, within the clamps
-  always @(force_vctrl or sel or band or nb or na or lockable) begin
+  always @(force_vctrl or sel or band or nb or na or lockable or slowest_ghz) begin
     real needed;
     epoch++;
     aligned = 1'b0;
@@ -133,5 +132,5 @@ module ideal_ring (
     end
   end
 
-  assign holdup = clamp_high || forced_hold;
+  assign holdup = clamp_high;
 endmodule

@@ -1,5 +1,10 @@
 `timescale 1ps / 1fs
+`ifndef IDEAL_RING
+`include "fwdclk_params.svh"
+`endif
 
+// Self-checking bench of the logic, around the real-number model or, with IDEAL_RING defined, around an ideal
+// ring. Prints checks, failures and unreachable_flagged.
 module logic_tb;
   logic ref_clk = 1'b0, rst_n = 1'b1;
   logic ref_run = 1'b1;
@@ -16,38 +21,169 @@ module logic_tb;
   logic [1:0] na, sel;
 
   int failures = 0, checks = 0;
+  int unreachable_flagged = 0;
   string scenario = "start";
 
   localparam logic [1:0] CTRL = 2'd0, NDIV = 2'd1, BAND = 2'd2, TRIM = 2'd3;
   localparam int TRIM_GAIN = 684;
-  localparam real GAIN = 0.62;
-  localparam real STEP = 1.074;
-
-  // plant
-`ifdef IDEAL_RING
-  fwdclk_logic core (.*);
-
-  ideal_ring ring (
-    .ref_clk(ref_clk), .en(en), .band(band), .nb(nb), .na(na), .force_vctrl(force_vctrl), .sel(sel),
-    .wclr(wclr), .fp(fp), .fdiv(fdiv), .wide(wide), .holdup(holdup), .holddn(holddn));
-
-  task automatic set_slowest(input real ghz);
-    ring.slowest_ghz = ghz;
-  endtask
-
-  task automatic set_offset(input real ps);
-    ring.offset_ps = ps;
-  endtask
-`endif
+  localparam int SEARCH_PERIODS = 16;
+  localparam int TRIM_PERIODS = 64;
+  localparam real VLO = 0.32, V1 = 0.356, VMID = 0.5, V2 = 0.644, VHI = 0.68;
 
   always begin
     #(ref_ps / 2);
     if (ref_run) ref_clk = !ref_clk;
   end
 
+  // plant, its speed and its REF-to-FDIV offset; holds and WIDE can be added at the logic's inputs
+  logic hold_added = 1'b0, wide_added = 1'b0;
+  logic holdup_seen, wide_seen, ref_logic;
+
+  assign holdup_seen = holdup || hold_added;
+  assign wide_seen = wide || wide_added;
+
+  fwdclk_logic core (
+    .ref_clk(ref_logic), .rst_n(rst_n), .reg_we(reg_we), .reg_addr(reg_addr), .reg_wdata(reg_wdata),
+    .fdiv(fdiv), .fp(fp), .wide(wide_seen), .holdup(holdup_seen), .holddn(holddn),
+    .en(en), .band(band), .trim(trim), .nb(nb), .na(na), .force_vctrl(force_vctrl), .sel(sel), .dump(dump),
+    .wclr(wclr), .out_en(out_en), .bypass(bypass), .lock(lock),
+    .status_state(status_state), .status_band(status_band), .status_trim(status_trim), .status_err(status_err));
+
+`ifdef IDEAL_RING
+  assign ref_logic = ref_clk;
+
+  ideal_ring ring (
+    .ref_clk(ref_clk), .en(en), .band(band), .nb(nb), .na(na), .force_vctrl(force_vctrl), .sel(sel),
+    .wclr(wclr), .fp(fp), .fdiv(fdiv), .wide(wide), .holdup(holdup), .holddn(holddn));
+
+  localparam real SLOWEST_GHZ = 2.15;
+
   always @(ref_ps) ring.ref_ps = ref_ps;
 
-  // checks and their record
+  task automatic set_speed(input real factor);
+    ring.slowest_ghz = SLOWEST_GHZ * factor;
+  endtask
+
+  function automatic real speed();
+    return ring.slowest_ghz / SLOWEST_GHZ;
+  endfunction
+
+  function automatic real tap_ghz(input int code, input real fraction);
+    return ring.slowest_ghz * ring.step ** code * (1.0 + ring.gain * (fraction - 0.5));
+  endfunction
+
+  task automatic set_offset(input real ps);
+    ring.offset_ps = ps;
+  endtask
+
+  function automatic int model_violations();
+    return 0;
+  endfunction
+`else
+  // the blocks of fwdclk_model, with REF delayed on its way to the analog (FDIV late at the logic) or to the
+  // logic (FDIV early)
+  logic ref_analog = 1'b0, clk_out;
+  real logic_delay_ps = 0.0, analog_delay_ps = 0.0;
+
+  always @(ref_clk) ref_logic <= #(logic_delay_ps) ref_clk;
+  always @(ref_clk) ref_analog <= #(analog_delay_ps) ref_clk;
+
+  fwdclk_analog analog (
+    .ref_clk(ref_analog), .en(en), .band(band), .trim(trim), .nb(nb), .na(na), .force_vctrl(force_vctrl),
+    .sel(sel), .dump(dump), .wclr(wclr), .out_en(out_en), .bypass(bypass), .clk_out(clk_out), .fdiv(fdiv),
+    .fp(fp), .wide(wide), .holdup(holdup), .holddn(holddn));
+
+  fwdclk_slips slips (.ref_clk(ref_analog), .fdiv(fdiv), .lock(lock));
+
+  task automatic set_speed(input real factor);
+    analog.vco.drift = factor;
+  endtask
+
+  function automatic real speed();
+    return analog.vco.drift;
+  endfunction
+
+  // the model's quadratic through its VLO, VMID and VHI frequencies
+  function automatic real tap_ghz(input int code, input real fraction);
+    real low, middle, high;
+    low = fwdclk_params::ring_vlo_ghz(code);
+    middle = fwdclk_params::ring_vmid_ghz(code);
+    high = fwdclk_params::ring_vhi_ghz(code);
+    return analog.vco.drift * (
+        low * (fraction - 0.5) * (fraction - 0.68) / ((0.32 - 0.5) * (0.32 - 0.68))
+      + middle * (fraction - 0.32) * (fraction - 0.68) / ((0.5 - 0.32) * (0.5 - 0.68))
+      + high * (fraction - 0.32) * (fraction - 0.5) / ((0.68 - 0.32) * (0.68 - 0.5)));
+  endfunction
+
+  task automatic set_offset(input real ps);
+    analog_delay_ps = ps > 0 ? ps : 0.0;
+    logic_delay_ps = ps < 0 ? -ps : 0.0;
+  endtask
+
+  function automatic int model_violations();
+    return analog.violations() + slips.locked_slip_count;
+  endfunction
+`endif
+
+  // counts the logic should see
+  function automatic real count(input int code, input real fraction, input int n, input int periods);
+    return 2.0 * periods * (n / 4) * tap_ghz(code, fraction) * ref_ps / 1e3 / n;
+  endfunction
+
+  // band the search should keep: the closer of the two that bracket the target at VMID; -1 or -2 for a
+  // reference above or below every band, and -3 where two answers are within a count of each other
+  function automatic int expected_band(input int n);
+    real target, below, above;
+    target = 2.0 * SEARCH_PERIODS * (n / 4);
+    if (count(15, VMID, n, SEARCH_PERIODS) < target)
+      return count(15, V2, n, SEARCH_PERIODS) >= target ? 15 : -1;
+    if (count(0, VMID, n, SEARCH_PERIODS) > target)
+      return count(0, V1, n, SEARCH_PERIODS) <= target ? 0 : -2;
+    for (int code = 0; code < 15; code++) begin
+      below = count(code, VMID, n, SEARCH_PERIODS);
+      above = count(code + 1, VMID, n, SEARCH_PERIODS);
+      if (below < target && above >= target) begin
+        if ((target - below) - (above - target) < 1.0 && (above - target) - (target - below) < 1.0) return -3;
+        return target - below < above - target ? code : code + 1;
+      end
+    end
+    return -3;
+  endfunction
+
+  // the code nearest the trim rule for count slopes within two counts of the ideal one
+  function automatic logic trim_fits(input int code, input int chosen, input int n);
+    real slope, error, least;
+    int best;
+    slope = count(chosen, V2, n, TRIM_PERIODS) - count(chosen, V1, n, TRIM_PERIODS);
+    for (int offset = -2; offset <= 2; offset++) begin
+      best = 0;
+      least = 1e9;
+      for (int candidate = 0; candidate < 32; candidate++) begin
+        error = (24.0 + candidate) * (slope + offset) - TRIM_GAIN * (n / 4);
+        if (error < 0) error = -error;
+        if (error < least) begin
+          least = error;
+          best = candidate;
+        end
+      end
+      if (code == best) return 1'b1;
+    end
+    return 1'b0;
+  endfunction
+
+  // speed at which band code sits at VMID exactly fraction of the way from its count to the next band's
+  function automatic real speed_between(input int code, input real fraction, input int n);
+    real below, above;
+    below = count(code, VMID, n, SEARCH_PERIODS) / speed();
+    above = count(code + 1, VMID, n, SEARCH_PERIODS) / speed();
+    return 2.0 * SEARCH_PERIODS * (n / 4) / (below + fraction * (above - below));
+  endfunction
+
+  // speed at which band code gives ratio times the target at the given tap
+  function automatic real speed_at(input int code, input real fraction, input int n, input real ratio);
+    return ratio * 2.0 * SEARCH_PERIODS * (n / 4) / (count(code, fraction, n, SEARCH_PERIODS) / speed());
+  endfunction
+
   task automatic check(input string what, input logic ok);
     checks++;
     if (ok !== 1'b1) begin
@@ -67,7 +203,7 @@ module logic_tb;
     repeat (3) @(negedge ref_clk);
   endtask
 
-  // polled at 1 ns, so that a stopped reference cannot hang the bench
+  // waits are polled at 1 ns, so that a stopped reference cannot hang the bench
   task automatic wait_state(input logic [2:0] code, input int limit_ns, output logic reached);
     int waited;
     waited = 0;
@@ -80,7 +216,7 @@ module logic_tb;
 
   task automatic wait_lock(input int limit_ns, output int took_ns);
     took_ns = 0;
-    while (!(status_state == 3'd6 && lock && out_en === (bypass ? 1'b0 : 1'b1)) && took_ns < limit_ns) begin
+    while (!(status_state == 3'd6 && lock && out_en === !bypass) && took_ns < limit_ns) begin
       #1000;
       took_ns++;
     end
@@ -92,9 +228,30 @@ module logic_tb;
     check($sformatf("%s: locked after %0d ns, limit %0d ns", what, took, limit_ns), took < limit_ns);
   endtask
 
+  task automatic expect_locked_at(input string what, input int chosen, input int n);
+    check($sformatf("%s: band %0d, expected %0d", what, band, chosen), band == chosen || chosen == -3);
+    check($sformatf("%s: trim %0d off the rule", what, trim), trim_fits(trim, band, n));
+    check($sformatf("%s: NB %0d, NA %0d for N = %0d", what, nb, na, n), nb == n / 4 && na == n % 4);
+    check($sformatf("%s: status_err %b", what, status_err), status_err == 4'b0000);
+    check($sformatf("%s: status_band %0d, status_trim %0d", what, status_band, status_trim),
+          status_band == band && status_trim == trim);
+  endtask
+
+  // speed changes are made while the output is held, since a sudden change under a running output would
+  // be seen by the model's own checks as a short output pulse or a slip in lock
+  task automatic cold_start(input int n, input real factor);
+    // disabled first, because the asynchronous reset would cut a running output pulse short
+    if (rst_n) write(CTRL, 8'h00);
+    rst_n = 1'b0;
+    #(2 * ref_ps) set_speed(factor);
+    #20000 rst_n = 1'b1;
+    repeat (4) @(negedge ref_clk);
+    if (n != 24) write(NDIV, 8'(n));
+  endtask
+
   // monitors
 
-  // bands counted by the search, in order
+  // bands counted by the search at VMID, in order
   int searched[64];
   int searches = 0;
   logic [7:0] states_bypassed = '0;
@@ -106,20 +263,6 @@ module logic_tb;
       searched[searches] = band;
       searches++;
     end
-
-  always @(status_state or bypass) if (bypass) states_bypassed[status_state] = 1'b1;
-
-  always @(negedge out_en) out_fell = $realtime;
-  always @(negedge bypass) bypass_fell = $realtime;
-  always @(posedge bypass) if ($realtime - out_fell < 2 * ref_ps) short_gap++;
-  always @(posedge out_en) if ($realtime - bypass_fell < 2 * ref_ps && bypass_fell > 0) short_gap++;
-
-  always @(out_en or bypass or lock or status_state or status_err) begin
-    #1;
-    if (out_en && bypass) both_on++;
-    if (out_en && !lock) out_unlocked++;
-    if (status_err[2:0] != 0 && (lock || out_en || status_state != 3'd7)) error_lock++;
-  end
 
   task automatic clear_search;
     searches = 0;
@@ -138,97 +281,82 @@ module logic_tb;
     return searches < 2 || searched[1] - searched[0] == 1 || searched[1] - searched[0] == -1;
   endfunction
 
-  // the code nearest the trim rule for count slopes within two counts of the ideal one
-  function automatic logic trim_fits(input int code, input real slowest, input int chosen, input int n);
-    real slope, error, least;
-    int b, best;
-    b = n / 4;
-    slope = 2.0 * 64 * b * slowest * STEP ** chosen * GAIN * (0.644 - 0.356) / (n * 1e3 / ref_ps);
-    for (int offset = -2; offset <= 2; offset++) begin
-      best = 0;
-      least = 1e9;
-      for (int candidate = 0; candidate < 32; candidate++) begin
-        error = (24.0 + candidate) * (slope + offset) - TRIM_GAIN * b;
-        if (error < 0) error = -error;
-        if (error < least) begin
-          least = error;
-          best = candidate;
-        end
-      end
-      if (code == best) return 1'b1;
-    end
-    return 1'b0;
-  endfunction
+  always @(status_state or bypass) if (bypass) states_bypassed[status_state] = 1'b1;
 
-  task automatic expect_locked_at(input string what, input int chosen, input int n);
-    check($sformatf("%s: band %0d, expected %0d", what, band, chosen), band == chosen);
-    check($sformatf("%s: trim %0d off the rule", what, trim), trim_fits(trim, ring.slowest_ghz, chosen, n));
-    check($sformatf("%s: NB %0d, NA %0d for N = %0d", what, nb, na, n), nb == n / 4 && na == n % 4);
-    check($sformatf("%s: status_err %b", what, status_err), status_err == 4'b0000);
-  endtask
+  always @(negedge out_en) out_fell = $realtime;
+  always @(negedge bypass) bypass_fell = $realtime;
+  always @(posedge bypass) if ($realtime - out_fell < 2 * ref_ps) short_gap++;
+  always @(posedge out_en) if ($realtime - bypass_fell < 2 * ref_ps && bypass_fell > 0) short_gap++;
+
+  always @(out_en or bypass or lock or status_state or status_err) begin
+    #1;
+    if (out_en && bypass) both_on++;
+    if (out_en && !lock) out_unlocked++;
+    if (status_err[2:0] != 0 && (lock || out_en || status_state != 3'd7)) error_lock++;
+  end
 
   // cases
   initial begin
     logic reached;
-    int took;
+    int took, n, chosen;
     logic steady;
 
-    // cold start at N = 24, then at 16 and 20 written during the bias step
-    scenario = "cold start N = 24";
-    set_slowest(2.15);
     #1000 rst_n = 1'b0;
-    #20000 rst_n = 1'b1;
-    clear_search();
-    expect_lock("cold start", 6000);
-    expect_locked_at("cold start", 14, 24);
-    check("cold search from band 0, upward", searches > 0 && searched[0] == 0 && monotone());
 
-    for (int pass = 0; pass < 2; pass++) begin
-      int n;
-      n = pass == 0 ? 16 : 20;
+    // cold start at N = 24, 16 and 20, the last two written during the bias step
+    for (int pass = 0; pass < 3; pass++) begin
+      n = pass == 0 ? 24 : pass == 1 ? 16 : 20;
       scenario = $sformatf("cold start N = %0d", n);
-      rst_n = 1'b0;
-      #20000 rst_n = 1'b1;
-      wait_state(3'd1, 100, reached);
-      write(NDIV, 8'(n));
       clear_search();
+      cold_start(n, 1.0);
       expect_lock("cold start", 6000);
-      expect_locked_at("cold start", n == 16 ? 9 : 12, n);
-      check("cold search from band 0", searches > 0 && searched[0] == 0 && monotone());
+      expect_locked_at("cold start", expected_band(n), n);
+      check($sformatf("cold search from band 0 upward, bands%s", searched_list()),
+            searches > 0 && searched[0] == 0 && monotone());
     end
 
-    // relock after an N write, downward from the current band
-    scenario = "N write 24 to 16";
-    write(NDIV, 8'd24);
-    expect_lock("relock to 24", 3000);
+    // relock after an N write, from the current band
+    scenario = "N write 20 to 16";
+    chosen = band;
     clear_search();
     write(NDIV, 8'd16);
-    #(3 * ref_ps);
-    check("LOCK low within 3 reference cycles of the write", !lock && !out_en);
+    check("LOCK and output low within 3 cycles of the write", !lock && !out_en);
     expect_lock("relock", 3000);
-    expect_locked_at("relock", 9, 16);
-    check($sformatf("relock search from band 14 down in 7 steps, bands%s", searched_list()),
-          searches == 7 && searched[0] == 14 && monotone());
+    expect_locked_at("relock", expected_band(16), 16);
+    check($sformatf("relock search from band %0d down, bands%s", chosen, searched_list()),
+          searches > 0 && searched[0] == chosen && searches <= 8 && monotone()
+          && (searches == 1 || searched[1] < searched[0]));
 
-    // the closer of the last two bands, in both orders
-    scenario = "closer band upward";
-    set_slowest(2.10);
-    rst_n = 1'b0;
-    #20000 rst_n = 1'b1;
-    expect_lock("cold start", 6000);
-    expect_locked_at("upper band closer", 15, 24);
-    scenario = "closer band downward";
+    scenario = "N write 16 to 24";
+    chosen = band;
     clear_search();
-    write(NDIV, 8'd16);
+    write(NDIV, 8'd24);
     expect_lock("relock", 3000);
-    expect_locked_at("lower band closer", 9, 16);
+    expect_locked_at("relock", expected_band(24), 24);
+    check($sformatf("relock search from band %0d up, bands%s", chosen, searched_list()),
+          searches > 0 && searched[0] == chosen && searches <= 8 && monotone()
+          && (searches == 1 || searched[1] > searched[0]));
+
+    // the closer of the last two bands, in both orders and both directions
+    for (int pass = 0; pass < 4; pass++) begin
+      real fraction;
+      fraction = pass % 2 == 0 ? 0.3 : 0.7;
+      n = pass < 2 ? 24 : 16;
+      scenario = $sformatf("closer band, target %0.1f of the way to the next band", fraction);
+      write(NDIV, 8'(n));
+      set_speed(speed_between(n == 24 ? 9 : 6, fraction, n));
+      expect_lock("relock", 3000);
+      chosen = (n == 24 ? 9 : 6) + (fraction > 0.5 ? 1 : 0);
+      check($sformatf("expected band %0d from the bench's own counts", chosen), expected_band(n) == chosen);
+      expect_locked_at("closer band", chosen, n);
+    end
 
     // N = 23 uses the swallow counter
     scenario = "N = 23";
-    set_slowest(2.15);
     write(NDIV, 8'd23);
+    set_speed(1.0);
     expect_lock("relock", 3000);
-    check($sformatf("NB %0d, NA %0d", nb, na), nb == 3'd5 && na == 2'd3);
+    expect_locked_at("N = 23", expected_band(23), 23);
 
     // refused writes change nothing but ERR[3]
     scenario = "refused writes";
@@ -251,20 +379,21 @@ module logic_tb;
     check("LOCK, output and N undisturbed by refused writes", steady);
     check("ERR[3] set", status_err == 4'b1000);
     write(CTRL, 8'h81);
-    #(3 * ref_ps);
     check("ERR[3] cleared by CTRL[7]", status_err == 4'b0000);
     check("still locked after the clear", lock && out_en && status_state == 3'd6);
 
     // a hold in lock drops LOCK, and the search starts from the current band
     scenario = "hold while locked";
+    chosen = band;
     clear_search();
-    force core.holdup = 1'b1;
+    hold_added = 1'b1;
     #(10 * ref_ps);
     check("LOCK low during a 10-cycle hold", !lock && !out_en);
-    release core.holdup;
+    hold_added = 1'b0;
     expect_lock("relock after the hold", 3000);
-    expect_locked_at("relock after the hold", 14, 24);
-    check("search from the current band", searches > 0 && searched[0] == 14);
+    expect_locked_at("relock after the hold", expected_band(24), 24);
+    check($sformatf("search from band %0d, bands%s", chosen, searched_list()),
+          searches > 0 && searched[0] == chosen);
 
     // REF-to-FDIV offset through +-50 ps
     scenario = "phase offset";
@@ -277,15 +406,15 @@ module logic_tb;
       end
       check($sformatf("LOCK held at %0d ps", offset), steady);
     end
-    clear_search();
     write(NDIV, 8'd20);
     expect_lock("relock at +50 ps", 3000);
     set_offset(-50);
     write(NDIV, 8'd24);
     expect_lock("relock at -50 ps", 3000);
     set_offset(0);
+    expect_lock("lock at 0 ps", 3000);
 
-    // the reference stops
+    // the reference stops: LOCK falls within 16 reference periods
     scenario = "reference stops";
     @(posedge ref_clk) ref_run = 1'b0;
     took = 0;
@@ -293,63 +422,85 @@ module logic_tb;
       #1000;
       took++;
     end
-    check($sformatf("LOCK low %0d ns after the last reference edge, limit 64", took), !lock && !out_en && took <= 64);
+    check($sformatf("LOCK low %0d ns after the last reference edge, limit 64", took),
+          !lock && !out_en && took <= 64);
     #1000000 ref_run = 1'b1;
     expect_lock("relock once the reference returns", 3000);
 
-    // reference beyond the fastest band, then a search from band 0 again
+    // a reference beyond the fastest band, and a search from band 0 after the error
     scenario = "reference above every band";
-    set_slowest(1.5);
     write(NDIV, 8'd24);
+    set_speed(speed_at(15, V2, 24, 0.97));
+    check("the bench places the target above band 15", expected_band(24) == -1);
     wait_state(3'd7, 3000, reached);
-    check("error state", reached && status_err == 4'b0001 && !lock && !out_en);
+    check($sformatf("ERR[0], status_err %b", status_err), reached && status_err == 4'b0001 && !lock && !out_en);
     check("band 15 counted at V2 before the error", band == 4'd15);
-    set_slowest(2.15);
+    if (reached && status_err == 4'b0001) unreachable_flagged++;
+    set_speed(1.0);
     clear_search();
     write(NDIV, 8'd24);
     expect_lock("lock after the error", 6000);
-    check("search after an error from band 0", searches > 0 && searched[0] == 0 && monotone());
+    check($sformatf("search after an error from band 0, bands%s", searched_list()),
+          searches > 0 && searched[0] == 0 && monotone());
 
+    // a reference below the slowest band, from a cold start so that the search begins at band 0
     scenario = "reference below every band";
-    set_slowest(5.0);
-    write(NDIV, 8'd16);
-    wait_state(3'd7, 3000, reached);
-    check("error state", reached && status_err == 4'b0010 && !lock && !out_en && band == 4'd0);
+    cold_start(16, speed_at(0, V1, 16, 1.03));
+    check("the bench places the target below band 0", expected_band(16) == -2);
+    wait_state(3'd7, 6000, reached);
+    check($sformatf("ERR[1], status_err %b", status_err),
+          reached && status_err == 4'b0010 && !lock && !out_en && band == 4'd0);
+    if (reached && status_err == 4'b0010) unreachable_flagged++;
 
-    // targets in the outer half of the end bands
-    scenario = "target above VMID of band 0";
-    set_slowest(4.35);
-    write(NDIV, 8'd16);
-    expect_lock("lock", 6000);
+    // targets in the outer half of the end bands, between VMID and the clamp but within V1 or V2
+    scenario = "target below VMID of band 0";
+    cold_start(16, speed_at(0, VMID, 16, 1.075));
+    check("the target sits between V1 and VMID of band 0, nearer VLO than VMID",
+          count(0, V1, 16, SEARCH_PERIODS) < 128
+          && count(0, VLO, 16, SEARCH_PERIODS) + count(0, VMID, 16, SEARCH_PERIODS) > 256);
+    expect_lock("cold start", 6000);
     expect_locked_at("outer half of band 0", 0, 16);
 
     scenario = "target above VMID of band 15";
-    set_slowest(1.9193);
-    write(NDIV, 8'd24);
-    expect_lock("lock", 6000);
+    cold_start(24, speed_at(15, VMID, 24, 0.935));
+    check("the target sits between VMID and V2 of band 15, nearer VHI than VMID",
+          count(15, V2, 24, SEARCH_PERIODS) > 192
+          && count(15, VMID, 24, SEARCH_PERIODS) + count(15, VHI, 24, SEARCH_PERIODS) < 384);
+    expect_lock("cold start", 6000);
     expect_locked_at("outer half of band 15", 15, 24);
 
     // overrides
     scenario = "BAND_OVR";
-    set_slowest(2.15);
-    write(BAND, 8'd10);
-    write(NDIV, 8'd16);
-    expect_lock("lock", 3000);
+    cold_start(16, 1.0);
+    expect_lock("cold start", 6000);
+    chosen = band + 1;
+    write(BAND, 8'(chosen));
     clear_search();
     write(CTRL, 8'h05);
     expect_lock("lock on BAND", 3000);
-    check("no search", searches == 0 && band == 4'd10);
+    check($sformatf("band %0d from the register with no search, bands%s", band, searched_list()),
+          searches == 0 && band == chosen);
     clear_search();
     write(CTRL, 8'h01);
     expect_lock("lock after BAND_OVR cleared", 6000);
-    expect_locked_at("after BAND_OVR cleared", 9, 16);
-    check("search from band 0", searches > 0 && searched[0] == 0 && monotone());
+    expect_locked_at("after BAND_OVR cleared", expected_band(16), 16);
+    check($sformatf("search from band 0, bands%s", searched_list()), searches > 0 && searched[0] == 0 && monotone());
+
+    scenario = "TRIM_OVR";
+    write(TRIM, 8'd21);
+    write(CTRL, 8'h09);
+    expect_lock("lock on TRIM", 3000);
+    check("trim from the register", trim == 5'd21 && status_trim == 5'd21);
+    write(CTRL, 8'h01);
+    expect_lock("lock with a measured trim", 3000);
+    expect_locked_at("measured trim", expected_band(16), 16);
 
     // a BAND_OVR band whose clamp falls 0.1% short: the loop slips against VHI with HOLDUP set, and the
     // short phase errors between slips must not count as lock
     scenario = "BAND_OVR band short of the target";
-    set_slowest(6.0 * 0.999 / (1.0 + GAIN * 0.18) / STEP ** 10);
+    write(BAND, 8'd10);
     write(NDIV, 8'd24);
+    set_speed(speed_at(10, VHI, 24, 0.999));
     write(CTRL, 8'h05);
     steady = 1'b1;
     took = 0;
@@ -359,28 +510,45 @@ module logic_tb;
       if (lock || out_en) steady = 1'b0;
     end
     check("no LOCK while slipping against the clamp", steady);
-    check("lock error after the retry", status_state == 3'd7 && status_err == 4'b0100);
-    set_slowest(2.15);
+    check($sformatf("lock error after the retry, status_err %b", status_err),
+          status_state == 3'd7 && status_err == 4'b0100);
+    set_speed(1.0);
     write(CTRL, 8'h01);
-    write(NDIV, 8'd16);
     expect_lock("lock after the slipping band", 6000);
 
-    scenario = "TRIM_OVR";
-    write(TRIM, 8'd21);
-    write(CTRL, 8'h09);
-    expect_lock("lock on TRIM", 3000);
-    check("trim from the register", trim == 5'd21 && status_trim == 5'd21);
-    write(CTRL, 8'h01);
-    expect_lock("lock with a measured trim", 3000);
-    expect_locked_at("measured trim", 9, 16);
+    // short holds while the lock count runs, as a loop touching a clamp now and then shows them, keep LOCK
+    // low until the timeout
+    scenario = "short holds before lock";
+    write(NDIV, 8'd20);
+    wait_state(3'd5, 3000, reached);
+    check("loop closed", reached);
+    steady = 1'b1;
+    fork
+      for (int pulse = 0; pulse < 500 && status_state != 3'd7; pulse++) begin
+        repeat (20) @(posedge fdiv);
+        hold_added = 1'b1;
+        repeat (2) @(posedge fdiv);
+        hold_added = 1'b0;
+      end
+      for (took = 0; took < 14000 && status_state != 3'd7; took++) begin
+        #1000;
+        if (lock || out_en) steady = 1'b0;
+      end
+    join
+    check("no LOCK with a hold every 22 cycles", steady);
+    check($sformatf("lock error after the retry, status_err %b", status_err),
+          status_state == 3'd7 && status_err == 4'b0100);
+    write(NDIV, 8'd24);
+    expect_lock("lock after the holds", 6000);
 
     // no lock within the timeout, twice
     scenario = "lock timeout";
-    force core.wide = 1'b1;
-    write(NDIV, 8'd24);
+    wide_added = 1'b1;
+    write(NDIV, 8'd20);
     wait_state(3'd7, 14000, reached);
-    check("error state after one retry", reached && status_err == 4'b0100);
-    release core.wide;
+    check($sformatf("error state after one retry, status_err %b", status_err),
+          reached && status_err == 4'b0100);
+    wide_added = 1'b0;
     write(NDIV, 8'd24);
     expect_lock("lock after the timeout error", 6000);
 
@@ -388,16 +556,17 @@ module logic_tb;
     scenario = "bypass";
     write(CTRL, 8'h03);
     #(10 * ref_ps);
-    check("bypass on, output gate off", bypass && !out_en && lock);
+    check("bypass on, output gate off, LOCK kept", bypass && !out_en && lock);
     write(NDIV, 8'd16);
     expect_lock("relock in bypass", 3000);
-    set_slowest(1.0);
     write(NDIV, 8'd24);
+    set_speed(speed_at(15, V2, 24, 0.97));
     wait_state(3'd7, 3000, reached);
     check("error reached in bypass", reached && bypass);
-    set_slowest(2.15);
+    set_speed(1.0);
     write(CTRL, 8'h02);
     #(10 * ref_ps);
+    check("bypass on while disabled", bypass && status_state == 3'd0);
     write(CTRL, 8'h03);
     expect_lock("lock in bypass", 6000);
     check($sformatf("bypass seen in states %b", states_bypassed), states_bypassed == 8'hff);
@@ -407,28 +576,29 @@ module logic_tb;
     // an N write in every state
     scenario = "N writes in every state";
     for (int code = 0; code < 8; code++) begin
-      int n;
       n = code % 2 == 0 ? 16 : 23;
-      set_slowest(code == 7 ? 1.0 : 2.15);
       if (code <= 1) write(CTRL, 8'h00);
       if (code == 1) write(CTRL, 8'h01);
       else if (code > 1) write(NDIV, 8'd20);
+      if (code == 7) set_speed(speed_at(15, V2, 20, 0.97));
       wait_state(3'(code), 6000, reached);
       check($sformatf("state %0d reached", code), reached);
-      set_slowest(2.15);
+      set_speed(1.0);
       write(NDIV, 8'(n));
       if (code == 0) write(CTRL, 8'h01);
-      expect_lock($sformatf("lock after the write in state %0d", code), 6000);
-      check($sformatf("N = %0d after the write in state %0d", n, code), nb == 3'(n / 4) && na == 2'(n % 4));
+      expect_lock($sformatf("lock after the write in state %0d", code), code <= 1 || code == 7 ? 6000 : 3000);
+      expect_locked_at($sformatf("after the write in state %0d", code), expected_band(n), n);
     end
 
     check($sformatf("%0d times both output gates on", both_on), both_on == 0);
     check($sformatf("%0d gate changes without a 2-cycle gap", short_gap), short_gap == 0);
     check($sformatf("%0d times the output on without LOCK", out_unlocked), out_unlocked == 0);
     check($sformatf("%0d times an error flag outside the error state or with LOCK", error_lock), error_lock == 0);
+    check($sformatf("%0d violations of the model's own checks", model_violations()), model_violations() == 0);
 
     $display("checks = %0d", checks);
     $display("failures = %0d", failures);
+    $display("unreachable_flagged = %0d", unreachable_flagged == 2);
     $finish;
   end
 endmodule

@@ -5,42 +5,19 @@ import pytest
 
 import logic
 
-TB = logic.ROOT / "tb"
+
+def test_benches_without_the_model_pass(tmp_path):
+    found = logic.unit_benches(tmp_path)
+    assert found["fcount"] == {"checks": 10, "failures": 0}
+    assert found["lockdet"] == {"checks": 12, "failures": 0}
+    assert found["ideal"]["failures"] == 0
+    assert found["ideal"]["checks"] >= 200
 
 
-def run(name, top, sources, place, defines=()):
-    text = logic.simulate(name, sources, top, place, 600, defines)
-    return logic.parse(text, ("checks", "failures"))
-
-
-def counter_bench(root, place):
-    rtl = root / "rtl"
-    return run("fcount", "fcount_tb", [TB / "fcount_tb.sv", rtl / "fwdclk_fcount.sv", rtl / "fwdclk_sync.sv"], place)
-
-
-def detector_bench(root, place):
-    rtl = root / "rtl"
-    return run("lockdet", "lockdet_tb", [TB / "lockdet_tb.sv", rtl / "fwdclk_lockdet.sv", rtl / "fwdclk_sync.sv"],
-               place)
-
-
-def sequence_bench(root, place):
-    return run("ideal", "logic_tb", [TB / "logic_tb.sv", TB / "ideal_ring.sv", *logic.rtl_sources(root)], place,
-               ["IDEAL_RING"])
-
-
-def test_counter(tmp_path):
-    assert counter_bench(logic.ROOT, tmp_path) == {"checks": 10, "failures": 0}
-
-
-def test_lock_detector(tmp_path):
-    assert detector_bench(logic.ROOT, tmp_path) == {"checks": 12, "failures": 0}
-
-
-def test_sequence_on_ideal_ring(tmp_path):
-    figures = sequence_bench(logic.ROOT, tmp_path)
-    assert figures["failures"] == 0
-    assert figures["checks"] >= 120
+def test_missing_model_file_fails(monkeypatch, tmp_path):
+    monkeypatch.setattr(logic, "MODEL", tmp_path / "model")
+    with pytest.raises(logic.BenchError, match="model files missing"):
+        logic.model_sources()
 
 
 @pytest.fixture
@@ -52,9 +29,8 @@ def faulty(tmp_path):
     return copy
 
 
-def test_hold_fault_caught_by_detector_bench(faulty, tmp_path):
-    assert detector_bench(faulty, tmp_path)["failures"] >= 1
-
-
-def test_hold_fault_caught_on_ideal_ring(faulty, tmp_path):
-    assert sequence_bench(faulty, tmp_path)["failures"] >= 1
+def test_hold_fault_caught_without_the_model(faulty, tmp_path):
+    found = logic.unit_benches(tmp_path, faulty)
+    assert found["fcount"]["failures"] == 0
+    assert found["lockdet"]["failures"] >= 1
+    assert found["ideal"]["failures"] >= 1
