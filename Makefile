@@ -7,7 +7,7 @@ SCHEMATICS := $(wildcard cells/*.sch)
 NETLISTS := $(patsubst cells/%.sch,build/cells/%.spice,$(SCHEMATICS))
 BENCHES := ring divider latch pfdcp output loop
 
-.PHONY: all netlists test signoff ci clean sweeps $(addprefix bench-,$(BENCHES)) loop-tt loop-full
+.PHONY: all netlists test signoff ci clean sweeps jitter $(addprefix bench-,$(BENCHES)) loop-tt loop-full
 
 all: netlists
 
@@ -32,6 +32,9 @@ loop-tt: bench-loop
 # the whole transistor loop settling from the start error in one run, two hours a corner here, so outside CI
 loop-full: netlists
 	$(PYTHON) benches/loop.py --full --corner $(CORNER)
+
+jitter: netlists
+	$(PYTHON) model/jitter.py --corner $(CORNER)
 
 # mismatch sweeps too long for CI, recorded in doc/sweeps.md
 sweeps: netlists

@@ -79,3 +79,11 @@ The settling run stopped at ff with "timestep too small" at 42 ns with gear at 1
 ## Loop at ss: too few locked cycles
 
 At ss the settling run gives 12 locked cycles against 20 (loop bench, schematic with behavioural ring and divider). The loop recovers from its undershoot of about 28 ps at the filter zero's rate, which is slower at ss because R and C1 are both 20% high, so the error is within 20 ps only in the last 12 of 64 cycles. No fix has been tried yet; a longer settling run would show whether the loop then holds 20 cycles, and a larger pump current or ring gain after trim would move the zero's share of the response.
+
+## Latch overlap tolerance under 3 ps at ff
+
+The latch bench gives the CK/CKB overlap that lifts a held low by 0.1 V as 3.12 ps at tt, 4.05 ps at ss and 2.51 ps at ff (0 °C), against the 3 ps that the review set for it. The ff low level is 117 mV, so less overlap lifts it past the threshold. The divider bench holds the splitter's overlap within 1.32 ps at every corner, so the prescaler keeps 1.2 ps of margin, but the row is missed. No attempt has been made yet; a lower low level at ff (more series NMOS fins against the load) would widen the tolerance and load the clock more.
+
+## Random jitter over the limit from the V-I converter
+
+The first jitter estimate at N = 24 gave 8.4 ps rms at tt, 11.0 ps at ss and 8.0 ps at ff against the 4 ps limit (`model/jitter.py` with the typical loop). At tt, 8.2 ps of it comes from the ring's V-I converter, whose noise is about 100 nV/√Hz referred to VCTRL and white from 1 to 125 MHz, against 7 nV/√Hz for the 3 kΩ filter resistor. The loop suppresses it only inside its bandwidth. The ring stages give 1.9 ps, the pump 0.26 ps and the resistor 0.48 ps. The noise is spread over the converter: the NB diode (N23) gives about a fifth of the noise power, and the floor branch (N20, N21, N15, N16 and R4) and the output pair (N12, N13) most of the rest. The converter mirrors 1:5 into each starving device, so its current noise reaches the stages multiplied. The limit needs the converter's noise power cut about fivefold.
