@@ -55,8 +55,8 @@ module fwdclk_fcount #(
         end
         default: begin
           timer <= timer + 7'd1;
-          // FP counts are read only once the closed window has come back through the
-          // synchroniser; an FP that never answered, or stopped inside the window, reads zero
+          // FP counts are read once the closed window has come back through the synchroniser.
+          // An FP that never answered, or that stopped inside the window, reads zero.
           if (!echo_ref || timer == 7'(DRAIN_LIMIT - 1)) begin
             phase <= IDLE;
             done <= 1'b1;
@@ -87,8 +87,7 @@ module fwdclk_fcount #(
       else if (rise_gate && rises != FULL) rises <= rises + BITS'(1);
     end
 
-  // falling edges of FP, with their own synchroniser so that each edge count has its own
-  // quantisation
+  // falling edges of FP, synchronised on their own so that each count has its own quantisation
   always_ff @(negedge fp or negedge fp_rst_n)
     if (!fp_rst_n) begin
       fall_meta <= 1'b0;

@@ -12,7 +12,7 @@ module fwdclk_gate #(
 
   logic [GAP_BITS-1:0] quiet;
 
-  // break before make: both gates stay shut for GAP_CYCLES before either opens
+  // both gates stay shut for GAP_CYCLES before either opens (break before make)
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
       out_ok <= 1'b0;

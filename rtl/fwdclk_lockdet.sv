@@ -24,8 +24,8 @@ module fwdclk_lockdet #(
   logic [STALE_BITS-1:0] stale, stale_next;
   logic [HELD_BITS-1:0] held, held_next;
 
-  // reference marker, a two-bit Gray count on the falling edge of REF_CLK, away from the
-  // aligned rising edges; it also tells one reference edge in an FDIV period from two
+  // reference marker, a two-bit Gray count on the falling edge of REF_CLK away from the aligned
+  // rising edges. Two bits also tell one reference edge in an FDIV period from two.
   always_ff @(negedge ref_clk or negedge rst_n)
     if (!rst_n) marker <= 2'b00;
     else marker <= {marker[0], !marker[1]};
@@ -46,6 +46,7 @@ module fwdclk_lockdet #(
     held_next = !hold ? '0 : held == HELD_BITS'(HOLD_CYCLES) ? held : held + 1'b1;
   end
 
+  // lock count and loss of lock
   always_ff @(posedge fdiv or negedge rst_n)
     if (!rst_n) begin
       marker_last <= 2'b00;

@@ -21,6 +21,7 @@ module fwdclk_regs (
   logic ndiv_ok;
   assign ndiv_ok = wdata[4:0] >= 5'd16 && wdata[4:0] <= 5'd24;
 
+  // writes
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
       enable <= 1'b1;

@@ -123,7 +123,7 @@ module fwdclk_seq #(
         // a code bound for the swallow counters is waited for, but not forever, so that a
         // divider that gives no FDIV ends in a search error rather than a hang
         FORCE:
-          if (timer >= TIMER_BITS'(FORCE_CYCLES - 1) && (n_settled || timer >= TIMER_BITS'(N_WAIT - 1)))
+          if (timer >= TIMER_BITS'(FORCE_CYCLES - 1) && (n_settled || timer >= TIMER_BITS'(N_WAIT - 1))) begin
             if (band_ovr) begin
               band <= band_reg;
               if (trim_ovr) begin
@@ -137,10 +137,12 @@ module fwdclk_seq #(
               first <= 1'b1;
               next = SEARCH_SETTLE;
             end
+          end
 
         SEARCH_SETTLE, END_SETTLE, LOW_SETTLE, HIGH_SETTLE:
           if (count_start) next = state_t'(state + 4'd1);
 
+        // band search
         SEARCH_COUNT:
           if (count_done) begin
             up <= dir_up;
@@ -180,6 +182,7 @@ module fwdclk_seq #(
             end
           end
 
+        // trim
         LOW_COUNT:
           if (count_done) begin
             low_count <= count;
@@ -204,6 +207,7 @@ module fwdclk_seq #(
             product <= product + slope;
           end
 
+        // loop closed
         CLOSE:
           if (lock_ref) begin
             retried <= 1'b0;
@@ -256,11 +260,13 @@ module fwdclk_seq #(
       closed <= next == CLOSE || next == LOCKED;
       locked <= next == LOCKED;
       case (next)
-        END_SETTLE, END_COUNT: ;
+        END_SETTLE, END_COUNT: ;  // tap chosen on entry
         LOW_SETTLE, LOW_COUNT: sel <= V1;
         HIGH_SETTLE, HIGH_COUNT: sel <= V2;
         default: sel <= VMID;
       endcase
+
+      // status code
       case (next)
         OFF: state_code <= 3'd0;
         BIAS: state_code <= 3'd1;

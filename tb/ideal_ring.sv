@@ -1,8 +1,6 @@
 `timescale 1ps / 1fs
 
-// Ideal stand-in for the analog loop: ring frequency by band and control voltage, and an FDIV that is
-// phase-aligned to REF once the loop is closed. A target just beyond a clamp (within slip_limit) slips slowly
-// against it with the hold flag up; one further out runs free.
+// Ideal stand-in for the analog loop, for benches of the logic that run without the real-number model.
 module ideal_ring (
   input  logic       ref_clk,
   input  logic       en,
@@ -23,7 +21,6 @@ module ideal_ring (
   real step = 1.074;
   real gain = 0.62;
   real ref_ps = 4000.0;
-  logic lockable = 1'b1;
 
   real level;
   logic aligned = 1'b0;
@@ -55,8 +52,10 @@ module ideal_ring (
     level = 0.5;
   end
 
-  // control voltage: a tap while forced, else where the loop needs it, within the clamps
-  always @(force_vctrl or sel or band or nb or na or lockable or slowest_ghz) begin
+  // control voltage
+  // A target within slip_limit beyond a clamp slips slowly against it with the hold flag up, and one further
+  // out leaves the ring running free.
+  always @(force_vctrl or sel or band or nb or na or slowest_ghz) begin
     real needed;
     epoch++;
     aligned = 1'b0;
@@ -71,7 +70,7 @@ module ideal_ring (
       clamp_high = needed > 0.68;
       holddn = needed < 0.32;
       slip_ps = ref_ps * (1.0 - ring_ghz() * ref_ps / 1e3 / (4 * nb + na));
-      if (lockable && (slip_ps < slip_limit * ref_ps && slip_ps > -slip_limit * ref_ps))
+      if (slip_ps < slip_limit * ref_ps && slip_ps > -slip_limit * ref_ps)
         fork settle(epoch); join_none
     end
   end
@@ -83,8 +82,8 @@ module ideal_ring (
 
   always @(posedge wclr) wide = 1'b0;
 
-  // FP and FDIV: free-running at the ring's rate, or one FDIV per reference edge, offset_ps from it, once
-  // aligned; a reference that stops leaves the ring at its low clamp
+  // FP and FDIV, one FDIV per reference edge once aligned
+  // A reference that stops leaves the ring at its low clamp.
   real offset_ps = 0.0;
   real last_ref = 0.0;
 

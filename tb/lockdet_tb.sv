@@ -91,7 +91,7 @@ module lockdet_tb;
     check($sformatf("lock %0d cycles after a hold while counting, expected 32 to 36", cycles),
           cycles >= 32 && cycles <= 36);
 
-    // the reference stops: LOCK falls within 16 reference periods
+    // reference stopped
     @(posedge ref_clk) ref_run = 1'b0;
     cycles_to_loss(16, cycles);
     check($sformatf("loss %0d FDIV cycles after the reference stopped, expected at most 8", cycles),

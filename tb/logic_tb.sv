@@ -3,8 +3,6 @@
 `include "fwdclk_params.svh"
 `endif
 
-// Self-checking bench of the logic, around the real-number model or, with IDEAL_RING defined, around an ideal
-// ring. Prints checks, failures and unreachable_flagged.
 module logic_tb;
   logic ref_clk = 1'b0, rst_n = 1'b1;
   logic ref_run = 1'b1;
@@ -35,7 +33,8 @@ module logic_tb;
     if (ref_run) ref_clk = !ref_clk;
   end
 
-  // plant, its speed and its REF-to-FDIV offset; holds and WIDE can be added at the logic's inputs
+  // plant
+  // holds and WIDE can be added at the logic's inputs, without touching the pump
   logic hold_added = 1'b0, wide_added = 1'b0;
   logic holdup_seen, wide_seen, ref_logic;
 
@@ -130,8 +129,8 @@ module logic_tb;
     return 2.0 * periods * (n / 4) * tap_ghz(code, fraction) * ref_ps / 1e3 / n;
   endfunction
 
-  // band the search should keep: the closer of the two that bracket the target at VMID; -1 or -2 for a
-  // reference above or below every band, and -3 where two answers are within a count of each other
+  // band the search should keep, the closer of the two that bracket the target at VMID. It is -1 or -2 for a
+  // reference above or below every band, and -3 where the two are within a count of each other.
   function automatic int expected_band(input int n);
     real target, below, above;
     target = 2.0 * SEARCH_PERIODS * (n / 4);
@@ -414,7 +413,7 @@ module logic_tb;
     set_offset(0);
     expect_lock("lock at 0 ps", 3000);
 
-    // the reference stops: LOCK falls within 16 reference periods
+    // reference stopped
     scenario = "reference stops";
     @(posedge ref_clk) ref_run = 1'b0;
     took = 0;
@@ -452,7 +451,7 @@ module logic_tb;
           reached && status_err == 4'b0010 && !lock && !out_en && band == 4'd0);
     if (reached && status_err == 4'b0010) unreachable_flagged++;
 
-    // targets in the outer half of the end bands, between VMID and the clamp but within V1 or V2
+    // targets in the outer half of the end bands
     scenario = "target below VMID of band 0";
     cold_start(16, speed_at(0, VMID, 16, 1.075));
     check("the target sits between V1 and VMID of band 0, nearer VLO than VMID",
@@ -495,8 +494,7 @@ module logic_tb;
     expect_lock("lock with a measured trim", 3000);
     expect_locked_at("measured trim", expected_band(16), 16);
 
-    // a BAND_OVR band whose clamp falls 0.1% short: the loop slips against VHI with HOLDUP set, and the
-    // short phase errors between slips must not count as lock
+    // a BAND_OVR band whose clamp falls 0.1% short, so the loop slips against VHI with HOLDUP set
     scenario = "BAND_OVR band short of the target";
     write(BAND, 8'd10);
     write(NDIV, 8'd24);
@@ -516,8 +514,7 @@ module logic_tb;
     write(CTRL, 8'h01);
     expect_lock("lock after the slipping band", 6000);
 
-    // short holds while the lock count runs, as a loop touching a clamp now and then shows them, keep LOCK
-    // low until the timeout
+    // short holds while the lock count runs, as from a loop touching a clamp now and then
     scenario = "short holds before lock";
     write(NDIV, 8'd20);
     wait_state(3'd5, 3000, reached);

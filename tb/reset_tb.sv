@@ -31,7 +31,7 @@ module reset_tb;
   assign outputs = {en, band, trim, nb, na, force_vctrl, sel, dump, wclr, out_en, bypass, lock,
                     status_state, status_band, status_trim, status_err};
 
-  // clocks: REF at 250 MHz, FP at 1 GHz, FDIV one FP period in six
+  // REF at 250 MHz, FP at 1 GHz, FDIV one FP period in six
   always #2 if (ref_run) ref_clk = !ref_clk; else ref_clk = 1'b0;
 
   initial begin : prescaler
