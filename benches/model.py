@@ -290,11 +290,14 @@ def write_parameters(parameters, place):
         raise BenchError(f"model parameters: {error}") from None
 
 
-def read_parameters(path):
+def read_parameters(path, point):
+    """Block measurements of an earlier run at the same corner."""
     try:
         parameters = json.loads(path.read_text())
     except (OSError, ValueError) as error:
         raise BenchError(f"parameters {path}: {error}") from None
+    if not isinstance(parameters, dict) or parameters.get("corner") != point.name:
+        raise BenchError(f"parameters {path} are not of corner {point.name}")
     return parameters
 
 
@@ -494,11 +497,11 @@ def main(arguments=None):
     place = spicerun.folder("model", point)
 
     if args.parameters:
-        parameters = read_parameters(args.parameters)
+        parameters = read_parameters(args.parameters, point)
     else:
         parameters = measure_blocks(point, place)
+        print(f"note: blocks measured in {(time.monotonic() - started) / 60:.1f} minutes", file=sys.stderr)
     write_parameters(parameters, place)
-    print(f"note: blocks measured in {(time.monotonic() - started) / 60:.1f} minutes", file=sys.stderr)
     print_blocks(parameters)
 
     results = run_model(parameters, place)

@@ -254,3 +254,21 @@ def test_override_cases_fall_just_short_on_either_side():
 def test_override_cases_need_a_band_on_both_sides():
     with pytest.raises(model.BenchError):
         model.override_cases({"bands": bands(0.1)}, 24)
+
+
+def test_parameters_of_another_corner_or_garbled_fail(tmp_path):
+    path = tmp_path / "parameters.json"
+    path.write_text('{"corner": "ss", "vdd": 0.665}')
+    assert model.read_parameters(path, model.spicerun.corner("ss"))["vdd"] == 0.665
+    with pytest.raises(model.BenchError):
+        model.read_parameters(path, model.spicerun.corner("tt"))
+    path.write_text('{"corner": "ss", "vdd": ')
+    with pytest.raises(model.BenchError):
+        model.read_parameters(path, model.spicerun.corner("ss"))
+    with pytest.raises(model.BenchError):
+        model.read_parameters(tmp_path / "absent.json", model.spicerun.corner("ss"))
+
+
+def test_include_file_needs_every_measured_figure(tmp_path):
+    with pytest.raises(model.BenchError):
+        model.write_parameters({"corner": "tt", "vdd": 0.7}, tmp_path)
