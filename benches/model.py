@@ -391,6 +391,9 @@ def model_figures(results):
     if not set(COLD_RATIOS) <= {record["ratio"] for record in records["cold"]} or not records["relock"] \
             or not records["lol"]:
         raise BenchError("the model runs lack a cold start, relock or loss-of-lock record")
+    for result in results:
+        if result["override"] and not result["summary"][0]["slips"]:
+            raise BenchError("a BAND_OVR case short of its target never slipped, so it cannot show a false lock")
     for record in records["relock"]:
         if not record["dropped"]:
             raise BenchError(f"LOCK stayed high after N changed from {record['start']:.0f} to {record['ratio']:.0f}")

@@ -148,9 +148,10 @@ def lol_case(periods, dropped=1):
                              SUMMARY.format(slips=0, shortest=83.3)])
 
 
-def override_case(slips):
+def override_case(slips, locked_slips=0):
     return model.parse_case(["override band 10 drift 0.993223 lock_high_us 0.0000 state 7 err 4",
-                             SUMMARY.format(slips=slips, shortest=1e9)])
+                             f"summary slips {slips} locked_slips {locked_slips} shortest_half_ps 1000000000.0 "
+                             f"violations 0 lock 0"])
 
 
 def test_parse_case_reads_numbers_and_words():
@@ -191,11 +192,15 @@ def test_model_figures_pick_the_worst_in_either_order():
 
 
 def test_false_lock_counts_locked_slips_but_not_loss_of_lock():
-    results = every_case() + [override_case(0)]
+    results = every_case() + [override_case(400, 3)]
     results[0]["summary"][0]["locked_slips"] = 2
-    results[-1]["summary"][0]["locked_slips"] = 3
     results[-2]["summary"][0]["locked_slips"] = 50
     assert model.model_figures(results)["false_lock"] == 5
+
+
+def test_override_case_that_never_slipped_fails():
+    with pytest.raises(model.BenchError):
+        model.model_figures(every_case() + [override_case(0)])
 
 
 def test_relock_that_never_dropped_lock_fails():
