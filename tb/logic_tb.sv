@@ -295,6 +295,8 @@ module logic_tb;
   end
 
   // cases
+  int seed = 1;
+
   initial begin
     logic reached;
     int took, n, chosen;
@@ -586,6 +588,23 @@ module logic_tb;
       expect_lock($sformatf("lock after the write in state %0d", code), code <= 1 || code == 7 ? 6000 : 3000);
       expect_locked_at($sformatf("after the write in state %0d", code), expected_band(n), n);
     end
+
+    // writes of every kind at random times, then a plain start
+    // BAND is kept to bands 6 to 12, because above the prescaler's reach a BAND_OVR loop can lock falsely.
+    scenario = "random writes";
+    set_speed(1.0);
+    for (int write_index = 0; write_index < 60; write_index++) begin
+      logic [31:0] draw;
+      logic [7:0] data;
+      draw = $random(seed);
+      data = draw[9:8] == CTRL ? draw[7:0] & 8'h8f : draw[9:8] == BAND ? 8'(6 + draw[7:0] % 7) : draw[7:0];
+      #(4000 * (draw[31:23] + 1));
+      write(draw[9:8], data);
+    end
+    write(CTRL, 8'h81);
+    write(NDIV, 8'd24);
+    expect_lock("lock after the random writes", 9000);
+    expect_locked_at("after the random writes", expected_band(24), 24);
 
     check($sformatf("%0d times both output gates on", both_on), both_on == 0);
     check($sformatf("%0d gate changes without a 2-cycle gap", short_gap), short_gap == 0);
