@@ -64,3 +64,10 @@ def test_flop_without_reset_is_counted(tmp_path):
     sequencer.write_text(text.replace("      trim <= 5'd16;\n", ""))
     # trim and status_trim, five bits each
     assert logic.reset_test(tmp_path, copy)["reset_unknowns"] == 10
+
+
+def test_simulation_that_runs_on_fails(tmp_path):
+    source = tmp_path / "endless.sv"
+    source.write_text("module endless; logic clock = 0; always #1 clock = !clock; endmodule\n")
+    with pytest.raises(logic.BenchError, match="timed out"):
+        logic.simulate("endless", [source], "endless", tmp_path, 2)
