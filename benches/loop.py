@@ -40,13 +40,13 @@ STARTED = 8e-9
 # ("timestep too small").
 FB_FIRST = 24e-9
 SETTLE_RELEASE = FB_FIRST + 2.5 * REF_PERIOD
-# after its undershoot the error returns at the rate of the filter zero, R C1 (207 ns or 52 reference periods at
-# ss). At ss it was back within 20 ps after 1.3 R C1, so a run of two R C1 leaves about a third of it locked and
-# takes about 25 minutes there. The run is never shorter than the 64 cycles that suffice at ff.
+# with the pump trimmed the error undershoots by 30 to 36 ps and is back within 20 ps after about 50 cycles at ff
+# and 67 at ss, where it returns at the rate of the filter zero, R C1 (207 ns or 52 reference periods). The run
+# lasts two R C1 and at least 96 cycles, which leaves about 30 locked cycles at each corner in about 30 minutes.
 FILTER_R = 3e3
 FILTER_C1 = 48e-12
 SETTLE_ZERO_SPANS = 2.0
-SETTLE_CYCLES_LEAST = 64
+SETTLE_CYCLES_LEAST = 96
 # the sine-driven FB crosses about 27 ps later than a PWL edge through the same driver, so the reference source is
 # set this far ahead of FB for a start error of about 150 ps
 SETTLE_OFFSET = 125e-12

@@ -90,10 +90,11 @@ def test_bits_refuses_a_missing_or_wide_code():
 
 
 def test_settling_run_spans_the_filter_zero_at_each_corner():
-    # R C1 is 144 ns at tt and 207 ns at ss; at ff two spans (46 cycles) fall below the least run
-    assert loop.settle_cycles(spicerun.corner("tt")) == 72
+    # R C1 is 207 ns at ss; two spans at tt (72 cycles) and ff (46) fall below the least run
     assert loop.settle_cycles(spicerun.corner("ss")) == 104
-    assert loop.settle_cycles(spicerun.corner("ff")) == 64
+    assert loop.settle_cycles(spicerun.corner("tt")) == 96
+    assert loop.settle_cycles(spicerun.corner("ff")) == 96
+    assert loop.settle_cycles(spicerun.corner("tt", rscale=1.5, cscale=1.5)) == 162
 
 
 def test_settling_run_needs_the_passive_scales():
