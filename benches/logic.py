@@ -66,6 +66,10 @@ def run(command, place, timeout, log):
     if result.returncode != 0:
         raise BenchError(f"{pathlib.Path(command[0]).name} exited with {result.returncode}, see {place / log}:\n"
                          f"{(result.stdout + result.stderr)[-2000:]}")
+    # $error and a failed assertion leave the exit code at zero
+    stopped = [line for line in (result.stdout + result.stderr).splitlines() if re.match(r"\s*(ERROR|FATAL)\b", line)]
+    if stopped:
+        raise BenchError(f"{pathlib.Path(command[0]).name} reported {stopped[0].strip()!r}, see {place / log}")
     return result.stdout
 
 

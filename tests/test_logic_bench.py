@@ -71,3 +71,11 @@ def test_simulation_that_runs_on_fails(tmp_path):
     source.write_text("module endless; logic clock = 0; always #1 clock = !clock; endmodule\n")
     with pytest.raises(logic.BenchError, match="timed out"):
         logic.simulate("endless", [source], "endless", tmp_path, 2)
+
+
+def test_error_message_fails(tmp_path):
+    source = tmp_path / "complains.sv"
+    source.write_text('module complains; initial begin $error("out of range"); $display("failures = 0"); end\n'
+                      'endmodule\n')
+    with pytest.raises(logic.BenchError, match="ERROR"):
+        logic.simulate("complains", [source], "complains", tmp_path, 60)
