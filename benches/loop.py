@@ -1,7 +1,8 @@
-"""Closed loop at N = 24: find the band and VCTRL for 6 GHz on transistors, preset them, and run the loop. By
-default the settling run has a behavioural ring and divider fitted to the transistor ring at the corner, and a second
-run, all transistors, starts near lock and shows the count and the sign of the correction. With --full one run of the
-whole transistor loop settles from the start error."""
+"""Closed loop at N = 24: find the band and VCTRL for 6 GHz on transistors, trim the pump as the logic would,
+preset them, and run the loop. By default the settling run has a behavioural ring and divider fitted to the
+transistor ring at the corner, a second run, all transistors, starts near lock and shows the count and the sign of
+the correction, and the real-number model's step response is compared with the settling run. With --full one run
+of the whole transistor loop settles from the start error."""
 
 import argparse
 import concurrent.futures
