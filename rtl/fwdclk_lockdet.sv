@@ -11,14 +11,15 @@ module fwdclk_lockdet #(
   input  logic holdup,
   input  logic holddn,
   output logic lock,
-  output logic wclr
+  output logic wclr,
+  output logic [1:0] beat
 );
-  logic [1:0] marker, marker_fdiv, marker_last, step;
-  logic armed_fdiv, wide_fdiv, holdup_fdiv, holddn_fdiv;
   localparam int GOOD_BITS = $clog2(LOCK_CYCLES + 1);
   localparam int STALE_BITS = $clog2(STALE_CYCLES + 1);
   localparam int HELD_BITS = $clog2(HOLD_CYCLES + 1);
 
+  logic [1:0] marker, marker_fdiv, marker_last, step;
+  logic armed_fdiv, wide_fdiv, holdup_fdiv, holddn_fdiv;
   logic clean, hold;
   logic [GOOD_BITS-1:0] good, good_next;
   logic [STALE_BITS-1:0] stale, stale_next;
@@ -45,6 +46,11 @@ module fwdclk_lockdet #(
     stale_next = step != 2'd0 ? '0 : stale == STALE_BITS'(STALE_CYCLES) ? stale : stale + 1'b1;
     held_next = !hold ? '0 : held == HELD_BITS'(HOLD_CYCLES) ? held : held + 1'b1;
   end
+
+  // FDIV activity, a two-bit Gray count read on REF_CLK
+  always_ff @(posedge fdiv or negedge rst_n)
+    if (!rst_n) beat <= 2'b00;
+    else beat <= {beat[0], !beat[1]};
 
   // lock count and loss of lock
   always_ff @(posedge fdiv or negedge rst_n)

@@ -11,7 +11,8 @@ module fwdclk_logic #(
   parameter int LOCK_CYCLES = 32,
   parameter int STALE_CYCLES = 4,
   parameter int HOLD_CYCLES = 4,
-  parameter int GAP_CYCLES = 4
+  parameter int GAP_CYCLES = 4,
+  parameter int STALL_CYCLES = 4
 ) (
   input  logic       ref_clk,
   input  logic       rst_n,
@@ -50,7 +51,8 @@ module fwdclk_logic #(
   logic count_start, count_busy, count_done;
   logic [6:0] count_periods;
   logic [COUNT_BITS-1:0] count;
-  logic lock_fdiv, lock_ref, closed, locked, out_ok;
+  logic lock_fdiv, lock_ref, closed, locked, out_ok, stalled;
+  logic [1:0] beat;
   logic [2:0] err;
 
   fwdclk_reset_sync reset_ref (.clk(ref_clk), .rst_n(rst_n), .rst_sync_n(rst_ref_n));
@@ -79,7 +81,10 @@ module fwdclk_logic #(
     .ref_clk(ref_clk), .rst_n(rst_n),
     .fdiv(fdiv), .armed(closed),
     .wide(wide), .holdup(holdup), .holddn(holddn),
-    .lock(lock_fdiv), .wclr(wclr));
+    .lock(lock_fdiv), .wclr(wclr), .beat(beat));
+
+  fwdclk_stall #(.STALL_CYCLES(STALL_CYCLES)) stall (
+    .clk(ref_clk), .rst_n(rst_ref_n), .beat(beat), .stalled(stalled));
 
   fwdclk_sync sync_lock (.clk(ref_clk), .rst_n(rst_ref_n), .d(lock_fdiv), .q(lock_ref));
 
@@ -95,7 +100,7 @@ module fwdclk_logic #(
     .wrote(wrote), .restart(restart), .restart_bottom(restart_bottom),
     .n_settled(n_settled),
     .count_busy(count_busy), .count_done(count_done), .count(count),
-    .lock_ref(lock_ref),
+    .lock_ref(lock_ref), .stalled(stalled),
     .count_start(count_start), .count_periods(count_periods),
     .en(en), .band(band), .trim(trim), .force_vctrl(force_vctrl), .sel(sel), .dump(dump),
     .closed(closed), .locked(locked), .state_code(status_state), .err(err));
@@ -106,7 +111,7 @@ module fwdclk_logic #(
     .out_ok(out_ok), .bypass(bypass));
 
   // LOCK and the output gate fall straight from the FDIV-domain detector, which keeps
-  // running when the reference has stopped
+  // running when the reference has stopped. A stopped FDIV is caught on REF_CLK instead.
   assign lock = lock_fdiv && closed;
   assign out_en = lock_fdiv && out_ok && locked;
 

@@ -26,6 +26,7 @@ module fwdclk_seq #(
   input  logic                  count_done,
   input  logic [COUNT_BITS-1:0] count,
   input  logic                  lock_ref,
+  input  logic                  stalled,
   output logic                  count_start,
   output logic [6:0]            count_periods,
   output logic                  en,
@@ -223,7 +224,7 @@ module fwdclk_seq #(
           end
 
         LOCKED:
-          if (!lock_ref) next = FORCE;
+          if (!lock_ref || stalled) next = FORCE;
 
         default: ;
       endcase

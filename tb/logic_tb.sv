@@ -78,6 +78,10 @@ module logic_tb;
   function automatic int model_violations();
     return 0;
   endfunction
+
+  function automatic int locked_slips();
+    return 0;
+  endfunction
 `else
   // the blocks of fwdclk_model, with REF delayed on its way to the analog (FDIV late at the logic) or to the
   // logic (FDIV early)
@@ -121,6 +125,10 @@ module logic_tb;
 
   function automatic int model_violations();
     return analog.violations() + slips.locked_slip_count;
+  endfunction
+
+  function automatic int locked_slips();
+    return slips.locked_slip_count;
   endfunction
 `endif
 
@@ -299,7 +307,7 @@ module logic_tb;
 
   initial begin
     logic reached;
-    int took, n, chosen;
+    int took, n, chosen, excused;
     logic steady;
 
     #1000 rst_n = 1'b0;
@@ -427,6 +435,22 @@ module logic_tb;
           !lock && !out_en && took <= 64);
     #1000000 ref_run = 1'b1;
     expect_lock("relock once the reference returns", 3000);
+
+    // ring stopped in lock, whose slips before LOCK falls are not the model's to count
+    scenario = "ring stops";
+    excused = locked_slips();
+    force en = 1'b0;
+    took = 0;
+    while (lock && took < 200) begin
+      #1000;
+      took++;
+    end
+    check($sformatf("LOCK low %0d ns after the ring stopped, limit 64", took), !lock && !out_en && took <= 64);
+    excused = locked_slips() - excused;
+    #200000 release en;
+    write(CTRL, 8'h00);
+    write(CTRL, 8'h01);
+    expect_lock("cold start once the ring runs", 6000);
 
     // a reference beyond the fastest band, and a search from band 0 after the error
     scenario = "reference above every band";
@@ -610,7 +634,8 @@ module logic_tb;
     check($sformatf("%0d gate changes without a 2-cycle gap", short_gap), short_gap == 0);
     check($sformatf("%0d times the output on without LOCK", out_unlocked), out_unlocked == 0);
     check($sformatf("%0d times an error flag outside the error state or with LOCK", error_lock), error_lock == 0);
-    check($sformatf("%0d violations of the model's own checks", model_violations()), model_violations() == 0);
+    check($sformatf("%0d violations of the model's own checks", model_violations() - excused),
+          model_violations() == excused);
 
     $display("checks = %0d", checks);
     $display("failures = %0d", failures);
