@@ -7,7 +7,7 @@ SCHEMATICS := $(wildcard cells/*.sch)
 NETLISTS := $(patsubst cells/%.sch,build/cells/%.spice,$(SCHEMATICS))
 BENCHES := ring divider latch pfdcp output loop
 
-.PHONY: all netlists test signoff ci clean sweeps jitter $(addprefix bench-,$(BENCHES)) loop-tt loop-full
+.PHONY: all netlists test signoff ci clean sweeps jitter rtl logic $(addprefix bench-,$(BENCHES)) loop-tt loop-full
 
 all: netlists
 
@@ -32,6 +32,12 @@ loop-tt: bench-loop
 # the whole transistor loop settling from the start error in one run, two hours a corner here, so outside CI
 loop-full: netlists
 	$(PYTHON) benches/loop.py --full --corner $(CORNER)
+
+rtl:
+	bash tools/synth.sh
+
+logic:
+	$(PYTHON) benches/logic.py
 
 jitter: netlists
 	$(PYTHON) model/jitter.py --corner $(CORNER)
