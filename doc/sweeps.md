@@ -9,7 +9,7 @@ The divider bench at 3.6 and 6.6 GHz, N written through 16 to 24 at each termina
 | Corner | Miscounted cases | Seeds | Sigma | Worst CK/CKB overlap | Run |
 |---|---|---|---|---|---|
 | tt | 0 | 20 | 15 mV | 1.38 ps (seed 3, 3.6 GHz, both high) | `divider_mismatch` bench, tt, schematic, with the splitter of unit devices |
-| ss | not run yet | | | | |
+| ss | 0 | 20 | 15 mV | 1.89 ps (seed 11, 3.6 GHz) | `divider_mismatch` bench, ss, schematic, 44 minutes on three workers (109 core-minutes) |
 
 The locked rows divide_mismatch, mismatch_seeds and mismatch_sigma stay on the pending list until the sweep runs in CI.
 
