@@ -15,8 +15,9 @@ import modelsim
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 MODEL = ROOT / "model"
 RESET_FIGURES = ("reset_checks", "reset_unknowns")
-BENCH_FIGURES = ("checks", "failures", "unreachable_flagged")
+BENCH_FIGURES = ("checks", "failures", "unreachable_flagged", "listed_misses")
 UNIT_FIGURES = ("checks", "failures")
+IDEAL_FIGURES = ("checks", "failures", "listed_misses")
 TIMEOUT = {"reset": 300, "bench": 1800, "unit": 600}
 
 
@@ -54,6 +55,14 @@ def parse(text, names):
     missing = [name for name in names if name not in found]
     if missing:
         raise BenchError(f"no result line for {', '.join(missing)}")
+    return found
+
+
+def misses(text, figures):
+    """The 'miss:' lines of a bench, which must number exactly its listed_misses figure."""
+    found = [line.strip() for line in text.splitlines() if line.startswith("miss:")]
+    if len(found) != figures["listed_misses"]:
+        raise BenchError(f"listed_misses = {figures['listed_misses']}, but {len(found)} miss lines")
     return found
 
 
@@ -103,9 +112,11 @@ def model_sources():
 
 def model_bench(place, root=ROOT):
     sources = [ROOT / "tb" / "logic_tb.sv", *model_sources(), *rtl_sources(root)]
-    figures = parse(simulate("bench", sources, "logic_tb", place, TIMEOUT["bench"], includes=[MODEL]), BENCH_FIGURES)
+    text = simulate("bench", sources, "logic_tb", place, TIMEOUT["bench"], includes=[MODEL])
+    figures = parse(text, BENCH_FIGURES)
     if figures["checks"] == 0:
         raise BenchError("the logic bench made no check")
+    figures["misses"] = misses(text, figures)
     return figures
 
 
@@ -113,15 +124,21 @@ def unit_benches(place, root=ROOT):
     """Checks and failures of each bench that runs without the model."""
     tb, rtl = ROOT / "tb", root / "rtl"
     benches = {
-        "fcount": ("fcount_tb", [tb / "fcount_tb.sv", rtl / "fwdclk_fcount.sv", rtl / "fwdclk_sync.sv"], ()),
-        "lockdet": ("lockdet_tb", [tb / "lockdet_tb.sv", rtl / "fwdclk_lockdet.sv", rtl / "fwdclk_sync.sv"], ()),
-        "ideal": ("logic_tb", [tb / "logic_tb.sv", tb / "ideal_ring.sv", *rtl_sources(root)], ["IDEAL_RING"]),
+        "fcount": ("fcount_tb", [tb / "fcount_tb.sv", rtl / "fwdclk_fcount.sv", rtl / "fwdclk_sync.sv"], (),
+                   UNIT_FIGURES),
+        "lockdet": ("lockdet_tb", [tb / "lockdet_tb.sv", rtl / "fwdclk_lockdet.sv", rtl / "fwdclk_sync.sv"], (),
+                    UNIT_FIGURES),
+        "ideal": ("logic_tb", [tb / "logic_tb.sv", tb / "ideal_ring.sv", *rtl_sources(root)], ["IDEAL_RING"],
+                  IDEAL_FIGURES),
     }
     found = {}
-    for name, (top, sources, defines) in benches.items():
-        found[name] = parse(simulate(name, sources, top, place, TIMEOUT["unit"], defines), UNIT_FIGURES)
+    for name, (top, sources, defines, names) in benches.items():
+        text = simulate(name, sources, top, place, TIMEOUT["unit"], defines)
+        found[name] = parse(text, names)
         if found[name]["checks"] == 0:
             raise BenchError(f"the {name} bench made no check")
+        found[name]["misses"] = misses(text, found[name]) if "listed_misses" in names else []
+        found[name].setdefault("listed_misses", 0)
     return found
 
 
@@ -148,6 +165,11 @@ def main():
     print(f"checks = {figures['checks'] + sum(found['checks'] for found in units.values())}")
     print(f"failures = {figures['failures'] + sum(found['failures'] for found in units.values())}")
     print(f"unreachable_flagged = {figures['unreachable_flagged']}")
+    # listed misses are shown and counted, and do not add to failures
+    print(f"listed_misses = {figures['listed_misses'] + sum(found['listed_misses'] for found in units.values())}")
+    for name, found in [*units.items(), ("model", figures)]:
+        for line in found["misses"]:
+            print(f"miss: {name} {line[len('miss:'):].strip()}")
 
 
 if __name__ == "__main__":

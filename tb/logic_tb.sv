@@ -20,6 +20,8 @@ module logic_tb;
 
   int failures = 0, checks = 0;
   int unreachable_flagged = 0;
+  int listed_misses = 0, listed_checks = 0;
+  logic listed = 1'b0;
   string scenario = "start";
 
   localparam logic [1:0] CTRL = 2'd0, NDIV = 2'd1, BAND = 2'd2, TRIM = 2'd3;
@@ -82,6 +84,10 @@ module logic_tb;
   function automatic int locked_slips();
     return 0;
   endfunction
+
+  function automatic int other_violations();
+    return 0;
+  endfunction
 `else
   // the blocks of fwdclk_model, with REF delayed on its way to the analog (FDIV late at the logic) or to the
   // logic (FDIV early)
@@ -130,6 +136,21 @@ module logic_tb;
   function automatic int locked_slips();
     return slips.locked_slip_count;
   endfunction
+
+  function automatic int other_violations();
+    return analog.lpf.violations + analog.swallow.violations;
+  endfunction
+
+  // CLK_OUT half-periods and ring edges seen by the bench, apart from the model's own checks
+  real half_edge = -1e9, shortest_half_ps = 1e9;
+  int ring_edges = 0;
+
+  always @(clk_out) begin
+    if ($realtime - half_edge < shortest_half_ps) shortest_half_ps = $realtime - half_edge;
+    half_edge = $realtime;
+  end
+
+  always @(posedge analog.ck) ring_edges++;
 `endif
 
   // counts the logic should see
@@ -191,11 +212,20 @@ module logic_tb;
     return ratio * 2.0 * SEARCH_PERIODS * (n / 4) / (count(code, fraction, n, SEARCH_PERIODS) / speed());
   endfunction
 
+  // checks of a listed case are counted apart, and a failure among them is printed as a miss
   task automatic check(input string what, input logic ok);
-    checks++;
-    if (ok !== 1'b1) begin
-      failures++;
-      $display("FAIL %0t ns [%s] %s", $realtime / 1000, scenario, what);
+    if (listed) begin
+      listed_checks++;
+      if (ok !== 1'b1) begin
+        listed_misses++;
+        $display("miss: %0t ns [%s] %s", $realtime / 1000, scenario, what);
+      end
+    end else begin
+      checks++;
+      if (ok !== 1'b1) begin
+        failures++;
+        $display("FAIL %0t ns [%s] %s", $realtime / 1000, scenario, what);
+      end
     end
   endtask
 
@@ -304,11 +334,15 @@ module logic_tb;
 
   // cases
   int seed = 1;
+  int every_band_seed = 2;
 
   initial begin
     logic reached;
     int took, n, chosen, excused;
     logic steady;
+    int both_before, gap_before, unlocked_before, error_before, slips_before, other_before;
+    int lock_ns, slipped, edges_before, fdiv_before;
+    real ring_ghz, fdiv_mhz;
 
     #1000 rst_n = 1'b0;
 
@@ -637,9 +671,91 @@ module logic_tb;
     check($sformatf("%0d violations of the model's own checks", model_violations() - excused),
           model_violations() == excused);
 
+    // listed cases
+    listed = 1'b1;
+
+    // random writes again, with BAND over every band
+    scenario = "random writes, every band";
+    both_before = both_on;
+    gap_before = short_gap;
+    unlocked_before = out_unlocked;
+    error_before = error_lock;
+    slips_before = locked_slips();
+    other_before = other_violations();
+`ifndef IDEAL_RING
+    shortest_half_ps = 1e9;
+`endif
+    for (int write_index = 0; write_index < 60; write_index++) begin
+      logic [31:0] draw;
+      logic [7:0] data;
+      draw = $random(every_band_seed);
+      data = draw[9:8] == CTRL ? draw[7:0] & 8'h8f : draw[9:8] == BAND ? 8'(draw[7:0] % 16) : draw[7:0];
+      #(4000 * (draw[31:23] + 1));
+      write(draw[9:8], data);
+    end
+    write(CTRL, 8'h81);
+    write(NDIV, 8'd24);
+    expect_lock("lock after the random writes", 9000);
+    expect_locked_at("after the random writes", expected_band(24), 24);
+
+    check($sformatf("%0d times both output gates on", both_on - both_before), both_on == both_before);
+    check($sformatf("%0d gate changes without a 2-cycle gap", short_gap - gap_before), short_gap == gap_before);
+    check($sformatf("%0d times the output on without LOCK", out_unlocked - unlocked_before),
+          out_unlocked == unlocked_before);
+    check($sformatf("%0d times an error flag outside the error state or with LOCK", error_lock - error_before),
+          error_lock == error_before);
+    check($sformatf("%0d cycle slips while LOCK is high", locked_slips() - slips_before),
+          locked_slips() == slips_before);
+    check($sformatf("%0d violations of the model's filter and counter checks", other_violations() - other_before),
+          other_violations() == other_before);
+`ifndef IDEAL_RING
+    check($sformatf("shortest CLK_OUT half-period %0.1f ps, limit 70 ps", shortest_half_ps),
+          shortest_half_ps >= 70.0);
+
+    // BAND_OVR on a band whose ring runs beyond the divider's reach, from the disabled state
+    for (int pass = 0; pass < 4; pass++) begin
+      int forced;
+      forced = pass < 2 ? 15 : 14;
+      n = pass % 2 == 0 ? 16 : 24;
+      scenario = $sformatf("BAND_OVR band %0d, N = %0d", forced, n);
+      write(CTRL, 8'h00);
+      write(BAND, 8'(forced));
+      write(NDIV, 8'(n));
+      check($sformatf("N x fref of %0.2f GHz below VLO of band %0d, %0.2f GHz", n * 1e3 / ref_ps, forced,
+                      tap_ghz(forced, VLO)),
+            tap_ghz(forced, VLO) > n * 1e3 / ref_ps);
+      slips_before = locked_slips();
+      slipped = slips.slip_count;
+      shortest_half_ps = 1e9;
+      write(CTRL, 8'h05);
+      lock_ns = 0;
+      for (took = 0; took < 10000; took++) begin
+        if (took == 9000) begin
+          edges_before = ring_edges;
+          fdiv_before = slips.fdiv_edges;
+        end
+        #1000;
+        if (lock) lock_ns++;
+      end
+      ring_ghz = (ring_edges - edges_before) / 1000.0;
+      fdiv_mhz = slips.fdiv_edges - fdiv_before;
+      slipped = slips.slip_count - slipped;
+      check({$sformatf("LOCK high for %0d of 10000 ns, %0d slips, state %0d, status_err %b, ", lock_ns, slipped,
+                       status_state, status_err),
+             $sformatf("ring %0.3f GHz and FDIV %0.1f MHz over the last 1000 ns", ring_ghz, fdiv_mhz)},
+            lock_ns == 0);
+      check($sformatf("%0d cycle slips while LOCK is high", locked_slips() - slips_before),
+            locked_slips() == slips_before);
+      check($sformatf("shortest CLK_OUT half-period %0.1f ps, limit 70 ps", shortest_half_ps),
+            shortest_half_ps >= 70.0);
+    end
+`endif
+
     $display("checks = %0d", checks);
     $display("failures = %0d", failures);
     $display("unreachable_flagged = %0d", unreachable_flagged == 2);
+    $display("listed_checks = %0d", listed_checks);
+    $display("listed_misses = %0d", listed_misses);
     $finish;
   end
 endmodule

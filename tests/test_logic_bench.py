@@ -79,3 +79,36 @@ def test_error_message_fails(tmp_path):
                       'endmodule\n')
     with pytest.raises(logic.BenchError, match="ERROR"):
         logic.simulate("complains", [source], "complains", tmp_path, 60)
+
+
+def test_listed_misses_read():
+    text = ("checks = 240\nfailures = 0\nunreachable_flagged = 1\nlisted_checks = 29\nlisted_misses = 2\n"
+            "miss: 276024000 ns [BAND_OVR band 14, N = 16] LOCK high for 8691 of 10000 ns\n"
+            "miss: 276024000 ns [BAND_OVR band 14, N = 16] shortest CLK_OUT half-period 62.5 ps, limit 70 ps\n")
+    figures = logic.parse(text, logic.BENCH_FIGURES)
+    assert figures == {"checks": 240, "failures": 0, "unreachable_flagged": 1, "listed_misses": 2}
+    assert len(logic.misses(text, figures)) == 2
+
+
+@pytest.mark.parametrize("names", [logic.BENCH_FIGURES, logic.IDEAL_FIGURES])
+def test_missing_listed_misses_fails(names):
+    with pytest.raises(logic.BenchError, match="listed_misses"):
+        logic.parse("checks = 240\nfailures = 0\nunreachable_flagged = 1\n", names)
+
+
+def test_listed_misses_garbled_fails():
+    with pytest.raises(logic.BenchError, match="unreadable"):
+        logic.parse("checks = 240\nfailures = 0\nlisted_misses = two\n", logic.IDEAL_FIGURES)
+
+
+@pytest.mark.parametrize("count", [0, 2])
+def test_miss_lines_must_match_the_count(count):
+    text = f"listed_misses = {count}\nmiss: 10 ns [case] LOCK high\n"
+    with pytest.raises(logic.BenchError, match="miss lines"):
+        logic.misses(text, logic.parse(text, ("listed_misses",)))
+
+
+def test_miss_is_not_a_failure():
+    text = "checks = 5\nfailures = 0\nlisted_misses = 1\nmiss: 10 ns [case] LOCK high\n"
+    figures = logic.parse(text, logic.IDEAL_FIGURES)
+    assert figures["failures"] == 0 and logic.misses(text, figures) == ["miss: 10 ns [case] LOCK high"]
