@@ -5,7 +5,7 @@ CONFIG := signoff/fwdclk.toml
 
 SCHEMATICS := $(wildcard cells/*.sch)
 NETLISTS := $(patsubst cells/%.sch,build/cells/%.spice,$(SCHEMATICS))
-BENCHES := ring divider latch pfdcp output loop
+BENCHES := ring divider latch pfdcp output loop model logic
 
 .PHONY: all netlists test signoff ci clean sweeps jitter rtl logic $(addprefix bench-,$(BENCHES)) loop-tt loop-full
 

@@ -516,8 +516,13 @@ def main(arguments=None):
         spicerun.figure(name, figures[name])
     print(f"note: model runs done after {(time.monotonic() - started) / 60:.1f} minutes", file=sys.stderr)
 
-    found = random_jitter(point, place, parameters, codes)
-    spicerun.figure("rj_ps", found["total"])
+    # a refused jitter estimate leaves rj_ps unprinted, so the jitter row fails on its own and the rows above stand
+    try:
+        found = random_jitter(point, place, parameters, codes)
+    except BenchError as error:
+        print(f"note: no rj_ps at {point.name}: {error}", file=sys.stderr)
+    else:
+        spicerun.figure("rj_ps", found["total"])
     print(f"note: {(time.monotonic() - started) / 60:.1f} minutes at {point.name}", file=sys.stderr)
     return 0
 

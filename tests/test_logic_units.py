@@ -8,8 +8,8 @@ import logic
 
 def test_benches_without_the_model_pass(tmp_path):
     found = logic.unit_benches(tmp_path)
-    assert found["fcount"] == {"checks": 10, "failures": 0}
-    assert found["lockdet"] == {"checks": 12, "failures": 0}
+    assert (found["fcount"]["checks"], found["fcount"]["failures"]) == (10, 0)
+    assert (found["lockdet"]["checks"], found["lockdet"]["failures"]) == (12, 0)
     assert found["ideal"]["failures"] == 0
     assert found["ideal"]["checks"] >= 200
 
