@@ -20,7 +20,7 @@ The pfdcp bench at VLO + 20 mV, VMID and VHI − 20 mV, with a threshold offset 
 | Corner | Worst static phase | Worst spur at 6 GHz | Seeds | Run |
 |---|---|---|---|---|
 | tt | 17.2 ps (seed 14, VLO + 20 mV) | −72.4 dBc (seed 19, VHI − 20 mV) | 20 | `pfdcp_mismatch` bench, tt, schematic |
-| ss | not run yet | | | |
+| ss | 20.7 ps (seed 14, VLO + 20 mV), over the 20 ps limit | −81.2 dBc | 20 | `pfdcp_mismatch` bench, ss, schematic, 33 minutes on two workers |
 
 | Point at tt | Mean | Sigma | Worst |
 |---|---|---|---|
@@ -28,4 +28,10 @@ The pfdcp bench at VLO + 20 mV, VMID and VHI − 20 mV, with a threshold offset 
 | VMID | −1.4 ps | 4.8 ps | −8.3 ps |
 | VHI − 20 mV | +2.7 ps | 4.7 ps | +11.1 ps |
 
-The 20 ps limit holds at tt, but three sigma at VLO + 20 mV is about 24 ps, so the plan's budget of 12 ps at three sigma is not met, and another seed set could miss the limit. The DC mismatch of the UP and DN currents (5.3% rms with 32 source-bias replicas) explains little of the spread at VLO + 20 mV; the DN side near its headroom and the dump amplifier's offset at the low end have not been examined yet.
+| Point at ss | Mean | Sigma | Worst |
+|---|---|---|---|
+| VLO + 20 mV | −3.4 ps | 9.0 ps | −20.7 ps |
+| VMID | −1.8 ps | 5.9 ps | −11.1 ps |
+| VHI − 20 mV | +3.5 ps | 6.0 ps | +14.0 ps |
+
+At ss one seed of twenty misses the 20 ps limit at VLO + 20 mV, where the DN side works nearest its headroom. The 20 ps limit holds at tt, but three sigma at VLO + 20 mV is about 24 ps, so the plan's budget of 12 ps at three sigma is not met, and another seed set could miss the limit. The DC mismatch of the UP and DN currents (5.3% rms with 32 source-bias replicas) explains little of the spread at VLO + 20 mV; the DN side near its headroom and the dump amplifier's offset at the low end have not been examined yet.
