@@ -28,7 +28,8 @@ this project, or says that the part is not built yet.
        locks at a higher VCTRL, and cold start ends in ERR[0]. N = 16 at ff in the slowest band is the mirror case.
      - high
      - The end band is counted again at V2 (or V1) before an error is set.
-     - not built yet (logic bench cases in the outer half of both end bands, model cold start at ss and ff)
+     - ``logic`` bench cases with targets in the outer half of both end bands; ``model`` bench cold start at N = 16,
+       20 and 24 at tt, ss and ff
    * - 3
      - A binary capacitor bank puts most of the slowest band's load in ideal capacitors, which lose 20% at ff, so
        range_low fails, and re-centring it trades that for band overlap at ss.
@@ -42,15 +43,16 @@ this project, or says that the part is not built yet.
      - high
      - R = 3 kΩ, C1 = 48 pF, C2 = 2 pF, unity gain 4.4 MHz, and a pump current set by a voltage across a resistor of
        the filter's kind so that Icp·R holds.
-     - ``loop`` bench (the transistor loop settles at tt); bandwidth and phase-margin rows of the model are not
-       built yet
+     - ``model`` bench rows bandwidth_low, bandwidth_high and phase_margin at every N and corner, with the sampling
+       lag and 0.3 pF on VCTRL (7.0 to 7.7 MHz, at least 59.2°); ``loop`` bench settling at every corner
    * - 5
      - The trim error is ±8 to 11%, not ±5%, from few counts, a coarse pump step and slow settling of the forced
        taps.
      - medium
      - V1 and V2 at 10% and 90% of the window, both FP edges counted, both filter nodes forced, the pump dumped
        while counting, and 24 + TRIM pump units.
-     - not built yet (model bench trim error, logic bench trim code)
+     - ``model`` bench figure trim_error_pct (3.1 to 3.8% of loop gain from the trim's aim); ``logic`` bench checks
+       band and code against its own counts
    * - 6
      - Divider sweeps as separate cases would take 80 to 175 minutes of CI on 8 cores.
      - high
@@ -61,7 +63,8 @@ this project, or says that the part is not built yet.
      - In lock, REF and FDIV edges align, so a REF-clocked marker sampled by FDIV drops LOCK about every 100 ns.
      - high
      - The marker toggles on REF's falling edge, WIDE is a held flag, and both pass two-flop synchronisers.
-     - not built yet (logic bench with the REF-to-FDIV offset swept)
+     - ``logic`` bench with the REF-to-FDIV offset swept from −50 to +50 ps; ``model`` bench rows loss_of_lock and
+       false_lock
    * - 8
      - A CK/CKB skew of 5% of a period leaves a (DP)² stage fighting, and a held low rises past the next stage's
        threshold.
@@ -80,14 +83,15 @@ this project, or says that the part is not built yet.
      - A refused write set an error that held the sequence and stopped the output although the loop stayed locked.
      - medium
      - ERR[3] is a sticky flag only, and only ERR[0] to ERR[2] hold the sequence.
-     - not built yet (logic bench: refused writes while locked)
+     - ``logic`` bench case of refused writes while locked (LOCK and the output undisturbed)
    * - 11
      - The output gate could cut a REF pulse, bypass failed with the ring disabled or in the error state, and the
        flop's power-up state could pass a 20 ps pulse.
      - medium
      - The retime flop works on CK's falling edge and is cleared while the ring is off; REF has its own enable
        retimed on REF's falling edge; the two gated clocks are ORed and never enabled together.
-     - ``output`` bench (OUT_EN and bypass toggled at many phases, ring enabled and disabled)
+     - ``output`` bench (OUT_EN and bypass toggled at many phases, ring enabled and disabled); ``logic`` bench
+       bypass in every state, the error state included
    * - 12
      - The band is chosen once, with the target up to half a band step from its VMID frequency. Locked at 0.665 V
        3.7% above VMID, the ring slows by about 10% when the supply rises to 0.735 V at a fixed starving current,
@@ -96,7 +100,8 @@ this project, or says that the part is not built yet.
      - A drift budget: at a fixed tap a band moves by at most 5% over the supply and temperature ranges (a V-I
        converter that moves with the ladder), bands of at least 24%, and a hold lasting 4 FDIV cycles in lock drops
        LOCK and relocks from the current band.
-     - ``ring_drift`` bench rows ring_drift and ring_guard; the relock on a hold is not built yet (logic bench)
+     - ``ring_drift`` bench rows ring_drift and ring_guard (ring_drift missed at ss, 5.24%, and listed); ``logic``
+       bench case of a hold while locked; ``model`` bench drift cases into either clamp
    * - 13
      - Static phase error and spur were judged with matched pump devices. Four independent source devices at
        15 mV each give about 30% UP/DN mismatch, 24 ps at one sigma with an 80 ps reset pulse.
@@ -104,7 +109,7 @@ this project, or says that the part is not built yet.
      - Each source and mirror device split into at least 16 devices, reset on-time at most 40 ps, and a mismatch
        bench with at least 20 fixed seeds on every detector, pump, amplifier, comparator and bias device.
      - ``pfdcp_mismatch`` sweep (``make sweeps``), worst seed against the static_phase and ref_spur limits; run at tt
-       (17.2 ps, −72.4 dBc), ss not run yet
+       (17.2 ps, −72.4 dBc) and at ss (20.7 ps, over the limit at one seed, listed)
    * - 14
      - With ideal complementary clocks on the prescaler and mismatch on divider devices only, about 1 ps sigma of
        splitter skew (3 ps at three sigma) escapes the benches while the latches miscount at 6.6 GHz.
@@ -112,7 +117,7 @@ this project, or says that the part is not built yet.
      - The divider and mismatch benches drive the prescaler through the real splitter from a single-ended source,
        with mismatch on splitter and drive devices too, and print the worst CK/CKB overlap.
      - ``divider`` bench row divider_overlap; ``divider_mismatch`` sweep (``make sweeps``) overlap at the worst seed,
-       run at tt (1.38 ps); ``latch`` bench overlap budget
+       run at tt (1.38 ps) and ss (1.89 ps); ``latch`` bench row latch_overlap (2.51 ps at ff, listed)
    * - 15
      - With BAND_OVR on a band whose VHI frequency is 0.1% short of the target, VCTRL rests at VHI and the feedback
        edge slips about 4 ps a cycle. The detector widths stay short for tens of cycles and the count looks right,
@@ -120,7 +125,9 @@ this project, or says that the part is not built yet.
      - high
      - HOLDUP and HOLDDN reach the lock detector through synchronisers and restart its count; false lock is
        counted from cycle slips of the model's own phases.
-     - not built yet (logic bench hold cases, model false_lock case)
+     - ``logic`` bench hold cases and a BAND_OVR band 0.1% short; ``model`` bench false_lock over BAND_OVR bands
+       0.1% short on either side and drift into either clamp (no false lock at tt, ss or ff). In the model the band
+       slips about 0.9 ps a cycle, not 4 ps, so WIDE stays set and the case ends in ERR[2]
    * - 16
      - Drift budgeted at a fixed VCTRL misses that the window's taps move with the supply, so a lock made at
        0.735 V and 0 °C needs more than VHI at 0.665 V and 105 °C.
@@ -139,8 +146,8 @@ this project, or says that the part is not built yet.
      - high
      - At every supply and temperature the fastest band at ss reaches 6.0 GHz by V2 and the slowest band at ff
        reaches 4.0 GHz by V1; a search after an error starts from the slowest band.
-     - ``ring_drift`` bench rows end_band_high (ss) and end_band_low (ff); the search after an error is not built
-       yet (logic bench)
+     - ``ring_drift`` bench rows end_band_high (ss) and end_band_low (ff); ``logic`` bench search after an error
+       and after BAND_OVR is cleared
    * - 19
      - Degeneration alone could not match the pump and keep a 0.25 V window at 0.665 V, so near the clamps the
        sources would leave saturation.
