@@ -2,7 +2,7 @@
 
 fwdclk is an integer-N clock IP for ASAP7 that multiplies a 250 MHz reference by N = 16 to 24, giving a 4.0 to 6.0 GHz forwarded clock for a die-to-die link. It runs from 0.7 V ±5% between 0 and 105 °C and drives a 20 fF link-driver load. A three-stage current-starved ring with a 15-segment band bank is locked by a tri-state phase-frequency detector and a current-steering charge pump into a clamped second-order RC filter. The feedback divider is a pulse-swallow divider (N = 4B + A) around a 4/5 prescaler whose 2/3 core is built from dual-phase dynamic pseudo-NMOS ((DP)²) latches.
 
-This is a pre-layout design on predictive models. Every analog block is a transistor-level schematic; the SystemVerilog logic (band search, pump trim, lock detection and registers) and the real-number model are not built yet, so the loop is run from preset codes.
+This is a pre-layout design on predictive models. Every analog block is a transistor-level schematic. The SystemVerilog logic in `rtl/` starts the bias, searches the band by counting the prescaler output, trims the pump from the ring's measured gain, closes the loop and detects lock. A real-number SystemVerilog model of every analog block in `model/`, fitted at each corner from that corner's transistor benches, runs around the same logic for the start-up, relock and false-lock figures, and a Python budget gives the loop's bandwidth, phase margin and a random jitter estimate.
 
 ```
  REF_CLK ──┬────────────────────────────────────────────────────────────┐
@@ -17,7 +17,7 @@ This is a pre-layout design on predictive models. Every analog block is a transi
            │            │   └─────────┘      │ └────────────┘ MC └────┬─────┘
            └────────────┼────────────────────┼──────────────────────────┘ FDIV
                         │                    │
-                 static codes and logic (not built yet): N, BAND, TRIM, FORCE, DUMP, OUT_EN
+                 logic (rtl/): N, BAND, TRIM, FORCE, SEL, DUMP, OUT_EN, from counts of FP and the lock detector
  bias: beta multiplier and V/R reference ──> NBIAS for the pump and comparators
 ```
 
@@ -52,7 +52,7 @@ The plots are written by `tools/plots.py` from the run folders of the ring bench
 
 ## Set-up
 
-The project needs ngspice with the OSDI BSIM-CMG model of the ASAP7 PDK under `$PDK_ROOT/asap7`, xschem, Python 3 and the `signoff` command, which judges every row of the specification. A run is signed off only when `signoff run` ends with the line SIGNOFF PASS; SIGNOFF OPEN means that every failing item is listed in `signoff/pending`.
+The project needs ngspice with the OSDI BSIM-CMG model of the ASAP7 PDK under `$PDK_ROOT/asap7`, xschem, Icarus Verilog, Yosys with `read_slang`, Python 3 and the `signoff` command, which judges every row of the specification. A run is signed off only when `signoff run` ends with the line SIGNOFF PASS; SIGNOFF OPEN means that every failing item is listed in `signoff/pending`.
 
 ```
 python3 -m pip install -r requirements.txt
@@ -65,7 +65,12 @@ make netlists
 |---|---|
 | `make test` | netlists every cell and runs the tests of the benches' measurement code |
 | `make loop-tt` | the whole transistor loop at the typical corner (`signoff sim signoff/fwdclk.toml loop --corner tt`) |
-| `make bench-ring CORNER=ss` | one block bench at one corner |
+| `make bench-ring CORNER=ss` | one bench at one corner (ring, divider, latch, pfdcp, output, loop, model, logic) |
+| `make logic` | the logic bench: reset, unit testbenches and the logic around the real-number model, in Icarus |
+| `make rtl` | synthesises the logic in Yosys (`read_slang`) and fails on a latch |
+| `make jitter CORNER=tt` | the random jitter estimate with the typical loop at one corner |
+| `make loop-full CORNER=tt` | the whole transistor loop settling in one run, about two hours a corner |
+| `make sweeps` | the divider and pump mismatch sweeps at tt and ss, recorded in `doc/sweeps.md` |
 | `make signoff` | every bench at every corner, judged against the locked limits |
 | `make ci` | what CI runs: `.ci/run` |
 
@@ -75,8 +80,13 @@ make netlists
 |---|---|
 | `cells/` | leaf cells as xschem schematics, with the project's ASAP7 device symbols |
 | `blocks/` | blocks as SPICE subcircuits over the leaf cells, and the top level `fwdclk.sp` |
+| `rtl/` | the logic, synthesisable SystemVerilog, and its Yosys script |
+| `model/` | the real-number model of the analog blocks, the loop budget and the jitter estimate |
+| `tb/` | SystemVerilog testbenches of the logic and the model |
 | `benches/` | command benches run by `signoff`, and their measurement code |
+| `sweeps/` | the configuration of the mismatch sweeps run outside CI |
+| `tools/` | netlist check, synthesis script and plot generator |
 | `dev/` | development benches and behavioural stand-ins, outside sign-off |
-| `doc/` | block conventions, review table and design failures |
+| `doc/` | datasheet, block conventions, logic, jitter estimate, sweeps, review table and design failures |
 | `signoff/` | the configuration, the locked limits and the pending list |
 | `tests/` | tests of the measurement code; inputs written here are in `tests/cases/` |
