@@ -87,3 +87,7 @@ The latch bench gives the CK/CKB overlap that lifts a held low by 0.1 V as 3.12 
 ## Random jitter over the limit from the V-I converter
 
 The first jitter estimate at N = 24 gave 8.4 ps rms at tt, 11.0 ps at ss and 8.0 ps at ff against the 4 ps limit (`model/jitter.py` with the typical loop). At tt, 8.2 ps of it comes from the ring's V-I converter, whose noise is about 100 nV/√Hz referred to VCTRL and white from 1 to 125 MHz, against 7 nV/√Hz for the 3 kΩ filter resistor. The loop suppresses it only inside its bandwidth. The ring stages give 1.9 ps, the pump 0.26 ps and the resistor 0.48 ps. The noise is spread over the converter: the NB diode (N23) gives about a fifth of the noise power, and the floor branch (N20, N21, N15, N16 and R4) and the output pair (N12, N13) most of the rest. The converter mirrors 1:5 into each starving device, so its current noise reaches the stages multiplied. The limit needs the converter's noise power cut about fivefold.
+
+## Model bench timed out in the sign-off run
+
+In the whole sign-off run of commit 84ed32b the model bench was stopped at its 20-minute limit at tt, so every model row failed without a figure. Alone it takes 12 to 13 minutes a corner (two ngspice runs at a time), and beside the other benches on eight cores it took over 20. Its limit is now 45 minutes, and the next whole run (commit 514d379) passed.
