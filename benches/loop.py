@@ -1,17 +1,21 @@
-"""Closed loop at N = 24: find the band and VCTRL for 6 GHz on transistors, preset them, and run the loop. By
-default the settling run has a behavioural ring and divider fitted to the transistor ring at the corner, and a second
-run, all transistors, starts near lock and shows the count and the sign of the correction. With --full one run of the
-whole transistor loop settles from the start error."""
+"""Closed loop at N = 24: find the band and VCTRL for 6 GHz on transistors, trim the pump as the logic would,
+preset them, and run the loop. By default the settling run has a behavioural ring and divider fitted to the
+transistor ring at the corner, a second run, all transistors, starts near lock and shows the count and the sign of
+the correction, and the real-number model's step response is compared with the settling run. With --full one run
+of the whole transistor loop settles from the start error."""
 
 import argparse
 import concurrent.futures
 import dataclasses
 import sys
+from time import monotonic
 
 import numpy as np
 
 import edges
+import modelsim
 import spicerun
+import stepmodel
 
 REF_PERIOD = 4e-9
 RATIO = 24
@@ -37,7 +41,13 @@ STARTED = 8e-9
 # ("timestep too small").
 FB_FIRST = 24e-9
 SETTLE_RELEASE = FB_FIRST + 2.5 * REF_PERIOD
-SETTLE_CYCLES_BEHAVIOURAL = 64
+# with the pump trimmed the error undershoots by 30 to 36 ps and is back within 20 ps after about 50 cycles at ff
+# and 67 at ss, where it returns at the rate of the filter zero, R C1 (207 ns or 52 reference periods). The run
+# lasts two R C1 and at least 96 cycles, which leaves about 30 locked cycles at each corner in about 30 minutes.
+FILTER_R = 3e3
+FILTER_C1 = 48e-12
+SETTLE_ZERO_SPANS = 2.0
+SETTLE_CYCLES_LEAST = 96
 # the sine-driven FB crosses about 27 ps later than a PWL edge through the same driver, so the reference source is
 # set this far ahead of FB for a start error of about 150 ps
 SETTLE_OFFSET = 125e-12
@@ -46,7 +56,14 @@ SETTLE_OFFSET = 125e-12
 # at 10 ps, so a run that stops is repeated at the next smaller step.
 SETTLE_STEPS = (10e-12, 5e-12, 2.5e-12)
 SETTLE_METHOD = "gear"
-TRIM = 16
+
+# pump trim as the logic chooses it: counts over 64 reference periods at the V1 and V2 taps of the band
+TRIM_PERIODS = 64
+TRIM_GAIN = 684
+TRIM_UNITS = 24
+TRIM_MID = 16
+TRIM_TAPS = (0.356, 0.644)
+SWALLOW_B = 6
 
 # 50 steps a ring cycle at the target; at 2 ps the whole-transistor loop took twice as long for the same edges
 LONGEST_STEP = 1 / TARGET_HZ / 50
@@ -89,6 +106,8 @@ class Setup:
     release: float = 0.0
     dump: bool = False
     tuning: list = dataclasses.field(default_factory=list)
+    trim: int = None
+    taps: list = dataclasses.field(default_factory=list)
 
 
 def files(behavioural):
@@ -102,6 +121,8 @@ def files(behavioural):
 
 
 def bits(value, width):
+    if value is None or not 0 <= value < 2 ** width:
+        raise ValueError(f"{value} is no {width}-bit code")
     return [(value >> bit) & 1 for bit in reversed(range(width))]
 
 
@@ -138,7 +159,7 @@ def deck(point, place, blocks, setup, stop, record=()):
     codes = {"EN": 1, "NB2": 1, "NB1": 1, "NB0": 0, "NA1": 0, "NA0": 0, "FORCE": 0, "SEL1": 0, "SEL0": 0,
              "WCLR": 0, "OUTEN": 1, "BYPASS": 0}
     codes |= dict(zip(("BAND3", "BAND2", "BAND1", "BAND0"), bits(setup.band, 4)))
-    codes |= dict(zip(("TRIM4", "TRIM3", "TRIM2", "TRIM1", "TRIM0"), bits(TRIM, 5)))
+    codes |= dict(zip(("TRIM4", "TRIM3", "TRIM2", "TRIM1", "TRIM0"), bits(setup.trim, 5)))
     lines = [f"* fwdclk loop at {point.name}", spicerun.includes(point, place)]
     lines += [f'.include "{spicerun.ROOT / path}"' for path in blocks]
     lines += [RC_DRIVER if any("dev/behavioural" in path for path in blocks) else DRIVER]
@@ -247,6 +268,31 @@ def find_setup(point, place, blocks, log):
     return Setup(band, vctrl, tuning=points)
 
 
+def trim_code(low_hz, high_hz, ratio=RATIO, swallow=SWALLOW_B):
+    """The pump code whose (24 + TRIM) times the count difference between the V1 and V2 taps lies nearest
+    TRIM_GAIN times B, with counts of both FP edges over TRIM_PERIODS reference periods."""
+    low_hz, high_hz = float(low_hz), float(high_hz)
+    if not (np.isfinite(low_hz) and np.isfinite(high_hz) and 0 < low_hz < high_hz):
+        raise edges.MeasureError(f"no trim from ring frequencies {low_hz:.4g} and {high_hz:.4g} Hz")
+    scale = 2 * TRIM_PERIODS * swallow * REF_PERIOD / ratio
+    difference = scale * (high_hz - low_hz)
+    codes = np.arange(32)
+    return int(codes[np.argmin(np.abs((TRIM_UNITS + codes) * difference - TRIM_GAIN * swallow))])
+
+
+def choose_trim(point, place, blocks, setup, log):
+    """The ring at the V1 and V2 taps of the chosen band, both runs at once, and the trim the logic would pick."""
+    taps = [fraction * point.vdd for fraction in TRIM_TAPS]
+    with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
+        low, high = pool.map(lambda vctrl: ring_frequency(point, place, blocks, setup.band, vctrl), taps)
+    code = trim_code(low, high)
+    ratio = (TRIM_UNITS + code) / (TRIM_UNITS + TRIM_MID)
+    log.write(f"V1 {taps[0]:.4f} V gives {low / 1e9:.4f} GHz, V2 {taps[1]:.4f} V gives {high / 1e9:.4f} GHz\n")
+    print(f"note: trim code {code} from {low / 1e9:.4f} GHz at V1 and {high / 1e9:.4f} GHz at V2 in band "
+          f"{setup.band}, Icp {ratio:.3f} of mid code", flush=True)
+    return dataclasses.replace(setup, trim=code, taps=[(taps[0], low), (taps[1], high)])
+
+
 def tuning_fit(points):
     """Ring frequency against VCTRL through the measured points: a parabola from three points on, else a line."""
     controls = np.array([control for control, _ in points], dtype=float)
@@ -320,6 +366,14 @@ def lock_run(point, place, blocks, setup, log):
     return sum(count != RATIO for count in counts), edges.correction_pct(error), error[0], power
 
 
+def settle_cycles(point):
+    """Reference cycles of the settling run after the release, from the filter zero at the corner."""
+    zero = FILTER_R * point.rscale * FILTER_C1 * point.cscale
+    if not zero > 0:
+        raise edges.MeasureError(f"no filter zero from rscale {point.rscale} and cscale {point.cscale}")
+    return max(SETTLE_CYCLES_LEAST, int(np.ceil(SETTLE_ZERO_SPANS * zero / REF_PERIOD)))
+
+
 def settle_deck(point, place, setup, stop, step):
     """Bias, detector, pump and filter on transistors; the ring and divider as one phase integrator fitted to the
     transistor ring, whose FB edges come at FB_FIRST + k REF_PERIOD while VCTRL gives 6 GHz."""
@@ -328,7 +382,7 @@ def settle_deck(point, place, setup, stop, step):
     frequency = " + ".join(f"({coefficient:.9e})*pow(V(VCTRL), {power})"
                            for power, coefficient in zip(range(len(fit) - 1, -1, -1), fit))
     codes = {"EN": 1, "FORCE": 0, "SEL1": 0, "SEL0": 0, "WCLR": 0}
-    codes |= dict(zip(("TRIM4", "TRIM3", "TRIM2", "TRIM1", "TRIM0"), bits(TRIM, 5)))
+    codes |= dict(zip(("TRIM4", "TRIM3", "TRIM2", "TRIM1", "TRIM0"), bits(setup.trim, 5)))
     lines = [f"* fwdclk settling run at {point.name}, behavioural ring and divider", spicerun.includes(point, place)]
     lines += [f'.include "{spicerun.ROOT / "blocks" / block}.sp"' for block in ("bias", "pfd", "cp", "lpf")]
     # as in the pfdcp bench: a shunt for the stacks and a charge tolerance that suits node charges near 1e-17 C
@@ -361,12 +415,14 @@ def settle_deck(point, place, setup, stop, step):
 
 
 def settle_run(point, place, setup, log):
-    """The settling run with the behavioural ring and divider; returns (locked cycles, initial phase error)."""
+    """The settling run with the behavioural ring and divider: locked cycles, reference edges and phase errors."""
     folder = place / "settle"
     folder.mkdir(exist_ok=True)
     setup = dataclasses.replace(setup, ref_delay=FB_FIRST - SETTLE_OFFSET, release=SETTLE_RELEASE,
                                 extra_pulse=FB_FIRST - SETTLE_OFFSET + 0.55 * REF_PERIOD)
-    stop = SETTLE_RELEASE + SETTLE_CYCLES_BEHAVIOURAL * REF_PERIOD
+    cycles = settle_cycles(point)
+    stop = SETTLE_RELEASE + cycles * REF_PERIOD
+    began = monotonic()
     for step in SETTLE_STEPS:
         try:
             spicerun.run(settle_deck(point, folder, setup, stop, step), folder, "settle")
@@ -382,12 +438,73 @@ def settle_run(point, place, setup, log):
     feedback = edges.crossings(time, table["v(fb)"], level)
     reference = reference[reference > SETTLE_RELEASE]
     times, error = edges.phase_errors(reference, feedback)
-    if times.size < SETTLE_CYCLES_BEHAVIOURAL - 2:
+    log.write(f"settling run: {cycles} cycles in {(monotonic() - began) / 60:.1f} min\n")
+    if times.size < cycles - 2:
         raise spicerun.SimulationError(f"{times.size} reference cycles with a feedback edge after the release")
     np.savetxt(folder / "phase_error.txt", np.column_stack((times, error)), header="reference_edge_s phase_error_s")
     log.write(f"settling run: phase error by cycle (ps) {np.round(error * 1e12, 1).tolist()}\n")
     # the behavioural divider counts exactly RATIO ring cycles by construction, so only the phase is judged
-    return edges.locked_cycles(reference, feedback, None, RATIO, LOCK_TOLERANCE), abs(error[0])
+    return edges.locked_cycles(reference, feedback, None, RATIO, LOCK_TOLERANCE), times, error
+
+
+def pump_deck(point, place, setup):
+    """Operating points of bias and pump at the preset trim, UP and then DN steered onto VCTRL held at lock."""
+    vdd = point.vdd
+    steer = {"up": (vdd, 0, 0, vdd), "dn": (0, vdd, vdd, 0)}
+    trim = [f"vtrim{bit} TRIM{bit} 0 {vdd * level:g}" for bit, level in zip((4, 3, 2, 1, 0), bits(setup.trim, 5))]
+    lines = [f"* pump current at {point.name}", spicerun.includes(point, place, ["cp", "bias"]),
+             ".option rshunt=1e10", "vdd VDD 0 {vdd}", "xbias VDD NBIAS PBIAS VDD 0 bias",
+             "vup UP 0 0", "vupb UPB 0 {vdd}", "vdn DN 0 0", "vdnb DNB 0 {vdd}", *trim,
+             f"vctrl VCTRL 0 {setup.vctrl:.6f}",
+             "xcp UP UPB DN DNB 0 0 0 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 NBIAS VCTRL VDD 0 cp", ".control"]
+    for side, levels in steer.items():
+        lines += [f"alter {name} dc={level:g}" for name, level in zip(("vup", "vupb", "vdn", "vdnb"), levels)]
+        lines += ["op", "let icp = i(vctrl)", f"echo icp_{side} = $&icp"]
+    lines += ["echo run_complete", ".endc", ".end"]
+    return "\n".join(lines)
+
+
+def pump_current(point, place, setup):
+    """UP and DN currents of the pump at the preset trim and the lock VCTRL, each in amperes."""
+    folder = place / "pump"
+    folder.mkdir(exist_ok=True)
+    text = spicerun.run(pump_deck(point, folder, setup), folder, "pump")
+    # current into the source's plus node reads positive, so UP charging VCTRL does and DN does not
+    up, down = spicerun.measured(text, "icp_up"), -spicerun.measured(text, "icp_dn")
+    if not (up > 0 and down > 0):
+        raise spicerun.SimulationError(f"pump currents {up:.4g} A up and {down:.4g} A down have the wrong sign")
+    return up, down
+
+
+def model_error_pct(model, transistor, start):
+    """Largest difference of two phase-error sequences, cycle by cycle, in percent of the start error."""
+    model, transistor = np.asarray(model, dtype=float), np.asarray(transistor, dtype=float)
+    if model.ndim != 1 or model.size < 2 or model.shape != transistor.shape:
+        raise edges.MeasureError(f"phase errors of {model.shape} and {transistor.shape} cycles do not pair up")
+    if not (np.all(np.isfinite(model)) and np.all(np.isfinite(transistor)) and np.isfinite(start) and start != 0):
+        raise edges.MeasureError("a phase error or the start error is missing or not finite")
+    return float(100 * np.max(np.abs(model - transistor)) / abs(start))
+
+
+def model_comparison(point, place, setup, times, error, log):
+    """The model's response to the settling run's start error, from this bench's own pump current and tuning fit,
+    against the settling run cycle by cycle."""
+    if times.size < 2 or np.any(np.abs(np.diff(times) - REF_PERIOD) > REF_PERIOD / 4):
+        raise edges.MeasureError("the settling run skips reference cycles, so it cannot be paired with the model")
+    up, down = pump_current(point, place, setup)
+    if not stepmodel.PARAMETERS.exists():
+        raise stepmodel.ModelError(f"missing file {stepmodel.PARAMETERS}")
+    text = stepmodel.parameters(stepmodel.PARAMETERS.read_text(), point, setup.trim, up, down, setup.band,
+                                tuning_fit(setup.tuning))
+    print(f"note: model step run with Icp {up * 1e6:.2f} uA up and {down * 1e6:.2f} uA down at trim {setup.trim}, "
+          f"the corner's passive scales and band {setup.band} fitted to this bench's ring runs; the other "
+          f"model parameters are those of the typical parameter file, since this bench measures none of them",
+          flush=True)
+    began = monotonic()
+    model = stepmodel.step_response(place / "model", text, setup.band, setup.trim, setup.vctrl, error[0], error.size)
+    log.write(f"model step run in {(monotonic() - began) / 60:.1f} min: phase error by cycle (ps) "
+              f"{np.round(model * 1e12, 1).tolist()}\n")
+    return model_error_pct(model, error, error[0])
 
 
 def full_run(point, place, blocks, setup, log):
@@ -420,7 +537,10 @@ def main(arguments=None):
     place = spicerun.folder("loop", point)
     blocks = files(behavioural)
     with open(place / "loop.log", "w", buffering=1) as log:
+        began = monotonic()
         setup = find_setup(point, place, blocks, log)
+        setup = choose_trim(point, place, blocks, setup, log)
+        log.write(f"band, VCTRL and trim in {(monotonic() - began) / 60:.1f} min\n")
         if args.full:
             setup = place_reference(point, place, blocks, setup, START_ERROR, log)
             locked, initial, power = full_run(point, place, blocks, setup, log)
@@ -430,7 +550,9 @@ def main(arguments=None):
                 settling = pool.submit(settle_run, point, place, setup, log)
                 setup_lock = place_reference(point, place, blocks, setup, LOCK_ERROR, log)
                 miscounts, correction, lock_start, power = lock_run(point, place, blocks, setup_lock, log)
-                locked, initial = settling.result()
+                log.write(f"open and lock runs done at {(monotonic() - began) / 60:.1f} min\n")
+                locked, times, error = settling.result()
+                initial = abs(error[0])
     spicerun.figure("locked_cycles", locked)
     spicerun.figure("initial_phase_ps", initial * 1e12)
     spicerun.figure("power_mw", power * 1e3)
@@ -440,12 +562,17 @@ def main(arguments=None):
         spicerun.figure("lock_run_correction_pct", correction)
         spicerun.figure("kvco_ghz_per_v", np.polyval(np.polyder(tuning_fit(setup.tuning)), setup.vctrl) / 1e9)
     spicerun.figure("band", setup.band)
+    spicerun.figure("trim", setup.trim)
     spicerun.figure("vctrl_v", setup.vctrl)
+    if not args.full:
+        with open(place / "loop.log", "a", buffering=1) as log:
+            spicerun.figure("model_error_pct", model_comparison(point, place, setup, times, error, log))
+            log.write(f"loop bench in {(monotonic() - began) / 60:.1f} min\n")
 
 
 if __name__ == "__main__":
     try:
         main()
-    except (spicerun.SimulationError, edges.MeasureError) as error:
+    except (spicerun.SimulationError, edges.MeasureError, modelsim.ModelError) as error:
         print(f"loop bench failed: {error}", file=sys.stderr)
         sys.exit(1)

@@ -3,6 +3,7 @@ import pytest
 
 import edges
 import loop
+import spicerun
 
 
 def test_tuning_fit_recovers_a_parabola():
@@ -44,3 +45,89 @@ def test_reference_wave_starting_at_zero():
 def test_reference_wave_refuses_overlapping_pulses():
     with pytest.raises(ValueError):
         loop.reference_wave(loop.Setup(8, 0.35, ref_delay=1e-9, extra_pulse=2e-9), 9e-9, 0.7)
+
+
+def spread(difference):
+    """Ring frequencies at V1 and V2 whose count difference at N = 24 and B = 6 is the one given."""
+    return 5.5e9, 5.5e9 + difference / (2 * 64 * 6 * 4e-9 / 24)
+
+
+def test_trim_code_known_answer():
+    # (24 + 12) x 114 = 4104 = 684 x 6
+    assert loop.trim_code(*spread(114)) == 12
+
+
+def test_trim_code_takes_the_nearest_code():
+    # 4104 / 100 = 41.04, so 17 is nearest; 4104 / 95 = 43.2, so 19
+    assert loop.trim_code(*spread(100)) == 17
+    assert loop.trim_code(*spread(95)) == 19
+
+
+def test_trim_code_scales_with_b_and_n():
+    # at N = 16 and B = 4 the counts scale by 4/6 x 24/16 = 1, and the goal by 4/6
+    low, high = spread(114)
+    assert loop.trim_code(low, high, ratio=16, swallow=4) == 0
+
+
+def test_trim_code_clips_at_both_ends():
+    assert loop.trim_code(*spread(20)) == 31
+    assert loop.trim_code(*spread(400)) == 0
+
+
+@pytest.mark.parametrize("low, high", [(6.1e9, 5.5e9), (5.5e9, 5.5e9), (float("nan"), 6e9), (5.5e9, float("inf")),
+                                       (0.0, 6e9)])
+def test_trim_code_refuses_reversed_or_garbled_frequencies(low, high):
+    with pytest.raises(edges.MeasureError):
+        loop.trim_code(low, high)
+
+
+def test_bits_refuses_a_missing_or_wide_code():
+    assert loop.bits(19, 5) == [1, 0, 0, 1, 1]
+    with pytest.raises(ValueError):
+        loop.bits(None, 5)
+    with pytest.raises(ValueError):
+        loop.bits(32, 5)
+
+
+def test_settling_run_spans_the_filter_zero_at_each_corner():
+    # R C1 is 207 ns at ss; two spans at tt (72 cycles) and ff (46) fall below the least run
+    assert loop.settle_cycles(spicerun.corner("ss")) == 104
+    assert loop.settle_cycles(spicerun.corner("tt")) == 96
+    assert loop.settle_cycles(spicerun.corner("ff")) == 96
+    assert loop.settle_cycles(spicerun.corner("tt", rscale=1.5, cscale=1.5)) == 162
+
+
+def test_settling_run_needs_the_passive_scales():
+    point = spicerun.corner("tt")
+    del point.params["rscale"]
+    with pytest.raises(AttributeError):
+        loop.settle_cycles(point)
+    with pytest.raises(edges.MeasureError):
+        loop.settle_cycles(spicerun.corner("tt", cscale=0))
+
+
+def test_model_error_known_answer():
+    transistor = [150e-12, 80e-12, 10e-12, -20e-12]
+    model = [150e-12, 95e-12, 12e-12, -20e-12]
+    assert loop.model_error_pct(model, transistor, 150e-12) == pytest.approx(10.0)
+
+
+def test_model_error_takes_the_worst_cycle_in_either_order_and_sign():
+    first = [150e-12, 100e-12, 40e-12, 0.0]
+    second = [150e-12, 70e-12, 45e-12, 6e-12]
+    assert loop.model_error_pct(first, second, 150e-12) == pytest.approx(20.0)
+    assert loop.model_error_pct(second, first, 150e-12) == pytest.approx(20.0)
+    assert loop.model_error_pct(first[::-1], second[::-1], -150e-12) == pytest.approx(20.0)
+
+
+@pytest.mark.parametrize("model, transistor, start", [
+    ([1e-12, 2e-12, 3e-12], [1e-12, 2e-12], 150e-12),
+    ([], [], 150e-12),
+    ([1e-12], [1e-12], 150e-12),
+    ([1e-12, float("nan")], [1e-12, 2e-12], 150e-12),
+    ([1e-12, 2e-12], [1e-12, 2e-12], 0.0),
+    ([1e-12, 2e-12], [1e-12, 2e-12], float("nan")),
+])
+def test_model_error_refuses_missing_or_mismatched_data(model, transistor, start):
+    with pytest.raises(edges.MeasureError):
+        loop.model_error_pct(model, transistor, start)
