@@ -78,7 +78,7 @@ The settling run stopped at ff with "timestep too small" at 42 ns with gear at 1
 
 ## Loop at ss: too few locked cycles
 
-At ss the settling run gives 12 locked cycles against 20 (loop bench, schematic with behavioural ring and divider). The loop recovers from its undershoot of about 28 ps at the filter zero's rate, which is slower at ss because R and C1 are both 20% high, so the error is within 20 ps only in the last 12 of 64 cycles. No fix has been tried yet; a longer settling run would show whether the loop then holds 20 cycles, and a larger pump current or ring gain after trim would move the zero's share of the response.
+At ss the settling run gives 12 locked cycles against 20 (loop bench, schematic with behavioural ring and divider). The loop recovers from its undershoot of about 28 ps at the filter zero's rate, which is slower at ss because R and C1 are both 20% high, so the error is within 20 ps only in the last 12 of 64 cycles. The settling run now lasts two R C1 time constants at the corner and at least 96 cycles (104 at ss), with the pump trimmed as the logic trims it from the ring's counts at V1 and V2. The loop bench then gives 40 locked cycles at tt, 37 at ss and 47 at ff (`signoff sim signoff/fwdclk.toml loop` at each corner, schematic with behavioural ring and divider, 15 to 16 minutes a corner). The error undershoots by 32, 31 and 36 ps and stays within 20 ps from cycle 56, 67 and 49.
 
 ## Latch overlap tolerance under 3 ps at ff
 
