@@ -97,8 +97,8 @@ def render(parameters, note=None):
     def ns(key):
         return f"{_number(given, key, 0.0, 1e-5) * 1e9:.3f}"
 
-    head = ["// Block parameters of the real-number model at one corner. The model bench rewrites this file from the",
-            "// transistor block simulations at each corner."]
+    head = ["// Block parameters of the real-number model at one corner. The model bench writes a file of this form in",
+            "// its run folder from the transistor block simulations at each corner."]
     if note:
         head.append(f"// {note}")
     text = f"""{chr(10).join(head)}

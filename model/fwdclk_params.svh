@@ -1,6 +1,8 @@
-// Block parameters of the real-number model at one corner. The model bench rewrites this file from the
-// transistor block simulations at each corner.
-// The values below are a hand-written start at tt (25 C, 0.70 V, schematic).
+// Block parameters of the real-number model at one corner. The model bench writes a file of this form in
+// its run folder from the transistor block simulations at each corner.
+// Written by benches/modelparams.py from hand-written values at tt (25 C, 0.70 V, schematic) kept in
+// tests/test_modelparams.py, for the testbenches run by hand, the logic bench and the loop bench's step
+// comparison.
 `ifndef FWDCLK_PARAMS_SVH
 `define FWDCLK_PARAMS_SVH
 

@@ -9,7 +9,9 @@ import modelsim
 from modelparams import ParameterError
 
 TYPICAL = json.loads((modelsim.ROOT / "tests/cases/model_params_tt.json").read_text())
-NOTE = "The values below are a hand-written start at tt (25 C, 0.70 V, schematic)."
+NOTE = ("Written by benches/modelparams.py from hand-written values at tt (25 C, 0.70 V, schematic) kept in\n"
+        "// tests/test_modelparams.py, for the testbenches run by hand, the logic bench and the loop bench's step\n"
+        "// comparison.")
 
 PROBE = """`timescale 1ps/1fs
 `include "fwdclk_params.svh"

@@ -45,7 +45,7 @@ Each figure comes from the schematic (no layout exists) and names its bench and 
 | lock_run_correction (own row) | at least 50% | 80% of a 29 ps start error | loop bench transistor run near lock, tt, schematic |
 | model_agreement | at most 20% | 5.3% | loop bench, tt, the model's phase-step response against the settling run |
 
-The loop bench first measures the transistor ring with its real loads at the corner, chooses the band and VCTRL for 6.0 GHz (band 11, 0.359 V at tt), and trims the pump as the logic does, from the ring's frequency at the V1 and V2 taps of that band (code 5 at tt). It then makes two runs side by side. The settling run keeps bias, detector, pump and filter as transistors and replaces the ring and divider by a phase integrator fitted to the measured tuning curve. It starts about 150 ps from lock and runs for two time constants of the filter zero and at least 96 reference cycles. The transistor run is the whole IP, started 30 ps from lock, for ten reference cycles, and checks that every FDIV period holds exactly 24 ring cycles and that the loop removes the error. Last, the real-number model is given the bench's own pump current and tuning fit and the corner's passive scales, with its other parameters from the hand-written typical start in `model/fwdclk_params.svh`, and its response to the same start error is compared with the settling run cycle by cycle. The whole transistor loop simulated at about 18 s a nanosecond on one core here in its first cut (1,172 devices, now 1,461), so a settling run on transistors alone takes over an hour a corner and is kept as `make loop-full`. The loop bench takes 15 to 16 minutes a corner alone.
+The loop bench first measures the transistor ring with its real loads at the corner, chooses the band and VCTRL for 6.0 GHz (band 11, 0.359 V at tt), and trims the pump as the logic does, from the ring's frequency at the V1 and V2 taps of that band (code 5 at tt). It then makes two runs side by side. The settling run keeps bias, detector, pump and filter as transistors and replaces the ring and divider by a phase integrator fitted to the measured tuning curve. It starts about 150 ps from lock and runs for two time constants of the filter zero and at least 96 reference cycles. The transistor run is the whole IP, started 30 ps from lock, for ten reference cycles, and checks that every FDIV period holds exactly 24 ring cycles and that the loop removes the error. Last, the real-number model is given the bench's own pump current and tuning fit and the corner's passive scales, with its other parameters from the hand-written typical values in `model/fwdclk_params.svh`, and its response to the same start error is compared with the settling run cycle by cycle. The whole transistor loop simulated at about 18 s a nanosecond on one core here in its first cut (1,172 devices, now 1,461), so a settling run on transistors alone takes over an hour a corner and is kept as `make loop-full`. The loop bench takes 15 to 16 minutes a corner alone.
 
 ![Loop at tt](doc/plots/lock_tt.png) ![Ring bands at tt](doc/plots/tuning_tt.png)
 
