@@ -78,15 +78,7 @@ rout IN OUT 1k
 cout OUT VSS 5f
 .ends bench_driver
 """
-DRIVER = """
-.subckt bench_driver IN OUT VDD VSS
-nn1 mid IN VSS VSS nmos_rvt l=20n nfin=2
-np1 mid IN VDD VDD pmos_rvt l=20n nfin=2
-nn2 OUT mid VSS VSS nmos_rvt l=20n nfin=3
-np2 OUT mid VDD VDD pmos_rvt l=20n nfin=3
-cmid mid VSS {0.15f*wire}
-.ends bench_driver
-"""
+DRIVER = spicerun.bench_driver()
 
 
 # the IP has no unique operating point (dynamic latches, flops without reset), so every run starts from zero with
@@ -167,16 +159,7 @@ def deck(point, place, blocks, setup, stop, record=()):
 
     lines += static_codes(codes, vdd)
 
-    # dump held until the release, then the pump acts
-    if setup.dump:
-        lines.append(f"vdump DUMP_in 0 {vdd}")
-    else:
-        lines.append(f"vdump DUMP_in 0 pwl(0 {vdd} {setup.release:.6e} {vdd} {setup.release + 20e-12:.6e} 0)")
-    lines.append("xdump DUMP_in DUMP VDDB 0 bench_driver")
-
-    # reference through its pad driver
-    lines.append(f"vref REF_in 0 pwl({reference_wave(setup, stop, vdd)})")
-    lines.append("xref REF_in REF VDDB 0 bench_driver")
+    lines += dump_and_reference(setup, stop, vdd)
 
     lines.append("xip REF EN BAND3 BAND2 BAND1 BAND0 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 NB2 NB1 NB0 NA1 NA0 FORCE SEL1 SEL0 DUMP "
                  "WCLR OUTEN BYPASS CLK_OUT FDIV FP WIDE HOLDUP HOLDDN VCTRL VDD 0 fwdclk")
@@ -184,6 +167,16 @@ def deck(point, place, blocks, setup, stop, record=()):
     lines.append(f".ic v(VCTRL)={setup.vctrl:.6f} v(xip.VZ)={setup.vctrl:.6f}")
     lines += control(("REF", "FDIV", "xip.CK", "VCTRL", *record), stop)
     return "\n".join(lines)
+
+
+def dump_and_reference(setup, stop, vdd):
+    """DUMP held until the release (or throughout), and the reference, each through its pad driver."""
+    if setup.dump:
+        dump = f"vdump DUMP_in 0 {vdd}"
+    else:
+        dump = f"vdump DUMP_in 0 pwl(0 {vdd} {setup.release:.6e} {vdd} {setup.release + 20e-12:.6e} 0)"
+    return [dump, "xdump DUMP_in DUMP VDDB 0 bench_driver", f"vref REF_in 0 pwl({reference_wave(setup, stop, vdd)})",
+            "xref REF_in REF VDDB 0 bench_driver"]
 
 
 def control(nodes, stop, step=LONGEST_STEP, method="trap"):
@@ -325,15 +318,22 @@ def place_reference(point, place, blocks, setup, error, log):
     return dataclasses.replace(setup, ref_delay=delay, extra_pulse=feedback[0] - REF_PERIOD / 2)
 
 
-def transistor_errors(point, folder, table, release):
-    """Reference edges after the release, phase errors, feedback and CK edges of a transistor run."""
+def phase_record(point, folder, table, release, feedback_node):
+    """Reference edges after the release, feedback edges and the phase error at each reference edge, also written
+    to phase_error.txt."""
     time, level = table["time"], point.vdd / 2
     reference = edges.crossings(time, table["v(ref)"], level)
-    feedback = edges.crossings(time, table["v(fdiv)"], level)
-    clock = edges.crossings(time, table["v(xip.ck)"], level)
+    feedback = edges.crossings(time, table[f"v({feedback_node})"], level)
     reference = reference[reference > release]
     times, error = edges.phase_errors(reference, feedback)
     np.savetxt(folder / "phase_error.txt", np.column_stack((times, error)), header="reference_edge_s phase_error_s")
+    return reference, feedback, times, error
+
+
+def transistor_errors(point, folder, table, release):
+    """Reference edges after the release, phase errors, feedback and CK edges of a transistor run."""
+    reference, feedback, times, error = phase_record(point, folder, table, release, "fdiv")
+    clock = edges.crossings(table["time"], table["v(xip.ck)"], point.vdd / 2)
     return reference, feedback, clock, times, error
 
 
@@ -388,10 +388,7 @@ def settle_deck(point, place, setup, stop, step):
     # as in the pfdcp bench: a shunt for the stacks and a charge tolerance that suits node charges near 1e-17 C
     lines += [".option rshunt=1e10 chgtol=1e-16", DRIVER, SUPPLIES]
     lines += static_codes(codes, vdd)
-    lines.append(f"vdump DUMP_in 0 pwl(0 {vdd} {setup.release:.6e} {vdd} {setup.release + 20e-12:.6e} 0)")
-    lines.append("xdump DUMP_in DUMP VDDB 0 bench_driver")
-    lines.append(f"vref REF_in 0 pwl({reference_wave(setup, stop, vdd)})")
-    lines.append("xref REF_in REF VDDB 0 bench_driver")
+    lines += dump_and_reference(dataclasses.replace(setup, dump=False), stop, vdd)
     lines += [
         "xbias EN NBIAS PBIAS VDD 0 bias",
         "xpfd REF FB UP UPB DN DNB WIDE WCLR VDD 0 pfd",
@@ -433,15 +430,10 @@ def settle_run(point, place, setup, log):
                 raise
             log.write(f"settling run stopped at a {step * 1e12:g} ps step: {error}\n")
     table = spicerun.waves(folder / "waves.txt", until=stop)
-    time, level = table["time"], point.vdd / 2
-    reference = edges.crossings(time, table["v(ref)"], level)
-    feedback = edges.crossings(time, table["v(fb)"], level)
-    reference = reference[reference > SETTLE_RELEASE]
-    times, error = edges.phase_errors(reference, feedback)
+    reference, feedback, times, error = phase_record(point, folder, table, SETTLE_RELEASE, "fb")
     log.write(f"settling run: {cycles} cycles in {(monotonic() - began) / 60:.1f} min\n")
     if times.size < cycles - 2:
         raise spicerun.SimulationError(f"{times.size} reference cycles with a feedback edge after the release")
-    np.savetxt(folder / "phase_error.txt", np.column_stack((times, error)), header="reference_edge_s phase_error_s")
     log.write(f"settling run: phase error by cycle (ps) {np.round(error * 1e12, 1).tolist()}\n")
     # the behavioural divider counts exactly RATIO ring cycles by construction, so only the phase is judged
     return edges.locked_cycles(reference, feedback, None, RATIO, LOCK_TOLERANCE), times, error

@@ -35,16 +35,7 @@ WIDE_FINE = 5
 # the ring's V-I converter starts about 3.4 ns after power-up at tt and later at ss
 RING_SETTLED = 6e-9
 
-DRIVER = """
-.subckt bench_driver IN OUT VDD VSS
-rin IN GATE 1k
-nn1 mid GATE VSS VSS nmos_rvt l=20n nfin=2
-np1 mid GATE VDD VDD pmos_rvt l=20n nfin=2
-nn2 OUT mid VSS VSS nmos_rvt l=20n nfin=3
-np2 OUT mid VDD VDD pmos_rvt l=20n nfin=3
-cmid mid VSS {0.15f*wire}
-.ends bench_driver
-"""
+DRIVER = spicerun.bench_driver("1k")
 
 LOAD = """
 .subckt bench_load A Y VDD VSS

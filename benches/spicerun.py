@@ -62,6 +62,18 @@ def corner(name=None, **changes):
     return found
 
 
+def bench_driver(input_resistor=None):
+    """Two-inverter pad driver of the benches' sources, with a series input resistor where one is given."""
+    gate = "GATE" if input_resistor else "IN"
+    lines = [".subckt bench_driver IN OUT VDD VSS"]
+    if input_resistor:
+        lines.append(f"rin IN GATE {input_resistor}")
+    lines += [f"nn1 mid {gate} VSS VSS nmos_rvt l=20n nfin=2", f"np1 mid {gate} VDD VDD pmos_rvt l=20n nfin=2",
+              "nn2 OUT mid VSS VSS nmos_rvt l=20n nfin=3", "np2 OUT mid VDD VDD pmos_rvt l=20n nfin=3",
+              "cmid mid VSS {0.15f*wire}", ".ends bench_driver"]
+    return "\n" + "\n".join(lines) + "\n"
+
+
 def folder(bench, point):
     """The run folder: signoff's own, or build/bench/BENCH/CORNER when run by hand."""
     place = pathlib.Path(os.environ["SIGNOFF_DIR"]) if "SIGNOFF_DIR" in os.environ else ROOT / "build" / "bench" / bench / point.name
