@@ -44,8 +44,21 @@ Each figure comes from the schematic (no layout exists) and names its bench and 
 | lock_run_count (own row) | 0 miscounted periods | 0 of 10 | loop bench transistor run near lock, tt, schematic |
 | lock_run_correction (own row) | at least 50% | 80% of a 29 ps start error | loop bench transistor run near lock, tt, schematic |
 | model_agreement | at most 20% | 5.3% | loop bench, tt, the model's phase-step response against the settling run |
+| bandwidth_low, bandwidth_high | 4 to 12 MHz | 7.03 to 7.51 MHz | model bench, tt, loop budget at every lock the model made, blocks measured on the schematic |
+| phase_margin | at least 50° | 62.4° | model bench, tt, as above |
+| jitter | at most 4 ps | 9.9 ps, missed | model bench, tt, random-jitter estimate at N = 24 |
+| cold_start | at most 6 µs | 2.60 µs | model bench, tt, real-number model around the logic, fitted to the schematic |
+| relock | at most 3 µs | 1.76 µs | model bench, tt, every change of N |
+| relock_pulse | at least 70 ps | 83 ps | model bench, tt, cold starts and every change of N |
+| loss_of_lock | at most 16 periods | 4.2 periods | model bench, tt, reference stopped high and low |
+| false_lock | 0 events | 0 | model bench, tt, BAND_OVR 0.1% short of the target on either side and drift into either clamp |
+| logic_bench | 0 failures | 0 of 456 checks | logic bench, Icarus, logic alone and around the model |
+| logic_unreachable | at least 1 | 1 | logic bench, references above and below every band end in their error flags |
+| logic_reset | 0 unknowns | 0 | logic bench, reset testbench |
 
 The loop bench first measures the transistor ring with its real loads at the corner, chooses the band and VCTRL for 6.0 GHz (band 11, 0.359 V at tt), and trims the pump as the logic does, from the ring's frequency at the V1 and V2 taps of that band (code 5 at tt). It then makes two runs side by side. The settling run keeps bias, detector, pump and filter as transistors and replaces the ring and divider by a phase integrator fitted to the measured tuning curve. It starts about 150 ps from lock and runs for two time constants of the filter zero and at least 96 reference cycles. The transistor run is the whole IP, started 30 ps from lock, for ten reference cycles, and checks that every FDIV period holds exactly 24 ring cycles and that the loop removes the error. Last, the real-number model is given the bench's own pump current and tuning fit and the corner's passive scales, with its other parameters from the hand-written typical values in `model/fwdclk_params.svh`, and its response to the same start error is compared with the settling run cycle by cycle. The whole transistor loop simulated at about 18 s a nanosecond on one core here in its first cut (1,172 devices, now 1,461), so a settling run on transistors alone takes over an hour a corner and is kept as `make loop-full`. The loop bench takes 15 to 16 minutes a corner alone.
+
+The model bench measures every analog block on transistors at the corner (the ring at the three ladder taps of every band, the pump at every trim code, the detector's reset on-time and WIDE window, the window comparators, the bias start and the modulus-control delay) and writes them into the model's parameter file. It then runs the real-number model around the logic: cold starts at N = 16, 20 and 24, every change of N, a stopped reference, BAND_OVR on a band 0.1% short of the target from either side, and a drift into either clamp while locked. Bandwidth and phase margin come from the loop budget at every lock the model made, and the random jitter is an estimate from the ring's impulse sensitivity and the noise of each source (`doc/jitter.md`). It takes 10 to 13 minutes a corner alone. The logic bench (`doc/logic.md`) runs in Icarus in about a minute.
 
 ![Loop at tt](doc/plots/lock_tt.png) ![Ring bands at tt](doc/plots/tuning_tt.png)
 
