@@ -310,7 +310,9 @@ def stage_deck(point, place, band, bias, state):
     held_in, held_out = state
     taps = " ".join(f"t{n}" for n in range(15, 0, -1))
     lines = [f"* ring stage noise, band {band}, input {held_in:.4f} V, output {held_out:.4f} V",
-             spicerun.includes(point, place), ".option rshunt=1e9", "",
+             # with the default 10 gmin steps one ff state settled with internal device nodes at -1e5 V and
+             # 14 mA into the held output; 100 steps find the true point and leave the others unchanged
+             spicerun.includes(point, place), ".option rshunt=1e9 gminsteps=100", "",
              "vsup vdd 0 {vdd}", f"vnb nb 0 {bias['nb']:.6f} ac 1", f"vpb pb 0 {bias['pb']:.6f} ac 1 90",
              band_sources(band), f"xdecode band3 band2 band1 band0 {taps} vdd 0 vco_decode",
              f"vin in 0 {held_in:.6f}", f"vhold out 0 {held_out:.6f} ac 0", "hsense sense 0 vhold 1",
@@ -433,7 +435,9 @@ def stage_noise(point, place, band, bias, states, carrier_hz, offsets, pool):
     if false:
         raise EstimateError(f"false stage operating point at states {false}: capacitance "
                             f"{', '.join(f'{1e15 * capacitance[index]:.3g}' for index in false)} fF against "
-                            f"{1e15 * typical_capacitance:.3g} fF typical")
+                            f"{1e15 * typical_capacitance:.3g} fF typical, noise at the carrier "
+                            f"{', '.join(f'{carrier[index]:.3g}' for index in false)} A^2/Hz against "
+                            f"{typical_noise:.3g} typical")
     return baseband, carrier, {"nb": nb, "pb": pb}, float(np.mean(capacitance))
 
 

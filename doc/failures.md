@@ -91,3 +91,7 @@ The first jitter estimate at N = 24 gave 8.4 ps rms at tt, 11.0 ps at ss and 8.0
 ## Model bench timed out in the sign-off run
 
 In the whole sign-off run of commit 84ed32b the model bench was stopped at its 20-minute limit at tt, so every model row failed without a figure. Alone it takes 12 to 13 minutes a corner (two ngspice runs at a time), and beside the other benches on eight cores it took over 20. Its limit is now 45 minutes, and the next whole run (commit 514d379) passed.
+
+## Jitter estimate refused one stage state at ff
+
+In the model bench at ff the jitter estimate stopped with a false stage operating point at one of its 24 held states (band 7, 0.3845 V), so the jitter row had no figure there. With ngspice's default ten gmin steps that state settled with internal device nodes near −1e5 V and 14 mA into the held output, and its noise came out 1e5 times that of its neighbours. The stage deck now takes 100 gmin steps, which finds the true point; the other 23 states give the same noise to five digits. The model bench at ff, rerun from its block measurements (`benches/model.py --corner ff --parameters`), then gives 8.7 ps.
