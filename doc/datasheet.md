@@ -1,6 +1,6 @@
 # fwdclk datasheet
 
-fwdclk multiplies a 250 MHz reference by N = 16 to 24 and drives a 4.0 to 6.0 GHz forwarded clock into a 20 fF link-driver load. It is a pre-layout design on the ASAP7 predictive models. Every figure below comes from a schematic simulation in ngspice, with an estimated 0.15 fF on every local net and ideal resistors and capacitors; none comes from an extracted layout, since no block is drawn yet. The SystemVerilog logic, the real-number model and the jitter estimate are not built yet, so the figures that depend on them are missing and listed as pending.
+fwdclk multiplies a 250 MHz reference by N = 16 to 24 and drives a 4.0 to 6.0 GHz forwarded clock into a 20 fF link-driver load. It is a pre-layout design on the ASAP7 predictive models. Every figure below comes from a schematic simulation in ngspice, with an estimated 0.15 fF on every local net and ideal resistors and capacitors; none comes from an extracted layout, since no block is drawn yet. The start-up, relock, loss-of-lock and false-lock figures come from the real-number model around the SystemVerilog logic, with every block's parameters measured on the schematic at the same corner, and the random jitter is an estimate (`doc/jitter.md`).
 
 ## Operating conditions
 
