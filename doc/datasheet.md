@@ -33,11 +33,11 @@ The corners are tt (0.70 V, 25 °C), ss (0.665 V, 105 °C, resistors and capacit
 | VCTRL | analog | control voltage, for test |
 | VDD, VSS | supply | |
 
-These are the pins of the analog core (`blocks/fwdclk.sp`). The register port, LOCK and the status registers belong to the logic, which is not built yet.
+These are the pins of the analog core (`blocks/fwdclk.sp`). The register port, LOCK and the status registers belong to the logic (`rtl/fwdclk_logic.sv`, described in `doc/logic.md`), which drives the control pins above.
 
 ## Performance
 
-Each figure is the worst over 0 and 105 °C where the row runs at both, from the schematic. Every figure in this table and in the loop table comes from the whole sign-off run (`.ci/run`, `signoff run signoff/fwdclk.toml`, 50 minutes on 8 cores, SIGNOFF OPEN) of the circuits and benches as committed with this datasheet. The mismatch figures are listed separately below.
+Each figure is the worst over 0 and 105 °C where the row runs at both, from the schematic. Every figure in this table, the loop table and the model table comes from the whole sign-off run of commit 2c29b5e (`.ci/run` on a clean clone with an empty HOME, `signoff run signoff/fwdclk.toml`, 90 minutes in all, 74 of them for the rows, on 8 cores beside other work, SIGNOFF OPEN). The mismatch figures are listed separately below.
 
 | Row | Limit | tt | ss | ff | Bench |
 |---|---|---|---|---|---|
@@ -56,25 +56,44 @@ Each figure is the worst over 0 and 105 °C where the row runs at both, from the
 | latch_low | at most 140 mV | 95.3 mV | 80.9 mV | 116.9 mV | latch |
 | output_pulse | at least 70 ps | 82.6 ps | 81.0 ps | 82.6 ps | output |
 | static_phase | at most 20 ps | 2.15 ps | 3.92 ps | 1.95 ps | pfdcp |
-| ref_spur | at most −35 dBc | −79.4 dBc | −83.5 dBc | −74.6 dBc | pfdcp |
-| power | at most 20 mW | 0.90 mW | | | loop, transistor run in lock |
+| ref_spur | at most −35 dBc | −79.4 dBc | −83.5 dBc | −74.1 dBc | pfdcp |
+| power | at most 20 mW | 0.89 mW | | | loop, transistor run in lock |
 
 The pump current at mid code is 60.9 µA at tt, 48.8 µA at ss and 80.1 µA at ff, and the ring gain at 6 GHz is 5.4, 5.0 and 5.3 GHz/V (pfdcp bench). The reset on-time of the detector is 37 ps at tt and 51 ps at ss, over the 40 ps budget of the plan.
 
 ### Loop
 
-The loop rows come from the loop bench's settling run (bias, detector, pump and filter on transistors, ring and divider behavioural and fitted to the transistor ring at the corner, 64 reference cycles) and its ten-cycle transistor run of the whole IP started 30 ps from lock.
+The loop rows come from the loop bench. It finds the band and VCTRL for 6.0 GHz on the transistor ring and trims the pump as the logic does, from the ring's frequency at the V1 and V2 taps of that band. Its settling run keeps bias, detector, pump and filter as transistors with a behavioural ring and divider fitted to the transistor ring at the corner, starts about 150 ps from lock and lasts two filter-zero time constants and at least 96 reference cycles. Its ten-cycle transistor run of the whole IP starts 30 ps from lock. The real-number model, given the bench's pump current, tuning fit and the corner's passive scales, is compared with the settling run cycle by cycle.
 
 | Figure | Limit | tt | ss | ff | Run |
 |---|---|---|---|---|---|
-| band and VCTRL for 6.0 GHz | | 11, 0.359 V | 14, 0.316 V | 7, 0.386 V | transistor ring with its loads |
-| locked_cycles (lock_typical, lock_corners) | at least 20 | 26 | 12, missed | 30 | settling run |
-| initial_phase_ps (lock_start) | at least 100 ps | 156 ps | 176 ps | 139 ps | settling run |
+| band, VCTRL and pump code for 6.0 GHz | | 11, 0.359 V, 5 | 14, 0.316 V, 9 | 7, 0.386 V, 3 | transistor ring with its loads |
+| locked_cycles (lock_typical, lock_corners) | at least 20 | 40 of 96 | 37 of 104 | 47 of 96 | settling run |
+| initial_phase_ps (lock_start) | at least 100 ps | 156 ps | 176 ps | 138 ps | settling run |
+| model_error_pct (model_agreement) | at most 20% | 5.3% | 5.0% | 6.6% | model against the settling run |
 | lock_run_count (own row) | 0 periods | 0 | 0 | 0 | transistor run |
-| lock_run_correction (own row) | at least 50% | 93% | 84% | 98% | transistor run |
-| power | at most 20 mW | 0.90 mW | 0.69 mW | 1.23 mW | transistor run, last 8 cycles |
+| lock_run_correction (own row) | at least 50% | 80% | 75% | 82% | transistor run |
+| power | at most 20 mW | 0.89 mW | | | transistor run, last 8 cycles |
 
-At every corner the error crosses zero after about 10 cycles and undershoots by 26 to 28 ps, then returns at the rate of the filter zero (R C1 of 144 ns at tt, 207 ns at ss), so at ss the error is back within 20 ps only after about 50 cycles. These figures come from the same sign-off run, and equal those of `signoff sim signoff/fwdclk.toml loop` at each corner.
+At every corner the error crosses zero after about 15 cycles and undershoots by 31 to 36 ps, then returns at the rate of the filter zero (R C1 of 144 ns at tt, 207 ns at ss), so it stays within 20 ps from cycle 49 to 67.
+
+### Start-up, relock and loop dynamics
+
+The model bench measures every block on the schematic at the corner and runs the real-number model around the logic with those parameters. Bandwidth and phase margin come from the loop budget at every lock the model made over N = 16 to 24. The jitter is an estimate at N = 24 (`doc/jitter.md`).
+
+| Row | Limit | tt | ss | ff |
+|---|---|---|---|---|
+| bandwidth_low | at least 4 MHz | 7.03 MHz | 7.18 MHz | 7.28 MHz |
+| bandwidth_high | at most 12 MHz | 7.51 MHz | 7.70 MHz | 7.71 MHz |
+| phase_margin | at least 50° | 62.4° | 62.0° | 59.2° |
+| jitter | at most 4 ps | 9.9 ps, missed | 11.9 ps, missed | 8.7 ps, missed |
+| cold_start | at most 6 µs | 2.60 µs | 2.85 µs | 2.12 µs |
+| relock | at most 3 µs | 1.76 µs | 1.80 µs | 1.68 µs |
+| relock_pulse | at least 70 ps | 83 ps | 83 ps | 83 ps |
+| loss_of_lock | at most 16 periods | 4.2 | 4.2 | 4.3 |
+| false_lock | 0 events | 0 | 0 | 0 |
+
+The logic bench (Icarus, no transistor corner) gives 0 failures over 456 checks, both unreachable references ending in their error flags, and no unknown output after reset.
 
 ### Mismatch
 
@@ -90,4 +109,4 @@ The stretch rows repeat the ring and divider benches with 0.3 fF on every local 
 
 ## Simulation cost
 
-The first divider deck (prescaler, swallow counters, splitter and drive, 260 BSIM-CMG devices, 3.6 GHz at tt and 0 °C) ran 21,348 time points in 236 s on one core of the 2.0 GHz machine used here: 90 time points a second, 3.4 Newton iterations a point and about 11 µs a device evaluation. The whole transistor loop simulated about 18 s a nanosecond in its first cut (1,172 devices; the loop now has 1,461), so the loop bench settles the loop with a behavioural ring and divider and keeps the transistor run to ten reference cycles. The whole sign-off run took 50 minutes on 8 cores.
+The first divider deck (prescaler, swallow counters, splitter and drive, 260 BSIM-CMG devices, 3.6 GHz at tt and 0 °C) ran 21,348 time points in 236 s on one core of the 2.0 GHz machine used here: 90 time points a second, 3.4 Newton iterations a point and about 11 µs a device evaluation. The whole transistor loop simulated about 18 s a nanosecond in its first cut (1,172 devices; the loop now has 1,461), so the loop bench settles the loop with a behavioural ring and divider and keeps the transistor run to ten reference cycles. Alone, the loop bench takes 15 to 16 minutes a corner and the model bench 10 to 13 minutes a corner, each with two ngspice runs at a time. In the whole sign-off run of commit 2c29b5e, beside the other benches and other work on 8 cores, the loop bench took about 42 minutes a corner, the rows 74 minutes, the three planted faults 16 minutes and the whole `.ci/run` 5,421 s.
