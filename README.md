@@ -23,7 +23,7 @@ This is a pre-layout design on predictive models. Every analog block is a transi
 
 ## Results
 
-Each figure comes from the schematic (no layout exists) and names its bench and corner; the slow and fast corners are in the datasheet (`doc/datasheet.md`). Rows not met yet are listed in `signoff/pending` with their reason and best figure.
+Each figure comes from the schematic (no layout exists) and names its bench and corner; the slow and fast corners are in the datasheet (`doc/datasheet.md`). Rows not met yet are listed in `signoff/pending` with their reason and best figure. The figures are those of the whole sign-off run of commit 2c29b5e (`.ci/run` on a clean clone, 90 minutes on 8 cores, SIGNOFF OPEN, the three planted faults caught).
 
 | Row | Limit | Figure | Run |
 |---|---|---|---|
