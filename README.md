@@ -58,7 +58,7 @@ Each figure comes from the schematic (no layout exists) and names its bench and 
 
 The loop bench first measures the transistor ring with its real loads at the corner, chooses the band and VCTRL for 6.0 GHz (band 11, 0.359 V at tt), and trims the pump as the logic does, from the ring's frequency at the V1 and V2 taps of that band (code 5 at tt). It then makes two runs side by side. The settling run keeps bias, detector, pump and filter as transistors and replaces the ring and divider by a phase integrator fitted to the measured tuning curve. It starts about 150 ps from lock and runs for two time constants of the filter zero and at least 96 reference cycles. The transistor run is the whole IP, started 30 ps from lock, for ten reference cycles, and checks that every FDIV period holds exactly 24 ring cycles and that the loop removes the error. Last, the real-number model is given the bench's own pump current and tuning fit and the corner's passive scales, with its other parameters from the hand-written typical values in `model/fwdclk_params.svh`, and its response to the same start error is compared with the settling run cycle by cycle. The whole transistor loop simulated at about 18 s a nanosecond on one core here in its first cut (1,172 devices, now 1,461), so a settling run on transistors alone takes over an hour a corner and is kept as `make loop-full`. The loop bench takes 15 to 16 minutes a corner alone.
 
-The model bench measures every analog block on transistors at the corner (the ring at the three ladder taps of every band, the pump at every trim code, the detector's reset on-time and WIDE window, the window comparators, the bias start and the modulus-control delay) and writes them into the model's parameter file. It then runs the real-number model around the logic: cold starts at N = 16, 20 and 24, every change of N, a stopped reference, BAND_OVR on a band 0.1% short of the target from either side, and a drift into either clamp while locked. Bandwidth and phase margin come from the loop budget at every lock the model made, and the random jitter is an estimate from the ring's impulse sensitivity and the noise of each source (`doc/jitter.md`). It takes 10 to 13 minutes a corner alone. The logic bench (`doc/logic.md`) runs in Icarus in about a minute.
+The model bench measures every analog block on transistors at the corner (the ring at the three ladder taps of every band, the pump at every trim code, the detector's reset on-time and WIDE window, the window comparators, the bias start and the modulus-control delay) and writes them into the model's parameter file. It then runs the real-number model around the logic: cold starts at N = 16, 20 and 24, every change of N, a stopped reference, BAND_OVR on a band 0.1% short of the target from either side, and a drift into either clamp while locked. Bandwidth and phase margin come from the loop budget at every lock the model made, and the random jitter is an estimate from the ring's impulse sensitivity and the noise of each source (`doc/jitter.md`). It takes about 7 minutes a corner alone and about 20 minutes in the whole sign-off run. The logic bench (`doc/logic.md`) runs in Icarus in about a minute.
 
 ![Loop at tt](doc/plots/lock_tt.png) ![Ring bands at tt](doc/plots/tuning_tt.png)
 
