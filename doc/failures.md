@@ -82,7 +82,34 @@ At ss the settling run gives 12 locked cycles against 20 (loop bench, schematic 
 
 ## Latch overlap tolerance under 3 ps at ff
 
-The latch bench gives the CK/CKB overlap that lifts a held low by 0.1 V as 3.12 ps at tt, 4.05 ps at ss and 2.51 ps at ff (0 °C), against the 3 ps that the review set for it. The ff low level is 117 mV, so less overlap lifts it past the threshold. The divider bench holds the splitter's overlap within 1.32 ps at every corner, so the prescaler keeps 1.2 ps of margin, but the row is missed. No attempt has been made yet; a lower low level at ff (more series NMOS fins against the load) would widen the tolerance and load the clock more.
+The latch bench gives the CK/CKB overlap that lifts a held low by 0.1 V as 3.12 ps at tt, 4.05 ps at ss, 2.51 ps at ff and 0 °C and 2.83 ps at ff and 105 °C, against the 3 ps that the review set for it. The worst stage is always a2, the first stage of the plain latch. While both clocks are low, the load of a stage that has just gone into hold is still on and its clock device is already off, so the load charges the held node. The tolerance has two parts: the time between the half-swing crossings of the clocks and the moment the load starts to win (about 1.7 ps at ff), and the lift rate after it (about 120 mV/ps at ff). The committed cells hold the low near 0.1 V with one load fin at 40 nm against 3+3 series fins (4+4+4 in the NAND latch), and the ff low is 117 mV.
+
+Each attempt was run with `signoff sim signoff/fwdclk.toml latch --corner ff` on the schematic. The droop is the largest fall of a held high within one hold at 3.4 GHz, ff and 105 °C, read from the bench's low-level run (21 mV in the committed cells).
+
+| Attempt | Change | ff, 0 °C | ff, 105 °C | Low at ff | Note |
+|---|---|---|---|---|---|
+| 1 | every series nmos from 3 to 4 fins, NAND stack from 4 to 5 | 2.99 ps | 3.33 ps | 93.3 mV | |
+| 2 | clock devices in lvt, first fin counts | 2.95 ps | 3.33 ps | 112.9 mV | droop 47 mV |
+| 3 | clock devices in slvt | 3.39 ps | 3.92 ps | 110.7 mV | droop 98 mV |
+| 4 | load pmos at 60 nm, first fin counts | 2.91 ps | 3.23 ps | 88.7 mV | |
+| 5 | attempt 1 with lvt clock devices | 3.46 ps | 3.91 ps | 90.3 mV | droop 67 mV |
+| 6 | every series nmos at 5 fins, NAND stack at 6 | 3.43 ps | 3.86 ps | 77.7 mV | |
+| 7 | attempt 6 with the clock devices back at 3 fins (NAND 4) | 2.26 ps | 2.53 ps | 90.4 mV | |
+| 8 | clock devices at 4 fins (NAND 5), data devices at 3 (NAND 4) | 3.12 ps | 3.51 ps | 109.3 mV | |
+| 9 | clock devices at 5 fins (NAND 6), data devices at 3 (NAND 4) | 3.77 ps | 4.26 ps | 104.6 mV | |
+| 10 | attempt 9 with the NAND latch's CKB clock device at 5 fins | 3.79 ps | 4.27 ps | 109.9 mV | |
+
+The low level is not what sets the tolerance. Attempt 7 lowered the low about as far as attempt 1 and made the tolerance worse, while attempts 9 and 10 left the low near 105 mV and gave the widest tolerance. The clock device sets it: as its gate falls at the end of evaluation, its gate-drain capacitance pulls the held node down (by 78 mV at zero source gap with 3 fins at ff, by 107 mV with 5 fins), and the load must make this up before the node rises. The lower-threshold clock devices of attempts 2, 3 and 5 stay on further down the falling clock edge and widened the tolerance too, but their leakage drains a held high in a long hold, so they were dropped. The longer load of attempt 4 lifts more slowly but also rises more slowly in evaluation, for little gain.
+
+Attempt 9 met every divider row, with the splitter's overlap 0.1 to 0.3 ps longer than before, but the divider mismatch sweep at ss then gave 2.01 ps at its worst seed (seed 11, 3.6 GHz) against 1.89 ps before, over the sweep's 2 ps. The same seed gave 2.07 ps with 10 clock-device fins on CKB and 8 on CK, and 1.91 ps with 10 on each, so attempt 10 loads CK and CKB equally: in the plain latch the clock devices N2 and N5 have 5 fins and the data devices 3, in the NAND latch the clock devices N2 and N6 have 5 fins, the stack devices N3 and N4 have 4 and N7 has 3, all rvt, with the loads unchanged.
+
+| Corner | Overlap at 0 °C | Overlap at 105 °C | Highest low | divider_overlap | mc_loop |
+|---|---|---|---|---|---|
+| tt | 4.66 ps | 5.29 ps | 89.9 mV | 1.20 ps | 0.66 cycles |
+| ss | 5.97 ps | 6.67 ps | 76.7 mV | 1.06 ps | 0.85 cycles |
+| ff | 3.79 ps | 4.27 ps | 109.9 mV | 1.34 ps | 0.54 cycles |
+
+These are latch and divider bench runs (`signoff sim ... latch` and `divider --at wire=1` at each corner, schematic) of attempt 10, with every N counted at every frequency and the prescaler still dividing at 7.5 GHz. The divider mismatch sweep at ss (20 seeds, 3.6 and 6.6 GHz) gives no miscounted case and 1.91 ps at its worst seed. The doubled wire loads and the prescaler bench at 9.5 GHz were run on attempt 9 only. With attempt 10 the planted load fault must draw the load with three fins (236 mV at tt), because two fins give only 141.9 mV. Attempt 10 was found after the last whole sign-off run, so the committed cells are still the first cut and the row stays pending until the whole run is repeated with it.
 
 ## Random jitter over the limit from the V-I converter
 
