@@ -50,7 +50,7 @@ The first ring drifted 33.7% at tt (band 11 at VHI over 0.665 to 0.735 V and 0 t
 | 4 | 52 nm switches for more capacitance | band 15 at 9.3 to 11.5%, from temperature |
 | 5 | 20 nm lvt switches, starving devices of 320 and 640 fins, a fixed 12 fF load a stage, 60 kΩ start-up resistor | 4.76% (band 15 at V2), guard 41.8 mV |
 
-Attempt 5 was kept; a 120 kΩ start-up resistor was also tried and made band 11 at VLO worse. The margin on the 5% drift row is thin at tt, and the converter now takes about 3.4 ns to start after power-up.
+Attempt 5 was kept; a 120 kΩ start-up resistor was also tried and made band 11 at VLO worse. The margin on the 5% drift row is thin at tt, and the converter now takes about 3.4 ns to start after power-up. The converter of attempt 6 in the random-jitter entry below gives 4.57%, 4.76% and 4.86% at tt, ss and ff with a guard of at least 32.4 mV, which would meet the row at ss, but it is not in the committed cells yet.
 
 ## Pump and comparators under mismatch
 
@@ -113,7 +113,22 @@ These are latch and divider bench runs (`signoff sim ... latch` and `divider --a
 
 ## Random jitter over the limit from the V-I converter
 
-The first jitter estimate at N = 24 gave 8.4 ps rms at tt, 11.0 ps at ss and 8.0 ps at ff against the 4 ps limit (`model/jitter.py` with the typical loop). At tt, 8.2 ps of it comes from the ring's V-I converter, whose noise is about 100 nV/√Hz referred to VCTRL and white from 1 to 125 MHz, against 7 nV/√Hz for the 3 kΩ filter resistor. The loop suppresses it only inside its bandwidth. The ring stages give 1.9 ps, the pump 0.26 ps and the resistor 0.48 ps. The noise is spread over the converter: the NB diode (N23) gives about a fifth of the noise power, and the floor branch (N20, N21, N15, N16 and R4) and the output pair (N12, N13) most of the rest. The converter mirrors 1:5 into each starving device, so its current noise reaches the stages multiplied. The limit needs the converter's noise power cut about fivefold.
+The first jitter estimate at N = 24 gave 8.4 ps rms at tt, 11.0 ps at ss and 8.0 ps at ff against the 4 ps limit (`model/jitter.py` with the typical loop), and the model bench at the model's own lock gives 9.9, 11.9 and 8.7 ps. Of the 8.4 ps at tt, 8.2 ps comes from the ring's V-I converter. Its noise is about 100 nV/√Hz referred to VCTRL and white from 1 to 125 MHz, against 7 nV/√Hz for the 3 kΩ filter resistor, and the loop suppresses it only inside its bandwidth. The converter mirrors 1:5 into each starving device, so the noise of its diodes, pass devices and floor branch reaches the stages multiplied. The floor branch (N5, N6, N15, N16, N18 to N21 and R4) gives about 55% of the noise power, the NB diode N23 19%, the control pass devices N12 and N13 12% and the PB mirror (N25, N26) 9%. The ring stages give 1.9 ps, the pump 0.26 ps and the resistor 0.48 ps.
+
+Six converters were tried, each on the schematic with `model/jitter.py --corner C` and the typical loop, and the ring and ring_drift benches (`signoff sim signoff/fwdclk.toml ring` and `ring_drift`) at the corners named.
+
+| Attempt | Change | Figures | Kept |
+|---|---|---|---|
+| 1 | five times the current, 1:1 mirrors into the ring | 4.14 ps at tt (V-I 3.61, stages 1.96); ring bench held at tt; ring_drift 4.94% and guard 39.7 mV at tt | no |
+| 2 | 15 times the current, 3:1 mirrors | 2.40 ps at tt; ring_drift 5.94% and guard 16.4 mV at ss | no |
+| 3 | five times the current, every device scaled, the floor copy N21 behind R5 and C17 (about 160 kHz) | 3.58 ps at ss; ring_drift 5.89% and guard 17.2 mV at ss; band overlap 7.88% at ss and 0 °C | no |
+| 4 | as 3, with R6 from VDD taking a supply share off the floor (9.5 kΩ), R3 1.9 kΩ, R4 1.03 kΩ | 3.48, 3.59 and 3.68 ps at tt, ss and ff; ring_drift 4.44%, 4.67% and 5.17% (band 15 at V1 at ff) | no |
+| 5 | as 4, with R6 12 kΩ and R4 1.06 kΩ | 3.48, 3.60 and 3.68 ps; 4.22 ps with the ss loop at TRIM 9; ring_drift 4.59%, 4.81% and 4.88% | no |
+| 6 | as 5 at eight times the first current, NB and PB diodes of 1024 and 512 fins against 640 and 320 in each starving device | 3.09, 3.19 and 3.56 ps (V-I 2.32, 2.24 and 2.90); 3.75 ps with the ss loop at TRIM 9; ring_drift 4.57%, 4.76% and 4.86%; guard at least 32.4 mV; band overlap at least 9.02% | not yet |
+
+The lower NB and PB impedance changes how the stages' switching disturbs the bias: at ss with the fivefold converter band 0 ran 2.4% slower at 0.665 V and 0 °C but only 1.8% slower at 0.735 V and 105 °C. R6 takes a share proportional to VDD off the floor, so the ring current rises more slowly than VDD at a ratiometric tap, and R3 is lowered to widen the bands at ss. A 400 Ω resistor between the NB diode and NB took back about three quarters of the shift but would add more noise than it removes.
+
+Attempt 6 meets the jitter, ring and drift rows at block level, but it is not in the committed cells. Its floor filter brings the floor current to NB only about 5 µs after EN rises, and until then the ring runs slower on the control current alone. The logic waits 64 reference cycles (256 ns) before the band search, so the search would count a slow ring, and a 6 µs wait would push cold start past its 6 µs limit. The converter also takes about 1.8 mW at tt instead of 0.22 mW (still far under the 20 mW power row). The filter needs a fast start (the floor copy's gate precharged from the unfiltered floor while EN settles, for example) and the pfdcp, loop and model benches must be rerun with it before it replaces the committed converter. The typical lock at tt moves to 0.3757 V in band 11 with it.
 
 ## Model bench timed out in the sign-off run
 
