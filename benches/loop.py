@@ -99,7 +99,6 @@ class Setup:
     dump: bool = False
     tuning: list = dataclasses.field(default_factory=list)
     trim: int = None
-    taps: list = dataclasses.field(default_factory=list)
 
 
 def files(behavioural):
@@ -283,7 +282,7 @@ def choose_trim(point, place, blocks, setup, log):
     log.write(f"V1 {taps[0]:.4f} V gives {low / 1e9:.4f} GHz, V2 {taps[1]:.4f} V gives {high / 1e9:.4f} GHz\n")
     print(f"note: trim code {code} from {low / 1e9:.4f} GHz at V1 and {high / 1e9:.4f} GHz at V2 in band "
           f"{setup.band}, Icp {ratio:.3f} of mid code", flush=True)
-    return dataclasses.replace(setup, trim=code, taps=[(taps[0], low), (taps[1], high)])
+    return dataclasses.replace(setup, trim=code)
 
 
 def tuning_fit(points):
