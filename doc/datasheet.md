@@ -59,7 +59,7 @@ Each figure is the worst over 0 and 105 °C where the row runs at both, from the
 | ref_spur | at most −35 dBc | −79.4 dBc | −83.5 dBc | −74.1 dBc | pfdcp |
 | power | at most 20 mW | 0.89 mW | | | loop, transistor run in lock |
 
-The pump current at mid code is 60.9 µA at tt, 48.8 µA at ss and 80.1 µA at ff, and the ring gain at 6 GHz is 5.4, 5.0 and 5.3 GHz/V (pfdcp bench). The reset on-time of the detector is 37 ps at tt and 51 ps at ss, over the 40 ps budget of the plan.
+The pump current at mid code is 60.9 µA at tt, 48.8 µA at ss and 80.1 µA at ff, and the ring gain at 6 GHz is 5.4, 5.0 and 5.6 GHz/V (pfdcp bench). The reset on-time of the detector is 33.9 ps at tt, 46.6 ps at ss and 26.7 ps at ff (model bench, from UP pulses that outlast their feedback lag), so ss is over the 40 ps budget of the plan.
 
 ### Loop
 
