@@ -204,11 +204,11 @@ def ring_deck(point, place, blocks, band, vctrl):
     lines += [
         f"vctrl VCTRL 0 {vctrl:.6f}",
         "vrefin REF 0 0",
-        "xvco VCTRL BAND3 BAND2 BAND1 BAND0 EN 0 CK CKB VDD 0 vco",
+        "xvco VCTRL BAND3 BAND2 BAND1 BAND0 EN 0 CK CKB OCK VDD 0 vco",
         "xpsc CK CKB MC FP VDD 0 prescaler",
         "cfp FP 0 2f",
-        "xret CK ENV ENVQ CLR VDD 0 retime",
-        "xout CK REF ENVQ ENR OUT VDD 0 outbuf",
+        "xret OCK ENV ENVQ CLR VDD 0 retime",
+        "xout OCK REF ENVQ ENR OUT VDD 0 outbuf",
         "cload OUT 0 20f",
     ]
     lines += control(("CK",), RING_STOP)

@@ -339,7 +339,7 @@ def ring_frequency(point, place, band, vctrl):
     lines = [f"* ring at {point.name}, band {band}", spicerun.includes(point, folder, ["vco", "prescaler", "bias"]),
              LOAD, OPTIONS, "vdd VDD 0 {vdd}", BIAS,
              f"vctrl VCTRL_in 0 {vctrl:.6f}", "rctrl VCTRL_in VCTRL {3k*rscale}",
-             f"xvco VCTRL {bits} VDD NBIAS CK CKB VDD 0 vco", "xpsc CK CKB 0 FP VDD 0 prescaler",
+             f"xvco VCTRL {bits} VDD NBIAS CK CKB OCK VDD 0 vco", "xpsc CK CKB 0 FP VDD 0 prescaler",
              "xfp FP FPB VDD 0 bench_load"]
 
     # a ring has no operating point to start from

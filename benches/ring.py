@@ -86,7 +86,7 @@ Nenablep en enablesrc vdd vdd pmos_rvt l=20n nfin=2
 Nenablen en enablesrc 0 0 nmos_rvt l=20n nfin=1
 cenable en 0 {{0.15f*wire}}
 
-xvco {net} band3 band2 band1 band0 en nbias ck ckb vdd 0 vco
+xvco {net} band3 band2 band1 band0 en nbias ck ckb ock vdd 0 vco
 
 * prescaler, retime flop and wire on each clock
 cck ck 0 {{2f+0.15f*wire}}

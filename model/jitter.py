@@ -282,7 +282,7 @@ vsup vdd 0 {{vdd}}
 vcontrol vctrl 0 {vctrl:.6g}
 {band_sources(band)}
 venable en 0 {{vdd}}
-xvco vctrl band3 band2 band1 band0 en nbias ck ckb vdd 0 vco
+xvco vctrl band3 band2 band1 band0 en nbias ck ckb ock vdd 0 vco
 cck ck 0 {{2f+0.15f*wire}}
 cckb ckb 0 {{2f+0.15f*wire}}
 ikick 0 xvco.ring1 pwl({" ".join(points)})

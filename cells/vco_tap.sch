@@ -1,0 +1,38 @@
+v {xschem version=3.4.6 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+C {devices/ipin.sym} -300 0 0 0 {name=p1 lab=IN}
+C {devices/opin.sym} -300 40 0 0 {name=p2 lab=OUT}
+C {devices/iopin.sym} -300 80 0 0 {name=p3 lab=VDD}
+C {devices/iopin.sym} -300 120 0 0 {name=p4 lab=VSS}
+C {devices/pfet.sym} 0 0 0 0 {name=N1 model=pmos_rvt l=20n nfin=8}
+C {devices/lab_pin.sym} 20 30 0 1 {name=l1 lab=x}
+C {devices/lab_pin.sym} -20 0 0 0 {name=l2 lab=IN}
+C {devices/lab_pin.sym} 20 -30 0 1 {name=l3 lab=VDD}
+C {devices/lab_pin.sym} 20 0 0 1 {name=l4 lab=VDD}
+C {devices/nfet.sym} 420 0 0 0 {name=N2 model=nmos_rvt l=20n nfin=2}
+C {devices/lab_pin.sym} 440 30 0 1 {name=l5 lab=VSS}
+C {devices/lab_pin.sym} 400 0 0 0 {name=l6 lab=IN}
+C {devices/lab_pin.sym} 440 -30 0 1 {name=l7 lab=x}
+C {devices/lab_pin.sym} 440 0 0 1 {name=l8 lab=VSS}
+T {copy of the splitter's input inverter, so RING1 carries the load that RING2 carries} -60 50 0 0 0.18 0.18 {}
+C {devices/pfet.sym} 840 0 0 0 {name=N3 model=pmos_rvt l=20n nfin=10}
+C {devices/lab_pin.sym} 860 30 0 1 {name=l9 lab=OUT}
+C {devices/lab_pin.sym} 820 0 0 0 {name=l10 lab=x}
+C {devices/lab_pin.sym} 860 -30 0 1 {name=l11 lab=VDD}
+C {devices/lab_pin.sym} 860 0 0 1 {name=l12 lab=VDD}
+C {devices/nfet.sym} 1260 0 0 0 {name=N4 model=nmos_rvt l=20n nfin=4}
+C {devices/lab_pin.sym} 1280 30 0 1 {name=l13 lab=VSS}
+C {devices/lab_pin.sym} 1240 0 0 0 {name=l14 lab=x}
+C {devices/lab_pin.sym} 1280 -30 0 1 {name=l15 lab=OUT}
+C {devices/lab_pin.sym} 1280 0 0 1 {name=l16 lab=VSS}
+T {driver at the splitter's CK drive, for the retime flop and output lane} 780 50 0 0 0.18 0.18 {}
+C {devices/capa.sym} 1680 0 0 0 {name=C1 value="\{0.15f*wire\}"}
+C {devices/lab_pin.sym} 1680 -30 0 1 {name=l17 lab=x}
+C {devices/lab_pin.sym} 1680 30 0 1 {name=l18 lab=VSS}
+C {devices/capa.sym} 2100 0 0 0 {name=C2 value="\{0.15f*wire\}"}
+C {devices/lab_pin.sym} 2100 -30 0 1 {name=l19 lab=OUT}
+C {devices/lab_pin.sym} 2100 30 0 1 {name=l20 lab=VSS}
