@@ -336,11 +336,13 @@ def ring_frequency(point, place, band, vctrl):
     folder.mkdir(exist_ok=True)
     bits = " ".join("VDD" if (band >> bit) & 1 else "0" for bit in (3, 2, 1, 0))
     stop = RING_SETTLED + 2.5e-9
-    lines = [f"* ring at {point.name}, band {band}", spicerun.includes(point, folder, ["vco", "prescaler", "bias"]),
+    blocks = ["vco", "prescaler", "bias", "retime", "outbuf"]
+    lines = [f"* ring at {point.name}, band {band}", spicerun.includes(point, folder, blocks),
              LOAD, OPTIONS, "vdd VDD 0 {vdd}", BIAS,
              f"vctrl VCTRL_in 0 {vctrl:.6f}", "rctrl VCTRL_in VCTRL {3k*rscale}",
              f"xvco VCTRL {bits} VDD NBIAS CK CKB OCK VDD 0 vco", "xpsc CK CKB 0 FP VDD 0 prescaler",
-             "xfp FP FPB VDD 0 bench_load"]
+             "xfp FP FPB VDD 0 bench_load",
+             "xret OCK VDD ENVQ 0 VDD 0 retime", "xout OCK 0 ENVQ 0 OUT VDD 0 outbuf", "cout OUT 0 20f"]
 
     # a ring has no operating point to start from
     lines += [".control", "set wr_singlescale", "set wr_vecnames", "save v(CK)",
