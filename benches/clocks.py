@@ -1,4 +1,6 @@
-"""Complementary clock sources for the prescaler benches."""
+"""Complementary clock sources and driven ring stages for the prescaler benches."""
+
+import math
 
 
 def complementary(period, cycles, vdd, gap=0.0, edge=10e-12, start=50e-12):
@@ -19,3 +21,85 @@ def complementary(period, cycles, vdd, gap=0.0, edge=10e-12, start=50e-12):
 def pwl(points):
     """The points as an ngspice pwl() argument."""
     return "pwl(" + " ".join(f"{time:.6g} {value:.6g}" for time, value in points) + ")"
+
+
+# Ring tuning for the driven ring stages. The band frequencies at the VMID tap follow the model's typical table
+# (band 0 at 2.149 GHz, 1.100 a band) and the VLO and VHI taps sit 0.881 and 1.12 times off it. The corner factors
+# come from the bands the loop bench locks 6.0 GHz in: 11 at 0.359 V at tt, 14 at 0.316 V at ss, 7 at 0.386 V at ff.
+BAND0_GHZ = 2.149
+BAND_STEP = 1.100
+TAPS = ((0.32, 0.881), (0.5, 1.0), (0.68, 1.12))
+CORNER_SPEED = {"tt": 1.0, "ss": 0.768, "ff": 1.43}
+BANDS = 16
+
+
+def ring_setting(corner, frequency):
+    """Band and VCTRL as a fraction of VDD at which the ring would run near frequency. Beyond the ring's reach the
+    end band at its end tap is given, so that a driven stage is pushed faster or slower than it would run."""
+    if corner not in CORNER_SPEED:
+        raise ValueError(f"no ring tuning for corner {corner}")
+    if frequency <= 0:
+        raise ValueError("the frequency must be positive")
+    steps = math.log(frequency / 1e9 / (BAND0_GHZ * CORNER_SPEED[corner])) / math.log(BAND_STEP)
+    band = min(max(round(steps), 0), BANDS - 1)
+    ratio = math.log(frequency / 1e9 / (BAND0_GHZ * CORNER_SPEED[corner] * BAND_STEP ** band))
+    fractions, logs = [tap for tap, _ in TAPS], [math.log(scale) for _, scale in TAPS]
+    if ratio <= logs[0]:
+        return band, fractions[0]
+    if ratio >= logs[-1]:
+        return band, fractions[-1]
+    for index in range(len(TAPS) - 1):
+        if logs[index] <= ratio <= logs[index + 1]:
+            share = (ratio - logs[index]) / (logs[index + 1] - logs[index])
+            return band, fractions[index] + share * (fractions[index + 1] - fractions[index])
+    raise ValueError("no tap span holds the frequency")
+
+
+def thermometer(band):
+    """Levels of T1 to T15 for a band: a segment's capacitor is switched in while its line is high."""
+    if not 0 <= band < BANDS:
+        raise ValueError(f"no band {band}")
+    return [1 if line > band else 0 for line in range(1, BANDS)]
+
+
+def ring_bias(point, place, fraction):
+    """PB and NB of the ring's V-I converter at VCTRL = fraction * VDD, from its own operating point at the corner.
+    The converter takes about 3.4 ns to start from power-up, longer than the divider decks wait, so the benches
+    hold its operating point with sources instead."""
+    import spicerun
+
+    name = f"ring_bias_{1e3 * fraction:.0f}"
+    deck = f"""* ring bias at VCTRL = {fraction:.4f} VDD
+{spicerun.includes(point, place)}
+.option rshunt=1e9 gminsteps=100
+vsup vdd 0 {{vdd}}
+vcontrol vctrl 0 {{{fraction:.6f}*vdd}}
+xvi vctrl vdd pb nb vdd 0 vco_vi
+.control
+op
+print v(pb) v(nb)
+echo run_complete
+.endc
+.end
+"""
+    log = spicerun.run(deck, place, name)
+    pb, nb = spicerun.measured(log, "v(pb)"), spicerun.measured(log, "v(nb)")
+    if not (0 < pb < point.vdd and 0 < nb < point.vdd):
+        raise spicerun.SimulationError(f"{name}: the converter settled off, PB {pb:g} V and NB {nb:g} V")
+    return pb, nb
+
+
+def ring_stages(point, place, frequency, prefix="ring", supply="vdd"):
+    """Deck lines of the ring's bias and band code at the frequency, as DC sources, and the net names that carry
+    them: (lines, bias nets, band nets) for vco_stage instances."""
+    band, fraction = ring_setting(point.name, frequency)
+    pb, nb = ring_bias(point, place, fraction)
+    lines = [f"* ring stages in band {band} at VCTRL = {fraction:.3f} VDD, bias from the converter's operating point",
+             f"v{prefix}pb {supply} {prefix}pb {point.vdd - pb:.6g}", f"v{prefix}nb {prefix}nb 0 {nb:.6g}"]
+    nets = []
+    for line, level in zip(range(1, BANDS), thermometer(band)):
+        nets.append(f"{prefix}t{line}")
+        lines.append(f"v{prefix}t{line} {prefix}t{line} 0 {'{vdd}' if level else '0'}")
+    bias = f"{prefix}pb {prefix}nb"
+    code = " ".join(reversed(nets))
+    return "\n".join(lines), bias, code

@@ -5,6 +5,7 @@ import sys
 
 import numpy as np
 
+import clocks
 import divmeasure
 import edges
 import spicerun
@@ -17,9 +18,9 @@ LOOP = 6.6e9
 TOGGLE = 7.5e9
 
 # transistor instances of the deck, for the mismatch bench
-PARTS = {"xdrv": "swc_inv", "xsplit": "vco_split", "xpsc": "prescaler", "xswc": "swallow", "xfd1": "swc_inv",
-         "xfd2": "swc_inv", "xnb2": "swc_inv", "xnb1": "swc_inv", "xnb0": "swc_inv", "xna1": "swc_inv",
-         "xna0": "swc_inv"}
+PARTS = {"xring2": "vco_stage", "xring3": "vco_stage", "xsplit": "vco_split", "xpsc": "prescaler", "xswc": "swallow",
+         "xfd1": "swc_inv", "xfd2": "swc_inv", "xnb2": "swc_inv", "xnb1": "swc_inv", "xnb0": "swc_inv",
+         "xna1": "swc_inv", "xna0": "swc_inv"}
 
 # held while the counters leave their power-up state, then one terminal count each
 START = 16
@@ -56,17 +57,23 @@ def deck(point, place, name, frequency, stop, control=()):
     period = 1 / frequency
     lines = "\n".join(control)
     step = min(period / 50, LONGEST_STEP)
+    ring, bias, code = clocks.ring_stages(point, place, frequency)
     return f"""* divider at {frequency / 1e9:g} GHz
 {spicerun.includes(point, place, ["prescaler", "swallow"])}
 .option method=trap
 
 vsup vdd 0 pwl(0 0 {RAMP:.3g} {{vdd}})
 
-* input: a sine through one inverter gives edges as slow as a ring stage's, and no breakpoints
-vsrc src 0 sin({{vdd/2}} {{vdd/2}} {frequency:.6g} 0 0 90)
-xdrv src in vdd 0 swc_inv
+{ring}
 
-xsplit in ck ckb vdd 0 vco_split
+* The splitter is driven as in the ring: RING2 comes from a ring stage and also drives the third stage. A full-swing
+* sine stands in for RING1, whose edges in a three-stage ring are about as round.
+vring1 ring1 0 sin({{vdd/2}} {{vdd/2}} {frequency:.6g} 0 0 90)
+xring2 ring1 vdd {bias} {code} ring2 vdd 0 vco_stage
+xring3 ring2 vdd {bias} {code} ring3 vdd 0 vco_stage
+
+* CK and CKB carry the prescaler alone, as in the top level
+xsplit ring2 ck ckb vdd 0 vco_split
 xpsc ck ckb mc fp vdd 0 prescaler
 xswc fp nb2 nb1 nb0 na1 na0 mc fdiv vdd 0 swallow
 
@@ -95,7 +102,7 @@ xna0 s0 na0 vdd 0 swc_inv
 set wr_singlescale
 set wr_vecnames
 tran {step / 2:.3g} {stop:.6g} 0 {step:.3g} uic
-wrdata {name}.txt v(in) v(ck) v(ckb) v(xpsc.q1) v(fp) v(mc) v(fdiv) v(nb2) v(nb1) v(nb0) v(na1) v(na0)
+wrdata {name}.txt v(ring2) v(ck) v(ckb) v(xpsc.q1) v(fp) v(mc) v(fdiv) v(nb2) v(nb1) v(nb0) v(na1) v(na0)
 rusage all
 echo run_complete
 .endc

@@ -37,7 +37,8 @@ def deck(point, place, name, frequency, cycles, gap):
 * a unique solution
 vsup vdd 0 pwl(0 0 30p {{vdd}})
 
-* clocks through real drivers
+* The tolerance sweep sets the gap between CK and CKB, so the clocks come from sources through two inverters
+* instead of the ring and splitter. CK and CKB carry the prescaler alone, as in the top level.
 vck cks 0 {clocks.pwl(ck)}
 vckb ckbs 0 {clocks.pwl(ckb)}
 xck1 cks ck1 vdd 0 psc_inv

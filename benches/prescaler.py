@@ -33,7 +33,8 @@ vsup vdd 0 pwl(0 0 30p {{vdd}})
 vdut vddp 0 pwl(0 0 30p {{vdd}})
 vclk vddc 0 pwl(0 0 30p {{vdd}})
 
-* clocks through real drivers, the last stage on its own supply
+* Clocks through real drivers, the last stage on its own supply. Sources set the CK/CKB gap, and the prescaler is
+* the only load on CK and CKB, as in the top level.
 vck cks 0 {clocks.pwl(ck)}
 vckb ckbs 0 {clocks.pwl(ckb)}
 xck1 cks ck1 vdd 0 psc_inv

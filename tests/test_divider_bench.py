@@ -26,11 +26,11 @@ def test_offsets_are_set_before_the_transient(deck):
     assert "v(ck) v(ckb)" in deck
 
 
-def test_the_walk_reaches_splitter_drive_and_counter_devices():
+def test_the_walk_reaches_ring_splitter_and_counter_devices():
     paths = [*spicerun.netlist(), *(spicerun.ROOT / "blocks" / f"{block}.sp" for block in ("prescaler", "swallow"))]
     names = pfdcp_mismatch.devices(paths, divider.PARTS)
     assert len(names) == len(set(names))
-    for name in ("n.xdrv.n1", "n.xsplit.n1", "n.xpsc.xl1.n1", "n.xnb2.n2"):
+    for name in ("n.xring2.n1", "n.xring3.n7", "n.xsplit.n1", "n.xpsc.xl1.n1", "n.xnb2.n2"):
         assert name in names
     assert sum(name.startswith("n.xswc.") for name in names) > 50
 
