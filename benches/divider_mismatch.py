@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Divider bench with a threshold offset drawn for every divider, splitter and drive device."""
+"""Divider bench with a threshold offset drawn for every device of the ring stages, splitter and divider."""
 
 import argparse
 import concurrent.futures

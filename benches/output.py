@@ -4,12 +4,13 @@ import sys
 
 import numpy as np
 
+import clocks
 import edges
 import pulses
 import spicerun
 
 REF_PERIOD = 4e-9
-# the stand-in ring runs at 24 1/16 times REF, so each REF edge lands 1/16 of a CK period later than the last
+# the ring runs at 24 1/16 times REF, so each REF edge lands 1/16 of a CK period later than the last
 CK_PERIOD = REF_PERIOD / (24 + 1 / 16)
 EDGE = 30e-12
 LOGIC_DELAY = 60e-12
@@ -19,7 +20,6 @@ BYPASS_ON = (1 + 9 / 16) * REF_PERIOD
 BYPASS_PAIR = (3 + 1 / 8) * REF_PERIOD
 SETTLE = dict(ring=4.5 * CK_PERIOD, ref=1.5 * REF_PERIOD)
 RELEASE = dict(ring=3 * CK_PERIOD, ref=REF_PERIOD)
-PRESCALER_LOAD = 2e-15
 LINK_LOAD = 20e-15
 
 
@@ -168,7 +168,7 @@ def pwl(start, changes, stop, high="vdd"):
 
 
 def ring_changes(spans):
-    """Edges of the stand-in ring for each running span: whole periods, ending low after the stop."""
+    """Edges of RING3 for each running span: whole periods, ending low after the stop."""
     changes = []
     for start, stop in spans:
         count = int(np.ceil((stop - start) / CK_PERIOD))
@@ -187,11 +187,12 @@ def ref_changes(stop):
 
 
 def deck(point, place, plan, name):
+    ring, bias, code = clocks.ring_stages(point, place, 1 / CK_PERIOD, supply="VBENCH")
     start = dict(plan.start, ref=0, clock=0)
     changes = dict(plan.changes, ref=ref_changes(plan.stop), clock=ring_changes(plan.ring))
     sources = "\n".join(
         f"V{signal} {signal}_src 0 pwl({pwl(start[signal], changes.get(signal, []), plan.stop)})\n"
-        f"Xdrive_{signal} {signal}_src {'CK' if signal == 'clock' else signal + '_in'} VBENCH 0 bench_buffer"
+        f"Xdrive_{signal} {signal}_src {'RING3' if signal == 'clock' else signal + '_in'} VBENCH 0 bench_buffer"
         for signal in ("clock", "ref", "outen", "enr", "clr"))
     return f"""* output path: retime and outbuf into the link-driver load
 {spicerun.includes(point, place, blocks=("retime", "outbuf"))}
@@ -211,11 +212,17 @@ VBENCH VBENCH 0 {{vdd}}
 VDUT VDUT 0 {{vdd}}
 {sources}
 
-* blocks/vco.sp does not exist yet, so the bench clock through two inverters stands in for the ring, held low
-* while disabled; the capacitor stands for the prescaler's CK input
-Cck CK 0 {{{PRESCALER_LOAD:g}+cwire}}
-Xretime CK outen_in ENV clr_in VDUT 0 retime
-Xoutbuf CK ref_in ENV enr_in OUT VDUT 0 outbuf
+{ring}
+
+* OCK comes from RING1 through the tap, as in the vco block. The bench clock stands in for RING3, and the first
+* stage's EN is the inverse of CLR, so that RING1 goes high and OCK low when the ring stops. The second stage is
+* the load RING1 carries in the ring.
+Xringen clr_in ringen VBENCH 0 top_inv
+Xring1 RING3 ringen {bias} {code} RING1 VBENCH 0 vco_stage
+Xring2 RING1 VBENCH {bias} {code} RING2 VBENCH 0 vco_stage
+Xtap RING1 OCK VBENCH 0 vco_tap
+Xretime OCK outen_in ENV clr_in VDUT 0 retime
+Xoutbuf OCK ref_in ENV enr_in OUT VDUT 0 outbuf
 Cload OUT 0 {LINK_LOAD:g}
 
 * power-up with every flop holding a one
@@ -231,7 +238,7 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=9
 tran {plan.step:g} {plan.stop:g} 0 {plan.step:g}
-wrdata {name}.txt v(OUT) v(CK) v(ref_in) v(ENV) i(VDUT)
+wrdata {name}.txt v(OUT) v(OCK) v(ref_in) v(ENV) i(VDUT)
 echo run_complete
 .endc
 .end
@@ -275,7 +282,7 @@ def simulate(point, place, plan, name):
     table = spicerun.waves(place / f"{name}.txt", until=plan.stop)
     time = table["time"]
     level = point.vdd / 2
-    problems = check_lanes(plan, time, table["v(out)"], table["v(ck)"], table["v(ref_in)"], level)
+    problems = check_lanes(plan, time, table["v(out)"], table["v(ock)"], table["v(ref_in)"], level)
     if problems:
         raise spicerun.SimulationError(f"{name}: " + "; ".join(problems))
     width, start, high = pulses.shortest(time, table["v(out)"], level)
@@ -285,7 +292,7 @@ def simulate(point, place, plan, name):
 
 
 def power(plan, table, vdd):
-    time, current, ck = table["time"], table["i(vdut)"], table["v(ck)"]
+    time, current, ck = table["time"], table["i(vdut)"], table["v(ock)"]
     rises = edges.crossings(time, ck, vdd / 2, "rise")
     rises = rises[(rises >= plan.steady[0]) & (rises <= plan.steady[1])]
     if rises.size < 2:

@@ -20,7 +20,7 @@ xstage3 RING2 VDD PB NB T15 T14 T13 T12 T11 T10 T9 T8 T7 T6 T5 T4 T3 T2 T1 RING3
 xsplit RING2 CK CKB VDD VSS vco_split
 
 * The output path takes its clock from RING1 through a copy of the splitter's input inverter, so that CK and CKB
-* carry the prescaler alone and RING1 carries the load of RING2. OCK rests high while disabled.
+* carry the prescaler alone and RING1 carries the load of RING2. OCK rests low while disabled, as CK does.
 xtap RING1 OCK VDD VSS vco_tap
 
 .ends vco
