@@ -137,3 +137,7 @@ In the whole sign-off run of commit 84ed32b the model bench was stopped at its 2
 ## Jitter estimate refused one stage state at ff
 
 In the model bench at ff the jitter estimate stopped with a false stage operating point at one of its 24 held states (band 7, 0.3845 V), so the jitter row had no figure there. With ngspice's default ten gmin steps that state settled with internal device nodes near −1e5 V and 14 mA into the held output, and its noise came out 1e5 times that of its neighbours. The stage deck now takes 100 gmin steps, which finds the true point; the other 23 states give the same noise to five digits. The model bench at ff, rerun from its block measurements (`benches/model.py --corner ff --parameters`), then gives 8.7 ps.
+
+## Output path dead in bypass with OCK resting high
+
+With the output path clocked from RING1 through a copy of the splitter's input inverter and one driver, OCK rested high while the ring was disabled. The retime flop clears only its master, and its slave is open only while its clock is low, so ENV kept its power-up level: at tt it stayed at 0.70 V through the whole bypass run of the output bench, and the REF lane, inhibited by ENV, passed no pulse in three of its ten openings. Before the change CK rested low, which the retime flop and the output lanes were designed for. The tap now has a third inverter (4 pmos and 2 nmos fins between the 8/2 input copy and the 10/4 driver), so OCK rests low while the ring is disabled and RING1 carries the same input load as before. The output bench then gives 78.6 ps as its shortest output half-period at tt (`signoff sim ... output`, schematic, clocked from a ring stage through the tap).
