@@ -1,5 +1,6 @@
 """Detector and pump bench with a threshold offset drawn for every device."""
 
+import argparse
 import concurrent.futures
 import pathlib
 import sys
@@ -15,6 +16,15 @@ import spicerun
 SEEDS = tuple(range(1, 21))
 TOP = {"xpfd": "pfd", "xcp": "cp", "xlpf": "lpf", "xbias": "bias"}
 WORKERS = 2
+
+# device groups whose offsets a rerun can leave out, by the start of their ngspice names
+GROUPS = {
+    "detector": ("n.xpfd.",),
+    "amplifier": ("n.xcp.xslice", "n.xcp.xamp."),
+    "pump": ("n.xcp.",),
+    "filter": ("n.xlpf.",),
+    "bias": ("n.xbias.",),
+}
 
 
 def subcircuits(paths):
@@ -57,16 +67,30 @@ def devices(paths, top):
     return names
 
 
-def offsets(names, seed, sigma):
+def group(name):
+    """The group of one device name. The amplifier sits inside the pump block, so it is matched first."""
+    for label in ("amplifier", *(label for label in GROUPS if label != "amplifier")):
+        if name.startswith(GROUPS[label]):
+            return label
+    raise spicerun.SimulationError(f"device {name} belongs to no group")
+
+
+def offsets(names, seed, sigma, removed=()):
     """alter lines that give each device a threshold offset from a Gaussian of the seed. Each top-level block
-    draws from its own stream, so that a change of one block leaves the offsets of the others as they were."""
+    draws from its own stream, so that a change of one block leaves the offsets of the others as they were.
+    Devices of the removed groups are drawn as usual and then left at zero, so every other device keeps its
+    offset."""
+    unknown = set(removed) - set(GROUPS)
+    if unknown:
+        raise spicerun.SimulationError(f"no device group {', '.join(sorted(unknown))}")
     blocks = {}
     for name in names:
         blocks.setdefault(name.split(".")[1], []).append(name)
     lines = []
     for block, members in blocks.items():
         draw = np.random.default_rng([seed, zlib.crc32(block.encode())]).normal(0.0, sigma, len(members))
-        lines += [f"alter @{name}[delvtrand] = {value:.6e}" for name, value in zip(members, draw)]
+        lines += [f"alter @{name}[delvtrand] = {value:.6e}" for name, value in zip(members, draw)
+                  if not removed or group(name) not in removed]
     return lines
 
 
@@ -77,14 +101,16 @@ def worst(figures, key):
     return max(figures.items(), key=lambda item: key(item[1]))
 
 
-def run_seed(point, place, names, seed, sigma, presets):
-    """Zero-charge offset and ripple of one seed at every VCTRL point, each settled from the matched circuit's
-    node voltages there. Every point is tried before a failure is raised."""
-    folder = place / f"seed{seed}"
+def run_seed(point, place, names, seed, sigma, presets, removed=()):
+    """Zero-charge offset and ripple of one seed at every preset VCTRL point, each settled from the matched
+    circuit's node voltages there. Every point is tried before a failure is raised."""
+    folder = place / "_".join([f"seed{seed}", *(f"no{label}" for label in removed)])
     folder.mkdir(exist_ok=True)
-    control = offsets(names, seed, sigma)
+    control = offsets(names, seed, sigma, removed)
     found, errors = {}, []
     for label, vctrl in pfdcp.points(point.vdd).items():
+        if label not in presets:
+            continue
         try:
             settled = pfdcp.start_up(point, folder, vctrl, label, presets[label], control)
             result = pfdcp.static_point(point, folder, vctrl, label, settled, control)
@@ -97,25 +123,63 @@ def run_seed(point, place, names, seed, sigma, presets):
     return found
 
 
+def split(point, place, names, seeds, sigma, labels, chosen, args):
+    """Zero-charge offset of each seed as drawn and with each named group's offsets left out, as notes."""
+    variants = [(), *((label,) for label in args.split)]
+    for removed in variants[1:]:
+        kept = sum(group(name) not in removed for name in names)
+        print(f"note: without {removed[0]}: {kept} of {len(names)} devices keep their offsets", file=sys.stderr)
+    with concurrent.futures.ProcessPoolExecutor(args.workers) as pool:
+        starts = {label: pool.submit(pfdcp.start_up, point, place, labels[label], label) for label in chosen}
+        presets = {label: job.result() for label, job in starts.items()}
+        jobs = {(seed, removed): pool.submit(run_seed, point, place, names, seed, sigma, presets, removed)
+                for seed in seeds for removed in variants}
+        results = {key: job.result() for key, job in jobs.items()}
+    for (seed, removed), found in results.items():
+        for (_, label), (zero, _) in sorted(found.items()):
+            case = f"without {removed[0]}" if removed else "as drawn"
+            print(f"note: seed {seed} {label} {case}: zero at {zero * 1e12:.2f} ps", file=sys.stderr)
+
+
 def main():
-    point = spicerun.corner()
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--corner", help="named corner when run by hand (default: SIGNOFF_* or tt)")
+    parser.add_argument("--workers", type=int, default=WORKERS, help="ngspice runs at once")
+    parser.add_argument("--seeds", type=int, nargs="+", default=SEEDS, help="seeds to run")
+    parser.add_argument("--points", nargs="+", help="VCTRL points to run, by label")
+    parser.add_argument("--split", nargs="+", choices=sorted(GROUPS),
+                        help="run each seed as drawn and once more with each named group left without offsets, "
+                             "and print notes only")
+    parser.add_argument("--out", help="run folder when run by hand")
+    args = parser.parse_args()
+    point = spicerun.corner(args.corner)
     place = spicerun.folder("pfdcp_mismatch", point)
+    if args.out:
+        place = spicerun.ROOT / args.out
+        place.mkdir(parents=True, exist_ok=True)
+    labels = pfdcp.points(point.vdd)
+    chosen = args.points or list(labels)
+    if set(chosen) - set(labels):
+        raise spicerun.SimulationError(f"no VCTRL point {', '.join(sorted(set(chosen) - set(labels)))}")
+    seeds = tuple(args.seeds)
     if "sigma_vt" not in point.params:
         raise spicerun.SimulationError("the corner gives no sigma_vt")
     sigma = point.params["sigma_vt"]
     paths = [*spicerun.netlist(), *(spicerun.ROOT / "blocks" / f"{block}.sp" for block in TOP.values())]
     names = devices(paths, TOP)
     print(f"note: {len(names)} devices drawn with sigma {sigma * 1000:g} mV", file=sys.stderr)
+    if args.split:
+        split(point, place, names, seeds, sigma, labels, chosen, args)
+        return
 
     # each seed works in its own folder, the ring gain and the start-up runs in the bench's
-    with concurrent.futures.ProcessPoolExecutor(WORKERS) as pool:
+    with concurrent.futures.ProcessPoolExecutor(args.workers) as pool:
         gain = pool.submit(pfdcp.ring_gain, point, place)
-        starts = {label: pool.submit(pfdcp.start_up, point, place, vctrl, label)
-                  for label, vctrl in pfdcp.points(point.vdd).items()}
+        starts = {label: pool.submit(pfdcp.start_up, point, place, labels[label], label) for label in chosen}
         presets = {label: job.result() for label, job in starts.items()}
-        jobs = [pool.submit(run_seed, point, place, names, seed, sigma, presets) for seed in SEEDS]
+        jobs = [pool.submit(run_seed, point, place, names, seed, sigma, presets) for seed in seeds]
         found, failed = {}, []
-        for seed, job in zip(SEEDS, jobs):
+        for seed, job in zip(seeds, jobs):
             try:
                 found.update(job.result())
             except (spicerun.SimulationError, edges.MeasureError) as error:
@@ -127,7 +191,7 @@ def main():
         kvco = gain.result()
 
     if failed:
-        raise spicerun.SimulationError(f"{len(failed)} of {len(SEEDS)} seeds failed: {', '.join(map(str, failed))}")
+        raise spicerun.SimulationError(f"{len(failed)} of {len(seeds)} seeds failed: {', '.join(map(str, failed))}")
     figures = {key: (zero, pumpmeasure.spur_dbc(ripple, kvco, 1 / pfdcp.REF_PERIOD))
                for key, (zero, ripple) in found.items()}
     (seed, label), (zero, _) = worst(figures, lambda figure: abs(figure[0]))
@@ -136,7 +200,7 @@ def main():
     (seed, label), (_, spur) = worst(figures, lambda figure: figure[1])
     print(f"note: worst spur at seed {seed} {label}", file=sys.stderr)
     spicerun.figure("spur_dbc", spur)
-    spicerun.figure("seeds", len(SEEDS))
+    spicerun.figure("seeds", len(seeds))
     spicerun.figure("sigma_mv", sigma * 1000)
 
 

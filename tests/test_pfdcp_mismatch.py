@@ -92,3 +92,25 @@ def test_a_block_keeps_its_offsets_when_another_block_changes():
     before, after = pfdcp_mismatch.offsets(first, 5, 0.015), pfdcp_mismatch.offsets(second, 5, 0.015)
     assert before[-3:] == after[-3:]
     assert before[:5] == after[:5]
+
+
+def test_removed_group_keeps_every_other_offset():
+    names = ["n.xcp.xslice1.n1", "n.xcp.xamp.n4", "n.xcp.xfix1.n2", "n.xcp.xsteer.n31", "n.xpfd.xup.n5"]
+    drawn = pfdcp_mismatch.offsets(names, 14, 0.015)
+    assert pfdcp_mismatch.offsets(names, 14, 0.015, ("amplifier",)) == drawn[2:]
+    assert pfdcp_mismatch.offsets(names, 14, 0.015, ("pump",)) == drawn[:2] + drawn[4:]
+    assert pfdcp_mismatch.offsets(names, 14, 0.015, ("pump", "amplifier")) == drawn[4:]
+
+
+def test_groups_of_device_names():
+    assert pfdcp_mismatch.group("n.xcp.xslice8.n3") == "amplifier"
+    assert pfdcp_mismatch.group("n.xcp.xamp.n5") == "amplifier"
+    assert pfdcp_mismatch.group("n.xcp.xbias12.n2") == "pump"
+    assert pfdcp_mismatch.group("n.xlpf.xhi.n1") == "filter"
+    with pytest.raises(spicerun.SimulationError):
+        pfdcp_mismatch.group("n.xvco.n1")
+
+
+def test_unknown_group_fails():
+    with pytest.raises(spicerun.SimulationError):
+        pfdcp_mismatch.offsets(["n.xcp.xamp.n4"], 1, 0.015, ("amp",))
