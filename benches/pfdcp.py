@@ -5,6 +5,7 @@ import sys
 import numpy as np
 
 import edges
+import pulses
 import pumpmeasure
 import spicerun
 
@@ -18,6 +19,8 @@ PRESET_WAIT = 1e-9
 STATE_SPAN = 100e-12
 LEAD = 0.5e-9
 TRIM = 16
+DN_FIRST_TRIM = 31
+DN_FIRST_LEADS = (0.5e-9, 1e-9, 1.5e-9, 2e-9)
 WINDOW = (0.32, 0.68)
 GUARD = 0.02
 SWEEP = (-16e-12, 16e-12)
@@ -80,20 +83,20 @@ def clock_source(name, node, rises, width, vdd):
     return f"v{name} {node}_in 0 {pwl(times, levels)}\nx{name} {node}_in {node} VDDB 0 bench_driver"
 
 
-def analog_lines():
+def analog_lines(code=TRIM):
     """Bias, pump and filter of the pump transient, with an ammeter between pump and filter."""
-    trim = " ".join("VDD" if (TRIM >> bit) & 1 else "0" for bit in (4, 3, 2, 1, 0))
+    trim = " ".join("VDD" if (code >> bit) & 1 else "0" for bit in (4, 3, 2, 1, 0))
     return [BIAS, f"xcp UP UPB DN DNB HOLDUP HOLDDN 0 {trim} NBIAS PUMP VDD 0 cp", "vmeter PUMP VCTRL 0",
             "xlpf VCTRL VZ 0 0 0 HOLDUP HOLDDN NBIAS VDD 0 lpf"]
 
 
-def pump_circuit(point, place, rises, offsets):
+def pump_circuit(point, place, rises, offsets, code=TRIM):
     """Bench drivers, detector, pump, filter and bias, REF rising at each of rises and FB offsets later."""
     vdd = point.vdd
     return [spicerun.includes(point, place, ["pfd", "cp", "lpf", "bias"]), DRIVER, LOAD, OPTIONS,
             clock_source("ref", "REF", rises, REF_PERIOD / 2, vdd),
             clock_source("fb", "FB", rises + np.asarray(offsets), FB_WIDTH, vdd),
-            "xpfd REF FB UP UPB DN DNB WIDE 0 VDD 0 pfd", "xwide WIDE WIDEB VDD 0 bench_load", *analog_lines()]
+            "xpfd REF FB UP UPB DN DNB WIDE 0 VDD 0 pfd", "xwide WIDE WIDEB VDD 0 bench_load", *analog_lines(code)]
 
 
 def preset_lines(vctrl, preset):
@@ -103,7 +106,7 @@ def preset_lines(vctrl, preset):
     return [f".ic v({node})={value:.6f}" for node, value in held.items()]
 
 
-def start_up_deck(point, place, vctrl, preset=None, control=(), max_step=SWEEP_STEP):
+def start_up_deck(point, place, vctrl, preset=None, control=(), max_step=SWEEP_STEP, code=TRIM):
     """The pump circuit with both clocks low, from power-up or from the preset node voltages, every node voltage
     written near the end."""
     if preset is None:
@@ -112,21 +115,22 @@ def start_up_deck(point, place, vctrl, preset=None, control=(), max_step=SWEEP_S
     else:
         stop, start, uic = SETTLE, [STEADY_SUPPLIES, *preset_lines(vctrl, preset)], ""
     lines = [f"* pfdcp start-up at {point.name}, VCTRL preset to {vctrl:.4f} V",
-             *pump_circuit(point, place, np.zeros(0), np.zeros(0)), *start,
+             *pump_circuit(point, place, np.zeros(0), np.zeros(0), code), *start,
              ".control", *control, "set wr_singlescale", "set wr_vecnames",
              f"tran 1p {stop:.6e} {stop - STATE_SPAN:.6e} {max_step:g}{uic}", "wrdata state.txt all",
              "echo run_complete", ".endc", ".end"]
     return "\n".join(lines), np.zeros(0), stop
 
 
-def pump_deck(point, place, offsets, vctrl, preset, control=(), max_step=MAX_STEP):
+def pump_deck(point, place, offsets, vctrl, preset, control=(), max_step=MAX_STEP, code=TRIM):
     """Detector, pump and filter from the preset node voltages, one reference period for each feedback offset.
     Lines in control run before the transient."""
     rises = PRESET_WAIT + REF_PERIOD * np.arange(len(offsets))
     stop = rises[-1] + REF_PERIOD - LEAD + 10e-12
-    lines = [f"* pfdcp at {point.name}, VCTRL preset to {vctrl:.4f} V", *pump_circuit(point, place, rises, offsets),
-             STEADY_SUPPLIES, *preset_lines(vctrl, preset)]
-    saved = "v(REF) v(FB) v(UP) v(DN) v(VCTRL) v(NBIAS) v(xcp.DMP) i(vmeter) i(vdd)"
+    lines = [f"* pfdcp at {point.name}, VCTRL preset to {vctrl:.4f} V",
+             *pump_circuit(point, place, rises, offsets, code), STEADY_SUPPLIES, *preset_lines(vctrl, preset)]
+    saved = ("v(REF) v(FB) v(UP) v(DN) v(VCTRL) v(NBIAS) v(xcp.DMP) v(xcp.xsteer.GUV) v(xcp.xsteer.GDV) i(vmeter) "
+             "i(vdd)")
     lines += [".control", *control, "set wr_singlescale", "set wr_vecnames", f"save {saved}",
               f"tran 1p {stop:.6e} 0 {max_step:g}", f"wrdata waves.txt {saved}", "echo run_complete",
               ".endc", ".end"]
@@ -148,7 +152,7 @@ def transient(deck, folder, first_step=MAX_STEP):
             print(f"note: {folder.name}: step lost at {max_step:g} s, run again at {RETRY_STEP:g} s", file=sys.stderr)
 
 
-def start_up(point, place, vctrl, label, preset=None, control=()):
+def start_up(point, place, vctrl, label, preset=None, control=(), code=TRIM):
     """Every node voltage of the pump circuit with the clocks low, by node name: once the bias has started from
     power-up, or once the circuit has settled from the preset. A slow dump amplifier at low bias can need
     more than one settling run, each from the end of the last. Device-internal nodes and branch currents are
@@ -156,7 +160,7 @@ def start_up(point, place, vctrl, label, preset=None, control=()):
     folder = place / (f"start_{label}" if preset is None else f"settle_{label}")
     folder.mkdir(exist_ok=True)
     for attempt in range(1 if preset is None else SETTLE_ROUNDS):
-        _, stop = transient(lambda step: start_up_deck(point, folder, vctrl, preset, control, step), folder,
+        _, stop = transient(lambda step: start_up_deck(point, folder, vctrl, preset, control, step, code), folder,
                             SWEEP_STEP)
         table = spicerun.waves(folder / "state.txt", until=stop)
         for node in ("nbias", "xcp.dmp", "vctrl", "holdup", "holddn"):
@@ -178,12 +182,12 @@ def start_up(point, place, vctrl, label, preset=None, control=()):
     return preset
 
 
-def run_offsets(point, place, name, offsets, vctrl, preset, control=(), first_step=MAX_STEP):
+def run_offsets(point, place, name, offsets, vctrl, preset, control=(), first_step=MAX_STEP, code=TRIM):
     """One transient: per period the measured REF-to-FB offset and the charge into the filter, and the waves."""
     folder = place / name
     folder.mkdir(exist_ok=True)
-    rises, stop = transient(lambda step: pump_deck(point, folder, offsets, vctrl, preset, control, step), folder,
-                            first_step)
+    rises, stop = transient(lambda step: pump_deck(point, folder, offsets, vctrl, preset, control, step, code),
+                            folder, first_step)
     table = spicerun.waves(folder / "waves.txt", until=stop)
     time = table["time"]
     ref = edges.crossings(time, table["v(ref)"], point.vdd / 2)
@@ -221,7 +225,44 @@ def static_point(point, place, vctrl, label, preset, control=()):
     if up.size != 1 or dn.size != 1:
         raise spicerun.SimulationError(f"{label}: {up.size} UP and {dn.size} DN pulses in the last period")
     power = -np.trapezoid(table["i(vdd)"][inside], time[inside]) / (stop - start) * point.vdd
-    return dict(zero=zero, ripple=ripple, up=up[0], dn=dn[0], power=power)
+    return dict(zero=zero, ripple=ripple, up=up[0], dn=dn[0], power=power,
+                switch_on=switch_delays(point, time[inside], {name: table[name][inside] for name in table}))
+
+
+def switch_delays(point, time, table):
+    """Delay from UP and DN rising to the gates of their VCTRL switches crossing half the supply, the longer of
+    the two."""
+    half = point.vdd / 2
+    delays = []
+    for pulse, gate, edge in (("v(up)", "v(xcp.xsteer.guv)", "fall"), ("v(dn)", "v(xcp.xsteer.gdv)", "rise")):
+        delays.append(pulses.follow(edges.crossings(time, table[pulse], half, "rise"),
+                                    edges.crossings(time, table[gate], half, edge)).max())
+    return float(max(delays))
+
+
+def dn_first(point, place):
+    """DMP minus VCTRL as UP's current moves back onto VCTRL, with DN leading by each of DN_FIRST_LEADS at
+    VLO + 20 mV and the largest pump current. Until UP rises, the dump amplifier sinks the whole UP current."""
+    vctrl = points(point.vdd)["vlo+20mV"]
+    preset = start_up(point, place, vctrl, "dn_first", code=DN_FIRST_TRIM)
+    folder = place / "dn_first"
+    folder.mkdir(exist_ok=True)
+    offsets = -np.asarray(DN_FIRST_LEADS)
+    _, stop = transient(lambda step: pump_deck(point, folder, offsets, vctrl, preset, (), step, DN_FIRST_TRIM),
+                        folder)
+    table = spicerun.waves(folder / "waves.txt", until=stop)
+    time, half = table["time"], point.vdd / 2
+    up = edges.crossings(time, table["v(up)"], half, "rise")
+    dn = edges.crossings(time, table["v(dn)"], half, "rise")
+    if up.size != offsets.size or dn.size != offsets.size:
+        raise spicerun.SimulationError(f"dn_first: {up.size} UP and {dn.size} DN pulses for {offsets.size} periods")
+    leads = pulses.follow(dn, up)
+    if np.any(np.abs(leads - DN_FIRST_LEADS) > 0.1e-9):
+        raise spicerun.SimulationError("dn_first: DN does not lead UP by the set times")
+    errors = pumpmeasure.error_at(time, table["v(xcp.dmp)"], table["v(vctrl)"], up)
+    for lead, error in zip(DN_FIRST_LEADS, errors):
+        print(f"note: DN first by {lead * 1e9:g} ns: DMP - VCTRL {error * 1e3:+.2f} mV as UP rises", file=sys.stderr)
+    return pumpmeasure.worst_magnitude(errors)
 
 
 def trim_deck(point, place):
@@ -323,11 +364,12 @@ def wide_flags(point, place, name, offsets):
 
 def wide_window(point, place):
     """Shortest UP pulse that sets WIDE, midway between the longest that does not and it, from a coarse and a
-    fine sweep of the feedback lag."""
-    _, first = wide_flags(point, place, "wide_coarse", WIDE_COARSE)
+    fine sweep of the feedback lag, and the reset on-time from the coarse lags that leave WIDE clear."""
+    widths, first = wide_flags(point, place, "wide_coarse", WIDE_COARSE)
+    on_time = pumpmeasure.reset_on_time(WIDE_COARSE[:first], widths[:first])
     fine = np.linspace(WIDE_COARSE[first - 1], WIDE_COARSE[first], WIDE_FINE + 2)
     widths, first = wide_flags(point, place, "wide_fine", fine)
-    return (widths[first - 1] + widths[first]) / 2
+    return (widths[first - 1] + widths[first]) / 2, on_time
 
 
 def ring_frequency(point, place, band, vctrl):
@@ -395,7 +437,11 @@ def main():
               f"UP {found['up'] * 1e12:.1f} ps, DN {found['dn'] * 1e12:.1f} ps", file=sys.stderr)
 
     icp, step, droop = trim_figures(point, place)
-    window = wide_window(point, place)
+    window, on_time = wide_window(point, place)
+    switch_on = max(r["switch_on"] for r in results)
+    print(f"note: reset on-time {on_time * 1e12:.1f} ps, VCTRL switches on {switch_on * 1e12:.1f} ps after UP or DN",
+          file=sys.stderr)
+    dmp_error = dn_first(point, place)
 
     spicerun.figure("static_phase_ps", abs(pumpmeasure.worst_magnitude([r["zero"] for r in results])) * 1e12)
     spicerun.figure("spur_dbc", max(pumpmeasure.spur_dbc(r["ripple"], kvco, 1 / REF_PERIOD) for r in results))
@@ -405,6 +451,9 @@ def main():
     spicerun.figure("trim_step_pct", step)
     spicerun.figure("window_droop_pct", droop)
     spicerun.figure("wide_window_ps", window * 1e12)
+    spicerun.figure("reset_on_ps", on_time * 1e12)
+    spicerun.figure("dead_zone_margin_ps", (on_time - switch_on) * 1e12)
+    spicerun.figure("dn_first_dmp_mv", abs(dmp_error) * 1e3)
 
 
 if __name__ == "__main__":

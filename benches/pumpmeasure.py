@@ -105,3 +105,29 @@ def worst_magnitude(values):
     if values.size == 0 or not np.all(np.isfinite(values)):
         raise MeasureError("worst of nothing or of a value that is not finite")
     return float(values[np.argmax(np.abs(values))])
+
+
+def reset_on_time(lags, widths, spread=3e-12):
+    """Time both flops stay set, from UP widths at feedback lags below the WIDE threshold. REF and FB pass through
+    equal drivers, so each UP width is its lag plus the on-time, and the excesses must agree within spread."""
+    lags, widths = np.asarray(lags, dtype=float), np.asarray(widths, dtype=float)
+    if lags.ndim != 1 or lags.size == 0 or lags.shape != widths.shape:
+        raise MeasureError("on-time needs one UP width for each lag")
+    if not (np.all(np.isfinite(lags)) and np.all(np.isfinite(widths))):
+        raise MeasureError("a lag or UP width is not finite")
+    excess = widths - lags
+    if np.median(excess) <= 0:
+        raise MeasureError("UP pulses are shorter than their lags: REF and FB are swapped")
+    if np.ptp(excess) > spread:
+        raise MeasureError(f"UP widths exceed their lags by {1e12 * excess.min():.1f} to {1e12 * excess.max():.1f} ps")
+    return float(np.median(excess))
+
+
+def error_at(time, value, reference, moments):
+    """value minus reference at each of moments, interpolated."""
+    time, value = _checked(time, value)
+    _, reference = _checked(time, reference)
+    moments = np.asarray(moments, dtype=float)
+    if moments.size == 0 or moments.min() < time[0] or moments.max() > time[-1]:
+        raise MeasureError("a moment lies outside the waveform")
+    return np.interp(moments, time, value) - np.interp(moments, time, reference)

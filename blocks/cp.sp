@@ -72,5 +72,21 @@ xslice5 VCTRL DMP TN TP AN X F1 F2 VDD VSS cp_ampslice
 xslice6 VCTRL DMP TN TP AN X F1 F2 VDD VSS cp_ampslice
 xslice7 VCTRL DMP TN TP AN X F1 F2 VDD VSS cp_ampslice
 xslice8 VCTRL DMP TN TP AN X F1 F2 VDD VSS cp_ampslice
+xslice9 VCTRL DMP TN TP AN X F1 F2 VDD VSS cp_ampslice
+xslice10 VCTRL DMP TN TP AN X F1 F2 VDD VSS cp_ampslice
+xslice11 VCTRL DMP TN TP AN X F1 F2 VDD VSS cp_ampslice
+xslice12 VCTRL DMP TN TP AN X F1 F2 VDD VSS cp_ampslice
+xslice13 VCTRL DMP TN TP AN X F1 F2 VDD VSS cp_ampslice
+xslice14 VCTRL DMP TN TP AN X F1 F2 VDD VSS cp_ampslice
+xslice15 VCTRL DMP TN TP AN X F1 F2 VDD VSS cp_ampslice
+xslice16 VCTRL DMP TN TP AN X F1 F2 VDD VSS cp_ampslice
+xslice17 VCTRL DMP TN TP AN X F1 F2 VDD VSS cp_ampslice
+xslice18 VCTRL DMP TN TP AN X F1 F2 VDD VSS cp_ampslice
+xslice19 VCTRL DMP TN TP AN X F1 F2 VDD VSS cp_ampslice
+xslice20 VCTRL DMP TN TP AN X F1 F2 VDD VSS cp_ampslice
+xslice21 VCTRL DMP TN TP AN X F1 F2 VDD VSS cp_ampslice
+xslice22 VCTRL DMP TN TP AN X F1 F2 VDD VSS cp_ampslice
+xslice23 VCTRL DMP TN TP AN X F1 F2 VDD VSS cp_ampslice
+xslice24 VCTRL DMP TN TP AN X F1 F2 VDD VSS cp_ampslice
 xamp X DMP TN TP NBIAS PB VDD VSS cp_amp
 .ends cp

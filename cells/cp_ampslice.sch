@@ -14,7 +14,7 @@ C {devices/iopin.sym} -500 40 0 0 {name=p7 lab=F1}
 C {devices/iopin.sym} -500 80 0 0 {name=p8 lab=F2}
 C {devices/iopin.sym} -500 120 0 0 {name=p9 lab=VDD}
 C {devices/iopin.sym} -500 160 0 0 {name=p10 lab=VSS}
-T {one of eight equal slices of the dump amplifier input stage} -500 -380 0 0 0.25 0.25 {}
+T {one of 24 equal slices of the dump amplifier input stage} -500 -380 0 0 0.25 0.25 {}
 T {each slice carries its own offsets, so the amplifier offset falls as the slices add} -500 -350 0 0 0.25 0.25 {}
 C {devices/nfet.sym} 0 0 0 0 {name=N1 model=nmos_slvt l=40n nfin=1}
 C {devices/lab_pin.sym} 20 -30 0 1 {name=l1 lab=AN}

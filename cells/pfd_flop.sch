@@ -8,8 +8,9 @@ C {devices/ipin.sym} -500 -200 0 0 {name=p1 lab=CK}
 C {devices/ipin.sym} -500 -160 0 0 {name=p2 lab=RST}
 C {devices/opin.sym} -500 -120 0 0 {name=p3 lab=Q}
 C {devices/opin.sym} -500 -80 0 0 {name=p4 lab=QB}
-C {devices/iopin.sym} -500 -40 0 0 {name=p5 lab=VDD}
-C {devices/iopin.sym} -500 0 0 0 {name=p6 lab=VSS}
+C {devices/opin.sym} -500 -40 0 0 {name=p7 lab=DYN}
+C {devices/iopin.sym} -500 0 0 0 {name=p5 lab=VDD}
+C {devices/iopin.sym} -500 40 0 0 {name=p6 lab=VSS}
 C {devices/pfet.sym} 0 0 0 0 {name=N1 model=pmos_rvt l=20n nfin=2}
 C {devices/lab_pin.sym} 20 30 0 1 {name=l1 lab=PS}
 C {devices/lab_pin.sym} -20 0 0 0 {name=l2 lab=RST}

@@ -4,32 +4,32 @@ K {}
 V {}
 S {}
 E {}
-C {devices/ipin.sym} -500 -200 0 0 {name=p1 lab=UPB}
-C {devices/ipin.sym} -500 -160 0 0 {name=p2 lab=DNB}
+C {devices/ipin.sym} -500 -200 0 0 {name=p1 lab=SETU}
+C {devices/ipin.sym} -500 -160 0 0 {name=p2 lab=SETD}
 C {devices/opin.sym} -500 -120 0 0 {name=p3 lab=RST}
 C {devices/iopin.sym} -500 -80 0 0 {name=p4 lab=VDD}
 C {devices/iopin.sym} -500 -40 0 0 {name=p5 lab=VSS}
-C {devices/pfet.sym} 0 0 0 0 {name=N1 model=pmos_rvt l=20n nfin=3}
+C {devices/pfet.sym} 0 0 0 0 {name=N1 model=pmos_rvt l=20n nfin=6}
 C {devices/lab_pin.sym} 20 30 0 1 {name=l1 lab=PS}
-C {devices/lab_pin.sym} -20 0 0 0 {name=l2 lab=UPB}
+C {devices/lab_pin.sym} -20 0 0 0 {name=l2 lab=SETU}
 C {devices/lab_pin.sym} 20 -30 0 1 {name=l3 lab=VDD}
 C {devices/lab_pin.sym} 20 0 0 1 {name=l4 lab=VDD}
-T {series pmos of the nor, three fins drive both flops} -60 45 0 0 0.18 0.18 {}
-C {devices/pfet.sym} 320 0 0 0 {name=N2 model=pmos_rvt l=20n nfin=3}
+T {series pmos of the nor, six fins drive both flops} -60 45 0 0 0.18 0.18 {}
+C {devices/pfet.sym} 320 0 0 0 {name=N2 model=pmos_rvt l=20n nfin=6}
 C {devices/lab_pin.sym} 340 30 0 1 {name=l5 lab=RST}
-C {devices/lab_pin.sym} 300 0 0 0 {name=l6 lab=DNB}
+C {devices/lab_pin.sym} 300 0 0 0 {name=l6 lab=SETD}
 C {devices/lab_pin.sym} 340 -30 0 1 {name=l7 lab=PS}
 C {devices/lab_pin.sym} 340 0 0 1 {name=l8 lab=VDD}
-T {series pmos of the nor, three fins drive both flops} 260 45 0 0 0.18 0.18 {}
+T {series pmos of the nor, six fins drive both flops} 260 45 0 0 0.18 0.18 {}
 C {devices/nfet.sym} 640 0 0 0 {name=N3 model=nmos_rvt l=20n nfin=2}
 C {devices/lab_pin.sym} 660 -30 0 1 {name=l9 lab=RST}
-C {devices/lab_pin.sym} 620 0 0 0 {name=l10 lab=UPB}
+C {devices/lab_pin.sym} 620 0 0 0 {name=l10 lab=SETU}
 C {devices/lab_pin.sym} 660 30 0 1 {name=l11 lab=VSS}
 C {devices/lab_pin.sym} 660 0 0 1 {name=l12 lab=VSS}
 T {two fins end the reset} 580 45 0 0 0.18 0.18 {}
 C {devices/nfet.sym} 960 0 0 0 {name=N4 model=nmos_rvt l=20n nfin=2}
 C {devices/lab_pin.sym} 980 -30 0 1 {name=l13 lab=RST}
-C {devices/lab_pin.sym} 940 0 0 0 {name=l14 lab=DNB}
+C {devices/lab_pin.sym} 940 0 0 0 {name=l14 lab=SETD}
 C {devices/lab_pin.sym} 980 30 0 1 {name=l15 lab=VSS}
 C {devices/lab_pin.sym} 980 0 0 1 {name=l16 lab=VSS}
 T {two fins end the reset} 900 45 0 0 0.18 0.18 {}

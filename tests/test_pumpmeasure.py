@@ -135,3 +135,47 @@ def test_secant_zero_reaches_past_the_points():
         pumpmeasure.secant_zero(offsets, [0.1e-15, float("nan"), 0.2e-15])
     with pytest.raises(MeasureError):
         pumpmeasure.secant_zero([1e-12], [0.1e-15])
+
+
+def test_on_time_of_known_widths():
+    lags = np.array([100e-12, 140e-12, 180e-12, 220e-12])
+    assert pumpmeasure.reset_on_time(lags, lags + 27.4e-12) == pytest.approx(27.4e-12)
+    assert pumpmeasure.reset_on_time(lags[::-1], lags[::-1] + 46.6e-12) == pytest.approx(46.6e-12)
+
+
+def test_on_time_refuses_swapped_or_scattered_widths():
+    lags = np.array([100e-12, 140e-12, 180e-12])
+    with pytest.raises(MeasureError):
+        pumpmeasure.reset_on_time(lags, lags - 30e-12)
+    with pytest.raises(MeasureError):
+        pumpmeasure.reset_on_time(lags, lags + np.array([20e-12, 30e-12, 40e-12]))
+
+
+@pytest.mark.parametrize("lags, widths", [([], []), ([100e-12], [130e-12, 140e-12]), ([100e-12], [np.nan])])
+def test_on_time_refuses_garbled_input(lags, widths):
+    with pytest.raises(MeasureError):
+        pumpmeasure.reset_on_time(lags, widths)
+
+
+def test_error_at_known_moments_keeps_its_sign():
+    time = np.linspace(0.0, 4e-9, 401)
+    vctrl = np.full_like(time, 0.25)
+    dmp = 0.25 + 0.01 * time / 4e-9
+    found = pumpmeasure.error_at(time, dmp, vctrl, [1e-9, 3e-9])
+    assert found == pytest.approx([2.5e-3, 7.5e-3])
+    assert pumpmeasure.error_at(time, vctrl, dmp, [1e-9])[0] == pytest.approx(-2.5e-3)
+    assert pumpmeasure.worst_magnitude(pumpmeasure.error_at(time, 2 * vctrl - dmp, vctrl, [1e-9, 3e-9])) \
+        == pytest.approx(-7.5e-3)
+
+
+@pytest.mark.parametrize("moments", [[], [5e-9], [-1e-9]])
+def test_error_outside_the_record_fails(moments):
+    time = np.linspace(0.0, 4e-9, 401)
+    with pytest.raises(MeasureError):
+        pumpmeasure.error_at(time, np.zeros_like(time), np.zeros_like(time), moments)
+
+
+def test_error_of_garbled_waves_fails():
+    time = np.linspace(0.0, 4e-9, 401)
+    with pytest.raises(MeasureError):
+        pumpmeasure.error_at(time, np.zeros(10), np.zeros_like(time), [1e-9])
