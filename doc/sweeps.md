@@ -4,12 +4,13 @@ These sweeps are too long for CI and are run with `make sweeps`. Each result nam
 
 ## Divider mismatch
 
-The divider bench at 3.6 and 6.6 GHz, N written through 16 to 24 at each terminal count, with a threshold offset drawn for each of the 297 devices of the drive inverter, splitter, prescaler, swallow counters and their loads, seeds 1 to 20. One seed at one frequency takes 72 to 245 s on one core here, 88 core-minutes a corner in all.
+The divider bench at 3.6 and 6.6 GHz, N written through 16 to 24 at each terminal count, with a threshold offset drawn for each of the 341 devices of the two ring stages, splitter, prescaler, swallow counters and their loads, seeds 1 to 20. The splitter is driven from a ring stage as in the divider bench, and CK and CKB carry the prescaler alone. One seed at one frequency takes 67 to 142 s on one core here, about 67 core-minutes a corner, and the sweep runs on three workers.
 
 | Corner | Miscounted cases | Seeds | Sigma | Worst CK/CKB overlap | Run |
 |---|---|---|---|---|---|
-| tt | 0 | 20 | 15 mV | 1.38 ps (seed 3, 3.6 GHz, both high) | `divider_mismatch` bench, tt, schematic, with the splitter of unit devices |
-| ss | 0 | 20 | 15 mV | 1.89 ps (seed 11, 3.6 GHz) | `divider_mismatch` bench, ss, schematic, 44 minutes on three workers (109 core-minutes) |
+| ss | 0 | 20 | 15 mV | 2.12 ps (seed 11, 3.6 GHz), over the 2 ps limit | `divider_mismatch` bench, ss, schematic, 24 minutes on three workers |
+
+At ss seed 11 is also the worst seed at 6.6 GHz (2.01 ps), and the next worst is seed 9 with 1.82 ps. The same seed gives 2.13 ps with the offsets of the ring stages removed and 2.17 ps with offsets on the splitter alone, so the spread comes from the splitter (see the design failures, Splitter overlap over the 2 ps budget).
 
 The locked rows divide_mismatch, mismatch_seeds and mismatch_sigma stay on the pending list until the sweep runs in CI.
 
