@@ -35,8 +35,10 @@ C_PARASITIC = 0.3e-12
 # first guess of each tap's chain, from the fastest band at VHI
 TAP_GUESS = {"VLO": 1.2, "VMID": 1.09, "VHI": 1.0}
 
-# bias and comparator runs: the bias starts with the supply ramp, VCTRL steps out of the window once it has settled
+# bias and comparator runs: the bias starts from EN once the supply is up, VCTRL steps out of the window once it has
+# settled
 BIAS_STOP = 100e-9
+BIAS_ENABLE = 5e-9
 STEPS_AT = 60e-9
 STEP_HOLD = 20e-9
 STEP_EDGE = 200e-12
@@ -159,7 +161,7 @@ def bias_deck(point, place, max_step, pump=False):
     vdd = point.vdd
     high, mid, low = (TAPS[tap] * vdd for tap in ("VHI", "VMID", "VLO"))
     if pump:
-        points, stop = [(0.0, mid)], BIAS_STOP
+        points, stop = [(0.0, mid)], BIAS_ENABLE + BIAS_STOP
     else:
         levels = [(0, mid), (STEPS_AT, high + OVERDRIVE), (STEPS_AT + STEP_HOLD, mid),
                   (STEPS_AT + 2 * STEP_HOLD, low - OVERDRIVE), (STEPS_AT + 3 * STEP_HOLD, mid)]
@@ -169,9 +171,14 @@ def bias_deck(point, place, max_step, pump=False):
         stop = STEPS_AT + 4 * STEP_HOLD
     wave = " ".join(f"{moment:.6e} {level:.6f}" for moment, level in points)
     saved = "v(VDD) v(NBIAS) v(VCTRL) v(xlpf.VHI) v(xlpf.VLO) v(HOLDUP) v(HOLDDN)"
+    enable = [pfdcp.BIAS]
+    if pump:
+        saved += " v(EN)"
+        enable = [f"venable EN 0 pwl(0 0 {BIAS_ENABLE:.4e} 0 {BIAS_ENABLE + STEP_EDGE:.4e} {{vdd}})",
+                  "xbias EN NBIAS PBIAS VDD 0 bias"]
     lines = [f"* bias start and window comparators at {point.name}",
              spicerun.includes(point, place, ["bias", "cp", "lpf"]), pfdcp.LOAD, BIAS_OPTIONS, pfdcp.SUPPLIES,
-             pfdcp.BIAS,
+             *enable,
              f"vctrl VCTRL 0 pwl({wave})",
              "xlpf VCTRL VZ 0 0 0 HOLDUP HOLDDN NBIAS VDD 0 lpf",
              "xloadup HOLDUP HOLDUPB VDD 0 bench_load", "xloaddn HOLDDN HOLDDNB VDD 0 bench_load"]
@@ -213,7 +220,10 @@ def run_bias(point, place, pump):
 
 def bias_start(point, place):
     table, powered, stop = run_bias(point, place, True)
-    return settle_time(table["time"], table["v(nbias)"], powered, stop, BIAS_TOLERANCE)
+    enabled = edges.crossings(table["time"], table["v(en)"], point.vdd / 2)
+    if enabled.size != 1 or enabled[0] < powered:
+        raise BenchError(f"EN rose {enabled.size} times, not once after the supply")
+    return settle_time(table["time"], table["v(nbias)"], enabled[0], stop, BIAS_TOLERANCE)
 
 
 def comparators(point, place):

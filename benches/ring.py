@@ -3,6 +3,8 @@ import argparse
 import dataclasses
 import sys
 
+import numpy as np
+
 import edges
 import ringbands
 import spicerun
@@ -15,6 +17,8 @@ SETTLE_CYCLES = 4
 SETTLE_TIME = 1.5e-9
 MEASURE_CYCLES = 8
 POINTS = 80
+# longer steps lose the step control at the slow bands' edges with the quiet converter
+LONGEST_STEP = 3e-12
 LEAST_POINTS = 50
 ATTEMPTS = 3
 
@@ -26,6 +30,18 @@ GUESS = {"tt": 9e9, "ss": 6.5e9, "ff": 12e9}
 # takes tens of cycles to pump it there through its junction.
 START = {1: "0", 2: "{vdd}", 3: "0"}
 SEGMENT_START = {1: "0", 2: "{0.9*vdd}", 3: "0"}
+
+# EN to the first band count in the logic: 64 cycles of bias wait, 25 of forced VMID and the band's settling up to
+# the counter's start, all of 4 ns; the count then runs 16 reference cycles
+REFERENCE_PERIOD = 4e-9
+SEARCH_START = (64 + 25 + 3) * REFERENCE_PERIOD
+SEARCH_COUNT = 16 * REFERENCE_PERIOD
+START_TOLERANCE = 0.005
+START_POINTS = 50
+RAMP = 200e-12
+ENABLE_AT = 5e-9
+
+LOAD_BLOCKS = ["vco", "prescaler", "retime", "outbuf"]
 
 # the drift cases lock 3.7% above the VMID frequency, where a band search can leave the ring
 LOCK_OFFSET = 1.037
@@ -42,6 +58,20 @@ class Run:
     power: float
 
 
+def clock_loads(clear):
+    """The top level's loads: the prescaler on CK and CKB, and the retime flop and output buffer on OCK, with the
+    output enabled and the retime flop cleared by clear."""
+    return f"""vmodulus modulussrc 0 0
+rmodulus modulussrc mc 1k
+xprescaler ck ckb mc fp vdd 0 prescaler
+cfp fp 0 2f
+voutput outputsrc 0 {{vdd}}
+routput outputsrc outen 1k
+xretime ock outen env {clear} vdd 0 retime
+xoutput ock 0 env 0 out vdd 0 outbuf
+cout out 0 20f"""
+
+
 def initial_conditions():
     lines = [".ic " + " ".join(f"v(xvco.ring{stage})={level}" for stage, level in START.items())]
     for stage, level in SEGMENT_START.items():
@@ -56,24 +86,30 @@ def control_source(control):
     return "vctrl", f"vcontrol controlsrc 0 {control:.6g}\nrcontrol controlsrc vctrl 1k"
 
 
-def deck(point, place, name, band, control, period, stop, enable_at=None):
-    """One transient of the vco. With enable_at, EN starts low and rises at that time, else it is high from the
-    start and the ring is released from START."""
+def deck(point, place, name, band, control, period, stop, enable_at=None, points=POINTS):
+    """One transient of the vco. With enable_at, the supply ramps up from zero with EN low and EN rises at that
+    time, else EN is high from the start and the ring is released from START."""
     net, source = control_source(control)
+    step = min(period / points, LONGEST_STEP)
     bits = "\n".join(f"vband{bit} bandsrc{bit} 0 {{{(band >> bit) & 1}*vdd}}\nrband{bit} bandsrc{bit} band{bit} 1k"
                      for bit in (3, 2, 1, 0))
+    supply, uic = "{vdd}", ""
     if enable_at is None:
         enable, start = "venable enablesrc 0 0", initial_conditions()
     else:
-        enable, start = f"venable enablesrc 0 pwl(0 {{vdd}} {enable_at:.4g} {{vdd}} {enable_at + 10e-12:.4g} 0)", ""
+        # The prescaler's latches give the disabled state no operating point that ngspice finds, so the run
+        # starts from zero with the supply ramping, as the loop's runs do.
+        supply, uic = f"pwl(0 0 {RAMP:.4g} {{vdd}})", " uic"
+        enable = f"venable enablesrc 0 pwl(0 0 {RAMP:.4g} {{vdd}} {enable_at:.4g} {{vdd}} {enable_at + 10e-12:.4g} 0)"
+        start = ""
     return f"""* ring oscillator, band {band} with VCTRL at {control}
-{spicerun.includes(point, place, ["vco"])}
+{spicerun.includes(point, place, LOAD_BLOCKS)}
 * Every node gets 1 G to ground, since below about 5 C the operating point of the band decoder does not
 * converge without it. It adds 0.7 nA a node.
 .option method=trap rshunt=1e9
 
-vsup vdd 0 {{vdd}}
-vladder vddladder 0 {{vdd}}
+vsup vdd 0 {supply}
+vladder vddladder 0 {supply}
 xladder vhi v2 vmid v1 vlo vddladder 0 lpf_ladder
 {source}
 
@@ -88,16 +124,15 @@ cenable en 0 {{0.15f*wire}}
 
 xvco {net} band3 band2 band1 band0 en nbias ck ckb ock vdd 0 vco
 
-* prescaler, retime flop and wire on each clock
-cck ck 0 {{2f+0.15f*wire}}
-cckb ckb 0 {{2f+0.15f*wire}}
+* clock loads, the output path cleared while EN is low as at the top level
+{clock_loads("enablesrc")}
 
 {start}
 
 .control
 set wr_singlescale
 set wr_vecnames
-tran {period / POINTS:.4g} {stop:.6g} 0 {period / POINTS:.4g}
+tran {step:.4g} {stop:.6g} 0 {step:.4g}{uic}
 wrdata {name}.txt v(ck) v(ckb) i(vsup) v(en)
 echo run_complete
 .endc
@@ -105,7 +140,7 @@ echo run_complete
 """
 
 
-def simulate(point, place, band, control, guess):
+def simulate(point, place, band, control, guess, points=POINTS):
     """CK at one band and VCTRL. A guess that was far off is replaced by the measured frequency and run again, so
     that the step and the number of cycles hold; a ring that is still settling is run again for twice as long."""
     label = control.lower() if isinstance(control, str) else f"{1e3 * control:.1f}mv"
@@ -114,7 +149,7 @@ def simulate(point, place, band, control, guess):
     for _ in range(ATTEMPTS):
         start = max(settle, SETTLE_CYCLES / guess)
         stop = float(f"{start + (MEASURE_CYCLES + 3) / guess:.6g}")
-        spicerun.run(deck(point, place, name, band, control, 1 / guess, stop), place, name)
+        spicerun.run(deck(point, place, name, band, control, 1 / guess, stop, points=points), place, name)
         table = spicerun.waves(place / f"{name}.txt", until=stop)
         keep = table["time"] >= start
         time, ck, ckb = table["time"][keep], table["v(ck)"][keep], table["v(ckb)"][keep]
@@ -136,6 +171,53 @@ def simulate(point, place, band, control, guess):
                    ringbands.duty(time, ck, vdd / 2),
                    -vdd * ringbands.mean(table["time"], table["i(vsup)"], start, stop))
     raise spicerun.SimulationError(f"{name}: {reason}")
+
+
+def start_error(time, ck, level, enabled, settled, start=SEARCH_START, window=SEARCH_COUNT):
+    """Mean CK frequency over the window that opens start after EN rose at enabled, in percent from settled."""
+    opens, closes = enabled + start, enabled + start + window
+    if not (np.isfinite(settled) and settled > 0):
+        raise ringbands.MeasureError(f"settled frequency {settled!r} is no frequency")
+    if time[-1] < closes:
+        raise ringbands.MeasureError(f"the record ends {1e9 * (closes - time[-1]):.1f} ns before the count closes")
+    rises = edges.crossings(time, ck, level, "rise")
+    inside = rises[(rises >= opens) & (rises <= closes)]
+    if inside.size < 3:
+        raise ringbands.MeasureError(f"{inside.size} CK rises in the count window")
+    return 100 * ((inside.size - 1) / (inside[-1] - inside[0]) / settled - 1)
+
+
+def settling_time(time, ck, level, enabled, settled, tolerance=START_TOLERANCE, average=8):
+    """Time from EN rising at enabled until the CK frequency, taken over average periods, stays within tolerance
+    of settled."""
+    rises = edges.crossings(time, ck, level, "rise")
+    rises = rises[rises > enabled]
+    if rises.size < 2 * average + 1:
+        raise ringbands.MeasureError(f"{rises.size} CK rises after EN, {2 * average + 1} needed")
+    frequency = average / (rises[average:] - rises[:-average])
+    away = np.nonzero(np.abs(frequency / settled - 1) > tolerance)[0]
+    if away.size == 0:
+        return float(rises[average] - enabled)
+    if away[-1] >= frequency.size - average:
+        raise ringbands.Unsettled("the ring is still off its settled frequency at the end of the record")
+    return float(rises[away[-1] + average + 1] - enabled)
+
+
+def start_check(point, place, band=0, control="VMID"):
+    """The ring started by EN with the supply up, against its settled frequency, at the band and tap of the first
+    band count. Returns (percent off at the count, settling time after EN)."""
+    settled = simulate(point, place, band, control, 2e9, points=START_POINTS).frequency
+    name = f"start_band{band:02d}_{control.lower()}"
+    stop = ENABLE_AT + SEARCH_START + SEARCH_COUNT + 1e-9
+    spicerun.run(deck(point, place, name, band, control, 1 / settled, stop, enable_at=ENABLE_AT,
+                      points=START_POINTS), place, name)
+    table = spicerun.waves(place / f"{name}.txt", until=stop)
+    time, ck, level = table["time"], table["v(ck)"], point.vdd / 2
+    enabled = edges.crossings(time, table["v(en)"], level, "rise")
+    if enabled.size != 1:
+        raise ringbands.MeasureError(f"{name}: EN rose {enabled.size} times")
+    return (start_error(time, ck, level, enabled[0], settled),
+            settling_time(time, ck, level, enabled[0], settled))
 
 
 def band_table(point, place):
@@ -203,13 +285,13 @@ echo run_complete
 def enable_check(point, place, band):
     """Supply current and clock levels with EN low, and the delay from EN rising to the first CK rise."""
     name = f"enable_band{band:02d}"
-    # the V-I converter's amplifiers take a few nanoseconds to slew from off
-    rise, stop = 0.5e-9, 8e-9
+    # the V-I converter's amplifiers slew its 320-fin pass devices from off on their 4 uA tails
+    rise, stop = ENABLE_AT, ENABLE_AT + 40e-9
     spicerun.run(deck(point, place, name, band, "VMID", 1 / 6e9, stop, enable_at=rise), place, name)
     table = spicerun.waves(place / f"{name}.txt", until=stop)
     time, vdd = table["time"], point.vdd
-    before = time < rise
-    current = -ringbands.mean(time, table["i(vsup)"], 0.2e-9, rise)
+    before = (time > rise / 2) & (time < rise)
+    current = -ringbands.mean(time, table["i(vsup)"], rise / 2, rise)
     enabled = edges.crossings(time, table["v(en)"], vdd / 2, "rise")
     first = edges.crossings(time, table["v(ck)"], vdd / 2, "rise")
     if enabled.size == 0 or first.size == 0:
@@ -301,6 +383,8 @@ def main():
     parser.add_argument("--wire", type=float, help="wire load factor when run by hand")
     parser.add_argument("--study", action="store_true",
                         help="also measure gain, power, clock overlap, enable and drift, into study.txt")
+    parser.add_argument("--start", action="store_true",
+                        help="only the start from EN against the settled ring, instead of the bands")
     args = parser.parse_args()
     changes = {key: value for key, value in (("temp", args.temp), ("vdd", args.vdd), ("wire", args.wire))
                if value is not None}
@@ -308,8 +392,16 @@ def main():
     if changes:
         point.name += "".join(f"_{key}{value:g}" for key, value in changes.items())
     # spicerun writes its own header.spice, which would overwrite signoff's in SIGNOFF_DIR
-    place = spicerun.folder("ring", point) / "decks"
+    place = spicerun.folder("ring_start" if args.start else "ring", point) / "decks"
     place.mkdir(exist_ok=True)
+
+    if args.start:
+        error, settling = start_check(point, place)
+        print(f"start in band 0 at VMID: {error:+.3f}% at the first band count, within "
+              f"{100 * START_TOLERANCE:g}% {1e9 * settling:.1f} ns after EN", file=sys.stderr)
+        spicerun.figure("start_error_pct", abs(error))
+        spicerun.figure("start_settle_ns", 1e9 * settling)
+        return
 
     found = band_table(point, place)
     table = write_table(found, place.parent / "ring_bands.txt")

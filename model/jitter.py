@@ -275,7 +275,7 @@ def kick_deck(point, place, band, vctrl, period, charge):
     saved = " ".join(f"v({node})" for node in RING_NODES) + " v(xvco.nb) v(xvco.pb)"
     step = period / STEPS
     text = f"""* ring with charge kicks, band {band}, VCTRL {vctrl:.4f} V
-{spicerun.includes(point, place, ["vco"])}
+{spicerun.includes(point, place, ring.LOAD_BLOCKS)}
 .option method=trap rshunt=1e9
 
 vsup vdd 0 {{vdd}}
@@ -283,8 +283,7 @@ vcontrol vctrl 0 {vctrl:.6g}
 {band_sources(band)}
 venable en 0 {{vdd}}
 xvco vctrl band3 band2 band1 band0 en nbias ck ckb ock vdd 0 vco
-cck ck 0 {{2f+0.15f*wire}}
-cckb ckb 0 {{2f+0.15f*wire}}
+{ring.clock_loads("0")}
 ikick 0 xvco.ring1 pwl({" ".join(points)})
 
 {ring.initial_conditions()}
@@ -542,7 +541,7 @@ def charge_pump_loop(frequency, icp, kvco, ratio, resistor, c1, c2):
     return icp / (2 * math.pi) * impedance * 2 * math.pi * kvco / s / ratio
 
 
-TYPICAL = dict(band=11, vctrl=0.359, icp=60.9e-6, kvco=5.3e9, resistor=3e3, c1=48e-12, c2=2e-12)
+TYPICAL = dict(band=11, vctrl=0.3692, icp=60.9e-6, kvco=5.3e9, resistor=3e3, c1=48e-12, c2=2e-12)
 
 
 def lock_point(point, place, target, band=None):
