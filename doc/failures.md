@@ -109,7 +109,17 @@ Attempt 9 met every divider row, with the splitter's overlap 0.1 to 0.3 ps longe
 | ss | 5.97 ps | 6.67 ps | 76.7 mV | 1.06 ps | 0.85 cycles |
 | ff | 3.79 ps | 4.27 ps | 109.9 mV | 1.34 ps | 0.54 cycles |
 
-These are latch and divider bench runs (`signoff sim ... latch` and `divider --at wire=1` at each corner, schematic) of attempt 10, with every N counted at every frequency and the prescaler still dividing at 7.5 GHz. The divider mismatch sweep at ss (20 seeds, 3.6 and 6.6 GHz) gives no miscounted case and 1.91 ps at its worst seed. The doubled wire loads and the prescaler bench at 9.5 GHz were run on attempt 9 only. With attempt 10 the planted load fault must draw the load with three fins (236 mV at tt), because two fins give only 141.9 mV. Attempt 10 was found after the last whole sign-off run, so the committed cells are still the first cut and the row stays pending until the whole run is repeated with it.
+These are latch and divider bench runs (`signoff sim ... latch` and `divider --at wire=1` at each corner, schematic) of attempt 10 with the splitter driven from a 2-fin inverter, with every N counted at every frequency and the prescaler still dividing at 7.5 GHz. The divider mismatch sweep at ss (20 seeds, 3.6 and 6.6 GHz) then gave no miscounted case and 1.91 ps at its worst seed. The doubled wire loads and the prescaler bench at 9.5 GHz were run on attempt 9 only.
+
+Attempt 10 is now in the cells. The divider benches drive the splitter from a ring stage biased at the converter's operating point for the input frequency, with RING2 also driving the third stage, and CK and CKB carry the prescaler alone, as in the top level, where the output path takes its clock from RING1 through its own tap.
+
+| Corner | Tolerance at 0 °C | Tolerance at 105 °C | Highest low | divider_overlap | mc_loop |
+|---|---|---|---|---|---|
+| tt | 4.66 ps | 5.29 ps | 89.9 mV | 1.22 ps | 0.67 cycles |
+| ss | 5.97 ps | 6.67 ps | 76.7 mV | 1.09 ps | 0.85 cycles |
+| ff | 3.79 ps | 4.27 ps | 109.9 mV | 1.37 ps | 0.54 cycles |
+
+These are `signoff sim signoff/fwdclk.toml latch` and `divider --at wire=1` runs at each corner and both temperatures on the schematic, with every N counted at every frequency and the prescaler dividing at 7.5 GHz. The latch_overlap row is met at every corner. The planted load fault now draws the load with three fins and gives 236 mV at tt (226 mV at 105 °C), because two fins give only 141.9 mV. The runs with the output enabled and disabled no longer differ: CK and CKB connect only to the prescaler, and the output lanes reach RING1 only through the three inverters of the tap. The divider mismatch sweep at ss gives no miscounted case and 2.12 ps at its worst seed (see Splitter overlap over the 2 ps budget).
 
 ## Random jitter over the limit from the V-I converter
 
