@@ -38,6 +38,15 @@ Driven from a sine through one inverter at 6.6 GHz and tt, the first splitter le
 
 Attempt 3 was kept. The splitter's input inverter is unchanged, so the ring sees the same load.
 
+With the latch clock devices at 5 fins and the splitter driven from a ring stage, the divider mismatch sweep at ss gives 2.12 ps at its worst seed (seed 11, 3.6 GHz), against 0.97 to 1.09 ps without mismatch. Seed 11 was rerun at 3.6 GHz and ss with groups of offsets left out (divider deck, schematic): 2.13 ps without the ring stages' offsets, 2.17 ps with the splitter's offsets alone, 2.14 ps without the input inverter's (N1, N2), 1.96 ps without the keepers' (N34 to N37) and 1.96 ps without the pass gate's (N19 to N24). The spread is the splitter's own, and the single 1-fin keepers and pass-gate devices carry the largest share because they are not split. Two changes were tried on seed 11 alone, on a copy of the netlist.
+
+| Attempt | Change | Seed 11, 3.6 GHz, ss |
+|---|---|---|
+| 4 | pass-gate devices N19 to N24 and keepers N34 to N37 each replaced by two parallel branches of two 1-fin devices in series (l = 20 nm, rvt), the rest as attempt 3 | 3.78 ps: the stacked pass gate slows the CK path |
+| 5 | keepers N34 to N37 alone replaced as in attempt 4, pass gate as attempt 3 | 1.60 ps |
+
+Attempt 5 is not in the cells. Its stacked keepers are weaker than one fin, so the matched overlap moves too, and it must still be run without mismatch at every corner, through the divider bench and through the whole sweep at ss before it can replace attempt 3.
+
 ## Ring drift over supply and temperature
 
 The first ring drifted 33.7% at tt (band 11 at VHI over 0.665 to 0.735 V and 0 to 105 °C, ring_drift bench), and a band locked at 0.735 V needed a VCTRL 341 mV outside the clamp window at 0.665 V. The V-I converter put VCTRL on an lvt gate, so at a ratiometric tap its current rose much faster than VDD, and an unstarved fixed inverter carried 60 to 75% of each stage's current: band 10 at VMID went from 5.21 to 6.47 GHz between 0.665 and 0.735 V and fell 6 to 9% from 0 to 105 °C.
