@@ -2,6 +2,8 @@
 
 import math
 
+import spicerun
+
 
 def complementary(period, cycles, vdd, gap=0.0, edge=10e-12, start=50e-12):
     """PWL point lists for CK and CKB over a whole number of cycles. CK rises at start + k * period. A positive gap
@@ -66,8 +68,6 @@ def ring_bias(point, place, fraction):
     """PB and NB of the ring's V-I converter at VCTRL = fraction * VDD, from its own operating point at the corner.
     The converter takes about 3.4 ns to start from power-up, longer than the divider decks wait, so the benches
     hold its operating point with sources instead."""
-    import spicerun
-
     name = f"ring_bias_{1e3 * fraction:.0f}"
     deck = f"""* ring bias at VCTRL = {fraction:.4f} VDD
 {spicerun.includes(point, place)}
