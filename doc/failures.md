@@ -73,6 +73,42 @@ With 15 mV of threshold offset on every detector, pump, comparator and bias devi
 
 A slow dump amplifier on a low-bias seed still moved its node 2.7 mV/ns after 5 ns, so the bench settles such a seed again from where it stopped, up to three times.
 
+At ss the sweep then gave 20.7 ps at its worst seed (seed 14, VLO + 20 mV), over the 20 ps limit. Run again with the offsets of one device group left out at a time, that seed gave −9.56 ps without the dump amplifier's offsets and −15.86 ps without the pump's (the whole split is in Recorded sweeps, Detector and pump mismatch), so the fix went into the amplifier.
+
+| Attempt | Cause found | Fix | Result |
+|---|---|---|---|
+| 4 | the dump amplifier's offset and its slow loop (seed 14 at ss) | the amplifier of the entry "Dump amplifier while DN leads", attempt 10, and the reset of the entry "Detector reset on-time over 40 ps at ss", attempt 1 | seed 14 at ss −3.80 ps at VLO + 20 mV; the sweeps at ss and tt are in Recorded sweeps, Detector and pump mismatch |
+
+## Detector reset on-time over 40 ps at ss
+
+The first cut's reset on-time was 46.6 ps at ss, 33.9 ps at tt and 26.7 ps at ff (model bench), against 40 ps at every corner. Once a flop was set, the reset ran through five stages in a row (MID, QB, the NOR of UPB and DNB, PRE and DYN), and the NOR's series pull-up of 3 fins drove the reset inputs of both flops. The reset now starts from each flop's dynamic node DYN, which falls one stage after the clock edge, so MID and QB leave the reset path. The on-time must stay longer than the time the VCTRL switches need to turn on, or a dead zone opens, so the pfdcp bench checks the difference.
+
+| Attempt | Change | tt | ss | ff | Run |
+|---|---|---|---|---|---|
+| 0 | first cut: NOR of UPB and DNB, series pmos 3 fins, nmos 2 fins, all rvt at 20 nm | 33.9 ps | 46.6 ps | 26.7 ps | model bench; the pfdcp bench's WIDE coarse sweep gives 46.6 ps at ss and 26.7 ps at ff by hand |
+| 1 | NOR of the two DYN nodes (pfd_flop has a DYN port), series pmos 6 fins each, nmos 2 fins, flop unchanged | 20.7 ps | 27.4 ps | 16.0 ps | pfdcp bench, schematic |
+
+With attempt 1 the gates of the VCTRL switches cross half the supply 10.0 ps after UP or DN rises at tt, 13.9 ps at ss and 7.5 ps at ff, so the on-time is longer by 10.7, 13.5 and 8.5 ps (pfdcp bench, schematic, the row pfd_dead_zone).
+
+## Dump amplifier while DN leads
+
+While DN leads, the DN current leaves the dump node and the whole UP current flows into DMP, which the amplifier must sink. The first cut sank 16 fins at NBIAS (40 µA at tt, 32 µA at ss, 53 µA at ff) against up to 80 µA of pump current, so DMP rose by 70 to 210 mV/ns, and at VLO + 20 mV its NMOS input pair had little tail current left. The limit of 20 mV on DMP minus VCTRL as UP rises (the row dump_dn_first) keeps the charge that the UP source node carries back onto VCTRL near 1 ps of static phase. Every attempt below has 24 input slices of the first cut's devices, an NMOS tail of 12 fins at NBIAS and a PMOS tail of 12 source stacks (24 and 48 fins at PB). The error is the pfdcp bench's DN-first case at ss (DN first by 0.5 to 2 ns at VLO + 20 mV, TRIM 31), worst lead, schematic, run by hand.
+
+| Attempt | Output stage and compensation | DMP − VCTRL at ss |
+|---|---|---|
+| 1 | class A: N4 48 fins slvt at 80 nm, N5 48 fins at NBIAS, Miller 0.3 pF with 2 kΩ, 0.1 pF on DMP | +110.2 mV |
+| 2 | N4 and N5 64 fins, Miller 0.1 pF | +49.0 mV |
+| 3 | N4 and N5 64 fins, Miller 0.15 pF, 0.05 pF on DMP | +49.3 mV |
+| 4 | class AB: N5 gate through 200 kΩ to NBIAS and 0.1 pF from X, N4 and N5 48 fins, Miller 0.1 pF | +18.1 mV |
+| 5 | as 4 with Miller 0.15 pF and 0.2 pF from X | +20.7 mV |
+| 6 | as 4 with N4 and N5 64 fins and 0.15 pF from X | +14.3 mV |
+| 7 | as 4 with a 1 kΩ nulling resistor | +21.0 mV |
+| 8 | as 6 with tails of 18 fins and 18 source stacks | +13.1 mV |
+| 9 | as 6 with Miller 0.05 pF | +8.3 mV |
+| 10 | as 9 with 20 kΩ to NBIAS, so that the sink gate settles within the bench's 24 ns start-up | +10.2 mV |
+
+The class A stages leave a fixed sink, so N4 must fall by the whole pump current before DMP stops rising, and a plain Miller loop with 0.1 to 0.3 pF then follows VCTRL, which falls by about 26 mV/ns while DN leads, with 15 to 50 mV of lag. In the class AB stage the capacitor from X moves the sink's gate with N4's, so the sink takes the UP current at once, and the second pole stays high enough for a 0.05 pF Miller capacitor. Attempt 10 is in the cells. In a DC sweep of VCTRL over the window at ss and TRIM 31 it holds DMP within 2 mV of VCTRL with DN steered to VCTRL, where the first cut let DMP rise to 0.61 V, and within 4 mV with both currents on DMP. The NMOS tail keeps 73 mV across it at VLO + 20 mV (52 mV in the first cut).
+
 ## Ring gain measured before the converter had started
 
 After the compensated V-I converter went in, the pfdcp bench failed at tt and ss in the sign-off run with "the ring gave 4 edges in band 8" (1 edge at ss), because its ring deck counted edges from 1.5 ns of a 4 ns run while the converter takes about 3.4 ns to start. The ring deck now runs 8.5 ns and counts from 6 ns; pfdcp then gave 2.15 ps and −79.4 dBc at tt and 3.92 ps and −83.5 dBc at ss (pfdcp bench, schematic).
