@@ -4,6 +4,7 @@ import sys
 
 import numpy as np
 
+import converter
 import edges
 import pulses
 import pumpmeasure
@@ -203,9 +204,10 @@ def run_offsets(point, place, name, offsets, vctrl, preset, control=(), first_st
     return fb - ref, charge, table, bounds
 
 
-def static_point(point, place, vctrl, label, preset, control=()):
+def static_point(point, place, vctrl, label, preset, control=(), switches=False):
     """Zero-charge offset at one VCTRL preset: two offsets that bracket the usual zero, then one period at the
-    zero so found, which gives the ripple. The sweep only aims the second run, so it takes a longer step."""
+    zero so found, which gives the ripple. The sweep only aims the second run, so it takes a longer step. With
+    switches, also the turn-on delay of the VCTRL switches, which a mismatch seed can leave ahead of UP or DN."""
     offsets, charges, _, _ = run_offsets(point, place, f"sweep_{label}", SWEEP, vctrl, preset, control, SWEEP_STEP)
     guess = pumpmeasure.secant_zero(offsets, charges)
 
@@ -225,8 +227,10 @@ def static_point(point, place, vctrl, label, preset, control=()):
     if up.size != 1 or dn.size != 1:
         raise spicerun.SimulationError(f"{label}: {up.size} UP and {dn.size} DN pulses in the last period")
     power = -np.trapezoid(table["i(vdd)"][inside], time[inside]) / (stop - start) * point.vdd
-    return dict(zero=zero, ripple=ripple, up=up[0], dn=dn[0], power=power,
-                switch_on=switch_delays(point, time[inside], {name: table[name][inside] for name in table}))
+    found = dict(zero=zero, ripple=ripple, up=up[0], dn=dn[0], power=power)
+    if switches:
+        found["switch_on"] = switch_delays(point, time[inside], {name: table[name][inside] for name in table})
+    return found
 
 
 def switch_delays(point, time, table):
@@ -384,9 +388,11 @@ def ring_frequency(point, place, band, vctrl):
              f"vctrl VCTRL_in 0 {vctrl:.6f}", "rctrl VCTRL_in VCTRL {3k*rscale}",
              f"xvco VCTRL {bits} VDD NBIAS CK CKB OCK VDD 0 vco", "xpsc CK CKB 0 FP VDD 0 prescaler",
              "xfp FP FPB VDD 0 bench_load",
-             "xret OCK VDD ENVQ 0 VDD 0 retime", "xout OCK 0 ENVQ 0 OUT VDD 0 outbuf", "cout OUT 0 20f"]
+             "xret OCK VDD ENVQ 0 VDD 0 retime", "xout OCK 0 ENVQ 0 OUT VDD 0 outbuf", "cout OUT 0 20f",
+             converter.settled(point, folder, vctrl, "xvco.xvi", ramped=False)]
 
-    # a ring has no operating point to start from
+    # a ring has no operating point to start from, and the converter's floor filter would take over 100 ns to
+    # settle, so the converter is preset from its own operating point
     lines += [".control", "set wr_singlescale", "set wr_vecnames", "save v(CK)",
               f"tran 0.5p {stop:.6e} 0 2p uic", "wrdata waves.txt v(CK)", "echo run_complete", ".endc", ".end"]
     spicerun.run("\n".join(lines), folder, "ring")
@@ -431,7 +437,7 @@ def main():
 
     results = []
     for label, vctrl in points(point.vdd).items():
-        found = static_point(point, place, vctrl, label, start_up(point, place, vctrl, label))
+        found = static_point(point, place, vctrl, label, start_up(point, place, vctrl, label), switches=True)
         results.append(found)
         print(f"note: {label}: zero at {found['zero'] * 1e12:.2f} ps, ripple {found['ripple'] * 1e6:.2f} uV, "
               f"UP {found['up'] * 1e12:.1f} ps, DN {found['dn'] * 1e12:.1f} ps", file=sys.stderr)
