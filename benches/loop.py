@@ -12,6 +12,7 @@ from time import monotonic
 
 import numpy as np
 
+import converter
 import edges
 import modelsim
 import spicerun
@@ -32,8 +33,9 @@ GAIN_GUESS = 1.2
 POWER_CYCLES = 20
 RELEASE_CYCLE = 3
 
-# the V-I converter starts about 3.4 ns after power-up at tt and 3.8 ns at ss, where the ring still runs 0.5% slow
-# at 5 ns and has settled by 8 ns; FDIV edges before then, one during the supply ramp included, are not used
+# The V-I converter's floor filter takes over 100 ns to settle from power-up, so every deck with the transistor ring
+# presets the converter's filter and amplifier nodes from its own operating point at the deck's VCTRL. The rest of
+# the ring starts within a few nanoseconds; FDIV edges before 8 ns, one during the supply ramp included, are not used.
 STARTED = 8e-9
 
 # behavioural settling run: FB edges at FB_FIRST + k REF_PERIOD, pump released two cycles later. The first edges
@@ -164,6 +166,8 @@ def deck(point, place, blocks, setup, stop, record=()):
                  "WCLR OUTEN BYPASS CLK_OUT FDIV FP WIDE HOLDUP HOLDDN VCTRL VDD 0 fwdclk")
     lines.append("cload CLK_OUT 0 20f")
     lines.append(f".ic v(VCTRL)={setup.vctrl:.6f} v(xip.VZ)={setup.vctrl:.6f}")
+    if "blocks/vco.sp" in blocks:
+        lines.append(converter.settled(point, place, setup.vctrl, "xip.xvco.xvi"))
     lines += control(("REF", "FDIV", "xip.CK", "VCTRL", *record), stop)
     return "\n".join(lines)
 
@@ -211,6 +215,8 @@ def ring_deck(point, place, blocks, band, vctrl):
         "xout OCK REF ENVQ ENR OUT VDD 0 outbuf",
         "cload OUT 0 20f",
     ]
+    if "blocks/vco.sp" in blocks:
+        lines.append(converter.settled(point, place, vctrl, "xvco.xvi"))
     lines += control(("CK",), RING_STOP)
     return "\n".join(lines)
 

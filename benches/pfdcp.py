@@ -389,7 +389,7 @@ def ring_frequency(point, place, band, vctrl):
              f"xvco VCTRL {bits} VDD NBIAS CK CKB OCK VDD 0 vco", "xpsc CK CKB 0 FP VDD 0 prescaler",
              "xfp FP FPB VDD 0 bench_load",
              "xret OCK VDD ENVQ 0 VDD 0 retime", "xout OCK 0 ENVQ 0 OUT VDD 0 outbuf", "cout OUT 0 20f",
-             converter.settled(point, folder, vctrl, "xvco.xvi", ramped=False)]
+             converter.settled(point, folder, vctrl, "xvco.xvi")]
 
     # a ring has no operating point to start from, and the converter's floor filter would take over 100 ns to
     # settle, so the converter is preset from its own operating point
