@@ -156,10 +156,10 @@ C {devices/lab_pin.sym} 400 1080 0 0 {name=l92 lab=gb}
 C {devices/lab_pin.sym} 440 1110 0 1 {name=l93 lab=sb}
 C {devices/lab_pin.sym} 440 1080 0 1 {name=l94 lab=VDD}
 T {pass device, about 1 uA a fin} 360 1130 0 0 0.18 0.18 {}
-C {devices/res.sym} 840 1080 0 0 {name=R4 value="\{0.6625k*rscale\}"}
+C {devices/res.sym} 840 1080 0 0 {name=R4 value="\{0.655k*rscale\}"}
 C {devices/lab_pin.sym} 840 1050 0 1 {name=l95 lab=sb}
 C {devices/lab_pin.sym} 840 1110 0 1 {name=l96 lab=VSS}
-T {floor current, the diode voltage over 662.5, less the share that R6 takes} 780 1130 0 0 0.18 0.18 {}
+T {floor current, the diode voltage over 655, less the share that R6 takes} 780 1130 0 0 0.18 0.18 {}
 C {devices/pfet.sym} 1260 1080 0 0 {name=N21 model=pmos_lvt l=52n nfin=576}
 C {devices/lab_pin.sym} 1280 1050 0 1 {name=l97 lab=VDD}
 C {devices/lab_pin.sym} 1240 1080 0 0 {name=l98 lab=gf}
@@ -255,7 +255,7 @@ C {devices/capa.sym} 420 2240 0 0 {name=C17 value="\{20p*cscale\}"}
 C {devices/lab_pin.sym} 420 2210 0 1 {name=l203 lab=gf}
 C {devices/lab_pin.sym} 420 2270 0 1 {name=l204 lab=VDD}
 T {floor filter, slewed by the 64 uA floor tail in about 100 ns while bypassed} 360 2290 0 0 0.18 0.18 {}
-C {devices/res.sym} 840 2240 0 0 {name=R6 value="\{7.5k*rscale\}"}
+C {devices/res.sym} 840 2240 0 0 {name=R6 value="\{6.5k*rscale\}"}
 C {devices/lab_pin.sym} 840 2210 0 1 {name=l205 lab=rs}
 C {devices/lab_pin.sym} 840 2270 0 1 {name=l206 lab=sb}
 T {takes a share proportional to VDD off the floor, so the ring current rises more slowly than VDD} 780 2290 0 0 0.18 0.18 {}
