@@ -20,12 +20,14 @@ Note that the stage decks hold one stage without the next stage's gates, because
 
 ## Results
 
-Runs of `model/jitter.py` at N = 24 with the typical loop (Kvco 5.3 GHz/V, R, C1 and C2 scaled by the corner), schematic, ps rms:
+The kicked and reference transients load CK and CKB with the prescaler and OCK with the retime flop, the output buffer and 20 fF, as at the top level.
 
-| Corner | Γrms | Ring gain by ISF (GHz/V) | Ring (V-I of it) | Pump | Resistor | PFD, divider | Total |
-|---|---|---|---|---|---|---|---|
-| tt | 1.29 | 5.66 | 8.39 (8.17) | 0.26 | 0.48 | 0.07 | 8.41 |
-| ss | 1.22 | 5.25 | 10.98 (10.70) | 0.23 | 0.66 | 0.08 | 11.01 |
-| ff | 1.32 | 5.82 | 8.00 (7.79) | 0.28 | 0.46 | 0.06 | 8.02 |
+Runs of `model/jitter.py` at N = 24 with the typical loop (Kvco 5.3 GHz/V, R, C1 and C2 scaled by the corner), schematic of the quiet V-I converter, ps rms:
 
-The ss run used band 14 at 0.3145 V with TRIM 9 (Icp 40.4 µA) and a 51 ps reset on-time, and the ff run band 7 at 0.3847 V. Every corner misses the 4 ps limit, and the V-I converter's noise sets the figure (see the design failures).
+| Corner | Γrms | Γdc | Ring gain by ISF (GHz/V) | Ring (stages, V-I) | Pump | Resistor | PFD, divider | Total |
+|---|---|---|---|---|---|---|---|---|
+| tt | 1.07 | +0.50 | 2.27 | 1.86 (1.51, 1.09) | 0.26 | 0.48 | 0.06 | 1.94 |
+
+The tt run locks band 11 at 0.3692 V. Its ring gain by the ISF is less than half the measured Kvco, and Γdc is far from zero, so the sensitivity from the kicks is not taken as valid for this converter and the 1.94 ps is not used. Sixteen of the 24 kicks move the edges early, by up to 480 fs, and the rest late by at most 125 fs, and a line fitted to the edges between kicks gives the same shifts, so the mean comes from the kicks themselves and not from a slow drift. The cause is not found. The converter noise of the committed cell, weighted by the frequency slopes of a kicked run that passed the gain check (the same converter with a 1 MΩ, 1 pF floor filter and its first amplifiers, Γdc +0.008, ring gain by ISF 5.79 GHz/V at tt), gives 2.32 ps from the V-I converter, and with 1.96 ps from that run's stages 3.09 ps in total at tt.
+
+The first converter gave 8.41, 11.01 and 8.02 ps at tt, ss and ff, 8.17, 10.70 and 7.79 ps of it from the converter (see the design failures).
