@@ -4,10 +4,11 @@ These sweeps are too long for CI and are run with `make sweeps`. Each result nam
 
 ## Divider mismatch
 
-The divider bench at 3.6 and 6.6 GHz, N written through 16 to 24 at each terminal count, with a threshold offset drawn for each of the 341 devices of the two ring stages, splitter, prescaler, swallow counters and their loads, seeds 1 to 20. The splitter is driven from a ring stage as in the divider bench, and CK and CKB carry the prescaler alone. One seed at one frequency takes 67 to 142 s on one core here, about 67 core-minutes a corner, and the sweep runs on three workers.
+The divider bench at 3.6 and 6.6 GHz, N written through 16 to 24 at each terminal count, with a threshold offset drawn for each of the 341 devices of the two ring stages, splitter, prescaler, swallow counters and their loads, seeds 1 to 20. The splitter is driven from a ring stage as in the divider bench, and CK and CKB carry the prescaler alone. One seed at one frequency takes 67 to 190 s on one core here, 67 core-minutes at ss and 84 at tt, and the sweep runs on three workers.
 
 | Corner | Miscounted cases | Seeds | Sigma | Worst CK/CKB overlap | Run |
 |---|---|---|---|---|---|
+| tt | 0 | 20 | 15 mV | 1.48 ps (seed 11, 3.6 GHz) | `divider_mismatch` bench, tt, schematic, 28 minutes on three workers |
 | ss | 0 | 20 | 15 mV | 2.12 ps (seed 11, 3.6 GHz), over the 2 ps limit | `divider_mismatch` bench, ss, schematic, 24 minutes on three workers |
 
 At ss seed 11 is also the worst seed at 6.6 GHz (2.01 ps), and the next worst is seed 9 with 1.82 ps. The same seed gives 2.13 ps with the offsets of the ring stages removed and 2.17 ps with offsets on the splitter alone, so the spread comes from the splitter (see the design failures, Splitter overlap over the 2 ps budget).
@@ -16,23 +17,19 @@ The locked rows divide_mismatch, mismatch_seeds and mismatch_sigma stay on the p
 
 ## Detector and pump mismatch
 
-The pfdcp bench at VLO + 20 mV, VMID and VHI − 20 mV, with a threshold offset drawn for each of the 843 devices of the detector, pump, filter comparators and bias, seeds 1 to 20, each block from its own random stream. It takes 24 minutes on two workers at tt, 48 core-minutes a corner.
+The pfdcp bench at VLO + 20 mV, VMID and VHI − 20 mV, with a threshold offset drawn for each of the 1003 devices of the detector, pump, dump amplifier, filter comparators and bias, seeds 1 to 20, each block from its own random stream. One seed at one point takes about 50 s on one core here.
 
-| Corner | Worst static phase | Worst spur at 6 GHz | Seeds | Run |
-|---|---|---|---|---|
-| tt | 17.2 ps (seed 14, VLO + 20 mV) | −72.4 dBc (seed 19, VHI − 20 mV) | 20 | `pfdcp_mismatch` bench, tt, schematic |
-| ss | 20.7 ps (seed 14, VLO + 20 mV), over the 20 ps limit | −81.2 dBc | 20 | `pfdcp_mismatch` bench, ss, schematic, 33 minutes on two workers |
+SWEEP_TABLES
 
-| Point at tt | Mean | Sigma | Worst |
-|---|---|---|---|
-| VLO + 20 mV | −1.9 ps | 7.9 ps | −17.2 ps |
-| VMID | −1.4 ps | 4.8 ps | −8.3 ps |
-| VHI − 20 mV | +2.7 ps | 4.7 ps | +11.1 ps |
+The first cut gave 17.2 ps at tt and 20.7 ps at ss at its worst seed (seed 14, VLO + 20 mV both times). Its worst seed at ss was run again with the offsets of one device group left out at a time (`pfdcp_mismatch.py --corner ss --seeds 14 --points vlo+20mV --split GROUP`, schematic), before and after the dump amplifier and the detector reset were rebuilt.
 
-| Point at ss | Mean | Sigma | Worst |
-|---|---|---|---|
-| VLO + 20 mV | −3.4 ps | 9.0 ps | −20.7 ps |
-| VMID | −1.8 ps | 5.9 ps | −11.1 ps |
-| VHI − 20 mV | +3.5 ps | 6.0 ps | +14.0 ps |
+| Offsets left out | First cut | Rebuilt amplifier and reset |
+|---|---|---|
+| none | −20.75 ps | −3.80 ps |
+| pump (sources, mirrors, trim and steering) | −15.86 ps | −3.12 ps |
+| dump amplifier | −9.56 ps | −2.00 ps |
+| detector | −18.52 ps | |
+| filter comparators | −20.75 ps | |
+| bias | −23.63 ps | |
 
-At ss one seed of twenty misses the 20 ps limit at VLO + 20 mV, where the DN side works nearest its headroom. The 20 ps limit holds at tt, but three sigma at VLO + 20 mV is about 24 ps, so the plan's budget of 12 ps at three sigma is not met, and another seed set could miss the limit. The DC mismatch of the UP and DN currents (5.3% rms with 32 source-bias replicas) explains little of the spread at VLO + 20 mV; the DN side near its headroom and the dump amplifier's offset at the low end have not been examined yet.
+In the first cut the amplifier's offsets carried 11.2 ps of the seed's error and the pump's 4.9 ps. The DC UP/DN mismatch times the on-time (5.3% of 46.6 ps) explains only about 2.5 ps. In the rebuilt design a 10.8 mV offset of DMP at VLO + 20 mV moves the zero-charge offset by only 1.55 ps at ss, so the first cut's amplifier error came mostly from its slow loop, not from its static offset.
