@@ -43,7 +43,7 @@ With the latch clock devices at 5 fins and the splitter driven from a ring stage
 | Attempt | Change | Seed 11, 3.6 GHz, ss |
 |---|---|---|
 | 4 | pass-gate devices N19 to N24 and keepers N34 to N37 each replaced by two parallel branches of two 1-fin devices in series (l = 20 nm, rvt), the rest as attempt 3 | 3.78 ps: the stacked pass gate slows the CK path |
-| 5 | keepers N34 to N37 alone replaced as in attempt 4, pass gate as attempt 3 | 1.60 ps |
+| 5 | keepers N34 to N37 alone replaced as in attempt 4, pass gate as attempt 3 | 1.60 ps; 1.08 ps without mismatch against 0.98 ps for attempt 3; seed 9 at 3.6 GHz 1.66 ps against 1.82 ps |
 
 Attempt 5 is not in the cells. Its stacked keepers are weaker than one fin, so the matched overlap moves too, and it must still be run without mismatch at every corner, through the divider bench and through the whole sweep at ss before it can replace attempt 3.
 
