@@ -19,9 +19,26 @@ The locked rows divide_mismatch, mismatch_seeds and mismatch_sigma stay on the p
 
 The pfdcp bench at VLO + 20 mV, VMID and VHI − 20 mV, with a threshold offset drawn for each of the 1003 devices of the detector, pump, dump amplifier, filter comparators and bias, seeds 1 to 20, each block from its own random stream. One seed at one point takes about 50 s on one core here.
 
-SWEEP_TABLES
+| Corner | Worst static phase | Worst spur at 6 GHz | Seeds | Run |
+|---|---|---|---|---|
+| ss | 11.2 ps (seed 15, VHI − 20 mV) | −58.6 dBc (seed 18, VLO + 20 mV) | 20 | `pfdcp_mismatch` bench, ss, schematic, by hand in three parts on one worker each (seeds 1 to 10, 11 to 20, and 9 and 16 again), 47 core-minutes |
+| tt | 4.9 ps (seed 10, VLO + 20 mV) | −50.7 dBc (seed 9, VMID) | 10 | `pfdcp_mismatch` bench, tt, schematic, by hand, seeds 1 to 10 on one worker; seeds 11 to 20 were not run |
 
-The first cut gave 17.2 ps at tt and 20.7 ps at ss at its worst seed (seed 14, VLO + 20 mV both times). Its worst seed at ss was run again with the offsets of one device group left out at a time (`pfdcp_mismatch.py --corner ss --seeds 14 --points vlo+20mV --split GROUP`, schematic), before and after the dump amplifier and the detector reset were rebuilt.
+| Point at ss | Mean | Sigma | Worst |
+|---|---|---|---|
+| VLO + 20 mV | +2.7 ps | 3.8 ps | +11.0 ps |
+| VMID | +1.7 ps | 3.7 ps | +9.3 ps |
+| VHI − 20 mV | +2.5 ps | 4.3 ps | +11.2 ps |
+
+| Point at tt, seeds 1 to 10 | Mean | Sigma | Worst |
+|---|---|---|---|
+| VLO + 20 mV | +1.4 ps | 2.1 ps | +4.9 ps |
+| VMID | −0.1 ps | 2.5 ps | −3.9 ps |
+| VHI − 20 mV | +0.2 ps | 2.3 ps | +4.4 ps |
+
+The ring gain at ss (5.0 GHz/V) came from the V-I converter as it was before the floor filter was added, because the pfdcp ring deck at ss could not start the new converter at the time. The tt run's own ring gain was refused once the bench preset the new converter's nodes, so the tt spur is taken from its largest ripple (127 µV) and the ring gain of the pfdcp bench at tt (11.4 GHz/V). The ring gain enters the spur alone. Seeds 9 and 16 at ss failed their first runs in the switch-delay measurement that the bench then took at every point, and were run again with it left out. That run stopped at its ring gain, so the two seeds' zero-charge offsets and ripple were computed from its saved waves with the bench's own functions (which give seed 13's figures exactly from its own waves). Seed 9 shows a dead zone that the bench does not catch. In its zero-offset periods at ss the DN pulse is a runt (0.375 V peak at VHI − 20 mV, 0.409 V at VMID), and the gate of the DN switch to VCTRL peaks at 0.09 V at VHI − 20 mV, 0.30 V at VMID and 0.41 V at VLO + 20 mV, below half the 0.665 V supply. Seed 4 reaches 0.40 V at VHI − 20 mV, and every other seed more than 0.48 V. The cause is the reset taken from DYN (Design failures, Detector reset on-time over 40 ps at ss).
+
+The first cut gave 17.2 ps at tt and 20.7 ps at ss at its worst seed (seed 14, VLO + 20 mV both times). Its worst seed at ss was run again with the offsets of one device group left out at a time (`pfdcp_mismatch.py --corner ss --seeds 14 --points vlo+20mV --split GROUP`, schematic), before and after the dump amplifier and the detector reset were rebuilt (the latter with the sink gate's resistor at 200 kΩ, attempt 9 of Design failures, Dump amplifier while DN leads; the sweep's attempt 10 gives −3.27 ps for this seed and point).
 
 | Offsets left out | First cut | Rebuilt amplifier and reset |
 |---|---|---|
