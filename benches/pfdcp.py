@@ -207,7 +207,8 @@ def run_offsets(point, place, name, offsets, vctrl, preset, control=(), first_st
 def static_point(point, place, vctrl, label, preset, control=(), switches=False):
     """Zero-charge offset at one VCTRL preset: two offsets that bracket the usual zero, then one period at the
     zero so found, which gives the ripple. The sweep only aims the second run, so it takes a longer step. With
-    switches, also the turn-on delay of the VCTRL switches, which a mismatch seed can leave ahead of UP or DN."""
+    switches, also the turn-on delay of the VCTRL switches, whose gates a runt pulse at a mismatch seed can leave
+    below half the supply."""
     offsets, charges, _, _ = run_offsets(point, place, f"sweep_{label}", SWEEP, vctrl, preset, control, SWEEP_STEP)
     guess = pumpmeasure.secant_zero(offsets, charges)
 
