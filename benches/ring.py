@@ -285,7 +285,7 @@ echo run_complete
 def enable_check(point, place, band):
     """Supply current and clock levels with EN low, and the delay from EN rising to the first CK rise."""
     name = f"enable_band{band:02d}"
-    # the V-I converter's amplifiers slew its 320-fin pass devices from off on their 4 uA tails
+    # the V-I converter's floor amplifier takes about 100 ns to slew C17 from off
     rise, stop = ENABLE_AT, ENABLE_AT + 40e-9
     spicerun.run(deck(point, place, name, band, "VMID", 1 / 6e9, stop, enable_at=rise), place, name)
     table = spicerun.waves(place / f"{name}.txt", until=stop)
