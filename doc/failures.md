@@ -166,7 +166,7 @@ Attempt 10 is now in the cells. The divider benches drive the splitter from a ri
 | ss | 5.97 ps | 6.67 ps | 76.7 mV | 1.09 ps | 0.85 cycles |
 | ff | 3.79 ps | 4.27 ps | 109.9 mV | 1.37 ps | 0.54 cycles |
 
-These are `signoff sim signoff/fwdclk.toml latch` and `divider --at wire=1` runs at each corner and both temperatures on the schematic, with every N counted at every frequency and the prescaler dividing at 7.5 GHz. The latch_overlap row is met at every corner. The planted load fault now draws the load with three fins and gives 236 mV at tt (226 mV at 105 °C), because two fins give only 141.9 mV. The runs with the output enabled and disabled no longer differ: CK and CKB connect only to the prescaler, and the output lanes reach RING1 only through the three inverters of the tap. The divider mismatch sweep at ss gives no miscounted case and 2.12 ps at its worst seed (see Splitter overlap over the 2 ps budget).
+These are `signoff sim signoff/fwdclk.toml latch` and `divider --at wire=1` runs at each corner and both temperatures on the schematic, with every N counted at every frequency and the prescaler dividing at 7.5 GHz. With doubled wire loads at tt (`divider --at wire=2`) every N still counts, the overlap is 1.30 ps and the loop delay 0.82 cycles. The latch_overlap row is met at every corner. The planted load fault now draws the load with three fins and gives 236 mV at tt (226 mV at 105 °C), because two fins give only 141.9 mV. The runs with the output enabled and disabled no longer differ: CK and CKB connect only to the prescaler, and the output lanes reach RING1 only through the three inverters of the tap. The divider mismatch sweep at ss gives no miscounted case and 2.12 ps at its worst seed (see Splitter overlap over the 2 ps budget).
 
 ## Random jitter over the limit from the V-I converter
 
