@@ -28,7 +28,8 @@ Runs of `model/jitter.py` at N = 24 with the typical loop (Kvco 5.3 GHz/V, R, C1
 |---|---|---|---|---|---|---|---|---|
 | tt | 1.07 | +0.50 | 2.27 | 1.86 (1.51, 1.09) | 0.26 | 0.48 | 0.06 | 1.94 |
 | ss | 1.23 | +0.013 | 5.40 | 3.12 (2.18, 2.23) | 0.25 | 0.54 | 0.09 | 3.18 |
+| ff | 1.34 | +0.002 | 6.50 | 3.52 (1.99, 2.90) | 0.28 | 0.46 | 0.07 | 3.56 |
 
-The tt run locks band 11 at 0.3692 V and the ss run band 14 at 0.3254 V. The ss run passes the gain check. The tt run's ring gain by the ISF is less than half the measured Kvco, and Γdc is far from zero, so the sensitivity from the kicks is not taken as valid for this converter and the 1.94 ps is not used. Sixteen of the 24 kicks move the edges early, by up to 480 fs, and the rest late by at most 125 fs, and a line fitted to the edges between kicks gives the same shifts, so the mean comes from the kicks themselves and not from a slow drift. The cause is not found. The converter noise of the committed cell, weighted by the frequency slopes of a kicked run that passed the gain check (the same converter with a 1 MΩ, 1 pF floor filter and its first amplifiers, Γdc +0.008, ring gain by ISF 5.79 GHz/V at tt), gives 2.32 ps from the V-I converter, and with 1.96 ps from that run's stages 3.09 ps in total at tt.
+The tt run locks band 11 at 0.3692 V the ss run band 14 at 0.3254 V and the ff run band 8 at 0.3249 V. The ss and ff runs pass the gain check. The tt run's ring gain by the ISF is less than half the measured Kvco, and Γdc is far from zero, so the sensitivity from the kicks is not taken as valid for this converter and the 1.94 ps is not used. Sixteen of the 24 kicks move the edges early, by up to 480 fs, and the rest late by at most 125 fs, and a line fitted to the edges between kicks gives the same shifts, so the mean comes from the kicks themselves and not from a slow drift. The cause is not found. The converter noise of the committed cell, weighted by the frequency slopes of a kicked run that passed the gain check (the same converter with a 1 MΩ, 1 pF floor filter and its first amplifiers, Γdc +0.008, ring gain by ISF 5.79 GHz/V at tt), gives 2.32 ps from the V-I converter, and with 1.96 ps from that run's stages 3.09 ps in total at tt.
 
 The first converter gave 8.41, 11.01 and 8.02 ps at tt, ss and ff, 8.17, 10.70 and 7.79 ps of it from the converter (see the design failures).
