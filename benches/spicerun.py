@@ -121,7 +121,13 @@ def environment(place):
     if "SPICE_USERINIT_DIR" not in env:
         init = ROOT / "build" / "spice"
         init.mkdir(parents=True, exist_ok=True)
-        (init / ".spiceinit").write_text(f"set num_threads=1\nset ng_nomodcheck\nosdi {KIT}/models/osdi/bsimcmg.osdi\n")
+        text = f"set num_threads=1\nset ng_nomodcheck\nosdi {KIT}/models/osdi/bsimcmg.osdi\n"
+        path = init / ".spiceinit"
+        # written whole under another name and renamed, since a run starting beside it must never read it half-written
+        if not path.exists() or path.read_text() != text:
+            partial = init / f".spiceinit.{os.getpid()}"
+            partial.write_text(text)
+            partial.replace(path)
         env["SPICE_USERINIT_DIR"] = str(init)
     return env
 
