@@ -6,6 +6,7 @@ import os
 import pathlib
 import re
 import subprocess
+import threading
 
 import numpy as np
 
@@ -125,7 +126,7 @@ def environment(place):
         path = init / ".spiceinit"
         # written whole under another name and renamed, since a run starting beside it must never read it half-written
         if not path.exists() or path.read_text() != text:
-            partial = init / f".spiceinit.{os.getpid()}"
+            partial = init / f".spiceinit.{os.getpid()}.{threading.get_ident()}"
             partial.write_text(text)
             partial.replace(path)
         env["SPICE_USERINIT_DIR"] = str(init)
