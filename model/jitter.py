@@ -40,6 +40,19 @@ STAGES = 3
 SCATTER = 0.1
 RING_NODES = ("xvco.ring1", "xvco.ring2", "xvco.ring3")
 
+# free runs before the kicks: the period that spaces the kicks, and the ring gain from VCTRL
+FREE_CYCLES = 16
+GAIN_STEP = 0.01
+
+# The kicks step 1/24 of a cycle only if they are spaced by the ring's own period: 0.56% off the lock period,
+# 24 kicks four cycles apart cover half the cycle. A gap of 2.5 steps between kick phases allows one step for
+# the ring's drift over the run.
+PHASE_GAP = 2.5
+
+# The ISF gain came within 1% of the measured gain at tt on the quiet converter and within 4% on the one with a
+# 1 MOhm filter, while a sensitivity that sampled half the cycle gave less than half, so 15% keeps clear of both.
+GAIN_TOLERANCE = 0.15
+
 # .noise sweeps, shared by every deck
 NOISE_SWEEP = "dec 10 1e6 2e10"
 CAPACITANCE_HZ = 1e9
@@ -263,18 +276,20 @@ def kick_times(period):
     return SETTLE + np.arange(KICKS) * (KICK_CYCLES + 1 / KICKS) * period
 
 
-def kick_deck(point, place, band, vctrl, period, charge):
-    """The vco block at a fixed VCTRL with a triangular current pulse into the first stage output at every kick
-    time. The reference run has the same pulses at zero height, so both runs share their breakpoints."""
-    kicks = kick_times(period)
-    stop = kicks[-1] + KICK_CYCLES * period
-    peak = 2 * charge / KICK_WIDTH
-    points = ["0 0"]
-    for kick in kicks:
-        points += [f"{kick - KICK_WIDTH / 2:.6e} 0", f"{kick:.6e} {peak:.6g}", f"{kick + KICK_WIDTH / 2:.6e} 0"]
+def ring_deck(point, place, band, vctrl, period, stop, kicks=(), charge=0.0):
+    """The vco block at a fixed VCTRL, with a triangular current pulse of charge into the first stage output at
+    each kick time. Runs that are compared carry the same pulses, at zero height in the reference, so that they
+    share their breakpoints."""
     saved = " ".join(f"v({node})" for node in RING_NODES) + " v(xvco.nb) v(xvco.pb)"
     step = period / STEPS
-    text = f"""* ring with charge kicks, band {band}, VCTRL {vctrl:.4f} V
+    kick = ""
+    if len(kicks):
+        peak = 2 * charge / KICK_WIDTH
+        points = ["0 0"]
+        for time in kicks:
+            points += [f"{time - KICK_WIDTH / 2:.6e} 0", f"{time:.6e} {peak:.6g}", f"{time + KICK_WIDTH / 2:.6e} 0"]
+        kick = f"ikick 0 xvco.ring1 pwl({' '.join(points)})"
+    return f"""* ring with charge kicks, band {band}, VCTRL {vctrl:.4f} V
 {spicerun.includes(point, place, ring.LOAD_BLOCKS)}
 .option method=trap rshunt=1e9
 
@@ -284,7 +299,7 @@ vcontrol vctrl 0 {vctrl:.6g}
 venable en 0 {{vdd}}
 xvco vctrl band3 band2 band1 band0 en nbias ck ckb ock vdd 0 vco
 {ring.clock_loads("0")}
-ikick 0 xvco.ring1 pwl({" ".join(points)})
+{kick}
 
 {ring.initial_conditions()}
 
@@ -298,7 +313,13 @@ echo run_complete
 .endc
 .end
 """
-    return text, kicks, stop
+
+
+def kick_deck(point, place, band, vctrl, period, charge):
+    """The kicked or reference ring, with kicks spaced by period."""
+    kicks = kick_times(period)
+    stop = kicks[-1] + KICK_CYCLES * period
+    return ring_deck(point, place, band, vctrl, period, stop, kicks, charge), kicks, stop
 
 
 def stage_deck(point, place, band, bias, state):
@@ -360,23 +381,71 @@ def pump_deck(point, place, vctrl, trim):
 
 # simulations
 
+def ring_tables(runs, names):
+    """Wait for ring runs and read them: {label: (folder, job, stop)}."""
+    tables = {}
+    for label, (folder, job, stop) in runs.items():
+        job.result()
+        tables[label] = spicerun.waves(folder / "kick.txt", until=stop)
+        missing = [name for name in names if name not in tables[label]]
+        if missing:
+            raise EstimateError(f"{folder / 'kick.txt'} lacks {', '.join(missing)}")
+    return tables
+
+
+def free_period(table, level):
+    rises = edges.crossings(table["time"], table[f"v({RING_NODES[0]})"], level, "rise")
+    rises = rises[rises > SETTLE / 2]
+    return edges.period(rises, last=rises.size - 1)
+
+
+def free_runs(point, place, band, vctrl, period, pool):
+    """The ring's own period at VCTRL, and its gain from VCTRL (Hz/V) over the next GAIN_STEP, from two
+    transients without kicks."""
+    stop = SETTLE + FREE_CYCLES * period
+    runs = {}
+    for label, control in (("ring_free", vctrl), ("ring_gain", vctrl + GAIN_STEP)):
+        folder = place / label
+        folder.mkdir(exist_ok=True)
+        text = ring_deck(point, folder, band, control, period, stop)
+        runs[label] = (folder, pool.submit(spicerun.run, text, folder, "kick"), stop)
+    tables = ring_tables(runs, [f"v({RING_NODES[0]})"])
+    free, raised = (free_period(tables[label], point.vdd / 2) for label in ("ring_free", "ring_gain"))
+    return free, (1 / raised - 1 / free) / GAIN_STEP
+
+
+def check_coverage(phase):
+    """Kick phases must cover the cycle with no gap wider than PHASE_GAP steps of 1/KICKS."""
+    ordered = np.sort(np.mod(np.asarray(phase, float), 2 * math.pi))
+    gaps = np.diff(np.append(ordered, ordered[0] + 2 * math.pi))
+    if gaps.max() > PHASE_GAP * 2 * math.pi / KICKS:
+        raise EstimateError(f"the kicks leave {gaps.max() / (2 * math.pi):.3f} of the cycle unsampled, against "
+                            f"{PHASE_GAP / KICKS:.3f} allowed")
+
+
+def check_gain(isf_gain, measured_gain):
+    """The ring gain from VCTRL that the sensitivity predicts must match the measured one."""
+    if measured_gain <= 0 or abs(isf_gain / measured_gain - 1) > GAIN_TOLERANCE:
+        raise EstimateError(f"the ring gain by the ISF is {isf_gain / 1e9:.3f} GHz/V against "
+                            f"{measured_gain / 1e9:.3f} GHz/V measured, more than {GAIN_TOLERANCE:.0%} apart")
+
+
 def ring_sensitivity(point, place, band, vctrl, period, pool):
     """Kicked and reference transients of the ring: the phase step per charge at each kick's phase, the node
-    voltages there, the mean NB and PB, the measured period and the largest scatter of the edges between kicks."""
+    voltages there, the mean NB and PB, the measured period and gain, and the largest scatter of the edges
+    between kicks."""
+    free, gain = free_runs(point, place, band, vctrl, period, pool)
+    if abs(free / period - 1) > FREQUENCY_TOLERANCE:
+        raise EstimateError(f"band {band} at {vctrl:.4f} V runs at {1e-9 / free:.4f} GHz, not at the lock "
+                            f"frequency {1e-9 / period:.4f} GHz")
+
     runs = {}
     for label, charge in (("reference", 0.0), ("kicked", KICK_CHARGE)):
         folder = place / f"ring_{label}"
         folder.mkdir(exist_ok=True)
-        text, kicks, stop = kick_deck(point, folder, band, vctrl, period, charge)
-        runs[label] = (folder, pool.submit(spicerun.run, text, folder, "kick"))
-    tables = {}
-    for label, (folder, job) in runs.items():
-        job.result()
-        tables[label] = spicerun.waves(folder / "kick.txt", until=stop)
-        missing = [name for name in (*(f"v({node})" for node in RING_NODES), "v(xvco.nb)", "v(xvco.pb)")
-                   if name not in tables[label]]
-        if missing:
-            raise EstimateError(f"{folder / 'kick.txt'} lacks {', '.join(missing)}")
+        text, kicks, stop = kick_deck(point, folder, band, vctrl, free, charge)
+        runs[label] = (folder, pool.submit(spicerun.run, text, folder, "kick"), stop)
+    tables = ring_tables(runs, [*(f"v({node})" for node in RING_NODES), "v(xvco.nb)", "v(xvco.pb)"])
 
     level = point.vdd / 2
     edge_sets = {}
@@ -387,14 +456,12 @@ def ring_sensitivity(point, place, band, vctrl, period, pool):
     rises = edge_sets["reference"][0]
     before = rises[rises < kicks[0]]
     measured = edges.period(before, last=min(before.size - 1, 8))
-    if abs(measured / period - 1) > FREQUENCY_TOLERANCE:
-        raise EstimateError(f"band {band} at {vctrl:.4f} V runs at {1e-9 / measured:.4f} GHz, not at the lock "
-                            f"frequency {1e-9 / period:.4f} GHz")
     shifts, scatter = kick_shifts(edge_sets["reference"], edge_sets["kicked"], kicks, measured)
     if scatter > SCATTER * np.sqrt(np.mean(shifts ** 2)):
         raise EstimateError(f"edges scatter by {scatter * 1e15:.1f} fs between kicks, against shifts of "
                             f"{np.sqrt(np.mean(shifts ** 2)) * 1e15:.1f} fs rms")
     phase = kick_phases(kicks, rises, measured)
+    check_coverage(phase)
     sensitivity = -2 * math.pi * shifts / measured / KICK_CHARGE
 
     reference = tables["reference"]
@@ -402,7 +469,8 @@ def ring_sensitivity(point, place, band, vctrl, period, pool):
                     for node in ("xvco.ring3", "xvco.ring1")) for kick in kicks]
     span = (reference["time"] >= kicks[0]) & (reference["time"] <= stop)
     bias = {name: float(reference[f"v(xvco.{name})"][span].mean()) for name in ("nb", "pb")}
-    return dict(phase=phase, sensitivity=sensitivity, states=states, bias=bias, period=measured, scatter=scatter)
+    return dict(phase=phase, sensitivity=sensitivity, states=states, bias=bias, period=measured, gain=gain,
+                scatter=scatter)
 
 
 def stage_point(point, place, band, bias, state, carrier_hz, offsets):
@@ -496,6 +564,7 @@ def estimate(point, place, band, vctrl, open_loop, ratio, icp, resistor, capacit
     converter_density, kvco = converter_noise(point, place, vctrl, frequency_slopes, offsets)
     if kvco <= 0:
         raise EstimateError(f"the ring's sensitivity gives a gain of {kvco / 1e9:.3g} GHz/V from VCTRL")
+    check_gain(kvco, kicked["gain"])
 
     stage_phase = STAGES * phase_from_rate(offsets, stage_rate_density(phase, sensitivity, baseband, at_carrier))
     converter_phase = converter_density / offsets ** 2
@@ -515,11 +584,12 @@ def estimate(point, place, band, vctrl, open_loop, ratio, icp, resistor, capacit
                   for name, density in (("stages", stage_phase), ("V-I", converter_phase))}
     notes = [
         f"jitter estimate at {point.name}, band {band}, VCTRL {vctrl:.4f} V, N = {ratio}: a kicked and a reference "
-        f"transient of the vco block ({KICKS} kicks of {KICK_CHARGE * 1e15:.2g} fC into the first stage), .noise of "
+        f"transient of the vco block spaced by its free-running period ({KICKS} kicks of {KICK_CHARGE * 1e15:.2g} fC into the first stage), .noise of "
         f"one stage at {len(phase)} points of the cycle, of the V-I converter, and of the pump with both sources on",
         f"ring {ring_hz / 1e9:.4f} GHz, node {capacitance * 1e15:.1f} fF, edge scatter "
         f"{kicked['scatter'] * 1e15:.1f} fs, Gamma rms {gamma_rms:.3f}, "
-        f"Gamma dc {gamma_dc:+.4f}, gain from VCTRL by the ISF {kvco / 1e9:.3f} GHz/V",
+        f"Gamma dc {gamma_dc:+.4f}, gain from VCTRL by the ISF {kvco / 1e9:.3f} GHz/V, measured "
+        f"{kicked['gain'] / 1e9:.3f} GHz/V ({GAIN_STEP * 1e3:.0f} mV step)",
         f"free-running phase noise {free[0]:.1f} dBc/Hz at 1 MHz, {free[1]:.1f} dBc/Hz at 10 MHz; ring share from "
         f"its stages {ring_alone['stages']:.3f} ps, from the V-I converter {ring_alone['V-I']:.3f} ps",
         f"pump: UP alone {1e6 * up_current:.2f} uA, both on {1e6 * both_current:+.3f} uA, reset on-time "

@@ -313,20 +313,28 @@ def test_false_operating_point_fails(tmp_path, monkeypatch):
         run_stage(tmp_path)
 
 
+GAIN = 5.6e9
+
+
 def fake_kick_run(monkeypatch, shifts, frequency=CARRIER, drop=None):
+    """Sine waves at frequency, GAIN * GAIN_STEP faster in the gain run, with edges shifted after each kick by
+    the kicked run. The kicks are placed where the deck places them, by the period of the free run."""
     period = 1 / frequency
-    kicks = jitter.kick_times(1 / CARRIER)
-    stop = kicks[-1] + jitter.KICK_CYCLES / CARRIER
+    kicks = jitter.kick_times(period)
+    stop = kicks[-1] + jitter.KICK_CYCLES * period
 
     def run(deck, place, name):
-        time = np.arange(0.0, stop + period, period / 100)
+        assert "VCTRL" in deck.splitlines()[0]
+        cycle = 1 / (frequency + GAIN * jitter.GAIN_STEP) if place.name == "ring_gain" else period
+        time = np.arange(0.0, stop + period, cycle / 100)
         delay = np.zeros_like(time)
         if place.name == "ring_kicked":
+            assert deck.count("e-") > 3 * jitter.KICKS
             for kick, shift in zip(kicks, shifts):
                 delay += shift * (time > kick)
         columns = {"time": time}
         for index, node in enumerate(jitter.RING_NODES):
-            columns[f"v({node})"] = 0.35 + 0.3 * np.sin(2 * np.pi * ((time - delay) / period - index / 3))
+            columns[f"v({node})"] = 0.35 + 0.3 * np.sin(2 * np.pi * ((time - delay) / cycle - index / 3))
         columns["v(xvco.nb)"] = np.full(time.size, 0.34)
         columns["v(xvco.pb)"] = np.full(time.size, 0.31)
         columns.pop(drop, None)
@@ -341,15 +349,24 @@ def ring_run(tmp_path):
     return jitter.ring_sensitivity(spicerun.corner("tt"), tmp_path, 11, 0.36, 1 / CARRIER, Inline())
 
 
-def test_ring_sensitivity_from_known_kicks(tmp_path, monkeypatch):
-    shifts = 0.4e-12 * np.cos(2 * np.pi * np.arange(jitter.KICKS) / jitter.KICKS)
-    fake_kick_run(monkeypatch, shifts)
+def cosine_shifts():
+    return 0.4e-12 * np.cos(2 * np.pi * np.arange(jitter.KICKS) / jitter.KICKS)
+
+
+@pytest.mark.parametrize("frequency", [CARRIER, 0.9944 * CARRIER])
+def test_ring_sensitivity_from_known_kicks(tmp_path, monkeypatch, frequency):
+    shifts = cosine_shifts()
+    fake_kick_run(monkeypatch, shifts, frequency=frequency)
     found = ring_run(tmp_path)
-    expected = -2 * np.pi * shifts * CARRIER / jitter.KICK_CHARGE
+    expected = -2 * np.pi * shifts * frequency / jitter.KICK_CHARGE
     assert found["sensitivity"] == pytest.approx(expected, rel=0.01, abs=1e-3 * np.abs(expected).max())
-    assert found["period"] == pytest.approx(1 / CARRIER, rel=1e-6)
+    assert found["period"] == pytest.approx(1 / frequency, rel=1e-6)
+    assert found["gain"] == pytest.approx(GAIN, rel=0.01)
     assert found["bias"] == pytest.approx({"nb": 0.34, "pb": 0.31})
     assert len(found["states"]) == jitter.KICKS
+    expected_phase = 2 * np.pi * np.arange(jitter.KICKS) / jitter.KICKS
+    gap = np.angle(np.exp(1j * (found["phase"] - expected_phase - found["phase"][0])))
+    assert np.abs(gap).max() < 0.01
 
 
 def test_ring_off_the_lock_frequency_fails(tmp_path, monkeypatch):
@@ -358,7 +375,45 @@ def test_ring_off_the_lock_frequency_fails(tmp_path, monkeypatch):
         ring_run(tmp_path)
 
 
-def test_ring_run_without_a_node_fails(tmp_path, monkeypatch):
-    fake_kick_run(monkeypatch, np.zeros(jitter.KICKS) + 1e-13, drop="v(xvco.pb)")
+@pytest.mark.parametrize("drop", ["v(xvco.pb)", "v(xvco.ring1)"])
+def test_ring_run_without_a_node_fails(tmp_path, monkeypatch, drop):
+    fake_kick_run(monkeypatch, np.zeros(jitter.KICKS) + 1e-13, drop=drop)
     with pytest.raises(jitter.EstimateError, match="lacks"):
         ring_run(tmp_path)
+
+
+# kick coverage and gain check
+
+def test_kicks_over_the_whole_cycle_pass():
+    jitter.check_coverage(uniform_phases() + 0.3)
+
+
+def test_kicks_over_half_the_cycle_fail():
+    # kicks spaced by the lock period on a ring 0.56% slow: each steps 1/24 - 4 x 0.0056 of a cycle
+    step = 1 / jitter.KICKS - jitter.KICK_CYCLES * 0.0056
+    with pytest.raises(jitter.EstimateError, match="unsampled"):
+        jitter.check_coverage(2 * np.pi * step * np.arange(jitter.KICKS))
+
+
+def test_one_missing_kick_phase_passes_and_two_fail():
+    phases = uniform_phases()
+    jitter.check_coverage(np.delete(phases, 5))
+    with pytest.raises(jitter.EstimateError, match="unsampled"):
+        jitter.check_coverage(np.delete(phases, [5, 6]))
+
+
+def test_gain_inside_the_tolerance_passes():
+    jitter.check_gain(5.40e9, 5.79e9)
+    jitter.check_gain(5.79e9 * (1 + 0.9 * jitter.GAIN_TOLERANCE), 5.79e9)
+    jitter.check_gain(5.79e9 * (1 - 0.9 * jitter.GAIN_TOLERANCE), 5.79e9)
+
+
+@pytest.mark.parametrize("ratio", [1 + 1.1 * jitter.GAIN_TOLERANCE, 1 - 1.1 * jitter.GAIN_TOLERANCE, 2.27 / 5.8, 2.0])
+def test_gain_outside_the_tolerance_names_both(ratio):
+    with pytest.raises(jitter.EstimateError, match=f"{5.8 * ratio:.3f} GHz/V against 5.800 GHz/V"):
+        jitter.check_gain(5.8e9 * ratio, 5.8e9)
+
+
+def test_gain_against_no_measured_gain_fails():
+    with pytest.raises(jitter.EstimateError, match="measured"):
+        jitter.check_gain(5.8e9, 0.0)
