@@ -9,18 +9,18 @@ C {devices/ipin.sym} -500 -160 0 0 {name=p2 lab=SETD}
 C {devices/opin.sym} -500 -120 0 0 {name=p3 lab=RST}
 C {devices/iopin.sym} -500 -80 0 0 {name=p4 lab=VDD}
 C {devices/iopin.sym} -500 -40 0 0 {name=p5 lab=VSS}
-C {devices/pfet.sym} 0 0 0 0 {name=N1 model=pmos_rvt l=20n nfin=6}
+C {devices/pfet.sym} 0 0 0 0 {name=N1 model=pmos_rvt l=20n nfin=3}
 C {devices/lab_pin.sym} 20 30 0 1 {name=l1 lab=PS}
 C {devices/lab_pin.sym} -20 0 0 0 {name=l2 lab=SETU}
 C {devices/lab_pin.sym} 20 -30 0 1 {name=l3 lab=VDD}
 C {devices/lab_pin.sym} 20 0 0 1 {name=l4 lab=VDD}
-T {series pmos of the nor, six fins drive both flops} -60 45 0 0 0.18 0.18 {}
-C {devices/pfet.sym} 320 0 0 0 {name=N2 model=pmos_rvt l=20n nfin=6}
+T {series pmos of the nor, three fins hold the reset back until a slow flop's Q has risen; six fins left a runt DN under mismatch} -60 45 0 0 0.18 0.18 {}
+C {devices/pfet.sym} 320 0 0 0 {name=N2 model=pmos_rvt l=20n nfin=3}
 C {devices/lab_pin.sym} 340 30 0 1 {name=l5 lab=RST}
 C {devices/lab_pin.sym} 300 0 0 0 {name=l6 lab=SETD}
 C {devices/lab_pin.sym} 340 -30 0 1 {name=l7 lab=PS}
 C {devices/lab_pin.sym} 340 0 0 1 {name=l8 lab=VDD}
-T {series pmos of the nor, six fins drive both flops} 260 45 0 0 0.18 0.18 {}
+T {same as N1} 260 45 0 0 0.18 0.18 {}
 C {devices/nfet.sym} 640 0 0 0 {name=N3 model=nmos_rvt l=20n nfin=2}
 C {devices/lab_pin.sym} 660 -30 0 1 {name=l9 lab=RST}
 C {devices/lab_pin.sym} 620 0 0 0 {name=l10 lab=SETU}
