@@ -87,10 +87,11 @@ The first cut's reset on-time was 46.6 ps at ss, 33.9 ps at tt and 26.7 ps at ff
 |---|---|---|---|---|---|
 | 0 | first cut: NOR of UPB and DNB, series pmos 3 fins, nmos 2 fins, all rvt at 20 nm | 33.9 ps | 46.6 ps | 26.7 ps | model bench; the pfdcp bench's WIDE coarse sweep gives 46.6 ps at ss and 26.7 ps at ff by hand |
 | 1 | NOR of the two DYN nodes (pfd_flop has a DYN port), series pmos 6 fins each, nmos 2 fins, flop unchanged | 20.7 ps | 27.4 ps | 16.0 ps | pfdcp bench, schematic |
+| 2 | NOR of the two DYN nodes, series pmos 3 fins each, nmos 2 fins, all rvt at 20 nm, flop unchanged | 23.4 ps | 32.1 ps | 18.3 ps | pfdcp bench, schematic |
 
 With attempt 1 the gates of the VCTRL switches cross half the supply 10.0 ps after UP or DN rises at tt, 13.9 ps at ss and 7.5 ps at ff, so the on-time is longer by 10.7, 13.5 and 8.5 ps (pfdcp bench, schematic, the row pfd_dead_zone).
 
-Under mismatch this reset is not safe. At seed 9 of the pfdcp mismatch sweep at ss the DN flop's output is a runt in the zero-offset period (0.375 V peak and 11.6 ps at VHI − 20 mV, 0.409 V and 14.8 ps at VMID, against 28.7 and 26.8 ps of UP), and the gate of the DN switch to VCTRL peaks at only 0.09 V and 0.30 V, below half the supply. The reset now starts at DYN, ahead of the flop's own MID and Q, so a flop whose MID and Q are slow at a seed is reset before its output has risen, and a dead zone opens on that side. The seed's static phase (−3.5 ps at worst) still holds the limit. A wider pull-up of that gate (N21 and N22 of cp_steer from 8 to 16 fins) left it at 0.02 V at VHI − 20 mV (seed 9 run alone by hand, schematic), so the gate driver is not the cause. With the NOR's series pull-up back at 3 fins each and the reset still from DYN, the same seed gave a DN pulse of 26.1 ps and 0.543 V, the gate reached 0.703 V and the zero-charge offset was +6.33 ps at VHI − 20 mV, and the detector alone gave an on-time of 23.4 ps at tt, 32.1 ps at ss and 18.3 ps at ff (the pfdcp bench's WIDE coarse sweep by hand, schematic). This is the next attempt. It is not in the cells, because neither the pfdcp bench at every corner nor the mismatch sweep has been run on it.
+Under mismatch this reset is not safe. At seed 9 of the pfdcp mismatch sweep at ss the DN flop's output is a runt in the zero-offset period (0.375 V peak and 11.6 ps at VHI − 20 mV, 0.409 V and 14.8 ps at VMID, against 28.7 and 26.8 ps of UP), and the gate of the DN switch to VCTRL peaks at only 0.09 V and 0.30 V, below half the supply. The reset now starts at DYN, ahead of the flop's own MID and Q, so a flop whose MID and Q are slow at a seed is reset before its output has risen, and a dead zone opens on that side. The seed's static phase (−3.5 ps at worst) still holds the limit. A wider pull-up of that gate (N21 and N22 of cp_steer from 8 to 16 fins) left it at 0.02 V at VHI − 20 mV (seed 9 run alone by hand, schematic), so the gate driver is not the cause. With the NOR's series pull-up back at 3 fins each and the reset still from DYN, the same seed gave a DN pulse of 26.1 ps and 0.543 V, the gate reached 0.703 V and the zero-charge offset was +6.33 ps at VHI − 20 mV, and the detector alone gave an on-time of 23.4 ps at tt, 32.1 ps at ss and 18.3 ps at ff (the pfdcp bench's WIDE coarse sweep by hand, schematic). This is attempt 2, now in the cells. The pull-up of 3 fins holds the reset back by 2.3 to 4.7 ps against attempt 1, which gives a flop slowed by mismatch the time to raise its output. The pfdcp bench (schematic) gives a dead-zone margin of 13.6, 18.5 and 10.9 ps at tt, ss and ff, a static phase of 3.34, 3.59 and 3.08 ps, and a DMP error with DN first of 5.9, 10.2 and 5.0 mV, so every pfdcp row holds at every corner.
 
 ## Dump amplifier while DN leads
 
