@@ -49,7 +49,7 @@ GAIN_STEP = 0.01
 # the ring's drift over the run.
 PHASE_GAP = 2.5
 
-# The ISF gain came within 1% of the measured gain at tt on the quiet converter and within 4% on the one with a
+# The ISF gain came within 4% of the measured gain at tt, ss and ff on the quiet converter and on the one with a
 # 1 MOhm filter, while a sensitivity that sampled half the cycle gave less than half, so 15% keeps clear of both.
 GAIN_TOLERANCE = 0.15
 
