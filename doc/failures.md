@@ -183,8 +183,8 @@ Six converters were tried, each on the schematic with `model/jitter.py --corner 
 | 4 | as 3, with R6 from VDD taking a supply share off the floor (9.5 kΩ), R3 1.9 kΩ, R4 1.03 kΩ | 3.48, 3.59 and 3.68 ps at tt, ss and ff; ring_drift 4.44%, 4.67% and 5.17% (band 15 at V1 at ff) | no |
 | 5 | as 4, with R6 12 kΩ and R4 1.06 kΩ | 3.48, 3.60 and 3.68 ps; 4.22 ps with the ss loop at TRIM 9; ring_drift 4.59%, 4.81% and 4.88% | no |
 | 6 | as 5 at eight times the first current, NB and PB diodes of 1024 and 512 fins against 640 and 320 in each starving device | 3.09, 3.19 and 3.56 ps (V-I 2.32, 2.24 and 2.90); 3.75 ps with the ss loop at TRIM 9; ring_drift 4.57%, 4.76% and 4.86%; guard at least 32.4 mV; band overlap at least 9.02% | no, its floor reached NB 5 µs after EN |
-| 7 | attempt 6 rebuilt in the cells with the floor filter bypassed for about 300 ns after EN (sizes below, with R6 7.5 kΩ and R4 662.5 Ω) | start error 0.05% at tt, 0.07% at ss and 0 °C, 0.04% at ff and 105 °C, within 0.5% 160, 298 and 83 ns after EN (ring_start); ring_drift 5.03% at ss (band 0 at V2), guard 31.7 mV; jitter estimate at tt 1.94 ps, not valid (see below) | no |
-| 8 | as 7 with R6 6.5 kΩ and R4 655 Ω | jitter estimate 3.18 ps at ss (stages 2.18, V-I 2.23, pump 0.25, resistor 0.54, PFD and divider 0.09) and 3.56 ps at ff (stages 1.99, V-I 2.90, pump 0.28, resistor 0.46, PFD and divider 0.07); ring_drift 4.24%, 4.85% and 4.71% at tt, ss and ff (band 15 at V2, band 0 at V2, band 15 at V1), guard 55.9, 33.6 and 65.4 mV; band_overlap 5.13% at ss with rscale and cscale 0.8 at 0 °C (see below) | yes |
+| 7 | attempt 6 rebuilt in the cells with the floor filter bypassed for about 300 ns after EN (sizes below, with R6 7.5 kΩ and R4 662.5 Ω) | start error 0.05% at tt, 0.07% at ss and 0 °C, 0.04% at ff and 105 °C, within 0.5% 160, 298 and 83 ns after EN (ring_start); ring_drift 5.03% at ss (band 0 at V2), guard 31.7 mV; jitter estimate at tt 1.94 ps with the kicks spaced by the lock period, not valid (see below) | no |
+| 8 | as 7 with R6 6.5 kΩ and R4 655 Ω | jitter estimate 3.04, 3.18 and 3.56 ps at tt, ss and ff (stages 1.95, 2.18 and 1.99, V-I 2.27, 2.23 and 2.90, see Random jitter, Results); ring_drift 4.24%, 4.85% and 4.71% at tt, ss and ff (band 15 at V2, band 0 at V2, band 15 at V1), guard 55.9, 33.6 and 65.4 mV; band_overlap 5.13% at ss with rscale and cscale 0.8 at 0 °C (see below) | yes |
 
 The lower NB and PB impedance changes how the stages' switching disturbs the bias: at ss with the fivefold converter band 0 ran 2.4% slower at 0.665 V and 0 °C but only 1.8% slower at 0.735 V and 105 °C. R6 takes a share proportional to VDD off the floor, so the ring current rises more slowly than VDD at a ratiometric tap, and R3 is lowered to widen the bands at ss. A 400 Ω resistor between the NB diode and NB took back about three quarters of the shift but would add more noise than it removes.
 
@@ -207,7 +207,7 @@ Attempts 7 and 8 rebuild it. The values the record left open were chosen so that
 
 Every driven net carries a 0.15 fF × wire load. The converter takes 2.47 mA at tt with VCTRL at VMID (1.73 mW), 1.36 mW at ss and 2.30 mW at ff (operating point of the schematic with R6 7.5 kΩ).
 
-The jitter estimate of attempt 7 at tt (`model/jitter.py --corner tt`, typical loop, band 11 at 0.3692 V) gives 1.94 ps, with 1.51 ps from the stages and 1.09 ps from the converter, but its ring gain by the ISF is 2.27 GHz/V against about 5.8 GHz/V measured, and Γdc is +0.50, so the figure is not taken. The converter's noise weighted by the slopes of a kicked run of the same converter with a 1 MΩ, 1 pF filter and its first amplifiers (Γdc +0.008, ring gain by ISF 5.79 GHz/V) gives 2.32 ps from the converter and 3.09 ps in total at tt, as the record of attempt 6. On attempt 8 the estimate at ss (band 14 at 0.3254 V, TRIM 16) passes the gain check (Γdc +0.013, ring gain by ISF 5.40 GHz/V) and gives 3.18 ps. At ff (band 8 at 0.3249 V) it passes too (Γdc +0.002, 6.50 GHz/V) and gives 3.56 ps. The model bench was not run on it, and the tt estimate is not valid, so the jitter row stays open. The pfdcp, loop and model benches were not rerun on it here.
+The jitter estimate of attempt 7 at tt (`model/jitter.py --corner tt`, typical loop, band 11 at 0.3692 V) gave 1.94 ps with a ring gain by the ISF of 2.27 GHz/V against about 5.8 GHz/V measured and Γdc +0.50. The estimate spaced its kicks by the lock period, and at the typical VCTRL the ring ran 0.56% slow, so each kick stepped 0.019 of a cycle instead of 1/24 and the 24 kicks sampled only half the cycle. The estimate now spaces the kicks by the period of a free run of the ring, measures the ring gain over 10 mV, and refuses a run whose kicks leave a gap or whose gain by the ISF lies more than 15% from the measured gain. On attempt 8 it gives 3.04 ps at tt (ring at 5.959 GHz, Γdc +0.005, 5.69 GHz/V by the ISF against 5.66 measured), 3.18 ps at ss and 3.56 ps at ff, each within 4% of its measured gain (schematic, typical loop). The model bench was not run on it, so the jitter row stays open. The pfdcp, loop and model benches were not rerun on it here.
 
 ### Passives against transistors
 
