@@ -289,7 +289,8 @@ def ring_deck(point, place, band, vctrl, period, stop, kicks=(), charge=0.0):
         for time in kicks:
             points += [f"{time - KICK_WIDTH / 2:.6e} 0", f"{time:.6e} {peak:.6g}", f"{time + KICK_WIDTH / 2:.6e} 0"]
         kick = f"ikick 0 xvco.ring1 pwl({' '.join(points)})"
-    return f"""* ring with charge kicks, band {band}, VCTRL {vctrl:.4f} V
+    title = "ring with charge kicks" if len(kicks) else "free-running ring"
+    return f"""* {title}, band {band}, VCTRL {vctrl:.4f} V
 {spicerun.includes(point, place, ring.LOAD_BLOCKS)}
 .option method=trap rshunt=1e9
 
