@@ -174,26 +174,6 @@ C {devices/lab_pin.sym} 860 1330 0 1 {name=l129 lab=VSS}
 C {devices/lab_pin.sym} 820 1300 0 0 {name=l130 lab=z}
 C {devices/lab_pin.sym} 860 1270 0 1 {name=l131 lab=CK}
 C {devices/lab_pin.sym} 860 1300 0 1 {name=l132 lab=VSS}
-C {devices/pfet.sym} 1260 1300 0 0 {name=N34 model=pmos_rvt l=20n nfin=1}
-C {devices/lab_pin.sym} 1280 1330 0 1 {name=l133 lab=CK}
-C {devices/lab_pin.sym} 1240 1300 0 0 {name=l134 lab=CKB}
-C {devices/lab_pin.sym} 1280 1270 0 1 {name=l135 lab=VDD}
-C {devices/lab_pin.sym} 1280 1300 0 1 {name=l136 lab=VDD}
-C {devices/nfet.sym} 1680 1300 0 0 {name=N35 model=nmos_rvt l=20n nfin=1}
-C {devices/lab_pin.sym} 1700 1330 0 1 {name=l137 lab=VSS}
-C {devices/lab_pin.sym} 1660 1300 0 0 {name=l138 lab=CKB}
-C {devices/lab_pin.sym} 1700 1270 0 1 {name=l139 lab=CK}
-C {devices/lab_pin.sym} 1700 1300 0 1 {name=l140 lab=VSS}
-C {devices/pfet.sym} 2100 1300 0 0 {name=N36 model=pmos_rvt l=20n nfin=1}
-C {devices/lab_pin.sym} 2120 1330 0 1 {name=l141 lab=CKB}
-C {devices/lab_pin.sym} 2080 1300 0 0 {name=l142 lab=CK}
-C {devices/lab_pin.sym} 2120 1270 0 1 {name=l143 lab=VDD}
-C {devices/lab_pin.sym} 2120 1300 0 1 {name=l144 lab=VDD}
-C {devices/nfet.sym} 0 1520 0 0 {name=N37 model=nmos_rvt l=20n nfin=1}
-C {devices/lab_pin.sym} 20 1550 0 1 {name=l145 lab=VSS}
-C {devices/lab_pin.sym} -20 1520 0 0 {name=l146 lab=CK}
-C {devices/lab_pin.sym} 20 1490 0 1 {name=l147 lab=CKB}
-C {devices/lab_pin.sym} 20 1520 0 1 {name=l148 lab=VSS}
 C {devices/capa.sym} 420 1520 0 0 {name=C1 value="\{0.15f*wire\}"}
 C {devices/lab_pin.sym} 420 1490 0 1 {name=l149 lab=x}
 C {devices/lab_pin.sym} 420 1550 0 1 {name=l150 lab=VSS}
@@ -209,6 +189,110 @@ C {devices/lab_pin.sym} 1680 1550 0 1 {name=l156 lab=VSS}
 C {devices/capa.sym} 2100 1520 0 0 {name=C5 value="\{0.15f*wire\}"}
 C {devices/lab_pin.sym} 2100 1490 0 1 {name=l157 lab=CKB}
 C {devices/lab_pin.sym} 2100 1550 0 1 {name=l158 lab=VSS}
+C {devices/pfet.sym} 0 1740 0 0 {name=N34 model=pmos_rvt l=20n nfin=1}
+C {devices/lab_pin.sym} 20 1770 0 1 {name=l159 lab=ck_up1}
+C {devices/lab_pin.sym} -20 1740 0 0 {name=l160 lab=CKB}
+C {devices/lab_pin.sym} 20 1710 0 1 {name=l161 lab=VDD}
+C {devices/lab_pin.sym} 20 1740 0 1 {name=l162 lab=VDD}
+C {devices/pfet.sym} 420 1740 0 0 {name=N35 model=pmos_rvt l=20n nfin=1}
+C {devices/lab_pin.sym} 440 1770 0 1 {name=l163 lab=CK}
+C {devices/lab_pin.sym} 400 1740 0 0 {name=l164 lab=CKB}
+C {devices/lab_pin.sym} 440 1710 0 1 {name=l165 lab=ck_up1}
+C {devices/lab_pin.sym} 440 1740 0 1 {name=l166 lab=VDD}
+C {devices/pfet.sym} 840 1740 0 0 {name=N36 model=pmos_rvt l=20n nfin=1}
+C {devices/lab_pin.sym} 860 1770 0 1 {name=l167 lab=ck_up2}
+C {devices/lab_pin.sym} 820 1740 0 0 {name=l168 lab=CKB}
+C {devices/lab_pin.sym} 860 1710 0 1 {name=l169 lab=VDD}
+C {devices/lab_pin.sym} 860 1740 0 1 {name=l170 lab=VDD}
+C {devices/pfet.sym} 1260 1740 0 0 {name=N37 model=pmos_rvt l=20n nfin=1}
+C {devices/lab_pin.sym} 1280 1770 0 1 {name=l171 lab=CK}
+C {devices/lab_pin.sym} 1240 1740 0 0 {name=l172 lab=CKB}
+C {devices/lab_pin.sym} 1280 1710 0 1 {name=l173 lab=ck_up2}
+C {devices/lab_pin.sym} 1280 1740 0 1 {name=l174 lab=VDD}
+C {devices/nfet.sym} 1680 1740 0 0 {name=N38 model=nmos_rvt l=20n nfin=1}
+C {devices/lab_pin.sym} 1700 1770 0 1 {name=l175 lab=VSS}
+C {devices/lab_pin.sym} 1660 1740 0 0 {name=l176 lab=CKB}
+C {devices/lab_pin.sym} 1700 1710 0 1 {name=l177 lab=ck_down1}
+C {devices/lab_pin.sym} 1700 1740 0 1 {name=l178 lab=VSS}
+C {devices/nfet.sym} 2100 1740 0 0 {name=N39 model=nmos_rvt l=20n nfin=1}
+C {devices/lab_pin.sym} 2120 1770 0 1 {name=l179 lab=ck_down1}
+C {devices/lab_pin.sym} 2080 1740 0 0 {name=l180 lab=CKB}
+C {devices/lab_pin.sym} 2120 1710 0 1 {name=l181 lab=CK}
+C {devices/lab_pin.sym} 2120 1740 0 1 {name=l182 lab=VSS}
+C {devices/nfet.sym} 0 1960 0 0 {name=N40 model=nmos_rvt l=20n nfin=1}
+C {devices/lab_pin.sym} 20 1990 0 1 {name=l183 lab=VSS}
+C {devices/lab_pin.sym} -20 1960 0 0 {name=l184 lab=CKB}
+C {devices/lab_pin.sym} 20 1930 0 1 {name=l185 lab=ck_down2}
+C {devices/lab_pin.sym} 20 1960 0 1 {name=l186 lab=VSS}
+C {devices/nfet.sym} 420 1960 0 0 {name=N41 model=nmos_rvt l=20n nfin=1}
+C {devices/lab_pin.sym} 440 1990 0 1 {name=l187 lab=ck_down2}
+C {devices/lab_pin.sym} 400 1960 0 0 {name=l188 lab=CKB}
+C {devices/lab_pin.sym} 440 1930 0 1 {name=l189 lab=CK}
+C {devices/lab_pin.sym} 440 1960 0 1 {name=l190 lab=VSS}
+C {devices/pfet.sym} 840 1960 0 0 {name=N42 model=pmos_rvt l=20n nfin=1}
+C {devices/lab_pin.sym} 860 1990 0 1 {name=l191 lab=ckb_up1}
+C {devices/lab_pin.sym} 820 1960 0 0 {name=l192 lab=CK}
+C {devices/lab_pin.sym} 860 1930 0 1 {name=l193 lab=VDD}
+C {devices/lab_pin.sym} 860 1960 0 1 {name=l194 lab=VDD}
+C {devices/pfet.sym} 1260 1960 0 0 {name=N43 model=pmos_rvt l=20n nfin=1}
+C {devices/lab_pin.sym} 1280 1990 0 1 {name=l195 lab=CKB}
+C {devices/lab_pin.sym} 1240 1960 0 0 {name=l196 lab=CK}
+C {devices/lab_pin.sym} 1280 1930 0 1 {name=l197 lab=ckb_up1}
+C {devices/lab_pin.sym} 1280 1960 0 1 {name=l198 lab=VDD}
+C {devices/pfet.sym} 1680 1960 0 0 {name=N44 model=pmos_rvt l=20n nfin=1}
+C {devices/lab_pin.sym} 1700 1990 0 1 {name=l199 lab=ckb_up2}
+C {devices/lab_pin.sym} 1660 1960 0 0 {name=l200 lab=CK}
+C {devices/lab_pin.sym} 1700 1930 0 1 {name=l201 lab=VDD}
+C {devices/lab_pin.sym} 1700 1960 0 1 {name=l202 lab=VDD}
+C {devices/pfet.sym} 2100 1960 0 0 {name=N45 model=pmos_rvt l=20n nfin=1}
+C {devices/lab_pin.sym} 2120 1990 0 1 {name=l203 lab=CKB}
+C {devices/lab_pin.sym} 2080 1960 0 0 {name=l204 lab=CK}
+C {devices/lab_pin.sym} 2120 1930 0 1 {name=l205 lab=ckb_up2}
+C {devices/lab_pin.sym} 2120 1960 0 1 {name=l206 lab=VDD}
+C {devices/nfet.sym} 0 2180 0 0 {name=N46 model=nmos_rvt l=20n nfin=1}
+C {devices/lab_pin.sym} 20 2210 0 1 {name=l207 lab=VSS}
+C {devices/lab_pin.sym} -20 2180 0 0 {name=l208 lab=CK}
+C {devices/lab_pin.sym} 20 2150 0 1 {name=l209 lab=ckb_down1}
+C {devices/lab_pin.sym} 20 2180 0 1 {name=l210 lab=VSS}
+C {devices/nfet.sym} 420 2180 0 0 {name=N47 model=nmos_rvt l=20n nfin=1}
+C {devices/lab_pin.sym} 440 2210 0 1 {name=l211 lab=ckb_down1}
+C {devices/lab_pin.sym} 400 2180 0 0 {name=l212 lab=CK}
+C {devices/lab_pin.sym} 440 2150 0 1 {name=l213 lab=CKB}
+C {devices/lab_pin.sym} 440 2180 0 1 {name=l214 lab=VSS}
+C {devices/nfet.sym} 840 2180 0 0 {name=N48 model=nmos_rvt l=20n nfin=1}
+C {devices/lab_pin.sym} 860 2210 0 1 {name=l215 lab=VSS}
+C {devices/lab_pin.sym} 820 2180 0 0 {name=l216 lab=CK}
+C {devices/lab_pin.sym} 860 2150 0 1 {name=l217 lab=ckb_down2}
+C {devices/lab_pin.sym} 860 2180 0 1 {name=l218 lab=VSS}
+C {devices/nfet.sym} 1260 2180 0 0 {name=N49 model=nmos_rvt l=20n nfin=1}
+C {devices/lab_pin.sym} 1280 2210 0 1 {name=l219 lab=ckb_down2}
+C {devices/lab_pin.sym} 1240 2180 0 0 {name=l220 lab=CK}
+C {devices/lab_pin.sym} 1280 2150 0 1 {name=l221 lab=CKB}
+C {devices/lab_pin.sym} 1280 2180 0 1 {name=l222 lab=VSS}
+C {devices/capa.sym} 0 2400 0 0 {name=C6 value="\{0.15f*wire\}"}
+C {devices/lab_pin.sym} 0 2370 0 1 {name=l223 lab=ck_up1}
+C {devices/lab_pin.sym} 0 2430 0 1 {name=l224 lab=VSS}
+C {devices/capa.sym} 420 2400 0 0 {name=C7 value="\{0.15f*wire\}"}
+C {devices/lab_pin.sym} 420 2370 0 1 {name=l225 lab=ck_up2}
+C {devices/lab_pin.sym} 420 2430 0 1 {name=l226 lab=VSS}
+C {devices/capa.sym} 840 2400 0 0 {name=C8 value="\{0.15f*wire\}"}
+C {devices/lab_pin.sym} 840 2370 0 1 {name=l227 lab=ck_down1}
+C {devices/lab_pin.sym} 840 2430 0 1 {name=l228 lab=VSS}
+C {devices/capa.sym} 1260 2400 0 0 {name=C9 value="\{0.15f*wire\}"}
+C {devices/lab_pin.sym} 1260 2370 0 1 {name=l229 lab=ck_down2}
+C {devices/lab_pin.sym} 1260 2430 0 1 {name=l230 lab=VSS}
+C {devices/capa.sym} 1680 2400 0 0 {name=C10 value="\{0.15f*wire\}"}
+C {devices/lab_pin.sym} 1680 2370 0 1 {name=l231 lab=ckb_up1}
+C {devices/lab_pin.sym} 1680 2430 0 1 {name=l232 lab=VSS}
+C {devices/capa.sym} 2100 2400 0 0 {name=C11 value="\{0.15f*wire\}"}
+C {devices/lab_pin.sym} 2100 2370 0 1 {name=l233 lab=ckb_up2}
+C {devices/lab_pin.sym} 2100 2430 0 1 {name=l234 lab=VSS}
+C {devices/capa.sym} 0 2620 0 0 {name=C12 value="\{0.15f*wire\}"}
+C {devices/lab_pin.sym} 0 2590 0 1 {name=l235 lab=ckb_down1}
+C {devices/lab_pin.sym} 0 2650 0 1 {name=l236 lab=VSS}
+C {devices/capa.sym} 420 2620 0 0 {name=C13 value="\{0.15f*wire\}"}
+C {devices/lab_pin.sym} 420 2590 0 1 {name=l237 lab=ckb_down2}
+C {devices/lab_pin.sym} 420 2650 0 1 {name=l238 lab=VSS}
 T {input inverter, light load on the ring node} -60 250 0 0 0.18 0.18 {}
 T {input inverter, light load on the ring node} 360 250 0 0 0.18 0.18 {}
 T {CKB path, first inverter, 8 fins in four} 780 250 0 0 0.18 0.18 {}
@@ -242,7 +326,19 @@ T {CK driver, 4 fins in four} 2040 1130 0 0 0.18 0.18 {}
 T {CK driver, 4 fins in four} -60 1350 0 0 0.18 0.18 {}
 T {CK driver, 4 fins in four} 360 1350 0 0 0.18 0.18 {}
 T {CK driver, 4 fins in four} 780 1350 0 0 0.18 0.18 {}
-T {keeper, weak against the drivers} 1200 1350 0 0 0.18 0.18 {}
-T {keeper, weak against the drivers} 1620 1350 0 0 0.18 0.18 {}
-T {keeper, weak against the drivers} 2040 1350 0 0 0.18 0.18 {}
-T {keeper, weak against the drivers} -60 1570 0 0 0.18 0.18 {}
+T {CK keeper up, two stacked 1-fin pairs: weak, offset spread over four} -60 1790 0 0 0.18 0.18 {}
+T {CK keeper up, two stacked 1-fin pairs: weak, offset spread over four} 360 1790 0 0 0.18 0.18 {}
+T {CK keeper up, two stacked 1-fin pairs: weak, offset spread over four} 780 1790 0 0 0.18 0.18 {}
+T {CK keeper up, two stacked 1-fin pairs: weak, offset spread over four} 1200 1790 0 0 0.18 0.18 {}
+T {CK keeper down, two stacked 1-fin pairs: weak, offset spread over four} 1620 1790 0 0 0.18 0.18 {}
+T {CK keeper down, two stacked 1-fin pairs: weak, offset spread over four} 2040 1790 0 0 0.18 0.18 {}
+T {CK keeper down, two stacked 1-fin pairs: weak, offset spread over four} -60 2010 0 0 0.18 0.18 {}
+T {CK keeper down, two stacked 1-fin pairs: weak, offset spread over four} 360 2010 0 0 0.18 0.18 {}
+T {CKB keeper up, two stacked 1-fin pairs: weak, offset spread over four} 780 2010 0 0 0.18 0.18 {}
+T {CKB keeper up, two stacked 1-fin pairs: weak, offset spread over four} 1200 2010 0 0 0.18 0.18 {}
+T {CKB keeper up, two stacked 1-fin pairs: weak, offset spread over four} 1620 2010 0 0 0.18 0.18 {}
+T {CKB keeper up, two stacked 1-fin pairs: weak, offset spread over four} 2040 2010 0 0 0.18 0.18 {}
+T {CKB keeper down, two stacked 1-fin pairs: weak, offset spread over four} -60 2230 0 0 0.18 0.18 {}
+T {CKB keeper down, two stacked 1-fin pairs: weak, offset spread over four} 360 2230 0 0 0.18 0.18 {}
+T {CKB keeper down, two stacked 1-fin pairs: weak, offset spread over four} 780 2230 0 0 0.18 0.18 {}
+T {CKB keeper down, two stacked 1-fin pairs: weak, offset spread over four} 1200 2230 0 0 0.18 0.18 {}

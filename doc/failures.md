@@ -38,14 +38,15 @@ Driven from a sine through one inverter at 6.6 GHz and tt, the first splitter le
 
 Attempt 3 was kept. The splitter's input inverter is unchanged, so the ring sees the same load.
 
-With the latch clock devices at 5 fins and the splitter driven from a ring stage, the divider mismatch sweep at ss gives 2.12 ps at its worst seed (seed 11, 3.6 GHz), against 0.97 to 1.09 ps without mismatch. Seed 11 was rerun at 3.6 GHz and ss with groups of offsets left out (divider deck, schematic): 2.13 ps without the ring stages' offsets, 2.17 ps with the splitter's offsets alone, 2.14 ps without the input inverter's (N1, N2), 1.96 ps without the keepers' (N34 to N37) and 1.96 ps without the pass gate's (N19 to N24). The spread is the splitter's own, and the single 1-fin keepers and pass-gate devices carry the largest share because they are not split. Two changes were tried on seed 11 alone, on a copy of the netlist.
+With the latch clock devices at 5 fins and the splitter driven from a ring stage, the divider mismatch sweep at ss gave 2.12 ps at its worst seed (seed 11, 3.6 GHz), against 0.97 to 1.09 ps without mismatch. Seed 11 was rerun at 3.6 GHz and ss with groups of offsets left out (divider deck, schematic): 2.13 ps without the ring stages' offsets, 2.17 ps with the splitter's offsets alone, 2.14 ps without the input inverter's (N1, N2), 1.96 ps without the keepers' (N34 to N37) and 1.96 ps without the pass gate's (N19 to N24). The spread is the splitter's own, and the single 1-fin keepers and pass-gate devices carry the largest share because they are not split. Attempts 4 and 5 were tried on seed 11 alone, on a copy of the netlist, and attempt 6 is attempt 5 drawn in the cell.
 
-| Attempt | Change | Seed 11, 3.6 GHz, ss |
+| Attempt | Change | Result at ss |
 |---|---|---|
-| 4 | pass-gate devices N19 to N24 and keepers N34 to N37 each replaced by two parallel branches of two 1-fin devices in series (l = 20 nm, rvt), the rest as attempt 3 | 3.78 ps: the stacked pass gate slows the CK path |
-| 5 | keepers N34 to N37 alone replaced as in attempt 4, pass gate as attempt 3 | 1.60 ps; 1.08 ps without mismatch against 0.98 ps for attempt 3; seed 9 at 3.6 GHz 1.66 ps against 1.82 ps |
+| 4 | pass-gate devices N19 to N24 and keepers N34 to N37 each replaced by two parallel branches of two 1-fin devices in series (l = 20 nm, rvt), the rest as attempt 3 | seed 11 at 3.6 GHz 3.78 ps: the stacked pass gate slows the CK path |
+| 5 | keepers N34 to N37 alone replaced as in attempt 4, pass gate as attempt 3 | seed 11 at 3.6 GHz 1.60 ps; 1.08 ps without mismatch against 0.98 ps for attempt 3; seed 9 at 3.6 GHz 1.66 ps against 1.82 ps |
+| 6 | attempt 5 in the schematic: each keeper of attempt 3 as two parallel branches of two 1-fin devices in series (l = 20 nm, rvt; CK pull-up N34 to N37 and pull-down N38 to N41 gated by CKB, CKB pull-up N42 to N45 and pull-down N46 to N49 gated by CK), 0.15 fF × wire on each of the eight stack nodes, every other device as attempt 3 | whole sweep (20 seeds, 353 devices drawn): no miscounted case, 1.84 ps at the worst seed (seed 8, 3.6 GHz), seed 11 1.61 ps at 3.6 GHz and 1.83 ps at 6.6 GHz (`divider_mismatch` bench, ss, schematic) |
 
-Attempt 5 is not in the cells. Its stacked keepers are weaker than one fin, so the matched overlap moves too, and it must still be run without mismatch at every corner, through the divider bench and through the whole sweep at ss before it can replace attempt 3.
+Attempt 6 is in the cells. Its stacked keepers are weaker than one fin, so the overlap without mismatch moves as well. Without mismatch the divider bench gives 0.97 and 1.26 ps at tt, 1.23 and 1.41 ps at ss and 0.78 and 1.11 ps at ff, at 0 and 105 °C, against 0.75 and 1.22, 0.97 and 1.09 and 0.81 and 1.37 ps for attempt 3, with every N counted, the loop delay at most 0.85 cycles and the prescaler dividing at 7.5 GHz (`divider --at wire=1` at each corner, schematic). The latch bench does not use the splitter and still gives 3.79 ps of overlap tolerance at ff (0 °C, schematic). The sweep at tt and the ring bench have not been run on it.
 
 ## Ring drift over supply and temperature
 

@@ -4,14 +4,16 @@ These sweeps are too long for CI and are run with `make sweeps`. Each result nam
 
 ## Divider mismatch
 
-The divider bench at 3.6 and 6.6 GHz, N written through 16 to 24 at each terminal count, with a threshold offset drawn for each of the 341 devices of the two ring stages, splitter, prescaler, swallow counters and their loads, seeds 1 to 20. The splitter is driven from a ring stage as in the divider bench, and CK and CKB carry the prescaler alone. One seed at one frequency takes 67 to 190 s on one core here, 67 core-minutes at ss and 84 at tt, and the sweep runs on three workers.
+The divider bench at 3.6 and 6.6 GHz, N written through 16 to 24 at each terminal count, with a threshold offset drawn for each of the 353 devices of the two ring stages, splitter, prescaler, swallow counters and their loads (341 with the earlier splitter), seeds 1 to 20. The splitter is driven from a ring stage as in the divider bench, and CK and CKB carry the prescaler alone. One seed at one frequency takes 67 to 190 s on one core here, 75 core-minutes at ss and 84 at tt, and the sweep runs on three workers.
 
 | Corner | Miscounted cases | Seeds | Sigma | Worst CK/CKB overlap | Run |
 |---|---|---|---|---|---|
 | tt | 0 | 20 | 15 mV | 1.48 ps (seed 11, 3.6 GHz) | `divider_mismatch` bench, tt, schematic, 28 minutes on three workers |
-| ss | 0 | 20 | 15 mV | 2.12 ps (seed 11, 3.6 GHz), over the 2 ps limit | `divider_mismatch` bench, ss, schematic, 24 minutes on three workers |
+| ss | 0 | 20 | 15 mV | 1.84 ps (seed 8, 3.6 GHz) | `divider_mismatch` bench, ss, schematic, 25 minutes on three workers |
 
-At ss seed 11 is also the worst seed at 6.6 GHz (2.01 ps), and the next worst is seed 9 with 1.82 ps. The same seed gives 2.13 ps with the offsets of the ring stages removed and 2.17 ps with offsets on the splitter alone, so the spread comes from the splitter (see the design failures, Splitter overlap over the 2 ps budget).
+The ss row is from the splitter with stacked keepers (attempt 6 of Design failures, Splitter overlap over the 2 ps budget). Seed 8 gives 1.84 ps at 6.6 GHz as well, and the next worst runs are seed 11 at 6.6 GHz (1.83 ps) and seed 9 at 6.6 GHz (1.72 ps). The tt row is from the earlier splitter with single 1-fin keepers, and the sweep at tt has not been run again on the stacked keepers.
+
+With the earlier splitter the sweep at ss gave 2.12 ps at its worst seed (seed 11, 3.6 GHz), over the 2 ps limit, with 2.01 ps for the same seed at 6.6 GHz and 1.82 ps for seed 9 next. That seed gave 2.13 ps with the offsets of the ring stages removed and 2.17 ps with offsets on the splitter alone, so the spread came from the splitter.
 
 The locked rows divide_mismatch, mismatch_seeds and mismatch_sigma stay on the pending list until the sweep runs in CI.
 
