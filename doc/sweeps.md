@@ -23,14 +23,17 @@ The pfdcp bench at VLO + 20 mV, VMID and VHI − 20 mV, with a threshold offset 
 
 | Corner | Worst static phase | Worst spur at 6 GHz | Seeds | Run |
 |---|---|---|---|---|
-| ss | 11.2 ps (seed 15, VHI − 20 mV) | −58.6 dBc (seed 18, VLO + 20 mV) | 20 | `pfdcp_mismatch` bench, ss, schematic, by hand in three parts on one worker each (seeds 1 to 10, 11 to 20, and 9 and 16 again), 47 core-minutes |
-| tt | 4.9 ps (seed 10, VLO + 20 mV) | −50.7 dBc (seed 9, VMID) | 10 | `pfdcp_mismatch` bench, tt, schematic, by hand, seeds 1 to 10 on one worker; seeds 11 to 20 were not run |
+| ss | 17.5 ps (seed 13, VHI − 20 mV) | −75.6 dBc (seed 11, VHI − 20 mV) | 20 | `pfdcp_mismatch` bench, ss, schematic, by hand, 17 minutes on three workers |
+| tt | 4.9 ps (seed 10, VLO + 20 mV) | −50.7 dBc (seed 9, VMID) | 10 | `pfdcp_mismatch` bench, tt, schematic, by hand, seeds 1 to 10 on one worker, 6-fin reset pull-up |
+| tt | 12.9 ps (seed 13, VHI − 20 mV) | −71.1 dBc (seed 19, VMID) | 10 | `pfdcp_mismatch` bench, tt, schematic, by hand, seeds 11 to 20, 9 minutes on three workers |
 
 | Point at ss | Mean | Sigma | Worst |
 |---|---|---|---|
-| VLO + 20 mV | +2.7 ps | 3.8 ps | +11.0 ps |
-| VMID | +1.7 ps | 3.7 ps | +9.3 ps |
-| VHI − 20 mV | +2.5 ps | 4.3 ps | +11.2 ps |
+| VLO + 20 mV | −0.3 ps | 6.1 ps | +14.5 ps |
+| VMID | +0.9 ps | 4.6 ps | +12.0 ps |
+| VHI − 20 mV | +5.5 ps | 4.9 ps | +17.5 ps |
+
+The ss rows are from the detector reset with a series pull-up of 3 fins a device (attempt 2 of Design failures, Detector reset on-time over 40 ps at ss). Seed 13 is the worst seed at every point. No seed gives a runt pulse. In the zero-offset periods the lowest DN peak is 0.543 V with 26.1 ps above half the supply (seed 9, VHI − 20 mV), the gate of the DN switch to VCTRL peaks at 0.687 V or more, and the gate of the UP switch falls to 0.039 V or less. At tt seeds 11 to 20 were run on the same reset. Seed 13 is again the worst seed at every point (+11.4, +9.2 and +12.9 ps at VLO + 20 mV, VMID and VHI − 20 mV), the lowest DN peak is 0.649 V with 22.5 ps above half the supply, and the DN switch's gate peaks at 0.727 V or more. The tt rows of seeds 1 to 10 and the paragraph that follows are from the earlier reset with 6 fins (attempt 1 there), which gave 11.2 ps at ss (seed 15, VHI − 20 mV) and −58.6 dBc (seed 18, VLO + 20 mV), with means of +2.7, +1.7 and +2.5 ps and sigmas of 3.8, 3.7 and 4.3 ps at VLO + 20 mV, VMID and VHI − 20 mV.
 
 | Point at tt, seeds 1 to 10 | Mean | Sigma | Worst |
 |---|---|---|---|
