@@ -94,7 +94,7 @@ With attempt 1 the gates of the VCTRL switches cross half the supply 10.0 ps aft
 
 Under mismatch this reset is not safe. At seed 9 of the pfdcp mismatch sweep at ss the DN flop's output is a runt in the zero-offset period (0.375 V peak and 11.6 ps at VHI − 20 mV, 0.409 V and 14.8 ps at VMID, against 28.7 and 26.8 ps of UP), and the gate of the DN switch to VCTRL peaks at only 0.09 V and 0.30 V, below half the supply. The reset now starts at DYN, ahead of the flop's own MID and Q, so a flop whose MID and Q are slow at a seed is reset before its output has risen, and a dead zone opens on that side. The seed's static phase (−3.5 ps at worst) still holds the limit. A wider pull-up of that gate (N21 and N22 of cp_steer from 8 to 16 fins) left it at 0.02 V at VHI − 20 mV (seed 9 run alone by hand, schematic), so the gate driver is not the cause. With the NOR's series pull-up back at 3 fins each and the reset still from DYN, the same seed gave a DN pulse of 26.1 ps and 0.543 V, the gate reached 0.703 V and the zero-charge offset was +6.33 ps at VHI − 20 mV, and the detector alone gave an on-time of 23.4 ps at tt, 32.1 ps at ss and 18.3 ps at ff (the pfdcp bench's WIDE coarse sweep by hand, schematic). This is attempt 2, now in the cells. The pull-up of 3 fins holds the reset back by 2.3 to 4.7 ps against attempt 1, which gives a flop slowed by mismatch the time to raise its output. The pfdcp bench (schematic) gives a dead-zone margin of 13.6, 18.5 and 10.9 ps at tt, ss and ff, a static phase of 3.34, 3.59 and 3.08 ps, and a DMP error with DN first of 5.9, 10.2 and 5.0 mV, so every pfdcp row holds at every corner.
 
-The pfdcp mismatch sweep at ss on attempt 2 (seeds 1 to 20, schematic) gives 17.5 ps at its worst seed (seed 13, VHI − 20 mV) against 11.2 ps with attempt 1 (`pfdcp_mismatch` bench by hand, 17 minutes on three workers). The longer on-time is the likely cause, since a seed's UP/DN current mismatch acts over the whole on-time. The cause was not checked by a split run. No seed gives a runt. Over the 60 zero-offset periods the lowest DN peak is 0.543 V with 26.1 ps above half the supply (seed 9, VHI − 20 mV), the gate of the DN switch to VCTRL peaks at 0.687 V or more and the gate of the UP switch falls to 0.039 V or less. These were read from the sweep's saved waves with the bench's pulse-width function.
+The pfdcp mismatch sweep at ss on attempt 2 (seeds 1 to 20, schematic) gives 17.5 ps at its worst seed (seed 13, VHI − 20 mV) against 11.2 ps with attempt 1 (`pfdcp_mismatch` bench by hand, 17 minutes on three workers). The longer on-time is the likely cause, since a seed's UP/DN current mismatch acts over the whole on-time. The cause was not checked by a split run. No seed gives a runt. Over the 60 zero-offset periods the lowest DN peak is 0.543 V with 26.1 ps above half the supply (seed 9, VHI − 20 mV), the gate of the DN switch to VCTRL peaks at 0.687 V or more and the gate of the UP switch falls to 0.039 V or less. These were read from the sweep's saved waves with the bench's pulse-width function. At tt, seeds 11 to 20 give 12.9 ps at worst (seed 13, VHI − 20 mV) and no runt, with DN peaks of 0.649 V or more (`pfdcp_mismatch` bench by hand, schematic). Seeds 1 to 10 at tt were not run on attempt 2.
 
 ## Dump amplifier while DN leads
 
