@@ -155,3 +155,132 @@ this project, or says that the part is not built yet.
      - UP and DN matched by averaging with little degeneration, compliance at most 200 mV a side at ss, and the
        window at 0.32 to 0.68 of VDD.
      - ``pfdcp`` bench at VLO + 20 mV, VMID and VHI − 20 mV, matched, and the ``pfdcp_mismatch`` sweep
+
+Review of the built design
+--------------------------
+
+A review of the design as built (every block on transistors, the logic, the model and the loop at three corners)
+added findings 20 to 29, and a review of their repairs added 30 to 34, which replace the fixes of 20, 23, 25, 27 and
+29 where they differ. Findings 20 to 23, 30 and 31 are repaired in the circuits. Findings 24 to 29 and 32 to 34 concern
+the logic, the model and CI, and are not repaired yet; their cases are still open.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 8 30 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 20
+     - CK also drove the retime flop and the output buffer, so CK carried about 1.85 times the load of CKB, while
+       the divider, latch and divider mismatch benches loaded CK with the prescaler alone and drove the splitter
+       from a 2-fin inverter.
+     - high
+     - The output path takes its clock (OCK) from RING1 through ``vco_tap``, a copy of the splitter's input inverter
+       followed by a driver and a third inverter so that OCK rests low while the ring is off. CK and CKB carry the
+       prescaler alone. The divider bench drives the splitter from a ring stage biased as the ring is, with RING2
+       loaded by the next stage; the ring bench loads CK and CKB with the prescaler and OCK with the retime flop,
+       the output buffer and 20 fF; the output bench clocks its path from a ring stage through the tap.
+     - ``divider`` bench at tt, ss and ff, 0 and 105 °C: divide_all_n 0, divider_overlap at most 1.26, 1.41
+       and 1.11 ps, mc_loop at most 0.85 cycles; ``latch`` bench latch_overlap at least 4.66, 5.97 and 3.79 ps
+       with the clock devices at 5 fins; ``divider_mismatch`` sweep at ss (20 seeds, ``make sweeps``): no
+       miscounted case, 1.84 ps at the worst seed with the splitter's keepers split into series pairs (2.12 ps
+       before). The tt sweep was run on the earlier keepers only (1.48 ps)
+   * - 21
+     - The dump amplifier's only sink (16 fins at NBIAS) was smaller than the pump current, so with DN leading DMP
+       rose 70 to 210 mV/ns, and at VLO + 20 mV only the PMOS input pair worked, on a 9 µA tail.
+     - medium
+     - A class AB sink of 64 fins (gate held at NBIAS through 20 kΩ and driven from the first stage through 0.15 pF),
+       24 input slices, both tails fed across the window.
+     - ``pfdcp`` bench row dump_dn_first (DN first by 0.5 to 2 ns at VLO + 20 mV and TRIM 31, at most 20 mV):
+       5.9, 10.2 and 5.0 mV at tt, ss and ff
+   * - 22
+     - Random jitter was 9.9, 11.9 and 8.7 ps at tt, ss and ff against 4 ps, 8 to 11 ps of it from the V-I
+       converter; the quiet converter's floor filter reached NB only about 5 µs after EN.
+     - high
+     - The quiet converter (eight times the current, NB and PB diodes of 1024 and 512 fins, the floor copy behind
+       50 kΩ and 20 pF) with its filter bypassed by a transmission gate until an RC timer from EN releases it,
+       about 300 ns after EN. The bias start runs from EN with the supply up.
+     - ``ring_start`` bench row start_error_pct (at most 0.5% at the first band count, 368 ns after EN, at 0
+       and 105 °C): 0.05% at tt, 0.07% at ss, 0.04% at ff in the runs by hand, the ring within 0.5% 83 to 298 ns
+       after EN against the 256 ns bias wait; ``model`` bench row jitter (estimate 3.04, 3.18 and 3.56 ps at tt,
+       ss and ff from ``model/jitter.py`` with the typical loop); ``ring_drift`` 4.24, 4.85 and 4.71%
+   * - 23
+     - The detector's reset on-time was 46.6 ps at ss against the 40 ps budget.
+     - medium
+     - The reset NOR takes the flops' dynamic nodes, one stage earlier, with wider series pull-ups.
+     - ``pfdcp`` bench rows pfd_reset_on (at most 40 ps) and pfd_dead_zone (on-time less the slower switch's
+       turn-on, positive): 23.4, 32.1 and 18.3 ps on-time and 13.6, 18.5 and 10.9 ps of margin at tt, ss and ff.
+       The first shortened reset (6-fin pull-ups, 20.7 to 27.4 ps) left seed 9 of the ss mismatch sweep with a
+       runt DN pulse, so the pull-ups are back at 3 fins
+   * - 24
+     - With BAND_OVR and TRIM_OVR set, a lock followed by a stopped divider makes LOCK pulse 73 times in 8 µs with
+       no error flag.
+     - high
+     - Clear the detector's lock when the loop opens, take lock only when the divider is not stalled, and count a
+       stall relock as a retry.
+     - Not repaired yet; the case is not in the logic bench.
+   * - 25
+     - BAND_OVR can drive the ring far above the prescaler's measured reach, and the model's reach is a typed-in
+       7.5 GHz, so band 14 at N = 16 locks at 8.0 GHz with LOCK high.
+     - high
+     - Measure the prescaler from 7.5 to 13.5 GHz at every corner and model its failure as measured; see 32.
+     - Not repaired yet; listed as ``logic-false-lock-above-divider`` in ``signoff/pending``.
+   * - 26
+     - Eleven model parameters are typed-in typical values at every corner, and the loop bench's comparison keeps
+       the typical file for all but the pump current, tuning fit and passive scales.
+     - high
+     - Every parameter a row depends on from a block run at the same corner in the same bench.
+     - Not repaired yet.
+   * - 27
+     - After the trim the loop closes with VZ still near V2, so every close starts with a code-dependent frequency
+       step.
+     - medium
+     - See 34.
+     - Not repaired yet.
+   * - 28
+     - The trim rule is written three times, and the loop bench's continuous-frequency rule gives another code than
+       the logic's whole-edge counts.
+     - medium
+     - One rule on whole-edge counts, with a known-answer table passed by the logic and the Python.
+     - Not repaired yet.
+   * - 29
+     - NDIV writes of 32 and above are taken by their low five bits, and BAND and TRIM values beyond their fields are
+       truncated without an error.
+     - medium
+     - Refuse a write with bits above its field (ERR[3]); see 33.
+     - Not repaired yet.
+   * - 30
+     - A separate buffer for the output path on CK would still load CK alone, and a fixed dummy on CKB cannot match
+       the output lane's Miller charge.
+     - medium
+     - The output path's clock comes from RING1 through a copy of the splitter's input inverter (finding 20's fix).
+     - In ``blocks/fwdclk.sp`` CK and CKB reach the prescaler only, so enabling the output no longer changes their
+       loads; the divider overlap was not run with the output on and off, since that case no longer exists.
+   * - 31
+     - Mismatch times the on-time explains only 2.5 ps rms of the 9.0 ps rms measured at VLO + 20 mV at ss.
+     - medium
+     - The worst seed was split by cause before the fix: at ss seed 14 (VLO + 20 mV) gave −20.75 ps with every
+       offset, −9.56 ps without the dump amplifier's, −15.86 ps without the pump's, −18.52 ps without the
+       detector's and −23.63 ps without the bias block's, so the fix went into the dump amplifier (finding 21).
+     - ``pfdcp_mismatch`` sweep at ss, 20 seeds: 17.5 ps at the worst seed (seed 13, VHI − 20 mV), −75.6 dBc worst spur, and no runt pulse at any seed;
+       tt seeds 11 to 20 give 12.9 ps
+   * - 32
+     - With BAND_OVR set the search is skipped, so no band has been chosen for the current N and an override far
+       above the divider's reach still locks.
+     - high
+     - Run the counting search at every start and N write, keep its band, and refuse an override more than one band
+       above it with its own error bit.
+     - Not repaired yet.
+   * - 33
+     - A refused CTRL write with ERR[3] already set both sets and clears ERR[3] in the same cycle.
+     - low
+     - A refused write changes no bit and ignores its own clear bit; setting ERR[3] wins.
+     - Not repaired yet.
+   * - 34
+     - An end band accepted on its V2 count closes from VMID, up to 8% off at ss, and its pull-in kicks reach VHI.
+     - low
+     - Force the tap whose count came nearest the target for the full settling time before the close.
+     - Not repaired yet.
