@@ -1,16 +1,16 @@
 # fwdclk
 
-fwdclk is an integer-N clock IP for ASAP7 that multiplies a 250 MHz reference by N = 16 to 24, giving a 4.0 to 6.0 GHz forwarded clock for a die-to-die link. It runs from 0.7 V ±5% between 0 and 105 °C and drives a 20 fF link-driver load. A three-stage current-starved ring with a 15-segment band bank is locked by a tri-state phase-frequency detector and a current-steering charge pump into a clamped second-order RC filter. The feedback divider is a pulse-swallow divider (N = 4B + A) around a 4/5 prescaler whose 2/3 core is built from dual-phase dynamic pseudo-NMOS ((DP)²) latches.
+fwdclk is an integer-N clock IP for ASAP7 that multiplies a 250 MHz reference by N = 16 to 24, giving a 4.0 to 6.0 GHz forwarded clock for a die-to-die link. It runs from 0.7 V ±5% between 0 and 105 °C and drives a 20 fF link-driver load. A three-stage current-starved ring with a 15-segment band bank is locked by a tri-state phase-frequency detector and a current-steering charge pump into a clamped second-order RC filter. The ring's V-I converter sets its current from VCTRL and a filtered floor, whose filter is bypassed for about 300 ns after EN so that the ring is at speed before the band search. The prescaler alone hangs on the splitter's CK and CKB, and the retime flop and output buffer take their clock from another ring stage through a copy of the splitter's input inverter. The feedback divider is a pulse-swallow divider (N = 4B + A) around a 4/5 prescaler whose 2/3 core is built from dual-phase dynamic pseudo-NMOS ((DP)²) latches.
 
 This is a pre-layout design on predictive models. Every analog block is a transistor-level schematic. The SystemVerilog logic in `rtl/` starts the bias, searches the band by counting the prescaler output, trims the pump from the ring's measured gain, closes the loop and detects lock. A real-number SystemVerilog model of every analog block in `model/`, fitted at each corner from that corner's transistor benches, runs around the same logic for the start-up, relock and false-lock figures, and a Python budget gives the loop's bandwidth, phase margin and a random jitter estimate.
 
 ```
  REF_CLK ──┬────────────────────────────────────────────────────────────┐
            v                                                            v
-        ┌─────┐ UP,DN ┌────┐ VCTRL ┌─────────┐ CK,CKB ┌────────┐   ┌────────┐
+        ┌─────┐ UP,DN ┌────┐ VCTRL ┌─────────┐  OCK   ┌────────┐   ┌────────┐
         │ pfd ├──────>│ cp ├──┬───>│ vco     ├──┬────>│ retime ├──>│ outbuf ├──> CLK_OUT (20 fF)
         └──▲──┘       └─▲──┘  │    │ 16 bands│  │     └────────┘   └────────┘
-           │FDIV    TRIM│   ┌─┴────┴──┐      │  v
+           │FDIV    TRIM│   ┌─┴────┴──┐      │  v CK,CKB
            │            │   │ lpf     │      │ ┌────────────┐ FP ┌──────────┐
            │            │   │ clamp,  │ BAND │ │ prescaler  ├───>│ swallow  │
            │            │   │ force   │      │ │ 4/5, (DP)² │<───┤ B and A  │
