@@ -227,3 +227,7 @@ In the model bench at ff the jitter estimate stopped with a false stage operatin
 ## Output path dead in bypass with OCK resting high
 
 With the output path clocked from RING1 through a copy of the splitter's input inverter and one driver, OCK rested high while the ring was disabled. The retime flop clears only its master, and its slave is open only while its clock is low, so ENV kept its power-up level: at tt it stayed at 0.70 V through the whole bypass run of the output bench, and the REF lane, inhibited by ENV, passed no pulse in three of its ten openings. Before the change CK rested low, which the retime flop and the output lanes were designed for. The tap now has a third inverter (4 pmos and 2 nmos fins between the 8/2 input copy and the 10/4 driver), so OCK rests low while the ring is disabled and RING1 carries the same input load as before. The output bench then gives 78.6 ps as its shortest output half-period at tt (`signoff sim ... output`, schematic, clocked from a ring stage through the tap).
+
+## Output half-period at ss with the tapped output clock
+
+In the whole sign-off run of commit fcbf690 the output bench gave its shortest CLK_OUT half-period as 43.1 ps at ss against 70 ps (78.5 ps at tt and 77.4 ps at ff, schematic). The output path takes its clock from RING1 through `vco_tap` (a copy of the splitter's input inverter, a 10/4-fin driver and a 4/2-fin third inverter so that OCK rests low), and the output bench drives that tap from one ring stage. Before the tap, with the path on CK, the row gave 81.0 ps at ss. The tap was run at tt only (78.6 ps) before the sign-off run, so the ss duty of its skewed first inverter (8 pull-up fins against 2 pull-down) was never seen. The cause is not analysed yet and no attempt to mend it has been made; the row stays in the pending list.
