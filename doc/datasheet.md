@@ -37,29 +37,34 @@ These are the pins of the analog core (`blocks/fwdclk.sp`). The register port, L
 
 ## Performance
 
-Each figure is the worst over 0 and 105 °C where the row runs at both, from the schematic. Every figure in this table, the loop table and the model table comes from the whole sign-off run of commit 2c29b5e (`.ci/run` on a clean clone with an empty HOME, `signoff run signoff/fwdclk.toml`, 90 minutes in all, 74 of them for the rows, on 8 cores beside other work, SIGNOFF OPEN). The mismatch figures are listed separately below.
+Each figure is the worst over 0 and 105 °C where the row runs at both, from the schematic. Every figure in this table, the loop table and the model table comes from the sign-off rows of `.ci/run` on a clean clone of commit fcbf690 with an empty HOME (`signoff run signoff/fwdclk.toml`, rows 4,798 s on 8 cores). That run ended SIGNOFF FAIL on one row not yet listed, output_pulse at ss, which was added to the pending list after it. The mismatch figures are listed separately below.
 
 | Row | Limit | tt | ss | ff | Bench |
 |---|---|---|---|---|---|
-| range_low | at most 4.0 GHz | 1.90 GHz | 1.36 GHz | 2.84 GHz | ring |
-| range_high | at least 6.0 GHz | 9.85 GHz | 7.47 GHz | 13.2 GHz | ring |
-| band_overlap | at least 8% | 11.6% | 8.19% | 15.2% | ring |
-| ring_drift (own row) | at most 5% | 4.76% | 5.24%, missed | 4.83% | ring_drift |
-| ring_guard (own row) | at least 20 mV | 41.8 mV | 20.6 mV | 51.9 mV | ring_drift |
-| end_band_high (own row, ss) | at least 6.0 GHz | | 7.33 GHz | | ring_drift |
-| end_band_low (own row, ff) | at most 4.0 GHz | | | 2.93 GHz | ring_drift |
+| range_low | at most 4.0 GHz | 1.82 GHz | 1.32 GHz | 2.69 GHz | ring |
+| range_high | at least 6.0 GHz | 9.76 GHz | 7.44 GHz | 13.0 GHz | ring |
+| band_overlap | at least 8% | 12.9% | 8.89% | 17.2% | ring |
+| ring_drift (own row) | at most 5% | 4.25% | 4.85% | 4.71% | ring_drift |
+| ring_guard (own row) | at least 20 mV | 55.9 mV | 33.6 mV | 65.4 mV | ring_drift |
+| end_band_high (own row, ss) | at least 6.0 GHz | | 7.30 GHz | | ring_drift |
+| end_band_low (own row, ff) | at most 4.0 GHz | | | 2.84 GHz | ring_drift |
+| ring_start (own row, start error at the first band count) | at most 0.5% | 0.057% | 0.077% | 0.044% | ring_start |
 | divide_all_n | 0 cases | 0 | 0 | 0 | divider |
 | divider_wide (own row, 3.4 and 7.0 GHz) | 0 cases | 0 | 0 | 0 | divider |
 | divider_toggle (own row, 7.5 GHz) | divides by 4 or 5 | yes | yes | yes | divider |
-| divider_overlap (own row) | at most 2 ps | 1.16 ps | 0.98 ps | 1.32 ps | divider |
-| mc_loop | at most 2 cycles | 0.67 | 0.86 | 0.55 | divider |
-| latch_low | at most 140 mV | 95.3 mV | 80.9 mV | 116.9 mV | latch |
-| output_pulse | at least 70 ps | 82.6 ps | 81.0 ps | 82.6 ps | output |
-| static_phase | at most 20 ps | 2.15 ps | 3.92 ps | 1.95 ps | pfdcp |
-| ref_spur | at most −35 dBc | −79.4 dBc | −83.5 dBc | −74.1 dBc | pfdcp |
-| power | at most 20 mW | 0.89 mW | | | loop, transistor run in lock |
+| divider_overlap (own row) | at most 2 ps | 1.26 ps | 1.41 ps | 1.11 ps | divider |
+| mc_loop | at most 2 cycles | 0.67 | 0.85 | 0.54 | divider |
+| latch_low | at most 140 mV | 89.9 mV | 76.7 mV | 109.9 mV | latch |
+| latch_overlap (own row) | at least 3 ps | 4.66 ps | 5.97 ps | 3.79 ps | latch |
+| output_pulse | at least 70 ps | 78.5 ps | 43.1 ps, missed | 77.4 ps | output |
+| static_phase | at most 20 ps | 3.34 ps | 3.59 ps | 3.08 ps | pfdcp |
+| ref_spur | at most −35 dBc | −76.2 dBc | −82.8 dBc | −74.1 dBc | pfdcp |
+| pfd_reset_on (own row) | at most 40 ps | 23.4 ps | 32.1 ps | 18.3 ps | pfdcp |
+| pfd_dead_zone (own row) | above 0 ps | 13.6 ps | 18.5 ps | 10.9 ps | pfdcp |
+| dump_dn_first (own row) | at most 20 mV | 5.9 mV | 10.2 mV | 5.0 mV | pfdcp |
+| power | at most 20 mW | 2.56 mW | 1.94 mW | 3.47 mW | loop, transistor run in lock |
 
-The pump current at mid code is 60.9 µA at tt, 48.8 µA at ss and 80.1 µA at ff, and the ring gain at 6 GHz is 5.4, 5.0 and 5.6 GHz/V (pfdcp bench). The reset on-time of the detector is 33.9 ps at tt, 46.6 ps at ss and 26.7 ps at ff (model bench, from UP pulses that outlast their feedback lag), so ss is over the 40 ps budget of the plan.
+The pump current at mid code is 60.9 µA at tt, 48.8 µA at ss and 80.1 µA at ff, and the ring gain at 6 GHz is 5.6, 5.2 and 5.9 GHz/V (pfdcp bench). The ring is within 0.5% of its settled frequency 144 to 169 ns after EN at tt, 240 to 299 ns at ss and 84 to 94 ns at ff (ring_start bench, 0 and 105 °C), against a bias wait of 256 ns and a first band count 368 ns after EN. The V-I converter alone takes 1.73, 1.36 and 2.30 mW at tt, ss and ff (operating point with VCTRL at VMID, before its last resistor change).
 
 ### Loop
 
@@ -67,28 +72,28 @@ The loop rows come from the loop bench. It finds the band and VCTRL for 6.0 GHz 
 
 | Figure | Limit | tt | ss | ff | Run |
 |---|---|---|---|---|---|
-| band, VCTRL and pump code for 6.0 GHz | | 11, 0.359 V, 5 | 14, 0.316 V, 9 | 7, 0.386 V, 3 | transistor ring with its loads |
-| locked_cycles (lock_typical, lock_corners) | at least 20 | 40 of 96 | 37 of 104 | 47 of 96 | settling run |
-| initial_phase_ps (lock_start) | at least 100 ps | 156 ps | 176 ps | 138 ps | settling run |
-| model_error_pct (model_agreement) | at most 20% | 5.3% | 5.0% | 6.6% | model against the settling run |
+| band, VCTRL and pump code for 6.0 GHz | | 11, 0.376 V, 4 | 14, 0.325 V, 8 | 7, 0.410 V, 2 | transistor ring with its loads |
+| locked_cycles (lock_typical, lock_corners) | at least 20 | 59 of 96 | 64 of 104 | 60 of 96 | settling run |
+| initial_phase_ps (lock_start) | at least 100 ps | 147 ps | 171 ps | 125 ps | settling run |
+| model_error_pct (model_agreement) | at most 20% | 8.2% | 7.7% | 9.8% | model against the settling run |
 | lock_run_count (own row) | 0 periods | 0 | 0 | 0 | transistor run |
-| lock_run_correction (own row) | at least 50% | 80% | 75% | 82% | transistor run |
-| power | at most 20 mW | 0.89 mW | | | transistor run, last 8 cycles |
+| lock_run_correction (own row) | at least 50% | 86% | 86% | 91% | transistor run |
+| power | at most 20 mW | 2.56 mW | 1.94 mW | 3.47 mW | transistor run, last 8 cycles |
 
-At every corner the error crosses zero after about 15 cycles and undershoots by 31 to 36 ps, then returns at the rate of the filter zero (R C1 of 144 ns at tt, 207 ns at ss), so it stays within 20 ps from cycle 49 to 67.
+Every deck with the transistor ring presets the V-I converter's filter and amplifier nodes from the converter's own operating point at the deck's VCTRL, because its floor filter takes over 100 ns to settle from power-up.
 
 ### Start-up, relock and loop dynamics
 
-The model bench measures every block on the schematic at the corner and runs the real-number model around the logic with those parameters. Bandwidth and phase margin come from the loop budget at every lock the model made over N = 16 to 24. The jitter is an estimate at N = 24 (`doc/jitter.md`).
+The model bench measures every block on the schematic at the corner and runs the real-number model around the logic with those parameters. Bandwidth and phase margin come from the loop budget at every lock the model made over N = 16 to 24. The jitter is an estimate at N = 24 (`doc/jitter.md`). The jitter at ss is 3.99 ps against 4 ps, so its margin is 0.2%. By source at the typical lock (`model/jitter.py`, typical loop) the estimate is 3.04 ps at tt (stages 1.95, V-I converter 2.27, pump 0.26, resistor 0.48, detector and divider 0.08 ps), 3.18 ps at ss (2.18, 2.23, 0.25, 0.54, 0.09) and 3.56 ps at ff (1.99, 2.90, 0.28, 0.46, 0.07). No corner meets the 3 ps stretch row.
 
 | Row | Limit | tt | ss | ff |
 |---|---|---|---|---|
-| bandwidth_low | at least 4 MHz | 7.03 MHz | 7.18 MHz | 7.28 MHz |
-| bandwidth_high | at most 12 MHz | 7.51 MHz | 7.70 MHz | 7.71 MHz |
-| phase_margin | at least 50° | 62.4° | 62.0° | 59.2° |
-| jitter | at most 4 ps | 9.9 ps, missed | 11.9 ps, missed | 8.7 ps, missed |
-| cold_start | at most 6 µs | 2.60 µs | 2.85 µs | 2.12 µs |
-| relock | at most 3 µs | 1.76 µs | 1.80 µs | 1.68 µs |
+| bandwidth_low | at least 4 MHz | 7.13 MHz | 7.24 MHz | 7.37 MHz |
+| bandwidth_high | at most 12 MHz | 7.53 MHz | 7.64 MHz | 7.66 MHz |
+| phase_margin | at least 50° | 62.4° | 62.0° | 59.3° |
+| jitter | at most 4 ps | 3.70 ps | 3.99 ps | 3.86 ps |
+| cold_start | at most 6 µs | 2.48 µs | 2.71 µs | 2.24 µs |
+| relock | at most 3 µs | 1.70 µs | 1.81 µs | 1.76 µs |
 | relock_pulse | at least 70 ps | 83 ps | 83 ps | 83 ps |
 | loss_of_lock | at most 16 periods | 4.2 | 4.2 | 4.3 |
 | false_lock | 0 events | 0 | 0 | 0 |
@@ -101,7 +106,7 @@ The divider and the detector and pump mismatch sweeps run outside CI (`make swee
 
 ## Doubled wire loads
 
-The stretch rows repeat the ring and divider benches with 0.3 fF on every local net, as a stand-in for layout. With doubled wire loads the worst fastest-band frequency falls from 7.47 to 6.89 GHz at ss, so the margin on range_high drops from 1.47 to 0.89 GHz; the slowest band barely moves (1.36 GHz at ss), the least band overlap rises from 8.19 to 9.54%, and the divider still counts every N (whole sign-off run, schematic).
+The stretch rows repeat the ring and divider benches with 0.3 fF on every local net, as a stand-in for layout. With doubled wire loads the worst fastest-band frequency falls from 7.44 to 6.86 GHz at ss, the least band overlap rises from 8.89 to 10.3%, and the divider still counts every N (sign-off rows of the run of fcbf690, schematic).
 
 ## Sign-off table
 
