@@ -114,4 +114,4 @@ The stretch rows repeat the ring and divider benches with 0.3 fF on every local 
 
 ## Simulation cost
 
-The first divider deck (prescaler, swallow counters, splitter and drive, 260 BSIM-CMG devices, 3.6 GHz at tt and 0 °C) ran 21,348 time points in 236 s on one core of the 2.0 GHz machine used here: 90 time points a second, 3.4 Newton iterations a point and about 11 µs a device evaluation. The whole transistor loop simulated about 18 s a nanosecond in its first cut (1,172 devices; the loop now has 1,461), so the loop bench settles the loop with a behavioural ring and divider and keeps the transistor run to ten reference cycles. Alone, the loop bench takes 15 to 16 minutes a corner and the model bench about 7 minutes a corner, each with two ngspice runs at a time. In the whole sign-off run of commit 2c29b5e, beside the other benches and other work on 8 cores, the loop bench took about 42 minutes a corner, the model bench 19 to 21 minutes, the rows 74 minutes, the three planted faults 16 minutes and the whole `.ci/run` 5,421 s.
+The first divider deck (prescaler, swallow counters, splitter and drive, 260 BSIM-CMG devices, 3.6 GHz at tt and 0 °C) ran 21,348 time points in 236 s on one core of the 2.0 GHz machine used here: 90 time points a second, 3.4 Newton iterations a point and about 11 µs a device evaluation. The whole transistor loop simulated about 18 s a nanosecond in its first cut (1,172 devices; the loop now has 1,461), so the loop bench settles the loop with a behavioural ring and divider and keeps the transistor run to ten reference cycles. Alone, the loop bench takes 15 to 16 minutes a corner and the model bench about 7 minutes a corner, each with two ngspice runs at a time. In the whole sign-off run of commit 2c29b5e, beside the other benches and other work on 8 cores, the loop bench took about 42 minutes a corner, the model bench 19 to 21 minutes, the rows 74 minutes, the three planted faults 16 minutes and the whole `.ci/run` 5,421 s. In the clean-clone run of fcbf690 on 8 cores with the loaded ring decks, the rows took 4,798 s, the three planted faults 1,666 s and the whole `.ci/run` 6,498 s.
