@@ -7,7 +7,7 @@ SCHEMATICS := $(wildcard cells/*.sch)
 NETLISTS := $(patsubst cells/%.sch,build/cells/%.spice,$(SCHEMATICS))
 BENCHES := ring divider latch pfdcp output loop model logic
 
-.PHONY: all netlists test signoff ci clean sweeps jitter rtl logic $(addprefix bench-,$(BENCHES)) loop-tt loop-full
+.PHONY: all netlists packages test signoff ci clean sweeps jitter rtl logic $(addprefix bench-,$(BENCHES)) loop-tt loop-full
 
 all: netlists
 
@@ -20,17 +20,25 @@ build/cells/%.spice: cells/%.sch xschemrc $(wildcard cells/devices/*.sym) tools/
 	  || { cat build/cells/$*.log; rm -f $@; exit 1; }
 	$(PYTHON) tools/netcheck.py $@ || { rm -f $@; exit 1; }
 
-test: netlists
+# the Python packages the benches and tests import, once per change of requirements.txt
+build/python-packages.stamp: requirements.txt
+	@mkdir -p build
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check --root-user-action=ignore -r requirements.txt
+	@touch $@
+
+packages: build/python-packages.stamp
+
+test: packages netlists
 	$(PYTHON) -m pytest -q tests
 
-$(addprefix bench-,$(BENCHES)): bench-%: netlists
+$(addprefix bench-,$(BENCHES)): bench-%: netlists packages
 	signoff sim $(CONFIG) $* --corner $(CORNER)
 
 loop-tt: CORNER = tt
 loop-tt: bench-loop
 
 # the whole transistor loop settling from the start error in one run, two hours a corner here, so outside CI
-loop-full: netlists
+loop-full: netlists packages
 	$(PYTHON) benches/loop.py --full --corner $(CORNER)
 
 rtl:
