@@ -13,6 +13,9 @@ CODES = 32
 SEARCH_PERIODS = 16
 TRIM_PERIODS = 64
 TRIM_GAIN = 684
+TRIM_UNITS = 24
+# each FP edge counter saturates at 2047
+COUNT_LIMIT = 4094
 TAP_V1 = 0.356
 TAP_V2 = 0.644
 
@@ -122,12 +125,31 @@ def search_band(vmid_hz, ratio, reference_hz=REFERENCE_HZ):
     return len(vmid_hz) - 1
 
 
-def trim_code(f_v1, f_v2, ratio, reference_hz=REFERENCE_HZ):
-    """Pump code with (24 + TRIM) times the count slope nearest TRIM_GAIN times B, clipped to 0..31."""
-    slope = counts(f_v2, ratio, TRIM_PERIODS, reference_hz) - counts(f_v1, ratio, TRIM_PERIODS, reference_hz)
-    if slope <= 0:
-        return CODES - 1
-    return int(np.clip(math.ceil(TRIM_GAIN * (ratio // 4) / slope - 24.5), 0, CODES - 1))
+def trim_code_counts(count_v1, count_v2, ratio, periods=TRIM_PERIODS):
+    """Pump code the logic's trim takes from its whole-edge counts at V1 and V2 over periods reference periods: the
+    lowest code whose (24 + code + 1/2) times the count difference reaches TRIM_GAIN times B (scaled to periods),
+    so that a tie goes to the lower code; 31 when no code reaches it, a difference of zero or less included."""
+    values = (count_v1, count_v2, ratio, periods)
+    if not all(isinstance(value, (int, np.integer)) and not isinstance(value, bool) for value in values):
+        raise BudgetError(f"trim counts, N and periods must be whole numbers, not {values!r}")
+    if not (0 <= count_v1 <= COUNT_LIMIT and 0 <= count_v2 <= COUNT_LIMIT):
+        raise BudgetError(f"trim counts {count_v1} and {count_v2} outside 0 to {COUNT_LIMIT}")
+    if ratio not in RATIOS or not 1 <= periods <= 127:
+        raise BudgetError(f"no trim at N = {ratio} over {periods} periods")
+    slope = int(count_v2) - int(count_v1)
+    goal = 2 * TRIM_GAIN * (ratio // 4) * periods
+    for code in range(CODES - 1):
+        if (2 * (TRIM_UNITS + code) + 1) * slope * TRIM_PERIODS >= goal:
+            return code
+    return CODES - 1
+
+
+def trim_code_frequencies(f_v1_hz, f_v2_hz, ratio, reference_hz=REFERENCE_HZ, periods=TRIM_PERIODS):
+    """Pump code from ring frequencies at V1 and V2, through the whole FP-edge counts the logic would see."""
+    if not all(math.isfinite(value) and value > 0 for value in (f_v1_hz, f_v2_hz, reference_hz)):
+        raise BudgetError(f"no trim from {f_v1_hz!r} and {f_v2_hz!r} Hz with a {reference_hz!r} Hz reference")
+    return trim_code_counts(counts(f_v1_hz, ratio, periods, reference_hz), counts(f_v2_hz, ratio, periods, reference_hz),
+                            ratio, periods)
 
 
 def loop_point(parameters, ratio, band, code):
@@ -151,7 +173,8 @@ def chosen_codes(parameters, reference_hz=REFERENCE_HZ):
         band = search_band(vmid, ratio, reference_hz)
         taps = [parameters["ladder"][tap] * vdd for tap in ("VLO", "VMID", "VHI")]
         curve = tuning_curve(taps, [bands[band][f"{tap}_hz"] for tap in ("vlo", "vmid", "vhi")])
-        code = trim_code(np.polyval(curve, TAP_V1 * vdd), np.polyval(curve, TAP_V2 * vdd), ratio, reference_hz)
+        code = trim_code_frequencies(np.polyval(curve, TAP_V1 * vdd), np.polyval(curve, TAP_V2 * vdd), ratio,
+                                     reference_hz)
         chosen[ratio] = (band, code)
     return chosen
 

@@ -1,3 +1,4 @@
+import csv
 import functools
 import math
 import pathlib
@@ -98,16 +99,16 @@ def above(count, ratio):
 
 def test_trim_code_nearest_the_gain():
     # N = 24, B = 6: a slope of 128 counts, and 684 * 6 / 128 = 32.06
-    assert budget.trim_code(above(704, 24), above(832, 24), 24) == 8
+    assert budget.trim_code_frequencies(above(704, 24), above(832, 24), 24) == 8
     # half the slope asks for twice the current, which the code cannot give
-    assert budget.trim_code(above(736, 24), above(800, 24), 24) == 31
-    assert budget.trim_code(above(832, 24), above(704, 24), 24) == 31
+    assert budget.trim_code_frequencies(above(736, 24), above(800, 24), 24) == 31
+    assert budget.trim_code_frequencies(above(832, 24), above(704, 24), 24) == 31
 
 
 def test_trim_code_rounds_to_the_nearer_code():
     # N = 16, B = 4: 684 * 4 / 100 = 27.36, nearer 27 than 28; 684 * 4 / 110 = 24.87, nearer 25
-    assert budget.trim_code(above(512, 16), above(612, 16), 16) == 3
-    assert budget.trim_code(above(512, 16), above(622, 16), 16) == 1
+    assert budget.trim_code_frequencies(above(512, 16), above(612, 16), 16) == 3
+    assert budget.trim_code_frequencies(above(512, 16), above(622, 16), 16) == 1
 
 
 def bands_with(tenth, eleventh):
@@ -172,3 +173,54 @@ def test_budget_over_every_ratio():
         assert 30 < row["margin"] < 90
         assert row["bandwidth"] > row["unity"]
         assert abs(row["gain_error"]) < 15
+
+
+TRIM_TABLE = pathlib.Path(__file__).resolve().parent / "cases" / "trim_codes.csv"
+
+
+def trim_rows():
+    with TRIM_TABLE.open(newline="") as table:
+        rows = list(csv.DictReader(table))
+    assert rows and all(None not in row and row["reason"] for row in rows)
+    return [(int(row["count_v1"]), int(row["count_v2"]), int(row["ratio"]), int(row["code"])) for row in rows]
+
+
+@pytest.mark.parametrize("count_v1, count_v2, ratio, code", trim_rows())
+def test_trim_code_table(count_v1, count_v2, ratio, code):
+    assert budget.trim_code_counts(count_v1, count_v2, ratio) == code
+
+
+def test_trim_table_covers_both_ends_and_every_b():
+    rows = trim_rows()
+    assert {row[3] for row in rows} >= {0, 31}
+    assert {row[2] // 4 for row in rows} == {4, 5, 6}
+
+
+def test_trim_code_is_the_nearest_code():
+    for slope in range(72, 180):
+        for ratio in (16, 20, 24):
+            goal = budget.TRIM_GAIN * (ratio // 4)
+            errors = [abs((24 + code) * slope - goal) for code in range(32)]
+            assert errors[budget.trim_code_counts(100, 100 + slope, ratio)] == min(errors)
+
+
+def test_trim_code_from_frequencies():
+    # N = 24, B = 6: 128 counts a GHz over 64 periods, so 704.25 and 818.25 counts are 5.502 and 6.393 GHz
+    assert budget.counts(above(704, 24), 24, 64) == 704
+    assert budget.trim_code_frequencies(above(704, 24), above(818, 24), 24) == 12
+    assert budget.trim_code_frequencies(above(818, 24), above(704, 24), 24) == 31
+    # a quarter of the window counts 176 and 204 against a quarter of the goal: 1026 / 28 = 36.6
+    assert budget.trim_code_frequencies(above(704, 24), above(818, 24), 24, periods=16) == 13
+
+
+@pytest.mark.parametrize("values", [(600.0, 714, 24), (600, 714, 25), (600, 714, 15), (-1, 714, 24),
+                                    (600, 4095, 24), (600, "714", 24), (True, 714, 24)])
+def test_trim_code_refuses_garbled_counts(values):
+    with pytest.raises(budget.BudgetError):
+        budget.trim_code_counts(*values)
+
+
+@pytest.mark.parametrize("low, high", [(float("nan"), 6e9), (5.5e9, float("inf")), (0.0, 6e9), (-5e9, 6e9)])
+def test_trim_code_refuses_garbled_frequencies(low, high):
+    with pytest.raises(budget.BudgetError):
+        budget.trim_code_frequencies(low, high, 24)
