@@ -19,6 +19,7 @@ BENCH_FIGURES = ("checks", "failures", "unreachable_flagged", "listed_misses")
 UNIT_FIGURES = ("checks", "failures")
 IDEAL_FIGURES = ("checks", "failures", "listed_misses")
 TIMEOUT = {"reset": 300, "bench": 1800, "unit": 600}
+TRIM_TABLE = ROOT / "tests" / "cases" / "trim_codes.csv"
 
 
 class BenchError(RuntimeError):
@@ -93,6 +94,17 @@ def simulate(name, sources, top, place, timeout, defines=(), includes=()):
     return run([tool("vvp"), "-n", str(image)], place, timeout, f"{name}.log")
 
 
+def trim_rows(table=None):
+    """Rows of the trim's known-answer table below its header."""
+    table = table or TRIM_TABLE
+    if not table.is_file():
+        raise BenchError(f"{table} not found")
+    lines = [line for line in table.read_text().splitlines() if line.strip()]
+    if len(lines) < 2:
+        raise BenchError(f"{table} holds no row")
+    return len(lines) - 1
+
+
 def reset_test(place, root=ROOT):
     text = simulate("reset", [root / "tb" / "reset_tb.sv", *rtl_sources(root)], "reset_tb", place, TIMEOUT["reset"])
     figures = parse(text, RESET_FIGURES)
@@ -123,11 +135,14 @@ def model_bench(place, root=ROOT):
 def unit_benches(place, root=ROOT):
     """Checks and failures of each bench that runs without the model."""
     tb, rtl = ROOT / "tb", root / "rtl"
+    rows = trim_rows()
     benches = {
         "fcount": ("fcount_tb", [tb / "fcount_tb.sv", rtl / "fwdclk_fcount.sv", rtl / "fwdclk_sync.sv"], (),
                    UNIT_FIGURES),
-        "lockdet": ("lockdet_tb", [tb / "lockdet_tb.sv", rtl / "fwdclk_lockdet.sv", rtl / "fwdclk_sync.sv"], (),
-                    UNIT_FIGURES),
+        "lockdet": ("lockdet_tb", [tb / "lockdet_tb.sv", rtl / "fwdclk_lockdet.sv", rtl / "fwdclk_sync.sv",
+                                   rtl / "fwdclk_reset_sync.sv"], (), UNIT_FIGURES),
+        "trim": ("trim_tb", [tb / "trim_tb.sv", rtl / "fwdclk_trim.sv"], [f'TRIM_TABLE="{TRIM_TABLE}"'],
+                 UNIT_FIGURES),
         "ideal": ("logic_tb", [tb / "logic_tb.sv", tb / "ideal_ring.sv", *rtl_sources(root)], ["IDEAL_RING"],
                   IDEAL_FIGURES),
     }
@@ -137,6 +152,8 @@ def unit_benches(place, root=ROOT):
         found[name] = parse(text, names)
         if found[name]["checks"] == 0:
             raise BenchError(f"the {name} bench made no check")
+        if name == "trim" and found[name]["checks"] != rows:
+            raise BenchError(f"the trim bench checked {found[name]['checks']} of the {rows} rows of {TRIM_TABLE}")
         found[name]["misses"] = misses(text, found[name]) if "listed_misses" in names else []
         found[name].setdefault("listed_misses", 0)
     return found

@@ -19,7 +19,7 @@ module fwdclk_lockdet #(
   localparam int HELD_BITS = $clog2(HOLD_CYCLES + 1);
 
   logic [1:0] marker, marker_fdiv, marker_last, step;
-  logic armed_fdiv, wide_fdiv, holdup_fdiv, holddn_fdiv;
+  logic arm_n, armed_fdiv, wide_fdiv, holdup_fdiv, holddn_fdiv;
   logic clean, hold;
   logic [GOOD_BITS-1:0] good, good_next;
   logic [STALE_BITS-1:0] stale, stale_next;
@@ -31,10 +31,16 @@ module fwdclk_lockdet #(
     if (!rst_n) marker <= 2'b00;
     else marker <= {marker[0], !marker[1]};
 
-  fwdclk_sync #(.WIDTH(6)) sync_in (
+  fwdclk_sync #(.WIDTH(5)) sync_in (
     .clk(fdiv), .rst_n(rst_n),
-    .d({marker, armed, wide, holdup, holddn}),
-    .q({marker_fdiv, armed_fdiv, wide_fdiv, holdup_fdiv, holddn_fdiv}));
+    .d({marker, wide, holdup, holddn}),
+    .q({marker_fdiv, wide_fdiv, holdup_fdiv, holddn_fdiv}));
+
+  // the loop opening clears the lock count and flag at once, since a stopped divider gives no edge to clear
+  // them, and the release waits two FDIV edges
+  assign arm_n = rst_n && armed;
+
+  fwdclk_reset_sync release_arm (.clk(fdiv), .rst_n(arm_n), .rst_sync_n(armed_fdiv));
 
   // reference edges in the last FDIV period, from Gray to binary
   assign step = {marker_fdiv[1], ^marker_fdiv} - {marker_last[1], ^marker_last};
@@ -52,31 +58,29 @@ module fwdclk_lockdet #(
     if (!rst_n) beat <= 2'b00;
     else beat <= {beat[0], !beat[1]};
 
-  // lock count and loss of lock
   always_ff @(posedge fdiv or negedge rst_n)
     if (!rst_n) begin
       marker_last <= 2'b00;
-      good <= '0;
-      stale <= '0;
-      held <= '0;
-      lock <= 1'b0;
       wclr <= 1'b0;
     end else begin
       marker_last <= marker_fdiv;
       wclr <= wide_fdiv;
-      if (!armed_fdiv) begin
-        good <= '0;
-        stale <= '0;
-        held <= '0;
-        lock <= 1'b0;
-      end else begin
-        good <= good_next;
-        stale <= stale_next;
-        held <= held_next;
-        if (lock)
-          lock <= !(wide_fdiv || stale_next == STALE_BITS'(STALE_CYCLES) || held_next == HELD_BITS'(HOLD_CYCLES));
-        else
-          lock <= good_next == GOOD_BITS'(LOCK_CYCLES);
-      end
+    end
+
+  // lock count and loss of lock
+  always_ff @(posedge fdiv or negedge armed_fdiv)
+    if (!armed_fdiv) begin
+      good <= '0;
+      stale <= '0;
+      held <= '0;
+      lock <= 1'b0;
+    end else begin
+      good <= good_next;
+      stale <= stale_next;
+      held <= held_next;
+      if (lock)
+        lock <= !(wide_fdiv || stale_next == STALE_BITS'(STALE_CYCLES) || held_next == HELD_BITS'(HOLD_CYCLES));
+      else
+        lock <= good_next == GOOD_BITS'(LOCK_CYCLES);
     end
 endmodule

@@ -7,6 +7,7 @@ module fwdclk_logic #(
   parameter int SEARCH_PERIODS = 16,
   parameter int TRIM_PERIODS = 64,
   parameter int TRIM_GAIN = 684,
+  parameter int PRESET_CYCLES = 40,
   parameter int LOCK_TIMEOUT = 1000,
   parameter int LOCK_CYCLES = 32,
   parameter int STALE_CYCLES = 4,
@@ -39,12 +40,12 @@ module fwdclk_logic #(
   output logic [2:0] status_state,
   output logic [3:0] status_band,
   output logic [4:0] status_trim,
-  output logic [3:0] status_err
+  output logic [4:0] status_err
 );
   localparam int COUNT_BITS = 12;
 
   logic rst_ref_n;
-  logic enable, bypass_req, band_ovr, trim_ovr, refused, wrote, restart, restart_bottom;
+  logic enable, bypass_req, band_ovr, trim_ovr, refused, wrote, restart, restart_bottom, n_written;
   logic [4:0] ndiv, trim_reg;
   logic [3:0] band_reg;
   logic n_settled;
@@ -53,16 +54,21 @@ module fwdclk_logic #(
   logic [COUNT_BITS-1:0] count;
   logic lock_fdiv, lock_ref, closed, locked, out_ok, stalled;
   logic [1:0] beat;
-  logic [2:0] err;
+  logic [3:0] err;
+  logic found_valid;
+  logic [3:0] found_band;
+  logic [4:0] found_n;
 
   fwdclk_reset_sync reset_ref (.clk(ref_clk), .rst_n(rst_n), .rst_sync_n(rst_ref_n));
 
   fwdclk_regs regs (
     .clk(ref_clk), .rst_n(rst_ref_n),
     .we(reg_we), .addr(reg_addr), .wdata(reg_wdata),
+    .found_valid(found_valid), .found_band(found_band), .found_n(found_n),
     .enable(enable), .bypass(bypass_req), .band_ovr(band_ovr), .trim_ovr(trim_ovr),
     .ndiv(ndiv), .band(band_reg), .trim(trim_reg),
-    .refused(refused), .wrote(wrote), .restart(restart), .restart_bottom(restart_bottom));
+    .refused(refused), .wrote(wrote), .restart(restart), .restart_bottom(restart_bottom),
+    .n_written(n_written));
 
   fwdclk_nreg nreg (
     .ref_clk(ref_clk), .rst_n(rst_ref_n), .ndiv(ndiv),
@@ -91,19 +97,20 @@ module fwdclk_logic #(
   fwdclk_seq #(
     .BIAS_CYCLES(BIAS_CYCLES), .FORCE_CYCLES(FORCE_CYCLES), .BAND_SETTLE(BAND_SETTLE),
     .TAP_SETTLE(TAP_SETTLE), .N_WAIT(N_WAIT), .SEARCH_PERIODS(SEARCH_PERIODS),
-    .TRIM_PERIODS(TRIM_PERIODS), .TRIM_GAIN(TRIM_GAIN), .LOCK_TIMEOUT(LOCK_TIMEOUT),
-    .COUNT_BITS(COUNT_BITS)
+    .TRIM_PERIODS(TRIM_PERIODS), .TRIM_GAIN(TRIM_GAIN), .PRESET_CYCLES(PRESET_CYCLES),
+    .LOCK_TIMEOUT(LOCK_TIMEOUT), .COUNT_BITS(COUNT_BITS)
   ) seq (
     .clk(ref_clk), .rst_n(rst_ref_n),
     .enable(enable), .band_ovr(band_ovr), .trim_ovr(trim_ovr),
     .band_reg(band_reg), .trim_reg(trim_reg), .ndiv(ndiv),
-    .wrote(wrote), .restart(restart), .restart_bottom(restart_bottom),
+    .wrote(wrote), .restart(restart), .restart_bottom(restart_bottom), .n_written(n_written),
     .n_settled(n_settled),
     .count_busy(count_busy), .count_done(count_done), .count(count),
     .lock_ref(lock_ref), .stalled(stalled),
     .count_start(count_start), .count_periods(count_periods),
     .en(en), .band(band), .trim(trim), .force_vctrl(force_vctrl), .sel(sel), .dump(dump),
-    .closed(closed), .locked(locked), .state_code(status_state), .err(err));
+    .closed(closed), .locked(locked), .state_code(status_state), .err(err),
+    .found_valid(found_valid), .found_band(found_band), .found_n(found_n));
 
   fwdclk_gate #(.GAP_CYCLES(GAP_CYCLES)) gate (
     .clk(ref_clk), .rst_n(rst_ref_n),
@@ -117,5 +124,5 @@ module fwdclk_logic #(
 
   assign status_band = band;
   assign status_trim = trim;
-  assign status_err = {refused, err};
+  assign status_err = {err[3], refused, err[2:0]};
 endmodule

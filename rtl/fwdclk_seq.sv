@@ -7,6 +7,7 @@ module fwdclk_seq #(
   parameter int SEARCH_PERIODS = 16,
   parameter int TRIM_PERIODS = 64,
   parameter int TRIM_GAIN = 684,
+  parameter int PRESET_CYCLES = 40,
   parameter int LOCK_TIMEOUT = 1000,
   parameter int COUNT_BITS = 12
 ) (
@@ -21,6 +22,7 @@ module fwdclk_seq #(
   input  logic                  wrote,
   input  logic                  restart,
   input  logic                  restart_bottom,
+  input  logic                  n_written,
   input  logic                  n_settled,
   input  logic                  count_busy,
   input  logic                  count_done,
@@ -38,18 +40,20 @@ module fwdclk_seq #(
   output logic                  closed,
   output logic                  locked,
   output logic [2:0]            state_code,
-  output logic [2:0]            err
+  output logic [3:0]            err,
+  output logic                  found_valid,
+  output logic [3:0]            found_band,
+  output logic [4:0]            found_n
 );
   localparam logic [1:0] VMID = 2'd0, V1 = 2'd1, V2 = 2'd2;
   localparam int LONGEST = LOCK_TIMEOUT > BIAS_CYCLES + N_WAIT + FORCE_CYCLES + TAP_SETTLE ?
                            LOCK_TIMEOUT : BIAS_CYCLES + N_WAIT + FORCE_CYCLES + TAP_SETTLE;
   localparam int TIMER_BITS = $clog2(LONGEST + 1);
-  localparam int WIDE = COUNT_BITS + 10;
 
   typedef enum logic [3:0] {
     OFF, BIAS, FORCE,
     SEARCH_SETTLE, SEARCH_COUNT, END_SETTLE, END_COUNT,
-    LOW_SETTLE, LOW_COUNT, HIGH_SETTLE, HIGH_COUNT, FIT,
+    LOW_SETTLE, LOW_COUNT, HIGH_SETTLE, HIGH_COUNT, FIT, PRESET,
     CLOSE, LOCKED, ERROR
   } state_t;
 
@@ -57,25 +61,51 @@ module fwdclk_seq #(
   logic [TIMER_BITS-1:0] timer;
   logic first, up, from_bottom, retried;
   logic [3:0] last_band;
-  logic [COUNT_BITS-1:0] last_count, low_count;
-  logic signed [WIDE-1:0] slope, product;
-  logic [4:0] code;
+  logic [COUNT_BITS-1:0] last_count, low_count, mid_count;
+  logic trim_start, trim_done;
+  logic [4:0] trim_code;
+  logic [1:0] close_tap;
+
+  logic [1:0] found_tap;
 
   logic [2:0] b;
-  logic [COUNT_BITS-1:0] target;
-  logic signed [WIDE-1:0] goal;
+  logic [COUNT_BITS-1:0] target, end_distance, mid_distance;
   logic below, above, dir_up, reached, at_end, keep_this, settled;
+  logic [3:0] pick_band;
+  logic [1:0] pick_tap;
+  logic refuse_band;
 
   // search and trim arithmetic
   assign b = ndiv[4:2];
   assign target = COUNT_BITS'(2 * SEARCH_PERIODS) * b;
-  assign goal = WIDE'(TRIM_GAIN) * $signed({1'b0, b});
   assign below = count < target;
   assign above = count > target;
   assign dir_up = first ? below : up;
   assign reached = dir_up ? !below : !above;
   assign at_end = dir_up ? band == 4'd15 : band == 4'd0;
   assign keep_this = dir_up ? count - target <= target - last_count : target - count <= last_count - target;
+  assign end_distance = count > target ? count - target : target - count;
+  assign mid_distance = mid_count > target ? mid_count - target : target - mid_count;
+
+  // band and tap that the search settles on this cycle, or the last search's in FORCE. BAND_OVR may move the
+  // band by at most one above it, because a faster ring can run beyond the divider's reach and count as slower.
+  always_comb begin
+    case (state)
+      SEARCH_COUNT: begin
+        pick_band = first || keep_this ? band : last_band;
+        pick_tap = VMID;
+      end
+      END_COUNT: begin
+        pick_band = band;
+        pick_tap = end_distance < mid_distance ? sel : VMID;
+      end
+      default: begin
+        pick_band = found_band;
+        pick_tap = found_tap;
+      end
+    endcase
+    refuse_band = band_ovr && {1'b0, band_reg} > {1'b0, pick_band} + 5'd1;
+  end
 
   always_comb
     case (state)
@@ -87,11 +117,20 @@ module fwdclk_seq #(
   assign count_start = settled && !count_busy;
   assign count_periods = state == LOW_SETTLE || state == HIGH_SETTLE ? 7'(TRIM_PERIODS) : 7'(SEARCH_PERIODS);
 
+  assign trim_start = state == HIGH_COUNT && count_done;
+
+  fwdclk_trim #(.TRIM_GAIN(TRIM_GAIN), .COUNT_BITS(COUNT_BITS)) trim_rule (
+    .clk(clk), .rst_n(rst_n), .start(trim_start), .count_low(low_count), .count_high(count), .b(b),
+    .done(trim_done), .code(trim_code));
+
   always_ff @(posedge clk or negedge rst_n) begin : step
     state_t next;
-    logic again;
+    logic again, take;
+    logic [1:0] take_tap;
     next = state;
     again = 1'b0;
+    take = 1'b0;
+    take_tap = VMID;
 
     if (!rst_n) begin
       state <= OFF;
@@ -103,9 +142,12 @@ module fwdclk_seq #(
       last_band <= '0;
       last_count <= '0;
       low_count <= '0;
-      slope <= '0;
-      product <= '0;
-      code <= '0;
+      mid_count <= '0;
+      close_tap <= VMID;
+      found_valid <= 1'b0;
+      found_band <= '0;
+      found_n <= '0;
+      found_tap <= VMID;
       band <= '0;
       trim <= 5'd16;
       err <= '0;
@@ -125,14 +167,9 @@ module fwdclk_seq #(
         // divider that gives no FDIV ends in a search error rather than a hang
         FORCE:
           if (timer >= TIMER_BITS'(FORCE_CYCLES - 1) && (n_settled || timer >= TIMER_BITS'(N_WAIT - 1))) begin
-            if (band_ovr) begin
-              band <= band_reg;
-              if (trim_ovr) begin
-                trim <= trim_reg;
-                next = CLOSE;
-              end else
-                next = LOW_SETTLE;
-            end else begin
+            if (band_ovr && found_valid && found_n == ndiv)
+              take = 1'b1;
+            else begin
               if (from_bottom) band <= '0;
               from_bottom <= 1'b0;
               first <= 1'b1;
@@ -147,15 +184,11 @@ module fwdclk_seq #(
         SEARCH_COUNT:
           if (count_done) begin
             up <= dir_up;
-            if (reached) begin
-              if (!first && !keep_this) band <= last_band;
-              if (trim_ovr) begin
-                trim <= trim_reg;
-                next = CLOSE;
-              end else
-                next = LOW_SETTLE;
-            end else if (at_end) begin
+            if (reached)
+              take = 1'b1;
+            else if (at_end) begin
               first <= 1'b0;
+              mid_count <= count;
               sel <= dir_up ? V2 : V1;
               next = END_SETTLE;
             end else begin
@@ -171,14 +204,10 @@ module fwdclk_seq #(
         // unreachable
         END_COUNT:
           if (count_done) begin
-            if (reached) begin
-              if (trim_ovr) begin
-                trim <= trim_reg;
-                next = CLOSE;
-              end else
-                next = LOW_SETTLE;
-            end else begin
-              err <= up ? 3'b001 : 3'b010;
+            if (reached)
+              take = 1'b1;
+            else begin
+              err <= up ? 4'b0001 : 4'b0010;
               next = ERROR;
             end
           end
@@ -191,31 +220,27 @@ module fwdclk_seq #(
           end
 
         HIGH_COUNT:
-          if (count_done) begin
-            slope <= WIDE'(count) - WIDE'(low_count);
-            product <= 24 * (WIDE'(count) - WIDE'(low_count));
-            code <= '0;
-            next = FIT;
-          end
+          if (count_done) next = FIT;
 
         // pump code with (24 + code) times the count slope nearest TRIM_GAIN times B
         FIT:
-          if (code == 5'd31 || 2 * product + slope >= 2 * goal) begin
-            trim <= code;
-            next = CLOSE;
-          end else begin
-            code <= code + 5'd1;
-            product <= product + slope;
+          if (trim_done) begin
+            trim <= trim_code;
+            next = PRESET;
           end
 
-        // loop closed
+        // the closing tap forced for eight time constants of the VZ force (20 ns), so the close starts from
+        // the tap's own frequency whatever tap the trim left
+        PRESET:
+          if (timer >= TIMER_BITS'(PRESET_CYCLES - 1)) next = CLOSE;
+
+        // loop closed; lock is taken only from a running divider, since the detector holds its flag without FDIV
         CLOSE:
-          if (lock_ref) begin
-            retried <= 1'b0;
+          if (lock_ref && !stalled)
             next = LOCKED;
-          end else if (timer >= TIMER_BITS'(LOCK_TIMEOUT - 1)) begin
+          else if (timer >= TIMER_BITS'(LOCK_TIMEOUT - 1)) begin
             if (retried) begin
-              err <= 3'b100;
+              err <= 4'b0100;
               next = ERROR;
             end else begin
               retried <= 1'b1;
@@ -223,13 +248,52 @@ module fwdclk_seq #(
             end
           end
 
-        LOCKED:
-          if (!lock_ref || stalled) next = FORCE;
+        // a stalled divider counts as a failed lock, so a dead ring ends in ERR[2]; the retry is forgiven once
+        // lock has held for LOCK_TIMEOUT cycles
+        LOCKED: begin
+          if (timer >= TIMER_BITS'(LOCK_TIMEOUT - 1)) retried <= 1'b0;
+          if (stalled) begin
+            if (retried) begin
+              err <= 4'b0100;
+              next = ERROR;
+            end else begin
+              retried <= 1'b1;
+              next = FORCE;
+            end
+          end else if (!lock_ref)
+            next = FORCE;
+        end
 
         default: ;
       endcase
 
+      // band taken from the search, or from BAND_OVR when it is at most one band above the search's band
+      if (take) begin
+        // the search's own record, which nothing else writes
+        if (state != FORCE) begin
+          found_valid <= 1'b1;
+          found_band <= pick_band;
+          found_n <= ndiv;
+          found_tap <= pick_tap;
+        end
+        if (refuse_band) begin
+          band <= pick_band;
+          err <= 4'b1000;
+          next = ERROR;
+        end else begin
+          band <= band_ovr ? band_reg : pick_band;
+          take_tap = band_ovr && band_reg != pick_band ? VMID : pick_tap;
+          close_tap <= take_tap;
+          if (trim_ovr) begin
+            trim <= trim_reg;
+            next = PRESET;
+          end else
+            next = LOW_SETTLE;
+        end
+      end
+
       // register events
+      if (!enable || state == OFF || n_written || state == ERROR && wrote) found_valid <= 1'b0;
       if (!enable) begin
         next = OFF;
         err <= '0;
@@ -264,6 +328,8 @@ module fwdclk_seq #(
         END_SETTLE, END_COUNT: ;  // tap chosen on entry
         LOW_SETTLE, LOW_COUNT: sel <= V1;
         HIGH_SETTLE, HIGH_COUNT: sel <= V2;
+        PRESET: sel <= take ? take_tap : close_tap;
+        CLOSE, LOCKED: ;  // kept, since it has no effect once the force is released
         default: sel <= VMID;
       endcase
 
@@ -273,7 +339,7 @@ module fwdclk_seq #(
         BIAS: state_code <= 3'd1;
         FORCE: state_code <= 3'd2;
         SEARCH_SETTLE, SEARCH_COUNT, END_SETTLE, END_COUNT: state_code <= 3'd3;
-        LOW_SETTLE, LOW_COUNT, HIGH_SETTLE, HIGH_COUNT, FIT: state_code <= 3'd4;
+        LOW_SETTLE, LOW_COUNT, HIGH_SETTLE, HIGH_COUNT, FIT, PRESET: state_code <= 3'd4;
         CLOSE: state_code <= 3'd5;
         LOCKED: state_code <= 3'd6;
         default: state_code <= 3'd7;

@@ -13,7 +13,8 @@ module logic_tb;
 
   logic fdiv, fp, wide, holdup, holddn;
   logic en, force_vctrl, dump, wclr, out_en, bypass, lock;
-  logic [3:0] band, status_band, status_err;
+  logic [3:0] band, status_band;
+  logic [4:0] status_err;
   logic [4:0] trim, status_trim;
   logic [2:0] nb, status_state;
   logic [1:0] na, sel;
@@ -269,7 +270,7 @@ module logic_tb;
     check($sformatf("%s: band %0d, expected %0d", what, band, chosen), band == chosen || chosen == -3);
     check($sformatf("%s: trim %0d off the rule", what, trim), trim_fits(trim, band, n));
     check($sformatf("%s: NB %0d, NA %0d for N = %0d", what, nb, na, n), nb == n / 4 && na == n % 4);
-    check($sformatf("%s: status_err %b", what, status_err), status_err == 4'b0000);
+    check($sformatf("%s: status_err %b", what, status_err), status_err == 5'b00000);
     check($sformatf("%s: status_band %0d, status_trim %0d", what, status_band, status_trim),
           status_band == band && status_trim == trim);
   endtask
@@ -320,6 +321,23 @@ module logic_tb;
 
   always @(status_state or bypass) if (bypass) states_bypassed[status_state] = 1'b1;
 
+  // every close follows PRESET_NS of force on one tap and band
+  localparam real PRESET_NS = 160.0;
+  real force_since = 0.0;
+  int short_presets = 0, lock_rises = 0;
+  logic [1:0] close_sel = 2'd0;
+
+  always @(sel or band or posedge force_vctrl) if (force_vctrl) force_since = $realtime;
+  always @(negedge force_vctrl) begin
+    close_sel = sel;
+    if ($realtime - force_since < PRESET_NS * 1000 - 1) begin
+      short_presets++;
+      $display("note: %0t ns [%s] loop closed after %0.1f ns of force on tap %0d", $realtime / 1000, scenario,
+               ($realtime - force_since) / 1000, sel);
+    end
+  end
+  always @(posedge lock) lock_rises++;
+
   always @(negedge out_en) out_fell = $realtime;
   always @(negedge bypass) bypass_fell = $realtime;
   always @(posedge bypass) if ($realtime - out_fell < 2 * ref_ps) short_gap++;
@@ -329,7 +347,7 @@ module logic_tb;
     #1;
     if (out_en && bypass) both_on++;
     if (out_en && !lock) out_unlocked++;
-    if (status_err[2:0] != 0 && (lock || out_en || status_state != 3'd7)) error_lock++;
+    if ({status_err[4], status_err[2:0]} != 0 && (lock || out_en || status_state != 3'd7)) error_lock++;
   end
 
   // cases
@@ -342,6 +360,7 @@ module logic_tb;
     logic steady;
     int both_before, gap_before, unlocked_before, error_before, slips_before, other_before;
     int lock_ns, slipped, edges_before, fdiv_before;
+    int band16, band24, rises_before, mid_distance, end_distance;
     real ring_ghz, fdiv_mhz;
 
     #1000 rst_n = 1'b0;
@@ -412,7 +431,14 @@ module logic_tb;
         write(NDIV, 8'd15);
         write(NDIV, 8'd0);
         write(NDIV, 8'd31);
-        #500000;
+        write(NDIV, 8'd48);
+        write(NDIV, 8'd56);
+        write(BAND, 8'h10 | 8'(band));
+        write(TRIM, 8'h20 | 8'(trim));
+        write(TRIM, 8'he0);
+        write(CTRL, 8'h13);
+        write(CTRL, 8'h41);
+        #400000;
       end
       repeat (600) begin
         #1000;
@@ -420,9 +446,13 @@ module logic_tb;
       end
     join
     check("LOCK, output and N undisturbed by refused writes", steady);
-    check("ERR[3] set", status_err == 4'b1000);
+    check("ERR[3] set", status_err == 5'b01000);
+    check($sformatf("registers unchanged: N %0d, BAND %0d, TRIM %0d, CTRL %b", core.ndiv, core.band_reg,
+                    core.trim_reg, {core.trim_ovr, core.band_ovr, core.bypass_req, core.enable}),
+          core.ndiv == 5'd24 && core.band_reg == 4'd8 && core.trim_reg == 5'd16
+          && {core.trim_ovr, core.band_ovr, core.bypass_req, core.enable} == 4'b0001);
     write(CTRL, 8'h81);
-    check("ERR[3] cleared by CTRL[7]", status_err == 4'b0000);
+    check("ERR[3] cleared by CTRL[7]", status_err == 5'b00000);
     check("still locked after the clear", lock && out_en && status_state == 3'd6);
 
     // a hold in lock drops LOCK, and the search starts from the current band
@@ -470,9 +500,10 @@ module logic_tb;
     #1000000 ref_run = 1'b1;
     expect_lock("relock once the reference returns", 3000);
 
-    // ring stopped in lock, whose slips before LOCK falls are not the model's to count
+    // ring stopped in lock from outside the logic, so the model's complaints (slips before LOCK falls, an
+    // output pulse cut by the forced EN) are not counted
     scenario = "ring stops";
-    excused = locked_slips();
+    excused = model_violations();
     force en = 1'b0;
     took = 0;
     while (lock && took < 200) begin
@@ -480,11 +511,115 @@ module logic_tb;
       took++;
     end
     check($sformatf("LOCK low %0d ns after the ring stopped, limit 64", took), !lock && !out_en && took <= 64);
-    excused = locked_slips() - excused;
-    #200000 release en;
+    #200000 excused = model_violations() - excused;
+    release en;
     write(CTRL, 8'h00);
     write(CTRL, 8'h01);
     expect_lock("cold start once the ring runs", 6000);
+
+    // both overrides, then the ring stopped in lock: a stale lock flag must not close the loop again, and the
+    // retries must end in ERR[2]
+    scenario = "ring stops under both overrides";
+    write(BAND, 8'(band));
+    write(TRIM, 8'(trim));
+    write(CTRL, 8'h0d);
+    expect_lock("lock on both overrides", 3000);
+    excused -= model_violations();
+    force en = 1'b0;
+    took = 0;
+    while (lock && took < 200) begin
+      #1000;
+      took++;
+    end
+    check($sformatf("LOCK low %0d ns after the ring stopped, limit 64", took), !lock && !out_en && took <= 64);
+    rises_before = lock_rises;
+    steady = 1'b1;
+    for (took = 0; took < 8000; took++) begin
+      #1000;
+      if (lock || out_en) steady = 1'b0;
+    end
+    check($sformatf("LOCK rose %0d times in 8000 ns with the ring stopped", lock_rises - rises_before),
+          steady && lock_rises == rises_before);
+    check($sformatf("ERR[2] after the retry, state %0d, status_err %b", status_state, status_err),
+          status_state == 3'd7 && status_err == 5'b00100);
+    excused += model_violations();
+    release en;
+    write(CTRL, 8'h01);
+    expect_lock("lock once the ring runs", 6000);
+
+    // BAND_OVR two bands above the searched band, set by a CTRL write with ERR[3] set and its clear bit
+    scenario = "CTRL 0x85 refused";
+    band16 = expected_band(16);
+    band24 = expected_band(24);
+    check($sformatf("the bench's bands %0d at N = 16 and %0d at N = 24", band16, band24),
+          band16 >= 0 && band24 <= 14 && band24 > band16 + 2);
+    write(NDIV, 8'd16);
+    expect_lock("relock", 3000);
+    write(BAND, 8'(band16 + 2));
+    check("BAND written while BAND_OVR is clear", core.band_reg == 4'(band16 + 2));
+    write(NDIV, 8'd48);
+    check($sformatf("NDIV 48 refused: N %0d, status_err %b", core.ndiv, status_err),
+          core.ndiv == 5'd16 && status_err == 5'b01000);
+    write(CTRL, 8'h85);
+    check($sformatf("CTRL 0x85 refused: BAND_OVR %b, status_err %b", core.band_ovr, status_err),
+          !core.band_ovr && status_err == 5'b01000 && band == 4'(band16));
+    check("still locked after the refused CTRL write", lock && out_en && status_state == 3'd6);
+    write(CTRL, 8'h81);
+    check("ERR[3] cleared by CTRL 0x81", status_err == 5'b00000);
+
+    // BAND_OVR one band above the search's band is taken, two above is refused, at a cold start and across
+    // N writes, and the search runs every time
+    scenario = "BAND_OVR at a cold start, one band above";
+    write(CTRL, 8'h00);
+    write(BAND, 8'(band24 + 1));
+    write(NDIV, 8'd24);
+    clear_search();
+    write(CTRL, 8'h05);
+    expect_lock("lock one band above", 6000);
+    check($sformatf("band %0d, status_err %b, bands%s", band, status_err, searched_list()),
+          band == 4'(band24 + 1) && status_err == 5'b00000 && searches > 0 && searched[0] == 0 && monotone());
+
+    scenario = "BAND_OVR across an N write, now too high";
+    clear_search();
+    write(NDIV, 8'd16);
+    wait_state(3'd7, 3000, reached);
+    check($sformatf("ERR[4], status_err %b, band %0d, bands%s", status_err, band, searched_list()),
+          reached && status_err == 5'b10000 && band == 4'(band16) && searches > 0
+          && searched[0] == band24 + 1 && monotone());
+    steady = 1'b1;
+    repeat (1000) begin
+      #1000;
+      if (lock || out_en || status_state != 3'd7) steady = 1'b0;
+    end
+    check("LOCK and output held low", steady);
+
+    scenario = "BAND_OVR across an N write, one band above";
+    clear_search();
+    write(BAND, 8'(band16 + 1));
+    expect_lock("lock one band above after the error", 6000);
+    check($sformatf("band %0d, status_err %b, bands%s", band, status_err, searched_list()),
+          band == 4'(band16 + 1) && status_err == 5'b00000 && searches > 0 && searched[0] == 0);
+
+    scenario = "BAND_OVR written two bands above in lock";
+    write(BAND, 8'(band16 + 2));
+    check($sformatf("BAND refused: register %0d, status_err %b", core.band_reg, status_err),
+          core.band_reg == 4'(band16 + 1) && status_err == 5'b01000);
+    check("still locked one band above", lock && out_en && status_state == 3'd6 && band == 4'(band16 + 1));
+    write(CTRL, 8'h85);
+    check("ERR[3] cleared by an accepted CTRL write", status_err == 5'b00000);
+
+    scenario = "BAND_OVR at a cold start, two bands above";
+    write(CTRL, 8'h00);
+    write(BAND, 8'(band16 + 2));
+    clear_search();
+    write(CTRL, 8'h05);
+    wait_state(3'd7, 6000, reached);
+    check($sformatf("ERR[4], status_err %b, band %0d, bands%s", status_err, band, searched_list()),
+          reached && status_err == 5'b10000 && band == 4'(band16) && searches > 0 && searched[0] == 0);
+    check("LOCK and output low", !lock && !out_en);
+    write(CTRL, 8'h01);
+    expect_lock("lock with BAND_OVR cleared", 6000);
+    expect_locked_at("BAND_OVR cleared", band16, 16);
 
     // a reference beyond the fastest band, and a search from band 0 after the error
     scenario = "reference above every band";
@@ -492,9 +627,9 @@ module logic_tb;
     set_speed(speed_at(15, V2, 24, 0.97));
     check("the bench places the target above band 15", expected_band(24) == -1);
     wait_state(3'd7, 3000, reached);
-    check($sformatf("ERR[0], status_err %b", status_err), reached && status_err == 4'b0001 && !lock && !out_en);
+    check($sformatf("ERR[0], status_err %b", status_err), reached && status_err == 5'b00001 && !lock && !out_en);
     check("band 15 counted at V2 before the error", band == 4'd15);
-    if (reached && status_err == 4'b0001) unreachable_flagged++;
+    if (reached && status_err == 5'b00001) unreachable_flagged++;
     set_speed(1.0);
     clear_search();
     write(NDIV, 8'd24);
@@ -508,8 +643,8 @@ module logic_tb;
     check("the bench places the target below band 0", expected_band(16) == -2);
     wait_state(3'd7, 6000, reached);
     check($sformatf("ERR[1], status_err %b", status_err),
-          reached && status_err == 4'b0010 && !lock && !out_en && band == 4'd0);
-    if (reached && status_err == 4'b0010) unreachable_flagged++;
+          reached && status_err == 5'b00010 && !lock && !out_en && band == 4'd0);
+    if (reached && status_err == 5'b00010) unreachable_flagged++;
 
     // targets in the outer half of the end bands
     scenario = "target below VMID of band 0";
@@ -519,6 +654,12 @@ module logic_tb;
           && count(0, VLO, 16, SEARCH_PERIODS) + count(0, VMID, 16, SEARCH_PERIODS) > 256);
     expect_lock("cold start", 6000);
     expect_locked_at("outer half of band 0", 0, 16);
+    mid_distance = $rtoi(count(0, VMID, 16, SEARCH_PERIODS)) - 128;
+    end_distance = 128 - $rtoi(count(0, V1, 16, SEARCH_PERIODS));
+    check($sformatf("closed from tap %0d, V1 count %0d and VMID count %0d from the target", close_sel,
+                    end_distance, mid_distance),
+          end_distance < mid_distance - 1 ? close_sel == 2'd1 : end_distance > mid_distance + 1 ? close_sel == 2'd0
+          : close_sel != 2'd2);
 
     scenario = "target above VMID of band 15";
     cold_start(24, speed_at(15, VMID, 24, 0.935));
@@ -527,6 +668,12 @@ module logic_tb;
           && count(15, VMID, 24, SEARCH_PERIODS) + count(15, VHI, 24, SEARCH_PERIODS) < 384);
     expect_lock("cold start", 6000);
     expect_locked_at("outer half of band 15", 15, 24);
+    mid_distance = 192 - $rtoi(count(15, VMID, 24, SEARCH_PERIODS));
+    end_distance = $rtoi(count(15, V2, 24, SEARCH_PERIODS)) - 192;
+    check($sformatf("closed from tap %0d, V2 count %0d and VMID count %0d from the target", close_sel,
+                    end_distance, mid_distance),
+          end_distance < mid_distance - 1 ? close_sel == 2'd2 : end_distance > mid_distance + 1 ? close_sel == 2'd0
+          : close_sel != 2'd1);
 
     // overrides
     scenario = "BAND_OVR";
@@ -569,7 +716,7 @@ module logic_tb;
     end
     check("no LOCK while slipping against the clamp", steady);
     check($sformatf("lock error after the retry, status_err %b", status_err),
-          status_state == 3'd7 && status_err == 4'b0100);
+          status_state == 3'd7 && status_err == 5'b00100);
     set_speed(1.0);
     write(CTRL, 8'h01);
     expect_lock("lock after the slipping band", 6000);
@@ -594,7 +741,7 @@ module logic_tb;
     join
     check("no LOCK with a hold every 22 cycles", steady);
     check($sformatf("lock error after the retry, status_err %b", status_err),
-          status_state == 3'd7 && status_err == 4'b0100);
+          status_state == 3'd7 && status_err == 5'b00100);
     write(NDIV, 8'd24);
     expect_lock("lock after the holds", 6000);
 
@@ -604,7 +751,7 @@ module logic_tb;
     write(NDIV, 8'd20);
     wait_state(3'd7, 14000, reached);
     check($sformatf("error state after one retry, status_err %b", status_err),
-          reached && status_err == 4'b0100);
+          reached && status_err == 5'b00100);
     wide_added = 1'b0;
     write(NDIV, 8'd24);
     expect_lock("lock after the timeout error", 6000);
@@ -668,11 +815,9 @@ module logic_tb;
     check($sformatf("%0d gate changes without a 2-cycle gap", short_gap), short_gap == 0);
     check($sformatf("%0d times the output on without LOCK", out_unlocked), out_unlocked == 0);
     check($sformatf("%0d times an error flag outside the error state or with LOCK", error_lock), error_lock == 0);
+    check($sformatf("%0d closes after less than %0.0f ns of force", short_presets, PRESET_NS), short_presets == 0);
     check($sformatf("%0d violations of the model's own checks", model_violations() - excused),
           model_violations() == excused);
-
-    // listed cases
-    listed = 1'b1;
 
     // random writes again, with BAND over every band
     scenario = "random writes, every band";

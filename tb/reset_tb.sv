@@ -7,7 +7,8 @@ module reset_tb;
   logic checking = 1'b0;
 
   logic en, force_vctrl, dump, wclr, out_en, bypass, lock;
-  logic [3:0] band, status_band, status_err;
+  logic [3:0] band, status_band;
+  logic [4:0] status_err;
   logic [4:0] trim, status_trim;
   logic [2:0] nb, status_state;
   logic [1:0] na, sel;
@@ -22,7 +23,7 @@ module reset_tb;
     .status_state(status_state), .status_band(status_band),
     .status_trim(status_trim), .status_err(status_err));
 
-  localparam int WIDTH = 40;
+  localparam int WIDTH = 41;
 
   logic [WIDTH-1:0] outputs, unknown;
   int checks = 0;
