@@ -263,6 +263,7 @@ module logic_tb;
   task automatic expect_lock(input string what, input int limit_ns);
     int took;
     wait_lock(limit_ns, took);
+    $display("note: %0t ns [%s] %s: locked after %0d ns", $realtime / 1000, scenario, what, took);
     check($sformatf("%s: locked after %0d ns, limit %0d ns", what, took, limit_ns), took < limit_ns);
   endtask
 
