@@ -3,7 +3,7 @@
 module lockdet_tb;
   logic ref_clk = 1'b0, fdiv = 1'b0, rst_n = 1'b0;
   logic armed = 1'b0, wide = 1'b0, holdup = 1'b0, holddn = 1'b0;
-  logic ref_run = 1'b1;
+  logic ref_run = 1'b1, fdiv_run = 1'b1;
   real fdiv_period = 4.0, offset = 0.0;
   logic lock, wclr;
   int failures = 0, checks = 0;
@@ -18,7 +18,7 @@ module lockdet_tb;
   initial begin
     #(20 + offset);
     forever begin
-      fdiv = 1'b1;
+      fdiv = fdiv_run;
       #0.6 fdiv = 1'b0;
       #(fdiv_period - 0.6);
     end
@@ -99,6 +99,16 @@ module lockdet_tb;
     ref_run = 1'b1;
     cycles_to_lock(100, cycles);
     check("relock after the reference returned", lock);
+
+    // FDIV stopped in lock: disarming clears LOCK without an FDIV edge, and it stays low until FDIV runs again
+    fdiv_run = 1'b0;
+    #20 armed = 1'b0;
+    #1 check("LOCK cleared by disarming with FDIV stopped", !lock);
+    armed = 1'b1;
+    #200 check("LOCK low when rearmed with FDIV stopped", !lock);
+    fdiv_run = 1'b1;
+    cycles_to_lock(100, cycles);
+    check($sformatf("lock %0d cycles after FDIV returned, expected 33 to 37", cycles), cycles >= 33 && cycles <= 37);
 
     // disarmed
     @(posedge fdiv) #1 armed = 1'b0;

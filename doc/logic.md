@@ -130,7 +130,7 @@ NB and NA come from a register clocked by the rising edge of FDIV, whose code th
 |---|---|
 | `tb/reset_tb.sv` | every output known from reset on, with the clocks stopped at power-up, running, and stopped again, and the reset taken with the clocks running |
 | `tb/fcount_tb.sv` | counts at 0.45 to 1.92 GHz over 16 and 64 periods, a duty cycle away from half, an FP that stops before or inside the window |
-| `tb/lockdet_tb.sv` | lock time, loss on WIDE, on a hold of 6 cycles and with the reference stopped, a 3-cycle hold kept in lock, a short hold restarting the count, no lock 10% off frequency |
+| `tb/lockdet_tb.sv` | lock time, loss on WIDE, on a hold of 6 cycles and with the reference stopped, a 3-cycle hold kept in lock, a short hold restarting the count, LOCK cleared by disarming with FDIV stopped and kept low when rearmed until FDIV runs, no lock 10% off frequency |
 | `tb/trim_tb.sv` | `fwdclk_trim` against every row of `tests/cases/trim_codes.csv`, the table that `tests/test_budget.py` holds `trim_code_counts` to |
 | `tb/logic_tb.sv` | the cases below, around the real-number model and, with `IDEAL_RING`, around `tb/ideal_ring.sv` |
 
