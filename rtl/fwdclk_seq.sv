@@ -64,9 +64,7 @@ module fwdclk_seq #(
   logic [COUNT_BITS-1:0] last_count, low_count, mid_count;
   logic trim_start, trim_done;
   logic [4:0] trim_code;
-  logic [1:0] close_tap;
-
-  logic [1:0] found_tap;
+  logic [1:0] close_tap, found_tap;
 
   logic [2:0] b;
   logic [COUNT_BITS-1:0] target, end_distance, mid_distance;

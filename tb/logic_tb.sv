@@ -518,35 +518,43 @@ module logic_tb;
     write(CTRL, 8'h01);
     expect_lock("cold start once the ring runs", 6000);
 
-    // both overrides, then the ring stopped in lock: a stale lock flag must not close the loop again, and the
-    // retries must end in ERR[2]
-    scenario = "ring stops under both overrides";
-    write(BAND, 8'(band));
-    write(TRIM, 8'(trim));
-    write(CTRL, 8'h0d);
-    expect_lock("lock on both overrides", 3000);
-    excused -= model_violations();
-    force en = 1'b0;
-    took = 0;
-    while (lock && took < 200) begin
-      #1000;
-      took++;
+    // both overrides, then the ring stopped in lock, or FDIV and FP alone: a stale lock flag must not close the
+    // loop again, and the retries must end in ERR[2]
+    for (int pass = 0; pass < 2; pass++) begin
+      scenario = pass == 0 ? "ring stops under both overrides" : "FDIV and FP stop under both overrides";
+      write(BAND, 8'(band));
+      write(TRIM, 8'(trim));
+      write(CTRL, 8'h0d);
+      expect_lock("lock on both overrides", 3000);
+      excused -= model_violations();
+      if (pass == 0) force en = 1'b0;
+      else begin
+        force fdiv = 1'b0;
+        force fp = 1'b0;
+      end
+      took = 0;
+      while (lock && took < 200) begin
+        #1000;
+        took++;
+      end
+      check($sformatf("LOCK low %0d ns after the stop, limit 64", took), !lock && !out_en && took <= 64);
+      rises_before = lock_rises;
+      steady = 1'b1;
+      for (took = 0; took < 8000; took++) begin
+        #1000;
+        if (lock || out_en) steady = 1'b0;
+      end
+      check($sformatf("LOCK rose %0d times in 8000 ns after the stop", lock_rises - rises_before),
+            steady && lock_rises == rises_before);
+      check($sformatf("ERR[2] after the retry, state %0d, status_err %b", status_state, status_err),
+            status_state == 3'd7 && status_err == 5'b00100);
+      excused += model_violations();
+      release en;
+      release fdiv;
+      release fp;
+      write(CTRL, 8'h01);
+      expect_lock("lock once the divider runs", 6000);
     end
-    check($sformatf("LOCK low %0d ns after the ring stopped, limit 64", took), !lock && !out_en && took <= 64);
-    rises_before = lock_rises;
-    steady = 1'b1;
-    for (took = 0; took < 8000; took++) begin
-      #1000;
-      if (lock || out_en) steady = 1'b0;
-    end
-    check($sformatf("LOCK rose %0d times in 8000 ns with the ring stopped", lock_rises - rises_before),
-          steady && lock_rises == rises_before);
-    check($sformatf("ERR[2] after the retry, state %0d, status_err %b", status_state, status_err),
-          status_state == 3'd7 && status_err == 5'b00100);
-    excused += model_violations();
-    release en;
-    write(CTRL, 8'h01);
-    expect_lock("lock once the ring runs", 6000);
 
     // BAND_OVR two bands above the searched band, set by a CTRL write with ERR[3] set and its clear bit
     scenario = "CTRL 0x85 refused";

@@ -124,7 +124,7 @@ NB and NA come from a register clocked by the rising edge of FDIV, whose code th
 
 ## Verification
 
-`tools/synth.sh` (`make rtl`) reads the logic into Yosys with `read_slang`, synthesises it into `build/rtl/` and fails on any latch. It gives 1909 cells and no latch. `benches/logic.py` runs every bench in Icarus, one at a time, and prints the figures of the logic rows. It took 61 s of CPU (about 1.0 core-minute) here, against 67 s before the repairs of the lock flag, the override, the closing tap and the register fields, with their cases.
+`tools/synth.sh` (`make rtl`) reads the logic into Yosys with `read_slang`, synthesises it into `build/rtl/` and fails on any latch. It gives 1909 cells and no latch. `benches/logic.py` runs every bench in Icarus, one at a time, and prints the figures of the logic rows. Through `signoff sim signoff/fwdclk.toml logic` it took 61 s of wall time and 61 s of CPU (about 1.0 core-minute) here, against 67 s of CPU before the repairs of the lock flag, the override, the closing tap and the register fields, with their cases.
 
 | Bench | Checks |
 |---|---|
@@ -143,7 +143,7 @@ The trim table's rows are exact codes, nearest codes, both ends of the code rang
 | refused writes | NDIV 25, 15, 0, 31, 48 and 56, BAND and TRIM with bits above their fields, CTRL with bit 4 or 6 set: LOCK, the output and N undisturbed, no register bit changed, ERR[3] set, then cleared by CTRL[7] |
 | hold while locked, phase offset, reference stops | LOCK dropped by a hold and a relock from the current band, LOCK held with REF-to-FDIV offsets of −50 to +50 ps, LOCK low within 64 ns of the reference stopping |
 | ring stops | LOCK and the output low within 64 ns of the ring stopping |
-| ring stops under both overrides | with BAND_OVR and TRIM_OVR set and the ring stopped in lock, LOCK low within 64 ns, no LOCK rise over the next 8 µs, and ERR[2] |
+| ring stops, and FDIV and FP stop, under both overrides | with BAND_OVR and TRIM_OVR set and the ring (or FDIV and FP alone) stopped in lock, LOCK low within 64 ns, no LOCK rise over the next 8 µs, and ERR[2] |
 | CTRL 0x85 refused | at N = 16 with BAND written two bands above the searched band and ERR[3] set by NDIV 48, CTRL 0x85 is refused: BAND_OVR stays clear, ERR[3] stays set, the loop stays locked; CTRL 0x81 then clears ERR[3] |
 | BAND_OVR at a cold start, one band above | the search runs from band 0 under the override and the loop locks on the band above it |
 | BAND_OVR across an N write | N = 24 to 16 under an override that was one band above at N = 24: the search runs from the current band, ERR[4] is set and LOCK and the output stay low for 1 µs; a BAND write one band above the new band then locks after a search from band 0 |
@@ -158,4 +158,4 @@ The trim table's rows are exact codes, nearest codes, both ends of the code rang
 | BAND_OVR band 15 and 14 at N = 16 and 24 from the disabled state (model only) | no LOCK in 10 µs, no cycle slip while LOCK is high, no CLK_OUT half-period under 70 ps |
 | every case | both gates never on together, a gap between them, the output never on without LOCK, an error flag only in the error state, 160 ns of force on one tap and band before every close, and the model's own checks |
 
-Around the model with its committed typical parameters the bench made 581 checks with no failure and no listed miss, with 2 unreachable references flagged and no unknown output after reset. With `tests/faults/lock_hold_ignored.patch` applied to a copy, it gave 7 failures (1 in the lock detector bench, 4 around the ideal ring, 2 around the model).
+Around the model with its typical parameters the bench made 594 checks with no failure and no listed miss, with 2 unreachable references flagged and no unknown output after reset. With `tests/faults/lock_hold_ignored.patch` applied to a copy, it gave 7 failures (1 in the lock detector bench, 4 around the ideal ring, 2 around the model) in 68 s of CPU.
