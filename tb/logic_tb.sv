@@ -560,6 +560,7 @@ module logic_tb;
     scenario = "CTRL 0x85 refused";
     band16 = expected_band(16);
     band24 = expected_band(24);
+    $display("note: bands %0d at N = 16 and %0d at N = 24 from the bench's own counts", band16, band24);
     check($sformatf("the bench's bands %0d at N = 16 and %0d at N = 24", band16, band24),
           band16 >= 0 && band24 <= 14 && band24 > band16 + 2);
     write(NDIV, 8'd16);
@@ -902,6 +903,10 @@ module logic_tb;
             locked_slips() == slips_before);
       check($sformatf("shortest CLK_OUT half-period %0.1f ps, limit 70 ps", shortest_half_ps),
             shortest_half_ps >= 70.0);
+      check($sformatf("band %0d against the searched band %0d: state %0d, status_err %b, band in use %0d", forced,
+                      expected_band(n), status_state, status_err, band),
+            forced <= expected_band(n) + 1 || status_state == 3'd7 && status_err == 5'b10000
+            && band == 4'(expected_band(n)));
     end
 `endif
 

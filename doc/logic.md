@@ -155,7 +155,7 @@ The trim table's rows are exact codes, nearest codes, both ends of the code rang
 | BAND_OVR band 0.1% short of the target, short holds before lock, lock timeout | no LOCK while slipping against the clamp or with a hold every 22 cycles, and ERR[2] after one retry |
 | bypass, N writes in every state | bypass in all eight states, break before make, an N write in each state ending in lock |
 | random writes | 60 writes at random times with BAND kept to bands 6 to 12, then 60 with BAND over every band, each followed by a plain lock |
-| BAND_OVR band 15 and 14 at N = 16 and 24 from the disabled state (model only) | no LOCK in 10 µs, no cycle slip while LOCK is high, no CLK_OUT half-period under 70 ps |
+| BAND_OVR band 15 and 14 at N = 16 and 24 from the disabled state (model only) | no LOCK in 10 µs, no cycle slip while LOCK is high, no CLK_OUT half-period under 70 ps, and ERR[4] with the ring on the searched band (bands 7 and 11 at N = 16 and 24 in the model at its typical parameters) |
 | every case | both gates never on together, a gap between them, the output never on without LOCK, an error flag only in the error state, 160 ns of force on one tap and band before every close, and the model's own checks |
 
-Around the model with its typical parameters the bench made 594 checks with no failure and no listed miss, with 2 unreachable references flagged and no unknown output after reset. With `tests/faults/lock_hold_ignored.patch` applied to a copy, it gave 7 failures (1 in the lock detector bench, 4 around the ideal ring, 2 around the model) in 68 s of CPU.
+Around the model with its typical parameters the bench made 598 checks with no failure and no listed miss, with 2 unreachable references flagged and no unknown output after reset. With `tests/faults/lock_hold_ignored.patch` applied to a copy, it gave 7 failures (1 in the lock detector bench, 4 around the ideal ring, 2 around the model) in 68 s of CPU.
