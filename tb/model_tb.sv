@@ -15,7 +15,8 @@ module model_tb;
   logic [7:0] reg_wdata = 8'd0;
   logic       clk_out, lock;
   logic [2:0] status_state;
-  logic [3:0] status_band, status_err;
+  logic [3:0] status_band;
+  logic [4:0] status_err;
   logic [4:0] status_trim;
 
   fwdclk_model dut (
