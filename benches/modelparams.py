@@ -13,7 +13,8 @@ DEFAULTS = {
     "cmp_lo_offset_v": 0.0,
     "psc_fp_delay_s": 45e-12,
     "psc_mc_sample_cycles": 2,
-    "psc_fmax_hz": 7.5e9,
+    "psc_reach_hz": 13.5e9,
+    "psc_above": [],
     "mc_delay_hz": 6.6e9,
     "swc_fdiv_delay_s": 35e-12,
     "retime_delay_s": 20e-12,
@@ -54,6 +55,28 @@ def _case(name, values, digits, unit_scale):
     lines += [f"      {code:2d}: return {value * unit_scale:.{digits}f};" for code, value in enumerate(values)]
     lines += ["      default: return 0.0;", "    endcase", "  endfunction"]
     return "\n".join(lines)
+
+
+def prescaler_shares(given):
+    """PSC_REACH_GHZ and the psc_share function: counted edges per input edge at each measured frequency above the
+    reach (1 where it divides, 0 where it stops), each holding from the frequency below it up to its own, the last
+    beyond it."""
+    reach = _number(given, "psc_reach_hz", 0.0, 1e11) * 1e-9
+    above = given.get("psc_above")
+    if not isinstance(above, (list, tuple)):
+        raise ParameterError("psc_above is not a list")
+    points = []
+    for entry in above:
+        if not isinstance(entry, (list, tuple)) or len(entry) != 2:
+            raise ParameterError(f"psc_above entry {entry!r} is not (GHz, share)")
+        points.append((_number({"ghz": entry[0]}, "ghz", 1.0, 100.0), _number({"share": entry[1]}, "share", 0.0, 2.0)))
+    frequencies = [ghz for ghz, _ in points]
+    if frequencies != sorted(set(frequencies)) or any(ghz <= reach for ghz in frequencies):
+        raise ParameterError("psc_above must rise and lie above the reach")
+    lines = ["  function automatic real psc_share(input real ghz);"]
+    lines += [f"    if (ghz <= {ghz:.3f}) return {share:.4f};" for ghz, share in points[:-1]]
+    lines += [f"    return {points[-1][1] if points else 1.0:.4f};", "  endfunction"]
+    return f"  localparam real PSC_REACH_GHZ = {reach:.3f};\n" + "\n".join(lines)
 
 
 def pump_sides(parameters):
@@ -159,7 +182,7 @@ package fwdclk_params;
   // prescaler: PSC_FP_DELAY_PS and SWC_MC_DELAY_PS make up the modulus-control loop
   localparam real PSC_FP_DELAY_PS = {fp_delay_s * 1e12:.2f};
   localparam real PSC_MC_SAMPLE_CYCLES = {_number(given, "psc_mc_sample_cycles", 1.0, 4.0):.1f};
-  localparam real PSC_FMAX_GHZ = {_number(given, "psc_fmax_hz", 1e9, 2e10) * 1e-9:.3f};
+{prescaler_shares(given)}
 
   // swallow counters
   localparam real SWC_MC_DELAY_PS = {(mc_loop_s - fp_delay_s) * 1e12:.2f};

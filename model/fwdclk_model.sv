@@ -12,7 +12,7 @@ module fwdclk_model (
   output logic [2:0] status_state,
   output logic [3:0] status_band,
   output logic [4:0] status_trim,
-  output logic [3:0] status_err
+  output logic [4:0] status_err
 );
   import fwdclk_params::*;
 
@@ -36,6 +36,30 @@ module fwdclk_model (
     .wide(wide), .holdup(holdup), .holddn(holddn));
 
   fwdclk_slips slips (.ref_clk(ref_clk), .fdiv(fdiv), .lock(lock));
+
+  // Ring cycles in each reference period against N. A prescaler that drops edges locks FDIV cleanly with the ring
+  // at a multiple of N x REF, which the slip count never sees, so two periods in a row more than one cycle off
+  // with LOCK high count as a slip while locked.
+  int ring_cycles = 0;
+  int off_periods = 0;
+  int ratio_now = 24;
+
+  always @(posedge analog.ck) ring_cycles++;
+
+  always @(posedge ref_clk) begin
+    if (lock === 1'b1 && (ring_cycles > ratio_now + 1 || ring_cycles < ratio_now - 1)) begin
+      off_periods++;
+      if (off_periods == 2) begin
+        slips.slip_count++;
+        slips.locked_slip_count++;
+        $display("%t fwdclk_model: %0d ring cycles in a reference period at N = %0d while LOCK is high", $realtime,
+                 ring_cycles, ratio_now);
+      end
+    end else
+      off_periods = 0;
+    ring_cycles = 0;
+    ratio_now = 4 * nb + na;
+  end
 
   function automatic int violations();
     return analog.violations() + slips.locked_slip_count;

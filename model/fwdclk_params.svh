@@ -192,7 +192,10 @@ package fwdclk_params;
   // prescaler: PSC_FP_DELAY_PS and SWC_MC_DELAY_PS make up the modulus-control loop
   localparam real PSC_FP_DELAY_PS = 45.00;
   localparam real PSC_MC_SAMPLE_CYCLES = 2.0;
-  localparam real PSC_FMAX_GHZ = 7.500;
+  localparam real PSC_REACH_GHZ = 13.500;
+  function automatic real psc_share(input real ghz);
+    return 1.0000;
+  endfunction
 
   // swallow counters
   localparam real SWC_MC_DELAY_PS = 53.48;

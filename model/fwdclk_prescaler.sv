@@ -12,15 +12,20 @@ module fwdclk_prescaler (
 
   int  count = 0;
   int  modulus = 4;
-  real accepted = -1e9;
+  real last_edge = -1e9;
+  real credit = 0.0;
 
   initial fp = 1'b0;
 
-  // above PSC_FMAX_GHZ the latches miss the edge that comes too soon after the last one they took, so the
-  // prescaler divides by more and a band beyond its reach counts as too slow
+  // Above PSC_REACH_GHZ each input edge counts for the share of an edge that the transistor prescaler counted at
+  // that frequency, so a band beyond the reach divides by as much more as the circuit did, or not at all.
   always @(posedge ck) begin
-    if ($realtime - accepted >= 1e3 / PSC_FMAX_GHZ) begin
-      accepted = $realtime;
+    real ghz;
+    ghz = 1e3 / ($realtime - last_edge);
+    last_edge = $realtime;
+    credit += (ghz > PSC_REACH_GHZ) ? psc_share(ghz) : 1.0;
+    while (credit >= 1.0) begin
+      credit -= 1.0;
       count++;
       // the core takes the modulus this many input cycles into each output cycle, so MC must have moved by then
       if (count == SAMPLE_EDGE) begin

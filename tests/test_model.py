@@ -1,3 +1,4 @@
+import json
 import re
 import shutil
 import subprocess
@@ -5,6 +6,7 @@ import subprocess
 import numpy as np
 import pytest
 
+import modelparams
 import modelsim
 from modelsim import ModelError
 
@@ -83,11 +85,31 @@ def test_divider_counts_n_ring_cycles(build, ratio):
     assert "violations 0" in lines
 
 
-def test_divider_beyond_its_reach_divides_by_more(build):
-    binary = build("divider", [*DIVIDER, TB / "divider_tb.sv"])
+def reach_params(folder, reach_hz, above):
+    folder.mkdir()
+    typical = json.loads((modelsim.ROOT / "tests/cases/model_params_tt.json").read_text())
+    modelparams.write(typical | {"psc_reach_hz": reach_hz, "psc_above": above}, folder / "fwdclk_params.svh")
+    return folder
+
+
+@pytest.mark.parametrize("reach_hz, above, low, high", [(7.5e9, [[20.0, 0.5]], 47, 49), (7.5e9, [[20.0, 0.8]], 29, 31),
+                                                        (13.5e9, [], 24, 24)])
+def test_divider_beyond_its_reach_counts_the_measured_share(tmp_path, reach_hz, above, low, high):
+    params = reach_params(tmp_path / "params", reach_hz, above)
+    binary = modelsim.compile_model([SEGMENT, *DIVIDER, TB / "divider_tb.sv"], tmp_path / "divider", params=params)
     lines = modelsim.run(binary, ["+band=15", "+vctrl=0.35", "+n=24", "+periods=3"])
     counts = [int(line.split()[3]) for line in lines if line.startswith("period ")]
-    assert len(counts) == 3 and min(counts) > 24
+    assert len(counts) == 3 and all(low <= count <= high for count in counts)
+
+
+def test_a_lock_at_twice_the_ring_frequency_is_a_locked_slip(tmp_path):
+    params = reach_params(tmp_path / "params", 3e9, [[20.0, 0.5]])
+    sources = [SEGMENT, *modelsim.TOP, *modelsim.LOGIC, TB / "model_tb.sv"]
+    binary = modelsim.compile_model(sources, tmp_path / "model_tb", params=params)
+    lines = modelsim.run(binary, ["+case=cold", "+n=16"])
+    assert any("fwdclk_model: " in line and "while LOCK is high" in line for line in lines)
+    summary = next(line for line in lines if line.startswith("summary "))
+    assert int(summary.split()[4]) >= 1
 
 
 def test_phase_step_settles(step):
