@@ -60,18 +60,18 @@ C {devices/lab_pin.sym} 920 170 0 0 {name=l30 lab=VDD}
 C {devices/lab_pin.sym} 880 200 0 0 {name=l31 lab=CK}
 C {devices/lab_pin.sym} 920 200 0 0 {name=l32 lab=VDD}
 T {2 fins: least load on the ring's CK} 930 240 0 0 0.15 0.15 {}
-C {devices/nfet.sym} 0 400 0 0 {name=Nckpn model=nmos_rvt nfin=2 l=20n}
+C {devices/nfet.sym} 0 400 0 0 {name=Nckpn model=nmos_rvt nfin=4 l=20n}
 C {devices/lab_pin.sym} 20 370 0 0 {name=l33 lab=CKP}
 C {devices/lab_pin.sym} 20 430 0 0 {name=l34 lab=VSS}
 C {devices/lab_pin.sym} -20 400 0 0 {name=l35 lab=CKN}
 C {devices/lab_pin.sym} 20 400 0 0 {name=l36 lab=VSS}
-T {2 fins: sharp local clock for four gates} 30 440 0 0 0.15 0.15 {}
-C {devices/pfet.sym} 300 400 0 0 {name=Nckpp model=pmos_rvt nfin=2 l=20n}
+T {4 fins: local clock for the flop, the PASS latch and the gate} 30 440 0 0 0.15 0.15 {}
+C {devices/pfet.sym} 300 400 0 0 {name=Nckpp model=pmos_rvt nfin=4 l=20n}
 C {devices/lab_pin.sym} 320 430 0 0 {name=l37 lab=CKP}
 C {devices/lab_pin.sym} 320 370 0 0 {name=l38 lab=VDD}
 C {devices/lab_pin.sym} 280 400 0 0 {name=l39 lab=CKN}
 C {devices/lab_pin.sym} 320 400 0 0 {name=l40 lab=VDD}
-T {2 fins: sharp local clock for four gates} 330 440 0 0 0.15 0.15 {}
+T {4 fins: local clock for the flop, the PASS latch and the gate} 330 440 0 0 0.15 0.15 {}
 C {devices/nfet.sym} 600 400 0 0 {name=Nmpassn model=nmos_rvt nfin=1 l=20n}
 C {devices/lab_pin.sym} 620 370 0 0 {name=l41 lab=MASTER}
 C {devices/lab_pin.sym} 620 430 0 0 {name=l42 lab=D}
@@ -183,9 +183,9 @@ T {2 fins: Q settles 25 ps after the falling edge} 930 1240 0 0 0.15 0.15 {}
 C {devices/pfet.sym} 0 1400 0 0 {name=Ngatepa model=pmos_rvt nfin=2 l=20n}
 C {devices/lab_pin.sym} 20 1430 0 0 {name=l113 lab=NG}
 C {devices/lab_pin.sym} 20 1370 0 0 {name=l114 lab=VDD}
-C {devices/lab_pin.sym} -20 1400 0 0 {name=l115 lab=CK}
+C {devices/lab_pin.sym} -20 1400 0 0 {name=l115 lab=CKP}
 C {devices/lab_pin.sym} 20 1400 0 0 {name=l116 lab=VDD}
-T {2 fins: NG rises 8 ps after CK falls} 30 1440 0 0 0.15 0.15 {}
+T {2 fins: on CKP, after the PASS latch has closed} 30 1440 0 0 0.15 0.15 {}
 C {devices/pfet.sym} 300 1400 0 0 {name=Ngatepb model=pmos_rvt nfin=2 l=20n}
 C {devices/lab_pin.sym} 320 1430 0 0 {name=l117 lab=NG}
 C {devices/lab_pin.sym} 320 1370 0 0 {name=l118 lab=VDD}
@@ -195,15 +195,15 @@ T {2 fins: matches the CK leg} 330 1440 0 0 0.15 0.15 {}
 C {devices/pfet.sym} 600 1400 0 0 {name=Ngatepc model=pmos_rvt nfin=2 l=20n}
 C {devices/lab_pin.sym} 620 1430 0 0 {name=l121 lab=NG}
 C {devices/lab_pin.sym} 620 1370 0 0 {name=l122 lab=VDD}
-C {devices/lab_pin.sym} 580 1400 0 0 {name=l123 lab=PASS}
+C {devices/lab_pin.sym} 580 1400 0 0 {name=l123 lab=PASSL}
 C {devices/lab_pin.sym} 620 1400 0 0 {name=l124 lab=VDD}
 T {2 fins: matches the CK leg} 630 1440 0 0 0.15 0.15 {}
 C {devices/nfet.sym} 900 1400 0 0 {name=Ngatena model=nmos_rvt nfin=4 l=20n}
 C {devices/lab_pin.sym} 920 1370 0 0 {name=l125 lab=NG}
 C {devices/lab_pin.sym} 920 1430 0 0 {name=l126 lab=GSTACK1}
-C {devices/lab_pin.sym} 880 1400 0 0 {name=l127 lab=CK}
+C {devices/lab_pin.sym} 880 1400 0 0 {name=l127 lab=CKP}
 C {devices/lab_pin.sym} 920 1400 0 0 {name=l128 lab=VSS}
-T {4 fins: three in series, CK on top for speed} 930 1440 0 0 0.15 0.15 {}
+T {4 fins: three in series, CKP on top for speed} 930 1440 0 0 0.15 0.15 {}
 C {devices/nfet.sym} 0 1600 0 0 {name=Ngatenb model=nmos_rvt nfin=4 l=20n}
 C {devices/lab_pin.sym} 20 1570 0 0 {name=l129 lab=GSTACK1}
 C {devices/lab_pin.sym} 20 1630 0 0 {name=l130 lab=GSTACK2}
@@ -213,7 +213,7 @@ T {4 fins: three in series} 30 1640 0 0 0.15 0.15 {}
 C {devices/nfet.sym} 300 1600 0 0 {name=Ngatenc model=nmos_rvt nfin=4 l=20n}
 C {devices/lab_pin.sym} 320 1570 0 0 {name=l133 lab=GSTACK2}
 C {devices/lab_pin.sym} 320 1630 0 0 {name=l134 lab=VSS}
-C {devices/lab_pin.sym} 280 1600 0 0 {name=l135 lab=PASS}
+C {devices/lab_pin.sym} 280 1600 0 0 {name=l135 lab=PASSL}
 C {devices/lab_pin.sym} 320 1600 0 0 {name=l136 lab=VSS}
 T {4 fins: three in series} 330 1640 0 0 0.15 0.15 {}
 C {devices/capa.sym} 0 1900 0 0 {name=C1 value="\{0.15f*wire\}"}
@@ -267,5 +267,68 @@ C {devices/lab_pin.sym} 1050 2050 0 0 {name=l168 lab=VSS}
 C {devices/capa.sym} 0 2140 0 0 {name=C17 value="\{0.15f*wire\}"}
 C {devices/lab_pin.sym} 0 2110 0 0 {name=l169 lab=GSTACK2}
 C {devices/lab_pin.sym} 0 2170 0 0 {name=l170 lab=VSS}
+C {devices/nfet.sym} 0 2400 0 0 {name=Nplpassn model=nmos_rvt nfin=1 l=20n}
+C {devices/lab_pin.sym} 20 2370 0 0 {name=l171 lab=PASSL}
+C {devices/lab_pin.sym} 20 2430 0 0 {name=l172 lab=PASS}
+C {devices/lab_pin.sym} -20 2400 0 0 {name=l173 lab=CKN}
+C {devices/lab_pin.sym} 20 2400 0 0 {name=l174 lab=VSS}
+T {PASS latch input, open while CK is low} 30 2440 0 0 0.15 0.15 {}
+C {devices/pfet.sym} 300 2400 0 0 {name=Nplpassp model=pmos_rvt nfin=1 l=20n}
+C {devices/lab_pin.sym} 320 2430 0 0 {name=l175 lab=PASSL}
+C {devices/lab_pin.sym} 320 2370 0 0 {name=l176 lab=PASS}
+C {devices/lab_pin.sym} 280 2400 0 0 {name=l177 lab=CKP}
+C {devices/lab_pin.sym} 320 2400 0 0 {name=l178 lab=VDD}
+T {PASS latch input, open while CK is low} 330 2440 0 0 0.15 0.15 {}
+C {devices/nfet.sym} 600 2400 0 0 {name=Nplinvn model=nmos_rvt nfin=1 l=20n}
+C {devices/lab_pin.sym} 620 2370 0 0 {name=l179 lab=PASSLB}
+C {devices/lab_pin.sym} 620 2430 0 0 {name=l180 lab=VSS}
+C {devices/lab_pin.sym} 580 2400 0 0 {name=l181 lab=PASSL}
+C {devices/lab_pin.sym} 620 2400 0 0 {name=l182 lab=VSS}
+T {1 fin: feeds the keeper only} 630 2440 0 0 0.15 0.15 {}
+C {devices/pfet.sym} 900 2400 0 0 {name=Nplinvp model=pmos_rvt nfin=1 l=20n}
+C {devices/lab_pin.sym} 920 2430 0 0 {name=l183 lab=PASSLB}
+C {devices/lab_pin.sym} 920 2370 0 0 {name=l184 lab=VDD}
+C {devices/lab_pin.sym} 880 2400 0 0 {name=l185 lab=PASSL}
+C {devices/lab_pin.sym} 920 2400 0 0 {name=l186 lab=VDD}
+T {1 fin: feeds the keeper only} 930 2440 0 0 0.15 0.15 {}
+C {devices/pfet.sym} 0 2600 0 0 {name=Nplholdpa model=pmos_rvt nfin=1 l=20n}
+C {devices/lab_pin.sym} 20 2630 0 0 {name=l187 lab=PLHOLDP}
+C {devices/lab_pin.sym} 20 2570 0 0 {name=l188 lab=VDD}
+C {devices/lab_pin.sym} -20 2600 0 0 {name=l189 lab=PASSLB}
+C {devices/lab_pin.sym} 20 2600 0 0 {name=l190 lab=VDD}
+T {1 fin: keeper, off while the latch is open} 30 2640 0 0 0.15 0.15 {}
+C {devices/pfet.sym} 300 2600 0 0 {name=Nplholdpb model=pmos_rvt nfin=1 l=20n}
+C {devices/lab_pin.sym} 320 2630 0 0 {name=l191 lab=PASSL}
+C {devices/lab_pin.sym} 320 2570 0 0 {name=l192 lab=PLHOLDP}
+C {devices/lab_pin.sym} 280 2600 0 0 {name=l193 lab=CKN}
+C {devices/lab_pin.sym} 320 2600 0 0 {name=l194 lab=VDD}
+T {1 fin: keeper, off while the latch is open} 330 2640 0 0 0.15 0.15 {}
+C {devices/nfet.sym} 600 2600 0 0 {name=Nplholdnb model=nmos_rvt nfin=1 l=20n}
+C {devices/lab_pin.sym} 620 2570 0 0 {name=l195 lab=PASSL}
+C {devices/lab_pin.sym} 620 2630 0 0 {name=l196 lab=PLHOLDN}
+C {devices/lab_pin.sym} 580 2600 0 0 {name=l197 lab=CKP}
+C {devices/lab_pin.sym} 620 2600 0 0 {name=l198 lab=VSS}
+T {1 fin: keeper, off while the latch is open} 630 2640 0 0 0.15 0.15 {}
+C {devices/nfet.sym} 900 2600 0 0 {name=Nplholdna model=nmos_rvt nfin=1 l=20n}
+C {devices/lab_pin.sym} 920 2570 0 0 {name=l199 lab=PLHOLDN}
+C {devices/lab_pin.sym} 920 2630 0 0 {name=l200 lab=VSS}
+C {devices/lab_pin.sym} 880 2600 0 0 {name=l201 lab=PASSLB}
+C {devices/lab_pin.sym} 920 2600 0 0 {name=l202 lab=VSS}
+T {1 fin: keeper, off while the latch is open} 930 2640 0 0 0.15 0.15 {}
+C {devices/capa.sym} 150 2140 0 0 {name=C18 value="\{0.15f*wire\}"}
+C {devices/lab_pin.sym} 150 2110 0 0 {name=l203 lab=PASSL}
+C {devices/lab_pin.sym} 150 2170 0 0 {name=l204 lab=VSS}
+C {devices/capa.sym} 300 2140 0 0 {name=C19 value="\{0.15f*wire\}"}
+C {devices/lab_pin.sym} 300 2110 0 0 {name=l205 lab=PASSLB}
+C {devices/lab_pin.sym} 300 2170 0 0 {name=l206 lab=VSS}
+C {devices/capa.sym} 450 2140 0 0 {name=C20 value="\{0.15f*wire\}"}
+C {devices/lab_pin.sym} 450 2110 0 0 {name=l207 lab=PLHOLDP}
+C {devices/lab_pin.sym} 450 2170 0 0 {name=l208 lab=VSS}
+C {devices/capa.sym} 600 2140 0 0 {name=C21 value="\{0.15f*wire\}"}
+C {devices/lab_pin.sym} 600 2110 0 0 {name=l209 lab=PLHOLDN}
+C {devices/lab_pin.sym} 600 2170 0 0 {name=l210 lab=VSS}
+C {devices/capa.sym} 750 2140 0 0 {name=C22 value="\{0.15f*wire\}"}
+C {devices/lab_pin.sym} 750 2110 0 0 {name=l215 lab=PASS}
+C {devices/lab_pin.sym} 750 2170 0 0 {name=l216 lab=VSS}
 T {one lane of the output gate: Q takes EN and not INH on the falling edge of CK} -300 -120 0 0 0.25 0.25 {}
-T {NG is low while CK, Q and PASS are all high} -300 -150 0 0 0.25 0.25 {}
+T {NG is low while CKP, Q and the latched PASS are all high. PASS is latched while CK is high and the latch closes one inverter ahead of CKP, so a PASS that falls at any time cannot cut a pulse that has begun} -300 -150 0 0 0.25 0.25 {}

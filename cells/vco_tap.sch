@@ -19,7 +19,7 @@ C {devices/lab_pin.sym} 400 0 0 0 {name=l6 lab=IN}
 C {devices/lab_pin.sym} 440 -30 0 1 {name=l7 lab=x}
 C {devices/lab_pin.sym} 440 0 0 1 {name=l8 lab=VSS}
 T {copy of the splitter's input inverter, so RING1 carries the load that RING2 carries} -60 50 0 0 0.18 0.18 {}
-C {devices/pfet.sym} 840 0 0 0 {name=N3 model=pmos_rvt l=20n nfin=4}
+C {devices/pfet.sym} 840 0 0 0 {name=N3 model=pmos_rvt l=20n nfin=3}
 C {devices/lab_pin.sym} 860 30 0 1 {name=l9 lab=y}
 C {devices/lab_pin.sym} 820 0 0 0 {name=l10 lab=x}
 C {devices/lab_pin.sym} 860 -30 0 1 {name=l11 lab=VDD}
@@ -29,7 +29,7 @@ C {devices/lab_pin.sym} 1280 30 0 1 {name=l13 lab=VSS}
 C {devices/lab_pin.sym} 1240 0 0 0 {name=l14 lab=x}
 C {devices/lab_pin.sym} 1280 -30 0 1 {name=l15 lab=y}
 C {devices/lab_pin.sym} 1280 0 0 1 {name=l16 lab=VSS}
-T {4/2 fins into the 14-fin driver; a third inversion, so that OCK rests low while the ring is disabled, because the retime flop clears ENV only through its slave, which is open while its clock is low} 780 50 0 0 0.18 0.18 {}
+T {3/2 fins into the 14-fin driver; a third inversion, so that OCK rests low while the ring is disabled, because the retime flop clears ENV only through its slave, which is open while its clock is low. At 4/2 the skewed input copy left OCK high 9 ps short of low at ss and 6 ps long at tt; 3/2 sets its threshold between} 780 50 0 0 0.18 0.18 {}
 C {devices/pfet.sym} 840 200 0 0 {name=N5 model=pmos_rvt l=20n nfin=10}
 C {devices/lab_pin.sym} 860 230 0 1 {name=l21 lab=OUT}
 C {devices/lab_pin.sym} 820 200 0 0 {name=l22 lab=y}

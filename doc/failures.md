@@ -230,4 +230,18 @@ With the output path clocked from RING1 through a copy of the splitter's input i
 
 ## Output half-period at ss with the tapped output clock
 
-In the whole sign-off run of commit fcbf690 the output bench gave its shortest CLK_OUT half-period as 43.1 ps at ss against 70 ps (78.5 ps at tt and 77.4 ps at ff, schematic). The output path takes its clock from RING1 through `vco_tap` (a copy of the splitter's input inverter, a 10/4-fin driver and a 4/2-fin third inverter so that OCK rests low), and the output bench drives that tap from one ring stage. Before the tap, with the path on CK, the row gave 81.0 ps at ss. The tap was run at tt only (78.6 ps) before the sign-off run, so the ss duty of its skewed first inverter (8 pull-up fins against 2 pull-down) was never seen. The cause is not analysed yet and no attempt to mend it has been made; the row stays in the pending list.
+In the whole sign-off run of commit fcbf690 the output bench gave its shortest CLK_OUT half-period as 43.1 ps at ss against 70 ps (78.5 ps at tt and 77.4 ps at ff, schematic). The output path takes its clock from RING1 through `vco_tap` (a copy of the splitter's input inverter, a 10/4-fin driver and a 4/2-fin third inverter so that OCK rests low), and the output bench drives that tap from one ring stage. Before the tap, with the path on CK, the row gave 81.0 ps at ss. The tap was run at tt only (78.6 ps) before the sign-off run, so the ss duty of its skewed first inverter (8 pull-up fins against 2 pull-down) was never seen.
+
+The 43.1 ps pulse is not the duty of OCK. It is the last OCK pulse before the third ring stop with OUT_EN high (CLR rising 0.625 of a CK period after the span's start, 193.3 ns into the ring run of the output bench at ss), cut short by PASS. The ring lane's NAND took ENV straight into its PASS input, and the retime flop clears ENV through its slave, which is open while OCK is low. When CLR rises late in a low half-period, ENV starts to fall just before OCK rises, the slave closes with the fall under way, and ENV crosses the NAND's threshold 20 to 40 ps into the OCK pulse. The same case at 0.61 of a CK period gave a 21.3 ps pulse on a deck of the output bench that holds only the ring stops (eight stops 0.55 to 0.69 of a CK period after the span's start, run by hand, schematic). With the path on CK the same race was there, at other phases of the stop.
+
+The lane now latches PASS while CK is high. A transmission gate (Nplpassn, Nplpassp, 1 fin each, open while CK is low) feeds PASSL, which is held by a clocked keeper (Nplinvn and Nplinvp 1 fin, Nplholdpa, Nplholdpb, Nplholdnb and Nplholdna 1 fin each, wire load on PASS, PASSL, PASSLB and both keeper stacks), and the NAND takes CKP, the lane's own twice-inverted clock, in place of CK. The latch closes on CKN, one inverter ahead of CKP, so a PASS that falls at any moment either shuts the lane before the pulse starts or lets the whole pulse through. CKP now drives the gate as well as the flop and the latch, so Nckpn and Nckpp went from 2 to 4 fins. With PASS latched, a ring stop leaves its last OCK pulse whole, and at ss that pulse is cut by 4 to 5 ps when the stage's EN pull-up helps RING1 rise, so the tap's duty at ss became the limit. The tap's second inverter sets it (its input x rises fast through 8 pull-up fins and falls slowly through 2).
+
+| Attempt | Lane | Tap second inverter (pmos/nmos fins) | Shortest half-period | Run |
+|---|---|---|---|---|
+| 0 | PASS straight into the NAND, CK on the NAND, Nckpn and Nckpp 2 fins | 4/2 | 78.5 ps tt, 43.1 ps ss, 77.4 ps ff | whole sign-off run of fcbf690; 43.07 ps at ss again by `signoff sim ... output --corner ss`, schematic |
+| 1 | PASS latched, CKP on the NAND, Nckpn and Nckpp 4 fins | 4/2 | 78.8 ps tt, 73.5 ps ss (steady OCK high 77.2 ps, low 89.1 ps) | ring-stop deck by hand, schematic |
+| 2 | as 1 | 2/4 | 69.7 ps tt (low), 74.9 ps ss | ring-stop deck by hand, schematic |
+| 3 | as 1 | 3/3 | 74.6 ps tt, 79.3 ps ss, 77.7 ps ff | ring-stop deck by hand, schematic |
+| 4 | as 1 | 3/2 | 77.2 ps tt, 75.9 ps ss; output bench 76.68 ps tt, 76.60 ps ss | ring-stop deck by hand; `signoff sim ... output` at tt and ss, schematic |
+
+Attempt 4 is in the cells. The tap's first inverter (8/2) and its driver (10/4) are unchanged, so RING1 carries the same load. The shortest pulse at ss is still the last one before a ring stop (193.34 ns, high).
