@@ -103,3 +103,41 @@ def ring_stages(point, place, frequency, prefix="ring", supply="vdd"):
     bias = f"{prefix}pb {prefix}nb"
     code = " ".join(reversed(nets))
     return "\n".join(lines), bias, code
+
+
+def ring_select(point, place, frequencies, select, prefix="ring", supply="vdd"):
+    """Deck lines of the ring's bias and band code as behavioural sources that take each frequency's setting while
+    its select net (0 or VDD, one of them high at a time) is high, and the net names that carry them: (lines,
+    bias nets, band nets) for vco_stage instances."""
+    if len(frequencies) != len(select) or not frequencies:
+        raise ValueError("one select net is needed for each frequency")
+    settings = [ring_setting(point.name, frequency) for frequency in frequencies]
+    biases = {fraction: ring_bias(point, place, fraction) for _, fraction in settings}
+
+    def chosen(levels):
+        if len(set(levels)) == 1:
+            return f"{levels[0]:.6g}"
+        return "(" + " + ".join(f"{level:.6g}*v({net})" for level, net in zip(levels, select)) + ")/{vdd}"
+
+    lines = [f"* ring stages at the band and VCTRL of the selected frequency: "
+             + ", ".join(f"band {band} at {fraction:.3f} VDD" for band, fraction in settings),
+             f"b{prefix}pb {supply} {prefix}pb v={chosen([point.vdd - biases[fraction][0] for _, fraction in settings])}",
+             f"b{prefix}nb {prefix}nb 0 v={chosen([biases[fraction][1] for _, fraction in settings])}"]
+    nets = []
+    for line in range(1, BANDS):
+        levels = [point.vdd * thermometer(band)[line - 1] for band, _ in settings]
+        nets.append(f"{prefix}t{line}")
+        lines.append(f"b{prefix}t{line} {prefix}t{line} 0 v={chosen(levels)}")
+    return "\n".join(lines), f"{prefix}pb {prefix}nb", " ".join(reversed(nets))
+
+
+def stepped_sine(frequencies, select, net="ring1"):
+    """Deck lines of a full-swing sine on net whose frequency follows the select nets. Its phase, in cycles, is the
+    charge of a 1 pF capacitor fed with 1 pF times the selected frequency, so the sine stays continuous when the
+    frequency steps. It starts at its top, as sin(VDD/2 VDD/2 f 0 0 90) does."""
+    if len(frequencies) != len(select) or not frequencies:
+        raise ValueError("one select net is needed for each frequency")
+    rate = " + ".join(f"{frequency:.6g}*v({name})" for frequency, name in zip(frequencies, select))
+    return "\n".join([f"cphase {net}_phase 0 1e-12",
+                      f"bphase 0 {net}_phase i=1e-12*({rate})/{{vdd}}",
+                      f"b{net} {net} 0 v={{vdd}}/2*(1+cos(2*pi*v({net}_phase)))"])

@@ -12,18 +12,28 @@ import pfdcp_mismatch
 import spicerun
 
 SEEDS = tuple(range(1, 21))
-FREQUENCIES = (3.6e9, 6.6e9)
-WORKERS = 3
+
+# counted from the faster input, where the counters' start costs least
+FREQUENCIES = (6.6e9, 3.6e9)
+WORKERS = 2
 
 
-def run_seed(point, place, names, seed, sigma, frequency):
-    """Miscounted N and the worst CK/CKB overlap of one seed at one input frequency, in its own folder."""
-    folder = place / f"seed{seed}_{frequency / 1e9:g}ghz"
+def clock_offsets(lines):
+    """The offset lines of the devices that the overlap deck holds."""
+    return [line for line in lines if line.split("@n.", 1)[1].split(".", 1)[0] in divider.CLOCK_PARTS]
+
+
+def run_seed(point, place, names, seed, sigma):
+    """Miscounted N and the worst CK/CKB overlap at each input frequency for one seed, in its own folder: one
+    counting run through both frequencies and one overlap run, with the same offsets on every device they share."""
+    folder = place / f"seed{seed}"
     folder.mkdir(exist_ok=True)
     began = time.monotonic()
-    table = divider.simulate(point, folder, frequency, pfdcp_mismatch.offsets(names, seed, sigma))
-    wrong, _, overlap = divider.check(point, table, frequency)
-    return sorted(wrong), overlap, time.monotonic() - began
+    offsets = pfdcp_mismatch.offsets(names, seed, sigma)
+    wrong, _, _ = divider.count(point, divider.simulate(point, folder, FREQUENCIES, offsets), FREQUENCIES)
+    found = divider.overlaps(point, folder, FREQUENCIES, clock_offsets(offsets), divider.FINE_STEPS)
+    seconds = time.monotonic() - began
+    return {frequency: (sorted(wrong[frequency]), found[frequency], seconds) for frequency in FREQUENCIES}
 
 
 def worst_overlap(found):
@@ -47,20 +57,18 @@ def main():
     names = pfdcp_mismatch.devices(paths, divider.PARTS)
     print(f"note: {len(names)} devices drawn with sigma {sigma * 1000:g} mV", file=sys.stderr, flush=True)
 
-    # the longer runs go first, so that the workers finish together
-    jobs = [(seed, frequency) for frequency in sorted(FREQUENCIES) for seed in SEEDS]
     with concurrent.futures.ProcessPoolExecutor(args.workers) as pool:
-        futures = {(seed, frequency): pool.submit(run_seed, point, place, names, seed, sigma, frequency)
-                   for seed, frequency in jobs}
+        futures = {seed: pool.submit(run_seed, point, place, names, seed, sigma) for seed in SEEDS}
         try:
-            found = {job: future.result() for job, future in futures.items()}
+            found = {(seed, frequency): result for seed, future in futures.items()
+                     for frequency, result in future.result().items()}
         except BaseException:
             pool.shutdown(cancel_futures=True)
             raise
 
     for (seed, frequency), (wrong, overlap, seconds) in sorted(found.items()):
         print(f"note: seed {seed} {frequency / 1e9:g} GHz: miscounted N {wrong or 'none'}, "
-              f"overlap {overlap * 1e12:.2f} ps, {seconds:.0f} s", file=sys.stderr)
+              f"overlap {overlap * 1e12:.2f} ps, seed run {seconds:.0f} s", file=sys.stderr)
     (seed, frequency), overlap = worst_overlap(found)
     print(f"note: worst overlap at seed {seed} {frequency / 1e9:g} GHz", file=sys.stderr)
     spicerun.figure("miscounts", sum(len(wrong) for wrong, _, _ in found.values()))

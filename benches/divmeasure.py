@@ -74,12 +74,13 @@ def launch(moment, stages):
     return moment
 
 
-def loop_delay(time, ck, q1, fp, mc, vdd, start):
+def loop_delay(time, ck, q1, fp, mc, vdd, start, stop=None):
     """Worst time from the CK rising edge that raised FP to MC settling within a tenth of the supply, over every MC
-    swing after start. FP rises on a fall of Q1, which the core makes on a rising edge of CK."""
+    swing after start and, where stop is given, before it. FP rises on a fall of Q1, which the core makes on a rising
+    edge of CK."""
     stages = [edges.crossings(time, fp, vdd / 2, "rise"), edges.crossings(time, q1, vdd / 2, "fall"),
               edges.crossings(time, ck, vdd / 2, "rise")]
-    swings = settled(time, mc, vdd, start)
+    swings = [swing for swing in settled(time, mc, vdd, start) if stop is None or swing[0] < stop]
     if not swings:
         raise MeasureError("MC never moves")
     return max(end - launch(middle, stages) for middle, end in swings)

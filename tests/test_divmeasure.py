@@ -207,3 +207,9 @@ def test_a_prescaler_that_stops_does_not_keep_dividing():
     assert not divmeasure.keeps_dividing(rises[:2], period, rises[1] + period)
     with pytest.raises(MeasureError):
         divmeasure.keeps_dividing(rises[::-1], period, rises[0])
+
+
+def test_loop_delay_stops_at_stop():
+    time, ck, q1, fp, mc = loop([25e-12, 60e-12])
+    assert divmeasure.loop_delay(time, ck, q1, fp, mc, VDD, 0.0, 1.5e-9) == pytest.approx(83e-12, abs=0.2e-12)
+    assert divmeasure.loop_delay(time, ck, q1, fp, mc, VDD, 0.0) == pytest.approx(118e-12, abs=0.2e-12)
