@@ -14,8 +14,10 @@ REF_PERIOD = 4e-9
 CK_PERIOD = REF_PERIOD / (24 + 1 / 16)
 EDGE = 30e-12
 LOGIC_DELAY = 60e-12
-RING_STEP = 2e-12
-BYPASS_STEP = 5e-12
+# Step caps: the shortest half-period at ss moved from 76.60 ps at 2 ps to 77.22 ps at 5 ps (schematic), 0.6 ps of
+# its 6.6 ps margin. The bypass run stopped at ff with 20 ps ("timestep too small" at a REF edge).
+RING_STEP = 5e-12
+BYPASS_STEP = 10e-12
 BYPASS_ON = (1 + 9 / 16) * REF_PERIOD
 BYPASS_PAIR = (3 + 1 / 8) * REF_PERIOD
 SETTLE = dict(ring=4.5 * CK_PERIOD, ref=1.5 * REF_PERIOD)
@@ -78,12 +80,13 @@ def ring_plan():
     plan = Plan(start=dict(clr=1, outen=0, enr=0), step=RING_STEP)
 
     # ring enable
-    moment = ref_rise(2)
+    enable = 1
+    moment = ref_rise(enable)
     plan.set("clr", moment, 0)
     running = moment + 50e-12
 
     # bypass with the ring running
-    moment = ref_rise(3)
+    moment = ref_rise(enable + 1)
     for index in range(2):
         on = moment + index * (BYPASS_PAIR + REF_PERIOD / 2)
         off = on + BYPASS_ON
@@ -99,19 +102,22 @@ def ring_plan():
     plan.set("outen", off, 0)
     plan.open("ring", on, off)
     plan.steady = (on + 8 * CK_PERIOD, on + 32 * CK_PERIOD)
-    moment = off + 10 * CK_PERIOD
+    moment = off + 4 * CK_PERIOD
 
-    # OUT_EN at 32 phases of CK
+    # OUT_EN at 32 phases of CK: each rise 1/16 of a period later than the last, each fall 1/32 after its rise
     for index in range(32):
-        on = moment + 2 * index * (6 + 1 / 32) * CK_PERIOD
+        on = moment + index * (10 + 1 / 16) * CK_PERIOD
         off = on + (6 + 1 / 32) * CK_PERIOD
         plan.set("outen", on, 1)
         plan.set("outen", off, 0)
         plan.open("ring", on, off)
-    moment = off + 6 * CK_PERIOD
+    moment = off + 4 * CK_PERIOD
 
     # handovers at the logic's REF edge, eight phases each way
-    first = int(np.ceil((moment - ref_rise(0)) / REF_PERIOD)) + 1
+    # every handover an even number of REF periods after the ring start, so that the handovers meet CK at the even
+    # sixteenths of its period and the returns at the odd ones
+    first = int(np.ceil((moment - ref_rise(0)) / REF_PERIOD))
+    first += (first + 1 - enable) % 2
     plan.set("outen", ref_rise(first) + LOGIC_DELAY, 1)
     ring_on = ref_rise(first) + LOGIC_DELAY
     ready = ring_on + SETTLE["ring"]
@@ -130,7 +136,7 @@ def ring_plan():
 
     # ring stops and restarts with OUT_EN high, at four phases of CK
     for index in range(4):
-        stop = moment + 12 * CK_PERIOD + (index / 4 + 1 / 8) * CK_PERIOD
+        stop = moment + 7 * CK_PERIOD + (index / 4 + 1 / 8) * CK_PERIOD
         plan.ring.append((running, stop))
         plan.set("clr", stop, 1)
         plan.open("ring", ring_on, stop, ready)
@@ -139,7 +145,7 @@ def ring_plan():
         running = moment + 50e-12
         ring_on = moment
         ready = ring_on + SETTLE["ring"]
-    off = moment + 12 * CK_PERIOD
+    off = moment + 7 * CK_PERIOD
     plan.set("outen", off, 0)
     plan.open("ring", ring_on, off)
 
@@ -147,7 +153,7 @@ def ring_plan():
     stop = off + 8 * CK_PERIOD
     plan.ring.append((running, stop))
     plan.set("clr", stop, 1)
-    plan.stop = np.ceil((stop + 2e-9) * 1e9) * 1e-9
+    plan.stop = np.ceil((stop + 1e-9) * 1e9) * 1e-9
     return plan
 
 
