@@ -10,6 +10,7 @@ import spicerun
 SUPPLY_REFERRED = ("ga", "gb", "gf")
 # the release timer is preset released, as in a ring that has run for longer than the bypass
 GROUND_REFERRED = ("tm",)
+SLOW_NODES = SUPPLY_REFERRED + GROUND_REFERRED
 NODE = re.compile(r"^xvi\.(\w+)\s*=\s*(\S+)\s*$", re.M)
 
 
@@ -38,7 +39,7 @@ def parse_state(text):
             found[name.lower()] = float(value)
         except ValueError:
             raise spicerun.SimulationError(f"converter node {name} = {value} is not a number") from None
-    missing = [name for name in (*SUPPLY_REFERRED, *GROUND_REFERRED) if name not in found]
+    missing = [name for name in SLOW_NODES if name not in found]
     if missing:
         raise spicerun.SimulationError(f"no operating point for converter nodes {', '.join(missing)}")
     return found

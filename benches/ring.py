@@ -5,6 +5,7 @@ import sys
 
 import numpy as np
 
+import converter
 import edges
 import ringbands
 import spicerun
@@ -14,12 +15,26 @@ TAPS = ("VLO", "VHI")
 LADDER = {"VLO": 0.32, "V1": 0.356, "VMID": 0.5, "V2": 0.644, "VHI": 0.68}
 STEP = 1.085
 SETTLE_CYCLES = 4
-SETTLE_TIME = 1.5e-9
-MEASURE_CYCLES = 8
-POINTS = 80
-# longer steps lose the step control at the slow bands' edges with the quiet converter
+# Four periods a band, after two of settling, in place of eight after 1.5 ns, and one deck a run of bands: at tt
+# and 0 C every band at VLO and VHI stayed within 0.15% of the longer runs and band_overlap gave 12.96% against
+# 12.91%, in 294 s against 526 s.
+MEASURE_CYCLES = 4
+# A band settles within two periods of a band step or of the release from START. Each band's stretch holds those
+# two, the measured periods and one and a half to spare for a guess up to 9% fast.
+SETTLE_PERIODS = 2
+SPARE_PERIODS = 1.5
+BAND_EDGE = 10e-12
+# 50 steps a period move the frequency by -0.17% against -0.07% at 80 and are taken by every band alike, so
+# overlaps and spreads keep their figures (tt, 0 C, band 15 at VLO: 7.9036, 7.8953 and 7.8810 GHz at 80, 50 and
+# 35 steps a period)
+POINTS = 50
+# Longer steps lose the step control at the slow bands' edges with the quiet converter (6 ps at band 0, tt, 0 C).
+# At 5 ps the period wanders by 0.1% from one period to the next, so four periods no longer pass as settled.
 LONGEST_STEP = 3e-12
-LEAST_POINTS = 50
+LEAST_POINTS = 40
+# bands run in one deck while their steps lie within this ratio, and at most this many
+GROUP_SPREAD = 1.25
+GROUP_BANDS = 8
 ATTEMPTS = 3
 
 # fastest band at VHI, a first guess that sets the time step until a band has been measured
@@ -36,10 +51,13 @@ SEGMENT_START = {1: "0", 2: "{0.9*vdd}", 3: "0"}
 REFERENCE_PERIOD = 4e-9
 SEARCH_START = (64 + 25 + 3) * REFERENCE_PERIOD
 SEARCH_COUNT = 16 * REFERENCE_PERIOD
-START_TOLERANCE = 0.005
-START_POINTS = 50
 RAMP = 200e-12
 ENABLE_AT = 5e-9
+# The ring draws no current from PB or NB, so the converter's slow nodes start alone from EN. The ring joins them
+# this long before the count, time enough for PB, NB and the ring to settle on the handed-over state. At tt and
+# 0 C the count gave -0.0567% against -0.0573% from the whole 438 ns run of the ring from EN.
+HANDOVER_LEAD = 6e-9
+CONVERTER_STEP = 50e-12
 
 LOAD_BLOCKS = ["vco", "prescaler", "retime", "outbuf"]
 
@@ -86,13 +104,30 @@ def control_source(control):
     return "vctrl", f"vcontrol controlsrc 0 {control:.6g}\nrcontrol controlsrc vctrl 1k"
 
 
+def band_code(schedule):
+    """The band code through 1k a bit: a fixed code, or (band, start) pairs that step the code at each start."""
+    if isinstance(schedule, int):
+        schedule = [(schedule, 0.0)]
+    lines = []
+    for bit in (3, 2, 1, 0):
+        levels = [(band >> bit) & 1 for band, _ in schedule]
+        if len(schedule) == 1:
+            source = f"{{{levels[0]}*vdd}}"
+        else:
+            points = [f"0 {{{levels[0]}*vdd}}"]
+            for (_, start), before, after in zip(schedule[1:], levels, levels[1:]):
+                points.append(f"{start:.6e} {{{before}*vdd}} {start + BAND_EDGE:.6e} {{{after}*vdd}}")
+            source = f"pwl({' '.join(points)})"
+        lines.append(f"vband{bit} bandsrc{bit} 0 {source}\nrband{bit} bandsrc{bit} band{bit} 1k")
+    return "\n".join(lines)
+
+
 def deck(point, place, name, band, control, period, stop, enable_at=None, points=POINTS):
-    """One transient of the vco. With enable_at, the supply ramps up from zero with EN low and EN rises at that
-    time, else EN is high from the start and the ring is released from START."""
+    """One transient of the vco, at one band or with the band code stepping through (band, start) pairs. With
+    enable_at, the supply ramps up from zero with EN low and EN rises at that time, else EN is high from the start
+    and the ring is released from START."""
     net, source = control_source(control)
     step = min(period / points, LONGEST_STEP)
-    bits = "\n".join(f"vband{bit} bandsrc{bit} 0 {{{(band >> bit) & 1}*vdd}}\nrband{bit} bandsrc{bit} band{bit} 1k"
-                     for bit in (3, 2, 1, 0))
     supply, uic = "{vdd}", ""
     if enable_at is None:
         enable, start = "venable enablesrc 0 0", initial_conditions()
@@ -102,7 +137,8 @@ def deck(point, place, name, band, control, period, stop, enable_at=None, points
         supply, uic = f"pwl(0 0 {RAMP:.4g} {{vdd}})", " uic"
         enable = f"venable enablesrc 0 pwl(0 0 {RAMP:.4g} {{vdd}} {enable_at:.4g} {{vdd}} {enable_at + 10e-12:.4g} 0)"
         start = ""
-    return f"""* ring oscillator, band {band} with VCTRL at {control}
+    codes = band if isinstance(band, int) else " ".join(str(each) for each, _ in band)
+    return f"""* ring oscillator, band {codes} with VCTRL at {control}
 {spicerun.includes(point, place, LOAD_BLOCKS)}
 * Every node gets 1 G to ground, since below about 5 C the operating point of the band decoder does not
 * converge without it. It adds 0.7 nA a node.
@@ -114,7 +150,7 @@ xladder vhi v2 vmid v1 vlo vddladder 0 lpf_ladder
 {source}
 
 * band code through 1k
-{bits}
+{band_code(band)}
 
 * enable through an inverter
 {enable}
@@ -140,37 +176,116 @@ echo run_complete
 """
 
 
+def stretches(plan, start=0.0):
+    """(band, start, opens, stop) of each band of plan, a list of (band, guessed frequency) in run order: the
+    band is set at start and measured from opens to stop."""
+    found = []
+    for band, guess in plan:
+        if not (guess > 0 and np.isfinite(guess)):
+            raise ringbands.MeasureError(f"band {band}: {guess!r} is no frequency guess")
+        stop = start + (SETTLE_PERIODS + MEASURE_CYCLES + SPARE_PERIODS) / guess
+        found.append((band, start, start + SETTLE_PERIODS / guess, stop))
+        start = stop
+    return found
+
+
+def measure(table, vdd, opens, stop):
+    """The ring's figures over one stretch of a run, from opens to stop."""
+    keep = (table["time"] >= opens) & (table["time"] <= stop)
+    time, ck, ckb = table["time"][keep], table["v(ck)"][keep], table["v(ckb)"][keep]
+    frequency = ringbands.steady_frequency(time, ck, vdd / 2, 0, MEASURE_CYCLES, LEAST_POINTS)
+    return Run(frequency,
+               edges.overlap(time, ck, ckb, vdd / 2),
+               edges.overlap(time, vdd - ck, vdd - ckb, vdd / 2),
+               ringbands.duty(time, ck, vdd / 2),
+               -vdd * ringbands.mean(table["time"], table["i(vsup)"], opens, stop))
+
+
+def rough_guess(table, vdd, start, stop, guess):
+    """The frequency of the last few periods between start and stop, or half the guess with fewer than three."""
+    keep = (table["time"] >= start) & (table["time"] <= stop)
+    rises = edges.crossings(table["time"][keep], table["v(ck)"][keep], vdd / 2, "rise")
+    return guess / 2 if rises.size < 3 else 1 / edges.period(rises, last=min(rises.size - 1, 4))
+
+
+def label(control):
+    return control.lower() if isinstance(control, str) else f"{1e3 * control:.1f}mv"
+
+
 def simulate(point, place, band, control, guess, points=POINTS):
     """CK at one band and VCTRL. A guess that was far off is replaced by the measured frequency and run again, so
-    that the step and the number of cycles hold; a ring that is still settling is run again for twice as long."""
-    label = control.lower() if isinstance(control, str) else f"{1e3 * control:.1f}mv"
-    name = f"band{band:02d}_{label}"
-    settle = SETTLE_TIME
+    that the step and the number of cycles hold; a ring that is still settling is run again with twice the settle."""
+    name = f"band{band:02d}_{label(control)}"
+    settle = SETTLE_PERIODS
     for _ in range(ATTEMPTS):
-        start = max(settle, SETTLE_CYCLES / guess)
-        stop = float(f"{start + (MEASURE_CYCLES + 3) / guess:.6g}")
+        stop = float(f"{(settle + MEASURE_CYCLES + SPARE_PERIODS) / guess:.6g}")
         spicerun.run(deck(point, place, name, band, control, 1 / guess, stop, points=points), place, name)
         table = spicerun.waves(place / f"{name}.txt", until=stop)
-        keep = table["time"] >= start
-        time, ck, ckb = table["time"][keep], table["v(ck)"][keep], table["v(ckb)"][keep]
         try:
-            frequency = ringbands.steady_frequency(time, ck, point.vdd / 2, 1, MEASURE_CYCLES, LEAST_POINTS)
+            return measure(table, point.vdd, settle / guess, stop)
         except ringbands.Unsettled as error:
             reason = error
             settle *= 2
-            continue
         except ringbands.MeasureError as error:
             reason = error
-            rough = edges.crossings(time, ck, point.vdd / 2, "rise")
-            guess = guess / 2 if rough.size < 3 else 0.95 / edges.period(rough, last=min(rough.size - 1, 4))
-            continue
-        vdd = point.vdd
-        return Run(frequency,
-                   edges.overlap(time, ck, ckb, vdd / 2),
-                   edges.overlap(time, vdd - ck, vdd - ckb, vdd / 2),
-                   ringbands.duty(time, ck, vdd / 2),
-                   -vdd * ringbands.mean(table["time"], table["i(vsup)"], start, stop))
+            guess = 0.95 * rough_guess(table, point.vdd, 0.0, stop, guess)
     raise spicerun.SimulationError(f"{name}: {reason}")
+
+
+def sweep(point, place, control, plan, points=POINTS):
+    """CK at each (band, guessed frequency) of plan, from one run that steps the band code from the first band on,
+    fastest first, since a segment switched in follows its stage at once. A band whose stretch was too short or
+    unsettled is run again alone. Returns {band: Run}."""
+    if len(plan) == 1:
+        return {plan[0][0]: simulate(point, place, plan[0][0], control, plan[0][1], points)}
+    schedule = stretches(plan)
+    stop = float(f"{schedule[-1][3]:.6g}")
+    name = f"bands{plan[0][0]:02d}_{plan[-1][0]:02d}_{label(control)}"
+    period = min(1 / guess for _, guess in plan)
+    spicerun.run(deck(point, place, name, [(band, start) for band, start, _, _ in schedule], control, period, stop,
+                      points=points), place, name)
+    table = spicerun.waves(place / f"{name}.txt", until=stop)
+    found = {}
+    for (band, guess), (_, start, opens, close) in zip(plan, schedule):
+        try:
+            found[band] = measure(table, point.vdd, opens, min(close, stop))
+        except ringbands.MeasureError:
+            found[band] = simulate(point, place, band, control, 0.95 * rough_guess(table, point.vdd, start, close, guess),
+                                   points)
+    return found
+
+
+def leading_group(plan, points=POINTS):
+    """The first bands of plan that share one deck: steps within GROUP_SPREAD of the first band's."""
+    def step(guess):
+        return min(1 / guess / points, LONGEST_STEP)
+
+    group = [plan[0]]
+    for band, guess in plan[1:GROUP_BANDS]:
+        if step(guess) > GROUP_SPREAD * step(plan[0][1]):
+            break
+        group.append((band, guess))
+    return group
+
+
+def sweeps(point, place, control, plan, points=POINTS):
+    """CK at each (band, guessed frequency) of plan, in runs of bands that share a time step."""
+    found = {}
+    while plan:
+        group = leading_group(plan, points)
+        found |= sweep(point, place, control, group, points)
+        plan = plan[len(group):]
+    return found
+
+
+def extrapolated(measured, bands, top):
+    """Guessed frequencies of bands below every band measured ({band: frequency}): from the lowest band measured and
+    the ratio of the two lowest, or from top for the fastest band and STEP while fewer than two are measured."""
+    if not measured:
+        return [(band, top / STEP ** (max(BANDS) - band)) for band in bands]
+    low = min(measured)
+    ratio = measured[low + 1] / measured[low] if low + 1 in measured else STEP
+    return [(band, measured[low] / ratio ** (low - band)) for band in bands]
 
 
 def start_error(time, ck, level, enabled, settled, start=SEARCH_START, window=SEARCH_COUNT):
@@ -187,46 +302,69 @@ def start_error(time, ck, level, enabled, settled, start=SEARCH_START, window=SE
     return 100 * ((inside.size - 1) / (inside[-1] - inside[0]) / settled - 1)
 
 
-def settling_time(time, ck, level, enabled, settled, tolerance=START_TOLERANCE, average=8):
-    """Time from EN rising at enabled until the CK frequency, taken over average periods, stays within tolerance
-    of settled."""
-    rises = edges.crossings(time, ck, level, "rise")
-    rises = rises[rises > enabled]
-    if rises.size < 2 * average + 1:
-        raise ringbands.MeasureError(f"{rises.size} CK rises after EN, {2 * average + 1} needed")
-    frequency = average / (rises[average:] - rises[:-average])
-    away = np.nonzero(np.abs(frequency / settled - 1) > tolerance)[0]
-    if away.size == 0:
-        return float(rises[average] - enabled)
-    if away[-1] >= frequency.size - average:
-        raise ringbands.Unsettled("the ring is still off its settled frequency at the end of the record")
-    return float(rises[away[-1] + average + 1] - enabled)
+def converter_deck(point, place, name, control, enable_at, stop):
+    """The V-I converter alone from the supply ramp, EN rising at enable_at, with its slow nodes measured at stop."""
+    net, source = control_source(control)
+    measures = "\n".join(f"meas tran {node}_end find v(xvi.{node}) at={stop:.6g}" for node in converter.SLOW_NODES)
+    measures += f"\nmeas tran en_rise when v(en)={point.vdd / 2:.6g} rise=1"
+    return f"""* V-I converter started by EN with the supply up, VCTRL at {control}
+{spicerun.includes(point, place)}
+.option method=trap rshunt=1e9
+
+vsup vdd 0 pwl(0 0 {RAMP:.4g} {{vdd}})
+vladder vddladder 0 pwl(0 0 {RAMP:.4g} {{vdd}})
+xladder vhi v2 vmid v1 vlo vddladder 0 lpf_ladder
+{source}
+
+venable enablesrc 0 pwl(0 0 {RAMP:.4g} {{vdd}} {enable_at:.4g} {{vdd}} {enable_at + 10e-12:.4g} 0)
+Nenablep en enablesrc vdd vdd pmos_rvt l=20n nfin=2
+Nenablen en enablesrc 0 0 nmos_rvt l=20n nfin=1
+cenable en 0 {{0.15f*wire}}
+
+xvi {net} en pb nb vdd 0 vco_vi
+
+.control
+tran {CONVERTER_STEP / 10:.4g} {stop + CONVERTER_STEP:.6g} 0 {CONVERTER_STEP:.4g} uic
+{measures}
+echo run_complete
+.endc
+.end
+"""
 
 
 def start_check(point, place, band=0, control="VMID"):
-    """The ring started by EN with the supply up, against its settled frequency, at the band and tap of the first
-    band count. Returns (percent off at the count, settling time after EN)."""
-    settled = simulate(point, place, band, control, 2e9, points=START_POINTS).frequency
+    """The ring's frequency at the first band count after EN rises with the supply up, in percent from its settled
+    frequency, at the band and tap of that count. The converter runs alone from EN to HANDOVER_LEAD before the
+    count, and the ring with its loads then runs from the converter's slow nodes at that moment."""
+    settled = simulate(point, place, band, control, 2e9).frequency
+    handover = ENABLE_AT + SEARCH_START - HANDOVER_LEAD
+    log = spicerun.run(converter_deck(point, place, "converter_start", control, ENABLE_AT, handover), place,
+                       "converter_start")
+    state = {node: spicerun.measured(log, f"{node}_end") for node in converter.SLOW_NODES}
+    enabled = spicerun.measured(log, "en_rise")
+    if not ENABLE_AT < enabled < ENABLE_AT + 1e-9:
+        raise ringbands.MeasureError(f"EN rose at {1e9 * enabled:.3f} ns, not just after {1e9 * ENABLE_AT:g} ns")
+
     name = f"start_band{band:02d}_{control.lower()}"
-    stop = ENABLE_AT + SEARCH_START + SEARCH_COUNT + 1e-9
-    spicerun.run(deck(point, place, name, band, control, 1 / settled, stop, enable_at=ENABLE_AT,
-                      points=START_POINTS), place, name)
+    stop = float(f"{enabled - handover + SEARCH_START + SEARCH_COUNT + 1e-9:.6g}")
+    text = deck(point, place, name, band, control, 1 / settled, stop)
+    preset = ".ic " + " ".join(f"v(xvco.xvi.{node})={value:.6f}" for node, value in state.items())
+    spicerun.run(text.replace("\n.control\n", f"\n{preset}\n\n.control\n", 1), place, name)
     table = spicerun.waves(place / f"{name}.txt", until=stop)
-    time, ck, level = table["time"], table["v(ck)"], point.vdd / 2
-    enabled = edges.crossings(time, table["v(en)"], level, "rise")
-    if enabled.size != 1:
-        raise ringbands.MeasureError(f"{name}: EN rose {enabled.size} times")
-    return (start_error(time, ck, level, enabled[0], settled),
-            settling_time(time, ck, level, enabled[0], settled))
+    return start_error(table["time"], table["v(ck)"], point.vdd / 2, enabled - handover, settled)
 
 
 def band_table(point, place):
     found = {}
     for tap in TAPS:
-        guess = GUESS.get(point.process, GUESS["tt"]) / (1.2 if tap == "VLO" else 1.0)
-        for band in BANDS:
-            found[band, tap] = simulate(point, place, band, tap, guess)
-            guess = found[band, tap].frequency / STEP
+        top = GUESS.get(point.process, GUESS["tt"]) / (1.2 if tap == "VLO" else 1.0)
+        remaining, measured = list(BANDS), {}
+        while remaining:
+            group = leading_group(extrapolated(measured, remaining, top))
+            for band, run in sweep(point, place, tap, group).items():
+                found[band, tap] = run
+                measured[band] = run.frequency
+            remaining = remaining[len(group):]
     return found
 
 
@@ -396,11 +534,9 @@ def main():
     place.mkdir(exist_ok=True)
 
     if args.start:
-        error, settling = start_check(point, place)
-        print(f"start in band 0 at VMID: {error:+.3f}% at the first band count, within "
-              f"{100 * START_TOLERANCE:g}% {1e9 * settling:.1f} ns after EN", file=sys.stderr)
+        error = start_check(point, place)
+        print(f"start in band 0 at VMID: {error:+.3f}% at the first band count", file=sys.stderr)
         spicerun.figure("start_error_pct", abs(error))
-        spicerun.figure("start_settle_ns", 1e9 * settling)
         return
 
     found = band_table(point, place)

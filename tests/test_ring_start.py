@@ -1,8 +1,8 @@
 import numpy as np
 import pytest
 
-from ring import settling_time, start_error
-from ringbands import MeasureError, Unsettled
+from ring import start_error
+from ringbands import MeasureError
 
 LEVEL = 0.35
 ENABLED = 1e-9
@@ -13,10 +13,6 @@ def clock(frequency, stop, points=40):
     time = np.arange(0, stop, 1 / (2e9 * points))
     phase = np.cumsum(frequency(time)) * (time[1] - time[0])
     return time, LEVEL + 0.3 * np.sin(2 * np.pi * phase)
-
-
-def settling(slow, tau, settled=2e9):
-    return lambda time: np.where(time < ENABLED, 0.0, settled * (1 - slow * np.exp(-(time - ENABLED) / tau)))
 
 
 def test_error_at_the_count_of_a_known_ring():
@@ -35,20 +31,6 @@ def test_error_counts_only_inside_the_window():
     assert -4 < start_error(time, ck, LEVEL, ENABLED, 2e9) < -1
 
 
-def test_settling_time_of_an_exponential_start():
-    # 10% slow at EN, 30 ns time constant: inside 0.5% after 30 ln(20) = 90 ns
-    time, ck = clock(settling(0.1, 30e-9), 400e-9)
-    assert settling_time(time, ck, LEVEL, ENABLED, 2e9) == pytest.approx(90e-9, abs=6e-9)
-    time, ck = clock(settling(0.1, 60e-9), 400e-9)
-    assert settling_time(time, ck, LEVEL, ENABLED, 2e9) == pytest.approx(180e-9, abs=10e-9)
-
-
-def test_a_ring_still_moving_at_the_end_fails():
-    time, ck = clock(settling(0.1, 2e-6), 400e-9)
-    with pytest.raises(Unsettled):
-        settling_time(time, ck, LEVEL, ENABLED, 2e9)
-
-
 def test_short_or_dead_records_fail():
     time, ck = clock(lambda time: np.full_like(time, 2e9), 300e-9)
     with pytest.raises(MeasureError):
@@ -56,8 +38,6 @@ def test_short_or_dead_records_fail():
     time = np.arange(0, 500e-9, 1e-11)
     with pytest.raises(MeasureError):
         start_error(time, np.zeros_like(time), LEVEL, ENABLED, 2e9)
-    with pytest.raises(MeasureError):
-        settling_time(time, np.zeros_like(time), LEVEL, ENABLED, 2e9)
     time, ck = clock(lambda time: np.full_like(time, 2e9), 500e-9)
     with pytest.raises(MeasureError):
         start_error(time, ck, LEVEL, ENABLED, float("nan"))
