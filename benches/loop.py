@@ -7,16 +7,23 @@ of the whole transistor loop settles from the start error."""
 import argparse
 import concurrent.futures
 import dataclasses
+import re
 import sys
 from time import monotonic
 
 import numpy as np
 
+import clocks
 import converter
 import edges
 import modelsim
+import pumpmeasure
+import ring
 import spicerun
 import stepmodel
+
+sys.path.insert(0, str(spicerun.ROOT / "model"))
+import budget  # noqa: E402
 
 REF_PERIOD = 4e-9
 RATIO = 24
@@ -50,22 +57,27 @@ FILTER_R = 3e3
 FILTER_C1 = 48e-12
 SETTLE_ZERO_SPANS = 2.0
 SETTLE_CYCLES_LEAST = 96
+# the detector's reset on-time for the model, from the settling run's last cycles in lock
+ON_TIME_CYCLES = 16
+# Model parameters in the step run's path that no bench run here measures, each with the change that the
+# comparison is repeated with: the parasitic on VCTRL by half either way, and the detector's clock-to-Q and the
+# divider's delays doubled. The rest of the typical file (comparators, force, start-up, prescaler reach, output
+# path) lies outside the step run's path.
+LEFT_TYPICAL = (("LPF_CPAR_PF", (0.5, 1.5)), ("PFD_CLK_Q_PS", (2.0,)), ("PSC_FP_DELAY_PS", (2.0,)),
+                ("SWC_FDIV_DELAY_PS", (2.0,)))
 # the sine-driven FB crosses about 27 ps later than a PWL edge through the same driver, so the reference source is
 # set this far ahead of FB for a start error of about 150 ps
 SETTLE_OFFSET = 125e-12
 # trap stops soon after the first FB edge at any step above a few picoseconds ("timestep too small"), so this
 # run takes gear at 10 ps, which passes at tt and costs a third of trap at 3.3 ps. At ff gear stopped the same way
-# at 10 ps, so a run that stops is repeated at the next smaller step.
+# at 10 ps, and at tt at 25 ps, so a run that stops is repeated at the next smaller step.
 SETTLE_STEPS = (10e-12, 5e-12, 2.5e-12)
 SETTLE_METHOD = "gear"
 
-# pump trim as the logic chooses it: counts over 64 reference periods at the V1 and V2 taps of the band
-TRIM_PERIODS = 64
-TRIM_GAIN = 684
+# pump trim as the logic chooses it, from its whole-edge counts at the V1 and V2 taps of the band
 TRIM_UNITS = 24
 TRIM_MID = 16
-TRIM_TAPS = (0.356, 0.644)
-SWALLOW_B = 6
+TRIM_TAPS = (budget.TAP_V1, budget.TAP_V2)
 
 # 50 steps a ring cycle at the target; at 2 ps the whole-transistor loop took twice as long for the same edges
 LONGEST_STEP = 1 / TARGET_HZ / 50
@@ -198,23 +210,15 @@ def control(nodes, stop, step=LONGEST_STEP, method="trap"):
 
 
 def ring_deck(point, place, blocks, band, vctrl):
-    """The ring with its real loads (prescaler, retime, output buffer into 20 fF), VCTRL held by a source."""
+    """The ring with the top level's clock loads, VCTRL held by a source."""
     vdd = point.vdd
     lines = [f"* fwdclk ring at {point.name}", spicerun.includes(point, place)]
     lines += [f'.include "{spicerun.ROOT / path}"' for path in blocks if "fwdclk" not in path]
     lines += [RC_DRIVER if any("dev/behavioural" in path for path in blocks) else DRIVER, SUPPLIES]
-    codes = {"EN": 1, "ENV": 1, "ENR": 0, "MC": 0, "CLR": 0} | dict(zip(("BAND3", "BAND2", "BAND1", "BAND0"), bits(band, 4)))
+    codes = {"EN": 1, "CLR": 0} | dict(zip(("BAND3", "BAND2", "BAND1", "BAND0"), bits(band, 4)))
     lines += static_codes(codes, vdd)
-    lines += [
-        f"vctrl VCTRL 0 {vctrl:.6f}",
-        "vrefin REF 0 0",
-        "xvco VCTRL BAND3 BAND2 BAND1 BAND0 EN 0 CK CKB OCK VDD 0 vco",
-        "xpsc CK CKB MC FP VDD 0 prescaler",
-        "cfp FP 0 2f",
-        "xret OCK ENV ENVQ CLR VDD 0 retime",
-        "xout OCK REF ENVQ ENR OUT VDD 0 outbuf",
-        "cload OUT 0 20f",
-    ]
+    lines += [f"vctrl VCTRL 0 {vctrl:.6f}", "xvco VCTRL BAND3 BAND2 BAND1 BAND0 EN 0 CK CKB OCK VDD 0 vco",
+              ring.clock_loads("CLR")]
     if "blocks/vco.sp" in blocks:
         lines.append(converter.settled(point, place, vctrl, "xvco.xvi"))
     lines += control(("CK",), RING_STOP)
@@ -238,7 +242,11 @@ def find_setup(point, place, blocks, log):
     """The band whose VMID frequency lies within half a band step of 6 GHz, then VCTRL for 6 GHz by the secant rule.
     Every frequency measured in that band is kept for the behavioural ring."""
     vmid, low, high = 0.5 * point.vdd, 0.32 * point.vdd, 0.68 * point.vdd
-    band, tried = 8, {}
+    try:
+        band = clocks.ring_setting(point.name, TARGET_HZ)[0]
+    except ValueError:
+        band = 8
+    tried = {}
     for _ in range(5):
         tried[band] = ring_frequency(point, place, blocks, band, vmid)
         step = int(np.clip(np.round(np.log(TARGET_HZ / tried[band]) / np.log(BAND_STEP)), -15, 15))
@@ -266,16 +274,16 @@ def find_setup(point, place, blocks, log):
     return Setup(band, vctrl, tuning=points)
 
 
-def trim_code(low_hz, high_hz, ratio=RATIO, swallow=SWALLOW_B):
-    """The pump code whose (24 + TRIM) times the count difference between the V1 and V2 taps lies nearest
-    TRIM_GAIN times B, with counts of both FP edges over TRIM_PERIODS reference periods."""
+def trim_code(low_hz, high_hz, ratio=RATIO):
+    """The pump code the logic takes from the ring at the V1 and V2 taps, by the loop budget's rule on whole FP-edge
+    counts. A ring that does not speed up from V1 to V2 is refused rather than trimmed to the end code."""
     low_hz, high_hz = float(low_hz), float(high_hz)
     if not (np.isfinite(low_hz) and np.isfinite(high_hz) and 0 < low_hz < high_hz):
         raise edges.MeasureError(f"no trim from ring frequencies {low_hz:.4g} and {high_hz:.4g} Hz")
-    scale = 2 * TRIM_PERIODS * swallow * REF_PERIOD / ratio
-    difference = scale * (high_hz - low_hz)
-    codes = np.arange(32)
-    return int(codes[np.argmin(np.abs((TRIM_UNITS + codes) * difference - TRIM_GAIN * swallow))])
+    try:
+        return budget.trim_code_frequencies(low_hz, high_hz, ratio, 1 / REF_PERIOD)
+    except budget.BudgetError as error:
+        raise edges.MeasureError(str(error)) from None
 
 
 def choose_trim(point, place, blocks, setup, log):
@@ -356,7 +364,7 @@ def lock_run(point, place, blocks, setup, log):
     after LOCK_CYCLES, and the supply power in lock."""
     folder = place / "lock"
     folder.mkdir(exist_ok=True)
-    release = setup.ref_delay + 2.5 * REF_PERIOD
+    release = setup.ref_delay + 0.5 * REF_PERIOD
     stop = release + LOCK_CYCLES * REF_PERIOD
     spicerun.run(deck(point, folder, blocks, dataclasses.replace(setup, release=release), stop), folder, "lock")
     table = spicerun.waves(folder / "waves.txt", until=stop)
@@ -412,7 +420,7 @@ def settle_deck(point, place, setup, stop, step):
         "xfb FB_in FB VDDB 0 bench_driver",
         f".ic v(VCTRL)={setup.vctrl:.6f} v(VZ)={setup.vctrl:.6f} v(LEAD)=0",
     ]
-    lines += control(("REF", "FB", "VCTRL"), stop, step, SETTLE_METHOD)
+    lines += control(("REF", "FB", "VCTRL", "UP", "DN"), stop, step, SETTLE_METHOD)
     return "\n".join(lines)
 
 
@@ -440,8 +448,11 @@ def settle_run(point, place, setup, log):
     if times.size < cycles - 2:
         raise spicerun.SimulationError(f"{times.size} reference cycles with a feedback edge after the release")
     log.write(f"settling run: phase error by cycle (ps) {np.round(error * 1e12, 1).tolist()}\n")
+    on_time = pumpmeasure.locked_on_time(table["time"], table["v(up)"], table["v(dn)"], point.vdd / 2,
+                                         reference[-ON_TIME_CYCLES - 1:-1], REF_PERIOD)
+    log.write(f"settling run: reset on-time {on_time * 1e12:.1f} ps over its last {ON_TIME_CYCLES} cycles\n")
     # the behavioural divider counts exactly RATIO ring cycles by construction, so only the phase is judged
-    return edges.locked_cycles(reference, feedback, None, RATIO, LOCK_TOLERANCE), times, error
+    return edges.locked_cycles(reference, feedback, None, RATIO, LOCK_TOLERANCE), times, error, on_time
 
 
 def pump_deck(point, place, setup):
@@ -483,9 +494,17 @@ def model_error_pct(model, transistor, start):
     return float(100 * np.max(np.abs(model - transistor)) / abs(start))
 
 
-def model_comparison(point, place, setup, times, error, log):
-    """The model's response to the settling run's start error, from this bench's own pump current and tuning fit,
-    against the settling run cycle by cycle."""
+def typical_value(text, name):
+    found = re.findall(rf"localparam\s+real\s+{re.escape(name)}\s*=\s*([^;]+);", text)
+    if len(found) != 1:
+        raise stepmodel.ModelError(f"parameter {name} is not in the parameter file exactly once")
+    return float(found[0])
+
+
+def model_comparison(point, place, setup, times, error, on_time, log):
+    """The model's response to the settling run's start error, from this bench's own pump current, tuning fit and
+    reset on-time at the corner, against the settling run cycle by cycle. The comparison is repeated with each
+    parameter left typical moved as LEFT_TYPICAL says, and the results are printed beside the figure."""
     if times.size < 2 or np.any(np.abs(np.diff(times) - REF_PERIOD) > REF_PERIOD / 4):
         raise edges.MeasureError("the settling run skips reference cycles, so it cannot be paired with the model")
     up, down = pump_current(point, place, setup)
@@ -493,15 +512,30 @@ def model_comparison(point, place, setup, times, error, log):
         raise stepmodel.ModelError(f"missing file {stepmodel.PARAMETERS}")
     text = stepmodel.parameters(stepmodel.PARAMETERS.read_text(), point, setup.trim, up, down, setup.band,
                                 tuning_fit(setup.tuning))
+    text = text.replace("are the loop bench's own; every other value", "and the reset on-time are the loop bench's "
+                        "own; every other value")
+    text = stepmodel.set_parameter(text, "PFD_RESET_PS", on_time * 1e12)
+
+    def compared(folder, changed):
+        began = monotonic()
+        model = stepmodel.step_response(place / folder, changed, setup.band, setup.trim, setup.vctrl, error[0],
+                                        error.size)
+        log.write(f"model step run {folder} in {(monotonic() - began) / 60:.1f} min: phase error by cycle (ps) "
+                  f"{np.round(model * 1e12, 1).tolist()}\n")
+        return model_error_pct(model, error, error[0])
+
+    result = compared("model", text)
+    moved = []
+    for name, factors in LEFT_TYPICAL:
+        typical = typical_value(text, name)
+        for factor in factors:
+            found = compared(f"model_{name.lower()}_{factor:g}", stepmodel.set_parameter(text, name, typical * factor))
+            moved.append(f"{name} x{factor:g} {found:.2f}%")
     print(f"note: model step run with Icp {up * 1e6:.2f} uA up and {down * 1e6:.2f} uA down at trim {setup.trim}, "
-          f"the corner's passive scales and band {setup.band} fitted to this bench's ring runs; the other "
-          f"model parameters are those of the typical parameter file, since this bench measures none of them",
-          flush=True)
-    began = monotonic()
-    model = stepmodel.step_response(place / "model", text, setup.band, setup.trim, setup.vctrl, error[0], error.size)
-    log.write(f"model step run in {(monotonic() - began) / 60:.1f} min: phase error by cycle (ps) "
-              f"{np.round(model * 1e12, 1).tolist()}\n")
-    return model_error_pct(model, error, error[0])
+          f"band {setup.band} fitted to this bench's ring runs, the corner's passive scales and the settling run's "
+          f"reset on-time {on_time * 1e12:.1f} ps; left typical: " + ", ".join(name for name, _ in LEFT_TYPICAL)
+          + f"; model_error {result:.2f}% moves to " + ", ".join(moved) + " with them", flush=True)
+    return result
 
 
 def full_run(point, place, blocks, setup, log):
@@ -548,7 +582,7 @@ def main(arguments=None):
                 setup_lock = place_reference(point, place, blocks, setup, LOCK_ERROR, log)
                 miscounts, correction, lock_start, power = lock_run(point, place, blocks, setup_lock, log)
                 log.write(f"open and lock runs done at {(monotonic() - began) / 60:.1f} min\n")
-                locked, times, error = settling.result()
+                locked, times, error, on_time = settling.result()
                 initial = abs(error[0])
     spicerun.figure("locked_cycles", locked)
     spicerun.figure("initial_phase_ps", initial * 1e12)
@@ -563,7 +597,7 @@ def main(arguments=None):
     spicerun.figure("vctrl_v", setup.vctrl)
     if not args.full:
         with open(place / "loop.log", "a", buffering=1) as log:
-            spicerun.figure("model_error_pct", model_comparison(point, place, setup, times, error, log))
+            spicerun.figure("model_error_pct", model_comparison(point, place, setup, times, error, on_time, log))
             log.write(f"loop bench in {(monotonic() - began) / 60:.1f} min\n")
 
 

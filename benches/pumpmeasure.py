@@ -131,3 +131,22 @@ def error_at(time, value, reference, moments):
     if moments.size == 0 or moments.min() < time[0] or moments.max() > time[-1]:
         raise MeasureError("a moment lies outside the waveform")
     return np.interp(moments, time, value) - np.interp(moments, time, reference)
+
+
+def locked_on_time(time, up, dn, level, references, period):
+    """Reset on-time in lock: in the period around each reference edge, UP and DN each rise once and the one that
+    rose later stays high for the on-time alone, so the shorter of the two widths is taken, then the median over
+    the periods."""
+    time, up, dn = (np.asarray(values, dtype=float) for values in (time, up, dn))
+    references = np.asarray(references, dtype=float)
+    if references.size == 0 or not (period > 0) or time.shape != up.shape or time.shape != dn.shape:
+        raise MeasureError("no reference edge, period or matching UP and DN waves for the on-time")
+    shortest = []
+    for reference in references:
+        inside = (time >= reference - period / 2) & (time < reference + period / 2)
+        up_widths = pulse_widths(time[inside], up[inside], level)
+        dn_widths = pulse_widths(time[inside], dn[inside], level)
+        if up_widths.size != 1 or dn_widths.size != 1:
+            raise MeasureError(f"{up_widths.size} UP and {dn_widths.size} DN pulses in the period at {reference:.4g} s")
+        shortest.append(min(up_widths[0], dn_widths[0]))
+    return float(np.median(shortest))

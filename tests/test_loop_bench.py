@@ -48,8 +48,10 @@ def test_reference_wave_refuses_overlapping_pulses():
 
 
 def spread(difference):
-    """Ring frequencies at V1 and V2 whose count difference at N = 24 and B = 6 is the one given."""
-    return 5.5e9, 5.5e9 + difference / (2 * 64 * 6 * 4e-9 / 24)
+    """Ring frequencies at V1 and V2 whose FP-edge counts over 64 periods at N = 24 (B = 6) differ by difference."""
+    scale = 2 * 64 * 6 * 4e-9 / 24
+    low = 5.5e9 + 0.5 / scale
+    return low, low + difference / scale
 
 
 def test_trim_code_known_answer():
@@ -63,10 +65,12 @@ def test_trim_code_takes_the_nearest_code():
     assert loop.trim_code(*spread(95)) == 19
 
 
-def test_trim_code_scales_with_b_and_n():
-    # at N = 16 and B = 4 the counts scale by 4/6 x 24/16 = 1, and the goal by 4/6
-    low, high = spread(114)
-    assert loop.trim_code(low, high, ratio=16, swallow=4) == 0
+def test_trim_code_counts_whole_edges():
+    # 109.9 edges apart from 704.05 is counted 704 and 813, a difference of 109: 4104 / 109 = 37.65 gives 14, where
+    # the unrounded difference (4104 / 109.9 = 37.34) would give 13
+    scale = 2 * 64 * 6 * 4e-9 / 24
+    assert loop.trim_code(704.05 / scale, 813.95 / scale) == 14
+    assert loop.trim_code(704.05 / scale, 814.05 / scale) == 13
 
 
 def test_trim_code_clips_at_both_ends():

@@ -179,3 +179,41 @@ def test_error_of_garbled_waves_fails():
     time = np.linspace(0.0, 4e-9, 401)
     with pytest.raises(MeasureError):
         pumpmeasure.error_at(time, np.zeros(10), np.zeros_like(time), [1e-9])
+
+
+def detector_pulses(leads, on_time, stop, step=1e-12):
+    """UP and DN of a detector for each reference edge at k * PERIOD + 1 ns, FB lead[k] earlier (negative: later)."""
+    time = np.arange(0.0, stop, step)
+    up, dn = np.zeros_like(time), np.zeros_like(time)
+    references = 1e-9 + PERIOD * np.arange(len(leads))
+    for reference, lead in zip(references, leads):
+        feedback = reference - lead
+        end = max(reference, feedback) + on_time
+        up[(time >= reference) & (time < end)] = 0.7
+        dn[(time >= feedback) & (time < end)] = 0.7
+    return time, up, dn, references
+
+
+@pytest.mark.parametrize("leads", [(30e-12, 20e-12, -10e-12, -25e-12), (-25e-12, -10e-12, 20e-12, 30e-12)])
+def test_locked_on_time_either_side_leading(leads):
+    time, up, dn, references = detector_pulses(leads, 24e-12, 4 * PERIOD + 1e-9)
+    assert pumpmeasure.locked_on_time(time, up, dn, 0.35, references, PERIOD) == pytest.approx(24e-12, abs=1.5e-12)
+
+
+def test_locked_on_time_takes_the_median():
+    time, up, dn, references = detector_pulses((5e-12, 5e-12, 5e-12), 20e-12, 3 * PERIOD + 1e-9)
+    late = time >= references[2] - PERIOD / 2
+    up[late & (up > 0)] = 0.0
+    up[late & (time >= references[2]) & (time < references[2] + 60e-12)] = 0.7
+    assert pumpmeasure.locked_on_time(time, up, dn, 0.35, references, PERIOD) == pytest.approx(20e-12, abs=1.5e-12)
+
+
+def test_locked_on_time_refuses_a_missing_pulse_or_wave():
+    time, up, dn, references = detector_pulses((10e-12, 10e-12), 20e-12, 2 * PERIOD + 1e-9)
+    dn[time >= references[1] - PERIOD / 2] = 0.0
+    with pytest.raises(MeasureError):
+        pumpmeasure.locked_on_time(time, up, dn, 0.35, references, PERIOD)
+    with pytest.raises(MeasureError):
+        pumpmeasure.locked_on_time(time, up, dn[:-1], 0.35, references, PERIOD)
+    with pytest.raises(MeasureError):
+        pumpmeasure.locked_on_time(time, up, dn, 0.35, [], PERIOD)
