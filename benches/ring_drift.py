@@ -17,6 +17,10 @@ TARGET = 6e9
 # The end bands are run at the taps that their own figures and the drift need.
 END_TAPS = ("V1", "VMID", "V2")
 
+# Each point runs its bands at one tap in stepped decks. At tt this gave drift 4.248% against 4.249%, guard 55.84 mV
+# against 55.95 mV and band 15 at V2 9.418 GHz against 9.427 GHz from one deck a band and tap, in 486 s against
+# 1153 s.
+
 # a target left within half a step and one search count of the VMID frequency
 SEARCH_OFFSET = 0.045
 
@@ -145,6 +149,22 @@ def band_for(point, place, target=TARGET):
     return best, measured
 
 
+def first_guesses(middle, bands):
+    """VMID frequency guesses for bands, from the VMID frequencies measured ({band: frequency}) and the mean ratio
+    between adjacent bands among them."""
+    if not middle:
+        raise ringbands.MeasureError("no band was measured at VMID")
+    measured = sorted(middle)
+    ratio = ring.STEP
+    if len(measured) > 1:
+        ratio = (middle[measured[-1]] / middle[measured[0]]) ** (1 / (measured[-1] - measured[0]))
+    guesses = {}
+    for band in bands:
+        nearest = min(measured, key=lambda each: abs(each - band))
+        guesses[band] = middle[nearest] * ratio ** (band - nearest)
+    return guesses
+
+
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--corner", help="named corner when run by hand (default: SIGNOFF_* or tt)")
@@ -164,6 +184,7 @@ def main():
           f"{label(nominal)}", file=sys.stderr)
 
     plan = {chosen: TAPS, min(ring.BANDS): END_TAPS, max(ring.BANDS): END_TAPS}
+    centre = first_guesses(middle, plan)
     found, curves, lines = {}, {}, ["band point tap vctrl_v f_ghz"]
     for vdd in SUPPLIES:
         for temp in TEMPERATURES:
@@ -171,12 +192,13 @@ def main():
             place = base / f"vdd{vdd:.3f}_temp{temp:g}"
             place.mkdir(parents=True, exist_ok=True)
             volts = ladder(point, place)
-            for band, taps in plan.items():
-                centre = middle[chosen] * ring.STEP ** (band - chosen)
-                for tap in ("VMID", *(tap for tap in taps if tap != "VMID")):
-                    frequency = ring.simulate(point, place, band, tap, centre * TAP_GUESS[tap]).frequency
-                    if tap == "VMID":
-                        centre = frequency
+            for tap in ("VMID", *(tap for tap in TAPS if tap != "VMID")):
+                bands = sorted((band for band, taps in plan.items() if tap in taps), reverse=True)
+                runs = ring.sweeps(point, place, tap, [(band, centre[band] * TAP_GUESS[tap]) for band in bands])
+                if tap == "VMID":
+                    centre = {band: run.frequency for band, run in runs.items()}
+                for band in bands:
+                    frequency = runs[band].frequency
                     found.setdefault((band, tap), {})[label(point)] = frequency
                     if band == chosen:
                         curves.setdefault(label(point), {})[tap] = (volts[tap], frequency)

@@ -2,7 +2,7 @@ import math
 
 import pytest
 
-from ring_drift import control_for, guard, spread, worst_drift
+from ring_drift import control_for, first_guesses, guard, spread, worst_drift
 from ringbands import MeasureError
 
 TAPS = {"VLO": 0.32, "V1": 0.356, "VMID": 0.5, "V2": 0.644, "VHI": 0.68}
@@ -95,3 +95,13 @@ def test_garbled_or_missing_input_fails():
         guard({"a": curve(0.7, 1.0), "b": taps})
     with pytest.raises(MeasureError):
         guard({"a": curve(0.7, 1.0)})
+
+
+def test_first_guesses_from_the_measured_bands():
+    guesses = first_guesses({10: 6e9, 11: 6.6e9}, [15, 10, 0])
+    assert guesses[15] == pytest.approx(6.6e9 * 1.1 ** 4)
+    assert guesses[10] == pytest.approx(6e9)
+    assert guesses[0] == pytest.approx(6e9 / 1.1 ** 10)
+    assert first_guesses({11: 6.6e9, 9: 6e9 / 1.1}, [0])[0] == pytest.approx(6e9 / 1.1 ** 10)
+    with pytest.raises(MeasureError):
+        first_guesses({}, [15])
