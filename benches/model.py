@@ -14,12 +14,15 @@ import time
 import numpy as np
 
 import divider
+import divmeasure
 import edges
 import modelparams
 import modelsim
 import pfdcp
 import pulses
+import reach
 import ring
+import ringbands
 import spicerun
 
 sys.path.insert(0, str(spicerun.ROOT / "model"))
@@ -35,6 +38,19 @@ C_PARASITIC = 0.3e-12
 # first guess of each tap's chain, from the fastest band at VHI
 TAP_GUESS = {"VLO": 1.2, "VMID": 1.09, "VHI": 1.0}
 
+# Stepped ring runs: each band gets RING_SKIP periods after its code changes and RING_CYCLES measured ones, the
+# stretch sized for a ring up to RING_MARGIN slower than guessed. The fast and slow halves of the bands run apart, so
+# that the slow half keeps the longest step. At 50 points a period the fastest band reads 0.14% below a run of its
+# own at 80 (8.859 against 8.871 GHz at VMID, tt), and one period skipped instead of two moved no band at VMID by
+# more than 0.02% but left band 12 at VHI unsettled.
+RING_SKIP = 2
+RING_CYCLES = 3
+RING_MARGIN = 0.8
+RING_SETTLE = 1.5e-9
+RING_POINTS = 50
+RING_ATTEMPTS = 3
+RING_GROUPS = (tuple(range(15, 7, -1)), tuple(range(7, -1, -1)))
+
 # bias and comparator runs: the bias starts from EN once the supply is up, VCTRL steps out of the window once it has
 # settled
 BIAS_STOP = 100e-9
@@ -45,6 +61,13 @@ STEP_EDGE = 200e-12
 OVERDRIVE = 0.02
 BIAS_TOLERANCE = 0.01
 LONGEST_STEP = 20e-12
+
+# window offsets: VCTRL ramped 15 mV either side of each window tap at 0.5 mV/ns; forcing from VLO to VMID
+OFFSET_SPAN = 0.015
+OFFSET_RAMP = 60e-9
+OFFSET_WAIT = 5e-9
+FORCE_AT = 1e-9
+FORCE_STOP = 120e-9
 
 # trap loses its step where a comparator switches after a quiet stretch; gear at 20 ps gives the delays of trap at
 # 2 ps in an eighth of the time
@@ -58,6 +81,10 @@ SHORT_BY = 0.001
 RAMP_US = 2.0
 DRIFT_RUN_US = 8.0
 OVERRIDE_RUN_US = 20.0
+
+# BAND_OVR on every band at both ends of N, each run as long as the cold start may take
+SWEEP_RATIOS = (16, 24)
+SWEEP_RUN_US = 6.0
 LOCK_LIMIT_PERIODS = 40
 JITTER_RATIO = 24
 
@@ -82,16 +109,108 @@ class BenchError(spicerun.SimulationError):
     pass
 
 
-def ring_chain(point, place, tap):
-    """Every band at one ladder tap, from the fastest down, each run's guess taken from the band above it."""
+def band_schedule(guesses, settle=RING_SETTLE, skip=RING_SKIP, cycles=RING_CYCLES):
+    """Start and end of each band's stretch of a stepped ring run, in the order given: (band, start, stop). The
+    first stretch also holds the ring's start from its initial conditions."""
+    found, moment = [], 0.0
+    for index, (band, guess) in enumerate(guesses):
+        if not guess > 0:
+            raise BenchError(f"no frequency guess for band {band}")
+        length = (skip + cycles + 1) / (RING_MARGIN * guess)
+        if index == 0:
+            length += max(settle, ring.SETTLE_CYCLES / guess)
+        found.append((band, moment, moment + length))
+        moment += length
+    return found
+
+
+def stepped_source(name, node, stretches, levels):
+    """A PWL source through 1k that holds each stretch's level, stepping over 10 ps at each boundary."""
+    points = [f"0 {levels[0]:.6g}"]
+    for (_, start, _), before, after in zip(stretches[1:], levels, levels[1:]):
+        points += [f"{start:.6e} {before:.6g}", f"{start + 10e-12:.6e} {after:.6g}"]
+    return f"v{name} {name}src 0 pwl({' '.join(points)})\nr{name} {name}src {node} 1k"
+
+
+def band_sweep_deck(point, place, name, tap, stretches, step):
+    """The ring bench's vco deck with every load, the band code stepping through the stretches."""
+    code = "\n".join(stepped_source(f"band{bit}", f"band{bit}", stretches,
+                                    [point.vdd * ((band >> bit) & 1) for band, _, _ in stretches])
+                     for bit in (3, 2, 1, 0))
+    stop = stretches[-1][2]
+    saved = "v(ck) v(ckb)"
+    return f"""* ring oscillator at {tap}, bands {' '.join(str(band) for band, _, _ in stretches)} in turn
+{spicerun.includes(point, place, ring.LOAD_BLOCKS)}
+.option method=trap rshunt=1e9
+
+vsup vdd 0 {{vdd}}
+vladder vddladder 0 {{vdd}}
+xladder vhi v2 vmid v1 vlo vddladder 0 lpf_ladder
+
+{code}
+
+venable enablesrc 0 0
+Nenablep en enablesrc vdd vdd pmos_rvt l=20n nfin=2
+Nenablen en enablesrc 0 0 nmos_rvt l=20n nfin=1
+cenable en 0 {{0.15f*wire}}
+
+xvco {tap.lower()} band3 band2 band1 band0 en nbias ck ckb ock vdd 0 vco
+{ring.clock_loads("enablesrc")}
+
+{ring.initial_conditions()}
+
+.control
+set wr_singlescale
+set wr_vecnames
+save {saved}
+tran {step:.4g} {stop:.9e} 0 {step:.4g}
+wrdata {name}.txt {saved}
+echo run_complete
+.endc
+.end
+"""
+
+
+def band_frequencies(table, stretches, vdd, skip=RING_SKIP, cycles=RING_CYCLES):
+    """Steady frequency of each stretch after its first skip periods."""
+    time = table["time"]
+    found = {}
+    for band, start, stop in stretches:
+        keep = (time >= start) & (time < stop)
+        try:
+            found[band] = ringbands.steady_frequency(time[keep], table["v(ck)"][keep], vdd / 2, skip, cycles,
+                                                     ring.LEAST_POINTS)
+        except ringbands.MeasureError as error:
+            raise ringbands.MeasureError(f"band {band}: {error}") from None
+    return found
+
+
+def ring_group(point, place, tap, bands):
+    """Bands in one stepped run from the fastest down, since a segment switched in follows its stage at once and one
+    switched out takes tens of cycles to settle. A stretch too short or unsettled runs the group again with the
+    frequencies found and twice the settling."""
     folder = place / f"ring_{tap.lower()}"
     folder.mkdir(exist_ok=True)
-    guess = ring.GUESS.get(point.process, ring.GUESS["tt"]) / TAP_GUESS[tap]
-    found = {}
-    for band in reversed(range(BANDS)):
-        found[band] = ring.simulate(point, folder, band, tap, guess).frequency
-        guess = found[band] / ring.STEP
-    return found
+    name = f"bands{bands[0]:02d}_{bands[-1]:02d}"
+    top = ring.GUESS.get(point.process, ring.GUESS["tt"]) / TAP_GUESS[tap]
+    guesses = [(band, top / ring.STEP ** (BANDS - 1 - band)) for band in bands]
+    settle, skip, cycles = RING_SETTLE, RING_SKIP, RING_CYCLES
+    for _ in range(RING_ATTEMPTS):
+        stretches = band_schedule(guesses, settle, skip, cycles)
+        step = min(RING_MARGIN / (RING_POINTS * max(guess for _, guess in guesses)), ring.LONGEST_STEP)
+        spicerun.run(band_sweep_deck(point, folder, name, tap, stretches, step), folder, name)
+        table = spicerun.waves(folder / f"{name}.txt", until=stretches[-1][2])
+        try:
+            return band_frequencies(table, stretches, point.vdd, skip, cycles)
+        except (ringbands.MeasureError, edges.MeasureError) as error:
+            reason = error
+        rough = {band: edges.crossings(table["time"][(table["time"] >= start) & (table["time"] < stop)],
+                                       table["v(ck)"][(table["time"] >= start) & (table["time"] < stop)],
+                                       point.vdd / 2, "rise") for band, start, stop in stretches}
+        guesses = [(band, 1 / edges.period(rough[band]) if rough[band].size > 2 else guess / 2)
+                   for band, guess in guesses]
+        settle, skip, cycles = 2 * settle, 2 * skip, cycles + 2
+    raise BenchError(f"ring at {tap}, bands {bands[0]} to {bands[-1]}: {reason}")
 
 
 def pump_currents(path):
@@ -219,16 +338,111 @@ def run_bias(point, place, pump):
 
 
 def bias_start(point, place):
+    """Settling time of NBIAS from EN, and its settled level."""
     table, powered, stop = run_bias(point, place, True)
     enabled = edges.crossings(table["time"], table["v(en)"], point.vdd / 2)
     if enabled.size != 1 or enabled[0] < powered:
         raise BenchError(f"EN rose {enabled.size} times, not once after the supply")
-    return settle_time(table["time"], table["v(nbias)"], enabled[0], stop, BIAS_TOLERANCE)
+    return settle_time(table["time"], table["v(nbias)"], enabled[0], stop, BIAS_TOLERANCE), float(table["v(nbias)"][-1])
+
+
+def bias_and_offsets(point, place):
+    start, nbias = bias_start(point, place)
+    return dict(start=start, nbias=nbias, offsets=window_offsets(point, place, nbias))
 
 
 def comparators(point, place):
     table, _, _ = run_bias(point, place, False)
     return comparator_delays(table, point.vdd, STEPS_AT - STEP_HOLD)
+
+
+def offset_deck(point, place, nbias):
+    """The filter with NBIAS held at the bias block's settled level and VCTRL ramped slowly up across VHI, then down
+    across VLO. A source stands in for the bias block, whose start-up loses its operating point in some decks."""
+    high, middle, low = (TAPS[tap] * point.vdd for tap in ("VHI", "VMID", "VLO"))
+    points = [(0.0, middle), (OFFSET_WAIT, middle), (OFFSET_WAIT + STEP_EDGE, high - OFFSET_SPAN),
+              (OFFSET_WAIT + OFFSET_RAMP, high + OFFSET_SPAN), (OFFSET_WAIT + OFFSET_RAMP + STEP_EDGE, middle),
+              (2 * OFFSET_WAIT + OFFSET_RAMP, middle), (2 * OFFSET_WAIT + OFFSET_RAMP + STEP_EDGE, low + OFFSET_SPAN),
+              (2 * OFFSET_WAIT + 2 * OFFSET_RAMP, low - OFFSET_SPAN)]
+    stop = points[-1][0]
+    wave = " ".join(f"{moment:.6e} {level:.6f}" for moment, level in points)
+    saved = "v(vctrl) v(xlpf.vhi) v(xlpf.vlo) v(holdup) v(holddn)"
+    lines = [f"* window comparator trip points at {point.name}",
+             spicerun.includes(point, place, ["lpf"]), pfdcp.LOAD, BIAS_OPTIONS, pfdcp.STEADY_SUPPLIES,
+             f"vnbias NBIAS 0 {nbias:.6f}", f"vctrl VCTRL 0 pwl({wave})",
+             "xlpf VCTRL VZ 0 0 0 HOLDUP HOLDDN NBIAS VDD 0 lpf",
+             "xloadup HOLDUP HOLDUPB VDD 0 bench_load", "xloaddn HOLDDN HOLDDNB VDD 0 bench_load",
+             ".control", "set wr_singlescale", "set wr_vecnames", f"save {saved}",
+             f"tran 1p {stop:.6e} 0 {LONGEST_STEP:g}", f"wrdata offsets.txt {saved}", "echo run_complete",
+             ".endc", ".end"]
+    return "\n".join(lines), stop
+
+
+def trip_offset(table, output, tap, vdd, start, stop):
+    """VCTRL minus its tap where output rises between start and stop, less the ramp's travel over the comparator's
+    own delay, which the ramp holds to well under a millivolt."""
+    time = table["time"]
+    crossing = edges.crossings(time, table[f"v({output})"], vdd / 2, "rise")
+    crossing = crossing[(crossing > start) & (crossing < stop)]
+    if crossing.size != 1:
+        raise BenchError(f"{output.upper()} rose {crossing.size} times on its ramp, once expected")
+    return float(np.interp(crossing[0], time, table["v(vctrl)"] - table[f"v(xlpf.{tap})"]))
+
+
+def window_offsets(point, place, nbias):
+    """Systematic offsets of the window comparators, VCTRL less its tap where HOLDUP trips with VCTRL rising and where
+    HOLDDN trips with VCTRL falling."""
+    folder = place / "offsets"
+    folder.mkdir(exist_ok=True)
+    deck, stop = offset_deck(point, folder, nbias)
+    spicerun.run(deck, folder, "offsets")
+    table = spicerun.waves(folder / "offsets.txt", until=stop)
+    up = trip_offset(table, "holdup", "vhi", point.vdd, OFFSET_WAIT, OFFSET_WAIT + OFFSET_RAMP)
+    dn = trip_offset(table, "holddn", "vlo", point.vdd, 2 * OFFSET_WAIT + OFFSET_RAMP, stop)
+    return dict(hi=up, lo=dn)
+
+
+def force_deck(point, place, stop):
+    """Bias and filter at their operating point with VCTRL and VZ held at VLO, then forced to VMID."""
+    low = TAPS["VLO"] * point.vdd
+    saved = "v(vctrl) v(vz) v(xlpf.vmid)"
+    return "\n".join([
+        f"* forcing of VCTRL and VZ to VMID at {point.name}",
+        spicerun.includes(point, place, ["bias", "lpf"]), pfdcp.LOAD, BIAS_OPTIONS, pfdcp.STEADY_SUPPLIES,
+        pfdcp.BIAS, f"vforce FORCE 0 pwl(0 0 {FORCE_AT:.4e} 0 {FORCE_AT + STEP_EDGE:.4e} {{vdd}})",
+        "xlpf VCTRL VZ FORCE 0 0 HOLDUP HOLDDN NBIAS VDD 0 lpf",
+        "xloadup HOLDUP HOLDUPB VDD 0 bench_load", "xloaddn HOLDDN HOLDDNB VDD 0 bench_load",
+        f".ic v(VCTRL)={low:.6f} v(VZ)={low:.6f}",
+        ".control", "set wr_singlescale", "set wr_vecnames", f"save {saved}",
+        f"tran 1p {stop:.6e} 0 {LONGEST_STEP:g}", f"wrdata force.txt {saved}", "echo run_complete", ".endc", ".end"])
+
+
+def force_constant(time, value, target, start):
+    """Time constant of an exponential approach to target, from the time the error takes to fall to 1/20 of its
+    value at start (three time constants)."""
+    error = np.abs(np.asarray(value, dtype=float) - target)
+    first = float(np.interp(start, time, error))
+    if first < 0.02 * target:
+        raise BenchError("the forced node starts at its tap")
+    later = time >= start
+    above = np.nonzero(later & (error > first / 20))[0]
+    if above.size == 0 or above[-1] + 1 >= time.size or time[above[-1]] > time[-1] - 0.2 * (time[-1] - start):
+        raise BenchError("the forced node had not settled before the end of the run")
+    return float((time[above[-1] + 1] - start) / np.log(20))
+
+
+def force_taus(point, place):
+    folder = place / "force"
+    folder.mkdir(exist_ok=True)
+    spicerun.run(force_deck(point, folder, FORCE_STOP), folder, "force")
+    table = spicerun.waves(folder / "force.txt", until=FORCE_STOP)
+    target = float(table["v(xlpf.vmid)"][-1])
+    if abs(target - TAPS["VMID"] * point.vdd) > 0.01 * point.vdd:
+        raise BenchError(f"VMID sits at {target:.4f} V")
+    for node in ("vctrl", "vz"):
+        if abs(table[f"v({node})"][-1] - target) > 2e-3:
+            raise BenchError(f"{node.upper()} ended {1e3 * (table[f'v({node})'][-1] - target):.1f} mV from VMID")
+    return {node: force_constant(table["time"], table[f"v({node})"], target, FORCE_AT) for node in ("vctrl", "vz")}
 
 
 def pump(point, place):
@@ -252,28 +466,64 @@ def detector(point, place):
     return dict(window=(widths[first - 1] + widths[first]) / 2, on_time=on_time)
 
 
+def divider_delays(table, vdd, start):
+    """Median delay from the CK rising edge that launches each FP rising edge (through Q1 falling) to it, and from
+    each FP rising edge to the FDIV rising edge that follows it, after start."""
+    time = table["time"]
+    ck = edges.crossings(time, table["v(ck)"], vdd / 2, "rise")
+    q1 = edges.crossings(time, table["v(xpsc.q1)"], vdd / 2, "fall")
+    fp = edges.crossings(time, table["v(fp)"], vdd / 2, "rise")
+    fdiv = edges.crossings(time, table["v(fdiv)"], vdd / 2, "rise")
+    fp, fdiv = fp[fp > start], fdiv[fdiv > start]
+    if fp.size < 2 or fdiv.size < 2:
+        raise BenchError("too few FP or FDIV edges for their delays")
+    fp_delay = [rise - divmeasure.launch(rise, [q1, ck]) for rise in fp]
+    fdiv_delay = [rise - divmeasure.launch(rise, [fp]) for rise in fdiv if fp[0] < rise]
+    return float(np.median(fp_delay)), float(np.median(fdiv_delay))
+
+
 def modulus_delay(point, place):
     folder = place / "divider"
     folder.mkdir(exist_ok=True)
-    wrong, delay, overlap = divider.check(point, divider.simulate(point, folder, divider.LOOP), divider.LOOP)
+    table = divider.simulate(point, folder, (divider.LOOP,))
+    wrong, delay, _ = divider.count(point, table, (divider.LOOP,))
     if delay is None:
         raise BenchError("no modulus-control delay from the divider run")
-    return dict(delay=delay, miscounted=sorted(wrong), overlap=overlap)
+    fp_delay, fdiv_delay = divider_delays(table, point.vdd, divider.RELEASE)
+    return dict(delay=delay, miscounted=sorted(wrong[divider.LOOP]), fp_delay=fp_delay, fdiv_delay=fdiv_delay)
+
+
+def prescaler_shares(results):
+    """Reach in Hz and, for each measured frequency above it, counted edges per input edge: 1 where the prescaler
+    divides, 0 where it stops, else the FP rate against that of a right count at N = reach.RATIO."""
+    top = reach.reach_ghz(results)
+    shares = []
+    for result in sorted(results, key=lambda result: result["ghz"]):
+        if result["ghz"] > top:
+            share = {"divides": 1.0, "stops": 0.0}.get(result["fate"], result["ratio"] * reach.RATIO / 4)
+            shares.append([result["ghz"], share])
+    return top * 1e9, shares
 
 
 def measure_blocks(point, place):
-    """Every block at the corner, two simulations at a time."""
+    """Every block at the corner, two simulations at a time, longest first."""
     with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
-        chains = {tap: pool.submit(ring_chain, point, place, tap) for tap in ("VLO", "VHI", "VMID")}
-        jobs = {"divider": pool.submit(modulus_delay, point, place),
-                "pump": pool.submit(pump, point, place),
-                "detector": pool.submit(detector, point, place),
-                "bias": pool.submit(bias_start, point, place),
-                "comparators": pool.submit(comparators, point, place)}
-        rings = {tap: job.result() for tap, job in chains.items()}
+        jobs = {"reach": pool.submit(reach.measure, point, place / "reach"),
+                "divider": pool.submit(modulus_delay, point, place)}
+        groups = {(tap, bands): pool.submit(ring_group, point, place, tap, bands)
+                  for tap in ("VLO", "VHI", "VMID") for bands in RING_GROUPS}
+        jobs |= {"bias": pool.submit(bias_and_offsets, point, place),
+                 "pump": pool.submit(pump, point, place),
+                 "detector": pool.submit(detector, point, place),
+                 "comparators": pool.submit(comparators, point, place),
+                 "force": pool.submit(force_taus, point, place)}
+        rings = {tap: {} for tap in TAPS}
+        for (tap, _), job in groups.items():
+            rings[tap].update(job.result())
         found = {name: job.result() for name, job in jobs.items()}
     bands = [{tap.lower() + "_hz": rings[tap][band] for tap in TAPS} for band in range(BANDS)]
     delays = found["comparators"]
+    reach_hz, shares = prescaler_shares(found["reach"])
     return {
         "corner": point.name, "process": point.process, "vdd": point.vdd, "temp": point.temp,
         "rscale": point.rscale, "cscale": point.cscale,
@@ -286,8 +536,13 @@ def measure_blocks(point, place):
         "updn_mismatch_pct": found["pump"]["mismatch"],
         "pfd_reset_s": found["detector"]["on_time"], "wide_window_s": found["detector"]["window"],
         "holdup_delay_s": delays["holdup"], "holddn_delay_s": delays["holddn"],
-        "bias_start_s": found["bias"],
-        "mc_delay_cycles": found["divider"]["delay"], "divider_miscounted_n": found["divider"]["miscounted"],
+        "cmp_hi_offset_v": found["bias"]["offsets"]["hi"], "cmp_lo_offset_v": found["bias"]["offsets"]["lo"],
+        "force_vctrl_tau_s": found["force"]["vctrl"], "force_vz_tau_s": found["force"]["vz"],
+        "bias_start_s": found["bias"]["start"],
+        "mc_delay_cycles": found["divider"]["delay"], "mc_delay_hz": divider.LOOP,
+        "divider_miscounted_n": found["divider"]["miscounted"],
+        "psc_fp_delay_s": found["divider"]["fp_delay"], "swc_fdiv_delay_s": found["divider"]["fdiv_delay"],
+        "psc_reach_hz": reach_hz, "psc_above": shares, "prescaler": found["reach"],
     }
 
 
@@ -372,6 +627,8 @@ def model_cases(parameters, place):
     cases += [["+case=lol", f"+n={CASE_RATIO}", f"+level={level}"] for level in (0, 1)]
     cases += [["+case=override", f"+n={CASE_RATIO}", f"+band={band}", f"+drift={drift:.6f}",
                f"+run_us={OVERRIDE_RUN_US:g}"] for band, drift in override_cases(parameters, CASE_RATIO)]
+    cases += [["+case=override", f"+n={ratio}", f"+band={band}", "+drift=1.000000", f"+run_us={SWEEP_RUN_US:g}"]
+              for ratio in SWEEP_RATIOS for band in range(BANDS)]
     cases += [["+case=drift", f"+n={CASE_RATIO}", f"+side={side}", f"+ramp_us={RAMP_US:g}",
                f"+run_us={DRIFT_RUN_US:g}"] for side in ("high", "low")]
     return cases
@@ -402,7 +659,7 @@ def model_figures(results):
             or not records["lol"]:
         raise BenchError("the model runs lack a cold start, relock or loss-of-lock record")
     for result in results:
-        if result["override"] and not result["summary"][0]["slips"]:
+        if result["override"] and result["override"][0]["drift"] != 1.0 and not result["summary"][0]["slips"]:
             raise BenchError("a BAND_OVR case short of its target never slipped, so it cannot show a false lock")
     for record in records["relock"]:
         if not record["dropped"]:
@@ -411,6 +668,12 @@ def model_figures(results):
     for record in timed:
         if not record["locked"]:
             print(f"note: no lock at N = {record['ratio']:.0f} within {record['us']:.2f} us", file=sys.stderr)
+    for result in results:
+        for record in result["override"]:
+            if record["drift"] == 1.0 and (record["high_us"] > 0 or result["summary"][0]["locked_slips"]):
+                print(f"note: BAND_OVR band {record['band']:.0f}: LOCK high {record['high_us']:.2f} us, "
+                      f"{result['summary'][0]['locked_slips']:.0f} locked slips, err {record['err']:.0f}",
+                      file=sys.stderr)
     lol = [record["periods"] if record["dropped"] else LOCK_LIMIT_PERIODS for record in records["lol"]]
     starts = [result for result in results if result["cold"] or result["relock"]]
     judged = [result for result in results if not result["lol"]]
@@ -497,6 +760,21 @@ def print_blocks(parameters):
     spicerun.figure("comparator_delay_ps", max(parameters["holdup_delay_s"], parameters["holddn_delay_s"]) * 1e12)
     spicerun.figure("bias_start_ns", parameters["bias_start_s"] * 1e9)
     spicerun.figure("mc_delay_cycles", parameters["mc_delay_cycles"], digits=4)
+    spicerun.figure("prescaler_reach_ghz", parameters["psc_reach_hz"] * 1e-9, digits=4)
+    spicerun.figure("comparator_offset_mv", max(abs(parameters["cmp_hi_offset_v"]),
+                                                abs(parameters["cmp_lo_offset_v"])) * 1e3, digits=4)
+    for result in parameters["prescaler"]:
+        print(f"note: prescaler at {result['ghz']:g} GHz {result['fate']}, {result['ratio']:.4f} FP edges an input "
+              f"cycle", file=sys.stderr)
+    print(f"note: window comparators trip {1e3 * parameters['cmp_hi_offset_v']:+.2f} mV from VHI and "
+          f"{1e3 * parameters['cmp_lo_offset_v']:+.2f} mV from VLO; these are the systematic offsets of the "
+          f"mismatch-free comparators, and the random offset is held by the 20 mV guard", file=sys.stderr)
+    print(f"note: forcing time constants {1e9 * parameters['force_vctrl_tau_s']:.2f} ns (VCTRL) and "
+          f"{1e9 * parameters['force_vz_tau_s']:.2f} ns (VZ); CK to FP {1e12 * parameters['psc_fp_delay_s']:.1f} ps, "
+          f"FP to FDIV {1e12 * parameters['swc_fdiv_delay_s']:.1f} ps", file=sys.stderr)
+    for key in sorted(set(modelparams.DEFAULTS) - set(parameters)):
+        print(f"note: {key} left at its typical value {modelparams.DEFAULTS[key]:g}"
+              f"{', the structure of the prescaler core' if key == 'psc_mc_sample_cycles' else ''}", file=sys.stderr)
 
 
 def main(arguments=None):

@@ -123,7 +123,7 @@ xfd2 fdiv fdl2 vdd 0 swc_inv
 .control
 set wr_singlescale
 set wr_vecnames
-tran {step / 2:.3g} {stop:.6g} 0 {step:.3g} uic
+tran {step / 2:.3g} {stop:.9e} 0 {step:.3g} uic
 wrdata {name}.txt v(ck) v(fp) v(fdiv)
 echo run_complete
 .endc

@@ -29,7 +29,8 @@ SOURCES = ("ring", "pump", "resistor", "pfd_divider")
 
 # kick transient
 KICKS = 24
-KICK_CYCLES = 4
+# two cycles between kicks gave 3.701 ps at tt against 3.700 ps with four (band 11, VCTRL 0.3767 V)
+KICK_CYCLES = 2
 KICK_SKIP = 1.5
 KICK_CHARGE = 0.2e-15
 KICK_WIDTH = 2e-12

@@ -148,8 +148,8 @@ def lol_case(periods, dropped=1):
                              SUMMARY.format(slips=0, shortest=83.3)])
 
 
-def override_case(slips, locked_slips=0):
-    return model.parse_case(["override band 10 drift 0.993223 lock_high_us 0.0000 state 7 err 4",
+def override_case(slips, locked_slips=0, drift=0.993223):
+    return model.parse_case([f"override band 10 drift {drift:.6f} lock_high_us 0.0000 state 7 err 4",
                              f"summary slips {slips} locked_slips {locked_slips} shortest_half_ps 1000000000.0 "
                              f"violations 0 lock 0"])
 
@@ -277,3 +277,98 @@ def test_parameters_of_another_corner_or_garbled_fail(tmp_path):
 def test_include_file_needs_every_measured_figure(tmp_path):
     with pytest.raises(model.BenchError):
         model.write_parameters({"corner": "tt", "vdd": 0.7}, tmp_path)
+
+
+def test_band_overrides_at_the_target_need_no_slip():
+    results = every_case() + [override_case(0, drift=1.0)]
+    assert model.model_figures(results)["false_lock"] == 0
+
+
+def test_band_schedule_holds_every_band_and_the_start():
+    stretches = model.band_schedule([(15, 9e9), (14, 8e9)], settle=1.5e-9)
+    cycles = model.RING_SKIP + model.RING_CYCLES + 1
+    assert [band for band, _, _ in stretches] == [15, 14]
+    assert stretches[0][2] == pytest.approx(1.5e-9 + cycles / (model.RING_MARGIN * 9e9))
+    assert stretches[1][2] - stretches[1][1] == pytest.approx(cycles / (model.RING_MARGIN * 8e9))
+    assert stretches[1][1] == stretches[0][2]
+    with pytest.raises(model.BenchError):
+        model.band_schedule([(15, 9e9), (14, 0.0)])
+
+
+def test_stepped_source_switches_at_each_stretch():
+    line = model.stepped_source("band0", "band0", [(15, 0.0, 1e-9), (14, 1e-9, 2e-9)], [0.7, 0.0])
+    assert "pwl(0 0.7 1.000000e-09 0.7 1.010000e-09 0)" in line
+    assert line.endswith("rband0 band0src band0 1k")
+
+
+def ring_record(frequencies, stretch=3e-9, step=1e-12):
+    time = np.arange(0.0, stretch * len(frequencies), step)
+    rate = np.asarray(frequencies)[np.minimum((time / stretch).astype(int), len(frequencies) - 1)]
+    ck = 0.35 + 0.35 * np.sin(np.cumsum(2 * np.pi * rate * step))
+    stretches = [(15 - index, index * stretch, (index + 1) * stretch) for index in range(len(frequencies))]
+    return {"time": time, "v(ck)": ck}, stretches
+
+
+def test_band_frequencies_of_each_stretch():
+    table, stretches = ring_record([9e9, 4e9])
+    found = model.band_frequencies(table, stretches, 0.7)
+    assert found[15] == pytest.approx(9e9, rel=1e-3)
+    assert found[14] == pytest.approx(4e9, rel=1e-3)
+
+
+def test_band_frequencies_refuse_a_stretch_with_too_few_cycles():
+    table, stretches = ring_record([9e9, 0.9e9], stretch=2e-9)
+    with pytest.raises(model.ringbands.MeasureError):
+        model.band_frequencies(table, stretches, 0.7)
+
+
+def test_trip_offset_on_each_side_of_the_tap():
+    time = np.linspace(0.0, 60e-9, 6001)
+    vctrl = 0.461 + 0.5e6 * time
+    for trip, expected in ((0.4794, 0.0034), (0.4726, -0.0034)):
+        table = {"time": time, "v(vctrl)": vctrl, "v(xlpf.vhi)": np.full_like(time, 0.476),
+                 "v(holdup)": np.where(vctrl > trip, 0.7, 0.0)}
+        assert model.trip_offset(table, "holdup", "vhi", 0.7, 0.0, 60e-9) == pytest.approx(expected, abs=2e-5)
+    table["v(holdup)"] = np.zeros_like(time)
+    with pytest.raises(model.BenchError):
+        model.trip_offset(table, "holdup", "vhi", 0.7, 0.0, 60e-9)
+
+
+def test_force_constant_of_an_exponential():
+    time = np.linspace(0.0, 60e-9, 60001)
+    for tau in (3e-9, 8e-9):
+        value = 0.35 - 0.126 * np.exp(-np.clip(time - 1e-9, 0, None) / tau)
+        assert model.force_constant(time, value, 0.35, 1e-9) == pytest.approx(tau, rel=0.01)
+    with pytest.raises(model.BenchError):
+        model.force_constant(time, 0.35 - 0.126 * np.exp(-time / 30e-9), 0.35, 1e-9)
+
+
+def test_divider_delays_from_their_launching_edges():
+    step = 1e-12
+    time = np.arange(0.0, 4e-9, step)
+    period = 150e-12
+
+    def square(rises, width):
+        value = np.zeros_like(time)
+        for rise in rises:
+            value[(time >= rise) & (time < rise + width)] = 0.7
+        return value
+
+    ck_rises = np.arange(0.0, 4e-9, period)
+    launches = ck_rises[2::4]
+    table = {"time": time, "v(ck)": square(ck_rises, period / 2),
+             "v(xpsc.q1)": 0.7 - square(launches + 20e-12, period), "v(fp)": square(launches + 52e-12, 2 * period),
+             "v(fdiv)": square(launches[1::3] + 52e-12 + 37e-12, 4 * period)}
+    fp_delay, fdiv_delay = model.divider_delays(table, 0.7, 0.0)
+    assert fp_delay == pytest.approx(52e-12, abs=2e-12)
+    assert fdiv_delay == pytest.approx(37e-12, abs=2e-12)
+
+
+def test_prescaler_shares_above_the_reach():
+    results = [dict(ghz=7.5, fate="divides", ratio=0.2222), dict(ghz=12.0, fate="stops", ratio=0.0),
+               dict(ghz=10.5, fate="drops", ratio=0.1111), dict(ghz=9.0, fate="divides", ratio=0.2222)]
+    reach_hz, shares = model.prescaler_shares(results)
+    assert reach_hz == pytest.approx(9e9)
+    assert shares == [[10.5, pytest.approx(0.5, rel=1e-3)], [12.0, 0.0]]
+    reach_hz, shares = model.prescaler_shares([dict(result, fate="divides") for result in results])
+    assert reach_hz == pytest.approx(12e9) and shares == []
