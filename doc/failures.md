@@ -244,4 +244,4 @@ The lane now latches PASS while CK is high. A transmission gate (Nplpassn, Nplpa
 | 3 | as 1 | 3/3 | 74.6 ps tt, 79.3 ps ss, 77.7 ps ff | ring-stop deck by hand, schematic |
 | 4 | as 1 | 3/2 | 77.2 ps tt, 75.9 ps ss; output bench 76.68 ps tt, 76.60 ps ss | ring-stop deck by hand; `signoff sim ... output` at tt and ss, schematic |
 
-Attempt 4 is in the cells. The tap's first inverter (8/2) and its driver (10/4) are unchanged, so RING1 carries the same load. The shortest pulse at ss is still the last one before a ring stop (193.34 ns, high).
+Attempt 4 is in the cells. The tap's first inverter (8/2) and its driver (10/4) are unchanged, so RING1 carries the same load. The shortest pulse at ss is still the last one before a ring stop (193.34 ns, high). On the shorter output bench that followed (same OUT_EN and ENR phases of CK, 5 ps step cap) the row gives 76.42 ps at tt (a low half-period), 77.22 ps at ss and 75.75 ps at ff (a low half-period), every corner met (`signoff sim signoff/fwdclk.toml output --corner C`, schematic), and the row left the pending list.
