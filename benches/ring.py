@@ -57,7 +57,8 @@ ENABLE_AT = 5e-9
 # this long before the count, time enough for PB, NB and the ring to settle on the handed-over state. At tt and
 # 0 C the count gave -0.0567% against -0.0573% from the whole 438 ns run of the ring from EN.
 HANDOVER_LEAD = 6e-9
-CONVERTER_STEP = 50e-12
+# the converter alone runs at the first of these steps that keeps the step control through EN (ff at 0 C lost it at 50 ps)
+CONVERTER_STEPS = (50e-12, 10e-12, 2e-12)
 
 LOAD_BLOCKS = ["vco", "prescaler", "retime", "outbuf"]
 
@@ -302,7 +303,7 @@ def start_error(time, ck, level, enabled, settled, start=SEARCH_START, window=SE
     return 100 * ((inside.size - 1) / (inside[-1] - inside[0]) / settled - 1)
 
 
-def converter_deck(point, place, name, control, enable_at, stop):
+def converter_deck(point, place, name, control, enable_at, stop, step):
     """The V-I converter alone from the supply ramp, EN rising at enable_at, with its slow nodes measured at stop."""
     net, source = control_source(control)
     measures = "\n".join(f"meas tran {node}_end find v(xvi.{node}) at={stop:.6g}" for node in converter.SLOW_NODES)
@@ -324,7 +325,7 @@ cenable en 0 {{0.15f*wire}}
 xvi {net} en pb nb vdd 0 vco_vi
 
 .control
-tran {CONVERTER_STEP / 10:.4g} {stop + CONVERTER_STEP:.6g} 0 {CONVERTER_STEP:.4g} uic
+tran {step / 10:.4g} {stop + step:.6g} 0 {step:.4g} uic
 {measures}
 echo run_complete
 .endc
@@ -338,8 +339,15 @@ def start_check(point, place, band=0, control="VMID"):
     count, and the ring with its loads then runs from the converter's slow nodes at that moment."""
     settled = simulate(point, place, band, control, 2e9).frequency
     handover = ENABLE_AT + SEARCH_START - HANDOVER_LEAD
-    log = spicerun.run(converter_deck(point, place, "converter_start", control, ENABLE_AT, handover), place,
-                       "converter_start")
+    for step in CONVERTER_STEPS:
+        try:
+            log = spicerun.run(converter_deck(point, place, "converter_start", control, ENABLE_AT, handover, step),
+                               place, "converter_start")
+            break
+        except spicerun.SimulationError:
+            logged = (place / "converter_start.log").read_text(errors="replace").lower()
+            if step == CONVERTER_STEPS[-1] or "timestep too small" not in logged:
+                raise
     state = {node: spicerun.measured(log, f"{node}_end") for node in converter.SLOW_NODES}
     enabled = spicerun.measured(log, "en_rise")
     if not ENABLE_AT < enabled < ENABLE_AT + 1e-9:
