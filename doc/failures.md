@@ -48,6 +48,8 @@ With the latch clock devices at 5 fins and the splitter driven from a ring stage
 
 Attempt 6 is in the cells. Its stacked keepers are weaker than one fin, so the overlap without mismatch moves as well. Without mismatch the divider bench gives 0.97 and 1.26 ps at tt, 1.23 and 1.41 ps at ss and 0.78 and 1.11 ps at ff, at 0 and 105 °C, against 0.75 and 1.22, 0.97 and 1.09 and 0.81 and 1.37 ps for attempt 3, with every N counted, the loop delay at most 0.85 cycles and the prescaler dividing at 7.5 GHz (`divider --at wire=1` at each corner, schematic). The latch bench does not use the splitter and still gives 3.79 ps of overlap tolerance at ff (0 °C, schematic). The sweep at tt and the ring bench have not been run on it.
 
+These overlaps were read from the counting runs at a 3 ps step, which reads the overlap low and lets it wander from cycle to cycle (Recorded sweeps, Divider mismatch). At a 0.5 ps step the largest overlap falls in the divide-by-5 period, and the sweep at ss on attempt 6 gives 2.10 ps at its worst seed (seed 8, 3.6 GHz; 2.00 ps at 6.6 GHz), 2.04 ps for seed 11 and 1.94 ps for seed 9, with no miscounted case (`divider_mismatch` bench, ss, schematic). The order of the worst seeds is that of the 3 ps sweep, about 0.26 ps higher. The row is missed again at ss. No attempt has been made on the splitter since attempt 6.
+
 ## Ring drift over supply and temperature
 
 The first ring drifted 33.7% at tt (band 11 at VHI over 0.665 to 0.735 V and 0 to 105 °C, ring_drift bench), and a band locked at 0.735 V needed a VCTRL 341 mV outside the clamp window at 0.665 V. The V-I converter put VCTRL on an lvt gate, so at a ratiometric tap its current rose much faster than VDD, and an unstarved fixed inverter carried 60 to 75% of each stage's current: band 10 at VMID went from 5.21 to 6.47 GHz between 0.665 and 0.735 V and fell 6 to 9% from 0 to 105 °C.

@@ -4,18 +4,51 @@ These sweeps are too long for CI and are run with `make sweeps`. Each result nam
 
 ## Divider mismatch
 
-The divider bench at 3.6 and 6.6 GHz, N written through 16 to 24 at each terminal count, with a threshold offset drawn for each of the 353 devices of the two ring stages, splitter, prescaler, swallow counters and their loads (341 with the earlier splitter), seeds 1 to 20. The splitter is driven from a ring stage as in the divider bench, and CK and CKB carry the prescaler alone. One seed at one frequency takes 67 to 190 s on one core here, 75 core-minutes at ss and 84 at tt, and the sweep runs on three workers.
+The `divider_mismatch` bench is part of sign-off at tt and ss. It draws a threshold offset of 15 mV sigma for each of the 353 devices of the two ring stages, splitter, prescaler, swallow counters and their loads, seeds 1 to 20. CK and CKB carry the prescaler alone, as in the top level, and the splitter is driven from a ring stage. Each seed makes two runs with the same offsets on every device that they share:
+
+- a counting run that writes N through 16 to 24 at 6.6 GHz, then steps the input to 3.6 GHz in one N = 16 period and writes the sequence again, at a 5 ps step;
+- an overlap run of the ring stages, splitter and prescaler, 28 cycles at 6.6 GHz and 18 at 3.6 GHz, with a toggle flop on the counters' clock buffer so that the prescaler divides by 4 and 5 in turn, at a 0.5 ps step.
+
+The bench runs two seeds at once.
 
 | Corner | Miscounted cases | Seeds | Sigma | Worst CK/CKB overlap | Run |
 |---|---|---|---|---|---|
-| tt | 0 | 20 | 15 mV | 1.48 ps (seed 11, 3.6 GHz) | `divider_mismatch` bench, tt, schematic, 28 minutes on three workers |
-| ss | 0 | 20 | 15 mV | 1.84 ps (seed 8, 3.6 GHz) | `divider_mismatch` bench, ss, schematic, 25 minutes on three workers |
+| ss | 0 | 20 | 15 mV | 2.10 ps (seed 8, 3.6 GHz) | `divider_mismatch` bench, ss, schematic, 31.7 minutes on two workers |
+| tt | | | | | not finished |
 
-The ss row is from the splitter with stacked keepers (attempt 6 of Design failures, Splitter overlap over the 2 ps budget). Seed 8 gives 1.84 ps at 6.6 GHz as well, and the next worst runs are seed 11 at 6.6 GHz (1.83 ps) and seed 9 at 6.6 GHz (1.72 ps). The tt row is from the earlier splitter with single 1-fin keepers, and the sweep at tt has not been run again on the stacked keepers.
+At ss the next worst seeds are seed 11 (2.04 ps at 3.6 GHz) and seed 9 (1.94 ps at 3.6 GHz), the same seeds as in the earlier sweep at 3 ps, so the overlap row divider_mismatch_overlap is missed at ss (Design failures, Splitter overlap over the 2 ps budget).
 
-With the earlier splitter the sweep at ss gave 2.12 ps at its worst seed (seed 11, 3.6 GHz), over the 2 ps limit, with 2.01 ps for the same seed at 6.6 GHz and 1.82 ps for seed 9 next. That seed gave 2.13 ps with the offsets of the ring stages removed and 2.17 ps with offsets on the splitter alone, so the spread came from the splitter.
+### Cost
 
-The locked rows divide_mismatch, mismatch_seeds and mismatch_sigma stay on the pending list until the sweep runs in CI.
+| Bench | Before | After |
+|---|---|---|
+| `divider_mismatch`, a corner | 40 runs of 67 to 190 s, 75 core-minutes at ss and 84 at tt | 20 seeds of 168 to 212 s (counting run 134 to 154 s, overlap run 48 to 60 s), 62.9 core-minutes and 31.7 minutes wall at ss |
+| `divider`, wire = 1 | six runs, one a frequency, 640 to 800 s a point | counting run, overlap run and reach run, 604 s at tt and 0 °C (count at 4 ps after a loss of convergence at 6 ps, overlap 49 s, reach about 100 s) |
+| `divider`, wire = 2 | the same six runs, 600 to 630 s a point at tt | counting run at 3.6, 5.0 and 6.6 GHz alone, 158 to 302 s at each corner and temperature |
+
+At doubled wire loads the divider bench prints only the count, because divide_all_n_wire2 is the only row judged there. The reach run is the prescaler reach bench's own deck, called from the divider bench at wire = 1. Every time here is CPU time of one core on a machine shared with other runs.
+
+### Time step of the counting run
+
+A miscount is a whole input cycle, so the counting run needs the FDIV and FP edges to a small share of a cycle. At ss and 0 °C without mismatch, the 3.6 GHz sequence gave the same counts at steps of 3 and 6 ps, and every FP edge moved by 1.9 ps or less. The modulus-control loop delay at 6.6 GHz was 0.795 cycles at 3 ps and 0.808 cycles at 6 ps. Steps of 7 ps and more lost convergence within the first nanosecond, and 6 ps lost it at tt (0 °C, 0.96 ns) and ff (105 °C, 93 ps), so the count starts at 5 ps and a run that loses convergence is run again at 4 ps and then 3 ps. The flat points of the supply after its ramp hold the step near 3 ps until the reset has settled.
+
+### Time step of the overlap
+
+The earlier runs took the overlap from the counting runs at a 3 ps step. At that step the overlap wandered from cycle to cycle (0.2 to 0.9 ps both high at 7.0 GHz, ss, 0 °C), and its worst over a run read low. At 1 ps and 0.5 ps it repeats with the prescaler's state, and the divide-by-5 period gives the largest.
+
+| Input at ss, 0 °C, no mismatch | 3 ps, counting run | 1 ps, overlap run | 0.5 ps, overlap run |
+|---|---|---|---|
+| 7.0 GHz | 0.91 ps | 1.19 ps | 1.20 ps |
+| 6.6 GHz | 1.06 ps | 1.19 ps | 1.21 ps |
+| 5.0 GHz | 1.11 ps | 1.14 ps | 1.22 ps |
+| 3.6 GHz | 1.23 ps | 1.25 ps | 1.31 ps |
+| 3.4 GHz | 1.09 ps | 1.27 ps | 1.34 ps |
+
+Seed 1 at ss and 6.6 GHz gave 1.02 ps over the whole earlier counting run at 3 ps. That run's deck, on the present cells at 1 ps, gives 1.44 to 1.49 ps in each divide-by-5 period and about 1.0 ps in the divide-by-4 periods, and the overlap run gives 1.48 ps at 1 ps and 1.50 ps at 0.5 ps. The overlap run therefore reproduces the counting deck at the same step, and the earlier figures were up to 0.45 ps low. That deck lost convergence at 0.5 ps after about 4.5 ns, once with seed 1 and once without mismatch at 7.0 GHz, so a counting run cannot carry the overlap. The divider bench takes the overlap at 1 ps, which is within 0.09 ps of 0.5 ps against a margin of at least 0.6 ps, and the mismatch bench at 0.5 ps.
+
+### Earlier results
+
+With the 3 ps overlap of the counting runs, the sweep gave 1.48 ps at tt (seed 11, 3.6 GHz, single 1-fin keepers in the splitter) and 1.84 ps at ss (seed 8, 3.6 GHz, stacked keepers), with no miscounted case, at 67 to 190 s a seed and frequency. With single keepers the sweep at ss gave 2.12 ps at its worst seed (seed 11, 3.6 GHz); that seed gave 2.13 ps with the offsets of the ring stages removed and 2.17 ps with offsets on the splitter alone, so the spread came from the splitter.
 
 ## Detector and pump mismatch
 
