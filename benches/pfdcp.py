@@ -4,10 +4,12 @@ import sys
 
 import numpy as np
 
+import clocks
 import converter
 import edges
 import pulses
 import pumpmeasure
+import ring
 import spicerun
 
 REF_PERIOD = 4e-9
@@ -38,6 +40,8 @@ WIDE_FINE = 5
 
 # the ring's V-I converter starts about 3.4 ns after power-up at tt and later at ss
 RING_SETTLED = 6e-9
+# 50 steps a cycle at 6 GHz, as in the loop bench; both Kvco points take the same step
+RING_STEP = 1 / TARGET_HZ / 50
 
 DRIVER = spicerun.bench_driver("1k")
 
@@ -378,7 +382,7 @@ def wide_window(point, place):
 
 
 def ring_frequency(point, place, band, vctrl):
-    """Steady CK frequency of the ring with VCTRL held through the filter resistor, loaded by the prescaler."""
+    """Steady CK frequency of the ring with VCTRL held through the filter resistor and the top level's clock loads."""
     folder = place / f"ring_b{band}_{vctrl:.4f}"
     folder.mkdir(exist_ok=True)
     bits = " ".join("VDD" if (band >> bit) & 1 else "0" for bit in (3, 2, 1, 0))
@@ -387,15 +391,14 @@ def ring_frequency(point, place, band, vctrl):
     lines = [f"* ring at {point.name}, band {band}", spicerun.includes(point, folder, blocks),
              LOAD, OPTIONS, "vdd VDD 0 {vdd}", BIAS,
              f"vctrl VCTRL_in 0 {vctrl:.6f}", "rctrl VCTRL_in VCTRL {3k*rscale}",
-             f"xvco VCTRL {bits} VDD NBIAS CK CKB OCK VDD 0 vco", "xpsc CK CKB 0 FP VDD 0 prescaler",
-             "xfp FP FPB VDD 0 bench_load",
-             "xret OCK VDD ENVQ 0 VDD 0 retime", "xout OCK 0 ENVQ 0 OUT VDD 0 outbuf", "cout OUT 0 20f",
+             f"xvco VCTRL {bits} VDD NBIAS CK CKB OCK VDD 0 vco", ring.clock_loads("0"),
              converter.settled(point, folder, vctrl, "xvco.xvi")]
 
     # a ring has no operating point to start from, and the converter's floor filter would take over 100 ns to
     # settle, so the converter is preset from its own operating point
     lines += [".control", "set wr_singlescale", "set wr_vecnames", "save v(CK)",
-              f"tran 0.5p {stop:.6e} 0 2p uic", "wrdata waves.txt v(CK)", "echo run_complete", ".endc", ".end"]
+              f"tran 0.5p {stop:.6e} 0 {RING_STEP:.4g} uic", "wrdata waves.txt v(CK)", "echo run_complete", ".endc",
+              ".end"]
     spicerun.run("\n".join(lines), folder, "ring")
     table = spicerun.waves(folder / "waves.txt", until=stop)
     rises = edges.crossings(table["time"], table["v(ck)"], point.vdd / 2)
@@ -407,7 +410,7 @@ def ring_frequency(point, place, band, vctrl):
 
 def ring_gain(point, place):
     """Kvco at 6 GHz: the band whose VMID frequency lies nearest 6 GHz, then two VCTRL values in it. The search
-    starts from band 8 and the nominal band step."""
+    starts from the band that the corner's typical tuning gives and takes the nominal band step."""
     vmid = point.vdd / 2
     measured = {}
 
@@ -416,7 +419,11 @@ def ring_gain(point, place):
             measured[band, vctrl] = ring_frequency(point, place, band, vctrl)
         return measured[band, vctrl]
 
-    band = int(np.clip(round(8 + np.log(TARGET_HZ / frequency(8)) / np.log(1 + BAND_STEP)), 0, 15))
+    try:
+        start = clocks.ring_setting(point.name, TARGET_HZ)[0]
+    except ValueError:
+        start = 8
+    band = int(np.clip(round(start + np.log(TARGET_HZ / frequency(start)) / np.log(1 + BAND_STEP)), 0, 15))
     slow = frequency(band) < TARGET_HZ
     step = 1 if slow else -1
     while 0 <= band + step <= 15 and (frequency(band + step) < TARGET_HZ) == slow:
