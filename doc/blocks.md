@@ -48,3 +48,37 @@ The divide ratio is N = 4B + A with NB = B and NA = A in binary, so N = 24 is B 
 | A | 0 | 1 | 2 | 3 | 0 | 1 | 2 | 3 | 0 |
 
 BAND = 0 is the slowest band (all 15 capacitor segments on) and BAND = 15 the fastest (none on).
+
+## Real-number model parameters
+
+The model bench measures every block on transistors at the corner it runs, and writes the model's include file (`fwdclk_params.svh` in its run folder) from those runs before the model runs with the logic. The committed `model/fwdclk_params.svh` holds typical values at tt for testbenches run by hand, the logic bench and the loop bench's step comparison, with the prescaler reach measured at tt.
+
+| Parameter | Block run in the model bench | tt | ss | ff |
+|---|---|---|---|---|
+| ring frequency of each band at VLO, VMID and VHI | vco with the top level's clock loads, bands stepped from 15 down in two runs a tap, 50 points a period | 1.813 to 9.873 GHz | 1.318 to 7.436 GHz | 2.693 to 13.385 GHz |
+| pump current of each trim code, UP and DN | operating points of the pump bench's trim sweep | Iu 1.524 µA | Iu 1.220 µA | Iu 2.002 µA |
+| reset on-time and WIDE window | the pump bench's coarse and fine feedback-lag sweeps | 23.4 and 240 ps | 32.1 and 342 ps | 18.3 and 189 ps |
+| comparator delay, HOLDUP and HOLDDN | VCTRL stepped 20 mV past each window tap, bias from power-up | 958 and 980 ps | 1120 and 1234 ps | 752 and 749 ps |
+| comparator trip offset, VHI and VLO side | VCTRL ramped at 0.5 mV/ns across each tap, NBIAS held at the bias block's settled level | +3.41 and −3.41 mV | +3.38 and −3.58 mV | +3.01 and −2.97 mV |
+| forcing time constant, VCTRL and VZ | VCTRL and VZ forced from VLO to VMID, time to 5% of the step over ln 20 | 8.11 and 3.33 ns | 11.95 and 5.25 ns | 5.13 and 2.05 ns |
+| bias start | bias from EN with the pump dumped on NBIAS, to 1% | 26.8 ns | 36.0 ns | 17.6 ns |
+| modulus-control loop delay | divider at 6.6 GHz through N = 16 to 24 | 0.641 cycles | 0.857 cycles | 0.502 cycles |
+| CK to FP and FP to FDIV delay | same divider run, median over its edges | 53.0 and 37.1 ps | 70.3 and 49.5 ps | 41.3 and 29.3 ps |
+| prescaler reach, and counted edges per input edge above it | the reach run (`benches/reach.py`) at 7.5, 9.0, 10.5, 12.0 and 13.5 GHz | 13.5 GHz | 10.5 GHz; 0.61 at 12.0 GHz, 0 at 13.5 GHz | 13.5 GHz |
+
+The window comparators have no mismatch in these decks, so the bench gives the model their systematic trip offset. Their random offset, 8.6 mV at one sigma, is held by the guard between the window taps and the forcing taps and is followed on its own pending row. The comparator offset ramp leaves the comparator's own delay at 0.5 mV/ns in the figure, under 0.7 mV at every corner.
+
+Above the reach the model's prescaler counts each input edge as the share of an edge that the transistor prescaler counted at the next measured frequency up, so a band beyond the reach divides by as much more as the circuit did, or stops. The reach run drives the prescaler as the divider bench does, from a ring stage through the splitter with the swallow counters at N = 18, and steps the input frequency within one transient. The model counts the ring's cycles in each reference period while LOCK is high, so a lock at a multiple of N × REF counts as a slip. With BAND_OVR on every band at N = 16 and N = 24, the model bench saw no false lock at tt, ss or ff.
+
+Four figures stay at their typical values at every corner, and the bench names them in a note: the detector's clock-to-Q (15 ps), the ring's start after EN (3.4 ns), the retime delay (20 ps) and the output buffer delay (25 ps). The prescaler core takes MC two input cycles into each output cycle by its structure. With all four halved and then doubled, the model runs on the tt block measurements gave the same bandwidth (7.13 to 7.53 MHz), phase margin (62.4 deg), relock (1.79 us), shortest half-period (83 ps), loss of lock (4.21 periods) and false lock (0), and a cold start of 2.69 and 2.72 us against 2.66 us.
+
+## Model bench cost
+
+| Run | Before, tt | tt | ss | ff |
+|---|---|---|---|---|
+| whole bench, wall | 22.4 min on two threads | 10.9 min | 10.0 min | 11.5 min |
+| whole bench, core-minutes | not recorded, about 44 with both threads busy | 21.2 | 19.3 | 22.3 |
+
+The planted fault of the halved bias resistor, applied to a copy and run at tt, took 10.3 min and 20.1 core-minutes and gave a greatest bandwidth of 15.53 MHz against 12 MHz.
+
+At tt the runs took, in seconds of one core: ring bands 432, reach 125, bias start 75, pump and detector 73, divider 68, comparator delays, offsets and forcing 56, the model in Icarus 106 and the jitter estimate about 370. The ring bands take about half of the block runs' time. Each band at each tap was a run of its own with a 1.5 ns start; they now run stepped, eight bands to a run, with two periods skipped and three measured after each band change. The jitter estimate spaces its kicks two ring periods apart instead of four, which gave 3.701 ps at tt against 3.700 ps at the same lock point.
