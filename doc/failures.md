@@ -247,3 +247,16 @@ The lane now latches PASS while CK is high. A transmission gate (Nplpassn, Nplpa
 | 4 | as 1 | 3/2 | 77.2 ps tt, 75.9 ps ss; output bench 76.68 ps tt, 76.60 ps ss | ring-stop deck by hand; `signoff sim ... output` at tt and ss, schematic |
 
 Attempt 4 is in the cells. The tap's first inverter (8/2) and its driver (10/4) are unchanged, so RING1 carries the same load. The shortest pulse at ss is still the last one before a ring stop (193.34 ns, high). On the shorter output bench that followed (same OUT_EN and ENR phases of CK, 5 ps step cap) the row gives 76.42 ps at tt (a low half-period), 77.22 ps at ss and 75.75 ps at ff (a low half-period), every corner met (`signoff sim signoff/fwdclk.toml output --corner C`, schematic), and the row left the pending list.
+
+## Ring benches over their share of the CI budget
+
+The ring, ring_start and ring_drift benches are given 36, 18 and 12 core-minutes for their 12, 6 and 3 runs, against about 270 in the clean-clone run of fcbf690. Each run is one ngspice process of the vco with the prescaler, retime flop and output buffer on CK, CKB and OCK (about 450 BSIM-CMG devices) at about 10 ms a time point here. The slow bands run at the 3 ps step cap, so a run's cost follows the time simulated (2 to 4 s a nanosecond), and each deck's first operating point takes about 3 s.
+
+| Attempt | Change | Result (schematic) | Met |
+|---|---|---|---|
+| 1 | bands stepped by PWL in one deck a run of bands, 8 periods a band after 2 of settling, 50 steps a period | ring at tt, 0 °C: 365 s against 526 s, every band within 0.15% | no |
+| 2 | 4 periods a band; ring_start from the converter run alone and the ring joined 6 ns before the count; ring_drift on the stepped decks | ring at tt, 0 °C: 294 s; ring_start at tt, 0 °C: 294 s against 1008 s (0.0567% against 0.0573%); ring_drift at tt: 486 s against 1153 s | no |
+| 3 | step cap 5 ps in place of 3 ps | 28% less time on bands 0 to 7 at VLO (tt, 0 °C), 0.02 to 0.09% slower, but the period wanders by 0.1% from one period to the next and bands 7 and 8 failed the settling check on four periods | no |
+| 4 | `.option reltol=2e-3` | bands 0 to 7 at VLO (tt, 0 °C) unchanged to five digits and no faster | no |
+
+Attempt 2 is in the benches. Run two at a time with the machine's load average near 8 on 8 cores, its 12 ring runs took 54 core-minutes (194 to 364 s a run), the 6 ring_start runs 27 (238 to 310 s) and the 3 ring_drift runs 22 (402 to 485 s), 103 in all against the 66 allowed. The device count sets the rest of the cost. The band decoder (106 devices) holds a static code through each band and the output path's loads (132 devices) hang on OCK, but neither can be left out without a load that is exactly equivalent.
