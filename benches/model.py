@@ -38,18 +38,22 @@ C_PARASITIC = 0.3e-12
 # first guess of each tap's chain, from the fastest band at VHI
 TAP_GUESS = {"VLO": 1.2, "VMID": 1.09, "VHI": 1.0}
 
-# Stepped ring runs: each band gets RING_SKIP periods after its code changes and RING_CYCLES measured ones, the
-# stretch sized for a ring up to RING_MARGIN slower than guessed. The fast and slow halves of the bands run apart, so
-# that the slow half keeps the longest step. At 50 points a period the fastest band reads 0.14% below a run of its
-# own at 80 (8.859 against 8.871 GHz at VMID, tt), and one period skipped instead of two moved no band at VMID by
-# more than 0.02% but left band 12 at VHI unsettled.
+# Stepped ring runs: each band gets its group's skip periods after its code changes and at least RING_CYCLES
+# measured ones, the stretch sized for a ring up to RING_MARGIN slower than guessed. The fast and slow halves of the
+# bands run apart, so that the slow half keeps the longest step. At 50 points a period the fastest band reads 0.14%
+# below a run of its own at 80 (8.859 against 8.871 GHz at VMID, tt).
+# The lengths were cut from the records of the longer runs (two periods skipped, three measured, 1.5 ns of start),
+# each stretch read again over its shorter length: no band at any tap of tt, ss or ff moved by more than 0.04%. The
+# ring starts within the first band's own stretch, so it gets no extra settling. One period skipped left bands 12
+# and 14 unsettled at VMID and VHI in the fast half, and no band of the slow half.
 RING_SKIP = 2
-RING_CYCLES = 3
+RING_CYCLES = 2
 RING_MARGIN = 0.8
-RING_SETTLE = 1.5e-9
+RING_SETTLE = 0.0
+RING_RETRY_SETTLE = 1.5e-9
 RING_POINTS = 50
 RING_ATTEMPTS = 3
-RING_GROUPS = (tuple(range(15, 7, -1)), tuple(range(7, -1, -1)))
+RING_GROUPS = ((tuple(range(15, 7, -1)), 2), (tuple(range(7, -1, -1)), 1))
 
 # bias and comparator runs: the bias starts from EN once the supply is up, VCTRL steps out of the window once it has
 # settled
@@ -185,7 +189,7 @@ def band_frequencies(table, stretches, vdd, skip=RING_SKIP, cycles=RING_CYCLES):
     return found
 
 
-def ring_group(point, place, tap, bands):
+def ring_group(point, place, tap, bands, skip=RING_SKIP):
     """Bands in one stepped run from the fastest down, since a segment switched in follows its stage at once and one
     switched out takes tens of cycles to settle. A stretch too short or unsettled runs the group again with the
     frequencies found and twice the settling."""
@@ -194,7 +198,7 @@ def ring_group(point, place, tap, bands):
     name = f"bands{bands[0]:02d}_{bands[-1]:02d}"
     top = ring.GUESS.get(point.process, ring.GUESS["tt"]) / TAP_GUESS[tap]
     guesses = [(band, top / ring.STEP ** (BANDS - 1 - band)) for band in bands]
-    settle, skip, cycles = RING_SETTLE, RING_SKIP, RING_CYCLES
+    settle, cycles = RING_SETTLE, RING_CYCLES
     for _ in range(RING_ATTEMPTS):
         stretches = band_schedule(guesses, settle, skip, cycles)
         step = min(RING_MARGIN / (RING_POINTS * max(guess for _, guess in guesses)), ring.LONGEST_STEP)
@@ -209,7 +213,7 @@ def ring_group(point, place, tap, bands):
                                        point.vdd / 2, "rise") for band, start, stop in stretches}
         guesses = [(band, 1 / edges.period(rough[band]) if rough[band].size > 2 else guess / 2)
                    for band, guess in guesses]
-        settle, skip, cycles = 2 * settle, 2 * skip, cycles + 2
+        settle, skip, cycles = max(2 * settle, RING_RETRY_SETTLE), 2 * skip, cycles + 2
     raise BenchError(f"ring at {tap}, bands {bands[0]} to {bands[-1]}: {reason}")
 
 
@@ -510,8 +514,8 @@ def measure_blocks(point, place):
     with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
         jobs = {"reach": pool.submit(reach.measure, point, place / "reach"),
                 "divider": pool.submit(modulus_delay, point, place)}
-        groups = {(tap, bands): pool.submit(ring_group, point, place, tap, bands)
-                  for tap in ("VLO", "VHI", "VMID") for bands in RING_GROUPS}
+        groups = {(tap, bands): pool.submit(ring_group, point, place, tap, bands, skip)
+                  for tap in ("VLO", "VHI", "VMID") for bands, skip in RING_GROUPS}
         jobs |= {"bias": pool.submit(bias_and_offsets, point, place),
                  "pump": pool.submit(pump, point, place),
                  "detector": pool.submit(detector, point, place),

@@ -44,6 +44,9 @@ RING_NODES = ("xvco.ring1", "xvco.ring2", "xvco.ring3")
 # free runs before the kicks: the period that spaces the kicks, and the ring gain from VCTRL
 FREE_CYCLES = 16
 GAIN_STEP = 0.01
+# the gain run only checks the sensitivity, and cut to 4 cycles after the settling it read the same gain to 0.01%
+# (5.6707, 5.2077 and 6.3670 GHz/V at tt, ss and ff against 16 cycles)
+GAIN_CYCLES = 4
 
 # The kicks step 1/24 of a cycle only if they are spaced by the ring's own period: 0.56% off the lock period,
 # 24 kicks four cycles apart cover half the cycle. A gap of 2.5 steps between kick phases allows one step for
@@ -404,11 +407,11 @@ def free_period(table, level):
 def free_runs(point, place, band, vctrl, period, pool):
     """The ring's own period at VCTRL, and its gain from VCTRL (Hz/V) over the next GAIN_STEP, from two
     transients without kicks."""
-    stop = SETTLE + FREE_CYCLES * period
     runs = {}
-    for label, control in (("ring_free", vctrl), ("ring_gain", vctrl + GAIN_STEP)):
+    for label, control, cycles in (("ring_free", vctrl, FREE_CYCLES), ("ring_gain", vctrl + GAIN_STEP, GAIN_CYCLES)):
         folder = place / label
         folder.mkdir(exist_ok=True)
+        stop = SETTLE + cycles * period
         text = ring_deck(point, folder, band, control, period, stop)
         runs[label] = (folder, pool.submit(spicerun.run, text, folder, "kick"), stop)
     tables = ring_tables(runs, [f"v({RING_NODES[0]})"])

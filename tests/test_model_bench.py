@@ -372,3 +372,11 @@ def test_prescaler_shares_above_the_reach():
     assert shares == [[10.5, pytest.approx(0.5, rel=1e-3)], [12.0, 0.0]]
     reach_hz, shares = model.prescaler_shares([dict(result, fate="divides") for result in results])
     assert reach_hz == pytest.approx(12e9) and shares == []
+
+
+def test_ring_groups_hold_every_band_once_with_a_skip_each():
+    bands = [band for group, _ in model.RING_GROUPS for band in group]
+    assert sorted(bands) == list(range(model.BANDS))
+    assert all(skip >= 1 for _, skip in model.RING_GROUPS)
+    for group, _ in model.RING_GROUPS:
+        assert list(group) == sorted(group, reverse=True)
