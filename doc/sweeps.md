@@ -14,7 +14,7 @@ The bench runs two seeds at once.
 | Corner | Miscounted cases | Seeds | Sigma | Worst CK/CKB overlap | Run |
 |---|---|---|---|---|---|
 | ss | 0 | 20 | 15 mV | 2.10 ps (seed 8, 3.6 GHz) | `divider_mismatch` bench, ss, schematic, 31.7 minutes on two workers |
-| tt | | | | | not finished |
+| tt | 0 in 19 seeds | 19 of 20 | 15 mV | 1.52 ps (3.6 GHz) | `divider_mismatch` bench, tt, schematic, stopped by its 40-minute limit with seed 20 unfinished |
 
 At ss the next worst seeds are seed 11 (2.04 ps at 3.6 GHz) and seed 9 (1.94 ps at 3.6 GHz), the same seeds as in the earlier sweep at 3 ps, so the overlap row divider_mismatch_overlap is missed at ss (Design failures, Splitter overlap over the 2 ps budget).
 
@@ -22,7 +22,7 @@ At ss the next worst seeds are seed 11 (2.04 ps at 3.6 GHz) and seed 9 (1.94 ps 
 
 | Bench | Before | After |
 |---|---|---|
-| `divider_mismatch`, a corner | 40 runs of 67 to 190 s, 75 core-minutes at ss and 84 at tt | 20 seeds of 168 to 212 s (counting run 134 to 154 s, overlap run 48 to 60 s), 62.9 core-minutes and 31.7 minutes wall at ss |
+| `divider_mismatch`, a corner | 40 runs of 67 to 190 s, 75 core-minutes at ss and 84 at tt | 20 seeds of 168 to 212 s (counting run 134 to 154 s, overlap run 48 to 60 s), 62.9 core-minutes and 31.7 minutes wall at ss; about 80 core-minutes for 19 seeds at tt, where 5 ps lost convergence in most counting runs (at 10 to 66 ns), which then ran again at 4 ps |
 | `divider`, wire = 1 | six runs, one a frequency, 640 to 800 s a point | counting run, overlap run and reach run, 604 s at tt and 0 °C (count at 4 ps after a loss of convergence at 6 ps, overlap 49 s, reach about 100 s) |
 | `divider`, wire = 2 | the same six runs, 600 to 630 s a point at tt | counting run at 3.6, 5.0 and 6.6 GHz alone, 158 to 302 s at each corner and temperature |
 
