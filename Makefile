@@ -5,7 +5,7 @@ CONFIG := signoff/fwdclk.toml
 
 SCHEMATICS := $(wildcard cells/*.sch)
 NETLISTS := $(patsubst cells/%.sch,build/cells/%.spice,$(SCHEMATICS))
-BENCHES := ring divider latch pfdcp output loop model logic
+BENCHES := ring ring_start ring_drift divider divider_mismatch latch bias pfdcp output loop model logic
 
 .PHONY: all netlists packages test signoff ci clean sweeps jitter rtl logic $(addprefix bench-,$(BENCHES)) loop-tt loop-full
 
@@ -50,10 +50,8 @@ logic:
 jitter: netlists
 	$(PYTHON) model/jitter.py --corner $(CORNER)
 
-# mismatch sweeps too long for CI, recorded in doc/sweeps.md
-sweeps: netlists
-	signoff sim sweeps/fwdclk-sweeps.toml divider_mismatch --corner tt
-	signoff sim sweeps/fwdclk-sweeps.toml divider_mismatch --corner ss
+# the pump mismatch sweep, outside CI, recorded in doc/sweeps.md (the divider's runs in the sign-off)
+sweeps: netlists packages
 	signoff sim sweeps/fwdclk-sweeps.toml pfdcp_mismatch --corner tt
 	signoff sim sweeps/fwdclk-sweeps.toml pfdcp_mismatch --corner ss
 
