@@ -161,8 +161,8 @@ Review of the built design
 
 A review of the design as built (every block on transistors, the logic, the model and the loop at three corners)
 added findings 20 to 29, and a review of their repairs added 30 to 34, which replace the fixes of 20, 23, 25, 27 and
-29 where they differ. Findings 20 to 23, 30 and 31 are repaired in the circuits. Findings 24 to 29 and 32 to 34 concern
-the logic, the model and CI, and are not repaired yet; their cases are still open.
+29 where they differ. Findings 20 to 23, 30 and 31 are repaired in the circuits, and findings 24 to 29 and 32 to 34 in the logic, the
+model and the benches. Figures are from the schematic.
 
 .. list-table::
    :header-rows: 1
@@ -221,37 +221,56 @@ the logic, the model and CI, and are not repaired yet; their cases are still ope
      - high
      - Clear the detector's lock when the loop opens, take lock only when the divider is not stalled, and count a
        stall relock as a retry.
-     - Not repaired yet; the case is not in the logic bench.
+     - ``logic`` bench: with both overrides set, the ring stopped, and then FDIV and FP stopped alone, LOCK falls
+       within 64 ns, does not rise again in 8 µs, and the sequence ends in ERR[2]; the lock detector's own cases
+       (15 checks) fail 3 times on the detector before the repair
    * - 25
      - BAND_OVR can drive the ring far above the prescaler's measured reach, and the model's reach is a typed-in
        7.5 GHz, so band 14 at N = 16 locks at 8.0 GHz with LOCK high.
      - high
      - Measure the prescaler from 7.5 to 13.5 GHz at every corner and model its failure as measured; see 32.
-     - Not repaired yet; listed as ``logic-false-lock-above-divider`` in ``signoff/pending``.
+     - ``benches/reach.py`` in the ``divider`` and ``model`` benches, schematic: the prescaler divides to 13.5 GHz
+       at tt and ff and to 10.5 GHz at ss (it drops edges at 12.0 GHz and stops at 13.5 GHz), against fastest
+       bands of 9.87, 7.44 and 13.39 GHz; the model's prescaler counts each edge above the reach by the share that
+       the transistor prescaler counted. The listed miss ``logic-false-lock-above-divider`` is closed by
+       finding 32's repair
    * - 26
      - Eleven model parameters are typed-in typical values at every corner, and the loop bench's comparison keeps
        the typical file for all but the pump current, tuning fit and passive scales.
      - high
      - Every parameter a row depends on from a block run at the same corner in the same bench.
-     - Not repaired yet.
+     - ``model`` bench at tt, ss and ff: the prescaler's reach and share, the comparator trip offsets, the forcing
+       time constants and the CK-to-FP and FP-to-FDIV delays come from its own runs; the detector's clock-to-Q,
+       ring start, retime and output delays stay typical and are named in its output, and halving and doubling all
+       four moved no row (cold start 2.66 to 2.72 µs at tt). The table of parameters and sources is in
+       ``doc/blocks.md``.
+       The ``loop`` bench's comparison takes the pump current, the tuning fit, the passive scales and the reset
+       on-time measured in its own settling run (31.0 ps at ss, 17.2 ps at ff); it names the filter's parasitic
+       capacitance, the detector's clock-to-Q and the FP and FDIV delays as typical and reruns the comparison
+       with each moved, which changed model_agreement by at most 0.09 points at ss and ff. The tt loop run on
+       record used the typical on-time
    * - 27
      - After the trim the loop closes with VZ still near V2, so every close starts with a code-dependent frequency
        step.
      - medium
      - See 34.
-     - Not repaired yet.
+     - See 34.
    * - 28
      - The trim rule is written three times, and the loop bench's continuous-frequency rule gives another code than
        the logic's whole-edge counts.
      - medium
      - One rule on whole-edge counts, with a known-answer table passed by the logic and the Python.
-     - Not repaired yet.
+     - ``tests/cases/trim_codes.csv`` (18 rows: code ends, rounding ties at B = 4, 5 and 6, both end bands),
+       checked by ``tests/test_budget.py`` against ``budget.trim_code_counts`` and by the ``logic`` bench against
+       ``rtl/fwdclk_trim.sv``; the ``loop`` bench trims with the same rule.
+       The ``loop`` bench chose codes 4, 8 and 2 at tt, ss and ff
    * - 29
      - NDIV writes of 32 and above are taken by their low five bits, and BAND and TRIM values beyond their fields are
        truncated without an error.
      - medium
      - Refuse a write with bits above its field (ERR[3]); see 33.
-     - Not repaired yet.
+     - ``logic`` bench refused-write cases (NDIV 48 and 56, BAND, TRIM and CTRL with bits above their fields);
+       the register table with addresses, fields, reset values and refused writes is in ``doc/logic.md``
    * - 30
      - A separate buffer for the output path on CK would still load CK alone, and a fixed dummy on CKB cannot match
        the output lane's Miller charge.
@@ -273,14 +292,21 @@ the logic, the model and CI, and are not repaired yet; their cases are still ope
      - high
      - Run the counting search at every start and N write, keep its band, and refuse an override more than one band
        above it with its own error bit.
-     - Not repaired yet.
+     - ``logic`` bench: a cold start with the override one band above the searched band locks, two bands above ends
+       in ERR[4] with LOCK low and the output off, an N write from 24 to 16 under the override ends in ERR[4], and
+       bands 14 and 15 at N = 16 and 24 end in ERR[4]. ``model`` bench false_lock over BAND_OVR on all 16 bands
+       at N = 16 and 24: 0 at tt, ss and ff
    * - 33
      - A refused CTRL write with ERR[3] already set both sets and clears ERR[3] in the same cycle.
      - low
      - A refused write changes no bit and ignores its own clear bit; setting ERR[3] wins.
-     - Not repaired yet.
+     - ``logic`` bench: CTRL 0x85 written at N = 16 with ERR[3] already set is refused, changes no bit and leaves
+       ERR[3] set
    * - 34
      - An end band accepted on its V2 count closes from VMID, up to 8% off at ss, and its pull-in kicks reach VHI.
      - low
      - Force the tap whose count came nearest the target for the full settling time before the close.
-     - Not repaired yet.
+     - The logic forces VMID, or V1 or V2 for an end band whose count came strictly nearer, for 40 reference cycles
+       (160 ns) before every close, against forcing time constants of 3.3, 5.3 and 2.1 ns for VZ measured at tt, ss
+       and ff; the ``logic`` bench checks the preset before every close and the tap on bands 0 and 15. ``model``
+       bench cold start 2.66, 2.96 and 2.32 µs and relock 1.79, 1.84 and 1.85 µs at tt, ss and ff

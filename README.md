@@ -59,9 +59,9 @@ Each figure comes from the schematic (no layout exists) and names its bench and 
 | logic_unreachable | at least 1 | 1 | logic bench, references above and below every band end in their error flags |
 | logic_reset | 0 unknowns | 0 | logic bench, reset testbench |
 
-The loop bench first measures the transistor ring with its real loads at the corner, chooses the band and VCTRL for 6.0 GHz (band 11, 0.376 V at tt), and trims the pump as the logic does, from the ring's frequency at the V1 and V2 taps of that band (code 4 at tt). It then makes two runs side by side. The settling run keeps bias, detector, pump and filter as transistors and replaces the ring and divider by a phase integrator fitted to the measured tuning curve. It starts about 150 ps from lock and runs for two time constants of the filter zero and at least 96 reference cycles. The transistor run is the whole IP, started 30 ps from lock, for ten reference cycles, and checks that every FDIV period holds exactly 24 ring cycles and that the loop removes the error. Last, the real-number model is given the bench's own pump current and tuning fit and the corner's passive scales, with its other parameters from the hand-written typical values in `model/fwdclk_params.svh`, and its response to the same start error is compared with the settling run cycle by cycle. The whole transistor loop simulated at about 18 s a nanosecond on one core here in its first cut (1,172 devices, now 1,461), so a settling run on transistors alone takes over an hour a corner and is kept as `make loop-full`. The loop bench takes 15 to 16 minutes a corner alone.
+The loop bench first measures the transistor ring with its real loads at the corner, chooses the band and VCTRL for 6.0 GHz (band 11, 0.376 V at tt), and trims the pump with the logic's own rule, from the whole FP edges that the ring's frequencies at the V1 and V2 taps of that band give over the count window (code 4 at tt). The rule is written once in Python (`model/budget.py`) and once in the logic, and both are checked against one known-answer table (`tests/cases/trim_codes.csv`). It then makes two runs side by side. The settling run keeps bias, detector, pump and filter as transistors and replaces the ring and divider by a phase integrator fitted to the measured tuning curve. It starts about 150 ps from lock and runs for two time constants of the filter zero and at least 96 reference cycles. The transistor run is the whole IP, started 30 ps from lock, for ten reference cycles, and checks that every FDIV period holds exactly 24 ring cycles and that the loop removes the error. Last, the real-number model is given the bench's own pump current, tuning fit, reset on-time and the corner's passive scales, and its response to the same start error is compared with the settling run cycle by cycle. The filter's parasitic capacitance, the detector's clock-to-Q and the FP and FDIV delays stay at their typical values; the bench names them and reruns the comparison with each moved, which changed model_agreement by at most 0.09 points at ss and ff. The whole transistor loop simulated at about 18 s a nanosecond on one core here in its first cut (1,172 devices, now 1,461), so a settling run on transistors alone takes over an hour a corner and is kept as `make loop-full`. The loop bench takes 15 to 16 minutes a corner alone.
 
-The model bench measures every analog block on transistors at the corner (the ring at the three ladder taps of every band, the pump at every trim code, the detector's reset on-time and WIDE window, the window comparators, the bias start and the modulus-control delay) and writes them into the model's parameter file. It then runs the real-number model around the logic: cold starts at N = 16, 20 and 24, every change of N, a stopped reference, BAND_OVR on a band 0.1% short of the target from either side, and a drift into either clamp while locked. Bandwidth and phase margin come from the loop budget at every lock the model made, and the random jitter is an estimate from the ring's impulse sensitivity and the noise of each source (`doc/jitter.md`). It takes about 7 minutes a corner alone and about 20 minutes in the whole sign-off run. The logic bench (`doc/logic.md`) runs in Icarus in about a minute.
+The model bench measures every analog block on transistors at the corner (the ring at the three ladder taps of every band, the pump at every trim code, the detector's reset on-time and WIDE window, the window comparators' trip offsets, the forcing time constants, the bias start, the CK-to-FP and FP-to-FDIV delays, and the prescaler's reach from 7.5 to 13.5 GHz) and writes them into the model's parameter file. Parameters left typical (the detector's clock-to-Q, the ring's start and the retime and output delays) are named in its output; halving and doubling them moved no row at tt (`doc/blocks.md`). It then runs the real-number model around the logic: cold starts at N = 16, 20 and 24, every change of N, a stopped reference, BAND_OVR on a band 0.1% short of the target from either side, BAND_OVR on every band at N = 16 and 24, and a drift into either clamp while locked. Bandwidth and phase margin come from the loop budget at every lock the model made, and the random jitter is an estimate from the ring's impulse sensitivity and the noise of each source (`doc/jitter.md`). It takes about 7 minutes a corner alone and about 20 minutes in the whole sign-off run. The logic bench (`doc/logic.md`) runs in Icarus in about a minute.
 
 ![Loop at tt](doc/plots/lock_tt.png) ![Ring bands at tt](doc/plots/tuning_tt.png)
 
@@ -71,9 +71,11 @@ The plots are written by `tools/plots.py` from the run folders of the ring bench
 
 The project needs ngspice with the OSDI BSIM-CMG model of the ASAP7 PDK under `$PDK_ROOT/asap7`, xschem, Icarus Verilog, Yosys with `read_slang`, Python 3 and the `signoff` command, which judges every row of the specification. A run is signed off only when `signoff run` ends with the line SIGNOFF PASS; SIGNOFF OPEN means that every failing item is listed in `signoff/pending`.
 
+`make test`, `make loop-tt` and every bench target install the Python packages of `requirements.txt` themselves and netlist the cells first, so on a fresh machine these two commands do all the set-up:
+
 ```
-python3 -m pip install -r requirements.txt
-make netlists
+make test
+make loop-tt
 ```
 
 ## Use
@@ -82,12 +84,12 @@ make netlists
 |---|---|
 | `make test` | netlists every cell and runs the tests of the benches' measurement code |
 | `make loop-tt` | the whole transistor loop at the typical corner (`signoff sim signoff/fwdclk.toml loop --corner tt`) |
-| `make bench-ring CORNER=ss` | one bench at one corner (ring, divider, latch, pfdcp, output, loop, model, logic) |
+| `make bench-ring CORNER=ss` | one bench at one corner (ring, ring_start, ring_drift, divider, divider_mismatch, latch, bias, pfdcp, output, loop, model, logic) |
 | `make logic` | the logic bench: reset, unit testbenches and the logic around the real-number model, in Icarus |
 | `make rtl` | synthesises the logic in Yosys (`read_slang`) and fails on a latch |
 | `make jitter CORNER=tt` | the random jitter estimate with the typical loop at one corner |
 | `make loop-full CORNER=tt` | the whole transistor loop settling in one run, about two hours a corner |
-| `make sweeps` | the divider and pump mismatch sweeps at tt and ss, recorded in `doc/sweeps.md` |
+| `make sweeps` | the pump mismatch sweep at tt and ss, recorded in `doc/sweeps.md` (the divider mismatch bench runs in the sign-off) |
 | `make signoff` | every bench at every corner, judged against the locked limits |
 | `make ci` | what CI runs: `.ci/run` |
 
@@ -101,8 +103,8 @@ make netlists
 | `model/` | the real-number model of the analog blocks, the loop budget and the jitter estimate |
 | `tb/` | SystemVerilog testbenches of the logic and the model |
 | `benches/` | command benches run by `signoff`, and their measurement code |
-| `sweeps/` | the configuration of the mismatch sweeps run outside CI |
-| `tools/` | netlist check, synthesis script and plot generator |
+| `sweeps/` | the configuration of the pump mismatch sweep run outside CI |
+| `tools/` | netlist check, synthesis script, plot generator, and the usage recorder and cost table of CI's bench runs |
 | `dev/` | development benches and behavioural stand-ins, outside sign-off |
 | `doc/` | datasheet, block conventions, logic, jitter estimate, sweeps, review table and design failures |
 | `signoff/` | the configuration, the locked limits and the pending list |
