@@ -74,11 +74,19 @@ Four figures stay at their typical values at every corner, and the bench names t
 
 ## Model bench cost
 
-| Run | Before, tt | tt | ss | ff |
-|---|---|---|---|---|
-| whole bench, wall | 22.4 min on two threads | 10.9 min | 10.0 min | 11.5 min |
-| whole bench, core-minutes | not recorded, about 44 with both threads busy | 21.2 | 19.3 | 22.3 |
+| Run, schematic | tt | ss | ff |
+|---|---|---|---|
+| whole bench, wall, 7.5 guessed periods a band and a 1.5 ns ring start | 10.9 min | 10.0 min | 11.5 min |
+| whole bench, core-minutes, same runs | 21.2 | 19.3 | 22.3 |
+| whole bench, wall, stretches cut as below | 7.9 min | 7.4 min | 7.8 min |
+| whole bench, core-minutes, same runs | 15.3 | 14.3 | 15.2 |
+| time points of every transient, before and after | 151k, 138k | 158k, 143k | 153k, 140k |
+| time points of the ring band runs, before and after | 38.4k, 27.4k | 45.0k, 32.6k | 35.7k, 24.8k |
+
+The machine ran other simulations beside these, and the speed of one core moved by about a fifth from run to run, so the time points are the steadier measure of a change. The same code at ss took 10.4 min and 20.3 core-minutes under the heaviest load and 7.4 min and 14.3 core-minutes on a quieter machine, with every figure equal.
 
 The planted fault of the halved bias resistor, applied to a copy and run at tt, took 10.3 min and 20.1 core-minutes and gave a greatest bandwidth of 15.53 MHz against 12 MHz.
 
-At tt the runs took, in seconds of one core: ring bands 432, reach 125, bias start 75, pump and detector 73, divider 68, comparator delays, offsets and forcing 56, the model in Icarus 106 and the jitter estimate about 370. The ring bands take about half of the block runs' time. Each band at each tap was a run of its own with a 1.5 ns start; they now run stepped, eight bands to a run, with two periods skipped and three measured after each band change. The jitter estimate spaces its kicks two ring periods apart instead of four, which gave 3.701 ps at tt against 3.700 ps at the same lock point.
+At tt the longer runs took, in seconds of one core: ring bands 432, reach 125, bias start 75, pump and detector 73, divider 68, comparator delays, offsets and forcing 56, the model in Icarus 106 and the jitter estimate about 370. The ring bands run stepped, eight bands to a run. After each band change the fast half (bands 15 to 8) skips two periods and the slow half one, at least two periods are measured, and the first band's stretch holds the ring's start with no extra settling. Each stretch of the longer runs' records, read again over its shorter length, gave every band at every tap of tt, ss and ff within 0.04% of its former frequency, and the runs themselves moved no band by more than 0.03% at tt, ss and ff. One period skipped in the fast half left bands 12 and 14 unsettled at VMID and VHI. The jitter estimate's gain run, which only checks the sensitivity, ends four ring cycles after its settling instead of sixteen and gave the same gain (5.671, 5.207 and 6.367 GHz/V at tt, ss and ff). Its free-running, kicked and reference runs are unchanged. The jitter moved from 3.7006 to 3.7016 ps at tt, where the lock point moved from 0.3767 to 0.3766 V with the band frequencies, from 3.9971 to 3.9972 ps at ss and from 3.858 to 3.857 ps at ff, both at the same lock point (0.3260 and 0.3252 V). The jitter estimate spaces its kicks two ring periods apart instead of four, which gave 3.701 ps at tt against 3.700 ps at the same lock point.
+
+The jitter estimate's four ring transients (34k time points at tt) are now the largest part of the bench, followed by the ring band runs (27k), the pump bench's lag sweeps (24k), the reach run (20k) and the bias, comparator, offset and forcing runs (25k, on smaller decks). With the jitter at ss 0.003 ps inside its limit, the kick and free-running decks stay as they are until a shorter deck can be shown to hold the figure at the same lock point.

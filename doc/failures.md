@@ -260,3 +260,13 @@ The ring, ring_start and ring_drift benches are given 36, 18 and 12 core-minutes
 | 4 | `.option reltol=2e-3` | bands 0 to 7 at VLO (tt, 0 °C) unchanged to five digits and no faster | no |
 
 Attempt 2 is in the benches. Run two at a time with the machine's load average near 8 on 8 cores, its 12 ring runs took 54 core-minutes (194 to 364 s a run), the 6 ring_start runs 27 (238 to 310 s) and the 3 ring_drift runs 22 (402 to 485 s), 103 in all against the 66 allowed. The device count sets the rest of the cost. The band decoder (106 devices) holds a static code through each band and the output path's loads (132 devices) hang on OCK, but neither can be left out without a load that is exactly equivalent.
+
+## Model bench over its share of the CI budget
+
+The model bench runs at tt, ss and ff, and its share of the CI budget is 8 core-minutes a corner. Before the attempts below it took 21.2, 19.3 and 22.3 core-minutes (651, 602 and 691 s wall on two threads, `signoff sim signoff/fwdclk.toml model --corner C`, schematic). At tt the ring band runs took 432 core-seconds, the jitter estimate about 370, the reach run 125, the model in Icarus 106, the bias start 75, the pump and detector sweeps 73 and the divider run 68. The blocks and the jitter estimate run at about 10 ms a time point on a loaded machine.
+
+| Attempt | Change | Result (schematic) | Met |
+|---|---|---|---|
+| 1 | ring band stretches: two periods skipped in bands 15 to 8 and one in bands 7 to 0, two measured, no 1.5 ns start; the jitter estimate's gain run 4 cycles after settling instead of 16 | 15.3, 14.3 and 15.2 core-minutes (472, 442 and 469 s wall; 20.3 core-minutes and 623 s at ss under a heavier load) at tt, ss and ff; ring band runs 27.4k, 32.6k and 24.8k time points against 38.4k, 45.0k and 35.7k; every row at every corner as before, jitter 3.702, 3.997 and 3.857 ps | no |
+
+Attempt 1 is in the bench. What is left is mostly outside the ring band runs. The jitter estimate's free-running, kicked and reference transients (about 31k time points, 250 to 300 core-seconds) set the kick phases, and the jitter at ss lies 0.003 ps inside its limit, so a shorter settling or fewer kicks must first be shown to hold the figure at the same lock point. The pump bench's lag sweeps (24k time points) and the divider run come from those benches' own decks. The model's BAND_OVR cases run as long as a cold start may take, 6 µs each, in the model testbench. Skipping one period in bands 15 to 8 left bands 12 and 14 unsettled at VMID and VHI (tt and ff records), which would rerun the whole half, and cutting the bias start's 100 ns run to 75 ns moved its figure at ss from 35.98 to 34.56 ns, since NBIAS still creeps.
