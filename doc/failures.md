@@ -268,5 +268,6 @@ The model bench runs at tt, ss and ff, and its share of the CI budget is 8 core-
 | Attempt | Change | Result (schematic) | Met |
 |---|---|---|---|
 | 1 | ring band stretches: two periods skipped in bands 15 to 8 and one in bands 7 to 0, two measured, no 1.5 ns start; the jitter estimate's gain run 4 cycles after settling instead of 16 | 15.3, 14.3 and 15.2 core-minutes (472, 442 and 469 s wall; 20.3 core-minutes and 623 s at ss under a heavier load) at tt, ss and ff; ring band runs 27.4k, 32.6k and 24.8k time points against 38.4k, 45.0k and 35.7k; every row at every corner as before, jitter 3.702, 3.997 and 3.857 ps | no |
+| 2 | `.option klu` on the ring band, reach and jitter transient decks | one band deck alone: 40.6 s against 51.5 s run beside it, bands within 1e-7; the whole bench at ss: 565 s wall and 17.7 core-minutes against 442 s and 14.3 on the default solver, every band within 5e-6, reach shares within 1e-8, jitter 3.9972 ps at the same lock point, and singular-matrix warnings in the first operating point of every band deck | no |
 
-Attempt 1 is in the bench. What is left is mostly outside the ring band runs. The jitter estimate's free-running, kicked and reference transients (about 31k time points, 250 to 300 core-seconds) set the kick phases, and the jitter at ss lies 0.003 ps inside its limit, so a shorter settling or fewer kicks must first be shown to hold the figure at the same lock point. The pump bench's lag sweeps (24k time points) and the divider run come from those benches' own decks. The model's BAND_OVR cases run as long as a cold start may take, 6 µs each, in the model testbench. Skipping one period in bands 15 to 8 left bands 12 and 14 unsettled at VMID and VHI (tt and ff records), which would rerun the whole half, and cutting the bias start's 100 ns run to 75 ns moved its figure at ss from 35.98 to 34.56 ns, since NBIAS still creeps.
+Attempt 1 is in the bench. Attempt 2 is not, since the whole bench gave no gain on a machine whose load moved during the runs. What is left is mostly outside the ring band runs. The jitter estimate's free-running, kicked and reference transients (about 31k time points, 250 to 300 core-seconds) set the kick phases, and the jitter at ss lies 0.003 ps inside its limit, so a shorter settling or fewer kicks must first be shown to hold the figure at the same lock point. The pump bench's lag sweeps (24k time points) and the divider run come from those benches' own decks. The model's BAND_OVR cases run as long as a cold start may take, 6 µs each, in the model testbench. Skipping one period in bands 15 to 8 left bands 12 and 14 unsettled at VMID and VHI (tt and ff records), which would rerun the whole half, and cutting the bias start's 100 ns run to 75 ns moved its figure at ss from 35.98 to 34.56 ns, since NBIAS still creeps.
