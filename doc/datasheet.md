@@ -37,76 +37,79 @@ These are the pins of the analog core (`blocks/fwdclk.sp`). The register port, L
 
 ## Performance
 
-Each figure is the worst over 0 and 105 °C where the row runs at both, from the schematic. Every figure in this table, the loop table and the model table comes from the sign-off rows of `.ci/run` on a clean clone of commit fcbf690 with an empty HOME (`signoff run signoff/fwdclk.toml`, rows 4,798 s on 8 cores). That run ended SIGNOFF FAIL on one row not yet listed, output_pulse at ss, which was added to the pending list after it. The mismatch figures are listed separately below.
+Each figure is the worst over 0 and 105 °C where the row runs at both, from the schematic. Every figure in this table, the loop table and the model table comes from the sign-off rows of `.ci/run` on a clean clone of commit 331533e with an empty HOME (`signoff run signoff/fwdclk.toml`, rows 3,651 s on 8 cores). That run ended SIGNOFF FAIL only because three pending rows (divide_mismatch, mismatch_seeds, mismatch_sigma) were met at both corners and had to be removed, which the next commit does; no CI has run on that commit.
 
 | Row | Limit | tt | ss | ff | Bench |
 |---|---|---|---|---|---|
 | range_low | at most 4.0 GHz | 1.82 GHz | 1.32 GHz | 2.69 GHz | ring |
-| range_high | at least 6.0 GHz | 9.76 GHz | 7.44 GHz | 13.0 GHz | ring |
-| band_overlap | at least 8% | 12.9% | 8.89% | 17.2% | ring |
-| ring_drift (own row) | at most 5% | 4.25% | 4.85% | 4.71% | ring_drift |
-| ring_guard (own row) | at least 20 mV | 55.9 mV | 33.6 mV | 65.4 mV | ring_drift |
-| end_band_high (own row, ss) | at least 6.0 GHz | | 7.30 GHz | | ring_drift |
+| range_high | at least 6.0 GHz | 9.75 GHz | 7.43 GHz | 13.0 GHz | ring |
+| band_overlap | at least 8% | 13.0% | 8.85% | 17.2% | ring |
+| ring_drift (own row) | at most 5% | 4.25% | 4.84% | 4.70% | ring_drift |
+| ring_guard (own row) | at least 20 mV | 55.8 mV | 34.0 mV | 65.3 mV | ring_drift |
+| end_band_high (own row, ss) | at least 6.0 GHz | | 7.29 GHz | | ring_drift |
 | end_band_low (own row, ff) | at most 4.0 GHz | | | 2.84 GHz | ring_drift |
-| ring_start (own row, start error at the first band count) | at most 0.5% | 0.057% | 0.077% | 0.044% | ring_start |
+| ring_start (own row, start error at the first band count) | at most 0.5% | 0.057% | 0.077% | 0.043% | ring_start |
 | divide_all_n | 0 cases | 0 | 0 | 0 | divider |
 | divider_wide (own row, 3.4 and 7.0 GHz) | 0 cases | 0 | 0 | 0 | divider |
 | divider_toggle (own row, 7.5 GHz) | divides by 4 or 5 | yes | yes | yes | divider |
-| divider_overlap (own row) | at most 2 ps | 1.26 ps | 1.41 ps | 1.11 ps | divider |
-| mc_loop | at most 2 cycles | 0.67 | 0.85 | 0.54 | divider |
+| divider_overlap (own row, 1 ps step) | at most 2 ps | 1.29 ps | 1.62 ps | 1.14 ps | divider |
+| mc_loop | at most 2 cycles | 0.68 | 0.86 | 0.55 | divider |
+| divide_mismatch | 0 cases | 0 | 0 | | divider_mismatch, 20 seeds at 15 mV |
+| divider_mismatch_overlap (own row, 0.5 ps step) | at most 2 ps | 1.52 ps | 2.10 ps, missed | | divider_mismatch |
 | latch_low | at most 140 mV | 89.9 mV | 76.7 mV | 109.9 mV | latch |
 | latch_overlap (own row) | at least 3 ps | 4.66 ps | 5.97 ps | 3.79 ps | latch |
-| output_pulse | at least 70 ps | 78.5 ps | 43.1 ps, missed | 77.4 ps | output |
+| output_pulse | at least 70 ps | 76.4 ps | 77.2 ps | 75.7 ps | output |
 | static_phase | at most 20 ps | 3.34 ps | 3.59 ps | 3.08 ps | pfdcp |
 | ref_spur | at most −35 dBc | −76.2 dBc | −82.8 dBc | −74.1 dBc | pfdcp |
 | pfd_reset_on (own row) | at most 40 ps | 23.4 ps | 32.1 ps | 18.3 ps | pfdcp |
 | pfd_dead_zone (own row) | above 0 ps | 13.6 ps | 18.5 ps | 10.9 ps | pfdcp |
 | dump_dn_first (own row) | at most 20 mV | 5.9 mV | 10.2 mV | 5.0 mV | pfdcp |
-| power | at most 20 mW | 2.56 mW | 1.94 mW | 3.47 mW | loop, transistor run in lock |
+| pump_current_r (own row) | 146 to 219 mV | 182.5 mV | 175.7 mV | 191.9 mV | bias |
+| power | at most 20 mW | 2.55 mW | | | loop, transistor run in lock |
 
-The pump current at mid code is 60.9 µA at tt, 48.8 µA at ss and 80.1 µA at ff, and the ring gain at 6 GHz is 5.6, 5.2 and 5.9 GHz/V (pfdcp bench). The ring is within 0.5% of its settled frequency 144 to 169 ns after EN at tt, 240 to 299 ns at ss and 84 to 94 ns at ff (ring_start bench, 0 and 105 °C), against a bias wait of 256 ns and a first band count 368 ns after EN. The V-I converter alone takes 1.73, 1.36 and 2.30 mW at tt, ss and ff (operating point with VCTRL at VMID, before its last resistor change).
+The pump current at mid code is 60.8 µA at tt, 48.8 µA at ss and 80.0 µA at ff (bias bench), and the ring gain at 6 GHz is 5.6, 5.2 and 5.9 GHz/V (pfdcp bench). The prescaler divides correctly up to 13.5 GHz at tt and ff and up to 10.5 GHz at ss, where it drops edges at 12.0 GHz and stops at 13.5 GHz, against fastest bands of 9.9, 7.4 and 13.4 GHz (divider bench, schematic). The ring is within 0.5% of its settled frequency 144 to 169 ns after EN at tt, 240 to 299 ns at ss and 84 to 94 ns at ff (ring_start bench of the clean-clone run of fcbf690, which ran the ring from EN), against a bias wait of 256 ns and a first band count 368 ns after EN. The ring_start bench now runs the converter alone from EN and joins the ring to it 6 ns before the count.
 
 ### Loop
 
-The loop rows come from the loop bench. It finds the band and VCTRL for 6.0 GHz on the transistor ring and trims the pump as the logic does, from the ring's frequency at the V1 and V2 taps of that band. Its settling run keeps bias, detector, pump and filter as transistors with a behavioural ring and divider fitted to the transistor ring at the corner, starts about 150 ps from lock and lasts two filter-zero time constants and at least 96 reference cycles. Its ten-cycle transistor run of the whole IP starts 30 ps from lock. The real-number model, given the bench's pump current, tuning fit and the corner's passive scales, is compared with the settling run cycle by cycle.
+The loop rows come from the loop bench. It finds the band and VCTRL for 6.0 GHz on the transistor ring and trims the pump with the logic's rule, from the whole FP edges that the ring's frequencies at the V1 and V2 taps of that band give over the count window. Its settling run keeps bias, detector, pump and filter as transistors with a behavioural ring and divider fitted to the transistor ring at the corner, starts about 150 ps from lock and lasts two filter-zero time constants and at least 96 reference cycles. Its ten-cycle transistor run of the whole IP starts 30 ps from lock. The real-number model, given the bench's pump current, tuning fit, the settling run's reset on-time and the corner's passive scales, is compared with the settling run cycle by cycle. The filter's parasitic capacitance, the detector's clock-to-Q and the FP and FDIV delays stay typical; the comparison rerun with each moved (capacitance ×0.5 and ×1.5, the others ×2) gave 8.10 to 8.14% at tt against 8.12%.
 
 | Figure | Limit | tt | ss | ff | Run |
 |---|---|---|---|---|---|
 | band, VCTRL and pump code for 6.0 GHz | | 11, 0.376 V, 4 | 14, 0.325 V, 8 | 7, 0.410 V, 2 | transistor ring with its loads |
-| locked_cycles (lock_typical, lock_corners) | at least 20 | 59 of 96 | 64 of 104 | 60 of 96 | settling run |
-| initial_phase_ps (lock_start) | at least 100 ps | 147 ps | 171 ps | 125 ps | settling run |
-| model_error_pct (model_agreement) | at most 20% | 8.2% | 7.7% | 9.8% | model against the settling run |
+| locked_cycles (lock_typical, lock_corners) | at least 20 | 58 | 65 | 61 | settling run |
+| initial_phase_ps (lock_start) | at least 100 ps | 148 ps | 171 ps | 125 ps | settling run |
+| model_error_pct (model_agreement) | at most 20% | 8.1% | 7.7% | 9.5% | model against the settling run |
 | lock_run_count (own row) | 0 periods | 0 | 0 | 0 | transistor run |
-| lock_run_correction (own row) | at least 50% | 86% | 86% | 91% | transistor run |
-| power | at most 20 mW | 2.56 mW | 1.94 mW | 3.47 mW | transistor run, last 8 cycles |
+| lock_run_correction (own row) | at least 50% | 88% | 87% | 94% | transistor run |
+| power | at most 20 mW | 2.55 mW | 1.93 mW | 3.47 mW | transistor run, last 8 cycles |
 
 Every deck with the transistor ring presets the V-I converter's filter and amplifier nodes from the converter's own operating point at the deck's VCTRL, because its floor filter takes over 100 ns to settle from power-up.
 
 ### Start-up, relock and loop dynamics
 
-The model bench measures every block on the schematic at the corner and runs the real-number model around the logic with those parameters. Bandwidth and phase margin come from the loop budget at every lock the model made over N = 16 to 24. The jitter is an estimate at N = 24 (`doc/jitter.md`). The jitter at ss is 3.99 ps against 4 ps, so its margin is 0.2%. By source at the typical lock (`model/jitter.py`, typical loop) the estimate is 3.04 ps at tt (stages 1.95, V-I converter 2.27, pump 0.26, resistor 0.48, detector and divider 0.08 ps), 3.18 ps at ss (2.18, 2.23, 0.25, 0.54, 0.09) and 3.56 ps at ff (1.99, 2.90, 0.28, 0.46, 0.07). No corner meets the 3 ps stretch row.
+The model bench measures every block on the schematic at the corner and runs the real-number model around the logic with those parameters: the prescaler's reach and the share of edges it counts above it, the comparators' trip offsets, the forcing time constants and the CK-to-FP and FP-to-FDIV delays are among them (`doc/blocks.md` lists each parameter and its run). Bandwidth and phase margin come from the loop budget at every lock the model made over N = 16 to 24. The jitter is an estimate at N = 24 (`doc/jitter.md`). The jitter at ss is 4.00 ps against 4 ps, so its margin is under 0.1%. By source at the typical lock (`model/jitter.py`, typical loop, run before this sign-off run on the same ring and converter cells) the estimate is 3.04 ps at tt (stages 1.95, V-I converter 2.27, pump 0.26, resistor 0.48, detector and divider 0.08 ps), 3.18 ps at ss (2.18, 2.23, 0.25, 0.54, 0.09) and 3.56 ps at ff (1.99, 2.90, 0.28, 0.46, 0.07). No corner meets the 3 ps stretch row. The false-lock figure includes BAND_OVR on every band at N = 16 and 24, which the logic refuses with ERR[4] when the band is more than one above the searched one.
 
 | Row | Limit | tt | ss | ff |
 |---|---|---|---|---|
-| bandwidth_low | at least 4 MHz | 7.13 MHz | 7.24 MHz | 7.37 MHz |
-| bandwidth_high | at most 12 MHz | 7.53 MHz | 7.64 MHz | 7.66 MHz |
+| bandwidth_low | at least 4 MHz | 7.13 MHz | 7.14 MHz | 7.36 MHz |
+| bandwidth_high | at most 12 MHz | 7.53 MHz | 7.64 MHz | 7.67 MHz |
 | phase_margin | at least 50° | 62.4° | 62.0° | 59.3° |
-| jitter | at most 4 ps | 3.70 ps | 3.99 ps | 3.86 ps |
-| cold_start | at most 6 µs | 2.48 µs | 2.71 µs | 2.24 µs |
-| relock | at most 3 µs | 1.70 µs | 1.81 µs | 1.76 µs |
+| jitter | at most 4 ps | 3.70 ps | 4.00 ps (3.997) | 3.86 ps |
+| cold_start | at most 6 µs | 2.66 µs | 2.96 µs | 2.32 µs |
+| relock | at most 3 µs | 1.79 µs | 1.84 µs | 1.86 µs |
 | relock_pulse | at least 70 ps | 83 ps | 83 ps | 83 ps |
-| loss_of_lock | at most 16 periods | 4.2 | 4.2 | 4.3 |
+| loss_of_lock | at most 16 periods | 4.2 | 4.2 | 4.2 |
 | false_lock | 0 events | 0 | 0 | 0 |
 
-The logic bench (Icarus, no transistor corner) gives 0 failures over 456 checks, both unreachable references ending in their error flags, and no unknown output after reset.
+The logic bench (Icarus, no transistor corner) gives 0 failures, both unreachable references ending in their error flags, and no unknown output after reset.
 
 ### Mismatch
 
-The divider and the detector and pump mismatch sweeps run outside CI (`make sweeps`) and are recorded in `doc/sweeps.md`.
+The divider mismatch bench runs in the sign-off at tt and ss, 20 fixed seeds with 15 mV threshold sigma on every device: no miscounted case at either corner, and a worst CK/CKB overlap of 1.52 ps at tt and 2.10 ps at ss (seed 8, 3.6 GHz) against 2 ps, which is listed in `signoff/pending`. The detector and pump mismatch sweep runs outside CI (`make sweeps`) and is recorded in `doc/sweeps.md`.
 
 ## Doubled wire loads
 
-The stretch rows repeat the ring and divider benches with 0.3 fF on every local net, as a stand-in for layout. With doubled wire loads the worst fastest-band frequency falls from 7.44 to 6.86 GHz at ss, the least band overlap rises from 8.89 to 10.3%, and the divider still counts every N (sign-off rows of the run of fcbf690, schematic).
+The stretch rows repeat the ring and divider benches with 0.3 fF on every local net, as a stand-in for layout. With doubled wire loads the worst fastest-band frequency falls from 7.43 to 6.85 GHz at ss, the least band overlap rises from 8.85 to 10.2%, and the divider still counts every N (sign-off rows of the run of 331533e, schematic).
 
 ## Sign-off table
 
