@@ -66,6 +66,8 @@ The loop bench first measures the transistor ring with its real loads at the cor
 
 The model bench measures every analog block on transistors at the corner (the ring at the three ladder taps of every band, the pump at every trim code, the detector's reset on-time and WIDE window, the window comparators' trip offsets, the forcing time constants, the bias start, the CK-to-FP and FP-to-FDIV delays, and the prescaler's reach from 7.5 to 13.5 GHz) and writes them into the model's parameter file. Parameters left typical (the detector's clock-to-Q, the ring's start and the retime and output delays) are named in its output; halving and doubling them moved no row at tt (`doc/blocks.md`). It then runs the real-number model around the logic: cold starts at N = 16, 20 and 24, every change of N, a stopped reference, BAND_OVR on a band 0.1% short of the target from either side, BAND_OVR on every band at N = 16 and 24, and a drift into either clamp while locked. Bandwidth and phase margin come from the loop budget at every lock the model made, and the random jitter is an estimate from the ring's impulse sensitivity and the noise of each source (`doc/jitter.md`). It takes 15 core-minutes a corner. The logic bench (`doc/logic.md`) runs in Icarus in about a minute.
 
+`.ci/run` prints the minutes and core-minutes of every bench. The clean-clone run of 331533e took 4,848 s and 516 core-minutes on 8 cores, over the 300 core-minutes that would let 2 cores finish within CI's 120 minutes; the table is in the datasheet.
+
 ![Loop at tt](doc/plots/lock_tt.png) ![Ring bands at tt](doc/plots/tuning_tt.png)
 
 The plots are written by `tools/plots.py` from the run folders of the ring bench (tt, 0 °C) and the loop bench (tt).

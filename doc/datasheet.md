@@ -117,4 +117,24 @@ The stretch rows repeat the ring and divider benches with 0.3 fF on every local 
 
 ## Simulation cost
 
-The first divider deck (prescaler, swallow counters, splitter and drive, 260 BSIM-CMG devices, 3.6 GHz at tt and 0 °C) ran 21,348 time points in 236 s on one core of the 2.0 GHz machine used here: 90 time points a second, 3.4 Newton iterations a point and about 11 µs a device evaluation. The whole transistor loop simulated about 18 s a nanosecond in its first cut (1,172 devices; the loop now has 1,461), so the loop bench settles the loop with a behavioural ring and divider and keeps the transistor run to ten reference cycles. Alone, the loop bench takes 15 to 16 minutes a corner and the model bench about 7 minutes a corner, each with two ngspice runs at a time. In the whole sign-off run of commit 2c29b5e, beside the other benches and other work on 8 cores, the loop bench took about 42 minutes a corner, the model bench 19 to 21 minutes, the rows 74 minutes, the three planted faults 16 minutes and the whole `.ci/run` 5,421 s. In the clean-clone run of fcbf690 on 8 cores with the loaded ring decks, the rows took 4,798 s, the three planted faults 1,666 s and the whole `.ci/run` 6,498 s.
+Each bench run records its wall time and the CPU time of all it started (`tools/usage.py`, which signoff runs in front of every bench command), and `.ci/run` prints the sum by bench (`tools/costs.py`) and the CPU time of the whole run. The clean-clone run of 331533e on 8 cores took 4,848 s and 516 core-minutes in all, against a budget of 300 core-minutes and an aim of 220, which is what 2 cores finish within CI's 120 minutes. It does not fit there yet.
+
+| Bench | Runs | Run minutes | Core-minutes |
+|---|---|---|---|
+| divider_mismatch (tt and ss, 20 seeds each, two workers) | 2 | 90.4 | 118.7 |
+| loop | 3 | 83.2 | 88.7 |
+| divider | 12 | 86.4 | 76.7 |
+| ring | 12 | 58.9 | 49.0 |
+| model | 3 | 44.4 | 47.9 |
+| pfdcp | 3 | 42.4 | 30.5 |
+| ring_start | 6 | 19.7 | 18.5 |
+| ring_drift | 3 | 15.4 | 15.4 |
+| output | 3 | 19.0 | 14.2 |
+| latch | 6 | 4.4 | 4.3 |
+| logic | 1 | 1.5 | 0.8 |
+| bias | 3 | 0.2 | 0.2 |
+| fault bias_resistor_half (model bench at three corners) | 3 | 25.6 | 46.9 |
+| fault latch_load_fins | 6 | 1.8 | 1.8 |
+| fault lock_hold_ignored | 1 | 0.9 | 0.9 |
+
+The devices set the cost: about 11 µs a BSIM-CMG evaluation and 3.4 Newton iterations a time point, so the divider deck (about 300 devices) runs about 90 time points a second and the whole IP (1,461 devices) about 18 s a nanosecond. The ring, ring_start and ring_drift benches step the band code through one deck instead of a run a band, the divider benches step the input frequency and N through one counting run, and the model bench's band runs skip fewer periods; each shortened deck was checked against the longer one at the same corner (doc/sweeps.md, doc/blocks.md and the benches' comments). What is left is recorded with its attempts in doc/failures.md.

@@ -271,3 +271,15 @@ The model bench runs at tt, ss and ff, and its share of the CI budget is 8 core-
 | 2 | `.option klu` on the ring band, reach and jitter transient decks | one band deck alone: 40.6 s against 51.5 s run beside it, bands within 1e-7; the whole bench at ss: 565 s wall and 17.7 core-minutes against 442 s and 14.3 on the default solver, every band within 5e-6, reach shares within 1e-8, jitter 3.9972 ps at the same lock point, and singular-matrix warnings in the first operating point of every band deck | no |
 
 Attempt 1 is in the bench. Attempt 2 is not, since the whole bench gave no gain on a machine whose load moved during the runs. What is left is mostly outside the ring band runs. The jitter estimate's free-running, kicked and reference transients (about 31k time points, 250 to 300 core-seconds) set the kick phases, and the jitter at ss lies 0.003 ps inside its limit, so a shorter settling or fewer kicks must first be shown to hold the figure at the same lock point. The pump bench's lag sweeps (24k time points) and the divider run come from those benches' own decks. The model's BAND_OVR cases run as long as a cold start may take, 6 µs each, in the model testbench. Skipping one period in bands 15 to 8 left bands 12 and 14 unsettled at VMID and VHI (tt and ff records), which would rerun the whole half, and cutting the bias start's 100 ns run to 75 ns moved its figure at ss from 35.98 to 34.56 ns, since NBIAS still creeps.
+
+## Whole CI over 300 core-minutes
+
+The clean-clone `.ci/run` of 331533e spent 516 core-minutes (4,848 s on 8 cores) against 300, with the divider mismatch bench now inside it. Cause: every row keeps its points, and the decks are set by BSIM-CMG evaluations, so the bench cut so far came from shorter decks alone.
+
+| Attempt | Change | Result (clean-clone run or bench run, schematic) |
+|---|---|---|
+| 1 | ring, ring_start and ring_drift on stepped band decks, converter preset | about 270 to 83 core-minutes for the 21 runs |
+| 2 | divider counting in one stepped run per point, doubled-wire points counting only; divider mismatch inside the sign-off | divider 107 to 77 core-minutes; divider mismatch 119 core-minutes for tt and ss, no cheaper than the sweep outside CI |
+| 3 | model bench band runs shortened, bias fault aimed at a cheap row | model 44 to 16 core-minutes a corner; the fault stays on bandwidth_high, because one circuit fault must move a row of the model, so it costs 47 core-minutes |
+
+The largest shares left are the divider mismatch bench (119), the loop bench (89, half of it the ten-cycle transistor run and its open runs) and the divider bench (77, whose counting deck loses convergence above a 5 ps step). Not tried yet: the loop bench's transistor runs from a state preset in lock, a counting deck that starts at 4 ps at tt and ff instead of retrying, and the jitter estimate's 2 ns starts.
