@@ -141,3 +141,13 @@ def stepped_sine(frequencies, select, net="ring1"):
     return "\n".join([f"cphase {net}_phase 0 1e-12",
                       f"bphase 0 {net}_phase i=1e-12*({rate})/{{vdd}}",
                       f"b{net} {net} 0 v={{vdd}}/2*(1+cos(2*pi*v({net}_phase)))"])
+
+
+def stretches(frequencies, cycles, first_extra=0):
+    """Start and stop of each frequency's stretch of a stepped run, in order; the first gets first_extra more cycles."""
+    found, moment = [], 0.0
+    for index, frequency in enumerate(frequencies):
+        length = (cycles + (first_extra if index == 0 else 0)) / frequency
+        found.append((frequency, moment, moment + length))
+        moment += length
+    return found

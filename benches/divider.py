@@ -254,12 +254,7 @@ def toggles(point, table, frequency, start):
 
 def overlap_schedule(frequencies):
     """Start and stop of each frequency's stretch of the overlap run; the first also holds the supply ramp."""
-    found, moment = [], 0.0
-    for index, frequency in enumerate(frequencies):
-        cycles = OVERLAP_CYCLES + (OVERLAP_START if index == 0 else 0)
-        found.append((frequency, moment, moment + cycles / frequency))
-        moment += cycles / frequency
-    return found
+    return clocks.stretches(frequencies, OVERLAP_CYCLES, OVERLAP_START)
 
 
 def overlap_deck(point, place, name, stretches, control=(), step=OVERLAP_STEPS[0]):

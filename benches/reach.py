@@ -45,12 +45,7 @@ def schedule(frequencies=FREQUENCIES):
     frequencies = [float(value) for value in frequencies]
     if not frequencies or any(not value > 0 for value in frequencies) or sorted(frequencies) != frequencies:
         raise ReachError("the frequencies must be positive and rising")
-    found, moment = [], 0.0
-    for index, frequency in enumerate(frequencies):
-        cycles = STEP_CYCLES + (START_CYCLES if index == 0 else 0)
-        found.append((frequency, moment, moment + cycles / frequency))
-        moment += cycles / frequency
-    return found
+    return clocks.stretches(frequencies, STEP_CYCLES, START_CYCLES)
 
 
 def phase_points(stretches):

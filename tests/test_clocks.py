@@ -77,3 +77,9 @@ def test_stepped_sine_phase_counts_cycles_of_the_selected_frequency():
     assert "cphase ring1_phase 0 1e-12" in text
     assert "bphase 0 ring1_phase i=1e-12*(6.6e+09*v(sel0) + 3.6e+09*v(sel1))/{vdd}" in text
     assert "bring1 ring1 0 v={vdd}/2*(1+cos(2*pi*v(ring1_phase)))" in text
+
+
+def test_stretches_known_answer():
+    found = clocks.stretches((5e9, 2e9), 10, first_extra=5)
+    assert found[0] == pytest.approx((5e9, 0.0, 3e-9))
+    assert found[1] == pytest.approx((2e9, 3e-9, 8e-9))
