@@ -34,18 +34,26 @@ KICK_CYCLES = 2
 KICK_SKIP = 1.5
 KICK_CHARGE = 0.2e-15
 KICK_WIDTH = 2e-12
-SETTLE = 2e-9
 STEPS = 200
 FREQUENCY_TOLERANCE = 0.02
 STAGES = 3
 SCATTER = 0.1
 RING_NODES = ("xvco.ring1", "xvco.ring2", "xvco.ring3")
 
-# free runs before the kicks: the period that spaces the kicks, and the ring gain from VCTRL
-FREE_CYCLES = 16
+# The ring starts from the stage levels of ring.START and runs at its steady period from its second cycle (the
+# first period up to 1.7% off, the next ones within 2 fs, the waveform repeating within 0.1 mV from 0.2 ns on at tt,
+# ss and ff), so every measure leaves out the first START_RISES rising edges and the runs start after LEAD.
+LEAD = 0.5e-9
+START_RISES = 2
+
+# The kicks keep the phases that a first kick at ANCHOR gave, moved earlier by whole free-running periods to
+# LEAD or just after it.
+ANCHOR = 2e-9
+
+# Free runs before the kicks give the period that spaces the kicks and the ring gain from VCTRL. Cut from 2 ns and
+# 16 cycles to LEAD and 8, the free period moved by at most 2.3 ppm and the gain by at most 0.01% at tt, ss and ff.
+FREE_CYCLES = 8
 GAIN_STEP = 0.01
-# the gain run only checks the sensitivity, and cut to 4 cycles after the settling it read the same gain to 0.01%
-# (5.6707, 5.2077 and 6.3670 GHz/V at tt, ss and ff against 16 cycles)
 GAIN_CYCLES = 4
 
 # The kicks step 1/24 of a cycle only if they are spaced by the ring's own period: 0.56% off the lock period,
@@ -277,7 +285,13 @@ def band_sources(band):
 
 
 def kick_times(period):
-    return SETTLE + np.arange(KICKS) * (KICK_CYCLES + 1 / KICKS) * period
+    first = ANCHOR - math.floor((ANCHOR - LEAD) / period + 1e-9) * period
+    return first + np.arange(KICKS) * (KICK_CYCLES + 1 / KICKS) * period
+
+
+def steady_rises(time, value, level):
+    """Rising crossings of level after the ring's first START_RISES."""
+    return edges.crossings(time, value, level, "rise")[START_RISES:]
 
 
 def ring_deck(point, place, band, vctrl, period, stop, kicks=(), charge=0.0):
@@ -399,9 +413,7 @@ def ring_tables(runs, names):
 
 
 def free_period(table, level):
-    rises = edges.crossings(table["time"], table[f"v({RING_NODES[0]})"], level, "rise")
-    rises = rises[rises > SETTLE / 2]
-    return edges.period(rises, last=rises.size - 1)
+    return edges.period(steady_rises(table["time"], table[f"v({RING_NODES[0]})"], level))
 
 
 def free_runs(point, place, band, vctrl, period, pool):
@@ -411,7 +423,7 @@ def free_runs(point, place, band, vctrl, period, pool):
     for label, control, cycles in (("ring_free", vctrl, FREE_CYCLES), ("ring_gain", vctrl + GAIN_STEP, GAIN_CYCLES)):
         folder = place / label
         folder.mkdir(exist_ok=True)
-        stop = SETTLE + cycles * period
+        stop = LEAD + cycles * period
         text = ring_deck(point, folder, band, control, period, stop)
         runs[label] = (folder, pool.submit(spicerun.run, text, folder, "kick"), stop)
     tables = ring_tables(runs, [f"v({RING_NODES[0]})"])
@@ -455,12 +467,12 @@ def ring_sensitivity(point, place, band, vctrl, period, pool):
     level = point.vdd / 2
     edge_sets = {}
     for label, table in tables.items():
-        keep = table["time"] > SETTLE / 2
+        keep = table["time"] > LEAD / 2
         edge_sets[label] = [edges.crossings(table["time"][keep], table[f"v({node})"][keep], level, direction)
                             for node in RING_NODES for direction in ("rise", "fall")]
     rises = edge_sets["reference"][0]
-    before = rises[rises < kicks[0]]
-    measured = edges.period(before, last=min(before.size - 1, 8))
+    reference = tables["reference"]
+    measured = edges.period(steady_rises(reference["time"], reference[f"v({RING_NODES[0]})"], level))
     shifts, scatter = kick_shifts(edge_sets["reference"], edge_sets["kicked"], kicks, measured)
     if scatter > SCATTER * np.sqrt(np.mean(shifts ** 2)):
         raise EstimateError(f"edges scatter by {scatter * 1e15:.1f} fs between kicks, against shifts of "
@@ -469,7 +481,6 @@ def ring_sensitivity(point, place, band, vctrl, period, pool):
     check_coverage(phase)
     sensitivity = -2 * math.pi * shifts / measured / KICK_CHARGE
 
-    reference = tables["reference"]
     states = [tuple(float(np.interp(kick, reference["time"], reference[f"v({node})"]))
                     for node in ("xvco.ring3", "xvco.ring1")) for kick in kicks]
     span = (reference["time"] >= kicks[0]) & (reference["time"] <= stop)

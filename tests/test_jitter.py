@@ -8,6 +8,7 @@ import pytest
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent / "model"))
 
+import edges  # noqa: E402
 import jitter  # noqa: E402
 import spicerun  # noqa: E402
 
@@ -380,6 +381,40 @@ def test_ring_run_without_a_node_fails(tmp_path, monkeypatch, drop):
     fake_kick_run(monkeypatch, np.zeros(jitter.KICKS) + 1e-13, drop=drop)
     with pytest.raises(jitter.EstimateError, match="lacks"):
         ring_run(tmp_path)
+
+
+# ring start
+
+@pytest.mark.parametrize("period", [1 / CARRIER, 1 / 4e9, 1 / 6.3e9])
+def test_kicks_start_after_the_lead_at_the_anchor_phase(period):
+    kicks = jitter.kick_times(period)
+    assert jitter.LEAD * (1 - 1e-9) <= kicks[0] < jitter.LEAD + period
+    periods = (jitter.ANCHOR - kicks[0]) / period
+    assert periods == pytest.approx(round(periods), abs=1e-9)
+    assert np.diff(kicks) == pytest.approx((jitter.KICK_CYCLES + 1 / jitter.KICKS) * period)
+
+
+def start_record(periods):
+    """A square-ish ring output whose periods are those given, 100 samples each."""
+    rises = np.concatenate(([20e-12], 20e-12 + np.cumsum(periods)))
+    time = np.concatenate([np.linspace(start, stop, 100, endpoint=False) for start, stop in zip(rises, rises[1:])])
+    phase = np.concatenate([np.linspace(0, 1, 100, endpoint=False) for _ in periods])
+    return {"time": time, f"v({jitter.RING_NODES[0]})": 0.35 - 0.3 * np.cos(2 * np.pi * phase)}
+
+
+def test_free_period_leaves_out_the_short_first_cycle():
+    table = start_record([160e-12, 170e-12] + [166.5e-12] * 8)
+    assert jitter.free_period(table, 0.35) == pytest.approx(166.5e-12, rel=1e-6)
+
+
+def test_free_period_of_a_long_start_is_not_the_steady_one():
+    table = start_record([160e-12, 170e-12, 175e-12] + [166.5e-12] * 8)
+    assert jitter.free_period(table, 0.35) > 167e-12
+
+
+def test_free_period_with_too_few_cycles_fails():
+    with pytest.raises(edges.MeasureError):
+        jitter.free_period(start_record([160e-12, 170e-12]), 0.35)
 
 
 # kick coverage and gain check
