@@ -19,9 +19,10 @@ SETTLE_CYCLES = 4
 # and 0 C every band at VLO and VHI stayed within 0.15% of the longer runs and band_overlap gave 12.96% against
 # 12.91%, in 294 s against 526 s.
 MEASURE_CYCLES = 4
-# A band settles within two periods of a band step or of the release from START. Each band's stretch holds those
-# two, the measured periods and one and a half to spare for a guess up to 9% fast.
+# The first band of a deck settles within two periods of the release from START, and a band after a band step within
+# one. Each band's stretch holds those, the measured periods and one and a half to spare for a guess up to 9% fast.
 SETTLE_PERIODS = 2
+STEP_SETTLE_PERIODS = 1
 SPARE_PERIODS = 1.5
 BAND_EDGE = 10e-12
 # 50 steps a period move the frequency by -0.17% against -0.07% at 80 and are taken by every band alike, so
@@ -39,6 +40,8 @@ ATTEMPTS = 3
 
 # fastest band at VHI, a first guess that sets the time step until a band has been measured
 GUESS = {"tt": 9e9, "ss": 6.5e9, "ff": 12e9}
+# band 0 at VMID a little slow, so that the settled run of the start check needs no second attempt
+START_GUESS = {"tt": 2.0e9, "ss": 1.4e9, "ff": 3.0e9}
 
 # stage outputs at the start: the first stage is released from the wrong level so that the ring starts at once.
 # Each segment node starts where it sits in steady oscillation, near its stage output, since an off switch
@@ -54,11 +57,17 @@ SEARCH_COUNT = 16 * REFERENCE_PERIOD
 RAMP = 200e-12
 ENABLE_AT = 5e-9
 # The ring draws no current from PB or NB, so the converter's slow nodes start alone from EN. The ring joins them
-# this long before the count, time enough for PB, NB and the ring to settle on the handed-over state. At tt and
-# 0 C the count gave -0.0567% against -0.0573% from the whole 438 ns run of the ring from EN.
-HANDOVER_LEAD = 6e-9
+# this long before a stretch of the count, time enough for PB, NB and the ring to settle on the handed-over state.
+# With 6 ns at tt and 0 C the whole count gave -0.0567% against -0.0573% from the whole 438 ns run of the ring
+# from EN, and with 3 ns at ss and 0 C each stretch lies within 0.0035% of the same moments of a whole count.
+HANDOVER_LEAD = 3e-9
 # the converter alone runs at the first of these steps that keeps the step control through EN (ff at 0 C lost it at 50 ps)
 CONVERTER_STEPS = (50e-12, 10e-12, 2e-12)
+# The count is read from three stretches of four periods at its start, middle and end, each a ring run handed over
+# from the converter, and averaged by Simpson's rule, since the converter's slow nodes move the frequency smoothly
+# over the 64 ns. Read from the whole counts at tt 105 C, ss 0 and 105 C and ff 0 and 105 C, the rule gave each
+# count within 0.005%.
+SAMPLE_WEIGHTS = (1 / 6, 4 / 6, 1 / 6)
 
 LOAD_BLOCKS = ["vco", "prescaler", "retime", "outbuf"]
 
@@ -142,8 +151,9 @@ def deck(point, place, name, band, control, period, stop, enable_at=None, points
     return f"""* ring oscillator, band {codes} with VCTRL at {control}
 {spicerun.includes(point, place, LOAD_BLOCKS)}
 * Every node gets 1 G to ground, since below about 5 C the operating point of the band decoder does not
-* converge without it. It adds 0.7 nA a node.
-.option method=trap rshunt=1e9
+* converge without it. It adds 0.7 nA a node. Source stepping finds the same operating point as gmin stepping
+* (every node within 0.1 mV at tt, ss and ff, 0 and 105 C) in 0.4 to 1.4 s against 3 to 5 s.
+.option method=trap rshunt=1e9 gminsteps=0
 
 vsup vdd 0 {supply}
 vladder vddladder 0 {supply}
@@ -184,8 +194,9 @@ def stretches(plan, start=0.0):
     for band, guess in plan:
         if not (guess > 0 and np.isfinite(guess)):
             raise ringbands.MeasureError(f"band {band}: {guess!r} is no frequency guess")
-        stop = start + (SETTLE_PERIODS + MEASURE_CYCLES + SPARE_PERIODS) / guess
-        found.append((band, start, start + SETTLE_PERIODS / guess, stop))
+        settle = STEP_SETTLE_PERIODS if found else SETTLE_PERIODS
+        stop = start + (settle + MEASURE_CYCLES + SPARE_PERIODS) / guess
+        found.append((band, start, start + settle / guess, stop))
         start = stop
     return found
 
@@ -303,11 +314,17 @@ def start_error(time, ck, level, enabled, settled, start=SEARCH_START, window=SE
     return 100 * ((inside.size - 1) / (inside[-1] - inside[0]) / settled - 1)
 
 
-def converter_deck(point, place, name, control, enable_at, stop, step):
-    """The V-I converter alone from the supply ramp, EN rising at enable_at, with its slow nodes measured at stop."""
+def converter_deck(point, place, name, control, enable_at, stop, step, times=None):
+    """The V-I converter alone from the supply ramp, EN rising at enable_at, with its slow nodes measured at each of
+    times (stop alone by default) as NODE_end, NODE_end1, ..."""
     net, source = control_source(control)
-    measures = "\n".join(f"meas tran {node}_end find v(xvi.{node}) at={stop:.6g}" for node in converter.SLOW_NODES)
-    measures += f"\nmeas tran en_rise when v(en)={point.vdd / 2:.6g} rise=1"
+    times = [stop] if times is None else list(times)
+    measures = []
+    for index, moment in enumerate(times):
+        suffix = "" if index == 0 else str(index)
+        measures += [f"meas tran {node}_end{suffix} find v(xvi.{node}) at={moment:.6g}" for node in converter.SLOW_NODES]
+    measures.append(f"meas tran en_rise when v(en)={point.vdd / 2:.6g} rise=1")
+    measures = "\n".join(measures)
     return f"""* V-I converter started by EN with the supply up, VCTRL at {control}
 {spicerun.includes(point, place)}
 .option method=trap rshunt=1e9
@@ -333,33 +350,76 @@ echo run_complete
 """
 
 
-def start_check(point, place, band=0, control="VMID"):
-    """The ring's frequency at the first band count after EN rises with the supply up, in percent from its settled
-    frequency, at the band and tap of that count. The converter runs alone from EN to HANDOVER_LEAD before the
-    count, and the ring with its loads then runs from the converter's slow nodes at that moment."""
-    settled = simulate(point, place, band, control, 2e9).frequency
-    handover = ENABLE_AT + SEARCH_START - HANDOVER_LEAD
+def converter_states(point, place, control, times):
+    """The converter's slow nodes at each of times after the supply ramp, as {node: volts} a time, and the moment EN
+    rose, from one run of the converter alone at the first step of CONVERTER_STEPS that holds."""
     for step in CONVERTER_STEPS:
         try:
-            log = spicerun.run(converter_deck(point, place, "converter_start", control, ENABLE_AT, handover, step),
-                               place, "converter_start")
+            log = spicerun.run(converter_deck(point, place, "converter_start", control, ENABLE_AT, max(times), step,
+                                              times), place, "converter_start")
             break
         except spicerun.SimulationError:
             logged = (place / "converter_start.log").read_text(errors="replace").lower()
             if step == CONVERTER_STEPS[-1] or "timestep too small" not in logged:
                 raise
-    state = {node: spicerun.measured(log, f"{node}_end") for node in converter.SLOW_NODES}
+    states = [{node: spicerun.measured(log, f"{node}_end{'' if index == 0 else index}")
+               for node in converter.SLOW_NODES} for index in range(len(times))]
     enabled = spicerun.measured(log, "en_rise")
     if not ENABLE_AT < enabled < ENABLE_AT + 1e-9:
         raise ringbands.MeasureError(f"EN rose at {1e9 * enabled:.3f} ns, not just after {1e9 * ENABLE_AT:g} ns")
+    return states, enabled
 
-    name = f"start_band{band:02d}_{control.lower()}"
-    stop = float(f"{enabled - handover + SEARCH_START + SEARCH_COUNT + 1e-9:.6g}")
+
+def handed_over(point, place, name, band, control, settled, state, stop):
+    """A ring run with its loads from a converter state, with the ring released from START at zero."""
     text = deck(point, place, name, band, control, 1 / settled, stop)
     preset = ".ic " + " ".join(f"v(xvco.xvi.{node})={value:.6f}" for node, value in state.items())
     spicerun.run(text.replace("\n.control\n", f"\n{preset}\n\n.control\n", 1), place, name)
-    table = spicerun.waves(place / f"{name}.txt", until=stop)
-    return start_error(table["time"], table["v(ck)"], point.vdd / 2, enabled - handover, settled)
+    return spicerun.waves(place / f"{name}.txt", until=stop)
+
+
+def sampled_error(frequencies, settled, weights=SAMPLE_WEIGHTS):
+    """The count's mean frequency from the stretches' frequencies by the weights, in percent from settled."""
+    if not (np.isfinite(settled) and settled > 0):
+        raise ringbands.MeasureError(f"settled frequency {settled!r} is no frequency")
+    if len(frequencies) != len(weights):
+        raise ringbands.MeasureError(f"{len(frequencies)} stretches for {len(weights)} weights")
+    for frequency in frequencies:
+        if not (np.isfinite(frequency) and frequency > 0):
+            raise ringbands.MeasureError(f"stretch frequency {frequency!r} is no frequency")
+    return 100 * (sum(weight * frequency for weight, frequency in zip(weights, frequencies)) / settled - 1)
+
+
+def start_check(point, place, band=0, control="VMID", whole=False):
+    """The ring's frequency at the first band count after EN rises with the supply up, in percent from its settled
+    frequency, at the band and tap of that count. The converter runs alone from EN, and the ring with its loads runs
+    from the converter's slow nodes HANDOVER_LEAD before each stretch of the count it measures. With whole, one ring
+    run covers the whole count instead."""
+    guess = START_GUESS.get(point.process, START_GUESS["tt"]) * STEP ** band
+    settled = simulate(point, place, band, control, guess).frequency
+    stretch = (MEASURE_CYCLES + SPARE_PERIODS) / settled
+    count = ENABLE_AT + SEARCH_START
+    if whole:
+        offsets = [0.0]
+    else:
+        offsets = [0.0, (SEARCH_COUNT - stretch) / 2, SEARCH_COUNT - stretch]
+    states, enabled = converter_states(point, place, control,
+                                       [count + offset - HANDOVER_LEAD for offset in offsets])
+    # the ring run's zero is its handover, HANDOVER_LEAD and EN's own delay ahead of the stretch
+    lead = enabled - ENABLE_AT + HANDOVER_LEAD
+    if whole:
+        name = f"start_band{band:02d}_{control.lower()}"
+        stop = float(f"{lead + SEARCH_COUNT + 1e-9:.6g}")
+        table = handed_over(point, place, name, band, control, settled, states[0], stop)
+        return start_error(table["time"], table["v(ck)"], point.vdd / 2, lead - SEARCH_START, settled)
+
+    frequencies = []
+    for index, state in enumerate(states):
+        name = f"start_band{band:02d}_{control.lower()}_{index}"
+        stop = float(f"{lead + stretch:.6g}")
+        table = handed_over(point, place, name, band, control, settled, state, stop)
+        frequencies.append(measure(table, point.vdd, lead, stop).frequency)
+    return sampled_error(frequencies, settled)
 
 
 def band_table(point, place):
@@ -531,6 +591,8 @@ def main():
                         help="also measure gain, power, clock overlap, enable and drift, into study.txt")
     parser.add_argument("--start", action="store_true",
                         help="only the start from EN against the settled ring, instead of the bands")
+    parser.add_argument("--whole", action="store_true",
+                        help="with --start, run the ring through the whole count instead of three stretches")
     args = parser.parse_args()
     changes = {key: value for key, value in (("temp", args.temp), ("vdd", args.vdd), ("wire", args.wire))
                if value is not None}
@@ -542,7 +604,7 @@ def main():
     place.mkdir(exist_ok=True)
 
     if args.start:
-        error = start_check(point, place)
+        error = start_check(point, place, whole=args.whole)
         print(f"start in band 0 at VMID: {error:+.3f}% at the first band count", file=sys.stderr)
         spicerun.figure("start_error_pct", abs(error))
         return

@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from ring import start_error
+from ring import sampled_error, start_error
 from ringbands import MeasureError
 
 LEVEL = 0.35
@@ -41,3 +41,21 @@ def test_short_or_dead_records_fail():
     time, ck = clock(lambda time: np.full_like(time, 2e9), 500e-9)
     with pytest.raises(MeasureError):
         start_error(time, ck, LEVEL, ENABLED, float("nan"))
+
+
+def test_sampled_count_weighs_the_middle_stretch():
+    assert sampled_error([2e9, 2.02e9, 2e9], 2e9) == pytest.approx(100 * 0.01 * 4 / 6, rel=1e-9)
+    assert sampled_error([2.02e9, 2e9, 2e9], 2e9) == pytest.approx(100 * 0.01 / 6, rel=1e-9)
+    assert sampled_error([2e9, 2e9, 2.02e9], 2e9) == pytest.approx(100 * 0.01 / 6, rel=1e-9)
+    assert sampled_error([1.99e9] * 3, 2e9) == pytest.approx(-0.5, rel=1e-9)
+
+
+def test_sampled_count_refuses_missing_or_dead_stretches():
+    with pytest.raises(MeasureError):
+        sampled_error([2e9, 2e9], 2e9)
+    with pytest.raises(MeasureError):
+        sampled_error([2e9, float("nan"), 2e9], 2e9)
+    with pytest.raises(MeasureError):
+        sampled_error([2e9, 0.0, 2e9], 2e9)
+    with pytest.raises(MeasureError):
+        sampled_error([2e9] * 3, 0.0)

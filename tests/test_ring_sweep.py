@@ -22,7 +22,7 @@ def stepped_table(first, second, step_at, stop, points_per_ns=2000):
 def test_stretches_follow_the_guesses():
     found = ring.stretches([(15, 8e9), (14, 4e9)])
     assert found[0] == pytest.approx((15, 0.0, 0.25e-9, 0.9375e-9))
-    assert found[1] == pytest.approx((14, 0.9375e-9, 1.4375e-9, 2.8125e-9))
+    assert found[1] == pytest.approx((14, 0.9375e-9, 1.1875e-9, 2.5625e-9))
     with pytest.raises(MeasureError):
         ring.stretches([(15, 8e9), (14, 0.0)])
     with pytest.raises(MeasureError):
