@@ -71,7 +71,11 @@ OFFSET_SPAN = 0.015
 OFFSET_RAMP = 60e-9
 OFFSET_WAIT = 5e-9
 FORCE_AT = 1e-9
-FORCE_STOP = 120e-9
+
+# The forcing run ends 6.6 time constants of VCTRL after FORCE_AT at ss. Its first 80 ns are those of a 120 ns run
+# at the same fixed step, so both time constants read the same at tt, ss and ff, and VCTRL ends 0.24 mV from VMID
+# at ss.
+FORCE_STOP = 80e-9
 
 # trap loses its step where a comparator switches after a quiet stretch; gear at 20 ps gives the delays of trap at
 # 2 ps in an eighth of the time
