@@ -40,12 +40,12 @@ class ReachError(spicerun.SimulationError):
     pass
 
 
-def schedule(frequencies=FREQUENCIES):
+def schedule(frequencies=FREQUENCIES, start_cycles=START_CYCLES):
     """Start and stop of each frequency's stretch of the run; the first stretch also holds the counters' start."""
     frequencies = [float(value) for value in frequencies]
     if not frequencies or any(not value > 0 for value in frequencies) or sorted(frequencies) != frequencies:
         raise ReachError("the frequencies must be positive and rising")
-    return clocks.stretches(frequencies, STEP_CYCLES, START_CYCLES)
+    return clocks.stretches(frequencies, STEP_CYCLES, start_cycles)
 
 
 def phase_points(stretches):
@@ -84,9 +84,9 @@ def ring_drive(point, place, stretches, prefix="ring"):
     return "\n".join(lines), f"{prefix}pb {prefix}nb", " ".join(reversed(nets))
 
 
-def deck(point, place, name, stretches, blocks=BLOCKS):
+def deck(point, place, name, stretches, blocks=BLOCKS, points=POINTS):
     stop = stretches[-1][2]
-    step = min(1 / stretches[-1][0] / POINTS, LONGEST_STEP)
+    step = min(1 / stretches[-1][0] / points, LONGEST_STEP)
     ring, bias, code = ring_drive(point, place, stretches)
     phase = " ".join(f"{moment:.6e} {value:.6f}" for moment, value in phase_points(stretches))
     drivers = "\n".join(f"v{bit} {bit}s 0 {{{1 - level}*vdd}}\nx{bit} {bit}s {bit} vdd 0 swc_inv"
@@ -156,14 +156,15 @@ def judge(time, ck, fp, fdiv, vdd, frequency, start, stop):
     return found
 
 
-def measure(point, place, blocks=BLOCKS):
+def measure(point, place, blocks=BLOCKS, start_cycles=START_CYCLES, points=POINTS):
     """What the prescaler does at each of FREQUENCIES at this corner, one dict a frequency: ghz, fate (one of
     FATES), ratio (FP rising edges per input cycle), ck_ratio (CK rising edges per input cycle) and periods (FP
-    periods in input cycles)."""
+    periods in input cycles). start_cycles and points set the counters' start and the steps a cycle at the top
+    frequency."""
     place.mkdir(parents=True, exist_ok=True)
-    stretches = schedule()
+    stretches = schedule(start_cycles=start_cycles)
     name = "reach"
-    spicerun.run(deck(point, place, name, stretches, blocks), place, name)
+    spicerun.run(deck(point, place, name, stretches, blocks, points), place, name)
     table = spicerun.waves(place / f"{name}.txt", until=stretches[-1][2])
     results = [judge(table["time"], table["v(ck)"], table["v(fp)"], table["v(fdiv)"], point.vdd, frequency, start,
                      stop) for frequency, start, stop in stretches]

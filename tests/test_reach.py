@@ -102,3 +102,20 @@ def test_the_deck_holds_the_divider_blocks(tmp_path, monkeypatch):
                  "xsplit ring2 ck ckb vdd 0 vco_split"):
         assert line in text
     assert "vnb2 nb2s 0 {0*vdd}" in text and "vna1 na1s 0 {0*vdd}" in text and "vnb0 nb0s 0 {1*vdd}" in text
+
+
+def test_a_shorter_start_moves_only_the_first_stretch():
+    longer, shorter = reach.schedule(), reach.schedule(start_cycles=30)
+    assert shorter[0][2] == pytest.approx(longer[0][2] - 10 / 7.5e9)
+    for (frequency, start, stop), (_, old_start, old_stop) in zip(shorter[1:], longer[1:]):
+        assert stop - start == pytest.approx(old_stop - old_start)
+        assert stop - start == pytest.approx(reach.STEP_CYCLES / frequency)
+
+
+def test_the_step_follows_the_points_a_cycle_at_the_top(tmp_path, monkeypatch):
+    monkeypatch.setattr(reach.clocks, "ring_bias", lambda point, place, fraction: (0.3, 0.35))
+    stretches = reach.schedule()
+    fine = reach.deck(spicerun.corner("tt"), tmp_path, "reach", stretches)
+    coarse = reach.deck(spicerun.corner("tt"), tmp_path, "reach", stretches, points=25)
+    assert "tran 7.41e-13 " in fine and " 0 1.48e-12 uic" in fine
+    assert "tran 1.48e-12 " in coarse and " 0 2.96e-12 uic" in coarse
