@@ -272,6 +272,25 @@ The model bench runs at tt, ss and ff, and its share of the CI budget is 8 core-
 
 Attempt 1 is in the bench. Attempt 2 is not, since the whole bench gave no gain on a machine whose load moved during the runs. What is left is mostly outside the ring band runs. The jitter estimate's free-running, kicked and reference transients (about 31k time points, 250 to 300 core-seconds) set the kick phases, and the jitter at ss lies 0.003 ps inside its limit, so a shorter settling or fewer kicks must first be shown to hold the figure at the same lock point. The pump bench's lag sweeps (24k time points) and the divider run come from those benches' own decks. The model's BAND_OVR cases run as long as a cold start may take, 6 µs each, in the model testbench. Skipping one period in bands 15 to 8 left bands 12 and 14 unsettled at VMID and VHI (tt and ff records), which would rerun the whole half, and cutting the bias start's 100 ns run to 75 ns moved its figure at ss from 35.98 to 34.56 ns, since NBIAS still creeps.
 
+## Divider bench over its share of the CI budget
+
+The divider bench is given 35 core-minutes for its 12 runs, against 76.7 in the clean-clone run of 331533e. A run at wire = 1 holds three decks: the counting run (353 BSIM-CMG devices, 240 ns from 7.0 down to 3.4 GHz and then 7.5 GHz), the overlap run (171 devices, 20.6 ns at a 1 ps step) and the reach note (about 350 devices, 29 ns at 1.48 ps). A run at wire = 2 is a counting run alone at 6.6, 5.0 and 3.6 GHz (129 ns). The counting runs took 3,876 of the bench's 4,603 core-seconds in that run, their lost tries at 5 and 4 ps 133 of them. On a lightly loaded machine the run at ss and 105 °C took 399 core-seconds (schematic): 270 s counting, 42 s overlap and 85 s reach.
+
+Every step of the counting run is the step cap: 48.9k time points at 5 ps, 60.9k at 4 ps and 80.8k at 3 ps for the 240 ns. The BSIM-CMG devices give the truncation-error control nothing to act on, and the wire loads' charge stays under the default chgtol. The run counts every N from 16 to 24 once at each frequency (180 input cycles) after a 16-cycle change-over, with a 47-cycle start, so its length holds no spare cycles.
+
+| Attempt | Change | Result (schematic) | Met |
+|---|---|---|---|
+| 1 | reach note at 25 steps a cycle at 13.5 GHz (2.96 ps) and a 30-cycle counter start | ss, 105 °C: 361 core-seconds against 399, reach run 52 s against 85 s, every row's figure unchanged (overlap 1.62 ps, MC delay 0.8567 cycles, no miscount, toggling); reach alone at ss, 0 °C: 10.5 GHz at 0.74, 1.48, 2.1 and 2.96 ps, and 12 GHz drops at every step but 1.48 ps, where it stops; tt at 105 °C and ff at 0 °C: 13.5 GHz | no |
+| 2 | counting at a 7, 10 or 20 ps cap (tt, 0 °C) | convergence lost at 0.67 ns on a CKB edge of the splitter, and at the same time with an ideal sine on RING1, without the sequencer, without counters and prescaler, and with gmin = 1e-9, vntol = 1e-4 or itl4 = 100 | no |
+| 3 | truncation-error control through chgtol on the wire loads, 10 or 20 ps cap (tt, 0 °C) | chgtol = 1e-18: 7.9k time points for the first 3 ns against 1.26k at the 5 ps cap; 1e-16: 2.75k; 1e-15: median step 4.1 ps at 7 GHz (no gain) and convergence lost at 0.76 ns at 3.4 GHz; 3e-15: lost at 0.67 ns | no |
+| 4 | gear in place of trap at 6, 7 and 10 ps (tt, 0 °C) | convergence lost at 0.96, 2.76 and 0.81 ns | no |
+| 5 | `.option bypass=1` or `.option klu` at 5 ps (tt, 0 °C, 6 ns) | 10.0 and 9.8 s against 9.8 s, same 1,865 time points | no |
+| 6 | overlap run at a 2 ps step (ss, 105 °C) | 1.37 ps against 1.62 ps at 1 ps, 0.72 ps against 1.54 ps at 7 GHz | no |
+| 7 | counting retries at 4.75 and 4.5 ps (ff, 0 °C) | convergence lost at 0.66 and 2.16 ns (5 ps at 0.72 ns, as in the clean-clone run) | no |
+| 8 | the 3 ps breakpoints after the supply ramp kept up to 3 ns (ff, 0 °C, 5 ps) | convergence lost at 3.009 ns, two steps after the last breakpoint | no |
+
+Attempt 1 is in the bench. It saves about 35 core-seconds a run at wire = 1, so the bench stays near 73 core-minutes. The convergence losses come where the step grows back to the cap after a breakpoint (attempt 8), so a larger cap only moves them earlier. A counting run that starts at 4 ps at tt and ff was weighed on the clean-clone run and not taken: 5 ps was lost at tt 0 °C (20.6 ns), ff 0 °C (0.72 ns, and 4 ps at 12.2 ns), ff 105 °C (11.4 ns) and ff 0 °C with wire = 2 (21.8 ns), 133 core-seconds in all, while tt 105 °C, both tt points with wire = 2 and ff 105 °C with wire = 2 ran through at 5 ps, and those four at 4 ps would cost about 210 core-seconds more. Not tried yet: breakpoints that hold a fine step only across the splitter's edges with a larger cap between them, and a counting run whose frequency steps at fixed times so that its phase can come from a PWL source.
+
 ## Whole CI over 300 core-minutes
 
 The clean-clone `.ci/run` of 331533e spent 516 core-minutes (4,848 s on 8 cores) against 300, with the divider mismatch bench now inside it. Cause: every row keeps its points, and the decks are set by BSIM-CMG evaluations, so the bench cut so far came from shorter decks alone.
