@@ -16,6 +16,8 @@ REF_PERIOD = 4e-9
 FB_WIDTH = 600e-12
 EDGE = 30e-12
 START_UP = 24e-9
+# the detector alone needs no bias, so the WIDE sweeps start after the supply ramp and one clear
+WIDE_START = 4e-9
 SETTLE = 5e-9
 SETTLE_ROUNDS = 3
 PRESET_WAIT = 1e-9
@@ -334,14 +336,14 @@ def trim_figures(point, place):
 def wide_deck(point, place, offsets, max_step=MAX_STEP):
     """The detector alone, the feedback lag stepped once a period and WIDE cleared between periods."""
     vdd = point.vdd
-    rises = START_UP + REF_PERIOD * np.arange(offsets.size)
+    rises = WIDE_START + REF_PERIOD * np.arange(offsets.size)
     stop = rises[-1] + REF_PERIOD
     clear = rises + REF_PERIOD / 2
     lines = [f"* pfd WIDE window at {point.name}", spicerun.includes(point, place, ["pfd"]), DRIVER, LOAD, OPTIONS,
              SUPPLIES,
              clock_source("ref", "REF", rises, REF_PERIOD / 2, vdd),
              clock_source("fb", "FB", rises + offsets, FB_WIDTH, vdd),
-             clock_source("clr", "WCLR", np.concatenate(([START_UP / 2], clear)), 400e-12, vdd),
+             clock_source("clr", "WCLR", np.concatenate(([WIDE_START / 2], clear)), 400e-12, vdd),
              "xpfd REF FB UP UPB DN DNB WIDE WCLR VDD 0 pfd", PFD_CLEAR,
              "xwide WIDE WIDEB VDD 0 bench_load",
              *(f"xload{name} {name} {name}L VDD 0 bench_load" for name in ("UP", "UPB", "DN", "DNB")),
