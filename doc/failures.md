@@ -293,6 +293,7 @@ Attempt 1 is in the bench. It saves about 35 core-seconds a run at wire = 1, so 
 
 ## Whole CI over 300 core-minutes
 
+| 9 | breakpoints every 5 ps after the supply ramp, up to 0.6 ns or through the whole run (ff, 0 °C, 5 ps) | up to 0.6 ns: convergence lost at 0.666 ns; through the run: the first 25 ns ran through, with 22.3k time points against 5k, since ngspice restarts the step small after every breakpoint | no |
 The clean-clone `.ci/run` of 331533e spent 516 core-minutes (4,848 s on 8 cores) against 300, with the divider mismatch bench now inside it. Cause: every row keeps its points, and the decks are set by BSIM-CMG evaluations, so the bench cut so far came from shorter decks alone.
 
 | Attempt | Change | Result (clean-clone run or bench run, schematic) |
