@@ -288,12 +288,12 @@ Every step of the counting run is the step cap: 48.9k time points at 5 ps, 60.9k
 | 6 | overlap run at a 2 ps step (ss, 105 °C) | 1.37 ps against 1.62 ps at 1 ps, 0.72 ps against 1.54 ps at 7 GHz | no |
 | 7 | counting retries at 4.75 and 4.5 ps (ff, 0 °C) | convergence lost at 0.66 and 2.16 ns (5 ps at 0.72 ns, as in the clean-clone run) | no |
 | 8 | the 3 ps breakpoints after the supply ramp kept up to 3 ns (ff, 0 °C, 5 ps) | convergence lost at 3.009 ns, two steps after the last breakpoint | no |
+| 9 | breakpoints every 5 ps after the supply ramp, up to 0.6 ns or through the whole run (ff, 0 °C, 5 ps) | up to 0.6 ns: convergence lost at 0.666 ns; through the run: the first 25 ns ran through, with 22.3k time points against 5k, since ngspice restarts the step small after every breakpoint | no |
 
 Attempt 1 is in the bench. It saves about 35 core-seconds a run at wire = 1, so the bench stays near 73 core-minutes. The convergence losses come where the step grows back to the cap after a breakpoint (attempt 8), so a larger cap only moves them earlier. A counting run that starts at 4 ps at tt and ff was weighed on the clean-clone run and not taken: 5 ps was lost at tt 0 °C (20.6 ns), ff 0 °C (0.72 ns, and 4 ps at 12.2 ns), ff 105 °C (11.4 ns) and ff 0 °C with wire = 2 (21.8 ns), 133 core-seconds in all, while tt 105 °C, both tt points with wire = 2 and ff 105 °C with wire = 2 ran through at 5 ps, and those four at 4 ps would cost about 210 core-seconds more. Not tried yet: breakpoints that hold a fine step only across the splitter's edges with a larger cap between them, and a counting run whose frequency steps at fixed times so that its phase can come from a PWL source.
 
 ## Whole CI over 300 core-minutes
 
-| 9 | breakpoints every 5 ps after the supply ramp, up to 0.6 ns or through the whole run (ff, 0 °C, 5 ps) | up to 0.6 ns: convergence lost at 0.666 ns; through the run: the first 25 ns ran through, with 22.3k time points against 5k, since ngspice restarts the step small after every breakpoint | no |
 The clean-clone `.ci/run` of 331533e spent 516 core-minutes (4,848 s on 8 cores) against 300, with the divider mismatch bench now inside it. Cause: every row keeps its points, and the decks are set by BSIM-CMG evaluations, so the bench cut so far came from shorter decks alone.
 
 | Attempt | Change | Result (clean-clone run or bench run, schematic) |
