@@ -71,6 +71,11 @@ SAMPLE_WEIGHTS = (1 / 6, 4 / 6, 1 / 6)
 
 LOAD_BLOCKS = ["vco", "prescaler", "retime", "outbuf"]
 
+# Source stepping finds the operating point in 0.4 to 1.4 s against 3 to 5 s for gmin stepping, every node within
+# 0.1 mV (tt, ss and ff, 0 and 105 C). The converter's floor filter does not move within a run, so that 0.1 mV can
+# move a band by up to 0.02%. The ring benches set it; decks built for other benches keep gmin stepping.
+SOURCE_STEPPING = False
+
 # the drift cases lock 3.7% above the VMID frequency, where a band search can leave the ring
 LOCK_OFFSET = 1.037
 SOLVE_TOLERANCE = 2e-4
@@ -151,9 +156,8 @@ def deck(point, place, name, band, control, period, stop, enable_at=None, points
     return f"""* ring oscillator, band {codes} with VCTRL at {control}
 {spicerun.includes(point, place, LOAD_BLOCKS)}
 * Every node gets 1 G to ground, since below about 5 C the operating point of the band decoder does not
-* converge without it. It adds 0.7 nA a node. Source stepping finds the same operating point as gmin stepping
-* (every node within 0.1 mV at tt, ss and ff, 0 and 105 C) in 0.4 to 1.4 s against 3 to 5 s.
-.option method=trap rshunt=1e9 gminsteps=0
+* converge without it. It adds 0.7 nA a node.
+.option method=trap rshunt=1e9{" gminsteps=0" if SOURCE_STEPPING else ""}
 
 vsup vdd 0 {supply}
 vladder vddladder 0 {supply}
@@ -594,6 +598,8 @@ def main():
     parser.add_argument("--whole", action="store_true",
                         help="with --start, run the ring through the whole count instead of three stretches")
     args = parser.parse_args()
+    global SOURCE_STEPPING
+    SOURCE_STEPPING = True
     changes = {key: value for key, value in (("temp", args.temp), ("vdd", args.vdd), ("wire", args.wire))
                if value is not None}
     point = spicerun.corner(args.corner, **changes)

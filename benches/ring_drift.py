@@ -19,7 +19,8 @@ END_TAPS = ("V1", "VMID", "V2")
 
 # Each point runs its bands at one tap in stepped decks. At tt this gave drift 4.248% against 4.249%, guard 55.84 mV
 # against 55.95 mV and band 15 at V2 9.418 GHz against 9.427 GHz from one deck a band and tap, in 486 s against
-# 1153 s.
+# 1153 s. With the source-stepped operating point and one settling period after a band step, ss gave 4.850%
+# against 4.843%, guard 33.37 mV against 33.95 mV and every frequency within 0.04%, in 238 s against 312 s.
 
 # a target left within half a step and one search count of the VMID frequency
 SEARCH_OFFSET = 0.045
@@ -170,6 +171,7 @@ def main():
     parser.add_argument("--corner", help="named corner when run by hand (default: SIGNOFF_* or tt)")
     parser.add_argument("--wire", type=float, help="wire load factor when run by hand")
     args = parser.parse_args()
+    ring.SOURCE_STEPPING = True
     changes = {} if args.wire is None else {"wire": args.wire}
     nominal = spicerun.corner(args.corner, **changes)
     if changes:

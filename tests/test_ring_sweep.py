@@ -85,3 +85,12 @@ def test_band_code_steps_each_bit_at_its_band():
     fixed = ring.band_code(9)
     assert [levels(fixed, bit)[0] for bit in (3, 2, 1, 0)] == [["1"], ["0"], ["0"], ["1"]]
     assert fixed.count("rband") == 4
+
+
+def test_source_stepping_only_where_asked(tmp_path, monkeypatch):
+    point = ring.spicerun.corner("tt")
+    options = [line for line in ring.deck(point, tmp_path, "band", 0, "VLO", 1e-9, 1e-9).splitlines()
+               if line.startswith(".option")]
+    assert options == [".option method=trap rshunt=1e9"]
+    monkeypatch.setattr(ring, "SOURCE_STEPPING", True)
+    assert ".option method=trap rshunt=1e9 gminsteps=0" in ring.deck(point, tmp_path, "band", 0, "VLO", 1e-9, 1e-9)
