@@ -44,6 +44,12 @@ RELEASE_CYCLE = 3
 # presets the converter's filter and amplifier nodes from its own operating point at the deck's VCTRL. The rest of
 # the ring starts within a few nanoseconds; FDIV edges before 8 ns, one during the supply ramp included, are not used.
 STARTED = 8e-9
+# The open-loop run stops this long after STARTED, which has held the first FDIV edge at every corner (8.05 to
+# 8.13 ns), and runs again to STARTED plus 1.25 reference periods when it has not. Both decks agree up to the
+# shorter stop, so the edge is the same.
+OPEN_SPAN = 1.5e-9
+# the lock run stops this long after its last reference edge, which leaves the last FDIV edge and the power window
+LOCK_TAIL = 0.5e-9
 
 # behavioural settling run: FB edges at FB_FIRST + k REF_PERIOD, pump released two cycles later. The first edges
 # wait for the bias block to start, as in the pfdcp bench, because detector edges before that stop the time step
@@ -315,13 +321,15 @@ def place_reference(point, place, blocks, setup, error, log):
     clears whatever the detector caught while the ring started."""
     folder = place / "open"
     folder.mkdir(exist_ok=True)
-    stop = STARTED + 1.25 * REF_PERIOD
-    spicerun.run(deck(point, folder, blocks, dataclasses.replace(setup, dump=True), stop), folder, "open")
-    table = spicerun.waves(folder / "waves.txt", until=stop)
     level = point.vdd / 2
-    feedback = edges.crossings(table["time"], table["v(fdiv)"], level)
-    reference = edges.crossings(table["time"], table["v(ref)"], level)
-    feedback, reference = feedback[feedback > STARTED], reference[reference > STARTED]
+    for stop in (STARTED + OPEN_SPAN, STARTED + 1.25 * REF_PERIOD):
+        spicerun.run(deck(point, folder, blocks, dataclasses.replace(setup, dump=True), stop), folder, "open")
+        table = spicerun.waves(folder / "waves.txt", until=stop)
+        feedback = edges.crossings(table["time"], table["v(fdiv)"], level)
+        reference = edges.crossings(table["time"], table["v(ref)"], level)
+        feedback, reference = feedback[feedback > STARTED], reference[reference > STARTED]
+        if feedback.size and reference.size:
+            break
     if feedback.size < 1 or reference.size < 1:
         raise spicerun.SimulationError("no FDIV or REF edge after power-up in the open-loop run")
     # the reference source starts its pulses at whole periods here, so the rest is its latency to the crossing
@@ -365,7 +373,7 @@ def lock_run(point, place, blocks, setup, log):
     folder = place / "lock"
     folder.mkdir(exist_ok=True)
     release = setup.ref_delay + 0.5 * REF_PERIOD
-    stop = release + LOCK_CYCLES * REF_PERIOD
+    stop = setup.ref_delay + LOCK_CYCLES * REF_PERIOD + LOCK_TAIL
     spicerun.run(deck(point, folder, blocks, dataclasses.replace(setup, release=release), stop), folder, "lock")
     table = spicerun.waves(folder / "waves.txt", until=stop)
     reference, feedback, clock, times, error = transistor_errors(point, folder, table, release)
