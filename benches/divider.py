@@ -37,6 +37,10 @@ START = 16
 SETTLE = 2
 SEQUENCE = (24, 19, 22, 17, 20, 23, 18, 21, 16)
 
+# No N is judged at TOGGLE, so the run ends after the first four of the sequence, which swallow A = 0, 3, 2 and 1
+# input cycles and so hold every run of divide-by-5 periods that any N gives the prescaler.
+TOGGLE_PERIODS = 4
+
 # the logic writes NB and NA from a register clocked by FDIV
 WRITE_DELAY = 100e-12
 
@@ -92,10 +96,12 @@ def state_table(frequencies):
 
 def stop_time(frequencies):
     """The reset, six FP periods for the first terminal count and one period more at START at the first frequency,
-    then each frequency's change-over period and sequence, and two cycles to spare."""
+    then each frequency's change-over period and sequence (its first TOGGLE_PERIODS at TOGGLE), and two cycles to
+    spare."""
     moment = RELEASE + (6 * 5 + (SETTLE - 1) * (START + 1)) / frequencies[0]
     for index, frequency in enumerate(frequencies):
-        moment += (sum(SEQUENCE) + (START if index else 0)) / frequency
+        sequence = SEQUENCE[:TOGGLE_PERIODS] if frequency == TOGGLE else SEQUENCE
+        moment += (sum(sequence) + (START if index else 0)) / frequency
     return float(f"{moment + 2 / frequencies[-1]:.6g}")
 
 

@@ -138,3 +138,13 @@ def test_any_other_failure_or_the_last_step_stands(tmp_path, monkeypatch):
     fake_runs(monkeypatch, [lost, lost])
     with pytest.raises(spicerun.SimulationError):
         divider.converged(lambda step: "deck", tmp_path, "count", (5e-12, 4e-12))
+
+
+def test_the_toggle_stretch_ends_after_every_swallow_count():
+    counted = (6.6e9, 3.6e9)
+    shorter = divider.stop_time(counted + (divider.TOGGLE,)) - divider.stop_time(counted)
+    kept = divider.SEQUENCE[:divider.TOGGLE_PERIODS]
+    assert {n % 4 for n in kept} == {0, 1, 2, 3}
+    assert shorter == pytest.approx((divider.START + sum(kept)) / divider.TOGGLE + 2 / divider.TOGGLE
+                                    - 2 / 3.6e9, rel=1e-4)
+    assert divider.stop_time((divider.TOGGLE,)) < divider.stop_time((7.4e9,))
