@@ -259,7 +259,7 @@ The ring, ring_start and ring_drift benches are given 36, 18 and 12 core-minutes
 | 3 | step cap 5 ps in place of 3 ps | 28% less time on bands 0 to 7 at VLO (tt, 0 °C), 0.02 to 0.09% slower, but the period wanders by 0.1% from one period to the next and bands 7 and 8 failed the settling check on four periods | no |
 | 4 | `.option reltol=2e-3` | bands 0 to 7 at VLO (tt, 0 °C) unchanged to five digits and no faster | no |
 | 5 | band decks find their operating point by source stepping (`gminsteps=0`) in place of dynamic gmin stepping, and a band after a band step settles one period in place of two (the first band of a deck keeps two) | ring at tt, 105 °C: 157 s against 182 s, range 1.81789 to 9.7467 GHz and overlap 15.0739% against 1.81796, 9.74693 and 15.0763%; ring at ss, 0 °C: 26.9k time points against 30.6k, 1.28726, 7.43892 GHz and 8.8466% against 1.28725, 7.43897 GHz and 8.8515%, every band within 0.02%; ring_drift at ss: 238 s against 312 s, drift 4.850% against 4.843%, guard 33.37 against 33.95 mV, every frequency within 0.04% | no |
-| 6 | ring_start reads the first band count from three 4-period stretches at its start, middle and end, each a ring run handed over from the converter 3 ns ahead, weighted 1, 4 and 1 (Simpson's rule) | tt, 105 °C: 52 s against 192 s, 0.0464% against 0.0466%; ss, 0 °C: 69 s, 0.0763% against 0.0765%, 8.7k ring time points against 25.5k | no |
+| 6 | ring_start reads the first band count from three 4-period stretches at its start, middle and end, each a ring run handed over from the converter 3 ns ahead, weighted 1, 4 and 1 (Simpson's rule) | tt, 105 °C: 52 s against 192 s, 0.0464% against 0.0466%; ss, 0 °C: 61 s, 0.0733% against 0.0765%, 8.7k ring time points against 25.5k; tt, 0 °C: 53 s, 0.0487% against 0.0567% | no |
 | 7 | step cap 4 ps in place of 3 ps, on top of attempt 5 | ring at ss, 0 °C: 21.1k time points against 26.9k, but band 15 at VLO, now at 50 steps a period (3.28 ps) instead of the cap, ran 0.08% slower and band_overlap moved from 8.847% to 8.934%, a tenth of its margin; at tt, 105 °C bands 9 to 12 at VLO ran 0.04 to 0.07% slower | no |
 
 Attempt 2 is in the benches. Run two at a time with the machine's load average near 8 on 8 cores, its 12 ring runs took 54 core-minutes (194 to 364 s a run), the 6 ring_start runs 27 (238 to 310 s) and the 3 ring_drift runs 22 (402 to 485 s), 103 in all against the 66 allowed. The device count sets the rest of the cost. The band decoder (106 devices) holds a static code through each band and the output path's loads (132 devices) hang on OCK, but neither can be left out without a load that is exactly equivalent.
