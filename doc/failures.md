@@ -284,13 +284,13 @@ Attempts 1, 3 and 4 are in the bench. Attempt 2 is not, since the whole bench ga
 
 ## Divider bench over its share of the CI budget
 
-The divider bench is given 35 core-minutes for its 12 runs, against 76.7 in the clean-clone run of 331533e. A run at wire = 1 holds three decks: the counting run (353 BSIM-CMG devices, 240 ns from 7.0 down to 3.4 GHz and then 7.5 GHz), the overlap run (171 devices, 20.6 ns at a 1 ps step) and the reach note (about 350 devices, 29 ns at 1.48 ps). A run at wire = 2 is a counting run alone at 6.6, 5.0 and 3.6 GHz (129 ns). The counting runs took 3,876 of the bench's 4,603 core-seconds in that run, their lost tries at 5 and 4 ps 133 of them. On a lightly loaded machine the run at ss and 105 °C took 399 core-seconds (schematic): 270 s counting, 42 s overlap and 85 s reach.
+The divider bench is given 35 core-minutes for its 12 runs, against 76.7 in the clean-clone run of 331533e. A run at wire = 1 holds three decks: the counting run (353 BSIM-CMG devices, 240 ns from 7.0 down to 3.4 GHz and then 7.5 GHz), the overlap run (171 devices, 20.6 ns at a 1 ps step) and the reach note (about 350 devices, 29 ns at 1.48 ps). A run at wire = 2 is a counting run alone at 6.6, 5.0 and 3.6 GHz (129 ns). The counting runs took 3,876 of the bench's 4,603 core-seconds in that run, their lost tries at 5 and 4 ps 133 of them. On a lightly loaded machine the run at ss and 105 °C took 400 core-seconds (schematic): 270 s counting, 42 s overlap and 85 s reach.
 
 Every step of the counting run is the step cap: 48.9k time points at 5 ps, 60.9k at 4 ps and 80.8k at 3 ps for the 240 ns. The BSIM-CMG devices give the truncation-error control nothing to act on, and the wire loads' charge stays under the default chgtol. The run counts every N from 16 to 24 once at each frequency (180 input cycles) after a 16-cycle change-over, with a 47-cycle start, so its length holds no spare cycles.
 
 | Attempt | Change | Result (schematic) | Met |
 |---|---|---|---|
-| 1 | reach note at 25 steps a cycle at 13.5 GHz (2.96 ps) and a 30-cycle counter start | ss, 105 °C: 361 core-seconds against 399, reach run 52 s against 85 s, every row's figure unchanged (overlap 1.62 ps, MC delay 0.8567 cycles, no miscount, toggling); reach alone at ss, 0 °C: 10.5 GHz at 0.74, 1.48, 2.1 and 2.96 ps, and 12 GHz drops at every step but 1.48 ps, where it stops; tt at 105 °C and ff at 0 °C: 13.5 GHz | no |
+| 1 | reach note at 25 steps a cycle at 13.5 GHz (2.96 ps) and a 30-cycle counter start | ss, 105 °C: 362 core-seconds against 400, reach run 52 s against 85 s, every row's figure unchanged (overlap 1.62 ps, MC delay 0.8567 cycles, no miscount, toggling); reach alone at ss, 0 °C: 10.5 GHz at 0.74, 1.48, 2.1 and 2.96 ps, and 12 GHz drops at every step but 1.48 ps, where it stops; tt at 105 °C and ff at 0 °C: 13.5 GHz | no |
 | 2 | counting at a 7, 10 or 20 ps cap (tt, 0 °C) | convergence lost at 0.67 ns on a CKB edge of the splitter, and at the same time with an ideal sine on RING1, without the sequencer, without counters and prescaler, and with gmin = 1e-9, vntol = 1e-4 or itl4 = 100 | no |
 | 3 | truncation-error control through chgtol on the wire loads, 10 or 20 ps cap (tt, 0 °C) | chgtol = 1e-18: 7.9k time points for the first 3 ns against 1.26k at the 5 ps cap; 1e-16: 2.75k; 1e-15: median step 4.1 ps at 7 GHz (no gain) and convergence lost at 0.76 ns at 3.4 GHz; 3e-15: lost at 0.67 ns | no |
 | 4 | gear in place of trap at 6, 7 and 10 ps (tt, 0 °C) | convergence lost at 0.96, 2.76 and 0.81 ns | no |
@@ -299,8 +299,9 @@ Every step of the counting run is the step cap: 48.9k time points at 5 ps, 60.9k
 | 7 | counting retries at 4.75 and 4.5 ps (ff, 0 °C) | convergence lost at 0.66 and 2.16 ns (5 ps at 0.72 ns, as in the clean-clone run) | no |
 | 8 | the 3 ps breakpoints after the supply ramp kept up to 3 ns (ff, 0 °C, 5 ps) | convergence lost at 3.009 ns, two steps after the last breakpoint | no |
 | 9 | breakpoints every 5 ps after the supply ramp, up to 0.6 ns or through the whole run (ff, 0 °C, 5 ps) | up to 0.6 ns: convergence lost at 0.666 ns; through the run: the first 25 ns ran through, with 22.3k time points against 5k, since ngspice restarts the step small after every breakpoint | no |
+| 10 | the counting run's 7.5 GHz stretch ends after the first four N of the sequence (24, 19, 22 and 17, which swallow 0, 3, 2 and 1 cycles) in place of all nine, since no N is judged there | ss, 105 °C: 46.3k counting time points against 48.9k, 352 core-seconds against 362 after attempt 1, every figure as before; tt, 0 °C: 57.6k time points at 4 ps after 5 ps was lost at 20.584 ns as before, 449 core-seconds, MC delay 0.6244 cycles, overlap 1.08 ps, reach 13.5 GHz, still toggling | no |
 
-Attempt 1 is in the bench. It saves about 35 core-seconds a run at wire = 1, so the bench stays near 73 core-minutes. The convergence losses come where the step grows back to the cap after a breakpoint (attempt 8), so a larger cap only moves them earlier. A counting run that starts at 4 ps at tt and ff was weighed on the clean-clone run and not taken: 5 ps was lost at tt 0 °C (20.6 ns), ff 0 °C (0.72 ns, and 4 ps at 12.2 ns), ff 105 °C (11.4 ns) and ff 0 °C with wire = 2 (21.8 ns), 133 core-seconds in all, while tt 105 °C, both tt points with wire = 2 and ff 105 °C with wire = 2 ran through at 5 ps, and those four at 4 ps would cost about 210 core-seconds more. Not tried yet: breakpoints that hold a fine step only across the splitter's edges with a larger cap between them, and a counting run whose frequency steps at fixed times so that its phase can come from a PWL source.
+Attempts 1 and 10 are in the bench. Together they save about 50 core-seconds a run at wire = 1 (ss, 105 °C: 352 against 400 on a lightly loaded machine), so the bench stays near 70 core-minutes. The convergence losses come where the step grows back to the cap after a breakpoint (attempt 8), so a larger cap only moves them earlier. A counting run that starts at 4 ps at tt and ff was weighed on the clean-clone run and not taken: 5 ps was lost at tt 0 °C (20.6 ns), ff 0 °C (0.72 ns, and 4 ps at 12.2 ns), ff 105 °C (11.4 ns) and ff 0 °C with wire = 2 (21.8 ns), 133 core-seconds in all, while tt 105 °C, both tt points with wire = 2 and ff 105 °C with wire = 2 ran through at 5 ps, and those four at 4 ps would cost about 210 core-seconds more. Not tried yet: breakpoints that hold a fine step only across the splitter's edges with a larger cap between them, and a counting run whose frequency steps at fixed times so that its phase can come from a PWL source.
 
 ## Whole CI over 300 core-minutes
 
