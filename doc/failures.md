@@ -280,7 +280,7 @@ The model bench runs at tt, ss and ff, and its share of the CI budget is 8 core-
 | 4 | forcing run 80 ns in place of 120 ns | forcing time constants 8.112, 11.953 and 5.133 ns (VCTRL) and 3.331, 5.250 and 2.048 ns (VZ) at tt, ss and ff, unchanged to every digit, since the first 80 ns of the 120 ns run at the same fixed step are the same; VCTRL ends 0.24 mV from VMID at ss; 10 s against 13 s at ss | no |
 | 5 | ring band and jitter ring decks find their first operating point by source stepping (`gminsteps=0`) | operating point 0.5 s against 3.7 s with every node within 0.18 mV, but the ring then runs 0.016% slower for the whole run (166.527 ps against 166.500 ps at ss, band 14, VCTRL 0.3260 V), every band 0.01 to 0.03% slower, and the jitter at ss moved to 3.99769 ps at VCTRL 0.3262 V | no |
 
-Attempts 1, 3 and 4 are in the bench. Attempt 2 is not, since the whole bench gave no gain on a machine whose load moved during the runs, and attempt 5 is not, since the operating point it finds is a different one. With attempts 1, 3 and 4 the bench at ss took 760 core-seconds (12.7 core-minutes, 760 s wall with one simulation at a time, load average near 5), every band and every row as before and rj 3.99721 ps; run two at a time before attempts 3 and 4, it took 14.3 core-minutes. At tt it took 743 core-seconds (12.4 core-minutes) against 15.3, every band and row as before and rj 3.70157 ps against 3.70157. The jitter at ss lies 0.003 ps inside its limit, and its lock point follows the band frequencies: a change of 0.015% in every band moved VCTRL by 0.2 mV and the jitter by 0.0005 ps (attempt 5), so the ring band runs cannot be cut further without first showing their frequencies unchanged. At ss the ring band runs take 248 core-seconds, the reach run 86, the divider run 47 and the bias start 43. The pump bench's lag sweeps and the divider and reach runs come from those benches' own decks. In Icarus the model takes 71 core-seconds at ss run one case at a time: the relock sequence 25, the 32 BAND_OVR cases 25, the two long BAND_OVR cases 10 and the drift cases 9. A BAND_OVR case has its answer only where the sequencer has stopped in ERROR and LOCK can no longer rise (four cases at N = 16, 2.5 s in all), so the cases keep their 6 µs. Skipping one period in bands 15 to 8 left bands 12 and 14 unsettled at VMID and VHI (tt and ff records), which would rerun the whole half, and cutting the bias start's 100 ns run to 75 ns moved its figure at ss from 35.98 to 34.56 ns, since NBIAS still creeps.
+Attempts 1, 3 and 4 are in the bench. Attempt 2 is not, since the whole bench gave no gain on a machine whose load moved during the runs, and attempt 5 is not, since the operating point it finds is a different one. With attempts 1, 3 and 4 the bench at ss took 760 core-seconds (12.7 core-minutes, 760 s wall with one simulation at a time, load average near 5), every band and every row as before and rj 3.99721 ps; run two at a time before attempts 3 and 4, it took 14.3 core-minutes. At tt it took 743 core-seconds (12.4 core-minutes) against 15.3, every band and row as before and rj 3.70157 ps against 3.70157, and at ff 764 core-seconds (12.7 core-minutes) against 15.2, every band and row as before and rj 3.85718 ps against 3.85717, with the detector's reset on-time from the pump bench's shorter WIDE sweeps at 18.37 ps against 18.28. The jitter at ss lies 0.003 ps inside its limit, and its lock point follows the band frequencies: a change of 0.015% in every band moved VCTRL by 0.2 mV and the jitter by 0.0005 ps (attempt 5), so the ring band runs cannot be cut further without first showing their frequencies unchanged. At ss the ring band runs take 248 core-seconds, the reach run 86, the divider run 47 and the bias start 43. The pump bench's lag sweeps and the divider and reach runs come from those benches' own decks. In Icarus the model takes 71 core-seconds at ss run one case at a time: the relock sequence 25, the 32 BAND_OVR cases 25, the two long BAND_OVR cases 10 and the drift cases 9. A BAND_OVR case has its answer only where the sequencer has stopped in ERROR and LOCK can no longer rise (four cases at N = 16, 2.5 s in all), so the cases keep their 6 µs. Skipping one period in bands 15 to 8 left bands 12 and 14 unsettled at VMID and VHI (tt and ff records), which would rerun the whole half, and cutting the bias start's 100 ns run to 75 ns moved its figure at ss from 35.98 to 34.56 ns, since NBIAS still creeps.
 
 ## Divider bench over its share of the CI budget
 
