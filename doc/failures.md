@@ -303,6 +303,19 @@ Every step of the counting run is the step cap: 48.9k time points at 5 ps, 60.9k
 
 Attempts 1 and 10 are in the bench. Together they save about 50 core-seconds a run at wire = 1 (ss, 105 °C: 352 against 400 on a lightly loaded machine), so the bench stays near 70 core-minutes. The convergence losses come where the step grows back to the cap after a breakpoint (attempt 8), so a larger cap only moves them earlier. A counting run that starts at 4 ps at tt and ff was weighed on the clean-clone run and not taken: 5 ps was lost at tt 0 °C (20.6 ns), ff 0 °C (0.72 ns, and 4 ps at 12.2 ns), ff 105 °C (11.4 ns) and ff 0 °C with wire = 2 (21.8 ns), 133 core-seconds in all, while tt 105 °C, both tt points with wire = 2 and ff 105 °C with wire = 2 ran through at 5 ps, and those four at 4 ps would cost about 210 core-seconds more. Not tried yet: breakpoints that hold a fine step only across the splitter's edges with a larger cap between them, and a counting run whose frequency steps at fixed times so that its phase can come from a PWL source.
 
+## Divider mismatch bench over its share of the CI budget
+
+The `divider_mismatch` bench spent 118.7 core-minutes for tt and ss in the clean-clone run of 331533e, against a share of 40 for both corners. Each of its 20 seeds makes the divider bench's counting run at 6.6 and 3.6 GHz (353 devices, 89.7 ns at a 5 ps cap, 18.7k time points) and an overlap run (171 devices, 9.2 ns). The counting run holds every N from 16 to 24 at both frequencies, 77 of its 89.7 ns, and cannot take a larger step (Divider bench over its share of the CI budget, attempts 2 to 9), so it sets most of the cost: about 100 s a seed on one core here, or 67 core-minutes for 20 seeds at two corners before any overlap run or retry.
+
+| Attempt | Change | Result (schematic) | Met |
+|---|---|---|---|
+| 1 | overlap run at a 1 ps step in place of 0.5 ps, each clock's crossings read from a cubic through four samples; one ngspice run at a time, the core share that signoff gives a command bench | ss: 2,422 s wall and 40.3 core-minutes; overlap runs 9.3k time points and 18.8 s a seed against 18.5k and 49.9 s; counting runs 101.8 s against 138.9 s on the same deck under a lighter load; worst overlap 2.090 ps (seed 8, 3.6 GHz) against 2.098 ps, every seed within 0.015 ps of the 0.5 ps run. tt: 3,031 s wall and 50.5 core-minutes, 9 of 20 counting runs lost at 5 ps (383 s) and run again at 4 ps; worst overlap 1.513 ps (seed 3, 3.6 GHz) against 1.520 ps at 0.5 ps. No miscounted case at either corner | no |
+| 2 | overlap read at 1.5 or 2 ps (seed 8, ss) | 2.072 and 2.042 ps against 2.099 ps at 0.5 ps | no |
+| 3 | counting at an 8 ps cap (seed 8, ss), with trap or gear | convergence lost at 12.14 ns (trap) and near 43 ns (gear) | no |
+| 4 | counting at 5 ps at tt (seed 1) with the sine's phase taken as time times the selected frequency plus a held correction, with 1 ohm between the source and RING1, with gear, or with rshunt = 1e9 | lost at 21.839 ns as before, at 21.839 ns, at 10.02 ns and at 12.14 ns | no |
+
+Attempt 1 is in the bench, 90.8 core-minutes for both corners on a machine with about eight runs on eight cores. The bench limit is 90 minutes, since one core runs tt in about 51 minutes here. What is left is the counting run: at tt about half the runs lose convergence at 5 ps at grid times that do not move with the seed (21.839 ns for several) and run again at 4 ps, and the nine N at two frequencies need 15.4k time points at 5 ps.
+
 ## Whole CI over 300 core-minutes
 
 The clean-clone `.ci/run` of 331533e spent 516 core-minutes (4,848 s on 8 cores) against 300, with the divider mismatch bench now inside it. Cause: every row keeps its points, and the decks are set by BSIM-CMG evaluations, so the bench cut so far came from shorter decks alone.
