@@ -316,6 +316,42 @@ The `divider_mismatch` bench spent 118.7 core-minutes for tt and ss in the clean
 
 Attempt 1 is in the bench, 90.8 core-minutes for both corners on a machine with about eight runs on eight cores. The bench limit is 90 minutes, since one core runs tt in about 51 minutes here. What is left is the counting run: at tt about half the runs lose convergence at 5 ps at grid times that do not move with the seed (21.839 ns for several) and run again at 4 ps, and the nine N at two frequencies need 15.4k time points at 5 ps.
 
+## Loop, pfdcp and output benches over their share of the CI budget
+
+The loop, pfdcp and output benches are given 40, 15 and 8 core-minutes for their three corners, against 88.7, 30.5 and 14.2 in the clean-clone run of 331533e. Where the time goes, at tt (schematic):
+
+| Bench | Run | Devices | Simulated | Time points | Cost |
+|---|---|---|---|---|---|
+| loop | settling run (bias, detector, pump, filter and converter on transistors), gear at 10 ps | about 1,040 | 418 ns | 47.0k | 11.1 min wall alone, 1.55 core-seconds a nanosecond |
+| loop | open-loop and lock runs of the whole IP at 3.3 ps | about 1,460 | 13.1 and 50.1 ns | 3,959 and 15,182 | about 38 ms a time point |
+| loop | seven ring runs for the band, VCTRL and trim | about 450 | 10.5 ns each | about 3,170 each | 1.8 min wall, two at a time |
+| pfdcp | four ring runs for Kvco | about 500 | 8.5 ns each | about 2,900 each | 105 core-seconds |
+| pfdcp | four start-ups from power-up, three sweeps and three zero runs | about 800 | 24 ns, 8.5 ns and 4.5 ns | 1.0k a sweep or zero run | 196 core-seconds |
+| pfdcp | DN-first run, trim operating points, WIDE sweeps of the detector | | | | 76 core-seconds |
+| output | ring deck at 5 ps and bypass deck at 10 ps | | 178 and 158 ns | 61.6k and 17.3k | 299 core-seconds (clean-clone run) |
+
+The settling run sets half of the loop bench's cost, and its length is set by its own row: the locked cycles are counted back from its end, so a shorter run gives fewer of them. Its 10 ps cap is set by the step control, not by accuracy. At ff the three pfdcp sweeps lost the step at 10 ps at the first REF edge and ran at 2 ps (4.4k time points each, about 2 minutes each), and a retry at 5 ps lost it the same way. ngspice reported the bare input node of the bench driver, behind its 1 kOhm resistor, and the step held at 10 ps once that node carried the `{0.15f*wire}` load that every other driven net carries.
+
+| Attempt | Change | Result (schematic) | Met |
+|---|---|---|---|
+| 1 | loop: settling run at gear 25 ps with `itl4=50`, also with `abstol=1e-10`, with 1 fF on EN, with EN's source resistor at 1 mOhm, or with `{0.15f*wire}` on every 1 kOhm code input | first 80 ns at tt: every variant stops at 26.04 ns on the first falling FB edge with "timestep too small" (trouble reported at EN), where 10 ps runs through in 124 core-seconds | no |
+| 2 | loop: the open-loop run stops 1.5 ns after the ring has started (9.5 ns) and runs again to 13 ns only when it holds no FDIV edge; the lock run stops 0.5 ns after its tenth reference edge | tt, `signoff sim`: 2,897 and 14,732 time points against 3,959 and 15,182; first FDIV edge 8.1296 ns, 58 locked cycles, lock start 147.58 ps, model error 8.1179%, 0 miscounts and 88.124% correction as in the clean-clone run, power 2.5482 against 2.5487 mW; 1,436 core-seconds (776 s wall). ss and ff from the clean-clone lock waveforms cut at the new stop: the same counts and corrections, power 1.83057 against 1.83104 mW and 3.63629 against 3.63635 mW | no |
+| 3 | pfdcp: the WIDE sweeps of the detector alone start at 4 ns instead of 24 ns, since no bias block is in their deck | 15.9k time points against 23.9k at tt; reset on-time 23.4016 ps at tt as before and 18.2844 against 18.2816 ps at ff; 378 and 776 core-seconds at tt and ff | no |
+| 4 | pfdcp: the sweeps retry at 5 ps before 2 ps | ff: every sweep loses the step at 5 ps too, within 12 core-seconds, and runs at 2 ps as before | no |
+| 5 | pfdcp: `{0.15f*wire}` on the bench driver's input node, with the retries of attempt 4 | ff: every sweep holds at 10 ps; 421 core-seconds against 776 (424 s wall); tt 394 core-seconds against 378; ss 358 core-seconds (457 in the clean-clone run, on a loaded machine). Figures below | no |
+
+Figures of attempt 5 against attempt 3, same corner, schematic (tt and ff) and the clean-clone run (ss):
+
+| Row | tt | ss | ff | Limit |
+|---|---|---|---|---|
+| static_phase (ps) | 2.9326 against 3.3422 | 3.568 against 3.5926 | 3.5593 against 3.0752 | 20 |
+| ref_spur (dBc) | −77.408 against −76.172 | −83.202 against −82.80 | −71.769 against −74.141 | −35 |
+| pfd_reset_on (ps) | 23.374 against 23.4016 | 32.139 against 32.0746 | 18.368 against 18.2844 | 40 |
+| pfd_dead_zone (ps) | 13.591 against 13.603 | 18.633 against 18.5197 | 10.938 against 10.8837 | 0 |
+| dump_dn_first (mV) | 5.9266 against 5.9262 | 10.205 against 10.2032 | 5.0398 against 5.0468 | 20 |
+
+The static phase moves by 0.41 and 0.48 ps (under 3% of its margin) and the spur by 1.2 and 2.4 dB (3 and 6% of its margin), because the zero run sits at the secant guess from the sweep and its ripple is the residue of that guess. Attempts 2 and 3 are in the benches. Attempt 5 is not: it came after the commit of the last clean-clone CI run, and its spur moved by up to 6% of its margin, so it waits for a run of its own. To rebuild it, the pfdcp bench's driver is the bench driver (1 kOhm into inverters of 2 and then 3 fins at 20 nm) with a `{0.15f*wire}` capacitor from the node behind the resistor to VSS, and the sweeps retry at 10, 5 and then 2 ps. The loop bench stays near 24 core-minutes a corner, most of it the settling run, and the output bench is unchanged: its ring deck's 5 ps cap moved the shortest half-period by 0.6 ps from 2 ps at ss, and its bypass deck stopped at ff with 20 ps.
+
 ## Whole CI over 300 core-minutes
 
 The clean-clone `.ci/run` of 331533e spent 516 core-minutes (4,848 s on 8 cores) against 300, with the divider mismatch bench now inside it. Cause: every row keeps its points, and the decks are set by BSIM-CMG evaluations, so the bench cut so far came from shorter decks alone.
