@@ -183,11 +183,11 @@ model and the benches. Figures are from the schematic.
        prescaler alone. The divider bench drives the splitter from a ring stage biased as the ring is, with RING2
        loaded by the next stage; the ring bench loads CK and CKB with the prescaler and OCK with the retime flop,
        the output buffer and 20 fF; the output bench clocks its path from a ring stage through the tap.
-     - ``divider`` bench at tt, ss and ff, 0 and 105 °C (sign-off run of 331533e): divide_all_n 0, divider_overlap
+     - ``divider`` bench at tt, ss and ff, 0 and 105 °C (sign-off run of 47c26ce): divide_all_n 0, divider_overlap
        at most 1.29, 1.62 and 1.14 ps at a 1 ps step, mc_loop at most 0.86 cycles; ``latch`` bench latch_overlap at
        least 4.66, 5.97 and 3.79 ps with the clock devices at 5 fins; ``divider_mismatch`` bench in the sign-off at
-       tt and ss (20 seeds, 15 mV): no miscounted case, worst overlap 1.52 ps at tt and 2.10 ps at ss at a 0.5 ps
-       step, listed in ``signoff/pending`` (the 1.84 ps recorded before came from a 3 ps step, which reads the
+       tt and ss (20 seeds, 15 mV): no miscounted case, worst overlap 1.51 ps at tt and 2.09 ps at ss at a 1 ps
+       step with crossings read from a cubic, listed in ``signoff/pending`` (the 1.84 ps recorded before came from a 3 ps step, which reads the
        overlap up to 0.45 ps low)
    * - 21
      - The dump amplifier's only sink (16 fins at NBIAS) was smaller than the pump current, so with DN leading DMP
@@ -205,11 +205,11 @@ model and the benches. Figures are from the schematic.
        50 kΩ and 20 pF) with its filter bypassed by a transmission gate until an RC timer from EN releases it,
        about 300 ns after EN. The bias start runs from EN with the supply up.
      - ``ring_start`` bench row start_error_pct (at most 0.5% at the first band count, 368 ns after EN, at 0
-       and 105 °C): at most 0.057%, 0.077% and 0.043% at tt, ss and ff (sign-off run of 331533e, the converter
-       run from EN with the supply up and the ring joined 6 ns before the count); the ring ran from EN in the
+       and 105 °C): at most 0.049%, 0.073% and 0.053% at tt, ss and ff (sign-off run of 47c26ce, the converter
+       run from EN with the supply up and the count read from three stretches of the ring); the ring ran from EN in the
        sign-off run of fcbf690 and was within 0.5% 84 to 299 ns after EN against the 256 ns bias wait. ``model``
        bench row jitter 3.70, 4.00 and 3.86 ps at tt, ss and ff (estimate 3.04, 3.18 and 3.56 ps by source from
-       ``model/jitter.py`` with the typical loop); ``ring_drift`` 4.25, 4.84 and 4.70%
+       ``model/jitter.py`` with the typical loop); ``ring_drift`` 4.25, 4.85 and 4.71%
    * - 23
      - The detector's reset on-time was 46.6 ps at ss against the 40 ps budget.
      - medium

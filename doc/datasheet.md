@@ -37,25 +37,25 @@ These are the pins of the analog core (`blocks/fwdclk.sp`). The register port, L
 
 ## Performance
 
-Each figure is the worst over 0 and 105 °C where the row runs at both, from the schematic. Every figure in this table, the loop table and the model table comes from the sign-off rows of `.ci/run` on a clean clone of commit 331533e with an empty HOME (`signoff run signoff/fwdclk.toml`, rows 3,651 s on 8 cores). That run ended SIGNOFF FAIL only because three pending rows (divide_mismatch, mismatch_seeds, mismatch_sigma) were met at both corners and had to be removed, which the next commit does; no CI has run on that commit.
+Each figure is the worst over 0 and 105 °C where the row runs at both, from the schematic. Every figure in this table, the loop table and the model table comes from the sign-off rows of `.ci/run` on a clean clone of commit 47c26ce with an empty HOME (`signoff run signoff/fwdclk.toml`, rows 3,829 s on 8 cores). That run ended SIGNOFF OPEN, with every failure on `signoff/pending`.
 
 | Row | Limit | tt | ss | ff | Bench |
 |---|---|---|---|---|---|
 | range_low | at most 4.0 GHz | 1.82 GHz | 1.32 GHz | 2.69 GHz | ring |
 | range_high | at least 6.0 GHz | 9.75 GHz | 7.43 GHz | 13.0 GHz | ring |
 | band_overlap | at least 8% | 13.0% | 8.85% | 17.2% | ring |
-| ring_drift (own row) | at most 5% | 4.25% | 4.84% | 4.70% | ring_drift |
-| ring_guard (own row) | at least 20 mV | 55.8 mV | 34.0 mV | 65.3 mV | ring_drift |
+| ring_drift (own row) | at most 5% | 4.25% | 4.85% | 4.71% | ring_drift |
+| ring_guard (own row) | at least 20 mV | 55.8 mV | 33.4 mV | 65.3 mV | ring_drift |
 | end_band_high (own row, ss) | at least 6.0 GHz | | 7.29 GHz | | ring_drift |
 | end_band_low (own row, ff) | at most 4.0 GHz | | | 2.84 GHz | ring_drift |
-| ring_start (own row, start error at the first band count) | at most 0.5% | 0.057% | 0.077% | 0.043% | ring_start |
+| ring_start (own row, start error at the first band count) | at most 0.5% | 0.049% | 0.073% | 0.053% | ring_start |
 | divide_all_n | 0 cases | 0 | 0 | 0 | divider |
 | divider_wide (own row, 3.4 and 7.0 GHz) | 0 cases | 0 | 0 | 0 | divider |
 | divider_toggle (own row, 7.5 GHz) | divides by 4 or 5 | yes | yes | yes | divider |
 | divider_overlap (own row, 1 ps step) | at most 2 ps | 1.29 ps | 1.62 ps | 1.14 ps | divider |
 | mc_loop | at most 2 cycles | 0.68 | 0.86 | 0.55 | divider |
 | divide_mismatch | 0 cases | 0 | 0 | | divider_mismatch, 20 seeds at 15 mV |
-| divider_mismatch_overlap (own row, 0.5 ps step) | at most 2 ps | 1.52 ps | 2.10 ps, missed | | divider_mismatch |
+| divider_mismatch_overlap (own row, 1 ps step, crossings from a cubic) | at most 2 ps | 1.51 ps | 2.09 ps, missed | | divider_mismatch |
 | latch_low | at most 140 mV | 89.9 mV | 76.7 mV | 109.9 mV | latch |
 | latch_overlap (own row) | at least 3 ps | 4.66 ps | 5.97 ps | 3.79 ps | latch |
 | output_pulse | at least 70 ps | 76.4 ps | 77.2 ps | 75.7 ps | output |
@@ -67,7 +67,7 @@ Each figure is the worst over 0 and 105 °C where the row runs at both, from the
 | pump_current_r (own row) | 146 to 219 mV | 182.5 mV | 175.7 mV | 191.9 mV | bias |
 | power | at most 20 mW | 2.55 mW | | | loop, transistor run in lock |
 
-The pump current at mid code is 60.8 µA at tt, 48.8 µA at ss and 80.0 µA at ff (bias bench), and the ring gain at 6 GHz is 5.6, 5.2 and 5.9 GHz/V (pfdcp bench). The prescaler divides correctly up to 13.5 GHz at tt and ff and up to 10.5 GHz at ss, where it drops edges at 12.0 GHz and stops at 13.5 GHz, against fastest bands of 9.9, 7.4 and 13.4 GHz (divider bench, schematic). The ring is within 0.5% of its settled frequency 144 to 169 ns after EN at tt, 240 to 299 ns at ss and 84 to 94 ns at ff (ring_start bench of the clean-clone run of fcbf690, which ran the ring from EN), against a bias wait of 256 ns and a first band count 368 ns after EN. The ring_start bench now runs the converter alone from EN and joins the ring to it 6 ns before the count.
+The pump current at mid code is 60.8 µA at tt, 48.8 µA at ss and 80.0 µA at ff (bias bench), and the ring gain at 6 GHz is 5.6, 5.2 and 5.9 GHz/V (pfdcp bench). The prescaler divides correctly up to 13.5 GHz at tt and ff and up to 10.5 GHz at ss, where it drops edges at 12.0 GHz and stops at 13.5 GHz, against fastest bands of 9.9, 7.4 and 13.4 GHz (divider bench, schematic). The ring is within 0.5% of its settled frequency 144 to 169 ns after EN at tt, 240 to 299 ns at ss and 84 to 94 ns at ff (ring_start bench of the clean-clone run of fcbf690, which ran the ring from EN), against a bias wait of 256 ns and a first band count 368 ns after EN. The ring_start bench now runs the converter alone from EN and reads the first band count from three four-period stretches of the ring, at the start, middle and end of the count, each joined to the converter 3 ns ahead and weighted 1, 4, 1 (Simpson's rule); on earlier whole-count runs at five points this weighting gave the full count within 0.005%.
 
 ### Loop
 
@@ -105,11 +105,11 @@ The logic bench (Icarus, no transistor corner) gives 0 failures, both unreachabl
 
 ### Mismatch
 
-The divider mismatch bench runs in the sign-off at tt and ss, 20 fixed seeds with 15 mV threshold sigma on every device: no miscounted case at either corner, and a worst CK/CKB overlap of 1.52 ps at tt and 2.10 ps at ss (seed 8, 3.6 GHz) against 2 ps, which is listed in `signoff/pending`. The detector and pump mismatch sweep runs outside CI (`make sweeps`) and is recorded in `doc/sweeps.md`.
+The divider mismatch bench runs in the sign-off at tt and ss, 20 fixed seeds with 15 mV threshold sigma on every device: no miscounted case at either corner, and a worst CK/CKB overlap of 1.51 ps at tt and 2.09 ps at ss (seed 8, 3.6 GHz) against 2 ps, which is listed in `signoff/pending`. The overlap run takes a 1 ps step and reads each clock's crossings from a cubic through four samples, within 0.015 ps of a 0.5 ps step seed by seed. The detector and pump mismatch sweep runs outside CI (`make sweeps`) and is recorded in `doc/sweeps.md`.
 
 ## Doubled wire loads
 
-The stretch rows repeat the ring and divider benches with 0.3 fF on every local net, as a stand-in for layout. With doubled wire loads the worst fastest-band frequency falls from 7.43 to 6.85 GHz at ss, the least band overlap rises from 8.85 to 10.2%, and the divider still counts every N (sign-off rows of the run of 331533e, schematic).
+The stretch rows repeat the ring and divider benches with 0.3 fF on every local net, as a stand-in for layout. With doubled wire loads the worst fastest-band frequency falls from 7.43 to 6.85 GHz at ss, the least band overlap rises from 8.85 to 10.2%, and the divider still counts every N (sign-off rows of the run of 47c26ce, schematic).
 
 ## Sign-off table
 
@@ -117,24 +117,26 @@ The stretch rows repeat the ring and divider benches with 0.3 fF on every local 
 
 ## Simulation cost
 
-Each bench run records its wall time and the CPU time of all it started (`tools/usage.py`, which signoff runs in front of every bench command), and `.ci/run` prints the sum by bench (`tools/costs.py`) and the CPU time of the whole run. The clean-clone run of 331533e on 8 cores took 4,848 s and 516 core-minutes in all, against a budget of 300 core-minutes and an aim of 220, which is what 2 cores finish within CI's 120 minutes. It does not fit there yet.
+Each bench run records its wall time and the CPU time of all it started (`tools/usage.py`, which signoff runs in front of every bench command), and `.ci/run` prints the sum by bench (`tools/costs.py`) and the CPU time of the whole run. The clean-clone run of 47c26ce on 8 cores took 5,266 s and 418 core-minutes in all (516 in the run of 331533e), against a budget of 300 core-minutes and an aim of 220, which is what 2 cores finish within CI's 120 minutes. It does not fit there yet.
 
 | Bench | Runs | Run minutes | Core-minutes |
 |---|---|---|---|
-| divider_mismatch (tt and ss, 20 seeds each, two workers) | 2 | 90.4 | 118.7 |
-| loop | 3 | 83.2 | 88.7 |
-| divider | 12 | 86.4 | 76.7 |
-| ring | 12 | 58.9 | 49.0 |
-| model | 3 | 44.4 | 47.9 |
-| pfdcp | 3 | 42.4 | 30.5 |
-| ring_start | 6 | 19.7 | 18.5 |
-| ring_drift | 3 | 15.4 | 15.4 |
-| output | 3 | 19.0 | 14.2 |
-| latch | 6 | 4.4 | 4.3 |
-| logic | 1 | 1.5 | 0.8 |
+| divider_mismatch (tt and ss, 20 seeds each, one ngspice run at a time) | 2 | 106.3 | 92.7 |
+| loop | 3 | 62.3 | 76.0 |
+| divider | 12 | 58.9 | 58.8 |
+| model | 3 | 31.2 | 39.6 |
+| ring | 12 | 36.9 | 33.1 |
+| pfdcp | 3 | 28.1 | 24.6 |
+| output | 3 | 14.2 | 13.0 |
+| ring_drift | 3 | 10.9 | 10.9 |
+| ring_start | 6 | 5.5 | 5.5 |
+| latch | 6 | 3.2 | 3.2 |
+| logic | 1 | 1.4 | 0.8 |
 | bias | 3 | 0.2 | 0.2 |
-| fault bias_resistor_half (model bench at three corners) | 3 | 25.6 | 46.9 |
-| fault latch_load_fins | 6 | 1.8 | 1.8 |
-| fault lock_hold_ignored | 1 | 0.9 | 0.9 |
+| fault bias_resistor_half (model bench at three corners) | 3 | 30.5 | 54.7 |
+| fault latch_load_fins | 6 | 2.4 | 2.4 |
+| fault lock_hold_ignored | 1 | 1.2 | 1.2 |
 
-The devices set the cost: about 11 µs a BSIM-CMG evaluation and 3.4 Newton iterations a time point, so the divider deck (about 300 devices) runs about 90 time points a second and the whole IP (1,461 devices) about 18 s a nanosecond. The ring, ring_start and ring_drift benches step the band code through one deck instead of a run a band, the divider benches step the input frequency and N through one counting run, and the model bench's band runs skip fewer periods; each shortened deck was checked against the longer one at the same corner (doc/sweeps.md, doc/blocks.md and the benches' comments). What is left is recorded with its attempts in doc/failures.md.
+The bias_resistor_half fault's model run at ff spent 26.3 core-minutes against 13.8 for the same bench without the fault; that run was not examined further.
+
+The devices set the cost: about 11 µs a BSIM-CMG evaluation and 3.4 Newton iterations a time point, so the divider deck (about 300 devices) runs about 90 time points a second and the whole IP (1,461 devices) about 18 s a nanosecond. The ring, ring_start and ring_drift benches step the band code through one deck instead of a run a band and find their operating point by source stepping, ring_start reads its count from three short stretches, the divider benches step the input frequency and N through one counting run, and the model bench's band runs skip fewer periods; each shortened deck was checked against the longer one at the same corner (doc/sweeps.md, doc/blocks.md and the benches' comments). What is left is recorded with its attempts in doc/failures.md.

@@ -361,5 +361,6 @@ The clean-clone `.ci/run` of 331533e spent 516 core-minutes (4,848 s on 8 cores)
 | 1 | ring, ring_start and ring_drift on stepped band decks, converter preset | about 270 to 83 core-minutes for the 21 runs |
 | 2 | divider counting in one stepped run per point, doubled-wire points counting only; divider mismatch inside the sign-off | divider 107 to 77 core-minutes; divider mismatch 119 core-minutes for tt and ss, no cheaper than the sweep outside CI |
 | 3 | model bench band runs shortened, bias fault aimed at a cheap row | model 44 to 16 core-minutes a corner; the fault stays on bandwidth_high, because one circuit fault must move a row of the model, so it costs 47 core-minutes |
+| 4 | source-stepped operating points and one settling period after a band step in the ring benches, ring_start from three stretches of the count; shorter reach note and toggle stretch in the divider bench; divider mismatch overlap at 1 ps with crossings from a cubic, one ngspice run at a time; shorter jitter starts and forcing run in the model bench; shorter open-loop and lock runs in the loop bench; WIDE sweeps from 4 ns in the pfdcp bench (each entry above) | clean-clone run of 47c26ce: 418 core-minutes (5,266 s on 8 cores), SIGNOFF OPEN, every figure within a small share of its margin of the run of 331533e; ring benches 83 to 50, divider 77 to 59, divider mismatch 119 to 93, loop 89 to 76, model 48 to 40, pfdcp 31 to 25, the bias fault 47 to 55 (its ff run 26 core-minutes against 14 without the fault) |
 
-The largest shares left are the divider mismatch bench (119), the loop bench (89, half of it the ten-cycle transistor run and its open runs) and the divider bench (77, whose counting deck loses convergence above a 5 ps step). Not tried yet: the loop bench's transistor runs from a state preset in lock, a counting deck that starts at 4 ps at tt and ff instead of retrying, and the jitter estimate's 2 ns starts.
+The largest shares left are the divider mismatch bench (93, of which about 67 is the counting run at its 5 ps cap), the loop bench (76, half of it the settling run, whose length its own locked-cycle row sets) and the divider bench (59, its counting deck again). Both counting decks lose convergence above a 5 ps step, and at tt 9 of 20 mismatch seeds lost it at 5 ps at the same moment of the stepped-sine input whatever the seed, then ran again at 4 ps. Not tried yet: a counting input whose phase is a known function of time at fixed frequency steps (so that no node carries the integrated phase), breakpoints that hold a fine step only across the splitter's edges, and the loop bench's transistor runs from a state preset in lock (at most about 10 of its 58 transistor nanoseconds).
