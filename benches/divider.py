@@ -312,9 +312,10 @@ echo run_complete
 """
 
 
-def overlaps(point, place, frequencies, control=(), steps=OVERLAP_STEPS):
-    """Longest CK/CKB overlap at each frequency, over its stretch less the first OVERLAP_SKIP cycles. Each stretch
-    must hold an FP period of 4 and one of 5 input cycles, so that the prescaler's load passes through every state."""
+def overlaps(point, place, frequencies, control=(), steps=OVERLAP_STEPS, measure=divmeasure.clock_overlap):
+    """Longest CK/CKB overlap at each frequency, read by measure over its stretch less the first OVERLAP_SKIP cycles.
+    Each stretch must hold an FP period of 4 and one of 5 input cycles, so that the prescaler's load passes through
+    every state."""
     stretches = overlap_schedule(frequencies)
     name = "divider_overlap"
     converged(lambda step: overlap_deck(point, place, name, stretches, control, step), place, name, steps)
@@ -330,7 +331,7 @@ def overlaps(point, place, frequencies, control=(), steps=OVERLAP_STEPS):
             raise edges.MeasureError(f"FP did not divide by both 4 and 5 at {frequency / 1e9:g} GHz "
                                      f"(periods of {sorted(ratios) or 'none'})")
         keep = (time >= begin) & (time <= stop)
-        found[frequency] = divmeasure.clock_overlap(time[keep], table["v(ck)"][keep], table["v(ckb)"][keep], vdd)
+        found[frequency] = measure(time[keep], table["v(ck)"][keep], table["v(ckb)"][keep], vdd)
         print(f"divider: {frequency / 1e9:g} GHz, overlap {found[frequency] * 1e12:.2f} ps", file=sys.stderr,
               flush=True)
     return found

@@ -10,7 +10,6 @@ import time
 import numpy as np
 
 import divider
-import divmeasure
 import edges
 import pfdcp_mismatch
 import spicerun
@@ -115,29 +114,6 @@ def clock_overlap(time, ck, ckb, vdd):
     return max(high, low)
 
 
-def overlaps(point, place, offsets):
-    """Longest CK/CKB overlap at each frequency, over its stretch of the overlap run less the first cycles, as the
-    divider bench takes it. Each stretch must hold an FP period of 4 and one of 5 input cycles."""
-    stretches = divider.overlap_schedule(FREQUENCIES)
-    name = "divider_overlap"
-    divider.converged(lambda step: divider.overlap_deck(point, place, name, stretches, offsets, step), place, name,
-                      OVERLAP_STEPS)
-    table = spicerun.waves(place / f"{name}.txt", until=stretches[-1][2])
-    time, vdd = table["time"], point.vdd
-    fp_rises = edges.crossings(time, table["v(fp)"], vdd / 2, "rise")
-    found = {}
-    for frequency, start, stop in stretches:
-        begin = start + (divider.OVERLAP_START if start == 0 else divider.OVERLAP_SKIP) / frequency
-        inside = fp_rises[(fp_rises > begin) & (fp_rises < stop)]
-        ratios = set(np.round(divmeasure.lengths(inside, 1 / frequency)).astype(int)) if inside.size > 1 else set()
-        if not {4, 5} <= ratios:
-            raise edges.MeasureError(f"FP did not divide by both 4 and 5 at {frequency / 1e9:g} GHz "
-                                     f"(periods of {sorted(ratios) or 'none'})")
-        keep = (time >= begin) & (time <= stop)
-        found[frequency] = clock_overlap(time[keep], table["v(ck)"][keep], table["v(ckb)"][keep], vdd)
-    return found
-
-
 def run_seed(point, place, names, seed, sigma):
     """Miscounted N and the worst CK/CKB overlap at each input frequency for one seed, in its own folder: one
     counting run through both frequencies and one overlap run, with the same offsets on every device they share."""
@@ -146,7 +122,7 @@ def run_seed(point, place, names, seed, sigma):
     began = time.monotonic()
     offsets = pfdcp_mismatch.offsets(names, seed, sigma)
     wrong, _, _ = divider.count(point, divider.simulate(point, folder, FREQUENCIES, offsets), FREQUENCIES)
-    found = overlaps(point, folder, clock_offsets(offsets))
+    found = divider.overlaps(point, folder, FREQUENCIES, clock_offsets(offsets), OVERLAP_STEPS, clock_overlap)
     seconds = time.monotonic() - began
     return {frequency: (sorted(wrong[frequency]), found[frequency], seconds) for frequency in FREQUENCIES}
 
