@@ -123,10 +123,11 @@ module fwdclk_seq #(
 
   always_ff @(posedge clk or negedge rst_n) begin : step
     state_t next;
-    logic again, take;
+    logic again, take, failed;
     logic [1:0] take_tap;
     next = state;
     again = 1'b0;
+    failed = 1'b0;
     take = 1'b0;
     take_tap = VMID;
 
@@ -236,34 +237,32 @@ module fwdclk_seq #(
         CLOSE:
           if (lock_ref && !stalled)
             next = LOCKED;
-          else if (timer >= TIMER_BITS'(LOCK_TIMEOUT - 1)) begin
-            if (retried) begin
-              err <= 4'b0100;
-              next = ERROR;
-            end else begin
-              retried <= 1'b1;
-              next = FORCE;
-            end
-          end
+          else if (timer >= TIMER_BITS'(LOCK_TIMEOUT - 1))
+            failed = 1'b1;
 
         // a stalled divider counts as a failed lock, so a dead ring ends in ERR[2]; the retry is forgiven once
         // lock has held for LOCK_TIMEOUT cycles
         LOCKED: begin
           if (timer >= TIMER_BITS'(LOCK_TIMEOUT - 1)) retried <= 1'b0;
-          if (stalled) begin
-            if (retried) begin
-              err <= 4'b0100;
-              next = ERROR;
-            end else begin
-              retried <= 1'b1;
-              next = FORCE;
-            end
-          end else if (!lock_ref)
+          if (stalled)
+            failed = 1'b1;
+          else if (!lock_ref)
             next = FORCE;
         end
 
         default: ;
       endcase
+
+      // a failed close or a stalled divider: one more search, then ERR[2]
+      if (failed) begin
+        if (retried) begin
+          err <= 4'b0100;
+          next = ERROR;
+        end else begin
+          retried <= 1'b1;
+          next = FORCE;
+        end
+      end
 
       // band taken from the search, or from BAND_OVR when it is at most one band above the search's band
       if (take) begin
