@@ -66,6 +66,11 @@ OVERDRIVE = 0.02
 BIAS_TOLERANCE = 0.01
 LONGEST_STEP = 20e-12
 
+# A bias or comparator run that loses its step at 20 ps is run again at 10 ps before the pump bench's 2 ps. With the
+# bias current doubled (ff) both runs lose it at 20 ps, and 10 ps gives the bias start within 0.01 ns and the
+# comparator delays within 0.9 ps of the 2 ps runs in a fifth of the time.
+BIAS_STEPS = (LONGEST_STEP, 10e-12, pfdcp.RETRY_STEP)
+
 # window offsets: VCTRL ramped 15 mV either side of each window tap at 0.5 mV/ns; forcing from VLO to VMID
 OFFSET_SPAN = 0.015
 OFFSET_RAMP = 60e-9
@@ -334,10 +339,26 @@ def comparator_delays(table, vdd, since):
     return found
 
 
+def stepped_transient(deck, folder, steps=BIAS_STEPS):
+    """Run the deck that deck(max_step) writes at each maximum step in turn until one keeps its step to the end.
+    The log of a lost run is kept under the step's name; any other failure, or a loss at the last step, stands."""
+    for max_step in steps:
+        text, _, stop = deck(max_step)
+        try:
+            spicerun.run(text, folder, "run")
+            return stop
+        except spicerun.SimulationError:
+            log = folder / "run.log"
+            if max_step == steps[-1] or "timestep too small" not in log.read_text(errors="replace").lower():
+                raise
+            log.replace(folder / f"run_lost_{max_step * 1e12:g}ps.log")
+            print(f"note: {folder.name}: step lost at {max_step * 1e12:g} ps, run again", file=sys.stderr, flush=True)
+
+
 def run_bias(point, place, pump):
     folder = place / ("bias" if pump else "comparators")
     folder.mkdir(exist_ok=True)
-    _, stop = pfdcp.transient(lambda step: bias_deck(point, folder, step, pump), folder, LONGEST_STEP)
+    stop = stepped_transient(lambda step: bias_deck(point, folder, step, pump), folder)
     table = spicerun.waves(folder / "waves.txt", until=stop)
     powered = edges.crossings(table["time"], table["v(vdd)"], point.vdd / 2)
     if powered.size != 1:

@@ -380,3 +380,44 @@ def test_ring_groups_hold_every_band_once_with_a_skip_each():
     assert all(skip >= 1 for _, skip in model.RING_GROUPS)
     for group, _ in model.RING_GROUPS:
         assert list(group) == sorted(group, reverse=True)
+
+
+def scripted_runs(monkeypatch, outcomes):
+    made = []
+
+    def run(deck, place, name):
+        made.append(deck)
+        text = outcomes.pop(0)
+        (place / f"{name}.log").write_text(text)
+        if text != "done":
+            raise model.spicerun.SimulationError("ngspice exited with 1")
+        return text
+
+    monkeypatch.setattr(model.spicerun, "run", run)
+    return made
+
+
+def test_bias_run_that_loses_its_step_runs_again_at_the_next(tmp_path, monkeypatch):
+    lost = "doAnalyses: TRAN:  Timestep too small; time = 1.40123e-08, timestep = 1.25e-23: trouble with node"
+    made = scripted_runs(monkeypatch, [lost, "done"])
+    stop = model.stepped_transient(lambda step: (f"step {step:g}", None, 1e-7), tmp_path)
+    assert stop == 1e-7
+    assert made == ["step 2e-11", "step 1e-11"]
+    assert (tmp_path / "run_lost_20ps.log").read_text() == lost
+
+
+def test_bias_steps_shrink_to_the_pump_bench_retry():
+    assert model.BIAS_STEPS[0] == model.LONGEST_STEP
+    assert list(model.BIAS_STEPS) == sorted(model.BIAS_STEPS, reverse=True)
+    assert model.BIAS_STEPS[-1] == model.pfdcp.RETRY_STEP
+
+
+def test_bias_run_other_failure_or_last_step_stands(tmp_path, monkeypatch):
+    scripted_runs(monkeypatch, ["Error: unknown subckt bias"])
+    with pytest.raises(model.spicerun.SimulationError):
+        model.stepped_transient(lambda step: ("deck", None, 1e-7), tmp_path)
+    lost = "Timestep too small; time = 1e-8, timestep = 1e-23"
+    made = scripted_runs(monkeypatch, [lost, lost, lost])
+    with pytest.raises(model.spicerun.SimulationError):
+        model.stepped_transient(lambda step: (f"step {step:g}", None, 1e-7), tmp_path)
+    assert made == ["step 2e-11", "step 1e-11", "step 2e-12"]

@@ -279,8 +279,11 @@ The model bench runs at tt, ss and ff, and its share of the CI budget is 8 core-
 | 3 | jitter estimate: free-running and gain runs start at 0.5 ns and run 8 and 4 cycles (2 ns, 16 and 4 before), the kicks move nine free-running periods earlier to 0.50 ns, at the phases that the 2 ns start gave, and every measure leaves out the ring's first two rising edges (the ring starts from preset stage levels and runs at its steady period from its second cycle) | ss, same lock point (band 14, VCTRL 0.3260 V): rj 3.99721 ps against 3.99722, gain 5.207 GHz/V as before, edge scatter 1.0 fs against 1.1; the four ring transients one at a time took 146 s against 204 s (free-running 14.7 against 36.3 s, gain 10.1 against 20.8 s, reference 59.7 against 74.7 s, kicked 61.8 against 72.1 s); offline from the tt, ss and ff records, the shorter free run moves the period by at most 2.3 ppm and the gain by at most 0.01% | no |
 | 4 | forcing run 80 ns in place of 120 ns | forcing time constants 8.112, 11.953 and 5.133 ns (VCTRL) and 3.331, 5.250 and 2.048 ns (VZ) at tt, ss and ff, unchanged to every digit, since the first 80 ns of the 120 ns run at the same fixed step are the same; VCTRL ends 0.24 mV from VMID at ss; 10 s against 13 s at ss | no |
 | 5 | ring band and jitter ring decks find their first operating point by source stepping (`gminsteps=0`) | operating point 0.5 s against 3.7 s with every node within 0.18 mV, but the ring then runs 0.016% slower for the whole run (166.527 ps against 166.500 ps at ss, band 14, VCTRL 0.3260 V), every band 0.01 to 0.03% slower, and the jitter at ss moved to 3.99769 ps at VCTRL 0.3262 V | no |
+| 6 | bias start and comparator runs that lose their step at 20 ps run again at 10 ps, and only then at the pump bench's 2 ps (a ladder of 20, 10 and 2 ps in place of 20 and 2 ps) | with the bias resistor halved, the ff run lost its step at 20 ps in both decks (the bias start at 14.0 ns) and ran them again at 2 ps, 52.5k and 70.0k time points in about 600 and 175 s. At 10 ps they took 10.5k and 14.1k points in 114 and 33 s. The bias start read 17.279 ns against 17.287, NBIAS 0.438319 V as before, so the offsets run was unchanged, and the comparator delays 440.67 and 451.80 ps against 439.78 and 452.37 (a 5 ps run gave 439.98 and 452.33 in 77 s). The whole faulted bench at ff under `signoff sim`: 1,217 core-seconds (670 s wall) against 1,728 (1,049 s), every row the same (bandwidth 15.099 to 15.989 MHz, so bandwidth_high still fails, rj 2.75113 ps), comparator_delay_ps 451.798 against 452.368 and bias_start_ns 17.279 against 17.287. A run that keeps its step at 20 ps is the same deck as before | yes |
 
-Attempts 1, 3 and 4 are in the bench. Attempt 2 is not, since the whole bench gave no gain on a machine whose load moved during the runs, and attempt 5 is not, since the operating point it finds is a different one. With attempts 1, 3 and 4 the bench at ss took 760 core-seconds (12.7 core-minutes, 760 s wall with one simulation at a time, load average near 5), every band and every row as before and rj 3.99721 ps; run two at a time before attempts 3 and 4, it took 14.3 core-minutes. At tt it took 743 core-seconds (12.4 core-minutes) against 15.3, every band and row as before and rj 3.70157 ps against 3.70157, and at ff 764 core-seconds (12.7 core-minutes) against 15.2, every band and row as before and rj 3.85718 ps against 3.85717, with the detector's reset on-time from the pump bench's shorter WIDE sweeps at 18.37 ps against 18.28. The jitter at ss lies 0.003 ps inside its limit, and its lock point follows the band frequencies: a change of 0.015% in every band moved VCTRL by 0.2 mV and the jitter by 0.0005 ps (attempt 5), so the ring band runs cannot be cut further without first showing their frequencies unchanged. At ss the ring band runs take 248 core-seconds, the reach run 86, the divider run 47 and the bias start 43. The pump bench's lag sweeps and the divider and reach runs come from those benches' own decks. In Icarus the model takes 71 core-seconds at ss run one case at a time: the relock sequence 25, the 32 BAND_OVR cases 25, the two long BAND_OVR cases 10 and the drift cases 9. A BAND_OVR case has its answer only where the sequencer has stopped in ERROR and LOCK can no longer rise (four cases at N = 16, 2.5 s in all), so the cases keep their 6 µs. Skipping one period in bands 15 to 8 left bands 12 and 14 unsettled at VMID and VHI (tt and ff records), which would rerun the whole half, and cutting the bias start's 100 ns run to 75 ns moved its figure at ss from 35.98 to 34.56 ns, since NBIAS still creeps.
+Attempts 1, 3, 4 and 6 are in the bench. Attempt 2 is not, since the whole bench gave no gain on a machine whose load moved during the runs, and attempt 5 is not, since the operating point it finds is a different one. With attempts 1, 3 and 4 the bench at ss took 760 core-seconds (12.7 core-minutes, 760 s wall with one simulation at a time, load average near 5), every band and every row as before and rj 3.99721 ps; run two at a time before attempts 3 and 4, it took 14.3 core-minutes. At tt it took 743 core-seconds (12.4 core-minutes) against 15.3, every band and row as before and rj 3.70157 ps against 3.70157, and at ff 764 core-seconds (12.7 core-minutes) against 15.2, every band and row as before and rj 3.85718 ps against 3.85717, with the detector's reset on-time from the pump bench's shorter WIDE sweeps at 18.37 ps against 18.28. The jitter at ss lies 0.003 ps inside its limit, and its lock point follows the band frequencies: a change of 0.015% in every band moved VCTRL by 0.2 mV and the jitter by 0.0005 ps (attempt 5), so the ring band runs cannot be cut further without first showing their frequencies unchanged. At ss the ring band runs take 248 core-seconds, the reach run 86, the divider run 47 and the bias start 43. The pump bench's lag sweeps and the divider and reach runs come from those benches' own decks. In Icarus the model takes 71 core-seconds at ss run one case at a time: the relock sequence 25, the 32 BAND_OVR cases 25, the two long BAND_OVR cases 10 and the drift cases 9. A BAND_OVR case has its answer only where the sequencer has stopped in ERROR and LOCK can no longer rise (four cases at N = 16, 2.5 s in all), so the cases keep their 6 µs. Skipping one period in bands 15 to 8 left bands 12 and 14 unsettled at VMID and VHI (tt and ff records), which would rerun the whole half, and cutting the bias start's 100 ns run to 75 ns moved its figure at ss from 35.98 to 34.56 ns, since NBIAS still creeps.
+
+The fault with the bias resistor halved reruns the whole model bench at tt, ss and ff, since bandwidth_high is one of its rows. In the clean-clone run of 47c26ce it took 54.7 core-minutes, 26.3 of them at ff. Run again at ff under `signoff sim` on a faulted copy, the blocks took 14.8 minutes against about 7 for the healthy design, and the cost was in the two retries at 2 ps of attempt 6. With the doubled bias current, gear at 20 ps loses its step in both decks at the bias block's core node, at 14.0 ns in the bias start and at 100.6 ns (the VCTRL step below VLO) in the comparator run. The counting run of the divider loses its convergence at 5 and 4 ps at ff and ends at 3 ps with or without the fault (7 and 25 s lost), since its deck holds no bias block. The model runs and the jitter estimate took no retry.
 
 ## Divider bench over its share of the CI budget
 
@@ -301,7 +304,7 @@ Every step of the counting run is the step cap: 48.9k time points at 5 ps, 60.9k
 | 9 | breakpoints every 5 ps after the supply ramp, up to 0.6 ns or through the whole run (ff, 0 °C, 5 ps) | up to 0.6 ns: convergence lost at 0.666 ns; through the run: the first 25 ns ran through, with 22.3k time points against 5k, since ngspice restarts the step small after every breakpoint | no |
 | 10 | the counting run's 7.5 GHz stretch ends after the first four N of the sequence (24, 19, 22 and 17, which swallow 0, 3, 2 and 1 cycles) in place of all nine, since no N is judged there | ss, 105 °C: 46.3k counting time points against 48.9k, 352 core-seconds against 362 after attempt 1, every figure as before; tt, 0 °C: 57.6k time points at 4 ps after 5 ps was lost at 20.584 ns as before, 449 core-seconds, MC delay 0.6244 cycles, overlap 1.08 ps, reach 13.5 GHz, still toggling | no |
 
-Attempts 1 and 10 are in the bench. Together they save about 50 core-seconds a run at wire = 1 (ss, 105 °C: 352 against 400 on a lightly loaded machine), so the bench stays near 70 core-minutes. The convergence losses come where the step grows back to the cap after a breakpoint (attempt 8), so a larger cap only moves them earlier. A counting run that starts at 4 ps at tt and ff was weighed on the clean-clone run and not taken: 5 ps was lost at tt 0 °C (20.6 ns), ff 0 °C (0.72 ns, and 4 ps at 12.2 ns), ff 105 °C (11.4 ns) and ff 0 °C with wire = 2 (21.8 ns), 133 core-seconds in all, while tt 105 °C, both tt points with wire = 2 and ff 105 °C with wire = 2 ran through at 5 ps, and those four at 4 ps would cost about 210 core-seconds more. Not tried yet: breakpoints that hold a fine step only across the splitter's edges with a larger cap between them, and a counting run whose frequency steps at fixed times so that its phase can come from a PWL source.
+Attempts 1 and 10 are in the bench. Together they save about 50 core-seconds a run at wire = 1 (ss, 105 °C: 352 against 400 on a lightly loaded machine), so the bench stays near 70 core-minutes. The convergence losses come where the step grows back to the cap after a breakpoint (attempt 8), so a larger cap only moves them earlier. A counting run that starts at 4 ps at tt and ff was weighed on the clean-clone run and not taken: 5 ps was lost at tt 0 °C (20.6 ns), ff 0 °C (0.72 ns, and 4 ps at 12.2 ns), ff 105 °C (11.4 ns) and ff 0 °C with wire = 2 (21.8 ns), 133 core-seconds in all, while tt 105 °C, both tt points with wire = 2 and ff 105 °C with wire = 2 ran through at 5 ps, and those four at 4 ps would cost about 210 core-seconds more. A counting input whose phase is a known function of time, and a step schedule that holds a fine step only around the RING1 crossings with a 15 ps cap between them, were tried on the mismatch bench's counting deck (Divider mismatch bench over its share of the CI budget, attempts 5 to 8). The input does not set the losses, and the schedule lost convergence while the counters start.
 
 ## Divider mismatch bench over its share of the CI budget
 
@@ -313,6 +316,10 @@ The `divider_mismatch` bench spent 118.7 core-minutes for tt and ss in the clean
 | 2 | overlap read at 1.5 or 2 ps (seed 8, ss) | 2.072 and 2.042 ps against 2.099 ps at 0.5 ps | no |
 | 3 | counting at an 8 ps cap (seed 8, ss), with trap or gear | convergence lost at 12.14 ns (trap) and near 43 ns (gear) | no |
 | 4 | counting at 5 ps at tt (seed 1) with the sine's phase taken as time times the selected frequency plus a held correction, with 1 ohm between the source and RING1, with gear, or with rshunt = 1e9 | lost at 21.839 ns as before, at 21.839 ns, at 10.02 ns and at 12.14 ns | no |
+| 5 | counting input without the integrated phase (seed 1, tt, 25 °C, 5 ps, run by hand to 23 ns): RING1 from `cos(2*pi*(6.6e9*time - floor(6.6e9*time)))`, from the phase node wrapped by `floor`, or from an independent `sin(0.35 0.35 6.6e9 0 0 90)` source | every variant lost convergence at 21.839 ns after the same 5,063 time points as the stepped sine, about 40 core-seconds each | no |
+| 6 | same deck with the time grid moved: tstep 2.4 or 5 ps, a 4.9 ps cap, one more supply breakpoint at 0.599 or 0.600 ns, or one at 21.80 or 21.82 ns | tstep: lost at 21.839 ns as before; 4.9 ps: lost at 10.022 ns; breakpoint at 0.600 and 0.599 ns: lost at 21.8395 and 21.8400 ns; breakpoint at 21.82 and 21.80 ns: 21.839 ns passed, lost at 27.295 and 22.598 ns | no |
+| 7 | solver options at tt (seed 1): `itl4=40`; `xmu=0.4` at 5 ps and `xmu=0.3` at 7 and 10 ps; `.option sparse` in place of KLU at 5, 7 and 10 ps; `reltol` 2e-3, 4e-3 and 1e-4 at 5 ps | itl4: lost at 21.839 ns; xmu: lost at 4.718, 0.623 and 0.092 ns; sparse: lost at 21.839, 0.693 and 0.779 ns; reltol: lost at 21.839, 21.839 and 12.143 ns, with 4.38 and 4.30 Newton iterations a point against 4.43 | no |
+| 8 | a step schedule from the truncation-error control instead of breakpoints: a dummy 1 pF capacitor driven by a B-source of amplitude 1 mV, 10 mV or 0.1 V shaped as a Gaussian (width 0.12 of a half cycle) just after each RING1 crossing, read from the phase node, with a 15 ps cap | steps fell to 3.6 to 7 ps around the crossings, but every run lost convergence at 0.617 to 0.776 ns, at the first steps above 6 ps, where the counters start at 6.6 GHz and no stretch of a half cycle is quiet | no |
 
 Attempt 1 is in the bench, 90.8 core-minutes for both corners on a machine with about eight runs on eight cores. The bench limit is 90 minutes, since one core runs tt in about 51 minutes here. What is left is the counting run: at tt about half the runs lose convergence at 5 ps at grid times that do not move with the seed (21.839 ns for several) and run again at 4 ps, and the nine N at two frequencies need 15.4k time points at 5 ps.
 
