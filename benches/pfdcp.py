@@ -32,6 +32,7 @@ SWEEP = (-16e-12, 16e-12)
 MAX_STEP = 5e-12
 SWEEP_STEP = 10e-12
 RETRY_STEP = 2e-12
+RETRY_STEPS = (5e-12, RETRY_STEP)
 SETTLED = 1e-3
 MEASURED_CODES = (0, 1, 2, 4, 8, 16, 31)
 TARGET_HZ = 6e9
@@ -46,6 +47,10 @@ RING_SETTLED = 6e-9
 RING_STEP = 1 / TARGET_HZ / 50
 
 DRIVER = spicerun.bench_driver("1k")
+
+# A bare node behind the 1 kOhm resistor lost the step at 10 and 5 ps at the first REF edge at ff, so the pump
+# decks load it as any local net.
+PUMP_DRIVER = spicerun.bench_driver("1k", input_load=True)
 
 LOAD = """
 .subckt bench_load A Y VDD VSS
@@ -100,7 +105,7 @@ def analog_lines(code=TRIM):
 def pump_circuit(point, place, rises, offsets, code=TRIM):
     """Bench drivers, detector, pump, filter and bias, REF rising at each of rises and FB offsets later."""
     vdd = point.vdd
-    return [spicerun.includes(point, place, ["pfd", "cp", "lpf", "bias"]), DRIVER, LOAD, OPTIONS,
+    return [spicerun.includes(point, place, ["pfd", "cp", "lpf", "bias"]), PUMP_DRIVER, LOAD, OPTIONS,
             clock_source("ref", "REF", rises, REF_PERIOD / 2, vdd),
             clock_source("fb", "FB", rises + np.asarray(offsets), FB_WIDTH, vdd),
             "xpfd REF FB UP UPB DN DNB WIDE 0 VDD 0 pfd", "xwide WIDE WIDEB VDD 0 bench_load", *analog_lines(code)]
@@ -146,17 +151,18 @@ def pump_deck(point, place, offsets, vctrl, preset, control=(), max_step=MAX_STE
 
 def transient(deck, folder, first_step=MAX_STEP):
     """Run the deck that deck(max_step) writes. The step can collapse at a clock edge after a quiet stretch, so
-    a run that loses it is repeated once with a shorter maximum step."""
-    for max_step in (first_step, RETRY_STEP):
+    a run that loses it is repeated with each shorter maximum step in turn."""
+    steps = [first_step] + [step for step in RETRY_STEPS if step < first_step]
+    for max_step in steps:
         text, rises, stop = deck(max_step)
         try:
             spicerun.run(text, folder, "run")
             return rises, stop
         except spicerun.SimulationError:
             log = (folder / "run.log").read_text(errors="replace").lower()
-            if "timestep too small" not in log or max_step == RETRY_STEP:
+            if "timestep too small" not in log or max_step == steps[-1]:
                 raise
-            print(f"note: {folder.name}: step lost at {max_step:g} s, run again at {RETRY_STEP:g} s", file=sys.stderr)
+            print(f"note: {folder.name}: step lost at {max_step:g} s, run again with a shorter step", file=sys.stderr)
 
 
 def start_up(point, place, vctrl, label, preset=None, control=(), code=TRIM):

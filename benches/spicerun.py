@@ -63,12 +63,15 @@ def corner(name=None, **changes):
     return found
 
 
-def bench_driver(input_resistor=None):
-    """Two-inverter pad driver of the benches' sources, with a series input resistor where one is given."""
+def bench_driver(input_resistor=None, input_load=False):
+    """Two-inverter pad driver of the benches' sources, with a series input resistor where one is given, and the
+    wire load of a local net behind it where input_load is set."""
     gate = "GATE" if input_resistor else "IN"
     lines = [".subckt bench_driver IN OUT VDD VSS"]
     if input_resistor:
         lines.append(f"rin IN GATE {input_resistor}")
+    if input_resistor and input_load:
+        lines.append("cgate GATE VSS {0.15f*wire}")
     lines += [f"nn1 mid {gate} VSS VSS nmos_rvt l=20n nfin=2", f"np1 mid {gate} VDD VDD pmos_rvt l=20n nfin=2",
               "nn2 OUT mid VSS VSS nmos_rvt l=20n nfin=3", "np2 OUT mid VDD VDD pmos_rvt l=20n nfin=3",
               "cmid mid VSS {0.15f*wire}", ".ends bench_driver"]

@@ -37,3 +37,33 @@ def test_missing_gate_wave_fails():
     del table["v(xcp.xsteer.gdv)"]
     with pytest.raises(KeyError):
         pfdcp.switch_delays(spicerun.corner("tt", vdd=vdd), time, table)
+
+
+def test_lost_step_runs_again_at_each_shorter_step(tmp_path, monkeypatch):
+    made = []
+    lost = "doAnalyses: TRAN:  Timestep too small; time = 4.1e-09, timestep = 1.25e-23: trouble with node"
+
+    def run(deck, place, name):
+        made.append(deck)
+        (place / f"{name}.log").write_text(lost if len(made) < 3 else "done")
+        if len(made) < 3:
+            raise spicerun.SimulationError("ngspice exited with 1")
+
+    monkeypatch.setattr(pfdcp.spicerun, "run", run)
+    rises, stop = pfdcp.transient(lambda step: (f"step {step:g}", "rises", 1e-8), tmp_path, 10e-12)
+    assert (rises, stop) == ("rises", 1e-8)
+    assert made == ["step 1e-11", "step 5e-12", "step 2e-12"]
+
+
+def test_other_failure_is_not_run_again(tmp_path, monkeypatch):
+    made = []
+
+    def run(deck, place, name):
+        made.append(deck)
+        (place / f"{name}.log").write_text("Error: unknown subckt pfd")
+        raise spicerun.SimulationError("ngspice exited with 1")
+
+    monkeypatch.setattr(pfdcp.spicerun, "run", run)
+    with pytest.raises(spicerun.SimulationError):
+        pfdcp.transient(lambda step: (f"step {step:g}", None, 1e-8), tmp_path, 10e-12)
+    assert made == ["step 1e-11"]

@@ -48,3 +48,19 @@ def test_measured_values_and_failed_measures():
         spicerun.measured(text, "bad")
     with pytest.raises(spicerun.SimulationError):
         spicerun.measured(text, "absent")
+
+
+def test_bench_driver_loads_its_input_node_only_where_asked():
+    bare = spicerun.bench_driver("1k")
+    loaded = spicerun.bench_driver("1k", input_load=True)
+    assert "rin IN GATE 1k" in bare and "cgate" not in bare
+    assert "cgate GATE VSS {0.15f*wire}" in loaded
+    assert loaded.replace("\ncgate GATE VSS {0.15f*wire}", "") == bare
+    assert "cgate" not in spicerun.bench_driver(input_load=True)
+
+
+def test_pump_decks_take_the_loaded_driver_and_the_wide_deck_the_bare_one():
+    import pfdcp
+    assert "cgate GATE" in pfdcp.PUMP_DRIVER and "cgate" not in pfdcp.DRIVER
+    assert list(pfdcp.RETRY_STEPS) == sorted(pfdcp.RETRY_STEPS, reverse=True)
+    assert pfdcp.RETRY_STEPS[-1] == pfdcp.RETRY_STEP

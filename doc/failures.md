@@ -346,6 +346,7 @@ The settling run sets half of the loop bench's cost, and its length is set by it
 | 3 | pfdcp: the WIDE sweeps of the detector alone start at 4 ns instead of 24 ns, since no bias block is in their deck | 15.9k time points against 23.9k at tt; reset on-time 23.4016 ps at tt as before and 18.2844 against 18.2816 ps at ff; 378 and 776 core-seconds at tt and ff | no |
 | 4 | pfdcp: the sweeps retry at 5 ps before 2 ps | ff: every sweep loses the step at 5 ps too, within 12 core-seconds, and runs at 2 ps as before | no |
 | 5 | pfdcp: `{0.15f*wire}` on the bench driver's input node, with the retries of attempt 4 | ff: every sweep holds at 10 ps; 421 core-seconds against 776 (424 s wall); tt 394 core-seconds against 378; ss 358 core-seconds (457 in the clean-clone run, on a loaded machine). Figures below | no |
+| 6 | attempt 5 in the pump decks alone (start-ups, sweeps and zero runs: the bench driver's input node carries `{0.15f*wire}`), retries at 5 and then 2 ps after the first step; the detector's WIDE decks and the trim decks, which the model bench runs too, keep the bare driver | `signoff sim` at tt, ss and ff, three runs at once on a machine with a load average near 6: 459, 433 and 497 core-seconds (499, 464 and 535 s wall) against 378, 457 and 776; static phase 2.9326, 3.5681 and 3.5593 ps, spur −77.408, −83.202 and −71.769 dBc, dump 5.9266, 10.2048 and 5.0398 mV, as attempt 5; reset on-time 23.4016, 32.0746 and 18.2844 ps and dead zone 13.619, 18.569 and 10.855 ps, as attempt 3 | yes |
 
 Figures of attempt 5 against attempt 3, same corner, schematic (tt and ff) and the clean-clone run (ss):
 
@@ -357,7 +358,7 @@ Figures of attempt 5 against attempt 3, same corner, schematic (tt and ff) and t
 | pfd_dead_zone (ps) | 13.591 against 13.603 | 18.633 against 18.5197 | 10.938 against 10.8837 | 0 |
 | dump_dn_first (mV) | 5.9266 against 5.9262 | 10.205 against 10.2032 | 5.0398 against 5.0468 | 20 |
 
-The static phase moves by 0.41 and 0.48 ps (under 3% of its margin) and the spur by 1.2 and 2.4 dB (3 and 6% of its margin), because the zero run sits at the secant guess from the sweep and its ripple is the residue of that guess. Attempts 2 and 3 are in the benches. Attempt 5 is not: it came after the commit of the last clean-clone CI run, and its spur moved by up to 6% of its margin, so it waits for a run of its own. To rebuild it, the pfdcp bench's driver is the bench driver (1 kOhm into inverters of 2 and then 3 fins at 20 nm) with a `{0.15f*wire}` capacitor from the node behind the resistor to VSS, and the sweeps retry at 10, 5 and then 2 ps. The loop bench stays near 24 core-minutes a corner, most of it the settling run, and the output bench is unchanged: its ring deck's 5 ps cap moved the shortest half-period by 0.6 ps from 2 ps at ss, and its bypass deck stopped at ff with 20 ps.
+The static phase moves by 0.41 and 0.48 ps (under 3% of its margin) and the spur by 1.2 and 2.4 dB (3 and 6% of its margin), because the zero run sits at the secant guess from the sweep and its ripple is the residue of that guess. Attempts 2, 3 and 6 are in the benches. Attempt 6 keeps the pump figures of attempt 5, whose spur moved by up to 6% of its margin, and leaves the model bench's detector and trim decks as they were, so the model's parameters do not move. The pfdcp_mismatch sweep outside CI takes the same loaded driver and was not rerun. The loop bench stays near 24 core-minutes a corner, most of it the settling run, and the output bench is unchanged: its ring deck's 5 ps cap moved the shortest half-period by 0.6 ps from 2 ps at ss, and its bypass deck stopped at ff with 20 ps.
 
 ## Whole CI over 300 core-minutes
 
