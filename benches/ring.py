@@ -24,6 +24,14 @@ MEASURE_CYCLES = 4
 SETTLE_PERIODS = 2
 STEP_SETTLE_PERIODS = 1
 SPARE_PERIODS = 1.5
+# The band table's sweeps count a band's periods from the first CK crossing of either edge after its stretch opens,
+# so the stretch spares half a period for phase in place of a whole one. The rest of the spare lets the ring run
+# slower than its guess: 10% for a tap's first guesses and 3% for bands extrapolated from two measured ones. In the
+# ring bench at tt, ss and ff (0 and 105 C, wire 1 and 2, schematic) the ring ran at most 9.0% slower than a first
+# guess (band 15 at VLO, ff, 105 C, wire 2) and 1.9% slower than an extrapolated one. A band whose stretch still
+# falls short is run again alone.
+FIRST_GUESS_MARGIN = 0.10
+EXTRAPOLATED_MARGIN = 0.03
 BAND_EDGE = 10e-12
 # 50 steps a period move the frequency by -0.17% against -0.07% at 80 and are taken by every band alike, so
 # overlaps and spreads keep their figures (tt, 0 C, band 15 at VLO: 7.9036, 7.8953 and 7.8810 GHz at 80, 50 and
@@ -40,6 +48,10 @@ ATTEMPTS = 3
 
 # fastest band at VHI, a first guess that sets the time step until a band has been measured
 GUESS = {"tt": 9e9, "ss": 6.5e9, "ff": 12e9}
+# Adjacent bands among the fastest eight differ by 1.092 to 1.117 at tt and by 1.078 to 1.128 over every corner
+# (ring bench, 0 and 105 C, wire 1 and 2, schematic), so their first guesses step by 1.10 in place of STEP, which
+# left band 8 at VLO up to 15% fast at tt.
+FIRST_RATIO = 1.10
 # band 0 at VMID a little slow, so that the settled run of the start check needs no second attempt
 START_GUESS = {"tt": 2.0e9, "ss": 1.4e9, "ff": 3.0e9}
 
@@ -70,11 +82,6 @@ CONVERTER_STEPS = (50e-12, 10e-12, 2e-12)
 SAMPLE_WEIGHTS = (1 / 6, 4 / 6, 1 / 6)
 
 LOAD_BLOCKS = ["vco", "prescaler", "retime", "outbuf"]
-
-# Source stepping finds the operating point in 0.4 to 1.4 s against 3 to 5 s for gmin stepping, every node within
-# 0.1 mV (tt, ss and ff, 0 and 105 C). The converter's floor filter does not move within a run, so that 0.1 mV can
-# move a band by up to 0.02%. The ring benches set it; decks built for other benches keep gmin stepping.
-SOURCE_STEPPING = False
 
 # the drift cases lock 3.7% above the VMID frequency, where a band search can leave the ring
 LOCK_OFFSET = 1.037
@@ -137,10 +144,14 @@ def band_code(schedule):
     return "\n".join(lines)
 
 
-def deck(point, place, name, band, control, period, stop, enable_at=None, points=POINTS):
+# Source stepping finds the operating point in 0.4 to 1.4 s against 3 to 5 s for gmin stepping, every node within
+# 0.1 mV (tt, ss and ff, 0 and 105 C). The converter's floor filter does not move within a run, so that 0.1 mV can
+# move a band by up to 0.02%. The ring benches ask for it, and decks built for other benches keep gmin stepping.
+def deck(point, place, name, band, control, period, stop, enable_at=None, points=POINTS, source_stepping=False):
     """One transient of the vco, at one band or with the band code stepping through (band, start) pairs. With
     enable_at, the supply ramps up from zero with EN low and EN rises at that time, else EN is high from the start
-    and the ring is released from START."""
+    and the ring is released from START. With source_stepping, the operating point is found by source stepping in
+    place of gmin stepping."""
     net, source = control_source(control)
     step = min(period / points, LONGEST_STEP)
     supply, uic = "{vdd}", ""
@@ -157,7 +168,7 @@ def deck(point, place, name, band, control, period, stop, enable_at=None, points
 {spicerun.includes(point, place, LOAD_BLOCKS)}
 * Every node gets 1 G to ground, since below about 5 C the operating point of the band decoder does not
 * converge without it. It adds 0.7 nA a node.
-.option method=trap rshunt=1e9{" gminsteps=0" if SOURCE_STEPPING else ""}
+.option method=trap rshunt=1e9{" gminsteps=0" if source_stepping else ""}
 
 vsup vdd 0 {supply}
 vladder vddladder 0 {supply}
@@ -191,7 +202,14 @@ echo run_complete
 """
 
 
-def stretches(plan, start=0.0):
+def edge_spare(margin):
+    """Spare periods of a stretch counted from either edge, for a ring up to margin slower than its guess."""
+    if not (0 <= margin < 1):
+        raise ringbands.MeasureError(f"{margin!r} is no margin")
+    return (MEASURE_CYCLES + 0.5) * (1 + margin) - MEASURE_CYCLES
+
+
+def stretches(plan, start=0.0, spare=SPARE_PERIODS):
     """(band, start, opens, stop) of each band of plan, a list of (band, guessed frequency) in run order: the
     band is set at start and measured from opens to stop."""
     found = []
@@ -199,17 +217,29 @@ def stretches(plan, start=0.0):
         if not (guess > 0 and np.isfinite(guess)):
             raise ringbands.MeasureError(f"band {band}: {guess!r} is no frequency guess")
         settle = STEP_SETTLE_PERIODS if found else SETTLE_PERIODS
-        stop = start + (settle + MEASURE_CYCLES + SPARE_PERIODS) / guess
+        stop = start + (settle + MEASURE_CYCLES + spare) / guess
         found.append((band, start, start + settle / guess, stop))
         start = stop
     return found
 
 
-def measure(table, vdd, opens, stop):
-    """The ring's figures over one stretch of a run, from opens to stop."""
+def measure(table, vdd, opens, stop, either=False):
+    """The ring's figures over one stretch of a run, from opens to stop. The periods are counted from CK's rising
+    edges, or with either over exactly MEASURE_CYCLES periods from the edge that comes first."""
     keep = (table["time"] >= opens) & (table["time"] <= stop)
     time, ck, ckb = table["time"][keep], table["v(ck)"][keep], table["v(ckb)"][keep]
-    frequency = ringbands.steady_frequency(time, ck, vdd / 2, 0, MEASURE_CYCLES, LEAST_POINTS)
+    counted, last = ck, time.size
+    if either:
+        rises = edges.crossings(time, ck, vdd / 2, "rise")
+        falls = edges.crossings(time, ck, vdd / 2, "fall")
+        first = rises
+        if falls.size and (rises.size == 0 or falls[0] < rises[0]):
+            counted, first = vdd - ck, falls
+        # An even count of periods cancels the alternating error of edges read from a step near half a sample off
+        # each period. CK's falls at 45.5 steps a period alternate by 0.9 ps, which moved five periods by 0.09%.
+        if first.size > MEASURE_CYCLES:
+            last = np.searchsorted(time, first[MEASURE_CYCLES], side="right") + 1
+    frequency = ringbands.steady_frequency(time[:last], counted[:last], vdd / 2, 0, MEASURE_CYCLES, LEAST_POINTS)
     return Run(frequency,
                edges.overlap(time, ck, ckb, vdd / 2),
                edges.overlap(time, vdd - ck, vdd - ckb, vdd / 2),
@@ -228,14 +258,15 @@ def label(control):
     return control.lower() if isinstance(control, str) else f"{1e3 * control:.1f}mv"
 
 
-def simulate(point, place, band, control, guess, points=POINTS):
+def simulate(point, place, band, control, guess, points=POINTS, source_stepping=False):
     """CK at one band and VCTRL. A guess that was far off is replaced by the measured frequency and run again, so
     that the step and the number of cycles hold; a ring that is still settling is run again with twice the settle."""
     name = f"band{band:02d}_{label(control)}"
     settle = SETTLE_PERIODS
     for _ in range(ATTEMPTS):
         stop = float(f"{(settle + MEASURE_CYCLES + SPARE_PERIODS) / guess:.6g}")
-        spicerun.run(deck(point, place, name, band, control, 1 / guess, stop, points=points), place, name)
+        spicerun.run(deck(point, place, name, band, control, 1 / guess, stop, points=points,
+                          source_stepping=source_stepping), place, name)
         table = spicerun.waves(place / f"{name}.txt", until=stop)
         try:
             return measure(table, point.vdd, settle / guess, stop)
@@ -248,26 +279,28 @@ def simulate(point, place, band, control, guess, points=POINTS):
     raise spicerun.SimulationError(f"{name}: {reason}")
 
 
-def sweep(point, place, control, plan, points=POINTS):
+def sweep(point, place, control, plan, points=POINTS, margin=None, source_stepping=False):
     """CK at each (band, guessed frequency) of plan, from one run that steps the band code from the first band on,
-    fastest first, since a segment switched in follows its stage at once. A band whose stretch was too short or
+    fastest first, since a segment switched in follows its stage at once. With margin, each band is counted from
+    either edge on a stretch for a ring up to margin slower than its guess. A band whose stretch was too short or
     unsettled is run again alone. Returns {band: Run}."""
     if len(plan) == 1:
-        return {plan[0][0]: simulate(point, place, plan[0][0], control, plan[0][1], points)}
-    schedule = stretches(plan)
+        return {plan[0][0]: simulate(point, place, plan[0][0], control, plan[0][1], points, source_stepping)}
+    either = margin is not None
+    schedule = stretches(plan, spare=edge_spare(margin) if either else SPARE_PERIODS)
     stop = float(f"{schedule[-1][3]:.6g}")
     name = f"bands{plan[0][0]:02d}_{plan[-1][0]:02d}_{label(control)}"
     period = min(1 / guess for _, guess in plan)
     spicerun.run(deck(point, place, name, [(band, start) for band, start, _, _ in schedule], control, period, stop,
-                      points=points), place, name)
+                      points=points, source_stepping=source_stepping), place, name)
     table = spicerun.waves(place / f"{name}.txt", until=stop)
     found = {}
     for (band, guess), (_, start, opens, close) in zip(plan, schedule):
         try:
-            found[band] = measure(table, point.vdd, opens, min(close, stop))
+            found[band] = measure(table, point.vdd, opens, min(close, stop), either)
         except ringbands.MeasureError:
             found[band] = simulate(point, place, band, control, 0.95 * rough_guess(table, point.vdd, start, close, guess),
-                                   points)
+                                   points, source_stepping)
     return found
 
 
@@ -284,23 +317,24 @@ def leading_group(plan, points=POINTS):
     return group
 
 
-def sweeps(point, place, control, plan, points=POINTS):
+def sweeps(point, place, control, plan, points=POINTS, margin=None, source_stepping=False):
     """CK at each (band, guessed frequency) of plan, in runs of bands that share a time step."""
     found = {}
     while plan:
         group = leading_group(plan, points)
-        found |= sweep(point, place, control, group, points)
+        found |= sweep(point, place, control, group, points, margin, source_stepping)
         plan = plan[len(group):]
     return found
 
 
 def extrapolated(measured, bands, top):
     """Guessed frequencies of bands below every band measured ({band: frequency}): from the lowest band measured and
-    the ratio of the two lowest, or from top for the fastest band and STEP while fewer than two are measured."""
+    the ratio of the two lowest, or from top for the fastest band and FIRST_RATIO while fewer than two are
+    measured."""
     if not measured:
-        return [(band, top / STEP ** (max(BANDS) - band)) for band in bands]
+        return [(band, top / FIRST_RATIO ** (max(BANDS) - band)) for band in bands]
     low = min(measured)
-    ratio = measured[low + 1] / measured[low] if low + 1 in measured else STEP
+    ratio = measured[low + 1] / measured[low] if low + 1 in measured else FIRST_RATIO
     return [(band, measured[low] / ratio ** (low - band)) for band in bands]
 
 
@@ -374,9 +408,9 @@ def converter_states(point, place, control, times):
     return states, enabled
 
 
-def handed_over(point, place, name, band, control, settled, state, stop):
+def handed_over(point, place, name, band, control, settled, state, stop, source_stepping=False):
     """A ring run with its loads from a converter state, with the ring released from START at zero."""
-    text = deck(point, place, name, band, control, 1 / settled, stop)
+    text = deck(point, place, name, band, control, 1 / settled, stop, source_stepping=source_stepping)
     preset = ".ic " + " ".join(f"v(xvco.xvi.{node})={value:.6f}" for node, value in state.items())
     spicerun.run(text.replace("\n.control\n", f"\n{preset}\n\n.control\n", 1), place, name)
     return spicerun.waves(place / f"{name}.txt", until=stop)
@@ -394,13 +428,13 @@ def sampled_error(frequencies, settled, weights=SAMPLE_WEIGHTS):
     return 100 * (sum(weight * frequency for weight, frequency in zip(weights, frequencies)) / settled - 1)
 
 
-def start_check(point, place, band=0, control="VMID", whole=False):
+def start_check(point, place, band=0, control="VMID", whole=False, source_stepping=False):
     """The ring's frequency at the first band count after EN rises with the supply up, in percent from its settled
     frequency, at the band and tap of that count. The converter runs alone from EN, and the ring with its loads runs
     from the converter's slow nodes HANDOVER_LEAD before each stretch of the count it measures. With whole, one ring
     run covers the whole count instead."""
     guess = START_GUESS.get(point.process, START_GUESS["tt"]) * STEP ** band
-    settled = simulate(point, place, band, control, guess).frequency
+    settled = simulate(point, place, band, control, guess, source_stepping=source_stepping).frequency
     stretch = (MEASURE_CYCLES + SPARE_PERIODS) / settled
     count = ENABLE_AT + SEARCH_START
     if whole:
@@ -414,26 +448,27 @@ def start_check(point, place, band=0, control="VMID", whole=False):
     if whole:
         name = f"start_band{band:02d}_{control.lower()}"
         stop = float(f"{lead + SEARCH_COUNT + 1e-9:.6g}")
-        table = handed_over(point, place, name, band, control, settled, states[0], stop)
+        table = handed_over(point, place, name, band, control, settled, states[0], stop, source_stepping)
         return start_error(table["time"], table["v(ck)"], point.vdd / 2, lead - SEARCH_START, settled)
 
     frequencies = []
     for index, state in enumerate(states):
         name = f"start_band{band:02d}_{control.lower()}_{index}"
         stop = float(f"{lead + stretch:.6g}")
-        table = handed_over(point, place, name, band, control, settled, state, stop)
+        table = handed_over(point, place, name, band, control, settled, state, stop, source_stepping)
         frequencies.append(measure(table, point.vdd, lead, stop).frequency)
     return sampled_error(frequencies, settled)
 
 
-def band_table(point, place):
+def band_table(point, place, source_stepping=False):
     found = {}
     for tap in TAPS:
         top = GUESS.get(point.process, GUESS["tt"]) / (1.2 if tap == "VLO" else 1.0)
         remaining, measured = list(BANDS), {}
         while remaining:
             group = leading_group(extrapolated(measured, remaining, top))
-            for band, run in sweep(point, place, tap, group).items():
+            margin = EXTRAPOLATED_MARGIN if len(measured) > 1 else FIRST_GUESS_MARGIN
+            for band, run in sweep(point, place, tap, group, margin=margin, source_stepping=source_stepping).items():
                 found[band, tap] = run
                 measured[band] = run.frequency
             remaining = remaining[len(group):]
@@ -456,9 +491,9 @@ def write_table(found, path):
     return table
 
 
-def solve(point, place, band, target, start):
+def solve(point, place, band, target, start, source_stepping=False):
     """VCTRL at which CK runs at target, by secant steps from start."""
-    control, run = start, simulate(point, place, band, start, target)
+    control, run = start, simulate(point, place, band, start, target, source_stepping=source_stepping)
     previous = None
     for _ in range(8):
         if abs(run.frequency / target - 1) < SOLVE_TOLERANCE:
@@ -470,7 +505,7 @@ def solve(point, place, band, target, start):
             step = (target - run.frequency) / slope
         previous = (control, run)
         control = round(control + max(-0.15, min(0.15, step)), 6)
-        run = simulate(point, place, band, control, run.frequency)
+        run = simulate(point, place, band, control, run.frequency, source_stepping=source_stepping)
     raise spicerun.SimulationError(f"band {band}: no VCTRL found for {target / 1e9:.4f} GHz")
 
 
@@ -492,12 +527,13 @@ echo run_complete
     return point.vdd * spicerun.measured(spicerun.run(text, place, name), "-i(vsup)")
 
 
-def enable_check(point, place, band):
+def enable_check(point, place, band, source_stepping=False):
     """Supply current and clock levels with EN low, and the delay from EN rising to the first CK rise."""
     name = f"enable_band{band:02d}"
     # the V-I converter's floor amplifier takes about 100 ns to slew C17 from off
     rise, stop = ENABLE_AT, ENABLE_AT + 40e-9
-    spicerun.run(deck(point, place, name, band, "VMID", 1 / 6e9, stop, enable_at=rise), place, name)
+    spicerun.run(deck(point, place, name, band, "VMID", 1 / 6e9, stop, enable_at=rise, source_stepping=source_stepping),
+                 place, name)
     table = spicerun.waves(place / f"{name}.txt", until=stop)
     time, vdd = table["time"], point.vdd
     before = (time > rise / 2) & (time < rise)
@@ -509,28 +545,28 @@ def enable_check(point, place, band):
     return current, table["v(ck)"][before].max(), table["v(ckb)"][before].min(), first[0] - enabled[0]
 
 
-def drift(place, band, name, first, second, lines):
+def drift(place, band, name, first, second, lines, source_stepping=False):
     """Lock at LOCK_OFFSET above the VMID frequency at the first point, then find the VCTRL that holds that
     frequency at the second, and say how much of the half-window the move takes. Where the clamp cannot reach
     the target, the move is estimated from the local gain."""
     mid = LADDER["VMID"] * first.vdd
-    target = LOCK_OFFSET * simulate(first, place, band, mid, 6e9).frequency
-    locked, _ = solve(first, place, band, target, mid + 0.04)
-    moved = simulate(second, place, band, locked, target).frequency
+    target = LOCK_OFFSET * simulate(first, place, band, mid, 6e9, source_stepping=source_stepping).frequency
+    locked, _ = solve(first, place, band, target, mid + 0.04, source_stepping=source_stepping)
+    moved = simulate(second, place, band, locked, target, source_stepping=source_stepping).frequency
     low, high = LADDER["VLO"] * second.vdd, LADDER["VHI"] * second.vdd
     half = (LADDER["VHI"] - LADDER["VMID"]) * second.vdd
     clamp = low if moved > target else high
     room = abs(clamp - locked)
-    at_clamp = simulate(second, place, band, clamp, target).frequency
+    at_clamp = simulate(second, place, band, clamp, target, source_stepping=source_stepping).frequency
     lines.append(f"{name}: lock at {locked:.4f} V for {target / 1e9:.4f} GHz; at fixed VCTRL the ring moves "
                  f"{100 * (moved / target - 1):+.2f}%")
     if (moved - target) * (at_clamp - target) <= 0:
-        again, _ = solve(second, place, band, target, locked)
+        again, _ = solve(second, place, band, target, locked, source_stepping=source_stepping)
         move = again - locked
         where = f"relock at {again:.4f} V needs"
     else:
-        below = simulate(second, place, band, locked - KVCO_SPAN, target).frequency
-        above = simulate(second, place, band, locked + KVCO_SPAN, target).frequency
+        below = simulate(second, place, band, locked - KVCO_SPAN, target, source_stepping=source_stepping).frequency
+        above = simulate(second, place, band, locked + KVCO_SPAN, target, source_stepping=source_stepping).frequency
         move = (target - moved) * 2 * KVCO_SPAN / (above - below)
         where = (f"the clamp at {clamp:.4f} V leaves the ring {100 * (at_clamp / target - 1):+.2f}% off, so the "
                  f"band cannot hold the lock; from the local gain relock would need")
@@ -539,22 +575,23 @@ def drift(place, band, name, first, second, lines):
                  f"from the lock point to the clamp")
 
 
-def study(point, place, found):
+def study(point, place, found, source_stepping=False):
     """Oscillator gain and power at 6 GHz, the clock overlap over every band, enable, and drift after lock."""
     lines = []
     vdd = point.vdd
     middle = {band: (found[band, "VLO"].frequency * found[band, "VHI"].frequency) ** 0.5 for band in BANDS}
     candidates = sorted(BANDS, key=lambda band: abs(middle[band] / 6e9 - 1))[:2]
-    runs = {band: simulate(point, place, band, LADDER["VMID"] * vdd, middle[band]) for band in candidates}
+    runs = {band: simulate(point, place, band, LADDER["VMID"] * vdd, middle[band], source_stepping=source_stepping)
+            for band in candidates}
     band = min(candidates, key=lambda band: abs(runs[band].frequency / 6e9 - 1))
     lines.append(f"band for 6 GHz: {band}, {runs[band].frequency / 1e9:.4f} GHz at VMID")
 
-    control, run = solve(point, place, band, 6e9, LADDER["VMID"] * vdd)
-    below = simulate(point, place, band, control - KVCO_SPAN, 6e9).frequency
-    above = simulate(point, place, band, control + KVCO_SPAN, 6e9).frequency
+    control, run = solve(point, place, band, 6e9, LADDER["VMID"] * vdd, source_stepping=source_stepping)
+    below = simulate(point, place, band, control - KVCO_SPAN, 6e9, source_stepping=source_stepping).frequency
+    above = simulate(point, place, band, control + KVCO_SPAN, 6e9, source_stepping=source_stepping).frequency
     kvco = (above - below) / (2 * KVCO_SPAN)
-    v1 = simulate(point, place, band, "V1", 6e9).frequency
-    v2 = simulate(point, place, band, "V2", 6e9).frequency
+    v1 = simulate(point, place, band, "V1", 6e9, source_stepping=source_stepping).frequency
+    v2 = simulate(point, place, band, "V2", 6e9, source_stepping=source_stepping).frequency
     trimmed = (v2 - v1) / ((LADDER["V2"] - LADDER["V1"]) * vdd)
     lines += [f"VCTRL for 6 GHz: {control:.4f} V",
               f"Kvco at 6 GHz: {kvco / 1e9:.3f} GHz/V, {kvco / 6e9:.3f} f per volt",
@@ -571,7 +608,7 @@ def study(point, place, found):
                  f"{1e12 * max(r.low_overlap for r in every):.2f} ps, CK duty "
                  f"{100 * min(r.duty for r in every):.1f} to {100 * max(r.duty for r in every):.1f}%")
 
-    current, ck, ckb, delay = enable_check(point, place, band)
+    current, ck, ckb, delay = enable_check(point, place, band, source_stepping=source_stepping)
     lines.append(f"EN low: supply current {1e9 * current:.1f} nA, CK at most {1e3 * ck:.1f} mV, CKB at least "
                  f"{ckb:.4f} V; first CK rise {1e12 * delay:.1f} ps after EN")
 
@@ -581,7 +618,7 @@ def study(point, place, found):
             ("temperature 0 to 105 C", dict(temp=0), dict(temp=105)),
             ("temperature 105 to 0 C", dict(temp=105), dict(temp=0))]:
         drift(place, band, name, spicerun.corner(point.process, **first), spicerun.corner(point.process, **second),
-              lines)
+              lines, source_stepping)
     return lines
 
 
@@ -598,8 +635,6 @@ def main():
     parser.add_argument("--whole", action="store_true",
                         help="with --start, run the ring through the whole count instead of three stretches")
     args = parser.parse_args()
-    global SOURCE_STEPPING
-    SOURCE_STEPPING = True
     changes = {key: value for key, value in (("temp", args.temp), ("vdd", args.vdd), ("wire", args.wire))
                if value is not None}
     point = spicerun.corner(args.corner, **changes)
@@ -610,15 +645,15 @@ def main():
     place.mkdir(exist_ok=True)
 
     if args.start:
-        error = start_check(point, place, whole=args.whole)
+        error = start_check(point, place, whole=args.whole, source_stepping=True)
         print(f"start in band 0 at VMID: {error:+.3f}% at the first band count", file=sys.stderr)
         spicerun.figure("start_error_pct", abs(error))
         return
 
-    found = band_table(point, place)
+    found = band_table(point, place, source_stepping=True)
     table = write_table(found, place.parent / "ring_bands.txt")
     if args.study:
-        lines = study(point, place, found)
+        lines = study(point, place, found, source_stepping=True)
         (place.parent / "study.txt").write_text("\n".join(lines) + "\n")
         print("\n".join(lines), file=sys.stderr)
 

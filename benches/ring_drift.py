@@ -140,7 +140,7 @@ def band_for(point, place, target=TARGET):
     measured = {}
     while True:
         guess = estimate / ring.STEP ** (top - band)
-        measured[band] = ring.simulate(point, place, band, "VMID", guess).frequency
+        measured[band] = ring.simulate(point, place, band, "VMID", guess, source_stepping=True).frequency
         estimate = measured[band] * ring.STEP ** (top - band)
         step = 1 if measured[band] < target else -1
         if band + step not in ring.BANDS or band + step in measured:
@@ -171,7 +171,6 @@ def main():
     parser.add_argument("--corner", help="named corner when run by hand (default: SIGNOFF_* or tt)")
     parser.add_argument("--wire", type=float, help="wire load factor when run by hand")
     args = parser.parse_args()
-    ring.SOURCE_STEPPING = True
     changes = {} if args.wire is None else {"wire": args.wire}
     nominal = spicerun.corner(args.corner, **changes)
     if changes:
@@ -196,7 +195,8 @@ def main():
             volts = ladder(point, place)
             for tap in ("VMID", *(tap for tap in TAPS if tap != "VMID")):
                 bands = sorted((band for band, taps in plan.items() if tap in taps), reverse=True)
-                runs = ring.sweeps(point, place, tap, [(band, centre[band] * TAP_GUESS[tap]) for band in bands])
+                runs = ring.sweeps(point, place, tap, [(band, centre[band] * TAP_GUESS[tap]) for band in bands],
+                                   source_stepping=True)
                 if tap == "VMID":
                     centre = {band: run.frequency for band, run in runs.items()}
                 for band in bands:

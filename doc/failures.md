@@ -261,12 +261,15 @@ The ring, ring_start and ring_drift benches are given 36, 18 and 12 core-minutes
 | 5 | band decks find their operating point by source stepping (`gminsteps=0`) in place of dynamic gmin stepping, and a band after a band step settles one period in place of two (the first band of a deck keeps two) | ring at tt, 105 °C: 157 s against 182 s, range 1.81789 to 9.7467 GHz and overlap 15.0739% against 1.81796, 9.74693 and 15.0763%; ring at ss, 0 °C: 26.9k time points against 30.6k, 1.28726, 7.43892 GHz and 8.8466% against 1.28725, 7.43897 GHz and 8.8515%, every band within 0.02%; ring_drift at ss: 238 s against 312 s, drift 4.850% against 4.843%, guard 33.37 against 33.95 mV, every frequency within 0.04% | no |
 | 6 | ring_start reads the first band count from three 4-period stretches at its start, middle and end, each a ring run handed over from the converter 3 ns ahead, weighted 1, 4 and 1 (Simpson's rule) | tt, 105 °C: 52 s against 192 s, 0.0464% against 0.0466%; ss, 0 °C: 61 s, 0.0733% against 0.0765%, 8.7k ring time points against 25.5k; tt, 0 °C: 53 s, 0.0487% against 0.0567% | no |
 | 7 | step cap 4 ps in place of 3 ps, on top of attempt 5 | ring at ss, 0 °C: 21.1k time points against 26.9k, but band 15 at VLO, now at 50 steps a period (3.28 ps) instead of the cap, ran 0.08% slower and band_overlap moved from 8.847% to 8.934%, a tenth of its margin; at tt, 105 °C bands 9 to 12 at VLO ran 0.04 to 0.07% slower | no |
+| 8 | the band table's stepped sweeps count each band over exactly four periods from its first CK crossing of either edge, so a stretch spares (4 + 0.5)(1 + m) − 4 periods in place of 1.5: 0.95 for a tap's first guesses (m = 10%) and 0.635 for bands extrapolated from the two lowest measured (m = 3%); first guesses step by 1.10 between bands in place of 1.085; source stepping is passed to each deck as an argument in place of a module flag, asked for by the ring, ring_start and ring_drift mains and not by the jitter estimate | ring at tt, ss and ff, 0 and 105 °C, wire 1 and 2, against the code before: 1,845 core-seconds against 2,025 (622 against 650 at tt, 744 against 823 at ss, 479 against 552 at ff) and 225.2k time points against 253.1k; the 384 band frequencies 0.001% apart on average (standard deviation 0.015%), 362 within 0.03% and at most 0.081% (band 14 at VHI, ff, 105 °C, wire 2, which one of the two ran again alone); range_low and range_high within 0.02% at every point; band_overlap at wire 1 12.954 and 15.072% against 12.969 and 15.074% at tt, 8.824 and 10.002% against 8.847 and 10.003% at ss, 17.215 and 19.948% against 17.185 and 19.921% at ff (0 and 105 °C), and at wire 2 at most 0.098 points apart (21.327 against 21.426% at ff, 105 °C); ring_drift at tt 4.2465%, 55.838 mV, 9.4178 and 1.8870 GHz, and ring_start at tt 0.04866 and 0.04639%, the same as before to every digit from the same decks | yes |
 
 Attempt 2 is in the benches. Run two at a time with the machine's load average near 8 on 8 cores, its 12 ring runs took 54 core-minutes (194 to 364 s a run), the 6 ring_start runs 27 (238 to 310 s) and the 3 ring_drift runs 22 (402 to 485 s), 103 in all against the 66 allowed. The device count sets the rest of the cost. The band decoder (106 devices) holds a static code through each band and the output path's loads (132 devices) hang on OCK, but neither can be left out without a load that is exactly equivalent.
 
 Attempts 5 and 6 are in the benches as well, and attempt 7 is not. Their paired runs ran one after the other by hand (`benches/ring.py` and `benches/ring_drift.py` before and after the change, schematic) with the machine's load average at 4 to 6, and the other runs under `signoff sim`. Source stepping gave every node of the operating point within 0.1 mV of gmin stepping at tt, ss and ff, 0 and 105 °C, from band 0 at VLO to band 15 at VHI. The converter's floor filter does not move within a run, so that 0.1 mV can move a band by up to 0.02%, and only the mains of the ring, ring_start and ring_drift benches set it (the jitter estimate's ring decks keep gmin stepping). The three stretches weighted 1, 4 and 1 and read from the whole 64 ns counts of the earlier ring_start runs at tt 105 °C, ss 0 and 105 °C and ff 0 and 105 °C gave each count within 0.005%. With the 3 ns handover, each stretch at ss and 0 °C lies within 0.0035% of the same moments of the whole count. The other ring_start figures give 0.0528% at ff and 0 °C (0.0430% before), 0.0259% at ss and 105 °C (0.0473%) and 0.0368% at ff and 105 °C (0.0387%). These moved with the settled frequency, a four-period measure whose run now ends at another time, since its first guess was changed so that ss needs no second attempt. That frequency moved by -0.019%, +0.007% and -0.010% there, which is the scatter of a four-period measure between two runs. ring_drift at ff gives 4.708%, 65.26 mV, 12.541 and 2.8395 GHz against 4.699%, 65.33 mV, 12.541 and 2.8392 GHz, in 199 s against 404 s in the earlier run under a heavier load.
 
 Scaled by the paired runs (ring ×0.86, ring_start ×0.27, ring_drift ×0.76), the 21 runs would take about 43, 5 and 12 core-minutes in the clean-clone CI run, 60 in all against the 83 measured there and the 45 allowed. The ring bench's band runs are what is left. Its slow bands run at the 3 ps step cap (attempt 3), so their cost follows the time simulated, and every band keeps its settling, four measured periods and spare. The next step is a load on OCK, and a band code at the stages, that is exactly equivalent to the output path and the decoder, since the decoder (106 devices) and the retime flop and output buffer (148) hold 254 of the 466 devices of a band deck.
+
+Attempt 8 is in the benches. Its runs and the runs of the code before were made under `signoff sim` one wire load at a time, two ring runs at once, with the machine's load average at 4.5 to 6 on 8 cores. The ring bench's 12 runs took 30.7 core-minutes against 33.7, within its 36. Band 15 at VLO at ff, 105 °C and wire 2 ran 9.0% slower than its first guess, against the 9.1% that the 10% margin covers. Eight bands were run again alone, against ten before, and each had failed the settling check on its four periods, none for a short stretch: bands 13 and 14 at VHI, the first steps after band 15, at wire 2 at tt and ff, and band 14 (wire 1) and band 12 (wire 2) at VHI at ss and 0 °C. band_overlap at ss and 0 °C, the least margin of the table, moved by −0.023 points of its 0.85.
 
 ## Model bench over its share of the CI budget
 
