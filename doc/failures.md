@@ -350,6 +350,7 @@ The settling run sets half of the loop bench's cost, and its length is set by it
 | 4 | pfdcp: the sweeps retry at 5 ps before 2 ps | ff: every sweep loses the step at 5 ps too, within 12 core-seconds, and runs at 2 ps as before | no |
 | 5 | pfdcp: `{0.15f*wire}` on the bench driver's input node, with the retries of attempt 4 | ff: every sweep holds at 10 ps; 421 core-seconds against 776 (424 s wall); tt 394 core-seconds against 378; ss 358 core-seconds (457 in the clean-clone run, on a loaded machine). Figures below | no |
 | 6 | attempt 5 in the pump decks alone (start-ups, sweeps and zero runs: the bench driver's input node carries `{0.15f*wire}`), retries at 5 and then 2 ps after the first step; the detector's WIDE decks and the trim decks, which the model bench runs too, keep the bare driver | `signoff sim` at tt, ss and ff, three runs at once on a machine with a load average near 6: 459, 433 and 497 core-seconds (499, 464 and 535 s wall) against 378, 457 and 776; static phase 2.9326, 3.5681 and 3.5593 ps, spur −77.408, −83.202 and −71.769 dBc, dump 5.9266, 10.2048 and 5.0398 mV, as attempt 5; reset on-time 23.4016, 32.0746 and 18.2844 ps and dead zone 13.619, 18.569 and 10.855 ps, as attempt 3 | yes |
+| 7 | loop: the open-loop and lock runs of the whole IP at a 5 ps cap in place of 3.33 ps (a fiftieth of a 6 GHz period); the ring runs that choose band, VCTRL and trim unchanged | tt, `signoff sim`: 1,949 and 9,878 time points against 2,897 and 14,732, but 1,419 core-seconds for the bench against 1,436; first FDIV edge 8.1395 ns against 8.1296; the lock run, started at the VCTRL found at 3.33 ps, drifted from 36.0 to 49.2 ps over its ten cycles, so the correction read −36.3% against 88.1%, the wrong sign; settling-run figures as before | no |
 
 Figures of attempt 5 against attempt 3, same corner, schematic (tt and ff) and the clean-clone run (ss):
 
