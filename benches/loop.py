@@ -79,6 +79,17 @@ SETTLE_OFFSET = 125e-12
 # at 10 ps, and at tt at 25 ps, so a run that stops is repeated at the next smaller step.
 SETTLE_STEPS = (10e-12, 5e-12, 2.5e-12)
 SETTLE_METHOD = "gear"
+# Between detector edges the settling deck is quiet, so its first try takes SETTLE_QUIET_STEP there and holds the
+# step small only near the edges, through breakpoints a grid spacing apart from SETTLE_BEFORE ahead of each REF edge
+# and nominal FB edge to SETTLE_AFTER behind it, set by a zero-volt PWL source. ngspice restarts at a tenth of the gap
+# after each breakpoint and at most doubles each step, so a 25 ps grid holds the step near the edges to about 10 ps.
+# At ff that try stalls on a REF edge at 39.9 ns and the run is repeated at SETTLE_STEPS throughout. A second try on
+# a 12.5 ps grid carried ff but moved its model agreement by 0.8 points, so it is left out.
+SETTLE_QUIET_STEP = 50e-12
+SETTLE_GRIDS = (25e-12,)
+SETTLE_BEFORE = 150e-12
+SETTLE_AFTER = 150e-12
+SETTLE_TRIES = (*((SETTLE_QUIET_STEP, grid) for grid in SETTLE_GRIDS), *((step, None) for step in SETTLE_STEPS))
 
 # pump trim as the logic chooses it, from its whole-edge counts at the V1 and V2 taps of the band
 TRIM_UNITS = 24
@@ -147,15 +158,20 @@ def static_codes(codes, vdd):
     return lines
 
 
+def reference_pulses(setup, stop):
+    """Start and width of every reference pulse, the extra one included, in order."""
+    pulses = [(setup.ref_delay + k * REF_PERIOD, REF_PERIOD / 2) for k in range(int(stop / REF_PERIOD) + 2)]
+    if setup.extra_pulse is not None:
+        pulses.append((setup.extra_pulse, REF_PERIOD / 8))
+    return sorted(pulses)
+
+
 def reference_wave(setup, stop, vdd, edge=20e-12):
     """PWL points of the reference. An extra narrow pulse before the first paired edges sets the detector's state,
     because a feedback edge caught before any reference edge would make it pair each reference edge with the
     feedback edge before it, a whole period away."""
-    pulses = [(setup.ref_delay + k * REF_PERIOD, REF_PERIOD / 2) for k in range(int(stop / REF_PERIOD) + 2)]
-    if setup.extra_pulse is not None:
-        pulses.append((setup.extra_pulse, REF_PERIOD / 8))
     points = []
-    for start, width in sorted(pulses):
+    for start, width in reference_pulses(setup, stop):
         if start < 0 or (points and start <= points[-1][0]):
             raise ValueError(f"reference pulse at {start:.4e} s overlaps the one before")
         points += [(start, 0.0), (start + edge, vdd), (start + width, vdd), (start + width + edge, 0.0)]
@@ -395,9 +411,42 @@ def settle_cycles(point):
     return max(SETTLE_CYCLES_LEAST, int(np.ceil(SETTLE_ZERO_SPANS * zero / REF_PERIOD)))
 
 
-def settle_deck(point, place, setup, stop, step):
+def reference_edges(setup, stop):
+    """Start times of the reference's rising and falling ramps up to stop, in order."""
+    found = sorted(time for start, width in reference_pulses(setup, stop) for time in (start, start + width))
+    return np.array([time for time in found if 0 <= time < stop])
+
+
+def step_grid(centres, stop, spacing, before=SETTLE_BEFORE, after=SETTLE_AFTER):
+    """Breakpoint times spacing apart from before ahead of each centre to after behind it, inside (0, stop). Windows
+    less than a spacing apart are merged, so that no two times lie closer than a spacing."""
+    if not (spacing > 0 and before >= 0 and after >= 0 and stop > 0):
+        raise ValueError("the step grid needs a positive spacing and stop and no negative window")
+    windows = sorted((centre - before, centre + after) for centre in np.asarray(centres, dtype=float))
+    merged = []
+    for start, end in windows:
+        if merged and start <= merged[-1][1] + spacing:
+            merged[-1][1] = max(merged[-1][1], end)
+        else:
+            merged.append([start, end])
+    times = []
+    for start, end in merged:
+        count = int(np.floor((end - start) / spacing + 1e-9))
+        times += [start + index * spacing for index in range(count + 1)]
+    return np.array([time for time in times if 0 < time < stop])
+
+
+def settle_grid(setup, stop, spacing):
+    """The PWL source whose breakpoints hold the settling run's step near the REF and FB edges."""
+    fb = FB_FIRST + REF_PERIOD * np.arange(int(np.ceil((stop - FB_FIRST) / REF_PERIOD)) + 1)
+    times = step_grid(np.concatenate([reference_edges(setup, stop), fb, fb + REF_PERIOD / 2]), stop, spacing)
+    return ["vgrid GRID 0 pwl(0 0 " + " ".join(f"{time:.6e} 0" for time in times) + ")", "rgrid GRID 0 1k"]
+
+
+def settle_deck(point, place, setup, stop, step, grid=None):
     """Bias, detector, pump and filter on transistors; the ring and divider as one phase integrator fitted to the
-    transistor ring, whose FB edges come at FB_FIRST + k REF_PERIOD while VCTRL gives 6 GHz."""
+    transistor ring, whose FB edges come at FB_FIRST + k REF_PERIOD while VCTRL gives 6 GHz. With a grid spacing,
+    step is the quiet step and the grid holds the step near the edges."""
     vdd = point.vdd
     fit = tuning_fit(setup.tuning)
     frequency = " + ".join(f"({coefficient:.9e})*pow(V(VCTRL), {power})"
@@ -428,6 +477,8 @@ def settle_deck(point, place, setup, stop, step):
         "xfb FB_in FB VDDB 0 bench_driver",
         f".ic v(VCTRL)={setup.vctrl:.6f} v(VZ)={setup.vctrl:.6f} v(LEAD)=0",
     ]
+    if grid:
+        lines += settle_grid(setup, stop, grid)
     lines += control(("REF", "FB", "VCTRL", "UP", "DN"), stop, step, SETTLE_METHOD)
     return "\n".join(lines)
 
@@ -441,16 +492,18 @@ def settle_run(point, place, setup, log):
     cycles = settle_cycles(point)
     stop = SETTLE_RELEASE + cycles * REF_PERIOD
     began = monotonic()
-    for step in SETTLE_STEPS:
+    for number, (step, grid) in enumerate(SETTLE_TRIES):
         try:
-            spicerun.run(settle_deck(point, folder, setup, stop, step), folder, "settle")
+            spicerun.run(settle_deck(point, folder, setup, stop, step, grid), folder, "settle")
             break
         except spicerun.SimulationError as error:
             stalled = "timestep too small" in (folder / "settle.log").read_text(errors="replace").lower()
-            if not stalled or step == SETTLE_STEPS[-1]:
+            if not stalled or number == len(SETTLE_TRIES) - 1:
                 raise
-            log.write(f"settling run stopped at a {step * 1e12:g} ps step: {error}\n")
+            kind = f"quiet step on a {grid * 1e12:g} ps grid" if grid else "step throughout"
+            log.write(f"settling run stopped at a {step * 1e12:g} ps {kind}: {error}\n")
     table = spicerun.waves(folder / "waves.txt", until=stop)
+    log.write(f"settling run: {table['time'].size} time points\n")
     reference, feedback, times, error = phase_record(point, folder, table, SETTLE_RELEASE, "fb")
     log.write(f"settling run: {cycles} cycles in {(monotonic() - began) / 60:.1f} min\n")
     if times.size < cycles - 2:

@@ -135,3 +135,81 @@ def test_model_error_takes_the_worst_cycle_in_either_order_and_sign():
 def test_model_error_refuses_missing_or_mismatched_data(model, transistor, start):
     with pytest.raises(edges.MeasureError):
         loop.model_error_pct(model, transistor, start)
+
+
+def test_reference_edges_include_the_extra_pulse():
+    setup = loop.Setup(11, 0.37, ref_delay=23.875e-9, extra_pulse=26.075e-9)
+    found = loop.reference_edges(setup, 32e-9)
+    assert found * 1e9 == pytest.approx([23.875, 25.875, 26.075, 26.575, 27.875, 29.875, 31.875])
+
+
+def test_step_grid_known_answer():
+    found = loop.step_grid([1e-9], 2e-9, spacing=25e-12, before=150e-12, after=350e-12)
+    assert found.size == 21
+    assert found[0] == pytest.approx(0.85e-9)
+    assert found[-1] == pytest.approx(1.35e-9)
+    assert np.diff(found) == pytest.approx(np.full(20, 25e-12))
+
+
+def test_step_grid_merges_close_windows_and_keeps_inside_the_run():
+    found = loop.step_grid([1e-9, 1.52e-9, 0.1e-9], 1.8e-9, spacing=25e-12, before=150e-12, after=350e-12)
+    assert np.all(np.diff(found) >= 25e-12 * (1 - 1e-6))
+    assert found[0] > 0 and found[-1] < 1.8e-9
+    # 1.37 to 1.87 ns merges with the window before and is cut at the stop
+    assert found[found > 0.85e-9][0] == pytest.approx(0.85e-9)
+    assert np.max(np.diff(found[found > 0.85e-9])) == pytest.approx(25e-12)
+
+
+@pytest.mark.parametrize("spacing, before, after, stop", [(0.0, 1e-10, 1e-10, 1e-9), (float("nan"), 1e-10, 1e-10, 1e-9),
+                                                          (25e-12, -1e-10, 1e-10, 1e-9), (25e-12, 1e-10, 1e-10, 0.0)])
+def test_step_grid_refuses_a_bad_window(spacing, before, after, stop):
+    with pytest.raises(ValueError):
+        loop.step_grid([0.5e-9], stop, spacing=spacing, before=before, after=after)
+
+
+def test_settle_grid_covers_every_edge():
+    setup = loop.Setup(11, 0.37, ref_delay=loop.FB_FIRST - loop.SETTLE_OFFSET,
+                       extra_pulse=loop.FB_FIRST - loop.SETTLE_OFFSET + 0.55 * loop.REF_PERIOD)
+    stop = 60e-9
+    source, load = loop.settle_grid(setup, stop, loop.SETTLE_GRIDS[0])
+    assert source.startswith("vgrid GRID 0 pwl(0 0 ") and load.startswith("rgrid GRID 0 ")
+    values = [float(word) for word in source[len("vgrid GRID 0 pwl("):-1].split()]
+    times = np.array(values[0::2])
+    assert np.all(np.array(values[1::2]) == 0)
+    assert np.all(np.diff(times) > 0)
+    fb = loop.FB_FIRST + loop.REF_PERIOD * np.arange(8)
+    for edge in [*loop.reference_edges(setup, stop - 1e-9), *fb, *(fb + loop.REF_PERIOD / 2)]:
+        near = times[(times > edge - loop.SETTLE_BEFORE * 0.9) & (times < edge + loop.SETTLE_AFTER * 0.9)]
+        assert near.size > 0.9 * (loop.SETTLE_BEFORE + loop.SETTLE_AFTER) * 0.9 / loop.SETTLE_GRIDS[0]
+        assert np.max(np.diff(near)) <= loop.SETTLE_GRIDS[0] * (1 + 1e-6)
+    # nothing before the bias block has started, and quiet spans between the edges
+    assert times[1] > loop.FB_FIRST - loop.SETTLE_OFFSET - loop.SETTLE_BEFORE - 1e-12
+    assert np.max(np.diff(times)) > 1e-9
+
+
+def test_settling_run_tries_the_quiet_step_first():
+    quiet = [grid for step, grid in loop.SETTLE_TRIES if grid]
+    assert loop.SETTLE_TRIES[:len(quiet)] == tuple((loop.SETTLE_QUIET_STEP, grid) for grid in loop.SETTLE_GRIDS)
+    assert quiet == sorted(quiet, reverse=True) and len(set(quiet)) == len(quiet)
+    assert [step for step, grid in loop.SETTLE_TRIES[len(quiet):]] == list(loop.SETTLE_STEPS)
+    assert all(grid is None for step, grid in loop.SETTLE_TRIES[len(quiet):])
+    # the coarsest grid holds a step to 0.1 + 0.2 + 0.4 of its spacing, no longer than the first whole-run step
+    assert 0.4 * loop.SETTLE_GRIDS[0] <= loop.SETTLE_STEPS[0] * (1 + 1e-9) < loop.SETTLE_QUIET_STEP
+
+
+def test_settle_deck_has_the_grid_only_on_a_quiet_try(monkeypatch, tmp_path):
+    monkeypatch.setattr(spicerun, "includes", lambda point, place, blocks=(): "* includes")
+    setup = loop.Setup(11, 0.37, ref_delay=loop.FB_FIRST - loop.SETTLE_OFFSET,
+                       extra_pulse=loop.FB_FIRST - loop.SETTLE_OFFSET + 0.55 * loop.REF_PERIOD, trim=4,
+                       tuning=[(0.35, 5.9e9), (0.37, 6.0e9)])
+    point = spicerun.corner("tt")
+    coarse = loop.settle_deck(point, tmp_path, setup, 60e-9, 50e-12, 25e-12)
+    fine = loop.settle_deck(point, tmp_path, setup, 60e-9, 50e-12, 12.5e-12)
+    whole = loop.settle_deck(point, tmp_path, setup, 60e-9, 10e-12)
+    assert "vgrid GRID 0 pwl" not in whole
+
+    def breakpoints(deck):
+        return len(next(line for line in deck.splitlines() if line.startswith("vgrid GRID 0 pwl")).split())
+
+    assert 1.8 * breakpoints(coarse) < breakpoints(fine) < 2.2 * breakpoints(coarse)
+    assert "tran 0.5p 6.000000e-08 0 5.000e-11 uic" in coarse and "tran 0.5p 6.000000e-08 0 1.000e-11 uic" in whole

@@ -351,6 +351,10 @@ The settling run sets half of the loop bench's cost, and its length is set by it
 | 5 | pfdcp: `{0.15f*wire}` on the bench driver's input node, with the retries of attempt 4 | ff: every sweep holds at 10 ps; 421 core-seconds against 776 (424 s wall); tt 394 core-seconds against 378; ss 358 core-seconds (457 in the clean-clone run, on a loaded machine). Figures below | no |
 | 6 | attempt 5 in the pump decks alone (start-ups, sweeps and zero runs: the bench driver's input node carries `{0.15f*wire}`), retries at 5 and then 2 ps after the first step; the detector's WIDE decks and the trim decks, which the model bench runs too, keep the bare driver | `signoff sim` at tt, ss and ff, three runs at once on a machine with a load average near 6: 459, 433 and 497 core-seconds (499, 464 and 535 s wall) against 378, 457 and 776; static phase 2.9326, 3.5681 and 3.5593 ps, spur −77.408, −83.202 and −71.769 dBc, dump 5.9266, 10.2048 and 5.0398 mV, as attempt 5; reset on-time 23.4016, 32.0746 and 18.2844 ps and dead zone 13.619, 18.569 and 10.855 ps, as attempt 3 | yes |
 | 7 | loop: the open-loop and lock runs of the whole IP at a 5 ps cap in place of 3.33 ps (a fiftieth of a 6 GHz period); the ring runs that choose band, VCTRL and trim unchanged | tt, `signoff sim`: 1,949 and 9,878 time points against 2,897 and 14,732, but 1,419 core-seconds for the bench against 1,436; first FDIV edge 8.1395 ns against 8.1296; the lock run, started at the VCTRL found at 3.33 ps, drifted from 36.0 to 49.2 ps over its ten cycles, so the correction read −36.3% against 88.1%, the wrong sign; settling-run figures as before | no |
+| 8 | loop: the settling run's first try at a 50 ps cap, with a zero-volt PWL source (`vgrid GRID 0`, 1 kOhm to ground) whose breakpoints lie 25 ps apart from 150 ps before to 350 ps after every REF edge (both ramps of every pulse, the extra pulse included) and every nominal FB edge (FB_FIRST + k REF_PERIOD and half a period later), windows closer than 25 ps merged; a try that stalls runs again at 10, 5 and 2.5 ps throughout | tt, `signoff sim`: 34,224 time points against 47.0k, 59 locked cycles against 58, lock start 148.81 ps against 147.58, model error 7.891% against 8.118%, reset on-time 22.4 ps, power 2.5482 mW and the lock run as in attempt 2; 1,435 core-seconds (812 s wall) against 1,436, the settling run 9.9 minutes beside the lock run | no |
+| 9 | attempt 8 with every window ending 150 ps after its edge | tt, the settling deck by hand beside the same deck at 10 ps throughout, one process each: 28,167 time points in 506 core-seconds against 47,021 in 688, phase error within 1.23 ps of the 10 ps run in every cycle, 59 locked cycles against 58, reset on-time 22.43 ps against 22.49. The first cycle reads 148.81 ps against 147.58, and the same deck at 2.5 ps throughout, run to 40 ns, gives 148.21. ss, `signoff sim`: 29,865 time points, 64 locked cycles against 65 in the clean-clone run of 47c26ce, lock start 171.33 ps against 171, model error 7.337% against 7.7 (7.31 to 7.49% with the typical parameters moved), power 1.9323 mW, 0 miscounts and 87.16% in the lock run, 1,258 core-seconds (723 s wall). ff, `signoff sim`: the 50 ps try stalled on the REF edge at 39.88 ns, where the step had grown to 12.4 ps between the grid and the REF source's own breakpoints, and the run at 10 ps throughout (47,978 time points) gave 61 locked cycles, lock start 125.12 ps, model error 9.531% and power 3.4710 mW, as in the clean-clone run; 2,128 core-seconds (1,213 s wall), of which the open-loop and lock runs took 15 of the 20 minutes. tt, `signoff sim` (the first try holds, the same deck as above): 28,167 time points, 59 locked cycles, lock start 148.81 ps, model error 7.897% (7.88 to 7.91% with the typical parameters moved), power 2.5482 mW, 0 miscounts and 88.12% in the lock run, 1,269 core-seconds (764 s wall) against 1,436 for attempt 2 | yes |
+| 10 | attempt 8 with windows from 100 ps before to 100 ps after every edge | tt by hand, as in attempt 9: 25,010 time points in 426 core-seconds, phase error within 0.51 ps of attempt 9 in every cycle, 59 locked cycles. Not run at ss or ff: at ss the first FB edge comes about 46 ps after its nominal time and the detector's reset lasts 31 ps, so the window would end about 25 ps after the last detector edge | no |
+| 11 | attempt 9 with a second 50 ps try on a 12.5 ps grid before the runs at 10, 5 and 2.5 ps throughout | ff by hand, the 12.5 ps grid on the deck of attempt 9's ff run: 43,320 time points in 770 core-seconds against 47,978 at 10 ps, 60 locked cycles against 61, first cycle 125.20 ps against 125.12, reset on-time 17.32 ps against 17.15, phase error within 1.29 ps in every cycle. ff, `signoff sim`: the 25 ps grid stalled as in attempt 9 and the 12.5 ps grid ran through, 60 locked cycles, lock start 125.20 ps, model error 8.748% against 9.531% at 10 ps (8.73 to 8.78% with the typical parameters moved), power 3.4710 mW and the lock run as in attempt 9, 1,887 core-seconds (1,032 s wall) against 2,128 | no |
 
 Figures of attempt 5 against attempt 3, same corner, schematic (tt and ff) and the clean-clone run (ss):
 
@@ -363,6 +367,8 @@ Figures of attempt 5 against attempt 3, same corner, schematic (tt and ff) and t
 | dump_dn_first (mV) | 5.9266 against 5.9262 | 10.205 against 10.2032 | 5.0398 against 5.0468 | 20 |
 
 The static phase moves by 0.41 and 0.48 ps (under 3% of its margin) and the spur by 1.2 and 2.4 dB (3 and 6% of its margin), because the zero run sits at the secant guess from the sweep and its ripple is the residue of that guess. Attempts 2, 3 and 6 are in the benches. Attempt 6 keeps the pump figures of attempt 5, whose spur moved by up to 6% of its margin, and leaves the model bench's detector and trim decks as they were, so the model's parameters do not move. The pfdcp_mismatch sweep outside CI takes the same loaded driver and was not rerun. The loop bench stays near 24 core-minutes a corner, most of it the settling run, and the output bench is unchanged: its ring deck's 5 ps cap moved the shortest half-period by 0.6 ps from 2 ps at ss, and its bypass deck stopped at ff with 20 ps.
+
+Attempt 9 is in the loop bench. At tt and ss its first try holds, with 28,167 and 29,865 time points against 47.0k at tt at 10 ps, and the bench took 1,269 and 1,258 core-seconds (21.1 and 21.0 core-minutes). At ff the first try stalls within about a minute and the run at 10 ps throughout gives the figures of the clean-clone run of 47c26ce. Every figure stays within a cycle and 0.4 points of model agreement of that run. Attempt 11 is not in the bench, since it moved the model agreement at ff by 0.78 points and no finer run at ff was made to tell which value is right. The open-loop and lock runs of the whole IP now take longer than the settling run beside them (10.8 against 8.0 minutes at tt), so they set the bench's wall time, and at ff they took 15 of the bench's 20 minutes.
 
 ## Whole CI over 300 core-minutes
 
