@@ -183,7 +183,7 @@ model and the benches. Figures are from the schematic.
        prescaler alone. The divider bench drives the splitter from a ring stage biased as the ring is, with RING2
        loaded by the next stage; the ring bench loads CK and CKB with the prescaler and OCK with the retime flop,
        the output buffer and 20 fF; the output bench clocks its path from a ring stage through the tap.
-     - ``divider`` bench at tt, ss and ff, 0 and 105 °C (sign-off run of 47c26ce): divide_all_n 0, divider_overlap
+     - ``divider`` bench at tt, ss and ff, 0 and 105 °C (sign-off run of f5582a5): divide_all_n 0, divider_overlap
        at most 1.29, 1.62 and 1.14 ps at a 1 ps step, mc_loop at most 0.86 cycles; ``latch`` bench latch_overlap at
        least 4.66, 5.97 and 3.79 ps with the clock devices at 5 fins; ``divider_mismatch`` bench in the sign-off at
        tt and ss (20 seeds, 15 mV): no miscounted case, worst overlap 1.51 ps at tt and 2.09 ps at ss at a 1 ps
@@ -205,7 +205,7 @@ model and the benches. Figures are from the schematic.
        50 kΩ and 20 pF) with its filter bypassed by a transmission gate until an RC timer from EN releases it,
        about 300 ns after EN. The bias start runs from EN with the supply up.
      - ``ring_start`` bench row start_error_pct (at most 0.5% at the first band count, 368 ns after EN, at 0
-       and 105 °C): at most 0.049%, 0.073% and 0.053% at tt, ss and ff (sign-off run of 47c26ce, the converter
+       and 105 °C): at most 0.049%, 0.073% and 0.053% at tt, ss and ff (sign-off run of f5582a5, the converter
        run from EN with the supply up and the count read from three stretches of the ring); the ring ran from EN in the
        sign-off run of fcbf690 and was within 0.5% 84 to 299 ns after EN against the 256 ns bias wait. ``model``
        bench row jitter 3.70, 4.00 and 3.86 ps at tt, ss and ff (estimate 3.04, 3.18 and 3.56 ps by source from

@@ -37,13 +37,13 @@ These are the pins of the analog core (`blocks/fwdclk.sp`). The register port, L
 
 ## Performance
 
-Each figure is the worst over 0 and 105 °C where the row runs at both, from the schematic. Every figure in this table, the loop table and the model table comes from the sign-off rows of `.ci/run` on a clean clone of commit 47c26ce with an empty HOME (`signoff run signoff/fwdclk.toml`, rows 3,829 s on 8 cores). That run ended SIGNOFF OPEN, with every failure on `signoff/pending`.
+Each figure is the worst over 0 and 105 °C where the row runs at both, from the schematic. Every figure in this table, the loop table and the model table comes from the sign-off rows of `.ci/run` on a clean clone of commit f5582a5 with an empty HOME (`signoff run signoff/fwdclk.toml`, rows 4,207 s on 8 cores). That run ended SIGNOFF OPEN, with every failure on `signoff/pending`.
 
 | Row | Limit | tt | ss | ff | Bench |
 |---|---|---|---|---|---|
 | range_low | at most 4.0 GHz | 1.82 GHz | 1.32 GHz | 2.69 GHz | ring |
 | range_high | at least 6.0 GHz | 9.75 GHz | 7.43 GHz | 13.0 GHz | ring |
-| band_overlap | at least 8% | 13.0% | 8.85% | 17.2% | ring |
+| band_overlap | at least 8% | 13.0% | 8.82% | 17.2% | ring |
 | ring_drift (own row) | at most 5% | 4.25% | 4.85% | 4.71% | ring_drift |
 | ring_guard (own row) | at least 20 mV | 55.8 mV | 33.4 mV | 65.3 mV | ring_drift |
 | end_band_high (own row, ss) | at least 6.0 GHz | | 7.29 GHz | | ring_drift |
@@ -59,10 +59,10 @@ Each figure is the worst over 0 and 105 °C where the row runs at both, from the
 | latch_low | at most 140 mV | 89.9 mV | 76.7 mV | 109.9 mV | latch |
 | latch_overlap (own row) | at least 3 ps | 4.66 ps | 5.97 ps | 3.79 ps | latch |
 | output_pulse | at least 70 ps | 76.4 ps | 77.2 ps | 75.7 ps | output |
-| static_phase | at most 20 ps | 3.34 ps | 3.59 ps | 3.08 ps | pfdcp |
-| ref_spur | at most −35 dBc | −76.2 dBc | −82.8 dBc | −74.1 dBc | pfdcp |
+| static_phase | at most 20 ps | 2.93 ps | 3.57 ps | 3.56 ps | pfdcp |
+| ref_spur | at most −35 dBc | −77.4 dBc | −83.2 dBc | −71.8 dBc | pfdcp |
 | pfd_reset_on (own row) | at most 40 ps | 23.4 ps | 32.1 ps | 18.3 ps | pfdcp |
-| pfd_dead_zone (own row) | above 0 ps | 13.6 ps | 18.5 ps | 10.9 ps | pfdcp |
+| pfd_dead_zone (own row) | above 0 ps | 13.6 ps | 18.6 ps | 10.9 ps | pfdcp |
 | dump_dn_first (own row) | at most 20 mV | 5.9 mV | 10.2 mV | 5.0 mV | pfdcp |
 | pump_current_r (own row) | 146 to 219 mV | 182.5 mV | 175.7 mV | 191.9 mV | bias |
 | power | at most 20 mW | 2.55 mW | | | loop, transistor run in lock |
@@ -71,14 +71,14 @@ The pump current at mid code is 60.8 µA at tt, 48.8 µA at ss and 80.0 µA at f
 
 ### Loop
 
-The loop rows come from the loop bench. It finds the band and VCTRL for 6.0 GHz on the transistor ring and trims the pump with the logic's rule, from the whole FP edges that the ring's frequencies at the V1 and V2 taps of that band give over the count window. Its settling run keeps bias, detector, pump and filter as transistors with a behavioural ring and divider fitted to the transistor ring at the corner, starts about 150 ps from lock and lasts two filter-zero time constants and at least 96 reference cycles. Its ten-cycle transistor run of the whole IP starts 30 ps from lock. The real-number model, given the bench's pump current, tuning fit, the settling run's reset on-time and the corner's passive scales, is compared with the settling run cycle by cycle. The filter's parasitic capacitance, the detector's clock-to-Q and the FP and FDIV delays stay typical; the comparison rerun with each moved (capacitance ×0.5 and ×1.5, the others ×2) gave 8.10 to 8.14% at tt against 8.12%.
+The loop rows come from the loop bench. It finds the band and VCTRL for 6.0 GHz on the transistor ring and trims the pump with the logic's rule, from the whole FP edges that the ring's frequencies at the V1 and V2 taps of that band give over the count window. Its settling run keeps bias, detector, pump and filter as transistors with a behavioural ring and divider fitted to the transistor ring at the corner, starts about 150 ps from lock and lasts two filter-zero time constants and at least 96 reference cycles. Its time step is held near 10 ps within 150 ps of every detector edge and may grow to 50 ps between them; at ff that run stalls at a REF edge and the bench runs it again at 10 ps throughout. Its ten-cycle transistor run of the whole IP starts 30 ps from lock. The real-number model, given the bench's pump current, tuning fit, the settling run's reset on-time and the corner's passive scales, is compared with the settling run cycle by cycle. The filter's parasitic capacitance, the detector's clock-to-Q and the FP and FDIV delays stay typical; the comparison rerun with each moved (capacitance ×0.5 and ×1.5, the others ×2) gave 7.88 to 7.91% at tt against 7.90%.
 
 | Figure | Limit | tt | ss | ff | Run |
 |---|---|---|---|---|---|
 | band, VCTRL and pump code for 6.0 GHz | | 11, 0.376 V, 4 | 14, 0.325 V, 8 | 7, 0.410 V, 2 | transistor ring with its loads |
-| locked_cycles (lock_typical, lock_corners) | at least 20 | 58 | 65 | 61 | settling run |
-| initial_phase_ps (lock_start) | at least 100 ps | 148 ps | 171 ps | 125 ps | settling run |
-| model_error_pct (model_agreement) | at most 20% | 8.1% | 7.7% | 9.5% | model against the settling run |
+| locked_cycles (lock_typical, lock_corners) | at least 20 | 59 | 64 | 61 | settling run |
+| initial_phase_ps (lock_start) | at least 100 ps | 149 ps | 171 ps | 125 ps | settling run |
+| model_error_pct (model_agreement) | at most 20% | 7.9% | 7.3% | 9.5% | model against the settling run |
 | lock_run_count (own row) | 0 periods | 0 | 0 | 0 | transistor run |
 | lock_run_correction (own row) | at least 50% | 88% | 87% | 94% | transistor run |
 | power | at most 20 mW | 2.55 mW | 1.93 mW | 3.47 mW | transistor run, last 8 cycles |
@@ -109,7 +109,7 @@ The divider mismatch bench runs in the sign-off at tt and ss, 20 fixed seeds wit
 
 ## Doubled wire loads
 
-The stretch rows repeat the ring and divider benches with 0.3 fF on every local net, as a stand-in for layout. With doubled wire loads the worst fastest-band frequency falls from 7.43 to 6.85 GHz at ss, the least band overlap rises from 8.85 to 10.2%, and the divider still counts every N (sign-off rows of the run of 47c26ce, schematic).
+The stretch rows repeat the ring and divider benches with 0.3 fF on every local net, as a stand-in for layout. With doubled wire loads the worst fastest-band frequency falls from 7.43 to 6.85 GHz at ss, the least band overlap rises from 8.82 to 10.3%, and the divider still counts every N (sign-off rows of the run of f5582a5, schematic).
 
 ## Sign-off table
 
@@ -117,26 +117,26 @@ The stretch rows repeat the ring and divider benches with 0.3 fF on every local 
 
 ## Simulation cost
 
-Each bench run records its wall time and the CPU time of all it started (`tools/usage.py`, which signoff runs in front of every bench command), and `.ci/run` prints the sum by bench (`tools/costs.py`) and the CPU time of the whole run. The clean-clone run of 47c26ce on 8 cores took 5,266 s and 418 core-minutes in all (516 in the run of 331533e), against a budget of 300 core-minutes and an aim of 220, which is what 2 cores finish within CI's 120 minutes. It does not fit there yet.
+Each bench run records its wall time and the CPU time of all it started (`tools/usage.py`, which signoff runs in front of every bench command), and `.ci/run` prints the sum by bench (`tools/costs.py`) and the CPU time of the whole run. The clean-clone run of f5582a5 on 8 cores took 5,279 s and 442 core-minutes in all (418 in the run of 47c26ce and 516 in that of 331533e), against a budget of 300 core-minutes and an aim of 220, which is what 2 cores finish within CI's 120 minutes. It does not fit there yet. The CPU time of a bench moves with the machine's load: the divider bench, whose decks did not change between the two runs, took 67.4 core-minutes against 58.8, with a load average of up to 13 on the 8 cores.
 
 | Bench | Runs | Run minutes | Core-minutes |
 |---|---|---|---|
-| divider_mismatch (tt and ss, 20 seeds each, one ngspice run at a time) | 2 | 106.3 | 92.7 |
-| loop | 3 | 62.3 | 76.0 |
-| divider | 12 | 58.9 | 58.8 |
-| model | 3 | 31.2 | 39.6 |
-| ring | 12 | 36.9 | 33.1 |
-| pfdcp | 3 | 28.1 | 24.6 |
-| output | 3 | 14.2 | 13.0 |
-| ring_drift | 3 | 10.9 | 10.9 |
-| ring_start | 6 | 5.5 | 5.5 |
-| latch | 6 | 3.2 | 3.2 |
-| logic | 1 | 1.4 | 0.8 |
+| divider_mismatch (tt and ss, 20 seeds each, one ngspice run at a time) | 2 | 118.0 | 103.8 |
+| loop | 3 | 64.1 | 77.2 |
+| divider | 12 | 68.5 | 67.4 |
+| model | 3 | 37.3 | 44.1 |
+| ring | 12 | 35.7 | 32.6 |
+| pfdcp | 3 | 25.1 | 24.4 |
+| output | 3 | 16.5 | 15.5 |
+| ring_drift | 3 | 12.3 | 12.3 |
+| ring_start | 6 | 6.2 | 6.2 |
+| latch | 6 | 3.7 | 3.7 |
+| logic | 1 | 1.5 | 0.9 |
 | bias | 3 | 0.2 | 0.2 |
-| fault bias_resistor_half (model bench at three corners) | 3 | 30.5 | 54.7 |
-| fault latch_load_fins | 6 | 2.4 | 2.4 |
-| fault lock_hold_ignored | 1 | 1.2 | 1.2 |
+| fault bias_resistor_half (model bench at three corners) | 3 | 25.1 | 49.0 |
+| fault latch_load_fins | 6 | 2.3 | 2.3 |
+| fault lock_hold_ignored | 1 | 1.1 | 1.1 |
 
-The bias_resistor_half fault's model run at ff spent 26.3 core-minutes against 13.8 for the same bench without the fault; that run was not examined further.
+The bias_resistor_half fault's model run at ff spent 18.2 core-minutes against 15.3 for the same bench without the fault (26.3 in the run of 47c26ce), since its bias and comparator runs lose their step at 20 ps and now run again at 10 ps before 2 ps.
 
 The devices set the cost: about 11 µs a BSIM-CMG evaluation and 3.4 Newton iterations a time point, so the divider deck (about 300 devices) runs about 90 time points a second and the whole IP (1,461 devices) about 18 s a nanosecond. The ring, ring_start and ring_drift benches step the band code through one deck instead of a run a band and find their operating point by source stepping, ring_start reads its count from three short stretches, the divider benches step the input frequency and N through one counting run, and the model bench's band runs skip fewer periods; each shortened deck was checked against the longer one at the same corner (doc/sweeps.md, doc/blocks.md and the benches' comments). What is left is recorded with its attempts in doc/failures.md.
