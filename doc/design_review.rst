@@ -248,10 +248,9 @@ model and the benches. Figures are from the schematic.
        four moved no row (cold start 2.66 to 2.72 µs at tt). The table of parameters and sources is in
        ``doc/blocks.md``.
        The ``loop`` bench's comparison takes the pump current, the tuning fit, the passive scales and the reset
-       on-time measured in its own settling run (31.0 ps at ss, 17.2 ps at ff); it names the filter's parasitic
-       capacitance, the detector's clock-to-Q and the FP and FDIV delays as typical and reruns the comparison
-       with each moved, which changed model_agreement by at most 0.09 points at ss and ff. The tt loop run on
-       record used the typical on-time
+       on-time measured in its own settling run (22.4, 31.1 and 17.2 ps at tt, ss and ff in the sign-off run of
+       f5582a5); it names the filter's parasitic capacitance, the detector's clock-to-Q and the FP and FDIV delays as typical and reruns the comparison
+       with each moved, which changed model_agreement by at most 0.15 points at ss and ff (0.02 at tt).
    * - 27
      - After the trim the loop closes with VZ still near V2, so every close starts with a code-dependent frequency
        step.
