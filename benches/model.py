@@ -287,20 +287,25 @@ def settle_time(time_s, value, start, stop, tolerance):
     return float(last - start)
 
 
+def bias_stop(pump):
+    """End of the bias run: when the bias should have settled, or after VCTRL has stepped out of either side."""
+    return BIAS_ENABLE + BIAS_STOP if pump else STEPS_AT + 4 * STEP_HOLD
+
+
 def bias_deck(point, place, max_step, pump=False):
     """Bias and filter from power-up. With pump, the dumped pump loads NBIAS as in the IP and
     the run ends when the bias should have settled; without it, VCTRL then steps out of the window on either side."""
     vdd = point.vdd
     high, mid, low = (TAPS[tap] * vdd for tap in ("VHI", "VMID", "VLO"))
+    stop = bias_stop(pump)
     if pump:
-        points, stop = [(0.0, mid)], BIAS_ENABLE + BIAS_STOP
+        points = [(0.0, mid)]
     else:
         levels = [(0, mid), (STEPS_AT, high + OVERDRIVE), (STEPS_AT + STEP_HOLD, mid),
                   (STEPS_AT + 2 * STEP_HOLD, low - OVERDRIVE), (STEPS_AT + 3 * STEP_HOLD, mid)]
         points = [(0.0, mid)]
         for (_, before), (at, after) in zip(levels, levels[1:]):
             points += [(at, before), (at + STEP_EDGE, after)]
-        stop = STEPS_AT + 4 * STEP_HOLD
     wave = " ".join(f"{moment:.6e} {level:.6f}" for moment, level in points)
     saved = "v(VDD) v(NBIAS) v(VCTRL) v(xlpf.VHI) v(xlpf.VLO) v(HOLDUP) v(HOLDDN)"
     enable = [pfdcp.BIAS]
@@ -319,7 +324,7 @@ def bias_deck(point, place, max_step, pump=False):
     lines += [".control", "set wr_singlescale", "set wr_vecnames", f"save {saved}",
               f"tran 1p {stop:.6e} 0 {max_step:g} uic", f"wrdata waves.txt {saved}", "echo run_complete",
               ".endc", ".end"]
-    return "\n".join(lines), None, stop
+    return "\n".join(lines)
 
 
 def comparator_delays(table, vdd, since):
@@ -339,26 +344,11 @@ def comparator_delays(table, vdd, since):
     return found
 
 
-def stepped_transient(deck, folder, steps=BIAS_STEPS):
-    """Run the deck that deck(max_step) writes at each maximum step in turn until one keeps its step to the end.
-    The log of a lost run is kept under the step's name; any other failure, or a loss at the last step, stands."""
-    for max_step in steps:
-        text, _, stop = deck(max_step)
-        try:
-            spicerun.run(text, folder, "run")
-            return stop
-        except spicerun.SimulationError:
-            log = folder / "run.log"
-            if max_step == steps[-1] or "timestep too small" not in log.read_text(errors="replace").lower():
-                raise
-            log.replace(folder / f"run_lost_{max_step * 1e12:g}ps.log")
-            print(f"note: {folder.name}: step lost at {max_step * 1e12:g} ps, run again", file=sys.stderr, flush=True)
-
-
 def run_bias(point, place, pump):
     folder = place / ("bias" if pump else "comparators")
     folder.mkdir(exist_ok=True)
-    stop = stepped_transient(lambda step: bias_deck(point, folder, step, pump), folder)
+    divider.converged(lambda step: bias_deck(point, folder, step, pump), folder, "run", BIAS_STEPS)
+    stop = bias_stop(pump)
     table = spicerun.waves(folder / "waves.txt", until=stop)
     powered = edges.crossings(table["time"], table["v(vdd)"], point.vdd / 2)
     if powered.size != 1:

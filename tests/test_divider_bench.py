@@ -106,36 +106,20 @@ def test_overlap_schedule_gives_each_frequency_whole_periods_of_4_and_5():
     assert np.diff([start for _, start, _ in stretches]).min() > 0
 
 
-def fake_runs(monkeypatch, outcomes):
-    """spicerun.run replaced by one that writes the next log of outcomes and fails unless it is 'done'."""
-    made = []
-
-    def run(deck, place, name):
-        made.append(deck)
-        text = outcomes.pop(0)
-        (place / f"{name}.log").write_text(text)
-        if text != "done":
-            raise spicerun.SimulationError("ngspice exited with 1")
-        return text
-
-    monkeypatch.setattr(divider.spicerun, "run", run)
-    return made
-
-
-def test_a_run_that_loses_convergence_runs_again_at_the_next_step(tmp_path, monkeypatch):
+def test_a_run_that_loses_convergence_runs_again_at_the_next_step(tmp_path, scripted_runs):
     lost = "doAnalyses: TRAN:  Timestep too small; time = 9.30723e-11, timestep = 7.5e-24: trouble with node"
-    made = fake_runs(monkeypatch, [lost, "done"])
+    made = scripted_runs([lost, "done"])
     assert divider.converged(lambda step: f"step {step:g}", tmp_path, "count", (5e-12, 4e-12)) == "done"
     assert made == ["step 5e-12", "step 4e-12"]
     assert (tmp_path / "count_lost_5ps.log").read_text() == lost
 
 
-def test_any_other_failure_or_the_last_step_stands(tmp_path, monkeypatch):
-    fake_runs(monkeypatch, ["Error: unknown subckt"])
+def test_any_other_failure_or_the_last_step_stands(tmp_path, scripted_runs):
+    scripted_runs(["Error: unknown subckt"])
     with pytest.raises(spicerun.SimulationError):
         divider.converged(lambda step: "deck", tmp_path, "count", (5e-12, 4e-12))
     lost = "Timestep too small; time = 1e-10, timestep = 1e-23"
-    fake_runs(monkeypatch, [lost, lost])
+    scripted_runs([lost, lost])
     with pytest.raises(spicerun.SimulationError):
         divider.converged(lambda step: "deck", tmp_path, "count", (5e-12, 4e-12))
 

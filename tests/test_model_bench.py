@@ -382,28 +382,17 @@ def test_ring_groups_hold_every_band_once_with_a_skip_each():
         assert list(group) == sorted(group, reverse=True)
 
 
-def scripted_runs(monkeypatch, outcomes):
-    made = []
-
-    def run(deck, place, name):
-        made.append(deck)
-        text = outcomes.pop(0)
-        (place / f"{name}.log").write_text(text)
-        if text != "done":
-            raise model.spicerun.SimulationError("ngspice exited with 1")
-        return text
-
-    monkeypatch.setattr(model.spicerun, "run", run)
-    return made
-
-
-def test_bias_run_that_loses_its_step_runs_again_at_the_next(tmp_path, monkeypatch):
+def test_bias_run_that_loses_its_step_runs_again_at_the_next(tmp_path, scripted_runs):
     lost = "doAnalyses: TRAN:  Timestep too small; time = 1.40123e-08, timestep = 1.25e-23: trouble with node"
-    made = scripted_runs(monkeypatch, [lost, "done"])
-    stop = model.stepped_transient(lambda step: (f"step {step:g}", None, 1e-7), tmp_path)
-    assert stop == 1e-7
+    made = scripted_runs([lost, "done"])
+    assert model.divider.converged(lambda step: f"step {step:g}", tmp_path, "run", model.BIAS_STEPS) == "done"
     assert made == ["step 2e-11", "step 1e-11"]
     assert (tmp_path / "run_lost_20ps.log").read_text() == lost
+
+
+def test_bias_stop_after_settling_or_after_the_window_steps():
+    assert model.bias_stop(True) == pytest.approx(model.BIAS_ENABLE + model.BIAS_STOP)
+    assert model.bias_stop(False) == pytest.approx(model.STEPS_AT + 4 * model.STEP_HOLD)
 
 
 def test_bias_steps_shrink_to_the_pump_bench_retry():
@@ -412,12 +401,12 @@ def test_bias_steps_shrink_to_the_pump_bench_retry():
     assert model.BIAS_STEPS[-1] == model.pfdcp.RETRY_STEP
 
 
-def test_bias_run_other_failure_or_last_step_stands(tmp_path, monkeypatch):
-    scripted_runs(monkeypatch, ["Error: unknown subckt bias"])
+def test_bias_run_other_failure_or_last_step_stands(tmp_path, scripted_runs):
+    scripted_runs(["Error: unknown subckt bias"])
     with pytest.raises(model.spicerun.SimulationError):
-        model.stepped_transient(lambda step: ("deck", None, 1e-7), tmp_path)
+        model.divider.converged(lambda step: "deck", tmp_path, "run", model.BIAS_STEPS)
     lost = "Timestep too small; time = 1e-8, timestep = 1e-23"
-    made = scripted_runs(monkeypatch, [lost, lost, lost])
+    made = scripted_runs([lost, lost, lost])
     with pytest.raises(model.spicerun.SimulationError):
-        model.stepped_transient(lambda step: (f"step {step:g}", None, 1e-7), tmp_path)
+        model.divider.converged(lambda step: f"step {step:g}", tmp_path, "run", model.BIAS_STEPS)
     assert made == ["step 2e-11", "step 1e-11", "step 2e-12"]
