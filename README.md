@@ -23,7 +23,7 @@ This is a pre-layout design on predictive models. Every analog block is a transi
 
 ## Results
 
-Each figure comes from the schematic (no layout exists) and names its bench and corner; the slow and fast corners are in the datasheet (`doc/datasheet.md`). Rows not met yet are listed in `signoff/pending` with their reason and best figure. The figures are those of the sign-off rows of `.ci/run` on a clean clone of commit f5582a5 (rows 4,207 s on 8 cores), which ended SIGNOFF OPEN with every failure on `signoff/pending` and the three planted faults caught. The commits after it change documents only.
+Each figure comes from the schematic (no layout exists) and names its bench and corner; the slow and fast corners are in the datasheet (`doc/datasheet.md`). Rows not met yet are listed in `signoff/pending` with their reason and best figure. The figures are those of the sign-off rows of `.ci/run` on a clean clone of commit f5582a5 (rows 4,207 s on 8 cores), which ended SIGNOFF OPEN with every failure on `signoff/pending` and the three planted faults caught. The commits after it change documents and tests, and move the model bench's bias and comparator runs onto the divider bench's retry loop with the same step ladder; that last change was checked by a bias start at tt run by hand (26.782 ns, as in the sign-off run) and not rerun under signoff.
 
 | Row | Limit | Figure | Run |
 |---|---|---|---|
