@@ -5,9 +5,9 @@ CONFIG := signoff/fwdclk.toml
 
 SCHEMATICS := $(wildcard cells/*.sch)
 NETLISTS := $(patsubst cells/%.sch,build/cells/%.spice,$(SCHEMATICS))
-BENCHES := ring ring_start ring_drift divider divider_mismatch latch bias pfdcp output loop model logic
+BENCHES := ring ring_start ring_drift divider divider_mismatch latch bias pfdcp output loop model logic flow
 
-.PHONY: all netlists packages test signoff ci clean sweeps jitter rtl logic $(addprefix bench-,$(BENCHES)) loop-tt loop-full
+.PHONY: all netlists packages test signoff ci clean sweeps jitter rtl logic flow flow-plot $(addprefix bench-,$(BENCHES)) loop-tt loop-full
 
 all: netlists
 
@@ -46,6 +46,14 @@ rtl:
 
 logic:
 	$(PYTHON) benches/logic.py
+
+# the logic through the stock OpenROAD flow, then its timing at the slow and fast corner
+flow:
+	$(PYTHON) benches/flow.py --work build/flow --cores $(shell nproc)
+
+# the routed logic as a small PNG for the datasheet, from the last flow run
+flow-plot: flow
+	$${PYTHON_EXE:?PYTHON_EXE names the Python with the klayout module} tools/flow_plot.py build/flow doc/plots/flow_routed.png
 
 jitter: netlists
 	$(PYTHON) model/jitter.py --corner $(CORNER)

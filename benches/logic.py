@@ -137,7 +137,8 @@ def unit_benches(place, root=ROOT):
     tb, rtl = ROOT / "tb", root / "rtl"
     rows = trim_rows()
     benches = {
-        "fcount": ("fcount_tb", [tb / "fcount_tb.sv", rtl / "fwdclk_fcount.sv", rtl / "fwdclk_sync.sv"], (),
+        "fcount": ("fcount_tb", [tb / "fcount_tb.sv", rtl / "fwdclk_fcount.sv", rtl / "fwdclk_fcount_edges.sv",
+                             rtl / "fwdclk_sync.sv"], (),
                    UNIT_FIGURES),
         "lockdet": ("lockdet_tb", [tb / "lockdet_tb.sv", rtl / "fwdclk_lockdet.sv", rtl / "fwdclk_sync.sv",
                                    rtl / "fwdclk_reset_sync.sv"], (), UNIT_FIGURES),

@@ -64,7 +64,8 @@ this project, or says that the part is not built yet.
      - high
      - The marker toggles on REF's falling edge, WIDE is a held flag, and both pass two-flop synchronisers.
      - ``logic`` bench with the REF-to-FDIV offset swept from −50 to +50 ps; ``model`` bench rows loss_of_lock and
-       false_lock
+       false_lock; ``flow`` bench, which times the marker from REF's falling edge to FDIV with the 400 ps lock window
+       as clock uncertainty at the slow and fast corners (rows flow_setup and flow_hold)
    * - 8
      - A CK/CKB skew of 5% of a period leaves a (DP)² stage fighting, and a held low rises past the next stage's
        threshold.

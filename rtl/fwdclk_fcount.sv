@@ -12,15 +12,12 @@ module fwdclk_fcount #(
   output logic          done,
   output logic [BITS:0] count
 );
-  localparam logic [BITS-1:0] FULL = '1;
-
   typedef enum logic [1:0] {IDLE, OPEN, DRAIN} phase_t;
 
   phase_t phase;
   logic gate, seen, echo, echo_ref;
   logic [6:0] timer, length;
-  logic rise_meta, rise_gate, rise_last;
-  logic fall_meta, fall_gate, fall_last;
+  logic rise_gate, fall_gate;
   logic [BITS-1:0] rises, falls;
 
   // window on REF_CLK
@@ -70,35 +67,14 @@ module fwdclk_fcount #(
 
   fwdclk_sync sync_echo (.clk(ref_clk), .rst_n(rst_n), .d(echo), .q(echo_ref));
 
-  // rising edges of FP
-  always_ff @(posedge fp or negedge fp_rst_n)
-    if (!fp_rst_n) begin
-      rise_meta <= 1'b0;
-      rise_gate <= 1'b0;
-      rise_last <= 1'b0;
-      rises <= '0;
-      echo <= 1'b0;
-    end else begin
-      rise_meta <= gate;
-      rise_gate <= rise_meta;
-      rise_last <= rise_gate;
-      echo <= rise_gate || fall_gate;
-      if (rise_gate && !rise_last) rises <= BITS'(1);
-      else if (rise_gate && rises != FULL) rises <= rises + BITS'(1);
-    end
+  // rising and falling edges of FP, each synchronised on its own so that each count has its own quantisation
+  fwdclk_fcount_edges #(.BITS(BITS)) rising (
+    .fp(fp), .rst_n(fp_rst_n), .gate(gate), .counting(rise_gate), .count(rises));
 
-  // falling edges of FP, synchronised on their own so that each count has its own quantisation
-  always_ff @(negedge fp or negedge fp_rst_n)
-    if (!fp_rst_n) begin
-      fall_meta <= 1'b0;
-      fall_gate <= 1'b0;
-      fall_last <= 1'b0;
-      falls <= '0;
-    end else begin
-      fall_meta <= gate;
-      fall_gate <= fall_meta;
-      fall_last <= fall_gate;
-      if (fall_gate && !fall_last) falls <= BITS'(1);
-      else if (fall_gate && falls != FULL) falls <= falls + BITS'(1);
-    end
+  fwdclk_fcount_edges #(.BITS(BITS)) falling (
+    .fp(!fp), .rst_n(fp_rst_n), .gate(gate), .counting(fall_gate), .count(falls));
+
+  always_ff @(posedge fp or negedge fp_rst_n)
+    if (!fp_rst_n) echo <= 1'b0;
+    else echo <= rise_gate || fall_gate;
 endmodule

@@ -58,6 +58,10 @@ module fcount_tb;
     expect_count("1.25 GHz, 16 periods", 16, 159, 161);
     fp_half = 0.26; fp_high = 0.26;
     expect_count("1.92 GHz, 64 periods", 64, 984, 986);
+    fp_half = 0.04; fp_high = 0.04;
+    expect_count("12.5 GHz, 64 periods, both counts saturated", 64, 4094, 4094);
+    fp_half = 0.12; fp_high = 0.12;
+    expect_count("4.17 GHz, 64 periods, through every carry", 64, 2132, 2135);
     fp_half = 1.1; fp_high = 0.7;
     expect_count("455 MHz with a 32% low time", 16, 57, 60);
 

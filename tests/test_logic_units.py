@@ -8,7 +8,7 @@ import logic
 
 def test_benches_without_the_model_pass(tmp_path):
     found = logic.unit_benches(tmp_path)
-    assert (found["fcount"]["checks"], found["fcount"]["failures"]) == (10, 0)
+    assert (found["fcount"]["checks"], found["fcount"]["failures"]) == (12, 0)
     assert (found["lockdet"]["checks"], found["lockdet"]["failures"]) == (15, 0)
     assert (found["trim"]["checks"], found["trim"]["failures"]) == (logic.trim_rows(), 0)
     assert found["ideal"]["failures"] == 0

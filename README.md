@@ -61,6 +61,9 @@ Each figure comes from the schematic (no layout exists) and names its bench and 
 | logic_bench | 0 failures | 0 | logic bench, Icarus, logic alone and around the model |
 | logic_unreachable | at least 1 | 1 | logic bench, references above and below every band end in their error flags |
 | logic_reset | 0 unknowns | 0 | logic bench, reset testbench |
+| flow_setup, flow_hold | at least 0 ps | 40.1 ps (slow), 19.8 ps (fast) | flow bench under `signoff sim`, the logic routed by the stock OpenROAD flow, timed at the slow and fast corner |
+| flow_derate | at least 5% | 5.0% | flow bench, read back from the timer |
+| flow_route | 0 violations | 0 | flow bench, detailed routing |
 
 The loop bench first measures the transistor ring with its real loads at the corner, chooses the band and VCTRL for 6.0 GHz (band 11, 0.376 V at tt), and trims the pump with the logic's own rule, from the whole FP edges that the ring's frequencies at the V1 and V2 taps of that band give over the count window (code 4 at tt). The rule is written once in Python (`model/budget.py`) and once in the logic, and both are checked against one known-answer table (`tests/cases/trim_codes.csv`). It then makes two runs side by side. The settling run keeps bias, detector, pump and filter as transistors and replaces the ring and divider by a phase integrator fitted to the measured tuning curve. It starts about 150 ps from lock and runs for two time constants of the filter zero and at least 96 reference cycles. The transistor run is the whole IP, started 30 ps from lock, for ten reference cycles, and checks that every FDIV period holds exactly 24 ring cycles and that the loop removes the error. Last, the real-number model is given the bench's own pump current, tuning fit, reset on-time and the corner's passive scales, and its response to the same start error is compared with the settling run cycle by cycle. The filter's parasitic capacitance, the detector's clock-to-Q and the FP and FDIV delays stay at their typical values; the bench names them and reruns the comparison with each moved, which changed model_agreement by at most 0.15 points at ss and ff. The whole transistor loop simulated at about 18 s a nanosecond on one core here in its first cut (1,172 devices, now 1,461), so a settling run on transistors alone takes over an hour a corner and is kept as `make loop-full`. The loop bench costs 23 to 30 core-minutes a corner in the sign-off run of f5582a5, the most at ff, where the settling run's first try stalls and it runs at 10 ps throughout.
 
@@ -74,7 +77,7 @@ The plots are written by `tools/plots.py` from the run folders of the ring bench
 
 ## Set-up
 
-The project needs ngspice with the OSDI BSIM-CMG model of the ASAP7 PDK under `$PDK_ROOT/asap7`, xschem, Icarus Verilog, Yosys with `read_slang`, Python 3 and the `signoff` command, which judges every row of the specification. A run is signed off only when `signoff run` ends with the line SIGNOFF PASS; SIGNOFF OPEN means that every failing item is listed in `signoff/pending`.
+The project needs ngspice with the OSDI BSIM-CMG model of the ASAP7 PDK under `$PDK_ROOT/asap7`, xschem, Icarus Verilog, Yosys with `read_slang`, OpenROAD with the stock OpenROAD flow scripts under `$FLOW_HOME`, KLayout's Python module under `$PYTHON_EXE` for the layout plot, Python 3 and the `signoff` command, which judges every row of the specification. A run is signed off only when `signoff run` ends with the line SIGNOFF PASS; SIGNOFF OPEN means that every failing item is listed in `signoff/pending`.
 
 `make test`, `make loop-tt` and every bench target install the Python packages of `requirements.txt` themselves and netlist the cells first, so on a fresh machine these two commands do all the set-up:
 
@@ -92,6 +95,8 @@ make loop-tt
 | `make bench-ring CORNER=ss` | one bench at one corner (ring, ring_start, ring_drift, divider, divider_mismatch, latch, bias, pfdcp, output, loop, model, logic) |
 | `make logic` | the logic bench: reset, unit testbenches and the logic around the real-number model, in Icarus |
 | `make rtl` | synthesises the logic in Yosys (`read_slang`) and fails on a latch |
+| `make flow` | the logic through the stock OpenROAD flow for asap7 and its timing at the slow and fast corner (`flow/run.sh`) |
+| `make flow-plot` | the flow, then the plot of the routed logic in `doc/plots/flow_routed.png` |
 | `make jitter CORNER=tt` | the random jitter estimate with the typical loop at one corner |
 | `make loop-full CORNER=tt` | the whole transistor loop settling in one run, about two hours a corner |
 | `make sweeps` | the pump mismatch sweep at tt and ss, recorded in `doc/sweeps.md` (the divider mismatch bench runs in the sign-off) |
@@ -105,6 +110,7 @@ make loop-tt
 | `cells/` | leaf cells as xschem schematics, with the project's ASAP7 device symbols |
 | `blocks/` | blocks as SPICE subcircuits over the leaf cells, and the top level `fwdclk.sp` |
 | `rtl/` | the logic, synthesisable SystemVerilog, and its Yosys script |
+| `flow/` | the OpenROAD flow's configuration, constraints and timing script for the logic |
 | `model/` | the real-number model of the analog blocks, the loop budget and the jitter estimate |
 | `tb/` | SystemVerilog testbenches of the logic and the model |
 | `benches/` | command benches run by `signoff`, and their measurement code |

@@ -107,6 +107,21 @@ The logic bench (Icarus, no transistor corner) gives 0 failures, both unreachabl
 
 The divider mismatch bench runs in the sign-off at tt and ss, 20 fixed seeds with 15 mV threshold sigma on every device: no miscounted case at either corner, and a worst CK/CKB overlap of 1.51 ps at tt and 2.09 ps at ss (seed 8, 3.6 GHz) against 2 ps, which is listed in `signoff/pending`. The overlap run takes a 1 ps step and reads each clock's crossings from a cubic through four samples, within 0.015 ps of a 0.5 ps step seed by seed. The detector and pump mismatch sweep runs outside CI (`make sweeps`) and is recorded in `doc/sweeps.md`.
 
+## Logic implementation
+
+The logic goes through the stock OpenROAD flow for asap7 (`flow/run.sh`, described in `doc/logic.md`) and is timed after routing with its extracted parasitics, at the slow and at the fast corner of the standard cells, with a 5% derate early and late. The figures come from `signoff sim signoff/fwdclk.toml flow` on the routed layout of the logic, the only drawn part of fwdclk.
+
+| Row | Limit | Slow corner | Fast corner |
+|---|---|---|---|
+| flow_setup | at least 0 ps | 40.1 ps | 116.6 ps |
+| flow_hold | at least 0 ps | 54.3 ps | 19.8 ps |
+| flow_derate | at least 5% | 5.0% | 5.0% |
+| flow_route | 0 violations | 0 | |
+
+The block holds 2,858 standard cells (325 µm² of cells on a 707 µm² core). At the slow corner the least setup slack is on RST_N into the FDIV registers, under its 1 ns bound from the pin, with the FP edge counters at 2 GHz 1 ps behind. The least hold slack is in the FDIV domain at the fast corner, close to the 20 ps hold margin that the flow repairs to.
+
+![Routed logic](plots/flow_routed.png)
+
 ## Doubled wire loads
 
 The stretch rows repeat the ring and divider benches with 0.3 fF on every local net, as a stand-in for layout. With doubled wire loads the worst fastest-band frequency falls from 7.43 to 6.85 GHz at ss, the least band overlap rises from 8.82 to 10.3%, and the divider still counts every N (sign-off rows of the run of f5582a5, schematic).

@@ -383,3 +383,15 @@ The clean-clone `.ci/run` of 331533e spent 516 core-minutes (4,848 s on 8 cores)
 | 5 | the model bench's bias and comparator runs retry at 10 ps before 2 ps; the pfdcp bench's pump decks with the wire load on the bench driver's input node; the ring bench's band sweeps counted over exactly four periods from either edge on shorter stretches; the loop bench's settling run at up to 50 ps between detector edges (each entry above) | clean-clone run of f5582a5: 442 core-minutes (5,279 s on 8 cores), SIGNOFF OPEN, faults 3 of 3 caught; the bias fault 49.0 against 54.7 (its ff run 18.2 against 26.3), loop 77.2 against 76.0 (tt and ss 24.1 and 23.4, ff 29.7, where the quiet try stalls), ring 32.6 against 33.1, pfdcp 24.4 against 24.6, model 44.1 against 39.6. Benches whose decks did not change cost more than in the run of 47c26ce (divider 67.4 against 58.8, divider mismatch 103.8 against 92.7, output 15.5 against 13.0), with a load average of up to 13 on the 8 cores, so the run-to-run scatter of about 10% is larger than what these attempts saved |
 
 The largest shares left are the divider mismatch bench (104 in the run of f5582a5, most of it the counting run at its 5 ps cap), the loop bench (77, where the whole-IP open-loop and lock runs at 3.33 ps now cost as much as the settling run, and a 5 ps cap there lost lock, loop attempt 7) and the divider bench (67, its counting deck again). Both counting decks lose convergence above a 5 ps step, and at tt 9 of 20 mismatch seeds lost it at 5 ps at 21.839 ns whatever the seed, where ngspice names the sine-driven RING1 node (seed 1 at tt, counting deck run by hand, schematic). A counting input whose phase is a known function of time, moved breakpoints, solver options and a step schedule from the truncation-error control did not remove those losses (divider mismatch attempts 5 to 8). Not tried yet: the loop bench's transistor runs from a state preset in lock (at most about 10 of its 58 transistor nanoseconds), and a counting run split into stretches that each start from the node voltages at the end of the one before, so that a lost convergence costs one stretch and not the whole run.
+
+## Logic slack at the slow corner after routing
+
+The first routed logic (`flow/run.sh`, stock OpenROAD flow for asap7, timed at the slow and fast corner with a 5% derate) missed setup at the slow corner. Each line is one flow run on this machine.
+
+| Attempt | Change | Worst setup slack, slow corner | Cause |
+|---|---|---|---|
+| 1 | first constraints | −347.7 ps | RST_N, an input on REF with 800 ps of input delay, reached the FP registers under the 500 ps bound of the REF-to-FP crossings |
+| 2 | RST_N to the FDIV and FP registers under a 1 ns bound from the pin | −276.8 ps | the FP counts were summed on REF under the same 500 ps bound, although they are read a reference period or more after their last change; and the 11-bit saturating FP counter took 720 ps at 2 GHz |
+| 3 | the counts to the adder under a 4 ns bound; synthesis mapped for a 500 ps clock (ABC_CLOCK_PERIOD_IN_PS) | −197.7 ps | the FP counter's increment and its all-ones test in one cycle |
+| 4 | each FP counter split into four low bits and seven upper bits that take a registered carry one edge later (`rtl/fwdclk_fcount_edges.sv`); outputs on REF given 400 ps of output delay in place of 800, since LOCK and OUT_EN from the FDIV register missed the 1 ns FDIV-to-REF bound by 17 ps with 800 | −11.2 ps | the all-ones test of the seven upper bits still in series with the low bits' stop |
+| 5 | the upper bits' all-ones flag registered, since they change only on the edge after the low bits wrap | +40.1 ps, hold +19.8 ps at the fast corner | met; the logic bench's counter cases, with new cases through every carry and with both counts saturated, pass (12 checks, no failure) |

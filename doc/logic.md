@@ -82,7 +82,7 @@ In the logic bench around the real-number model with its typical parameters, a c
 
 ## Frequency counter
 
-The REF_CLK side opens a window for a whole number of reference periods. Two synchronisers carry it to the FP domain, one on each edge of FP, and each counts its own edges while its copy of the window is open, so both counts have their own quantisation. The closed window comes back to REF_CLK through a third synchroniser, and only then are the counts added and read. A count reads zero if the window never reached the FP side or if its close has not come back within 16 cycles, which is what a stopped ring gives. The edge counters saturate at 2047.
+The REF_CLK side opens a window for a whole number of reference periods. Two synchronisers carry it to the FP domain, one on each edge of FP, and each counts its own edges while its copy of the window is open, so both counts have their own quantisation. The closed window comes back to REF_CLK through a third synchroniser, and only then are the counts added and read. A count reads zero if the window never reached the FP side or if its close has not come back within 16 cycles, which is what a stopped ring gives. The edge counters saturate at 2047. Each edge counter is split in two, because FP runs at up to 2 GHz and an 11-bit increment does not fit one FP cycle at the slow corner: the low four bits count every edge, the upper seven take a registered carry one edge later, and the all-ones flags that stop the count are registered too. A carry still pending when the window closes lands on the next FP edge, many cycles before the counts are read.
 
 ## Lock detector
 
@@ -124,12 +124,12 @@ NB and NA come from a register clocked by the rising edge of FDIV, whose code th
 
 ## Verification
 
-`tools/synth.sh` (`make rtl`) reads the logic into Yosys with `read_slang`, synthesises it into `build/rtl/` and fails on any latch. It gives 1909 cells and no latch. `benches/logic.py` runs every bench in Icarus, one at a time, and prints the figures of the logic rows. Through `signoff sim signoff/fwdclk.toml logic` it took 61 s of wall time and 61 s of CPU (about 1.0 core-minute) here, against 67 s of CPU before the repairs of the lock flag, the override, the closing tap and the register fields, with their cases.
+`tools/synth.sh` (`make rtl`) reads the logic into Yosys with `read_slang`, synthesises it into `build/rtl/` and fails on any latch. It gives 1911 cells and no latch. `benches/logic.py` runs every bench in Icarus, one at a time, and prints the figures of the logic rows. Through `signoff sim signoff/fwdclk.toml logic` it took 61 s of wall time and 61 s of CPU (about 1.0 core-minute) here, against 67 s of CPU before the repairs of the lock flag, the override, the closing tap and the register fields, with their cases.
 
 | Bench | Checks |
 |---|---|
 | `tb/reset_tb.sv` | every output known from reset on, with the clocks stopped at power-up, running, and stopped again, and the reset taken with the clocks running |
-| `tb/fcount_tb.sv` | counts at 0.45 to 1.92 GHz over 16 and 64 periods, a duty cycle away from half, an FP that stops before or inside the window |
+| `tb/fcount_tb.sv` | counts at 0.45 to 4.17 GHz over 16 and 64 periods (through every carry of the split counters), both counts saturated at 12.5 GHz, a duty cycle away from half, an FP that stops before or inside the window |
 | `tb/lockdet_tb.sv` | lock time, loss on WIDE, on a hold of 6 cycles and with the reference stopped, a 3-cycle hold kept in lock, a short hold restarting the count, LOCK cleared by disarming with FDIV stopped and kept low when rearmed until FDIV runs, no lock 10% off frequency |
 | `tb/trim_tb.sv` | `fwdclk_trim` against every row of `tests/cases/trim_codes.csv`, the table that `tests/test_budget.py` holds `trim_code_counts` to |
 | `tb/logic_tb.sv` | the cases below, around the real-number model and, with `IDEAL_RING`, around `tb/ideal_ring.sv` |
@@ -158,4 +158,27 @@ The trim table's rows are exact codes, nearest codes, both ends of the code rang
 | BAND_OVR band 15 and 14 at N = 16 and 24 from the disabled state (model only) | no LOCK in 10 µs, no cycle slip while LOCK is high, no CLK_OUT half-period under 70 ps, and ERR[4] with the ring on the searched band (bands 7 and 11 at N = 16 and 24 in the model at its typical parameters) |
 | every case | both gates never on together, a gap between them, the output never on without LOCK, an error flag only in the error state, 160 ns of force on one tap and band before every close, and the model's own checks |
 
-Around the model with its typical parameters the bench made 598 checks with no failure and no listed miss, with 2 unreachable references flagged and no unknown output after reset. With `tests/faults/lock_hold_ignored.patch` applied to a copy, it gave 7 failures (1 in the lock detector bench, 4 around the ideal ring, 2 around the model) in 68 s of CPU.
+Around the model with its typical parameters the bench made 600 checks with no failure and no listed miss, with 2 unreachable references flagged and no unknown output after reset. With `tests/faults/lock_hold_ignored.patch` applied to a copy, it gave 7 failures (1 in the lock detector bench, 4 around the ideal ring, 2 around the model) in 68 s of CPU.
+
+## Implementation
+
+`flow/run.sh` takes the logic through the stock OpenROAD flow for asap7 (`flow/config.mk`): synthesis with `read_slang` mapped at the slow corner for a 500 ps clock, floorplan at 40% utilisation, placement, clock tree, repair with 20 ps of setup and hold margin at the slow and fast corners together, and routing. It then times the routed block with its extracted parasitics at the slow corner and at the fast corner, one corner loaded at a time (`flow/sta.tcl`). The flow bench (`benches/flow.py`, `make flow`) prints the worst setup and hold slack of the two corners, the routing violations and the derate, which it reads back from the timer as the change in arrival of the worst register-to-register path when the derate is set to 1. It fails when any register has no clock or a constraint matches nothing.
+
+The constraints (`flow/fwdclk_logic.sdc`, in ps and fF) take REF and FDIV at 4 ns with their rising edges aligned, as they are in lock, FDIV high for 500 ps (one FP cycle), and FP at 2 GHz, with a derate of 5% early and late on every cell and net.
+
+| Path | Constraint |
+|---|---|
+| reference marker, REF falling to FDIV rising | timed as a half-cycle path with 400 ps of clock uncertainty, the width of the lock window |
+| NB and NA to the swallow counters | from FDIV rising to FDIV falling, since the counters load on the FP edge that ends the FDIV pulse |
+| REF rising to FDIV, FDIV to REF, REF to FP and FP to REF | two-flop synchronisers: a bound of 1 ns (REF and FDIV) or 500 ps (FP) on the data path, no hold check |
+| FP counts to the REF adder | a bound of 4 ns, since they are read a reference period or more after the window's close has come back through its synchroniser |
+| RST_N to the FDIV and FP registers | a bound of 1 ns from the pin, no hold check; the ring is held off while RST_N is low |
+| WIDE, HOLDUP and HOLDDN | a bound of 1 ns into their synchronisers, no hold check |
+| register port and RST_N | 800 ps input delay on REF |
+| other outputs | 400 ps output delay on REF, and on FDIV as well for LOCK, OUT_EN and WCLR |
+
+With `tests/faults/sdc_derate_lost.patch` (the derate left out of the constraints) the flow bench reads a derate of 0%.
+
+![Routed logic](plots/flow_routed.png)
+
+The plot shows the routing layers M2 to M7 of the routed block and is written by `tools/flow_plot.py` (`make flow-plot`) from the flow's final GDS.
