@@ -1,8 +1,8 @@
 v {xschem version=3.4.6 file_version=1.2}
 G {}
 K {type=nmos
-format="@name @pinlist @model l=@l nfin=@nfin"
-template="name=N1 model=nmos_rvt l=20n nfin=2"}
+format="@name @pinlist @model l=@l nfin=@nfin m=@m"
+template="name=N1 model=nmos_rvt l=20n nfin=2 m=1"}
 V {}
 S {}
 E {}
