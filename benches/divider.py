@@ -337,25 +337,6 @@ def overlaps(point, place, frequencies, control=(), steps=OVERLAP_STEPS, measure
     return found
 
 
-# The reach note runs at 25 steps a cycle at 13.5 GHz (3 ps) and starts the counters in 30 input cycles, half the
-# cost of the model bench's reach run. At 0.74, 1.48, 2.1 and 3 ps the reach at ss and 0 C is 10.5 GHz every time,
-# and 12 GHz drops at every step but 1.48 ps, where it stops; above the reach the fate depends on the step.
-REACH_START_CYCLES = 30
-REACH_POINTS = 25
-
-
-def reach(point, place):
-    """What the prescaler does from 7.5 to 13.5 GHz, printed as notes."""
-    import reach as prescaler_reach
-
-    results = prescaler_reach.measure(point, place / "reach", start_cycles=REACH_START_CYCLES, points=REACH_POINTS)
-    top = prescaler_reach.reach_ghz(results)
-    above = [result for result in results if result["ghz"] > top]
-    print(f"note: prescaler reach {top:g} GHz at {point.name} {point.temp:g} C"
-          + "".join(f"; {result['ghz']:g} GHz {result['fate']}, FP {result['ratio']:.3f} edges a cycle"
-                    for result in above), file=sys.stderr, flush=True)
-
-
 def main():
     point = spicerun.corner()
     place = spicerun.folder("divider", point)
@@ -371,7 +352,6 @@ def main():
     if delay is None:
         raise edges.MeasureError("no modulus-control delay at the loop frequency")
     found = overlaps(point, place, sorted(CORE + WIDE, reverse=True))
-    reach(point, place)
     spicerun.figure("miscounts", sum(len(wrong[frequency]) for frequency in CORE))
     spicerun.figure("mc_delay_cycles", delay, digits=4)
     spicerun.figure("miscounts_wide", sum(len(wrong[frequency]) for frequency in WIDE))
