@@ -147,8 +147,8 @@ def main():
     paths = [*spicerun.netlist(), *(spicerun.ROOT / "blocks" / f"{block}.sp" for block in ("prescaler", "swallow"))]
     names = pfdcp_mismatch.devices(paths, divider.PARTS)
     count = args.workers or workers()
-    print(f"note: {len(names)} devices drawn with sigma {sigma * 1000:g} mV, {count} runs at once", file=sys.stderr,
-          flush=True)
+    print(f"note: {pfdcp_mismatch.census(names, sigma)}", file=sys.stderr)
+    print(f"note: {count} runs at once", file=sys.stderr, flush=True)
 
     found = {}
     with concurrent.futures.ProcessPoolExecutor(count) as pool:

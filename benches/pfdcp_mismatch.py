@@ -1,8 +1,10 @@
 """Detector and pump bench with a threshold offset drawn for every device."""
 
 import argparse
+import collections
 import concurrent.futures
 import pathlib
+import re
 import sys
 import zlib
 
@@ -27,13 +29,23 @@ GROUPS = {
 }
 
 
+def units(words):
+    """The m of one device line, 1 when the line gives none."""
+    given = [word.split("=", 1)[1] for word in words[1:] if word.lower().startswith("m=")]
+    if not given:
+        return 1
+    if len(given) > 1 or not re.fullmatch(r"[1-9][0-9]*", given[0]):
+        raise spicerun.SimulationError(f"{words[0]}: m={' m='.join(given)} is not one whole number of units")
+    return int(given[0])
+
+
 def subcircuits(paths):
-    """Devices and subcircuit instances of every .subckt in the files, by lower-case name."""
+    """Devices, each with its m, and subcircuit instances of every .subckt in the files, by lower-case name."""
     found, current = {}, None
     for path in paths:
         text = pathlib.Path(path).read_text().replace("\n+", " ")
         for line in text.splitlines():
-            words = line.split()
+            words = re.sub(r"\s*=\s*", "=", line).split()
             if not words or words[0].startswith("*"):
                 continue
             head = words[0].lower()
@@ -42,29 +54,43 @@ def subcircuits(paths):
             elif head == ".ends":
                 current = None
             elif current is not None and head[0] == "n":
-                current[0].append(head)
+                current[0].append((head, units(words)))
             elif current is not None and head[0] == "x":
+                # ngspice can drop m on an instance of a subcircuit, and the offsets below would not follow it
+                if any(word.lower().startswith("m=") for word in words[1:]):
+                    raise spicerun.SimulationError(f"{words[0]}: m on a subcircuit instance")
                 cell = [word for word in words[1:] if "=" not in word][-1].lower()
                 current[1].append((head, cell))
     return found
 
 
 def devices(paths, top):
-    """ngspice names of every device under the given top-level instances."""
+    """The m of every device under the given top-level instances, by ngspice name in netlist order."""
     cells = subcircuits(paths)
-    names = []
+    found = {}
 
     def walk(path, cell):
         if cell not in cells:
             raise spicerun.SimulationError(f"no subcircuit {cell} in the netlist")
         own, children = cells[cell]
-        names.extend(f"n.{path}.{device}" for device in own)
+        for device, count in own:
+            name = f"n.{path}.{device}"
+            if name in found:
+                raise spicerun.SimulationError(f"device {name} appears twice")
+            found[name] = count
         for instance, child in children:
             walk(f"{path}.{instance}", child)
 
     for instance, cell in top.items():
         walk(instance, cell)
-    return names
+    return found
+
+
+def census(names, sigma):
+    """The unit sigma and the number of devices at each m, for a note."""
+    counts = collections.Counter(names.values())
+    return (f"{sigma * 1000:g} mV per unit; devices by m: "
+            + ", ".join(f"{count} x {counts[count]}" for count in sorted(counts)))
 
 
 def group(name):
@@ -76,21 +102,26 @@ def group(name):
 
 
 def offsets(names, seed, sigma, removed=()):
-    """alter lines that give each device a threshold offset from a Gaussian of the seed. Each top-level block
-    draws from its own stream, so that a change of one block leaves the offsets of the others as they were.
-    Devices of the removed groups are drawn as usual and then left at zero, so every other device keeps its
-    offset."""
+    """alter lines that give each device a threshold offset from a Gaussian of the seed. names maps each device
+    to its m, or lists devices that all have m = 1. Each top-level block draws from its own stream, so that a
+    change of one block leaves the offsets of the others as they were. A device of m units in parallel takes its
+    draw over the square root of m (Pelgrom). Devices of the removed groups are drawn as usual and then left at
+    zero, so every other device keeps its offset."""
     unknown = set(removed) - set(GROUPS)
     if unknown:
         raise spicerun.SimulationError(f"no device group {', '.join(sorted(unknown))}")
+    if not isinstance(names, dict):
+        names = dict.fromkeys(names, 1)
     blocks = {}
-    for name in names:
-        blocks.setdefault(name.split(".")[1], []).append(name)
+    for name, count in names.items():
+        if not isinstance(count, int) or count < 1:
+            raise spicerun.SimulationError(f"device {name}: m = {count!r} is not a whole number of units")
+        blocks.setdefault(name.split(".")[1], []).append((name, count))
     lines = []
     for block, members in blocks.items():
         draw = np.random.default_rng([seed, zlib.crc32(block.encode())]).normal(0.0, sigma, len(members))
-        lines += [f"alter @{name}[delvtrand] = {value:.6e}" for name, value in zip(members, draw)
-                  if not removed or group(name) not in removed]
+        lines += [f"alter @{name}[delvtrand] = {value / np.sqrt(count):.6e}"
+                  for (name, count), value in zip(members, draw) if not removed or group(name) not in removed]
     return lines
 
 
@@ -167,7 +198,7 @@ def main():
     sigma = point.params["sigma_vt"]
     paths = [*spicerun.netlist(), *(spicerun.ROOT / "blocks" / f"{block}.sp" for block in TOP.values())]
     names = devices(paths, TOP)
-    print(f"note: {len(names)} devices drawn with sigma {sigma * 1000:g} mV", file=sys.stderr)
+    print(f"note: {census(names, sigma)}", file=sys.stderr)
     if args.split:
         split(point, place, names, seeds, sigma, labels, chosen, args)
         return

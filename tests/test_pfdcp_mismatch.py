@@ -33,9 +33,10 @@ def write(tmp_path):
 
 def test_every_device_under_the_named_instances(tmp_path):
     names = pfdcp_mismatch.devices(write(tmp_path), {"xdut": "top"})
-    assert names == ["n.xdut.xleft.n1", "n.xdut.xleft.n2", "n.xdut.xright.n1", "n.xdut.xright.n2"]
+    assert list(names) == ["n.xdut.xleft.n1", "n.xdut.xleft.n2", "n.xdut.xright.n1", "n.xdut.xright.n2"]
+    assert set(names.values()) == {1}
     both = pfdcp_mismatch.devices(write(tmp_path), {"xdut": "top", "xaux": "other"})
-    assert len(both) == 6 and both[-1] == "n.xaux.xone.n2"
+    assert len(both) == 6 and list(both)[-1] == "n.xaux.xone.n2"
 
 
 def test_missing_subcircuit_fails(tmp_path):
@@ -68,7 +69,71 @@ def test_continuation_lines_and_comments(tmp_path):
     path = tmp_path / "wrap.spice"
     path.write_text("* pair\n.subckt wrap A VDD VSS\n* N9 A A VSS VSS nmos_rvt\nN1 A A\n+ VSS VSS nmos_rvt l=20n nfin=1\n"
                     ".ends\n")
-    assert pfdcp_mismatch.subcircuits([path])["wrap"] == (["n1"], [])
+    assert pfdcp_mismatch.subcircuits([path])["wrap"] == ([("n1", 1)], [])
+
+
+def values(lines):
+    return [float(line.split("=")[-1]) for line in lines]
+
+
+def test_four_units_take_half_the_offset_of_one():
+    single = pfdcp_mismatch.offsets({"n.xa.n1": 1, "n.xa.n2": 1}, 7, 0.015)
+    merged = pfdcp_mismatch.offsets({"n.xa.n1": 1, "n.xa.n2": 4}, 7, 0.015)
+    assert merged[0] == single[0]
+    assert merged[1].startswith("alter @n.xa.n2[delvtrand] = ")
+    assert values(merged)[1] == pytest.approx(values(single)[1] / 2, rel=1e-6)
+    assert pfdcp_mismatch.offsets(["n.xa.n1", "n.xa.n2"], 7, 0.015) == single
+
+
+def test_sigma_falls_with_the_root_of_m():
+    names = {f"n.x{index}.n1": 9 for index in range(4000)}
+    assert np.std(values(pfdcp_mismatch.offsets(names, 3, 0.015))) == pytest.approx(0.005, rel=0.05)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_unequal_m_follow_their_devices_in_either_order(tmp_path, order):
+    lines = ["N1 A B VSS VSS nmos_rvt l=40n nfin=1 m=16", "N2 B A VSS VSS nmos_rvt l=40n nfin=1"][::order]
+    path = tmp_path / "cells.spice"
+    path.write_text("\n".join([".subckt pair A B VDD VSS", *lines, ".ends", ""]))
+    names = pfdcp_mismatch.devices([path], {"xdut": "pair"})
+    assert names == {"n.xdut.n1": 16, "n.xdut.n2": 1}
+    assert list(names) == ["n.xdut.n1", "n.xdut.n2"][::order]
+    drawn = dict(zip(names, values(pfdcp_mismatch.offsets(names, 2, 0.015))))
+    plain = dict(zip(names, values(pfdcp_mismatch.offsets(list(names), 2, 0.015))))
+    assert drawn["n.xdut.n1"] == pytest.approx(plain["n.xdut.n1"] / 4, rel=1e-6)
+    assert drawn["n.xdut.n2"] == plain["n.xdut.n2"]
+
+
+def test_spaces_around_m_are_read(tmp_path):
+    path = tmp_path / "cells.spice"
+    path.write_text(".subckt one A VSS\nN1 A A VSS VSS nmos_rvt l=40n nfin=1 M = 8\n.ends\n")
+    assert pfdcp_mismatch.subcircuits([path])["one"] == ([("n1", 8)], [])
+
+
+@pytest.mark.parametrize("given", ["m=", "m=0", "m=-4", "m=2.5", "m=four", "m={4}", "m=4 m=4"])
+def test_garbled_m_fails(tmp_path, given):
+    path = tmp_path / "cells.spice"
+    path.write_text(f".subckt one A VSS\nN1 A A VSS VSS nmos_rvt l=40n nfin=1 {given}\n.ends\n")
+    with pytest.raises(spicerun.SimulationError):
+        pfdcp_mismatch.devices([path], {"xdut": "one"})
+
+
+def test_m_on_a_subcircuit_instance_fails(tmp_path):
+    path = tmp_path / "cells.spice"
+    path.write_text(CELLS + ".subckt top A B VDD VSS\nxleft A B VDD VSS pair m=2\n.ends\n")
+    with pytest.raises(spicerun.SimulationError):
+        pfdcp_mismatch.devices([path], {"xdut": "top"})
+
+
+@pytest.mark.parametrize("count", [0, 2.0, None])
+def test_offsets_refuse_a_count_that_is_no_whole_number(count):
+    with pytest.raises(spicerun.SimulationError):
+        pfdcp_mismatch.offsets({"n.xa.n1": 1, "n.xa.n2": count}, 1, 0.015)
+
+
+def test_census_note():
+    names = {"n.xa.n1": 8, "n.xa.n2": 1, "n.xb.n1": 32, "n.xb.n2": 1, "n.xb.n3": 8}
+    assert pfdcp_mismatch.census(names, 0.015) == "15 mV per unit; devices by m: 1 x 2, 8 x 2, 32 x 1"
 
 
 @pytest.mark.parametrize("order", [1, -1])
