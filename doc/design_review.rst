@@ -313,3 +313,101 @@ model and the benches. Figures are from the schematic.
        (160 ns) before every close, against forcing time constants of 3.3, 5.3 and 2.1 ns for VZ measured at tt, ss
        and ff; the ``logic`` bench checks the preset before every close and the tap on bands 0 and 15. ``model``
        bench cold start 2.66, 2.96 and 2.32 µs and relock 1.79, 1.84 and 1.85 µs at tt, ss and ff
+
+Review after the repairs
+------------------------
+
+A review of the repaired design added findings 35 to 43, and a review of their fixes added 44 to 48, which stand
+where they differ. Rows whose fix is not built yet say so.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 8 30 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 35
+     - CLK_OUT runs 55 to 60% high on the real ring at every corner, and its low half-period at ss and 6 GHz is
+       67.2 ps; the output bench judged a clock driven by a bench buffer.
+     - high
+     - Duty centred in the tap alone (finding 48), the output bench clocked by the whole vco block solved to
+       4.0 and 6.0 GHz, a duty row of 50 ± 3%, the model's output at the measured duty.
+     - Not built yet.
+   * - 36
+     - At ff with passives +20% the output bench's shortest pulse is 69.05 ps.
+     - medium
+     - The output bench solves its ring at the corner's passives, and the crossing is rerun.
+     - Not built yet.
+   * - 37
+     - A +35 mV supply step in 100 ns moves the detector by about 285 ps, past the WIDE window, so LOCK and the
+       output drop for a relock.
+     - high
+     - Replaced by finding 45.
+     - Not built yet.
+   * - 38
+     - RST_N in lock clears the retime flop in mid-pulse and cuts a runt as short as 0.7 ps.
+     - medium
+     - Replaced by finding 47.
+     - Not built yet.
+   * - 39
+     - Random jitter is 3.997 ps at ss against 4 ps.
+     - medium
+     - At most 3.4 ps at every corner (finding 44).
+     - Not built yet.
+   * - 40
+     - CI spends 442 core-minutes, and the pump, filter comparators and bias repeat identical unit devices.
+     - medium
+     - Repeated parallel devices drawn as one kit device with m=, never on a subcircuit of the project's own; the
+       mismatch benches give such a device sigma_vt/√m and print the per-unit sigma with the count of devices for
+       each m; the counting decks cut where safe.
+     - Not built yet. The symbols take m=, and the mismatch benches give a device of m units sigma_vt/√m and print
+       the per-unit sigma with the count of devices for each m (``tests/test_pfdcp_mismatch.py``). The pump, bias and
+       filter comparators drawn with m= ran the ``pfdcp`` and ``loop`` benches 2.2 and 1.8 times faster at tt with
+       every row met, but lost two operating points of the ``model`` bench, so they keep their unit devices
+       (``doc/failures.md``, Pump, bias and filter comparators drawn with m= lose operating points). The counting
+       decks are not cut yet.
+   * - 41
+     - With passives at 0.8 at ss the band overlap is 3.89% at 105 °C and 5.13% at 0 °C.
+     - medium
+     - Replaced by finding 46.
+     - Not built yet; listed as ring-crossing-overlap in ``signoff/pending``.
+   * - 42
+     - A restart with EN low for one reference cycle leaves the bypass timer short and the ring 0.58% slow at the
+       first count at tt.
+     - low
+     - The timer re-arms within one reference cycle at ss; a ring_start case re-enabled after one cycle.
+     - Not built yet.
+   * - 43
+     - With UP on at VHI − 20 mV, ss and TRIM 31, DMP sits 16.2 mV below VCTRL.
+     - low
+     - Headroom for the dump amplifier's PMOS tail; an UP-first row beside dump_dn_first.
+     - Not built yet.
+   * - 44
+     - Bandwidth alone cannot bring the jitter to 3.4 ps without passing 12 MHz at tt.
+     - high
+     - Pump gain about 1.3 times and about twice the converter current.
+     - Not built yet.
+   * - 45
+     - Less supply gain in the ring breaks ring_drift.
+     - high
+     - Keep the supply gain; a WIDE event with the right count and no slip neither gates the output nor drops
+       LOCK.
+     - Not built yet.
+   * - 46
+     - Equal 6% band steps cannot cover the range with 16 bands.
+     - high
+     - A graded step, about 8 to 9% below band 8 and 6.5 to 7.5% above it.
+     - Not built yet.
+   * - 47
+     - A clock-timed EN fails the reset test.
+     - high
+     - The retime flop takes OUT_EN low on the next falling edge of the output clock; EN still clears at once.
+     - Not built yet.
+   * - 48
+     - Centring the duty in the splitter moves the overlap rows.
+     - medium
+     - Centre the duty in the tap alone, with a dummy gate on RING1.
+     - Not built yet.

@@ -384,6 +384,27 @@ The clean-clone `.ci/run` of 331533e spent 516 core-minutes (4,848 s on 8 cores)
 
 The largest shares left are the divider mismatch bench (104 in the run of f5582a5, most of it the counting run at its 5 ps cap), the loop bench (77, where the whole-IP open-loop and lock runs at 3.33 ps now cost as much as the settling run, and a 5 ps cap there lost lock, loop attempt 7) and the divider bench (67, its counting deck again). Both counting decks lose convergence above a 5 ps step, and at tt 9 of 20 mismatch seeds lost it at 5 ps at 21.839 ns whatever the seed, where ngspice names the sine-driven RING1 node (seed 1 at tt, counting deck run by hand, schematic). A counting input whose phase is a known function of time, moved breakpoints, solver options and a step schedule from the truncation-error control did not remove those losses (divider mismatch attempts 5 to 8). Not tried yet: the loop bench's transistor runs from a state preset in lock (at most about 10 of its 58 transistor nanoseconds), and a counting run split into stretches that each start from the node voltages at the end of the one before, so that a lost convergence costs one stretch and not the whole run.
 
+## Pump, bias and filter comparators drawn with m= lose operating points
+
+The repeated units of the pump, the bias and the window comparators were drawn as single kit devices with m= (commits 44ff05c and c1c0ccd, reverted after the runs below). In the pump the 32 source bias replicas became `cp_mirror` with m=32, the 24 fixed units and the trimmed units of bits 4 to 1 became cells `cp_unit24`, `cp_unit16`, `cp_unit8`, `cp_unit4` and `cp_unit2` (the stack of `cp_unit`, l=40n, sink 1 and 2 fins, source 2 and 4 fins, with m equal to the count), and the 24 amplifier slices became `cp_ampslice` with m=24, every private wire load with the same m and the shared loads on SN and SP with one for each group of eight (665 devices to 115). In `bias_vr` NP1 and NP2 took m=2, NP3 and NP4 m=8, and NP5, NN1, NN2, NN4 and NN5 m=4 (59 devices to 28). In `lpf_cmphi` the load diodes NPA and NPB took m=8, the cross-coupled loads NPXA and NPXB m=9 and the input pair NNA and NNB m=16, and in `lpf_cmplo` NPA and NPB m=16, NNA and NNB m=8 and NNXA and NNXB m=9 (195 devices to 75). Expanded by m each netlist equals the unit-device netlist device by device.
+
+| Bench at tt (schematic, signoff sim) | Unit devices | Merged |
+|---|---|---|
+| pfdcp, core-seconds | 548 | 252 (pump, bias and comparators), 242 (pump alone) |
+| pfdcp, static phase and spur | 2.93 ps, −77.41 dBc | 3.35 ps, −76.86 dBc, all at VHI − 20 mV, where the same zero-charge point at a 1.25 ps step gives 2.782 ps unmerged and 2.788 ps merged |
+| pfdcp, reset on-time, dead zone, DN-first | 23.40 ps, 13.62 ps, 5.93 mV | 23.40 ps, 13.60 ps, 5.93 mV |
+| bias, pump_current_r | 182.508 mV | 182.507 mV |
+| loop, core-seconds | 1,578 | 858 |
+| loop, locked cycles, lock start, model agreement, power | 59, 148.8 ps, 7.897%, 2.548 mW | 59, 148.8 ps, 7.897%, 2.548 mW |
+| model, core-seconds | 1,000 | 600 (failed, below) |
+
+The loop bench met every row at ss and ff as well (64 and 60 locked cycles, model agreement 7.34 and 8.91%), the pfdcp bench at ss and ff (static phase 3.57 and 3.55 ps) and the bias bench at ss and ff (175.677 and 191.934 mV, as before). Two operating points were lost:
+
+- With both comparators merged, the model bench's comparator-offset deck (`window_offsets`, NBIAS from a source, VCTRL at VMID, gear, rshunt 1e10) went to NaN on every filter node at tt and ff and stopped at its first time point with trouble at `xlpf.vhi`, with 100 or 200 gmin steps, source stepping alone, noopiter and itl1 = 500 alike. With either comparator back in its unit form the deck found VHI at 0.476 V at tt. At ss the whole model bench passed with everything merged (jitter 3.9972 ps, as before).
+- With the comparators back in unit form and the pump merged, the jitter estimate's pump noise deck at ff (TRIM 0, VCTRL 0.325 V) found its first operating point with UP on and lost the second with both UP and DN on: dynamic and true gmin stepping and source stepping failed. The likely cause is the floating source and sink nodes of the trim units that are off: each merged node keeps one rshunt of 1e10 ohm against m devices' leakage, where the unit netlist had one for each unit, so the merged netlist is not the same circuit at nodes that only the shunt holds.
+
+Both forms are kept as unit devices until the merged form finds these operating points at every corner, and the bias with them, since the faulted model run at three corners was not tried on it. Next to try: a shunt on each merged floating node scaled with m, or the off units' gates tied so that no node floats.
+
 ## Logic slack at the slow corner after routing
 
 The first routed logic (`flow/run.sh`, stock OpenROAD flow for asap7, timed at the slow and fast corner with a 5% derate) missed setup at the slow corner. Each line is one flow run on this machine.

@@ -54,6 +54,8 @@ With the 3 ps overlap of the counting runs, the sweep gave 1.48 ps at tt (seed 1
 
 The pfdcp bench at VLO + 20 mV, VMID and VHI − 20 mV, with a threshold offset drawn for each of the 1003 devices of the detector, pump, dump amplifier, filter comparators and bias, seeds 1 to 20, each block from its own random stream. One seed at one point takes about 50 s on one core here.
 
+Every device of the sweep is drawn as a unit (m = 1), so each draws its own offset. A device drawn with m units in parallel would get a threshold sigma of sigma_vt/√m, which keeps its group's offset variance, and the bench prints the per-unit sigma with the count of devices for each m.
+
 | Corner | Worst static phase | Worst spur at 6 GHz | Seeds | Run |
 |---|---|---|---|---|
 | ss | 17.5 ps (seed 13, VHI − 20 mV) | −75.6 dBc (seed 11, VHI − 20 mV) | 20 | `pfdcp_mismatch` bench, ss, schematic, by hand, 17 minutes on three workers |
