@@ -1,6 +1,6 @@
 # fwdclk datasheet
 
-fwdclk multiplies a 250 MHz reference by N = 16 to 24 and drives a 4.0 to 6.0 GHz forwarded clock into a 20 fF link-driver load. It is a pre-layout design on the ASAP7 predictive models. Every figure below comes from a schematic simulation in ngspice, with an estimated 0.15 fF on every local net and ideal resistors and capacitors; none comes from an extracted layout, since no block is drawn yet. The start-up, relock, loss-of-lock and false-lock figures come from the real-number model around the SystemVerilog logic, with every block's parameters measured on the schematic at the same corner, and the random jitter is an estimate (`doc/jitter.md`).
+fwdclk multiplies a 250 MHz reference by N = 16 to 24 and drives a 4.0 to 6.0 GHz forwarded clock into a 20 fF link-driver load. It is a pre-layout design on the ASAP7 predictive models. Every figure below comes from a schematic simulation in ngspice, with an estimated 0.15 fF on every local net and ideal resistors and capacitors; none comes from an extracted layout, since no analog block is drawn yet. Only the logic is laid out, by the stock OpenROAD flow, and its timing rows come from that routed layout. The start-up, relock, loss-of-lock and false-lock figures come from the real-number model around the SystemVerilog logic, with every block's parameters measured on the schematic at the same corner, and the random jitter is an estimate (`doc/jitter.md`).
 
 ## Operating conditions
 
@@ -37,7 +37,7 @@ These are the pins of the analog core (`blocks/fwdclk.sp`). The register port, L
 
 ## Performance
 
-Each figure is the worst over 0 and 105 °C where the row runs at both, from the schematic. Every figure in this table, the loop table and the model table comes from the sign-off rows of `.ci/run` on a clean clone of commit f5582a5 with an empty HOME (`signoff run signoff/fwdclk.toml`, rows 4,207 s on 8 cores). That run ended SIGNOFF OPEN, with every failure on `signoff/pending`.
+Each figure is the worst over 0 and 105 °C where the row runs at both, from the schematic. Every figure in this table, the loop table, the model table and the logic implementation table comes from the sign-off rows of `.ci/run` on a clean clone of commit 569fe1c with an empty HOME (`signoff run signoff/fwdclk.toml`, rows 4,211 s on 8 cores). That run ended SIGNOFF OPEN, with every failure on `signoff/pending`.
 
 | Row | Limit | tt | ss | ff | Bench |
 |---|---|---|---|---|---|
@@ -67,7 +67,7 @@ Each figure is the worst over 0 and 105 °C where the row runs at both, from the
 | pump_current_r (own row) | 146 to 219 mV | 182.5 mV | 175.7 mV | 191.9 mV | bias |
 | power | at most 20 mW | 2.55 mW | | | loop, transistor run in lock |
 
-The pump current at mid code is 60.8 µA at tt, 48.8 µA at ss and 80.0 µA at ff (bias bench), and the ring gain at 6 GHz is 5.6, 5.2 and 5.9 GHz/V (pfdcp bench). The prescaler divides correctly up to 13.5 GHz at tt and ff and up to 10.5 GHz at ss, where it drops edges at 12.0 GHz and stops at 13.5 GHz, against fastest bands of 9.9, 7.4 and 13.4 GHz (divider bench, schematic). The ring is within 0.5% of its settled frequency 144 to 169 ns after EN at tt, 240 to 299 ns at ss and 84 to 94 ns at ff (ring_start bench of the clean-clone run of fcbf690, which ran the ring from EN), against a bias wait of 256 ns and a first band count 368 ns after EN. The ring_start bench now runs the converter alone from EN and reads the first band count from three four-period stretches of the ring, at the start, middle and end of the count, each joined to the converter 3 ns ahead and weighted 1, 4, 1 (Simpson's rule); on earlier whole-count runs at five points this weighting gave the full count within 0.005%.
+The pump current at mid code is 60.8 µA at tt, 48.8 µA at ss and 80.0 µA at ff (bias bench), and the ring gain at 6 GHz is 5.6, 5.2 and 5.9 GHz/V (pfdcp bench). The prescaler divides correctly up to 13.5 GHz at tt and ff and up to 10.5 GHz at ss, where it drops edges at 12.0 GHz and stops at 13.5 GHz, against fastest bands of 9.9, 7.4 and 13.4 GHz (model bench at the corner's own temperature, schematic). The ring is within 0.5% of its settled frequency 144 to 169 ns after EN at tt, 240 to 299 ns at ss and 84 to 94 ns at ff (ring_start bench of the clean-clone run of fcbf690, which ran the ring from EN), against a bias wait of 256 ns and a first band count 368 ns after EN. The ring_start bench now runs the converter alone from EN and reads the first band count from three four-period stretches of the ring, at the start, middle and end of the count, each joined to the converter 3 ns ahead and weighted 1, 4, 1 (Simpson's rule); on earlier whole-count runs at five points this weighting gave the full count within 0.005%.
 
 ### Loop
 
@@ -109,7 +109,7 @@ The divider mismatch bench runs in the sign-off at tt and ss, 20 fixed seeds wit
 
 ## Logic implementation
 
-The logic goes through the stock OpenROAD flow for asap7 (`flow/run.sh`, described in `doc/logic.md`) and is timed after routing with its extracted parasitics, at the slow and at the fast corner of the standard cells, with a 5% derate early and late. The figures come from `signoff sim signoff/fwdclk.toml flow` on the routed layout of the logic, the only drawn part of fwdclk.
+The logic goes through the stock OpenROAD flow for asap7 (`flow/run.sh`, described in `doc/logic.md`) and is timed after routing with its extracted parasitics, at the slow and at the fast corner of the standard cells, with a 5% derate early and late. The figures come from the flow bench of the same sign-off run, on the routed layout of the logic, the only drawn part of fwdclk. With the derate left out of the constraints (fault sdc_derate_lost) the bench reads 0% and flow_derate fails.
 
 | Row | Limit | Slow corner | Fast corner |
 |---|---|---|---|
@@ -124,7 +124,7 @@ The block holds 2,858 standard cells (325 µm² of cells on a 707 µm² core). A
 
 ## Doubled wire loads
 
-The stretch rows repeat the ring and divider benches with 0.3 fF on every local net, as a stand-in for layout. With doubled wire loads the worst fastest-band frequency falls from 7.43 to 6.85 GHz at ss, the least band overlap rises from 8.82 to 10.3%, and the divider still counts every N (sign-off rows of the run of f5582a5, schematic).
+The stretch rows repeat the ring and divider benches with 0.3 fF on every local net, as a stand-in for layout. With doubled wire loads the worst fastest-band frequency falls from 7.43 to 6.85 GHz at ss, the least band overlap rises from 8.82 to 10.3%, and the divider still counts every N (sign-off rows of the run of 569fe1c, schematic).
 
 ## Sign-off table
 
@@ -132,26 +132,28 @@ The stretch rows repeat the ring and divider benches with 0.3 fF on every local 
 
 ## Simulation cost
 
-Each bench run records its wall time and the CPU time of all it started (`tools/usage.py`, which signoff runs in front of every bench command), and `.ci/run` prints the sum by bench (`tools/costs.py`) and the CPU time of the whole run. The clean-clone run of f5582a5 on 8 cores took 5,279 s and 442 core-minutes in all (418 in the run of 47c26ce and 516 in that of 331533e), against a budget of 300 core-minutes and an aim of 220, which is what 2 cores finish within CI's 120 minutes. It does not fit there yet. The CPU time of a bench moves with the machine's load: the divider bench, whose decks did not change between the two runs, took 67.4 core-minutes against 58.8, with a load average of up to 13 on the 8 cores.
+Each bench run records its wall time and the CPU time of all it started (`tools/usage.py`, which signoff runs in front of every bench command), and `.ci/run` prints the sum by bench (`tools/costs.py`) and the CPU time of the whole run. The clean-clone run of 569fe1c on 8 cores took 5,080 s and 450 core-minutes in all (442 in the run of f5582a5, before the flow bench and its fault, and 418 in that of 47c26ce), against a budget of 300 core-minutes and an aim of 220, which is what 2 cores finish within CI's 120 minutes. It does not fit there yet. The CPU time of a bench moves with the machine's load by about 10% from run to run.
 
 | Bench | Runs | Run minutes | Core-minutes |
 |---|---|---|---|
-| divider_mismatch (tt and ss, 20 seeds each, one ngspice run at a time) | 2 | 118.0 | 103.8 |
-| loop | 3 | 64.1 | 77.2 |
-| divider | 12 | 68.5 | 67.4 |
-| model | 3 | 37.3 | 44.1 |
-| ring | 12 | 35.7 | 32.6 |
-| pfdcp | 3 | 25.1 | 24.4 |
-| output | 3 | 16.5 | 15.5 |
-| ring_drift | 3 | 12.3 | 12.3 |
-| ring_start | 6 | 6.2 | 6.2 |
-| latch | 6 | 3.7 | 3.7 |
-| logic | 1 | 1.5 | 0.9 |
+| divider_mismatch (tt and ss, 20 seeds each, one ngspice run at a time) | 2 | 120.2 | 106.1 |
+| loop | 3 | 65.7 | 78.0 |
+| divider | 12 | 60.7 | 60.6 |
+| model | 3 | 39.0 | 46.4 |
+| ring | 12 | 34.1 | 31.7 |
+| pfdcp | 3 | 24.8 | 24.3 |
+| output | 3 | 17.9 | 16.6 |
+| ring_drift | 3 | 13.5 | 13.5 |
+| flow | 1 | 10.4 | 8.8 |
+| ring_start | 6 | 7.1 | 7.0 |
+| latch | 6 | 4.0 | 4.0 |
+| logic | 1 | 1.4 | 0.9 |
 | bias | 3 | 0.2 | 0.2 |
-| fault bias_resistor_half (model bench at three corners) | 3 | 25.1 | 49.0 |
-| fault latch_load_fins | 6 | 2.3 | 2.3 |
-| fault lock_hold_ignored | 1 | 1.1 | 1.1 |
+| fault bias_resistor_half (model bench at three corners) | 3 | 20.2 | 39.5 |
+| fault sdc_derate_lost (flow bench) | 1 | 8.1 | 8.1 |
+| fault latch_load_fins | 6 | 1.7 | 1.7 |
+| fault lock_hold_ignored | 1 | 0.9 | 0.9 |
 
-The bias_resistor_half fault's model run at ff spent 18.2 core-minutes against 15.3 for the same bench without the fault (26.3 in the run of 47c26ce), since its bias and comparator runs lose their step at 20 ps and now run again at 10 ps before 2 ps.
+The divider bench no longer runs the prescaler reach note (60.6 core-minutes against 67.4), since the model bench measures the reach at each corner. Drawing the pump, bias and filter comparators with m= ran the pfdcp and loop benches at tt in 0.46 and 0.54 of their CPU time with every row met, but lost two operating points of the model bench, so those blocks keep their unit devices (`doc/failures.md`).
 
 The devices set the cost: about 11 µs a BSIM-CMG evaluation and 3.4 Newton iterations a time point, so the divider deck (about 300 devices) runs about 90 time points a second and the whole IP (1,461 devices) about 18 s a nanosecond. The ring, ring_start and ring_drift benches step the band code through one deck instead of a run a band and find their operating point by source stepping, ring_start reads its count from three short stretches, the divider benches step the input frequency and N through one counting run, and the model bench's band runs skip fewer periods; each shortened deck was checked against the longer one at the same corner (doc/sweeps.md, doc/blocks.md and the benches' comments). What is left is recorded with its attempts in doc/failures.md.
