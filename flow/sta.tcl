@@ -27,7 +27,7 @@ proc arrival {path_end} {
   return [expr {[get_property [lindex $points end] arrival] - [get_property [lindex $points 0] arrival]}]
 }
 
-# every register on a clock and every endpoint constrained, or the slack below means nothing
+# every register on a clock, or the slack below means nothing
 set unclocked 0
 foreach pin [get_pins -hierarchical */CLK] {
   if {[llength [get_property $pin clocks]] == 0} { incr unclocked }
