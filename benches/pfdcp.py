@@ -34,6 +34,8 @@ SWEEP_STEP = 10e-12
 RETRY_STEP = 2e-12
 RETRY_STEPS = (5e-12, RETRY_STEP)
 SETTLED = 1e-3
+# a loop in lock sits within a few ps of alignment, where both pulses last about the reset on-time
+SLOPE_OFFSETS = (-6e-12, -3e-12, 0.0, 3e-12, 6e-12)
 MEASURED_CODES = (0, 1, 2, 4, 8, 16, 31)
 TARGET_HZ = 6e9
 KVCO_STEP = 0.04
@@ -214,6 +216,16 @@ def run_offsets(point, place, name, offsets, vctrl, preset, control=(), first_st
             raise spicerun.SimulationError(f"{name}: {node} still moves by {drift * 1e3:.2f} mV/ns at the first edge")
     charge = pumpmeasure.charges(time, table["i(vmeter)"], bounds)
     return fb - ref, charge, table, bounds
+
+
+def charge_slope(point, place, code, vctrl, preset=None, label=None):
+    """Pump current that the loop sees in lock: the slope of the charge into the filter against the feedback lag
+    within SLOPE_OFFSETS of alignment, at one code and VCTRL. The circuit starts from power-up, or settles from
+    the preset node voltages of another run. Returns the slope and the settled node voltages."""
+    label = label or f"slope_{code}"
+    state = start_up(point, place, vctrl, label, preset, code=code)
+    offsets, charges, _, _ = run_offsets(point, place, label, SLOPE_OFFSETS, vctrl, state, code=code)
+    return pumpmeasure.charge_slope(offsets, charges), state
 
 
 def static_point(point, place, vctrl, label, preset, control=(), switches=False):

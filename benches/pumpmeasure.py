@@ -63,6 +63,23 @@ def secant_zero(offsets, charges_per_period):
     return offsets[first] - charge[first] / slope
 
 
+def charge_slope(offsets, charges_per_period):
+    """Slope of the straight line through charge against offset, in coulombs a second (amperes): the pump current
+    that a loop sees at those offsets. More charge must flow as the feedback lags further."""
+    offsets = np.asarray(offsets, dtype=float)
+    charge = np.asarray(charges_per_period, dtype=float)
+    if offsets.ndim != 1 or offsets.shape != charge.shape or offsets.size < 3:
+        raise MeasureError("a charge slope needs offsets and charges of the same length, at least 3")
+    if not (np.all(np.isfinite(offsets)) and np.all(np.isfinite(charge))):
+        raise MeasureError("an offset or charge is not finite")
+    if np.unique(offsets).size != offsets.size:
+        raise MeasureError("two points share an offset")
+    slope = float(np.polyfit(offsets, charge, 1)[0])
+    if slope <= 0:
+        raise MeasureError("charge does not rise with the feedback lag: the sign is swapped")
+    return slope
+
+
 def fundamental(time, value, start, period, harmonic=1):
     """Amplitude of one harmonic of value over the period from start, after the straight line through the two
     ends is taken out, so that a slow drift does not count as ripple."""

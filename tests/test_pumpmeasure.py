@@ -217,3 +217,28 @@ def test_locked_on_time_refuses_a_missing_pulse_or_wave():
         pumpmeasure.locked_on_time(time, up, dn[:-1], 0.35, references, PERIOD)
     with pytest.raises(MeasureError):
         pumpmeasure.locked_on_time(time, up, dn, 0.35, [], PERIOD)
+
+
+def test_charge_slope_of_a_known_line_in_any_order():
+    offsets = np.array([-6, -3, 0, 3, 6]) * 1e-12
+    charge = 64e-6 * (offsets - 2.5e-12)
+    assert pumpmeasure.charge_slope(offsets, charge) == pytest.approx(64e-6, rel=1e-9)
+    assert pumpmeasure.charge_slope(offsets[::-1], charge[::-1]) == pytest.approx(64e-6, rel=1e-9)
+    assert pumpmeasure.charge_slope(offsets, 2 * charge) == pytest.approx(128e-6, rel=1e-9)
+
+
+def test_charge_slope_refuses_a_swapped_sign():
+    offsets = np.array([-6, -3, 0, 3, 6]) * 1e-12
+    with pytest.raises(MeasureError):
+        pumpmeasure.charge_slope(offsets, -40e-6 * offsets)
+
+
+@pytest.mark.parametrize("offsets, charge", [
+    ([-6e-12, 6e-12], [-1e-16, 1e-16]),
+    ([-6e-12, 0.0, 6e-12], [-1e-16, 0.0]),
+    ([-6e-12, 0.0, 6e-12], [-1e-16, float("nan"), 1e-16]),
+    ([-6e-12, 0.0, 0.0], [-1e-16, 0.0, 1e-17]),
+])
+def test_charge_slope_refuses_garbled_input(offsets, charge):
+    with pytest.raises(MeasureError):
+        pumpmeasure.charge_slope(offsets, charge)
