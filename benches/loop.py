@@ -17,6 +17,7 @@ import clocks
 import converter
 import edges
 import modelsim
+import pfdcp
 import pumpmeasure
 import ring
 import spicerun
@@ -385,7 +386,7 @@ def supply_power(point, table, since):
 
 def lock_run(point, place, blocks, setup, log):
     """All transistors, started LOCK_ERROR from lock: the count in every FDIV period, how much of the error is gone
-    after LOCK_CYCLES, and the supply power in lock."""
+    after LOCK_CYCLES, the reference edges and phase errors, and the supply power in lock."""
     folder = place / "lock"
     folder.mkdir(exist_ok=True)
     release = setup.ref_delay + 0.5 * REF_PERIOD
@@ -400,7 +401,7 @@ def lock_run(point, place, blocks, setup, log):
     log.write(f"lock run: phase error by cycle (ps) {np.round(error * 1e12, 1).tolist()}, CK edges per FDIV period "
               f"{counts}\n")
     power = supply_power(point, table, reference[-POWER_LOCK_CYCLES - 1])
-    return sum(count != RATIO for count in counts), edges.correction_pct(error), error[0], power
+    return sum(count != RATIO for count in counts), edges.correction_pct(error), times, error, power
 
 
 def settle_cycles(point):
@@ -545,6 +546,16 @@ def pump_current(point, place, setup):
     return up, down
 
 
+def pump_gain(point, place, setup):
+    """UP and DN currents at the preset trim and the lock VCTRL, the charge slope near alignment over their mean and
+    the span of lag it holds for (pfdcp.charge_slope)."""
+    up, down = pump_current(point, place, setup)
+    folder = place / "slope"
+    folder.mkdir(exist_ok=True)
+    slope, span, _ = pfdcp.charge_slope(point, folder, setup.trim, setup.vctrl, (up + down) / 2)
+    return up, down, slope / ((up + down) / 2), span
+
+
 def model_error_pct(model, transistor, start):
     """Largest difference of two phase-error sequences, cycle by cycle, in percent of the start error."""
     model, transistor = np.asarray(model, dtype=float), np.asarray(transistor, dtype=float)
@@ -562,22 +573,24 @@ def typical_value(text, name):
     return float(found[0])
 
 
-def model_comparison(point, place, setup, times, error, on_time, log):
-    """The model's response to the settling run's start error, from this bench's own pump current, tuning fit and
-    reset on-time at the corner, against the settling run cycle by cycle. The comparison is repeated with each
+def model_comparison(point, place, setup, runs, on_time, pump, log):
+    """The model's response to the start error of each transistor run in runs (name to reference edges and phase
+    errors), from this bench's own pump currents and small-signal gain, tuning fit and reset on-time at the
+    corner, against that run cycle by cycle. The comparison with the settling run is repeated with each
     parameter left typical moved as LEFT_TYPICAL says, and the results are printed beside the figure."""
-    if times.size < 2 or np.any(np.abs(np.diff(times) - REF_PERIOD) > REF_PERIOD / 4):
-        raise edges.MeasureError("the settling run skips reference cycles, so it cannot be paired with the model")
-    up, down = pump_current(point, place, setup)
+    for name, (times, _) in runs.items():
+        if times.size < 2 or np.any(np.abs(np.diff(times) - REF_PERIOD) > REF_PERIOD / 4):
+            raise edges.MeasureError(f"the {name} run skips reference cycles, so it cannot be paired with the model")
+    up, down, gain, span = pump
     if not stepmodel.PARAMETERS.exists():
         raise stepmodel.ModelError(f"missing file {stepmodel.PARAMETERS}")
     text = stepmodel.parameters(stepmodel.PARAMETERS.read_text(), point, setup.trim, up, down, setup.band,
-                                tuning_fit(setup.tuning))
+                                tuning_fit(setup.tuning), gain, span)
     text = text.replace("are the loop bench's own; every other value", "and the reset on-time are the loop bench's "
                         "own; every other value")
     text = stepmodel.set_parameter(text, "PFD_RESET_PS", on_time * 1e12)
 
-    def compared(folder, changed):
+    def compared(folder, changed, error):
         began = monotonic()
         model = stepmodel.step_response(place / folder, changed, setup.band, setup.trim, setup.vctrl, error[0],
                                         error.size)
@@ -585,18 +598,24 @@ def model_comparison(point, place, setup, times, error, on_time, log):
                   f"{np.round(model * 1e12, 1).tolist()}\n")
         return model_error_pct(model, error, error[0])
 
-    result = compared("model", text)
+    results = {name: compared("model" if name == "settling" else f"model_{name}", text, error)
+               for name, (_, error) in runs.items()}
     moved = []
+    error = runs["settling"][1]
     for name, factors in LEFT_TYPICAL:
         typical = typical_value(text, name)
         for factor in factors:
-            found = compared(f"model_{name.lower()}_{factor:g}", stepmodel.set_parameter(text, name, typical * factor))
+            found = compared(f"model_{name.lower()}_{factor:g}", stepmodel.set_parameter(text, name, typical * factor),
+                             error)
             moved.append(f"{name} x{factor:g} {found:.2f}%")
-    print(f"note: model step run with Icp {up * 1e6:.2f} uA up and {down * 1e6:.2f} uA down at trim {setup.trim}, "
-          f"band {setup.band} fitted to this bench's ring runs, the corner's passive scales and the settling run's "
-          f"reset on-time {on_time * 1e12:.1f} ps; left typical: " + ", ".join(name for name, _ in LEFT_TYPICAL)
-          + f"; model_error {result:.2f}% moves to " + ", ".join(moved) + " with them", flush=True)
-    return result
+    print(f"note: model step runs with Icp {up * 1e6:.2f} uA up and {down * 1e6:.2f} uA down at trim {setup.trim}, "
+          f"{gain:.3f} times that near alignment for {span * 1e12:.1f} ps of lag, band {setup.band} fitted to this "
+          f"bench's ring runs, the corner's passive scales and the settling run's reset on-time "
+          f"{on_time * 1e12:.1f} ps; left typical: " + ", ".join(name for name, _ in LEFT_TYPICAL)
+          + f"; against the settling run {results['settling']:.2f}%, which moves to " + ", ".join(moved)
+          + " with them; " + ", ".join(f"against the {name} run {value:.2f}%" for name, value in results.items()
+                                        if name != "settling"), flush=True)
+    return results
 
 
 def full_run(point, place, blocks, setup, log):
@@ -641,8 +660,10 @@ def main(arguments=None):
             with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
                 settling = pool.submit(settle_run, point, place, setup, log)
                 setup_lock = place_reference(point, place, blocks, setup, LOCK_ERROR, log)
-                miscounts, correction, lock_start, power = lock_run(point, place, blocks, setup_lock, log)
+                miscounts, correction, lock_times, lock_error, power = lock_run(point, place, blocks, setup_lock, log)
                 log.write(f"open and lock runs done at {(monotonic() - began) / 60:.1f} min\n")
+                pump = pump_gain(point, place, setup)
+                log.write(f"pump gain near alignment done at {(monotonic() - began) / 60:.1f} min\n")
                 locked, times, error, on_time = settling.result()
                 initial = abs(error[0])
     spicerun.figure("locked_cycles", locked)
@@ -650,7 +671,7 @@ def main(arguments=None):
     spicerun.figure("power_mw", power * 1e3)
     if not args.full:
         spicerun.figure("lock_run_miscounts", miscounts)
-        spicerun.figure("lock_run_start_ps", lock_start * 1e12)
+        spicerun.figure("lock_run_start_ps", lock_error[0] * 1e12)
         spicerun.figure("lock_run_correction_pct", correction)
         spicerun.figure("kvco_ghz_per_v", np.polyval(np.polyder(tuning_fit(setup.tuning)), setup.vctrl) / 1e9)
     spicerun.figure("band", setup.band)
@@ -658,7 +679,11 @@ def main(arguments=None):
     spicerun.figure("vctrl_v", setup.vctrl)
     if not args.full:
         with open(place / "loop.log", "a", buffering=1) as log:
-            spicerun.figure("model_error_pct", model_comparison(point, place, setup, times, error, on_time, log))
+            runs = {"settling": (times, error), "lock": (lock_times, lock_error)}
+            found = model_comparison(point, place, setup, runs, on_time, pump, log)
+            spicerun.figure("model_error_pct", found["settling"])
+            spicerun.figure("model_error_small_pct", found["lock"])
+            spicerun.figure("pump_gain_ratio", pump[2], digits=4)
             log.write(f"loop bench in {(monotonic() - began) / 60:.1f} min\n")
 
 

@@ -474,6 +474,23 @@ def pump(point, place):
     return dict(up=up.tolist(), dn=dn.tolist(), step=step, droop=droop, mismatch=mismatch_pct(up, dn))
 
 
+def small_signal(point, place, parameters):
+    """Charge slope near alignment and its span (pfdcp.charge_slope) at every code that the logic's rules choose for
+    some N, with VCTRL at the lock point of the lowest such N, two runs at a time."""
+    folder = place / "pfdcp"
+    folder.mkdir(exist_ok=True)
+    locks = {}
+    for ratio, (band, code) in sorted(budget.chosen_codes(parameters).items()):
+        locks.setdefault(code, budget.lock_voltage(parameters, ratio, band)[1])
+    with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
+        jobs = {code: pool.submit(pfdcp.charge_slope, point, folder, code, vctrl,
+                                  (parameters["icp_up_a"][code] + parameters["icp_dn_a"][code]) / 2)
+                for code, vctrl in sorted(locks.items())}
+        found = {code: job.result()[:2] for code, job in jobs.items()}
+    return {"icp_slope_a": {str(code): slope for code, (slope, _) in found.items()},
+            "cp_span_s": float(np.mean([span for _, span in found.values()]))}
+
+
 def detector(point, place):
     """WIDE window and reset on-time, from the coarse and fine sweeps of the pump bench."""
     folder = place / "pfdcp"
@@ -773,6 +790,12 @@ def print_blocks(parameters):
     spicerun.figure("iu_ua", parameters["iu_a"] * 1e6)
     spicerun.figure("icp_mid_ua", (parameters["icp_up_a"][16] + parameters["icp_dn_a"][16]) / 2 * 1e6)
     spicerun.figure("icp_step_max_pct", parameters["icp_step_max_pct"])
+    ratios = budget.gain_ratios(parameters)
+    for code in sorted(int(code) for code in parameters["icp_slope_a"]):
+        print(f"note: pump at code {code}: {parameters['icp_slope_a'][str(code)] * 1e6:.2f} uA near alignment, "
+              f"{ratios[code]:.3f} times its DC current", file=sys.stderr)
+    spicerun.figure("icp_gain_ratio", max(ratios[int(code)] for code in parameters["icp_slope_a"]), digits=4)
+    spicerun.figure("cp_span_ps", parameters["cp_span_s"] * 1e12, digits=4)
     spicerun.figure("updn_mismatch_pct", parameters["updn_mismatch_pct"])
     spicerun.figure("pfd_reset_ps", parameters["pfd_reset_s"] * 1e12)
     spicerun.figure("wide_window_ps", parameters["wide_window_s"] * 1e12)
@@ -810,6 +833,7 @@ def main(arguments=None):
         parameters = read_parameters(args.parameters, point)
     else:
         parameters = measure_blocks(point, place)
+        parameters |= small_signal(point, place, parameters)
         print(f"note: blocks measured in {(time.monotonic() - started) / 60:.1f} minutes", file=sys.stderr)
     write_parameters(parameters, place)
     print_blocks(parameters)

@@ -89,6 +89,35 @@ def pump_sides(parameters):
     return [value * (1 - share) for value in mean], [value * (1 + share) for value in mean]
 
 
+def pump_gains(parameters, up, dn):
+    """Charge slope near alignment over the DC current of each code: measured at the codes of icp_slope_a (code to
+    slope in amperes), straight between them and held beyond the ends."""
+    slopes = parameters.get("icp_slope_a")
+    if not isinstance(slopes, dict) or not slopes:
+        raise ParameterError("icp_slope_a is missing")
+    measured = []
+    for code, slope in slopes.items():
+        try:
+            code = int(code)
+        except ValueError:
+            raise ParameterError(f"icp_slope_a has a code that is not a number: {code!r}") from None
+        if not 0 <= code < CODES:
+            raise ParameterError(f"icp_slope_a has code {code} outside 0 to {CODES - 1}")
+        value = _number({"slope": slope}, "slope", 1e-9, 1e-3)
+        measured.append((code, value / ((up[code] + dn[code]) / 2)))
+    measured.sort()
+    gains = []
+    for code in range(CODES):
+        below = [entry for entry in measured if entry[0] <= code]
+        above = [entry for entry in measured if entry[0] >= code]
+        low, high = (below or above)[-1 if below else 0], (above or below)[0 if above else -1]
+        share = 0.0 if high[0] == low[0] else (code - low[0]) / (high[0] - low[0])
+        gains.append(low[1] + share * (high[1] - low[1]))
+    if not all(0.5 <= gain <= 3.0 for gain in gains):
+        raise ParameterError("a pump's small-signal gain lies outside 0.5 to 3 times its DC current")
+    return gains
+
+
 def render(parameters, note=None):
     """Text of fwdclk_params.svh for one corner. Every figure the bench measures must be present and in range."""
     given = {**DEFAULTS, **parameters}
@@ -109,6 +138,7 @@ def render(parameters, note=None):
         raise ParameterError(f"bands needs {BANDS} entries")
     rings = {tap: [_number(band, f"{tap}_hz", 1e8, 1e11) for band in bands] for tap in TAPS}
     up, dn = pump_sides(given)
+    gains = pump_gains(given, up, dn)
     mc_loop_s = _number(given, "mc_delay_cycles", 0.0, 10.0) / _number(given, "mc_delay_hz", 1e9, 2e10)
     fp_delay_s = _number(given, "psc_fp_delay_s", 0.0, 1e-9)
     if mc_loop_s < fp_delay_s:
@@ -145,10 +175,13 @@ package fwdclk_params;
   localparam real PFD_RESET_PS = {ps("pfd_reset_s")};
   localparam real PFD_WIDE_PS = {ps("wide_window_s")};
 
-  // cp: UP and DN current of each TRIM code
+  // cp: UP and DN current of each TRIM code, and the small-signal gain over the DC current near alignment
 {_case("cp_up_ua", up, 3, 1e6)}
 
 {_case("cp_dn_ua", dn, 3, 1e6)}
+
+{_case("cp_gain", gains, 4, 1.0)}
+  localparam real CP_SPAN_PS = {ps("cp_span_s")};
 
   // lpf: nominal passives, scaled by RSCALE and CSCALE in the model
   localparam real LPF_R_KOHM = {_number(given, "r_ohm", 1.0) / rscale * 1e-3:.4f};

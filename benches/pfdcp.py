@@ -34,8 +34,9 @@ SWEEP_STEP = 10e-12
 RETRY_STEP = 2e-12
 RETRY_STEPS = (5e-12, RETRY_STEP)
 SETTLED = 1e-3
-# a loop in lock sits within a few ps of alignment, where both pulses last about the reset on-time
-SLOPE_OFFSETS = (-6e-12, -3e-12, 0.0, 3e-12, 6e-12)
+# a loop in lock sits within a few ps of alignment, where both pulses last about the reset on-time; at 40 ps the
+# DC current holds again
+SLOPE_OFFSETS = (-6e-12, -3e-12, 0.0, 3e-12, 6e-12, 40e-12)
 MEASURED_CODES = (0, 1, 2, 4, 8, 16, 31)
 TARGET_HZ = 6e9
 KVCO_STEP = 0.04
@@ -218,14 +219,18 @@ def run_offsets(point, place, name, offsets, vctrl, preset, control=(), first_st
     return fb - ref, charge, table, bounds
 
 
-def charge_slope(point, place, code, vctrl, preset=None, label=None):
-    """Pump current that the loop sees in lock: the slope of the charge into the filter against the feedback lag
-    within SLOPE_OFFSETS of alignment, at one code and VCTRL. The circuit starts from power-up, or settles from
-    the preset node voltages of another run. Returns the slope and the settled node voltages."""
+def charge_slope(point, place, code, vctrl, current, preset=None, label=None):
+    """Pump current that the loop sees in lock and the span of lag over which it holds (pumpmeasure.gain_span),
+    from the charge into the filter at each of SLOPE_OFFSETS, at one code and VCTRL whose DC current is current.
+    The circuit starts from power-up, or settles from the preset node voltages of another run. Returns the
+    slope, the span and the settled node voltages."""
     label = label or f"slope_{code}"
     state = start_up(point, place, vctrl, label, preset, code=code)
     offsets, charges, _, _ = run_offsets(point, place, label, SLOPE_OFFSETS, vctrl, state, code=code)
-    return pumpmeasure.charge_slope(offsets, charges), state
+    slope, span = pumpmeasure.gain_span(offsets, charges, current)
+    print(f"note: {label}: charge slope {slope * 1e6:.2f} uA against {current * 1e6:.2f} uA DC at code {code} and "
+          f"{vctrl:.4f} V, span {span * 1e12:.1f} ps", file=sys.stderr)
+    return slope, span, state
 
 
 def static_point(point, place, vctrl, label, preset, control=(), switches=False):

@@ -80,6 +80,30 @@ def charge_slope(offsets, charges_per_period):
     return slope
 
 
+def gain_span(offsets, charges_per_period, current, near=10e-12):
+    """Small-signal pump current and the span of lag over which it holds, for a pump whose charge rises faster than
+    its DC current near alignment. The lags within near of alignment give the slope and the charge at alignment;
+    the longest lag, where the DC current holds again, gives the excess charge over the DC line, and the span is
+    that excess over the slope's excess current, taken between 0 and the longest lag. A slope within 3% of the
+    DC current has no span to speak of and gives 0."""
+    offsets = np.asarray(offsets, dtype=float)
+    charge = np.asarray(charges_per_period, dtype=float)
+    if offsets.shape != charge.shape or offsets.ndim != 1:
+        raise MeasureError("offsets and charges need the same length")
+    if not (np.all(np.isfinite(offsets)) and np.all(np.isfinite(charge)) and math.isfinite(current) and current > 0):
+        raise MeasureError("an offset, charge or the DC current is missing or not finite")
+    inside = np.abs(offsets) <= near
+    far = int(np.argmax(offsets))
+    if offsets[far] <= 2 * near:
+        raise MeasureError(f"no lag beyond {2 * near * 1e12:g} ps for the span")
+    slope = charge_slope(offsets[inside], charge[inside])
+    intercept = float(np.polyfit(offsets[inside], charge[inside], 1)[1])
+    if slope < 1.03 * current:
+        return slope, 0.0
+    excess = charge[far] - (intercept + current * offsets[far])
+    return slope, float(np.clip(excess / (slope - current), 0.0, offsets[far]))
+
+
 def fundamental(time, value, start, period, harmonic=1):
     """Amplitude of one harmonic of value over the period from start, after the straight line through the two
     ends is taken out, so that a slow drift does not count as ripple."""

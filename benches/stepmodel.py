@@ -44,18 +44,21 @@ def set_case(text, function, code, value):
     return text.replace(found[0], changed)
 
 
-def parameters(typical, corner, trim, up_amps, down_amps, band, fit):
+def parameters(typical, corner, trim, up_amps, down_amps, band, fit, gain, span_s):
     """The parameter file for one corner: corner, UP and DN current at the preset trim (other codes by the pump's
-    units, 24 + TRIM), and the chosen band's tuning from the fit (Hz against VCTRL). Every other value stays
-    as the typical file has it."""
+    units, 24 + TRIM), the pump's small-signal gain over its DC current near alignment and the span of lag it
+    holds for (every code), and the chosen band's tuning from the fit (Hz against VCTRL). Every other value
+    stays as the typical file has it."""
     if not (up_amps > 0 and down_amps > 0 and np.all(np.isfinite(fit))):
         raise ModelError("no pump current or tuning fit for the parameter file")
+    if not (0.5 <= gain <= 3.0 and 0.0 <= span_s <= 1e-9):
+        raise ModelError(f"pump gain {gain!r} or span {span_s!r} s is missing or out of range")
     lines = typical.splitlines()
     while lines and lines[0].startswith("//"):
         lines.pop(0)
     text = "\n".join([
-        f"// model parameters for the step comparison at {corner.name}: corner, pump currents at trim {trim} and the "
-        f"tuning",
+        f"// model parameters for the step comparison at {corner.name}: corner, pump currents and gain at trim {trim} "
+        f"and the tuning",
         f"// of band {band} are the loop bench's own; every other value is the typical file's",
         *lines]) + "\n"
     text = set_parameter(text, "CORNER", corner.name)
@@ -67,6 +70,8 @@ def parameters(typical, corner, trim, up_amps, down_amps, band, fit):
         units = (24 + code) / (24 + trim)
         text = set_case(text, "cp_up_ua", code, up_amps * 1e6 * units)
         text = set_case(text, "cp_dn_ua", code, down_amps * 1e6 * units)
+        text = set_case(text, "cp_gain", code, gain)
+    text = set_parameter(text, "CP_SPAN_PS", span_s * 1e12)
     for function, tap in TAPS.items():
         text = set_case(text, function, band, np.polyval(fit, tap * corner.vdd) / 1e9)
     return text

@@ -152,14 +152,39 @@ def trim_code_frequencies(f_v1_hz, f_v2_hz, ratio, reference_hz=REFERENCE_HZ, pe
                             ratio, periods)
 
 
-def loop_point(parameters, ratio, band, code):
-    """Icp and Kvco of one N, with the band and code the logic chose."""
+def gain_ratios(parameters):
+    """Small-signal pump current over DC current for every code: measured at the codes in icp_slope_a (code to
+    charge slope near alignment, in amperes), straight between them and held beyond the ends."""
+    slopes = parameters.get("icp_slope_a")
+    if not isinstance(slopes, dict) or not slopes:
+        raise BudgetError("no small-signal pump current measured")
+    codes, ratios = [], []
+    for code, slope in sorted((int(code), float(slope)) for code, slope in slopes.items()):
+        if not 0 <= code < CODES or not (math.isfinite(slope) and slope > 0):
+            raise BudgetError(f"small-signal pump current {slope!r} A at code {code} is not usable")
+        codes.append(code)
+        ratios.append(slope / ((parameters["icp_up_a"][code] + parameters["icp_dn_a"][code]) / 2))
+    return np.interp(np.arange(CODES), codes, ratios)
+
+
+def gain_ratio(parameters, code):
+    return float(gain_ratios(parameters)[code])
+
+
+def lock_voltage(parameters, ratio, band):
+    """Tuning curve of the band and the VCTRL at which it runs at N times the reference."""
     vdd = parameters["vdd"]
     taps = [parameters["ladder"][tap] * vdd for tap in ("VLO", "VMID", "VHI")]
     record = parameters["bands"][band]
     curve = tuning_curve(taps, [record[f"{tap}_hz"] for tap in ("vlo", "vmid", "vhi")])
-    volts = lock_point(curve, ratio * REFERENCE_HZ, taps[0], taps[2])
-    icp = (parameters["icp_up_a"][code] + parameters["icp_dn_a"][code]) / 2
+    return curve, lock_point(curve, ratio * REFERENCE_HZ, taps[0], taps[2])
+
+
+def loop_point(parameters, ratio, band, code):
+    """Icp and Kvco of one N, with the band and code the logic chose. Icp is the pump current that the loop sees in
+    lock, the DC current of the code times its small-signal ratio."""
+    curve, volts = lock_voltage(parameters, ratio, band)
+    icp = (parameters["icp_up_a"][code] + parameters["icp_dn_a"][code]) / 2 * gain_ratio(parameters, code)
     return dict(icp=icp, kvco=gain(curve, volts), vctrl=volts, curve=curve)
 
 
@@ -180,8 +205,9 @@ def chosen_codes(parameters, reference_hz=REFERENCE_HZ):
 
 
 def budget(parameters, chosen, reference_hz=REFERENCE_HZ):
-    """Unity gain, phase margin and -3 dB bandwidth for every N with its band and code, and the error of the loop
-    gain Icp Kvco / N against the one the trim aims at, Iu K fref / (2 M (V2 - V1))."""
+    """Unity gain, phase margin and -3 dB bandwidth (closed loop, peaking included) for every N with its band and
+    code, and the error of the loop gain Icp Kvco / N in lock against the one the trim aims at,
+    Iu K fref / (2 M (V2 - V1))."""
     r = parameters["r_ohm"]
     c1 = parameters["c1_f"]
     c2 = parameters["c2_f"] + parameters["c_parasitic_f"]

@@ -23,7 +23,7 @@ package fwdclk_params;
   localparam real PFD_RESET_PS = 45.00;
   localparam real PFD_WIDE_PS = 250.00;
 
-  // cp: UP and DN current of each TRIM code
+  // cp: UP and DN current of each TRIM code, and the small-signal gain over the DC current near alignment
   function automatic real cp_up_ua(input int code);
     case (code)
        0: return 36.540;
@@ -99,6 +99,45 @@ package fwdclk_params;
       default: return 0.0;
     endcase
   endfunction
+
+  function automatic real cp_gain(input int code);
+    case (code)
+       0: return 1.3817;
+       1: return 1.3817;
+       2: return 1.3817;
+       3: return 1.3817;
+       4: return 1.3817;
+       5: return 1.3817;
+       6: return 1.3817;
+       7: return 1.3817;
+       8: return 1.3817;
+       9: return 1.3817;
+      10: return 1.3817;
+      11: return 1.3817;
+      12: return 1.3817;
+      13: return 1.3817;
+      14: return 1.3817;
+      15: return 1.3817;
+      16: return 1.3817;
+      17: return 1.3817;
+      18: return 1.3817;
+      19: return 1.3817;
+      20: return 1.3817;
+      21: return 1.3817;
+      22: return 1.3817;
+      23: return 1.3817;
+      24: return 1.3817;
+      25: return 1.3817;
+      26: return 1.3817;
+      27: return 1.3817;
+      28: return 1.3817;
+      29: return 1.3817;
+      30: return 1.3817;
+      31: return 1.3817;
+      default: return 0.0;
+    endcase
+  endfunction
+  localparam real CP_SPAN_PS = 15.50;
 
   // lpf: nominal passives, scaled by RSCALE and CSCALE in the model
   localparam real LPF_R_KOHM = 3.0000;

@@ -105,6 +105,33 @@ module checks_tb;
     $display("wide after wclr %b", wide);
   endtask
 
+  // pump charge through the detector for a lead of REF over FB, at trim 4
+  logic charge_ref = 1'b0, charge_fb = 1'b0, charge_up, charge_dn, charge_wide;
+  real charge_ua, charge_fc = 0.0, charge_since = 0.0, charge_last_ua = 0.0;
+  fwdclk_pfd charge_pfd (.ref_clk(charge_ref), .fb(charge_fb), .wclr(1'b0), .up(charge_up), .dn(charge_dn),
+                         .wide(charge_wide));
+  fwdclk_cp charge_cp (.up(charge_up), .dn(charge_dn), .holdup(1'b0), .holddn(1'b0), .dump(1'b0), .trim(5'd4),
+                       .bias_ready(1'b1), .current_ua(charge_ua));
+
+  // uA times ps is 1e-3 fC
+  always @(charge_ua) begin
+    charge_fc += charge_last_ua * ($realtime - charge_since) * 1e-3;
+    charge_since = $realtime;
+    charge_last_ua = charge_ua;
+  end
+
+  task charging(input real lead_ps);
+    #1000;
+    fork
+      #(lead_ps < 0.0 ? -lead_ps : 0.0) charge_ref = 1'b1;
+      #(lead_ps < 0.0 ? 0.0 : lead_ps) charge_fb = 1'b1;
+    join
+    #1000;
+    $display("charge_fc %.6f gain %.4f span_ps %.3f up_ua %.4f dn_ua %.4f reset_ps %.3f", charge_fc,
+             fwdclk_params::cp_gain(4), fwdclk_params::CP_SPAN_PS, fwdclk_params::cp_up_ua(4),
+             fwdclk_params::cp_dn_ua(4), fwdclk_params::PFD_RESET_PS);
+  endtask
+
   // slips: FDIV period against a 4 ns reference, with LOCK held
   logic ref_clk = 1'b0, feedback = 1'b0, lock = 1'b0;
   fwdclk_slips slips (.ref_clk(ref_clk), .fdiv(feedback), .lock(lock));
@@ -143,6 +170,9 @@ module checks_tb;
     else if (name == "ref_leads_300") detecting(300.0);
     else if (name == "fb_leads_200") detecting(-200.0);
     else if (name == "fb_leads_300") detecting(-300.0);
+    else if (name == "ref_leads_5") charging(5.0);
+    else if (name == "fb_leads_5") charging(-5.0);
+    else if (name == "ref_leads_60") charging(60.0);
     else if (name == "slip_locked") slipping(4100.0, 0.0, 1'b1);
     else if (name == "slip_unlocked") slipping(4100.0, 0.0, 1'b0);
     else if (name == "aligned_locked") slipping(4000.0, 5.0, 1'b1);

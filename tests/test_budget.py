@@ -156,6 +156,7 @@ def parameters():
               for tap, volts in zip(("vlo", "vmid", "vhi"), taps)} for band in range(16)]
     icp = [1.5e-6 * (24 + code) for code in range(32)]
     return dict(vdd=vdd, ladder={"VLO": 0.32, "VMID": 0.5, "VHI": 0.68}, bands=bands, icp_up_a=icp, icp_dn_a=icp,
+                icp_slope_a={"0": icp[0], "31": icp[31]},
                 iu_a=1.5e-6, r_ohm=3e3, c1_f=48e-12, c2_f=2e-12, c_parasitic_f=0.3e-12)
 
 
@@ -224,3 +225,34 @@ def test_trim_code_refuses_garbled_counts(values):
 def test_trim_code_refuses_garbled_frequencies(low, high):
     with pytest.raises(budget.BudgetError):
         budget.trim_code_frequencies(low, high, 24)
+
+
+def test_small_signal_ratio_between_and_beyond_the_measured_codes():
+    given = parameters() | {"icp_slope_a": {"4": 1.5e-6 * 28 * 1.6, "8": 1.5e-6 * 32 * 1.2}}
+    ratios = budget.gain_ratios(given)
+    assert ratios[4] == pytest.approx(1.6) and ratios[8] == pytest.approx(1.2)
+    assert ratios[6] == pytest.approx(1.4) and ratios[0] == pytest.approx(1.6) and ratios[31] == pytest.approx(1.2)
+    swapped = parameters() | {"icp_slope_a": {"8": 1.5e-6 * 32 * 1.2, "4": 1.5e-6 * 28 * 1.6}}
+    assert budget.gain_ratios(swapped) == pytest.approx(ratios)
+
+
+def test_small_signal_gain_widens_the_loop():
+    given = parameters()
+    chosen = budget.chosen_codes(given)
+    plain = budget.budget(given, chosen)
+    faster = budget.budget(given | {"icp_slope_a": {"0": 1.5e-6 * 24 * 1.6, "31": 1.5e-6 * 55 * 1.6}}, chosen)
+    for ratio in chosen:
+        assert faster[ratio]["icp"] == pytest.approx(1.6 * plain[ratio]["icp"], rel=1e-9)
+        assert faster[ratio]["bandwidth"] > 1.3 * plain[ratio]["bandwidth"]
+        assert faster[ratio]["margin"] < plain[ratio]["margin"]
+
+
+@pytest.mark.parametrize("slopes", [None, {}, {"3": 0.0}, {"40": 5e-5}, {"3": float("nan")}])
+def test_missing_or_garbled_small_signal_current_fails(slopes):
+    given = parameters()
+    if slopes is None:
+        del given["icp_slope_a"]
+    else:
+        given["icp_slope_a"] = slopes
+    with pytest.raises(budget.BudgetError):
+        budget.budget(given, budget.chosen_codes(given))

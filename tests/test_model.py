@@ -191,7 +191,8 @@ def test_model_checks(build, case, expected):
 
 def hold_time_ps(start, level):
     """Time for a pump held on at TRIM = 16 to carry VCTRL from start to level, plus the comparator delay, from
-    the closed form of the filter with the typical parameters."""
+    the closed form of the filter with the typical parameters. The pump's first CP_SPAN_PS at cp_gain times its
+    current bring the crossing forward by (cp_gain - 1) CP_SPAN_PS."""
     text = PARAMS.read_text()
 
     def value(name):
@@ -210,7 +211,8 @@ def hold_time_ps(start, level):
     low, high = 0.0, 1e6
     for _ in range(100):
         low, high = (low, (low + high) / 2) if beyond((low + high) / 2) else ((low + high) / 2, high)
-    return high + value("CMP_HI_DELAY_PS" if level > start else "CMP_LO_DELAY_PS")
+    early = (table("cp_gain")[16] - 1) * value("CP_SPAN_PS")
+    return high - early + value("CMP_HI_DELAY_PS" if level > start else "CMP_LO_DELAY_PS")
 
 
 @pytest.mark.parametrize("case, start, level", [("clamp_high", 0.40, 0.68 * 0.70), ("clamp_low", 0.30, 0.32 * 0.70)])
@@ -235,6 +237,20 @@ def test_detector_widths_and_wide_flag(build, case, up, dn, wide):
     words = next(line for line in lines if line.startswith("up_ps ")).split()
     assert (float(words[1]), float(words[3]), words[5]) == (pytest.approx(up), pytest.approx(dn), wide)
     assert "wide after wclr 0" in lines
+
+
+@pytest.mark.parametrize("case, lead", [("ref_leads_5", 5.0), ("fb_leads_5", -5.0), ("ref_leads_60", 60.0)])
+def test_pump_gives_its_small_signal_gain_near_alignment(build, case, lead):
+    # the lone part of a pulse carries cp_gain times the current for CP_SPAN_PS, then the current alone; both
+    # pulses together for the reset on-time carry the UP/DN mismatch
+    binary = build("checks", [*CHECKED, TB / "checks_tb.sv"])
+    words = next(line for line in modelsim.run(binary, [f"+case={case}"]) if line.startswith("charge_fc ")).split()
+    charge, gain, span, up, dn, reset = (float(word) for word in words[1::2])
+    assert gain > 1.2 and span > 5.0
+    side = up if lead > 0 else -dn
+    boosted = min(abs(lead), span)
+    expected = side * (gain * boosted + abs(lead) - boosted) * 1e-3 + (up - dn) * reset * 1e-3
+    assert charge == pytest.approx(expected, rel=1e-3)
 
 
 def test_checks_bench_refuses_an_unknown_case(build):

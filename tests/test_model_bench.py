@@ -410,3 +410,29 @@ def test_bias_run_other_failure_or_last_step_stands(tmp_path, scripted_runs):
     with pytest.raises(model.spicerun.SimulationError):
         model.divider.converged(lambda step: f"step {step:g}", tmp_path, "run", model.BIAS_STEPS)
     assert made == ["step 2e-11", "step 1e-11", "step 2e-12"]
+
+
+def test_small_signal_runs_once_for_each_chosen_code(tmp_path, monkeypatch):
+    vdd = 0.7
+    taps = np.array([0.32, 0.5, 0.68]) * vdd
+    bands = [{f"{tap}_hz": 3e9 * 1.074 ** band * (1 + (volts - taps[1]))
+              for tap, volts in zip(("vlo", "vmid", "vhi"), taps)} for band in range(16)]
+    icp = [1.5e-6 * (24 + code) for code in range(32)]
+    parameters = dict(vdd=vdd, ladder={"VLO": 0.32, "VMID": 0.5, "VHI": 0.68}, bands=bands, icp_up_a=icp,
+                      icp_dn_a=icp)
+    chosen = model.budget.chosen_codes(parameters)
+    asked = []
+
+    def measured(point, place, code, vctrl, current):
+        asked.append((code, vctrl, current))
+        return 1.5 * current, 10e-12 + code * 1e-12, {}
+    monkeypatch.setattr(model.pfdcp, "charge_slope", measured)
+    found = model.small_signal(None, tmp_path, parameters)
+    codes = sorted({code for _, code in chosen.values()})
+    assert sorted(code for code, _, _ in asked) == codes
+    for code, vctrl, current in asked:
+        lowest = min(ratio for ratio, (_, chosen_code) in chosen.items() if chosen_code == code)
+        assert vctrl == pytest.approx(model.budget.lock_voltage(parameters, lowest, chosen[lowest][0])[1])
+        assert current == pytest.approx(icp[code])
+        assert found["icp_slope_a"][str(code)] == pytest.approx(1.5 * icp[code])
+    assert found["cp_span_s"] == pytest.approx(10e-12 + np.mean(codes) * 1e-12)

@@ -83,3 +83,40 @@ def test_missing_or_garbled_figures_are_refused(change):
     change(parameters)
     with pytest.raises(ParameterError):
         modelparams.render(parameters)
+
+
+def test_small_signal_gain_between_and_beyond_the_measured_codes():
+    up = [1.5e-6 * (24 + code) for code in range(32)]
+    gains = modelparams.pump_gains({"icp_slope_a": {"10": up[10] * 1.2, "4": up[4] * 1.6}}, up, up)
+    assert gains[4] == pytest.approx(1.6) and gains[10] == pytest.approx(1.2)
+    assert gains[7] == pytest.approx(1.4) and gains[0] == pytest.approx(1.6) and gains[31] == pytest.approx(1.2)
+
+
+def test_small_signal_gain_reaches_the_model(tmp_path):
+    parameters = copy.deepcopy(TYPICAL) | {"icp_slope_a": {"4": 2 * TYPICAL["icp_a"][4]}, "cp_span_s": 12e-12}
+    modelparams.write(parameters, tmp_path / "fwdclk_params.svh")
+    (tmp_path / "probe.sv").write_text(PROBE.replace('$display("%.2f %.2f %.2f", SWC_MC_DELAY_PS',
+                                                     '$display("%.4f %.2f", cp_gain(4), CP_SPAN_PS);\n'
+                                                     '    $display("%.2f %.2f %.2f", SWC_MC_DELAY_PS'))
+    binary = modelsim.compile_model([tmp_path / "probe.sv"], tmp_path / "probe", params=tmp_path)
+    lines = [line.split() for line in modelsim.run(binary)]
+    assert float(lines[1][0]) == pytest.approx(2.0, rel=1e-3)
+    assert float(lines[1][1]) == pytest.approx(12.0)
+
+
+@pytest.mark.parametrize("slopes", [None, {}, {"x": 5e-5}, {"32": 5e-5}, {"4": 0.0}, {"4": 1.0}])
+def test_missing_or_garbled_small_signal_current_is_refused(slopes):
+    parameters = copy.deepcopy(TYPICAL)
+    if slopes is None:
+        parameters.pop("icp_slope_a")
+    else:
+        parameters["icp_slope_a"] = slopes
+    with pytest.raises(ParameterError):
+        modelparams.render(parameters)
+
+
+def test_missing_span_is_refused():
+    parameters = copy.deepcopy(TYPICAL)
+    parameters.pop("cp_span_s")
+    with pytest.raises(ParameterError):
+        modelparams.render(parameters)

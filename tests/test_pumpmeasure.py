@@ -242,3 +242,43 @@ def test_charge_slope_refuses_a_swapped_sign():
 def test_charge_slope_refuses_garbled_input(offsets, charge):
     with pytest.raises(MeasureError):
         pumpmeasure.charge_slope(offsets, charge)
+
+
+def boosted_charges(offsets, current, ratio, span):
+    offsets = np.asarray(offsets, dtype=float)
+    near = np.clip(offsets, -span, span)
+    return 0.02e-15 + ratio * current * near + current * (offsets - near)
+
+
+def test_gain_span_of_a_known_pump():
+    offsets = np.array([-6, -3, 0, 3, 6, 40]) * 1e-12
+    slope, span = pumpmeasure.gain_span(offsets, boosted_charges(offsets, 40e-6, 1.6, 12e-12), 40e-6)
+    assert slope == pytest.approx(64e-6, rel=1e-6)
+    assert span == pytest.approx(12e-12, rel=1e-6)
+    slope, span = pumpmeasure.gain_span(offsets[::-1], boosted_charges(offsets, 40e-6, 1.6, 12e-12)[::-1], 40e-6)
+    assert (slope, span) == pytest.approx((64e-6, 12e-12), rel=1e-6)
+
+
+def test_gain_span_of_a_plain_pump_is_zero():
+    offsets = np.array([-6, -3, 0, 3, 6, 40]) * 1e-12
+    slope, span = pumpmeasure.gain_span(offsets, boosted_charges(offsets, 40e-6, 1.0, 12e-12), 40e-6)
+    assert slope == pytest.approx(40e-6, rel=1e-6)
+    assert span == 0.0
+
+
+@pytest.mark.parametrize("offsets, current", [
+    ([-6, -3, 0, 3, 6, 15], 40e-6),
+    ([-6, -3, 0, 3, 6, 40], 0.0),
+    ([-6, -3, 0, 3, 6, 40], float("nan")),
+    ([-6, 0, 40], 40e-6),
+])
+def test_gain_span_refuses_garbled_input(offsets, current):
+    offsets = np.array(offsets) * 1e-12
+    with pytest.raises(MeasureError):
+        pumpmeasure.gain_span(offsets, boosted_charges(offsets, 40e-6, 1.6, 12e-12), current)
+
+
+def test_gain_span_refuses_a_swapped_sign():
+    offsets = np.array([-6, -3, 0, 3, 6, 40]) * 1e-12
+    with pytest.raises(MeasureError):
+        pumpmeasure.gain_span(offsets, -boosted_charges(offsets, 40e-6, 1.6, 12e-12), 40e-6)

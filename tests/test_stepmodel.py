@@ -18,7 +18,13 @@ package fwdclk_params;
 """ + "".join(f"      {code:2d}: return {36.54 + 1.5225 * code:.3f};\n" for code in range(32)) + """      default: return 0.0;
     endcase
   endfunction
-""" for name in ("cp_up_ua", "cp_dn_ua")) + "".join(f"""  function automatic real {name}(input int band);
+""" for name in ("cp_up_ua", "cp_dn_ua")) + """  function automatic real cp_gain(input int code);
+    case (code)
+""" + "".join(f"      {code:2d}: return 1.0000;\n" for code in range(32)) + """      default: return 0.0;
+    endcase
+  endfunction
+  localparam real CP_SPAN_PS = 0.00;
+""" + "".join(f"""  function automatic real {name}(input int band);
     case (band)
 """ + "".join(f"      {band:2d}: return {base + 0.3 * band:.4f};\n" for band in range(16)) + """      default: return 0.0;
     endcase
@@ -66,7 +72,7 @@ def test_parameters_from_the_bench_measurements():
     point = spicerun.corner("ss")
     # 6 GHz at 0.3 V, 5 GHz/V
     fit = np.array([5e9, 6e9 - 5e9 * 0.3])
-    text = stepmodel.parameters(SNIPPET, point, 9, 50e-6, 51e-6, 14, fit)
+    text = stepmodel.parameters(SNIPPET, point, 9, 50e-6, 51e-6, 14, fit, 1.45, 14e-12)
     assert 'CORNER = "ss";' in text and "VDD_V = 0.665;" in text and "TEMP_C = 105.0;" in text
     assert "RSCALE = 1.2;" in text and "CSCALE = 1.2;" in text
     assert table(text, "cp_up_ua")[9] == pytest.approx(50.0)
@@ -76,12 +82,14 @@ def test_parameters_from_the_bench_measurements():
     assert table(text, "ring_vlo_ghz")[14] == pytest.approx(6.0 + 5 * (0.32 * 0.665 - 0.3), rel=1e-5)
     assert table(text, "ring_vhi_ghz")[13] == pytest.approx(2.4 + 0.3 * 13)
     assert "PFD_RESET_PS = 45.0;" in text
+    assert table(text, "cp_gain")[9] == pytest.approx(1.45) and table(text, "cp_gain")[30] == pytest.approx(1.45)
+    assert "CP_SPAN_PS = 14.0;" in text
     assert "typical start" not in text
 
 
 def test_parameters_fit_the_committed_parameter_file():
     text = stepmodel.parameters(stepmodel.PARAMETERS.read_text(), spicerun.corner("ff"), 20, 70e-6, 69e-6, 7,
-                                np.array([-1e9, 6e9, 4e9]))
+                                np.array([-1e9, 6e9, 4e9]), 1.2, 10e-12)
     assert 'CORNER = "ff";' in text
     assert table(text, "cp_dn_ua")[20] == pytest.approx(69.0)
     assert table(text, "ring_vmid_ghz")[7] == pytest.approx(np.polyval([-1, 6, 4], 0.3675), rel=1e-5)
@@ -91,7 +99,13 @@ def test_parameters_fit_the_committed_parameter_file():
                                            (50e-6, 50e-6, [float("nan"), 5e9])])
 def test_parameters_refuse_missing_measurements(up, down, fit):
     with pytest.raises(stepmodel.ModelError):
-        stepmodel.parameters(SNIPPET, spicerun.corner("tt"), 16, up, down, 11, np.array(fit))
+        stepmodel.parameters(SNIPPET, spicerun.corner("tt"), 16, up, down, 11, np.array(fit), 1.0, 0.0)
+
+
+@pytest.mark.parametrize("gain, span", [(0.0, 10e-12), (float("nan"), 10e-12), (1.5, -1e-12), (1.5, float("nan"))])
+def test_parameters_refuse_a_missing_pump_gain(gain, span):
+    with pytest.raises(stepmodel.ModelError):
+        stepmodel.parameters(SNIPPET, spicerun.corner("tt"), 16, 50e-6, 50e-6, 11, np.array([1e9, 5e9]), gain, span)
 
 
 def printout(errors, done=None, violations=0):
