@@ -53,42 +53,42 @@ C {devices/lab_pin.sym} 620 220 0 0 {name=l26 lab=MID}
 C {devices/lab_pin.sym} 660 190 0 1 {name=l27 lab=VDD}
 C {devices/lab_pin.sym} 660 220 0 1 {name=l28 lab=VDD}
 T {weak keeper, one fin at twice minimum length} 580 265 0 0 0.18 0.18 {}
-C {devices/pfet.sym} 960 220 0 0 {name=N8 model=pmos_rvt l=20n nfin=3}
+C {devices/pfet.sym} 960 220 0 0 {name=N8 model=pmos_slvt l=20n nfin=3}
 C {devices/lab_pin.sym} 980 250 0 1 {name=l29 lab=MID}
 C {devices/lab_pin.sym} 940 220 0 0 {name=l30 lab=DYN}
 C {devices/lab_pin.sym} 980 190 0 1 {name=l31 lab=VDD}
 C {devices/lab_pin.sym} 980 220 0 1 {name=l32 lab=VDD}
-T {three fins drive the pass pair and the QB inverter} 900 265 0 0 0.18 0.18 {}
-C {devices/nfet.sym} 0 440 0 0 {name=N9 model=nmos_rvt l=20n nfin=2}
+T {slvt, three fins raise MID before the reset lands; rvt left Q a runt near alignment} 900 265 0 0 0.18 0.18 {}
+C {devices/nfet.sym} 0 440 0 0 {name=N9 model=nmos_slvt l=20n nfin=2}
 C {devices/lab_pin.sym} 20 410 0 1 {name=l33 lab=MID}
 C {devices/lab_pin.sym} -20 440 0 0 {name=l34 lab=DYN}
 C {devices/lab_pin.sym} 20 470 0 1 {name=l35 lab=VSS}
 C {devices/lab_pin.sym} 20 440 0 1 {name=l36 lab=VSS}
-T {two fins balance the rise of MID against N8} -60 485 0 0 0.18 0.18 {}
-C {devices/nfet.sym} 320 440 0 0 {name=N10 model=nmos_rvt l=20n nfin=2}
+T {two fins balance the rise of MID against N8, slvt to match} -60 485 0 0 0.18 0.18 {}
+C {devices/nfet.sym} 320 440 0 0 {name=N10 model=nmos_slvt l=20n nfin=2}
 C {devices/lab_pin.sym} 340 410 0 1 {name=l37 lab=Q}
 C {devices/lab_pin.sym} 300 440 0 0 {name=l38 lab=VDD}
 C {devices/lab_pin.sym} 340 470 0 1 {name=l39 lab=MID}
 C {devices/lab_pin.sym} 340 440 0 1 {name=l40 lab=VSS}
-T {pass pair matches the delay of the QB inverter} 260 485 0 0 0.18 0.18 {}
-C {devices/pfet.sym} 640 440 0 0 {name=N11 model=pmos_rvt l=20n nfin=2}
+T {slvt pass pair matches the delay of the QB inverter} 260 485 0 0 0.18 0.18 {}
+C {devices/pfet.sym} 640 440 0 0 {name=N11 model=pmos_slvt l=20n nfin=2}
 C {devices/lab_pin.sym} 660 470 0 1 {name=l41 lab=Q}
 C {devices/lab_pin.sym} 620 440 0 0 {name=l42 lab=VSS}
 C {devices/lab_pin.sym} 660 410 0 1 {name=l43 lab=MID}
 C {devices/lab_pin.sym} 660 440 0 1 {name=l44 lab=VDD}
 T {pmos half of the pass pair} 580 485 0 0 0.18 0.18 {}
-C {devices/pfet.sym} 960 440 0 0 {name=N12 model=pmos_rvt l=20n nfin=2}
+C {devices/pfet.sym} 960 440 0 0 {name=N12 model=pmos_slvt l=20n nfin=2}
 C {devices/lab_pin.sym} 980 470 0 1 {name=l45 lab=QB}
 C {devices/lab_pin.sym} 940 440 0 0 {name=l46 lab=MID}
 C {devices/lab_pin.sym} 980 410 0 1 {name=l47 lab=VDD}
 C {devices/lab_pin.sym} 980 440 0 1 {name=l48 lab=VDD}
-T {two fins drive one steering gate of the pump} 900 485 0 0 0.18 0.18 {}
-C {devices/nfet.sym} 0 660 0 0 {name=N13 model=nmos_rvt l=20n nfin=2}
+T {two fins drive one steering gate of the pump, slvt as the pass pair} 900 485 0 0 0.18 0.18 {}
+C {devices/nfet.sym} 0 660 0 0 {name=N13 model=nmos_slvt l=20n nfin=2}
 C {devices/lab_pin.sym} 20 630 0 1 {name=l49 lab=QB}
 C {devices/lab_pin.sym} -20 660 0 0 {name=l50 lab=MID}
 C {devices/lab_pin.sym} 20 690 0 1 {name=l51 lab=VSS}
 C {devices/lab_pin.sym} 20 660 0 1 {name=l52 lab=VSS}
-T {two fins, QB falls with Q rising} -60 705 0 0 0.18 0.18 {}
+T {two fins, slvt, QB falls with Q rising} -60 705 0 0 0.18 0.18 {}
 C {devices/capa.sym} 0 980 0 0 {name=C1 value="\{0.15f*wire\}"}
 C {devices/lab_pin.sym} 0 950 0 0 {name=l53 lab=PS}
 C {devices/lab_pin.sym} 0 1010 0 0 {name=l54 lab=VSS}

@@ -9,13 +9,13 @@ C {devices/ipin.sym} -500 -160 0 0 {name=p2 lab=SETD}
 C {devices/opin.sym} -500 -120 0 0 {name=p3 lab=RST}
 C {devices/iopin.sym} -500 -80 0 0 {name=p4 lab=VDD}
 C {devices/iopin.sym} -500 -40 0 0 {name=p5 lab=VSS}
-C {devices/pfet.sym} 0 0 0 0 {name=N1 model=pmos_rvt l=20n nfin=3}
+C {devices/pfet.sym} 0 0 0 0 {name=N1 model=pmos_rvt l=20n nfin=2}
 C {devices/lab_pin.sym} 20 30 0 1 {name=l1 lab=PS}
 C {devices/lab_pin.sym} -20 0 0 0 {name=l2 lab=SETU}
 C {devices/lab_pin.sym} 20 -30 0 1 {name=l3 lab=VDD}
 C {devices/lab_pin.sym} 20 0 0 1 {name=l4 lab=VDD}
-T {series pmos of the nor, three fins hold the reset back until a slow flop's Q has risen; six fins left a runt DN under mismatch} -60 45 0 0 0.18 0.18 {}
-C {devices/pfet.sym} 320 0 0 0 {name=N2 model=pmos_rvt l=20n nfin=3}
+T {series pmos of the nor, two fins hold the reset until the later flop's Q is at the rail; three fins left a runt that raised the pump gain near alignment, six a runt DN under mismatch} -60 45 0 0 0.18 0.18 {}
+C {devices/pfet.sym} 320 0 0 0 {name=N2 model=pmos_rvt l=20n nfin=2}
 C {devices/lab_pin.sym} 340 30 0 1 {name=l5 lab=RST}
 C {devices/lab_pin.sym} 300 0 0 0 {name=l6 lab=SETD}
 C {devices/lab_pin.sym} 340 -30 0 1 {name=l7 lab=PS}
