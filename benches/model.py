@@ -475,13 +475,16 @@ def pump(point, place):
 
 
 def small_signal(point, place, parameters):
-    """Charge slope near alignment and its span (pfdcp.charge_slope) at every code that the logic's rules choose for
-    some N, with VCTRL at the lock point of the lowest such N, two runs at a time."""
+    """Charge slope near alignment and its span (pfdcp.charge_slope) at the lowest and highest code that the logic's
+    rules choose over N, each with VCTRL at the lock point of the lowest N with that code, side by side. The
+    budget takes the codes between on a straight line, since the ratio to the DC current moved by under 0.03
+    over codes 2 to 8 at every corner."""
     folder = place / "pfdcp"
     folder.mkdir(exist_ok=True)
     locks = {}
     for ratio, (band, code) in sorted(budget.chosen_codes(parameters).items()):
         locks.setdefault(code, budget.lock_voltage(parameters, ratio, band)[1])
+    locks = {code: locks[code] for code in (min(locks), max(locks))}
     with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
         jobs = {code: pool.submit(pfdcp.charge_slope, point, folder, code, vctrl,
                                   (parameters["icp_up_a"][code] + parameters["icp_dn_a"][code]) / 2)

@@ -412,7 +412,7 @@ def test_bias_run_other_failure_or_last_step_stands(tmp_path, scripted_runs):
     assert made == ["step 2e-11", "step 1e-11", "step 2e-12"]
 
 
-def test_small_signal_runs_once_for_each_chosen_code(tmp_path, monkeypatch):
+def test_small_signal_runs_at_the_lowest_and_highest_chosen_code(tmp_path, monkeypatch):
     vdd = 0.7
     taps = np.array([0.32, 0.5, 0.68]) * vdd
     bands = [{f"{tap}_hz": 3e9 * 1.074 ** band * (1 + (volts - taps[1]))
@@ -420,7 +420,10 @@ def test_small_signal_runs_once_for_each_chosen_code(tmp_path, monkeypatch):
     icp = [1.5e-6 * (24 + code) for code in range(32)]
     parameters = dict(vdd=vdd, ladder={"VLO": 0.32, "VMID": 0.5, "VHI": 0.68}, bands=bands, icp_up_a=icp,
                       icp_dn_a=icp)
-    chosen = model.budget.chosen_codes(parameters)
+    codes = {16: 5, 18: 3, 20: 4, 22: 3, 24: 6}
+    chosen = {ratio: (band, codes[ratio]) for ratio, (band, _) in model.budget.chosen_codes(parameters).items()
+              if ratio in codes}
+    monkeypatch.setattr(model.budget, "chosen_codes", lambda given: chosen)
     asked = []
 
     def measured(point, place, code, vctrl, current):
@@ -428,7 +431,7 @@ def test_small_signal_runs_once_for_each_chosen_code(tmp_path, monkeypatch):
         return 1.5 * current, 10e-12 + code * 1e-12, {}
     monkeypatch.setattr(model.pfdcp, "charge_slope", measured)
     found = model.small_signal(None, tmp_path, parameters)
-    codes = sorted({code for _, code in chosen.values()})
+    codes = [3, 6]
     assert sorted(code for code, _, _ in asked) == codes
     for code, vctrl, current in asked:
         lowest = min(ratio for ratio, (_, chosen_code) in chosen.items() if chosen_code == code)

@@ -370,6 +370,29 @@ The static phase moves by 0.41 and 0.48 ps (under 3% of its margin) and the spur
 
 Attempt 9 is in the loop bench. At tt and ss its first try holds, with 28,167 and 29,865 time points against 47.0k at tt at 10 ps, and the bench took 1,269 and 1,258 core-seconds (21.1 and 21.0 core-minutes). At ff the first try stalls within about a minute and the run at 10 ps throughout gives the figures of the clean-clone run of 47c26ce. Every figure stays within a cycle and 0.4 points of model agreement of that run. Attempt 11 is not in the bench, since it moved the model agreement at ff by 0.78 points and no finer run at ff was made to tell which value is right. The open-loop and lock runs of the whole IP now take longer than the settling run beside them (10.8 against 8.0 minutes at tt), so they set the bench's wall time, and at ff they took 15 of the bench's 20 minutes.
 
+## Pump gain near alignment 1.4 to 1.55 times its DC current
+
+A locked loop sits within a few ps of alignment, where UP and DN each last about the reset on-time. There the charge into VCTRL per reference period rose by 1.40 times the DC pump current for each ps of lag at tt and by 1.55 times at ss (pfdcp bench's charge_slope by hand, 5 ps step, lags of −6 to +6 ps, schematic), and by the DC current alone once the lag passed about 15 ps. The loop budget and the model took the DC current of each code from operating points, and the model agreement row compared the model with a settling run from 150 ps, where the long pulses hide the small-signal gain, so no bench saw it. With the slope in the budget, the model bench at ss gave a loop gain 44.9 to 54.5% above the trim's aim, bandwidth 10.96 to 11.68 MHz and phase margin 57.2° (signoff sim, schematic, on commit 078c527 with the first detector). A whole-core transistor run with a different source drive, VCTRL held by a source and three periods at each lag gave 1.53 at tt and 1.78 at ss, and 13.3 MHz at ss and N = 16. That deck is not in the project, and the difference from the bench's 1.49 at ss was not traced.
+
+The cause was in the detector. The later flop is reset from its DYN node before its Q reaches the rail, so near alignment both outputs were runts (peaks 0.643 and 0.648 V at tt, 0.612 and 0.613 V at ss). As the lag grows the earlier output fills out and the later one shrinks, so the difference of the UP and DN widths grew by 1.18 ps per ps of lag at tt and 1.26 at ss, and the on-time difference at the VCTRL switch gates by 1.30 and 1.49. The fix makes the outputs reach the rail before the reset lands: the flop's MID inverter, Q pass pair and QB inverter (N8 to N13 of pfd_flop) in slvt with their fins unchanged, and the series pull-up of the reset NOR (N1 and N2 of pfd_reset) at 2 fins in place of 3. The peaks at alignment are then 0.687, 0.650 and 0.718 V at tt, ss and ff.
+
+Slope over DC current, from the 40 and 60 ps lags of the same run (pfdcp charge_slope by hand, schematic; tt at 0.376 V, ss at 0.33 V, ff at 0.40 V). Every device is at 20 nm and devices not named keep their sizes.
+
+| Attempt | Change | tt code 3 | ss code 7 | ff code 1 | Other rows |
+|---|---|---|---|---|---|
+| 0 | first detector | 1.404 | 1.554 | 1.212 | |
+| 1 | cp_steer dump-gate drivers N17 and N18 pmos_rvt 2 to 8 fins, N27 and N28 nmos_rvt 1 to 4 fins | 1.349 | 1.571 | 1.320 | the dump gates finish their swing, so their swing is not the cause; SP peaks at 0.439 V against 0.405 V |
+| 2 | cp_steer VCTRL-gate drivers N13 and N14 pmos_rvt 1 to 4 fins, N23 and N24 nmos_rvt 1 to 4 fins | 1.620 | 1.760 | | the faster turn-off follows the runt more closely |
+| 3 | pfd_reset N1 and N2 3 to 2 fins | 1.133 | 1.259 | | |
+| 4 | as 3, and pfd_flop N8 pmos_rvt 3 to 6 fins, N10 nmos_rvt and N11 pmos_rvt 2 to 4 fins | | 1.076 | | reset on-time about 45 ps at ss, over 40 ps |
+| 5 | pfd_reset N1 and N2 at 1 fin | | 1.071 | | reset on-time about 51 ps at ss |
+| 6 | pfd_flop N8, N10 and N11 lvt, NOR at 3 fins | | 1.272 | | reset on-time about 36 ps at ss |
+| 7 | as 6 in slvt | | 1.153 | | reset on-time about 39 ps at ss |
+| 8 | pfd_flop N8 to N13 slvt, NOR at 3 fins | | 1.210 | | reset on-time about 33 ps at ss |
+| 9 | as 8 with the NOR at 2 fins (in the cells) | 1.076 | 1.084 | 1.108 | every pfdcp row holds at tt, ss and ff |
+
+The on-times of attempts 3 to 8 are the UP width at a 40 ps lag less the lag, by hand, which read 0.4 to 1.1 ps above the bench row wherever both exist. With attempt 9 the pfdcp bench (signoff sim, schematic) gives a reset on-time of 28.1, 38.2 and 22.4 ps at tt, ss and ff against 23.4, 32.1 and 18.3 ps, so the reset at ss has 1.8 ps left below its 40 ps limit. Its DN-first DMP error at ff rose from 5.0 to 10.3 mV. The pfdcp mismatch sweep was not rerun on attempt 9.
+
 ## Whole CI over 300 core-minutes
 
 The clean-clone `.ci/run` of 331533e spent 516 core-minutes (4,848 s on 8 cores) against 300, with the divider mismatch bench now inside it. Cause: every row keeps its points, and the decks are set by BSIM-CMG evaluations, so the bench cut so far came from shorter decks alone.
