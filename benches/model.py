@@ -477,8 +477,8 @@ def pump(point, place):
 def small_signal(point, place, parameters):
     """Charge slope near alignment and its span (pfdcp.charge_slope) at the lowest and highest code that the logic's
     rules choose over N, each with VCTRL at the lock point of the lowest N with that code, side by side. The
-    budget takes the codes between on a straight line, since the ratio to the DC current moved by under 0.03
-    over codes 2 to 8 at every corner."""
+    budget takes the codes between on a straight line: measured at every chosen code, the ratio to the DC current
+    lay within 0.02 of that line at tt (codes 2 to 4) and ss (codes 5 to 8)."""
     folder = place / "pfdcp"
     folder.mkdir(exist_ok=True)
     locks = {}

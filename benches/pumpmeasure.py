@@ -20,15 +20,21 @@ def charges(time, current, bounds):
     return np.diff(np.interp(bounds, time, running))
 
 
+def _offset_charges(offsets, charges_per_period, least):
+    """Offsets and charges as arrays of the same length, at least least of them, every value finite."""
+    offsets = np.asarray(offsets, dtype=float)
+    charge = np.asarray(charges_per_period, dtype=float)
+    if offsets.ndim != 1 or offsets.shape != charge.shape or offsets.size < least:
+        raise MeasureError(f"offsets and charges need the same length, at least {least}")
+    if not (np.all(np.isfinite(offsets)) and np.all(np.isfinite(charge))):
+        raise MeasureError("an offset or charge is not finite")
+    return offsets, charge
+
+
 def zero_offset(offsets, charges_per_period):
     """Offset at which the net charge is zero, by linear interpolation between the two nearest points that
     bracket it. More charge must flow as the feedback lags further, so a falling fit is refused."""
-    offsets = np.asarray(offsets, dtype=float)
-    charge = np.asarray(charges_per_period, dtype=float)
-    if offsets.ndim != 1 or offsets.shape != charge.shape or offsets.size < 2:
-        raise MeasureError("offsets and charges need the same length, at least 2")
-    if not (np.all(np.isfinite(offsets)) and np.all(np.isfinite(charge))):
-        raise MeasureError("an offset or charge is not finite")
+    offsets, charge = _offset_charges(offsets, charges_per_period, 2)
     order = np.argsort(offsets)
     offsets, charge = offsets[order], charge[order]
     if np.any(np.diff(offsets) <= 0):
@@ -48,12 +54,7 @@ def zero_offset(offsets, charges_per_period):
 
 def secant_zero(offsets, charges_per_period):
     """Zero of the line through the two points of least charge, for a zero that no pair brackets."""
-    offsets = np.asarray(offsets, dtype=float)
-    charge = np.asarray(charges_per_period, dtype=float)
-    if offsets.ndim != 1 or offsets.shape != charge.shape or offsets.size < 2:
-        raise MeasureError("offsets and charges need the same length, at least 2")
-    if not (np.all(np.isfinite(offsets)) and np.all(np.isfinite(charge))):
-        raise MeasureError("an offset or charge is not finite")
+    offsets, charge = _offset_charges(offsets, charges_per_period, 2)
     first, second = np.argsort(np.abs(charge))[:2]
     if offsets[first] == offsets[second]:
         raise MeasureError("two points share an offset")
@@ -66,12 +67,7 @@ def secant_zero(offsets, charges_per_period):
 def charge_slope(offsets, charges_per_period):
     """Slope of the straight line through charge against offset, in coulombs a second (amperes): the pump current
     that a loop sees at those offsets. More charge must flow as the feedback lags further."""
-    offsets = np.asarray(offsets, dtype=float)
-    charge = np.asarray(charges_per_period, dtype=float)
-    if offsets.ndim != 1 or offsets.shape != charge.shape or offsets.size < 3:
-        raise MeasureError("a charge slope needs offsets and charges of the same length, at least 3")
-    if not (np.all(np.isfinite(offsets)) and np.all(np.isfinite(charge))):
-        raise MeasureError("an offset or charge is not finite")
+    offsets, charge = _offset_charges(offsets, charges_per_period, 3)
     if np.unique(offsets).size != offsets.size:
         raise MeasureError("two points share an offset")
     slope = float(np.polyfit(offsets, charge, 1)[0])

@@ -411,3 +411,8 @@ where they differ. Rows whose fix is not built yet say so.
      - medium
      - Centre the duty in the tap alone, with a dummy gate on RING1.
      - Not built yet.
+   * - 49
+     - Runt detector outputs near alignment give the pump 1.4 to 1.55 times its DC current per ps of lag.
+     - high
+     - Outputs reach the rail before reset; budget and model take the charge slope.
+     - ``model`` row loop_gain_aim; ``loop`` row model_agreement_small

@@ -23,7 +23,7 @@ This is a pre-layout design on predictive models. Every analog block is a transi
 
 ## Results
 
-Each figure of an analog block comes from the schematic (no analog block is drawn), the flow rows come from the routed layout of the logic, and each names its bench and corner; the slow and fast corners are in the datasheet (`doc/datasheet.md`). Rows not met yet are listed in `signoff/pending` with their reason and best figure. The figures are those of the sign-off rows of `.ci/run` on a clean clone of commit 569fe1c (rows 4,211 s on 8 cores), which ended SIGNOFF OPEN with every failure on `signoff/pending` and the four planted faults caught. The commits after it change documents only.
+Each figure of an analog block comes from the schematic (no analog block is drawn), the flow rows come from the routed layout of the logic, and each names its bench and corner; the slow and fast corners are in the datasheet (`doc/datasheet.md`). Rows not met yet are listed in `signoff/pending` with their reason and best figure. The figures are those of the sign-off rows of `.ci/run` on a clean clone of commit 569fe1c (rows 4,211 s on 8 cores), which ended SIGNOFF OPEN with every failure on `signoff/pending` and the four planted faults caught, except the detector and pump, loop and model rows, which come from `signoff sim` runs of the pfdcp, loop and model benches after the detector change of d6e4764.
 
 | Row | Limit | Figure | Run |
 |---|---|---|---|
@@ -39,20 +39,22 @@ Each figure of an analog block comes from the schematic (no analog block is draw
 | divider_mismatch_overlap (own row) | at most 2 ps | 1.51 ps (2.09 ps at ss, missed) | divider_mismatch bench, tt, 1 ps step with crossings read from a cubic, schematic |
 | latch_low | at most 140 mV | 89.8 to 89.9 mV | latch bench, tt, 0 and 105 °C, schematic |
 | latch_overlap (own row) | at least 3 ps | 4.66 to 5.29 ps | latch bench, tt, 0 and 105 °C, schematic (3.79 ps at ff) |
-| static_phase | at most 20 ps | 2.93 ps | pfdcp bench, tt, schematic |
-| ref_spur | at most -35 dBc | -77.4 dBc | pfdcp bench, tt, schematic |
-| pfd_reset_on, pfd_dead_zone, dump_dn_first (own rows) | at most 40 ps, above 0, at most 20 mV | 23.4 ps, 13.6 ps, 5.9 mV | pfdcp bench, tt, schematic |
+| static_phase | at most 20 ps | 3.75 ps | pfdcp bench, tt, schematic |
+| ref_spur | at most -35 dBc | -79.3 dBc | pfdcp bench, tt, schematic |
+| pfd_reset_on, pfd_dead_zone, dump_dn_first (own rows) | at most 40 ps, above 0, at most 20 mV | 28.1 ps, 19.3 ps, 6.0 mV (reset 38.2 ps at ss) | pfdcp bench, tt, schematic |
 | pump_current_r (own row) | 146 to 219 mV | 182.5 mV | bias bench, tt, operating point, schematic |
 | output_pulse | at least 70 ps | 76.4 ps (77.2 at ss, 75.7 at ff) | output bench, tt, clocked from a ring stage through the tap, schematic |
-| lock_typical, lock_corners | at least 20 locked cycles | 59 cycles | loop bench settling run, tt, schematic with behavioural ring and divider |
+| lock_typical, lock_corners | at least 20 locked cycles | 50 cycles | loop bench settling run, tt, schematic with behavioural ring and divider |
 | lock_start | at least 100 ps | 149 ps | loop bench settling run, tt |
 | power | at most 20 mW | 2.55 mW | loop bench transistor run in lock, tt, schematic |
 | lock_run_count (own row) | 0 miscounted periods | 0 of 10 | loop bench transistor run near lock, tt, schematic |
-| lock_run_correction (own row) | at least 50% | 88% | loop bench transistor run near lock, tt, schematic |
-| model_agreement | at most 20% | 7.9% | loop bench, tt, the model's phase-step response against the settling run |
-| bandwidth_low, bandwidth_high | 4 to 12 MHz | 7.13 to 7.53 MHz | model bench, tt, loop budget at every lock the model made, blocks measured on the schematic |
-| phase_margin | at least 50° | 62.4° | model bench, tt, as above |
-| jitter | at most 4 ps | 3.70 ps (4.00 ps at ss, 3.86 ps at ff) | model bench, tt, random-jitter estimate at N = 24 |
+| lock_run_correction (own row) | at least 50% | 79% | loop bench transistor run near lock, tt, schematic |
+| model_agreement | at most 20% | 4.5% | loop bench, tt, the model's phase-step response against the settling run |
+| model_agreement_small (own row) | at most 20% | 7.0% | loop bench, tt, the model against the transistor run started 30 ps from lock |
+| bandwidth_low, bandwidth_high | 4 to 12 MHz | 7.78 to 8.12 MHz | model bench, tt, closed-loop −3 dB frequency (peaking included) from the loop budget at every lock the model made, with the pump's charge slope near alignment, blocks measured on the schematic |
+| phase_margin | at least 50° | 62.2° | model bench, tt, as above |
+| loop_gain_aim (own row) | within ±20% | +10.8% | model bench, tt, loop gain in lock against the trim's aim |
+| jitter | at most 4 ps | 3.59 ps (3.91 ps at ss, 3.68 ps at ff) | model bench, tt, random-jitter estimate at N = 24 |
 | cold_start | at most 6 µs | 2.66 µs | model bench, tt, real-number model around the logic, fitted to the schematic at the corner |
 | relock | at most 3 µs | 1.79 µs | model bench, tt, every change of N |
 | relock_pulse | at least 70 ps | 83 ps | model bench, tt, cold starts and every change of N |
@@ -65,9 +67,9 @@ Each figure of an analog block comes from the schematic (no analog block is draw
 | flow_derate | at least 5% | 5.0% | flow bench, read back from the timer |
 | flow_route | 0 violations | 0 | flow bench, detailed routing |
 
-The loop bench first measures the transistor ring with its real loads at the corner, chooses the band and VCTRL for 6.0 GHz (band 11, 0.376 V at tt), and trims the pump with the logic's own rule, from the whole FP edges that the ring's frequencies at the V1 and V2 taps of that band give over the count window (code 4 at tt). The rule is written once in Python (`model/budget.py`) and once in the logic, and both are checked against one known-answer table (`tests/cases/trim_codes.csv`). It then makes two runs side by side. The settling run keeps bias, detector, pump and filter as transistors and replaces the ring and divider by a phase integrator fitted to the measured tuning curve. It starts about 150 ps from lock and runs for two time constants of the filter zero and at least 96 reference cycles. The transistor run is the whole IP, started 30 ps from lock, for ten reference cycles, and checks that every FDIV period holds exactly 24 ring cycles and that the loop removes the error. Last, the real-number model is given the bench's own pump current, tuning fit, reset on-time and the corner's passive scales, and its response to the same start error is compared with the settling run cycle by cycle. The filter's parasitic capacitance, the detector's clock-to-Q and the FP and FDIV delays stay at their typical values; the bench names them and reruns the comparison with each moved, which changed model_agreement by at most 0.15 points at ss and ff. The whole transistor loop simulated at about 18 s a nanosecond on one core here in its first cut (1,172 devices, now 1,461), so a settling run on transistors alone takes over an hour a corner and is kept as `make loop-full`. The loop bench costs 23.5 to 29.9 core-minutes a corner in the sign-off run of 569fe1c, the most at ff, where the settling run's first try stalls and it runs at 10 ps throughout.
+The loop bench first measures the transistor ring with its real loads at the corner, chooses the band and VCTRL for 6.0 GHz (band 11, 0.376 V at tt), and trims the pump with the logic's own rule, from the whole FP edges that the ring's frequencies at the V1 and V2 taps of that band give over the count window (code 4 at tt). The rule is written once in Python (`model/budget.py`) and once in the logic, and both are checked against one known-answer table (`tests/cases/trim_codes.csv`). It then makes two runs side by side. The settling run keeps bias, detector, pump and filter as transistors and replaces the ring and divider by a phase integrator fitted to the measured tuning curve. It starts about 150 ps from lock and runs for two time constants of the filter zero and at least 96 reference cycles. The transistor run is the whole IP, started 30 ps from lock, for ten reference cycles, and checks that every FDIV period holds exactly 24 ring cycles and that the loop removes the error. Last, the real-number model is given the bench's own pump current, tuning fit, reset on-time and the corner's passive scales, together with the pump's charge slope near alignment and the span of lag it holds for, measured at the bench's trim and lock VCTRL, and its responses to the same start errors are compared cycle by cycle with the settling run and with the ten-cycle transistor run. The filter's parasitic capacitance, the detector's clock-to-Q and the FP and FDIV delays stay at their typical values; the bench names them and reruns the comparison with each moved, which changed model_agreement by at most 0.15 points at ss and ff. The whole transistor loop simulated at about 18 s a nanosecond on one core here in its first cut (1,172 devices, now 1,461), so a settling run on transistors alone takes over an hour a corner and is kept as `make loop-full`. The loop bench costs 23.5 to 29.9 core-minutes a corner in the sign-off run of 569fe1c, the most at ff, where the settling run's first try stalls and it runs at 10 ps throughout.
 
-The model bench measures every analog block on transistors at the corner (the ring at the three ladder taps of every band, the pump at every trim code, the detector's reset on-time and WIDE window, the window comparators' trip offsets, the forcing time constants, the bias start, the CK-to-FP and FP-to-FDIV delays, and the prescaler's reach from 7.5 to 13.5 GHz) and writes them into the model's parameter file. Parameters left typical (the detector's clock-to-Q, the ring's start and the retime and output delays) are named in its output; halving and doubling them moved no row at tt (`doc/blocks.md`). It then runs the real-number model around the logic: cold starts at N = 16, 20 and 24, every change of N, a stopped reference, BAND_OVR on a band 0.1% short of the target from either side, BAND_OVR on every band at N = 16 and 24, and a drift into either clamp while locked. Bandwidth and phase margin come from the loop budget at every lock the model made, and the random jitter is an estimate from the ring's impulse sensitivity and the noise of each source (`doc/jitter.md`). It takes 15.3 to 15.8 core-minutes a corner in the sign-off run of 569fe1c. The logic bench (`doc/logic.md`) runs in Icarus in about a minute.
+The model bench measures every analog block on transistors at the corner (the ring at the three ladder taps of every band, the pump at every trim code and its charge slope near alignment, the detector's reset on-time and WIDE window, the window comparators' trip offsets, the forcing time constants, the bias start, the CK-to-FP and FP-to-FDIV delays, and the prescaler's reach from 7.5 to 13.5 GHz) and writes them into the model's parameter file. Parameters left typical (the detector's clock-to-Q, the ring's start and the retime and output delays) are named in its output; halving and doubling them moved no row at tt (`doc/blocks.md`). It then runs the real-number model around the logic: cold starts at N = 16, 20 and 24, every change of N, a stopped reference, BAND_OVR on a band 0.1% short of the target from either side, BAND_OVR on every band at N = 16 and 24, and a drift into either clamp while locked. Bandwidth (the closed-loop −3 dB frequency, peaking included) and phase margin come from the loop budget at every lock the model made, with the pump current that the locked loop sees (the charge slope near alignment, measured at the lowest and highest code the trim chooses), and the random jitter is an estimate from the ring's impulse sensitivity and the noise of each source (`doc/jitter.md`). It takes 15.3 to 15.8 core-minutes a corner in the sign-off run of 569fe1c. The logic bench (`doc/logic.md`) runs in Icarus in about a minute.
 
 `.ci/run` prints the minutes and core-minutes of every bench. The clean-clone run of 569fe1c took 5,080 s and 450 core-minutes on 8 cores (442 for f5582a5, before the flow bench and its fault added 16.9), still over the 300 core-minutes that would let 2 cores finish within CI's 120 minutes; the table is in the datasheet.
 

@@ -37,7 +37,7 @@ These are the pins of the analog core (`blocks/fwdclk.sp`). The register port, L
 
 ## Performance
 
-Each figure is the worst over 0 and 105 °C where the row runs at both, from the schematic. Every figure in this table, the loop table, the model table and the logic implementation table comes from the sign-off rows of `.ci/run` on a clean clone of commit 569fe1c with an empty HOME (`signoff run signoff/fwdclk.toml`, rows 4,211 s on 8 cores). That run ended SIGNOFF OPEN, with every failure on `signoff/pending`.
+Each figure is the worst over 0 and 105 °C where the row runs at both, from the schematic. Every figure in this table, the loop table, the model table and the logic implementation table comes from the sign-off rows of `.ci/run` on a clean clone of commit 569fe1c with an empty HOME (`signoff run signoff/fwdclk.toml`, rows 4,211 s on 8 cores), except the detector and pump rows, the loop table and the model table, which come from `signoff sim` runs of the pfdcp, loop and model benches at each corner after the detector change of d6e4764 (schematic). That run ended SIGNOFF OPEN, with every failure on `signoff/pending`.
 
 | Row | Limit | tt | ss | ff | Bench |
 |---|---|---|---|---|---|
@@ -59,11 +59,11 @@ Each figure is the worst over 0 and 105 °C where the row runs at both, from the
 | latch_low | at most 140 mV | 89.9 mV | 76.7 mV | 109.9 mV | latch |
 | latch_overlap (own row) | at least 3 ps | 4.66 ps | 5.97 ps | 3.79 ps | latch |
 | output_pulse | at least 70 ps | 76.4 ps | 77.2 ps | 75.7 ps | output |
-| static_phase | at most 20 ps | 2.93 ps | 3.57 ps | 3.56 ps | pfdcp |
-| ref_spur | at most −35 dBc | −77.4 dBc | −83.2 dBc | −71.8 dBc | pfdcp |
-| pfd_reset_on (own row) | at most 40 ps | 23.4 ps | 32.1 ps | 18.3 ps | pfdcp |
-| pfd_dead_zone (own row) | above 0 ps | 13.6 ps | 18.6 ps | 10.9 ps | pfdcp |
-| dump_dn_first (own row) | at most 20 mV | 5.9 mV | 10.2 mV | 5.0 mV | pfdcp |
+| static_phase | at most 20 ps | 3.75 ps | 4.44 ps | 3.26 ps | pfdcp |
+| ref_spur | at most −35 dBc | −79.3 dBc | −85.6 dBc | −69.3 dBc | pfdcp |
+| pfd_reset_on (own row) | at most 40 ps | 28.1 ps | 38.2 ps | 22.4 ps | pfdcp |
+| pfd_dead_zone (own row) | above 0 ps | 19.3 ps | 25.9 ps | 15.5 ps | pfdcp |
+| dump_dn_first (own row) | at most 20 mV | 6.0 mV | 10.2 mV | 10.3 mV | pfdcp |
 | pump_current_r (own row) | 146 to 219 mV | 182.5 mV | 175.7 mV | 191.9 mV | bias |
 | power | at most 20 mW | 2.55 mW | | | loop, transistor run in lock |
 
@@ -87,16 +87,17 @@ Every deck with the transistor ring presets the V-I converter's filter and ampli
 
 ### Start-up, relock and loop dynamics
 
-The model bench measures every block on the schematic at the corner and runs the real-number model around the logic with those parameters: the prescaler's reach and the share of edges it counts above it, the comparators' trip offsets, the forcing time constants and the CK-to-FP and FP-to-FDIV delays are among them (`doc/blocks.md` lists each parameter and its run). Bandwidth and phase margin come from the loop budget at every lock the model made over N = 16 to 24. The jitter is an estimate at N = 24 (`doc/jitter.md`). The jitter at ss is 4.00 ps against 4 ps, so its margin is under 0.1%. By source at the typical lock (`model/jitter.py`, typical loop, run before this sign-off run on the same ring and converter cells) the estimate is 3.04 ps at tt (stages 1.95, V-I converter 2.27, pump 0.26, resistor 0.48, detector and divider 0.08 ps), 3.18 ps at ss (2.18, 2.23, 0.25, 0.54, 0.09) and 3.56 ps at ff (1.99, 2.90, 0.28, 0.46, 0.07). No corner meets the 3 ps stretch row. The false-lock figure includes BAND_OVR on every band at N = 16 and 24, which the logic refuses with ERR[4] when the band is more than one above the searched one.
+The model bench measures every block on the schematic at the corner and runs the real-number model around the logic with those parameters: the prescaler's reach and the share of edges it counts above it, the comparators' trip offsets, the forcing time constants and the CK-to-FP and FP-to-FDIV delays are among them (`doc/blocks.md` lists each parameter and its run). Bandwidth and phase margin come from the loop budget at every lock the model made over N = 16 to 24. Bandwidth is the closed-loop −3 dB frequency, peaking included, and the budget takes half a reference period of sampling delay. The pump current in the budget is the one the locked loop sees: the slope of the charge per reference period against the detector's lag within 6 ps of alignment, measured at the corner at the lowest and highest code the trim chooses over N, taken on a straight line between them. It is 0.99 to 1.09 times the DC current over the chosen codes at tt, ss and ff, and the model's pump carries the same gain over the first few ps of lag. The jitter is an estimate at N = 24 (`doc/jitter.md`). By source at the typical lock (`model/jitter.py`, typical loop, run on the same ring and converter cells with the detector before d6e4764) the estimate is 3.04 ps at tt (stages 1.95, V-I converter 2.27, pump 0.26, resistor 0.48, detector and divider 0.08 ps), 3.18 ps at ss (2.18, 2.23, 0.25, 0.54, 0.09) and 3.56 ps at ff (1.99, 2.90, 0.28, 0.46, 0.07). No corner meets the 3 ps stretch row. The false-lock figure includes BAND_OVR on every band at N = 16 and 24, which the logic refuses with ERR[4] when the band is more than one above the searched one.
 
 | Row | Limit | tt | ss | ff |
 |---|---|---|---|---|
-| bandwidth_low | at least 4 MHz | 7.13 MHz | 7.14 MHz | 7.36 MHz |
-| bandwidth_high | at most 12 MHz | 7.53 MHz | 7.64 MHz | 7.67 MHz |
-| phase_margin | at least 50° | 62.4° | 62.0° | 59.3° |
-| jitter | at most 4 ps | 3.70 ps | 4.00 ps (3.997) | 3.86 ps |
+| bandwidth_low | at least 4 MHz | 7.78 MHz | 7.67 MHz | 7.40 MHz |
+| bandwidth_high | at most 12 MHz | 8.12 MHz | 8.18 MHz | 8.32 MHz |
+| phase_margin | at least 50° | 62.2° | 61.5° | 59.3° |
+| loop_gain_aim (own row, loop gain in lock against the trim's aim) | within ±20% | +10.8% | +9.8% | +11.5% |
+| jitter | at most 4 ps | 3.59 ps | 3.91 ps | 3.68 ps |
 | cold_start | at most 6 µs | 2.66 µs | 2.96 µs | 2.32 µs |
-| relock | at most 3 µs | 1.79 µs | 1.84 µs | 1.86 µs |
+| relock | at most 3 µs | 1.79 µs | 1.84 µs | 1.85 µs |
 | relock_pulse | at least 70 ps | 83 ps | 83 ps | 83 ps |
 | loss_of_lock | at most 16 periods | 4.2 | 4.2 | 4.2 |
 | false_lock | 0 events | 0 | 0 | 0 |
