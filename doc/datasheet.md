@@ -71,16 +71,18 @@ The pump current at mid code is 60.8 µA at tt, 48.8 µA at ss and 80.0 µA at f
 
 ### Loop
 
-The loop rows come from the loop bench. It finds the band and VCTRL for 6.0 GHz on the transistor ring and trims the pump with the logic's rule, from the whole FP edges that the ring's frequencies at the V1 and V2 taps of that band give over the count window. Its settling run keeps bias, detector, pump and filter as transistors with a behavioural ring and divider fitted to the transistor ring at the corner, starts about 150 ps from lock and lasts two filter-zero time constants and at least 96 reference cycles. Its time step is held near 10 ps within 150 ps of every detector edge and may grow to 50 ps between them; at ff that run stalls at a REF edge and the bench runs it again at 10 ps throughout. Its ten-cycle transistor run of the whole IP starts 30 ps from lock. The real-number model, given the bench's pump current, tuning fit, the settling run's reset on-time and the corner's passive scales, is compared with the settling run cycle by cycle. The filter's parasitic capacitance, the detector's clock-to-Q and the FP and FDIV delays stay typical; the comparison rerun with each moved (capacitance ×0.5 and ×1.5, the others ×2) gave 7.88 to 7.91% at tt against 7.90%.
+The loop rows come from the loop bench. It finds the band and VCTRL for 6.0 GHz on the transistor ring and trims the pump with the logic's rule, from the whole FP edges that the ring's frequencies at the V1 and V2 taps of that band give over the count window. Its settling run keeps bias, detector, pump and filter as transistors with a behavioural ring and divider fitted to the transistor ring at the corner, starts about 150 ps from lock and lasts two filter-zero time constants and at least 96 reference cycles. Its time step is held near 10 ps within 150 ps of every detector edge and may grow to 50 ps between them; at ff that run stalls at a REF edge and the bench runs it again at 10 ps throughout. Its ten-cycle transistor run of the whole IP starts 30 ps from lock. The real-number model, given the bench's pump current, the pump's charge slope near alignment and its span (measured at the bench's trim and lock VCTRL), the tuning fit, the settling run's reset on-time and the corner's passive scales, is compared cycle by cycle with the settling run and with the ten-cycle transistor run. The filter's parasitic capacitance, the detector's clock-to-Q and the FP and FDIV delays stay typical; the comparison with the settling run rerun with each moved (capacitance ×0.5 and ×1.5, the others ×2) gave 4.34 to 4.73% at tt against 4.49%, and moved it by at most 0.35 points at ss and 0.11 at ff.
 
 | Figure | Limit | tt | ss | ff | Run |
 |---|---|---|---|---|---|
 | band, VCTRL and pump code for 6.0 GHz | | 11, 0.376 V, 4 | 14, 0.325 V, 8 | 7, 0.410 V, 2 | transistor ring with its loads |
-| locked_cycles (lock_typical, lock_corners) | at least 20 | 59 | 64 | 61 | settling run |
-| initial_phase_ps (lock_start) | at least 100 ps | 149 ps | 171 ps | 125 ps | settling run |
-| model_error_pct (model_agreement) | at most 20% | 7.9% | 7.3% | 9.5% | model against the settling run |
+| pump charge slope near alignment over DC current | | 1.075 | 1.075 | 0.998 | pump at the bench's trim and lock VCTRL |
+| locked_cycles (lock_typical, lock_corners) | at least 20 | 50 | 48 | 55 | settling run |
+| initial_phase_ps (lock_start) | at least 100 ps | 149 ps | 171 ps | 126 ps | settling run |
+| model_error_pct (model_agreement) | at most 20% | 4.5% | 4.3% | 6.0% | model against the settling run |
+| model_error_small_pct (model_agreement_small, own row) | at most 20% | 7.0% | 9.0% | 7.8% | model against the transistor run from 30 ps |
 | lock_run_count (own row) | 0 periods | 0 | 0 | 0 | transistor run |
-| lock_run_correction (own row) | at least 50% | 88% | 87% | 94% | transistor run |
+| lock_run_correction (own row) | at least 50% | 79% | 77% | 86% | transistor run |
 | power | at most 20 mW | 2.55 mW | 1.93 mW | 3.47 mW | transistor run, last 8 cycles |
 
 Every deck with the transistor ring presets the V-I converter's filter and amplifier nodes from the converter's own operating point at the deck's VCTRL, because its floor filter takes over 100 ns to settle from power-up.

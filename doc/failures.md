@@ -393,6 +393,8 @@ Slope over DC current, from the 40 and 60 ps lags of the same run (pfdcp charge_
 
 The on-times of attempts 3 to 8 are the UP width at a 40 ps lag less the lag, by hand, which read 0.4 to 1.1 ps above the bench row wherever both exist. With attempt 9 the pfdcp bench (signoff sim, schematic) gives a reset on-time of 28.1, 38.2 and 22.4 ps at tt, ss and ff against 23.4, 32.1 and 18.3 ps, so the reset at ss has 1.8 ps left below its 40 ps limit. Its DN-first DMP error at ff rose from 5.0 to 10.3 mV. The pfdcp mismatch sweep was not rerun on attempt 9.
 
+With attempt 9 and the slope in the budget, the model bench (signoff sim, schematic, slope at every chosen code) gives a slope of 1.073 to 1.085 times the DC current at tt, 1.064 to 1.082 at ss and 0.993 to 1.089 at ff, bandwidth 7.78 to 8.12, 7.67 to 8.18 and 7.40 to 8.32 MHz, phase margin 62.2, 61.5 and 59.3°, a loop gain 10.8, 9.8 and 11.5% above the trim's aim, and jitter 3.59, 3.91 and 3.68 ps (3.70, 4.00 and 3.86 ps with the first detector and the DC current). The loop bench gives 50, 48 and 55 locked cycles against 59, 64 and 61, a correction of 79, 77 and 86% in the ten-cycle transistor run against 88, 87 and 94%, and model agreement of 4.5, 4.3 and 6.0% against the settling run. Against the ten-cycle transistor run the model with the measured gain agrees to 7.0, 9.0 and 7.8%. On the first detector at tt the same comparison gave 5.2% with the measured gain of 1.40 and 17.7% with the DC current alone (the loop bench's lock run, model rerun by hand with cp_gain at 1).
+
 ## Whole CI over 300 core-minutes
 
 The clean-clone `.ci/run` of 331533e spent 516 core-minutes (4,848 s on 8 cores) against 300, with the divider mismatch bench now inside it. Cause: every row keeps its points, and the decks are set by BSIM-CMG evaluations, so the bench cut so far came from shorter decks alone.
