@@ -1,6 +1,6 @@
 # Random jitter
 
-The random jitter of CLK_OUT from 1 to 125 MHz is an estimate, because ngspice has no periodic noise analysis and its devices are silent in a transient. `model/jitter.py` makes it at one corner from the lock point (band and VCTRL), the pump current and trim code, the filter's R and C1, the reset on-time and the loop's open-loop gain G. The model bench calls it with the loop it has measured, and `make jitter CORNER=tt` runs it alone with the typical loop. A corner takes about 3.5 minutes with two ngspice runs at a time, plus the lock search away from tt.
+The random jitter of CLK_OUT from 1 to 125 MHz is an estimate, because ngspice has no periodic noise analysis and its devices are silent in a transient. `model/jitter.py` makes it at one corner from the lock point (band and VCTRL), the pump current that the locked loop sees (its charge slope near alignment) and the trim code, the filter's R and C1, the reset on-time and the loop's open-loop gain G. The model bench calls it with the loop it has measured, and `make jitter CORNER=tt` runs it alone with the typical loop. A corner takes about 3.5 minutes with two ngspice runs at a time, plus the lock search away from tt.
 
 ## Sources
 
