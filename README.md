@@ -23,7 +23,7 @@ This is a pre-layout design on predictive models. Every analog block is a transi
 
 ## Results
 
-Each figure of an analog block comes from the schematic (no analog block is drawn), the flow rows come from the routed layout of the logic, and each names its bench and corner; the slow and fast corners are in the datasheet (`doc/datasheet.md`). Rows not met yet are listed in `signoff/pending` with their reason and best figure. The figures are those of the sign-off rows of `.ci/run` on a clean clone of commit 569fe1c (rows 4,211 s on 8 cores), which ended SIGNOFF OPEN with every failure on `signoff/pending` and the four planted faults caught, except the detector and pump, loop and model rows, which come from `signoff sim` runs of the pfdcp, loop and model benches after the detector change of d6e4764.
+Each figure of an analog block comes from the schematic (no analog block is drawn), the flow rows come from the routed layout of the logic, and each names its bench and corner; the slow and fast corners are in the datasheet (`doc/datasheet.md`). Rows not met yet are listed in `signoff/pending` with their reason and best figure. The figures are those of the sign-off rows of `.ci/run` on a clean clone of commit 569fe1c (rows 4,211 s on 8 cores), which ended SIGNOFF OPEN with every failure on `signoff/pending` and the four planted faults caught, except the detector and pump, loop and model rows, which come from the same rows of `.ci/run` on a clean clone of commit 6ec1466, after the detector change of d6e4764.
 
 | Row | Limit | Figure | Run |
 |---|---|---|---|
@@ -67,11 +67,11 @@ Each figure of an analog block comes from the schematic (no analog block is draw
 | flow_derate | at least 5% | 5.0% | flow bench, read back from the timer |
 | flow_route | 0 violations | 0 | flow bench, detailed routing |
 
-The loop bench first measures the transistor ring with its real loads at the corner, chooses the band and VCTRL for 6.0 GHz (band 11, 0.376 V at tt), and trims the pump with the logic's own rule, from the whole FP edges that the ring's frequencies at the V1 and V2 taps of that band give over the count window (code 4 at tt). The rule is written once in Python (`model/budget.py`) and once in the logic, and both are checked against one known-answer table (`tests/cases/trim_codes.csv`). It then makes two runs side by side. The settling run keeps bias, detector, pump and filter as transistors and replaces the ring and divider by a phase integrator fitted to the measured tuning curve. It starts about 150 ps from lock and runs for two time constants of the filter zero and at least 96 reference cycles. The transistor run is the whole IP, started 30 ps from lock, for ten reference cycles, and checks that every FDIV period holds exactly 24 ring cycles and that the loop removes the error. Last, the real-number model is given the bench's own pump current, tuning fit, reset on-time and the corner's passive scales, together with the pump's charge slope near alignment and the span of lag it holds for, measured at the bench's trim and lock VCTRL, and its responses to the same start errors are compared cycle by cycle with the settling run and with the ten-cycle transistor run. The filter's parasitic capacitance, the detector's clock-to-Q and the FP and FDIV delays stay at their typical values; the bench names them and reruns the comparison with each moved, which changed model_agreement by at most 0.15 points at ss and ff. The whole transistor loop simulated at about 18 s a nanosecond on one core here in its first cut (1,172 devices, now 1,461), so a settling run on transistors alone takes over an hour a corner and is kept as `make loop-full`. The loop bench costs 23.5 to 29.9 core-minutes a corner in the sign-off run of 569fe1c, the most at ff, where the settling run's first try stalls and it runs at 10 ps throughout.
+The loop bench first measures the transistor ring with its real loads at the corner, chooses the band and VCTRL for 6.0 GHz (band 11, 0.376 V at tt), and trims the pump with the logic's own rule, from the whole FP edges that the ring's frequencies at the V1 and V2 taps of that band give over the count window (code 4 at tt). The rule is written once in Python (`model/budget.py`) and once in the logic, and both are checked against one known-answer table (`tests/cases/trim_codes.csv`). It then makes two runs side by side. The settling run keeps bias, detector, pump and filter as transistors and replaces the ring and divider by a phase integrator fitted to the measured tuning curve. It starts about 150 ps from lock and runs for two time constants of the filter zero and at least 96 reference cycles. The transistor run is the whole IP, started 30 ps from lock, for ten reference cycles, and checks that every FDIV period holds exactly 24 ring cycles and that the loop removes the error. Last, the real-number model is given the bench's own pump current, tuning fit, reset on-time and the corner's passive scales, together with the pump's charge slope near alignment and the span of lag it holds for, measured at the bench's trim and lock VCTRL, and its responses to the same start errors are compared cycle by cycle with the settling run and with the ten-cycle transistor run. The filter's parasitic capacitance, the detector's clock-to-Q and the FP and FDIV delays stay at their typical values; the bench names them and reruns the comparison with each moved, which changed model_agreement by at most 0.15 points at ss and ff. The whole transistor loop simulated at about 18 s a nanosecond on one core here in its first cut (1,172 devices, now 1,461), so a settling run on transistors alone takes over an hour a corner and is kept as `make loop-full`. The loop bench costs 30.4 to 33.3 core-minutes a corner in the sign-off run of 6ec1466, the most at ff, where the settling run's first try stalls and it runs at 10 ps throughout.
 
-The model bench measures every analog block on transistors at the corner (the ring at the three ladder taps of every band, the pump at every trim code and its charge slope near alignment, the detector's reset on-time and WIDE window, the window comparators' trip offsets, the forcing time constants, the bias start, the CK-to-FP and FP-to-FDIV delays, and the prescaler's reach from 7.5 to 13.5 GHz) and writes them into the model's parameter file. Parameters left typical (the detector's clock-to-Q, the ring's start and the retime and output delays) are named in its output; halving and doubling them moved no row at tt (`doc/blocks.md`). It then runs the real-number model around the logic: cold starts at N = 16, 20 and 24, every change of N, a stopped reference, BAND_OVR on a band 0.1% short of the target from either side, BAND_OVR on every band at N = 16 and 24, and a drift into either clamp while locked. Bandwidth (the closed-loop −3 dB frequency, peaking included) and phase margin come from the loop budget at every lock the model made, with the pump current that the locked loop sees (the charge slope near alignment, measured at the lowest and highest code the trim chooses), and the random jitter is an estimate from the ring's impulse sensitivity and the noise of each source (`doc/jitter.md`). It takes 15.3 to 15.8 core-minutes a corner in the sign-off run of 569fe1c. The logic bench (`doc/logic.md`) runs in Icarus in about a minute.
+The model bench measures every analog block on transistors at the corner (the ring at the three ladder taps of every band, the pump at every trim code and its charge slope near alignment, the detector's reset on-time and WIDE window, the window comparators' trip offsets, the forcing time constants, the bias start, the CK-to-FP and FP-to-FDIV delays, and the prescaler's reach from 7.5 to 13.5 GHz) and writes them into the model's parameter file. Parameters left typical (the detector's clock-to-Q, the ring's start and the retime and output delays) are named in its output; halving and doubling them moved no row at tt (`doc/blocks.md`). It then runs the real-number model around the logic: cold starts at N = 16, 20 and 24, every change of N, a stopped reference, BAND_OVR on a band 0.1% short of the target from either side, BAND_OVR on every band at N = 16 and 24, and a drift into either clamp while locked. Bandwidth (the closed-loop −3 dB frequency, peaking included) and phase margin come from the loop budget at every lock the model made, with the pump current that the locked loop sees (the charge slope near alignment, measured at the lowest and highest code the trim chooses), and the random jitter is an estimate from the ring's impulse sensitivity and the noise of each source (`doc/jitter.md`). It takes 24.8 to 31.7 core-minutes a corner in the sign-off run of 6ec1466, of which the two charge-slope runs of the pump took 9 to 16 against the run of 569fe1c (the most at ff, where one lost its step at 5 ps and ran again). The logic bench (`doc/logic.md`) runs in Icarus in about a minute.
 
-`.ci/run` prints the minutes and core-minutes of every bench. The clean-clone run of 569fe1c took 5,080 s and 450 core-minutes on 8 cores (442 for f5582a5, before the flow bench and its fault added 16.9), still over the 300 core-minutes that would let 2 cores finish within CI's 120 minutes; the table is in the datasheet.
+`.ci/run` prints the minutes and core-minutes of every bench. The clean-clone run of 6ec1466 took 6,081 s and 575 core-minutes on 8 cores (450 for 569fe1c, before the pump's charge-slope runs), still over the 300 core-minutes that would let 2 cores finish within CI's 120 minutes; the table is in the datasheet.
 
 ![Loop at tt](doc/plots/lock_tt.png) ![Ring bands at tt](doc/plots/tuning_tt.png)
 

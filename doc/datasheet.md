@@ -37,7 +37,7 @@ These are the pins of the analog core (`blocks/fwdclk.sp`). The register port, L
 
 ## Performance
 
-Each figure is the worst over 0 and 105 °C where the row runs at both, from the schematic. Every figure in this table, the loop table, the model table and the logic implementation table comes from the sign-off rows of `.ci/run` on a clean clone of commit 569fe1c with an empty HOME (`signoff run signoff/fwdclk.toml`, rows 4,211 s on 8 cores), except the detector and pump rows, the loop table and the model table, which come from `signoff sim` runs of the pfdcp, loop and model benches at each corner after the detector change of d6e4764 (schematic). That run ended SIGNOFF OPEN, with every failure on `signoff/pending`.
+Each figure is the worst over 0 and 105 °C where the row runs at both, from the schematic. Every figure in this table, the loop table, the model table and the logic implementation table comes from the sign-off rows of `.ci/run` on a clean clone of commit 569fe1c with an empty HOME (`signoff run signoff/fwdclk.toml`, rows 4,211 s on 8 cores), except the detector and pump rows, the loop table and the model table, which come from the sign-off rows of `.ci/run` on a clean clone of commit 6ec1466, after the detector change of d6e4764 (schematic; `signoff sim` runs of the same benches gave the same figures). Both runs ended SIGNOFF OPEN, with every failure on `signoff/pending`.
 
 | Row | Limit | tt | ss | ff | Bench |
 |---|---|---|---|---|---|
@@ -135,27 +135,27 @@ The stretch rows repeat the ring and divider benches with 0.3 fF on every local 
 
 ## Simulation cost
 
-Each bench run records its wall time and the CPU time of all it started (`tools/usage.py`, which signoff runs in front of every bench command), and `.ci/run` prints the sum by bench (`tools/costs.py`) and the CPU time of the whole run. The clean-clone run of 569fe1c on 8 cores took 5,080 s and 450 core-minutes in all (442 in the run of f5582a5, before the flow bench and its fault, and 418 in that of 47c26ce), against a budget of 300 core-minutes and an aim of 220, which is what 2 cores finish within CI's 120 minutes. It does not fit there yet. The CPU time of a bench moves with the machine's load by about 10% from run to run.
+Each bench run records its wall time and the CPU time of all it started (`tools/usage.py`, which signoff runs in front of every bench command), and `.ci/run` prints the sum by bench (`tools/costs.py`) and the CPU time of the whole run. The clean-clone run of 6ec1466 on 8 cores took 6,081 s and 575 core-minutes in all (450 in the run of 569fe1c, 442 in that of f5582a5 and 418 in that of 47c26ce), against a budget of 300 core-minutes and an aim of 220, which is what 2 cores finish within CI's 120 minutes. It does not fit there yet. The model bench's two charge-slope runs of the pump and the loop bench's one add about 35 and 16 core-minutes over three corners, and the bias fault, which reruns the model bench, about 17 more; benches that did not change cost 13 to 27% more than in the run of 569fe1c (divider 76.7 against 60.6, ring 38.9 against 31.7). The CPU time of a bench moves with the machine's load by about 10% from run to run.
 
 | Bench | Runs | Run minutes | Core-minutes |
 |---|---|---|---|
-| divider_mismatch (tt and ss, 20 seeds each, one ngspice run at a time) | 2 | 120.2 | 106.1 |
-| loop | 3 | 65.7 | 78.0 |
-| divider | 12 | 60.7 | 60.6 |
-| model | 3 | 39.0 | 46.4 |
-| ring | 12 | 34.1 | 31.7 |
-| pfdcp | 3 | 24.8 | 24.3 |
-| output | 3 | 17.9 | 16.6 |
-| ring_drift | 3 | 13.5 | 13.5 |
-| flow | 1 | 10.4 | 8.8 |
-| ring_start | 6 | 7.1 | 7.0 |
-| latch | 6 | 4.0 | 4.0 |
-| logic | 1 | 1.4 | 0.9 |
-| bias | 3 | 0.2 | 0.2 |
-| fault bias_resistor_half (model bench at three corners) | 3 | 20.2 | 39.5 |
-| fault sdc_derate_lost (flow bench) | 1 | 8.1 | 8.1 |
-| fault latch_load_fins | 6 | 1.7 | 1.7 |
-| fault lock_hold_ignored | 1 | 0.9 | 0.9 |
+| divider_mismatch (tt and ss, 20 seeds each, one ngspice run at a time) | 2 | 138.8 | 120.4 |
+| loop | 3 | 83.8 | 94.2 |
+| model | 3 | 68.5 | 82.0 |
+| divider | 12 | 77.7 | 76.7 |
+| ring | 12 | 39.7 | 38.9 |
+| pfdcp | 3 | 35.6 | 33.4 |
+| output | 3 | 20.6 | 19.2 |
+| ring_drift | 3 | 16.9 | 16.8 |
+| flow | 1 | 10.9 | 9.8 |
+| ring_start | 6 | 7.5 | 7.5 |
+| latch | 6 | 4.3 | 4.3 |
+| logic | 1 | 1.3 | 1.1 |
+| bias | 3 | 0.3 | 0.3 |
+| fault bias_resistor_half (model bench at three corners) | 3 | 29.6 | 56.3 |
+| fault sdc_derate_lost (flow bench) | 1 | 9.1 | 9.1 |
+| fault latch_load_fins | 6 | 1.9 | 1.9 |
+| fault lock_hold_ignored | 1 | 1.3 | 1.3 |
 
 The divider bench no longer runs the prescaler reach note (60.6 core-minutes against 67.4), since the model bench measures the reach at each corner. Drawing the pump, bias and filter comparators with m= ran the pfdcp and loop benches at tt in 0.46 and 0.54 of their CPU time with every row met, but lost two operating points of the model bench, so those blocks keep their unit devices (`doc/failures.md`).
 

@@ -408,6 +408,8 @@ The clean-clone `.ci/run` of 331533e spent 516 core-minutes (4,848 s on 8 cores)
 | 5 | the model bench's bias and comparator runs retry at 10 ps before 2 ps; the pfdcp bench's pump decks with the wire load on the bench driver's input node; the ring bench's band sweeps counted over exactly four periods from either edge on shorter stretches; the loop bench's settling run at up to 50 ps between detector edges (each entry above) | clean-clone run of f5582a5: 442 core-minutes (5,279 s on 8 cores), SIGNOFF OPEN, faults 3 of 3 caught; the bias fault 49.0 against 54.7 (its ff run 18.2 against 26.3), loop 77.2 against 76.0 (tt and ss 24.1 and 23.4, ff 29.7, where the quiet try stalls), ring 32.6 against 33.1, pfdcp 24.4 against 24.6, model 44.1 against 39.6. Benches whose decks did not change cost more than in the run of 47c26ce (divider 67.4 against 58.8, divider mismatch 103.8 against 92.7, output 15.5 against 13.0), with a load average of up to 13 on the 8 cores, so the run-to-run scatter of about 10% is larger than what these attempts saved |
 | 6 | the pump, bias and filter comparators drawn with m= (entry below, not kept); the divider bench's prescaler reach note dropped; the flow bench and its fault added | merged: pfdcp at tt 252 against 548 core-seconds and loop 858 against 1,578, but two operating points of the model bench lost, so reverted. Clean-clone run of 569fe1c: 450 core-minutes (5,080 s on 8 cores), SIGNOFF OPEN, faults 4 of 4 caught; divider 60.6 against 67.4, the flow bench 8.8 and its fault 8.1, the bias fault 39.5 against 49.0, loop 78.0 against 77.2, model 46.4 against 44.1 |
 
+The clean-clone run of 6ec1466 spent 575 core-minutes (6,081 s on 8 cores, SIGNOFF OPEN, faults 4 of 4 caught). It adds the pump's charge-slope runs to the model bench (82.0 against 46.4 core-minutes) and the loop bench (94.2 against 78.0), and through the model bench to the bias fault (56.3 against 39.5), while benches that did not change cost 13 to 27% more than in the run of 569fe1c (divider 76.7 against 60.6, divider mismatch 120.4 against 106.1), so the machine's load moved them more than in earlier runs. This is no attempt at the budget.
+
 The largest shares left are the divider mismatch bench (104 in the run of f5582a5, most of it the counting run at its 5 ps cap), the loop bench (77, where the whole-IP open-loop and lock runs at 3.33 ps now cost as much as the settling run, and a 5 ps cap there lost lock, loop attempt 7) and the divider bench (67, its counting deck again). Both counting decks lose convergence above a 5 ps step, and at tt 9 of 20 mismatch seeds lost it at 5 ps at 21.839 ns whatever the seed, where ngspice names the sine-driven RING1 node (seed 1 at tt, counting deck run by hand, schematic). A counting input whose phase is a known function of time, moved breakpoints, solver options and a step schedule from the truncation-error control did not remove those losses (divider mismatch attempts 5 to 8). Not tried yet: the loop bench's transistor runs from a state preset in lock (at most about 10 of its 58 transistor nanoseconds), and a counting run split into stretches that each start from the node voltages at the end of the one before, so that a lost convergence costs one stretch and not the whole run.
 
 ## Pump, bias and filter comparators drawn with m= lose operating points
