@@ -550,10 +550,11 @@ def pump_gain(point, place, setup):
     """UP and DN currents at the preset trim and the lock VCTRL, the charge slope near alignment over their mean and
     the span of lag it holds for (pfdcp.charge_slope)."""
     up, down = pump_current(point, place, setup)
+    current = (up + down) / 2
     folder = place / "slope"
     folder.mkdir(exist_ok=True)
-    slope, span, _ = pfdcp.charge_slope(point, folder, setup.trim, setup.vctrl, (up + down) / 2)
-    return up, down, slope / ((up + down) / 2), span
+    slope, span = pfdcp.charge_slope(point, folder, setup.trim, setup.vctrl, current)
+    return up, down, slope / current, span
 
 
 def model_error_pct(model, transistor, start):

@@ -489,7 +489,7 @@ def small_signal(point, place, parameters):
         jobs = {code: pool.submit(pfdcp.charge_slope, point, folder, code, vctrl,
                                   (parameters["icp_up_a"][code] + parameters["icp_dn_a"][code]) / 2)
                 for code, vctrl in sorted(locks.items())}
-        found = {code: job.result()[:2] for code, job in jobs.items()}
+        found = {code: job.result() for code, job in jobs.items()}
     return {"icp_slope_a": {str(code): slope for code, (slope, _) in found.items()},
             "cp_span_s": float(np.mean([span for _, span in found.values()]))}
 

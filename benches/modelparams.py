@@ -3,6 +3,8 @@ measurements at one corner."""
 
 import math
 
+import numpy as np
+
 # block figures the measurements do not give, at their typical values
 DEFAULTS = {
     "pfd_clk_q_s": 15e-12,
@@ -105,14 +107,8 @@ def pump_gains(parameters, up, dn):
             raise ParameterError(f"icp_slope_a has code {code} outside 0 to {CODES - 1}")
         value = _number({"slope": slope}, "slope", 1e-9, 1e-3)
         measured.append((code, value / ((up[code] + dn[code]) / 2)))
-    measured.sort()
-    gains = []
-    for code in range(CODES):
-        below = [entry for entry in measured if entry[0] <= code]
-        above = [entry for entry in measured if entry[0] >= code]
-        low, high = (below or above)[-1 if below else 0], (above or below)[0 if above else -1]
-        share = 0.0 if high[0] == low[0] else (code - low[0]) / (high[0] - low[0])
-        gains.append(low[1] + share * (high[1] - low[1]))
+    codes, ratios = zip(*sorted(measured))
+    gains = np.interp(np.arange(CODES), codes, ratios).tolist()
     if not all(0.5 <= gain <= 3.0 for gain in gains):
         raise ParameterError("a pump's small-signal gain lies outside 0.5 to 3 times its DC current")
     return gains

@@ -219,18 +219,17 @@ def run_offsets(point, place, name, offsets, vctrl, preset, control=(), first_st
     return fb - ref, charge, table, bounds
 
 
-def charge_slope(point, place, code, vctrl, current, preset=None, label=None):
+def charge_slope(point, place, code, vctrl, current):
     """Pump current that the loop sees in lock and the span of lag over which it holds (pumpmeasure.gain_span),
-    from the charge into the filter at each of SLOPE_OFFSETS, at one code and VCTRL whose DC current is current.
-    The circuit starts from power-up, or settles from the preset node voltages of another run. Returns the
-    slope, the span and the settled node voltages."""
-    label = label or f"slope_{code}"
-    state = start_up(point, place, vctrl, label, preset, code=code)
+    from the charge into the filter at each of SLOPE_OFFSETS, at one code and VCTRL whose DC current is current,
+    the circuit started from power-up."""
+    label = f"slope_{code}"
+    state = start_up(point, place, vctrl, label, code=code)
     offsets, charges, _, _ = run_offsets(point, place, label, SLOPE_OFFSETS, vctrl, state, code=code)
     slope, span = pumpmeasure.gain_span(offsets, charges, current)
     print(f"note: {label}: charge slope {slope * 1e6:.2f} uA against {current * 1e6:.2f} uA DC at code {code} and "
           f"{vctrl:.4f} V, span {span * 1e12:.1f} ps", file=sys.stderr)
-    return slope, span, state
+    return slope, span
 
 
 def static_point(point, place, vctrl, label, preset, control=(), switches=False):

@@ -82,18 +82,16 @@ def gain_span(offsets, charges_per_period, current, near=10e-12):
     the longest lag, where the DC current holds again, gives the excess charge over the DC line, and the span is
     that excess over the slope's excess current, taken between 0 and the longest lag. A slope within 3% of the
     DC current has no span to speak of and gives 0."""
-    offsets = np.asarray(offsets, dtype=float)
-    charge = np.asarray(charges_per_period, dtype=float)
-    if offsets.shape != charge.shape or offsets.ndim != 1:
-        raise MeasureError("offsets and charges need the same length")
-    if not (np.all(np.isfinite(offsets)) and np.all(np.isfinite(charge)) and math.isfinite(current) and current > 0):
-        raise MeasureError("an offset, charge or the DC current is missing or not finite")
+    offsets, charge = _offset_charges(offsets, charges_per_period, 3)
+    if not (math.isfinite(current) and current > 0):
+        raise MeasureError("the DC current is missing or not finite")
     inside = np.abs(offsets) <= near
     far = int(np.argmax(offsets))
     if offsets[far] <= 2 * near:
         raise MeasureError(f"no lag beyond {2 * near * 1e12:g} ps for the span")
     slope = charge_slope(offsets[inside], charge[inside])
-    intercept = float(np.polyfit(offsets[inside], charge[inside], 1)[1])
+    # the least-squares line passes through the mean point
+    intercept = float(np.mean(charge[inside]) - slope * np.mean(offsets[inside]))
     if slope < 1.03 * current:
         return slope, 0.0
     excess = charge[far] - (intercept + current * offsets[far])

@@ -428,7 +428,7 @@ def test_small_signal_runs_at_the_lowest_and_highest_chosen_code(tmp_path, monke
 
     def measured(point, place, code, vctrl, current):
         asked.append((code, vctrl, current))
-        return 1.5 * current, 10e-12 + code * 1e-12, {}
+        return 1.5 * current, 10e-12 + code * 1e-12
     monkeypatch.setattr(model.pfdcp, "charge_slope", measured)
     found = model.small_signal(None, tmp_path, parameters)
     codes = [3, 6]
