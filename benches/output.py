@@ -7,7 +7,12 @@ import numpy as np
 import clocks
 import edges
 import pulses
+import ring
+import ring_drift
 import spicerun
+
+sys.path.insert(0, str(spicerun.ROOT / "model"))
+import budget  # noqa: E402
 
 REF_PERIOD = 4e-9
 # the ring runs at 24 1/16 times REF, so each REF edge lands 1/16 of a CK period later than the last
@@ -23,6 +28,15 @@ BYPASS_PAIR = (3 + 1 / 8) * REF_PERIOD
 SETTLE = dict(ring=4.5 * CK_PERIOD, ref=1.5 * REF_PERIOD)
 RELEASE = dict(ring=3 * CK_PERIOD, ref=REF_PERIOD)
 LINK_LOAD = 20e-15
+
+# steady running on the whole vco block, at the band the logic's search takes and VCTRL solved to each target
+RING_TARGETS = (6.0e9, 4.0e9)
+DUTY_STEP = 1e-12
+DUTY_SETTLE = 2e-9
+DUTY_READ = 8e-9
+DUTY_PROBES = ("v(out)", "v(ock)", "v(xvco.ring1)")
+# bands faster than those measured count as reaching any target
+SEARCH_CEILING = 1e12
 
 
 @dataclasses.dataclass
@@ -193,7 +207,7 @@ def ref_changes(stop):
 
 
 def deck(point, place, plan, name):
-    ring, bias, code = clocks.ring_stages(point, place, 1 / CK_PERIOD, supply="VBENCH")
+    stages, bias, code = clocks.ring_stages(point, place, 1 / CK_PERIOD, supply="VBENCH")
     start = dict(plan.start, ref=0, clock=0)
     changes = dict(plan.changes, ref=ref_changes(plan.stop), clock=ring_changes(plan.ring))
     sources = "\n".join(
@@ -218,7 +232,7 @@ VBENCH VBENCH 0 {{vdd}}
 VDUT VDUT 0 {{vdd}}
 {sources}
 
-{ring}
+{stages}
 
 * OCK comes from RING1 through the tap, as in the vco block. The bench clock stands in for RING3, and the first
 * stage's EN is the inverse of CLR, so that RING1 goes high and OCK low when the ring stops. The second stage is
@@ -297,6 +311,38 @@ def simulate(point, place, plan, name):
     return width, table
 
 
+def search_band(point, place, target):
+    """The band that the logic's search takes for target, a whole multiple of the reference, from the VMID
+    frequencies of the bands that bracket it."""
+    _, measured = ring_drift.band_for(point, place, target)
+    slowest = min(measured)
+    middle = [measured.get(band, 0.0 if band < slowest else SEARCH_CEILING) for band in range(len(ring.BANDS))]
+    return budget.search_band(middle, round(target / budget.REFERENCE_HZ))
+
+
+def ring_cycles(point, place, band, control, frequency, name):
+    """Share high, shortest high and shortest low of each probe over DUTY_READ of steady running, the whole vco
+    block at one band and VCTRL with its top-level loads and the output enabled."""
+    stop = DUTY_SETTLE + DUTY_READ
+    period = 1 / frequency
+    text = ring.deck(point, place, name, band, control, period, stop, points=round(period / DUTY_STEP),
+                     source_stepping=True, probes=DUTY_PROBES)
+    spicerun.run(text, place, name)
+    table = spicerun.waves(place / f"{name}.txt", until=stop)
+    return {probe: pulses.cycles(table["time"], table[probe], point.vdd / 2, DUTY_SETTLE) for probe in DUTY_PROBES}
+
+
+def steady_ring(point, place, target):
+    """CLK_OUT and its sources at target on the whole vco block."""
+    band = search_band(point, place, target)
+    control, run = ring.solve(point, place, band, target, ring.LADDER["VMID"] * point.vdd, source_stepping=True)
+    found = ring_cycles(point, place, band, control, run.frequency, f"steady_{target / 1e9:.1f}ghz")
+    for probe, (share, high, low) in found.items():
+        print(f"{target / 1e9:.1f} GHz, band {band}, VCTRL {control:.4f} V: {probe} {100 * share:.2f}% high, "
+              f"shortest high {high * 1e12:.2f} ps, low {low * 1e12:.2f} ps", file=sys.stderr)
+    return found["v(out)"]
+
+
 def power(plan, table, vdd):
     time, current, ck = table["time"], table["i(vdut)"], table["v(ock)"]
     rises = edges.crossings(time, ck, vdd / 2, "rise")
@@ -313,12 +359,16 @@ def main():
     # a folder of its own, because signoff keeps its header.spice in the run folder and spicerun writes one too
     place = spicerun.folder("output", point) / "decks"
     place.mkdir(exist_ok=True)
-    ring = ring_plan()
+    plan = ring_plan()
     widths = [simulate(point, place, bypass_plan(), "bypass")[0]]
-    width, table = simulate(point, place, ring, "ring")
+    width, table = simulate(point, place, plan, "ring")
     widths.append(width)
+    steady = [steady_ring(point, place, target) for target in RING_TARGETS]
+    widths += [min(high, low) for _, high, low in steady]
     spicerun.figure("min_half_period_ps", min(widths) * 1e12)
-    spicerun.figure("power_uw", power(ring, table, point.vdd) * 1e6)
+    spicerun.figure("steady_half_period_ps", min(min(high, low) for _, high, low in steady) * 1e12)
+    spicerun.figure("duty_offset_pct", max(abs(share - 0.5) for share, _, _ in steady) * 100)
+    spicerun.figure("power_uw", power(plan, table, point.vdd) * 1e6)
 
 
 if __name__ == "__main__":

@@ -29,6 +29,17 @@ def shortest(time, value, level):
     return float(widths[index]), float(starts[index]), bool(high[index])
 
 
+def cycles(time, value, level, start):
+    """Share of time high over the whole periods from the first rising crossing at or after start to the last one,
+    and the shortest high and low half-periods among them: (share, high, low)."""
+    starts, widths, high = half_periods(time, value, level)
+    rises = np.flatnonzero(high & (starts >= start))
+    if rises.size < 3:
+        raise MeasureError("fewer than two whole periods after the start")
+    widths, high = widths[rises[0]:rises[-1]], high[rises[0]:rises[-1]]
+    return float(widths[high].sum() / widths.sum()), float(widths[high].min()), float(widths[~high].min())
+
+
 def follow(source, output):
     """Delay from each source edge to the output edge that follows it. Each source edge must have its own output
     edge before the next source edge, and the output must have no other edge among them."""

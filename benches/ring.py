@@ -147,11 +147,12 @@ def band_code(schedule):
 # Source stepping finds the operating point in 0.4 to 1.4 s against 3 to 5 s for gmin stepping, every node within
 # 0.1 mV (tt, ss and ff, 0 and 105 C). The converter's floor filter does not move within a run, so that 0.1 mV can
 # move a band by up to 0.02%. The ring benches ask for it, and decks built for other benches keep gmin stepping.
-def deck(point, place, name, band, control, period, stop, enable_at=None, points=POINTS, source_stepping=False):
+def deck(point, place, name, band, control, period, stop, enable_at=None, points=POINTS, source_stepping=False,
+         probes=()):
     """One transient of the vco, at one band or with the band code stepping through (band, start) pairs. With
     enable_at, the supply ramps up from zero with EN low and EN rises at that time, else EN is high from the start
     and the ring is released from START. With source_stepping, the operating point is found by source stepping in
-    place of gmin stepping."""
+    place of gmin stepping. Probes are written after the clocks, the supply current and EN."""
     net, source = control_source(control)
     step = min(period / points, LONGEST_STEP)
     supply, uic = "{vdd}", ""
@@ -195,7 +196,7 @@ xvco {net} band3 band2 band1 band0 en nbias ck ckb ock vdd 0 vco
 set wr_singlescale
 set wr_vecnames
 tran {step:.4g} {stop:.6g} 0 {step:.4g}{uic}
-wrdata {name}.txt v(ck) v(ckb) i(vsup) v(en)
+wrdata {name}.txt v(ck) v(ckb) i(vsup) v(en){"".join(" " + probe for probe in probes)}
 echo run_complete
 .endc
 .end

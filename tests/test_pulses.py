@@ -120,3 +120,42 @@ def test_follow_fails_on_a_missed_or_extra_edge(change):
 def test_follow_needs_a_source():
     with pytest.raises(MeasureError):
         pulses.follow([], [1e-9])
+
+
+def test_cycles_give_duty_and_both_shortest():
+    time, value = train(clock(166.7e-12, 0.6, 12), 2.5e-9)
+    share, high, low = pulses.cycles(time, value, 0.35, 0.0)
+    assert share == pytest.approx(0.6, abs=1e-3)
+    assert high == pytest.approx(100.0e-12, abs=0.05e-12)
+    assert low == pytest.approx(66.7e-12, abs=0.05e-12)
+
+
+def test_cycles_tell_high_from_low():
+    time, value = train(clock(166.7e-12, 0.4, 12), 2.5e-9)
+    share, high, low = pulses.cycles(time, value, 0.35, 0.0)
+    assert share == pytest.approx(0.4, abs=1e-3)
+    assert (high, low) == pytest.approx((66.7e-12, 100.0e-12), abs=0.05e-12)
+
+
+@pytest.mark.parametrize("early, late", [(60e-12, 80e-12), (80e-12, 60e-12)])
+def test_cycles_take_the_shortest_in_either_order(early, late):
+    edges = [50e-12, 50e-12 + early, 250e-12, 250e-12 + late, 450e-12, 550e-12, 650e-12, 750e-12, 850e-12]
+    time, value = train(edges, 1.2e-9)
+    _, high, _ = pulses.cycles(time, value, 0.35, 0.0)
+    assert high == pytest.approx(60e-12, abs=0.05e-12)
+
+
+def test_cycles_start_after_the_settling():
+    edges = [50e-12, 80e-12] + clock(200e-12, 0.5, 8, delay=200e-12)
+    time, value = train(edges, 2e-9)
+    share, high, low = pulses.cycles(time, value, 0.35, 150e-12)
+    assert share == pytest.approx(0.5, abs=1e-3)
+    assert high == pytest.approx(100e-12, abs=0.05e-12)
+
+
+def test_cycles_need_two_whole_periods():
+    time, value = train(clock(200e-12, 0.5, 8), 2e-9)
+    with pytest.raises(MeasureError):
+        pulses.cycles(time, value, 0.35, 1.5e-9)
+    with pytest.raises(MeasureError):
+        pulses.cycles([0, 2e-12, 1e-12], [0, 0.7, 0], 0.35, 0.0)
