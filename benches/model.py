@@ -18,6 +18,7 @@ import divmeasure
 import edges
 import modelparams
 import modelsim
+import output
 import pfdcp
 import pulses
 import reach
@@ -85,6 +86,9 @@ FORCE_STOP = 80e-9
 # trap loses its step where a comparator switches after a quiet stretch; gear at 20 ps gives the delays of trap at
 # 2 ps in an eighth of the time
 BIAS_OPTIONS = pfdcp.OPTIONS.replace("method=trap", "method=gear")
+
+# CLK_OUT's duty on the whole vco block at the lock points of the lowest and highest N
+DUTY_RATIOS = (16, 24)
 
 # model runs
 TESTBENCH = spicerun.ROOT / "tb" / "model_tb.sv"
@@ -494,6 +498,24 @@ def small_signal(point, place, parameters):
             "cp_span_s": float(np.mean([span for _, span in found.values()]))}
 
 
+def output_duty(point, place, parameters):
+    """CLK_OUT's share of the period high (output.ring_cycles) at the band the logic's search takes and the lock
+    VCTRL of each of DUTY_RATIOS, side by side."""
+    folder = place / "output"
+    folder.mkdir(exist_ok=True)
+    chosen = budget.chosen_codes(parameters)
+    with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
+        jobs = {}
+        for ratio in DUTY_RATIOS:
+            band = chosen[ratio][0]
+            vctrl = budget.lock_voltage(parameters, ratio, band)[1]
+            frequency = ratio * budget.REFERENCE_HZ
+            jobs[frequency] = pool.submit(output.ring_cycles, point, folder, band, vctrl, frequency,
+                                          f"duty_n{ratio}")
+        found = {frequency: job.result()["v(out)"][0] for frequency, job in jobs.items()}
+    return {"output_duty": [[frequency, share] for frequency, share in sorted(found.items())]}
+
+
 def detector(point, place):
     """WIDE window and reset on-time, from the coarse and fine sweeps of the pump bench."""
     folder = place / "pfdcp"
@@ -808,6 +830,8 @@ def print_blocks(parameters):
     spicerun.figure("prescaler_reach_ghz", parameters["psc_reach_hz"] * 1e-9, digits=4)
     spicerun.figure("comparator_offset_mv", max(abs(parameters["cmp_hi_offset_v"]),
                                                 abs(parameters["cmp_lo_offset_v"])) * 1e3, digits=4)
+    for hz, share in parameters["output_duty"]:
+        print(f"note: CLK_OUT {100 * share:.2f}% high at {hz / 1e9:.1f} GHz", file=sys.stderr)
     for result in parameters["prescaler"]:
         print(f"note: prescaler at {result['ghz']:g} GHz {result['fate']}, {result['ratio']:.4f} FP edges an input "
               f"cycle", file=sys.stderr)
@@ -837,6 +861,7 @@ def main(arguments=None):
     else:
         parameters = measure_blocks(point, place)
         parameters |= small_signal(point, place, parameters)
+        parameters |= output_duty(point, place, parameters)
         print(f"note: blocks measured in {(time.monotonic() - started) / 60:.1f} minutes", file=sys.stderr)
     write_parameters(parameters, place)
     print_blocks(parameters)

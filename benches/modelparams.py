@@ -19,6 +19,7 @@ DEFAULTS = {
     "psc_above": [],
     "mc_delay_hz": 6.6e9,
     "swc_fdiv_delay_s": 35e-12,
+    "tap_delay_s": 25e-12,
     "retime_delay_s": 20e-12,
     "outbuf_delay_s": 25e-12,
 }
@@ -114,6 +115,19 @@ def pump_gains(parameters, up, dn):
     return gains
 
 
+def output_duty(parameters):
+    """CLK_OUT's share of the period high at two frequencies, as (frequency, share) pairs, slower first."""
+    points = parameters.get("output_duty")
+    if (not isinstance(points, (list, tuple)) or len(points) != 2
+            or not all(isinstance(point, (list, tuple)) and len(point) == 2 for point in points)):
+        raise ParameterError("output_duty needs two [frequency, share] pairs")
+    found = [(_number({"frequency": hz}, "frequency", 1e9, 2e10), _number({"share": share}, "share", 0.4, 0.6))
+             for hz, share in points]
+    if not found[0][0] < found[1][0]:
+        raise ParameterError("output_duty needs its slower frequency first")
+    return found
+
+
 def render(parameters, note=None):
     """Text of fwdclk_params.svh for one corner. Every figure the bench measures must be present and in range."""
     given = {**DEFAULTS, **parameters}
@@ -135,6 +149,7 @@ def render(parameters, note=None):
     rings = {tap: [_number(band, f"{tap}_hz", 1e8, 1e11) for band in bands] for tap in TAPS}
     up, dn = pump_sides(given)
     gains = pump_gains(given, up, dn)
+    (slow_hz, slow_duty), (fast_hz, fast_duty) = output_duty(given)
     mc_loop_s = _number(given, "mc_delay_cycles", 0.0, 10.0) / _number(given, "mc_delay_hz", 1e9, 2e10)
     fp_delay_s = _number(given, "psc_fp_delay_s", 0.0, 1e-9)
     if mc_loop_s < fp_delay_s:
@@ -216,6 +231,13 @@ package fwdclk_params;
   // swallow counters
   localparam real SWC_MC_DELAY_PS = {(mc_loop_s - fp_delay_s) * 1e12:.2f};
   localparam real SWC_FDIV_DELAY_PS = {ps("swc_fdiv_delay_s")};
+
+  // tap: CLK_OUT's share of the period high at two frequencies, the delay of OCK after CK
+  localparam real OUT_DUTY_LOW_GHZ = {slow_hz * 1e-9:.4f};
+  localparam real OUT_DUTY_LOW = {slow_duty:.4f};
+  localparam real OUT_DUTY_HIGH_GHZ = {fast_hz * 1e-9:.4f};
+  localparam real OUT_DUTY_HIGH = {fast_duty:.4f};
+  localparam real TAP_DELAY_PS = {ps("tap_delay_s")};
 
   // retime and outbuf
   localparam real RETIME_DELAY_PS = {ps("retime_delay_s")};

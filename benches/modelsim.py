@@ -10,7 +10,7 @@ import numpy as np
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 MODEL = ROOT / "model"
 ANALOG = [MODEL / f"fwdclk_{name}.sv" for name in
-          ("segment", "bias", "pfd", "cp", "lpf", "vco", "prescaler", "swallow", "retime", "outbuf", "analog")]
+          ("segment", "bias", "pfd", "cp", "lpf", "vco", "prescaler", "swallow", "tap", "retime", "outbuf", "analog")]
 TOP = [*ANALOG, MODEL / "fwdclk_slips.sv", MODEL / "fwdclk_model.sv"]
 LOGIC = sorted((ROOT / "rtl").glob("fwdclk_*.sv"))
 TIMEOUT = 600

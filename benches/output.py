@@ -35,17 +35,20 @@ DUTY_STEP = 1e-12
 DUTY_SETTLE = 2e-9
 DUTY_READ = 8e-9
 DUTY_PROBES = ("v(out)", "v(ock)", "v(xvco.ring1)")
+# ring stops with the output enabled, a quarter period apart, on the whole vco block at the bench's ring period
+STOP_PHASES = (1 / 8, 3 / 8, 5 / 8, 7 / 8)
+STOP_AFTER = 7
+STOP_TAIL = 1e-9
 # bands faster than those measured count as reaching any target
 SEARCH_CEILING = 1e12
 
 
 @dataclasses.dataclass
 class Plan:
-    """Levels of the bench's digital inputs over time, the ring's running spans, and what OUT must carry."""
+    """Levels of the bench's digital inputs over time, and what OUT must carry."""
     start: dict
     step: float
     changes: dict = dataclasses.field(default_factory=dict)
-    ring: list = dataclasses.field(default_factory=list)
     lanes: list = dataclasses.field(default_factory=list)
     steady: tuple = None
     stop: float = 0.0
@@ -90,14 +93,13 @@ def bypass_plan():
 
 
 def ring_plan():
-    """Ring enabled from reset, then bypass, OUT_EN and handover sweeps, and ring stops with OUT_EN high."""
+    """Ring running throughout, the retime flop released from reset, then bypass, OUT_EN and handover sweeps."""
     plan = Plan(start=dict(clr=1, outen=0, enr=0), step=RING_STEP)
 
-    # ring enable
+    # retime flop released
     enable = 1
     moment = ref_rise(enable)
     plan.set("clr", moment, 0)
-    running = moment + 50e-12
 
     # bypass with the ring running
     moment = ref_rise(enable + 1)
@@ -127,11 +129,9 @@ def ring_plan():
         plan.open("ring", on, off)
     moment = off + 4 * CK_PERIOD
 
-    # handovers at the logic's REF edge, eight phases each way
-    # every handover an even number of REF periods after the ring start, so that the handovers meet CK at the even
-    # sixteenths of its period and the returns at the odd ones
+    # handovers at the logic's REF edge, eight phases each way: REF steps by 1/16 of a CK period an edge, so the
+    # handovers on every other edge meet CK at alternate sixteenths of its period and the returns at the others
     first = int(np.ceil((moment - ref_rise(0)) / REF_PERIOD))
-    first += (first + 1 - enable) % 2
     plan.set("outen", ref_rise(first) + LOGIC_DELAY, 1)
     ring_on = ref_rise(first) + LOGIC_DELAY
     ready = ring_on + SETTLE["ring"]
@@ -148,26 +148,11 @@ def ring_plan():
         ready = ref_fall(index + 1) + 3 * CK_PERIOD
     moment = ref_rise(first + 17) + LOGIC_DELAY
 
-    # ring stops and restarts with OUT_EN high, at four phases of CK
-    for index in range(4):
-        stop = moment + 7 * CK_PERIOD + (index / 4 + 1 / 8) * CK_PERIOD
-        plan.ring.append((running, stop))
-        plan.set("clr", stop, 1)
-        plan.open("ring", ring_on, stop, ready)
-        moment = stop + 1e-9
-        plan.set("clr", moment, 0)
-        running = moment + 50e-12
-        ring_on = moment
-        ready = ring_on + SETTLE["ring"]
+    # last lane shut with the ring running
     off = moment + 7 * CK_PERIOD
     plan.set("outen", off, 0)
-    plan.open("ring", ring_on, off)
-
-    # ring disabled with OUT_EN low
-    stop = off + 8 * CK_PERIOD
-    plan.ring.append((running, stop))
-    plan.set("clr", stop, 1)
-    plan.stop = np.ceil((stop + 1e-9) * 1e9) * 1e-9
+    plan.open("ring", ring_on, off, ready)
+    plan.stop = np.ceil((off + 1e-9) * 1e9) * 1e-9
     return plan
 
 
@@ -187,17 +172,6 @@ def pwl(start, changes, stop, high="vdd"):
     return " ".join(f"{moment:.6g} {value}" for moment, value in points)
 
 
-def ring_changes(spans):
-    """Edges of RING3 for each running span: whole periods, ending low after the stop."""
-    changes = []
-    for start, stop in spans:
-        count = int(np.ceil((stop - start) / CK_PERIOD))
-        for cycle in range(count):
-            rise = start + cycle * CK_PERIOD
-            changes += [(rise, 1), (rise + CK_PERIOD / 2, 0)]
-    return changes
-
-
 def ref_changes(stop):
     changes = []
     for index in range(int(stop / REF_PERIOD) + 1):
@@ -206,16 +180,40 @@ def ref_changes(stop):
     return changes
 
 
-def deck(point, place, plan, name):
-    stages, bias, code = clocks.ring_stages(point, place, 1 / CK_PERIOD, supply="VBENCH")
-    start = dict(plan.start, ref=0, clock=0)
-    changes = dict(plan.changes, ref=ref_changes(plan.stop), clock=ring_changes(plan.ring))
+def deck(point, place, plan, name, setting=None):
+    """The output path over plan. With setting, a (band, VCTRL) pair, the whole vco block runs throughout with the
+    prescaler on CK and CKB; without it the ring is stopped."""
+    start = dict(plan.start, ref=0)
+    changes = dict(plan.changes, ref=ref_changes(plan.stop))
     sources = "\n".join(
         f"V{signal} {signal}_src 0 pwl({pwl(start[signal], changes.get(signal, []), plan.stop)})\n"
-        f"Xdrive_{signal} {signal}_src {'RING3' if signal == 'clock' else signal + '_in'} VBENCH 0 bench_buffer"
-        for signal in ("clock", "ref", "outen", "enr", "clr"))
+        f"Xdrive_{signal} {signal}_src {signal}_in VBENCH 0 bench_buffer"
+        for signal in ("ref", "outen", "enr", "clr"))
+    if setting is None:
+        stages, bias, code = clocks.ring_stages(point, place, 1 / CK_PERIOD, supply="VBENCH")
+        blocks, options = ("retime", "outbuf"), "method=trap abstol=1e-10 chgtol=1e-16 rshunt=1e10"
+        clock = f"""{stages}
+
+* the ring stopped: the first stage with EN low holds RING1 high and OCK low, the second is RING1's load
+Xring1 0 0 {bias} {code} RING1 VBENCH 0 vco_stage
+Xring2 RING1 VBENCH {bias} {code} RING2 VBENCH 0 vco_stage
+Xtap RING1 OCK VBENCH 0 vco_tap"""
+    else:
+        band, control = setting
+        net, source = ring.control_source(control)
+        # trap lost its step 0.24 to 0.83 ns into the run at ff, with these options, with the ring bench's and with
+        # gmin stepping; gear at 5 ps gave OCK's duty within 0.05 points of a 1 ps trap run there
+        blocks, options = ring.LOAD_BLOCKS, "method=gear abstol=1e-10 chgtol=1e-16 rshunt=1e9 gminsteps=0"
+        clock = f"""* the vco block enabled throughout, at band {band} and VCTRL solved to the bench's ring period
+{source}
+{ring.band_code(band)}
+xvco {net} band3 band2 band1 band0 VBENCH nbias CK CKB OCK VBENCH 0 vco
+vmodulus mc 0 0
+xprescaler CK CKB mc fp VBENCH 0 prescaler
+cfp fp 0 2f
+{ring.initial_conditions()}"""
     return f"""* output path: retime and outbuf into the link-driver load
-{spicerun.includes(point, place, blocks=("retime", "outbuf"))}
+{spicerun.includes(point, place, blocks=blocks)}
 .param cwire={{0.15f*wire}}
 
 * two ASAP7 inverters give every bench input a real edge and source impedance
@@ -232,15 +230,7 @@ VBENCH VBENCH 0 {{vdd}}
 VDUT VDUT 0 {{vdd}}
 {sources}
 
-{stages}
-
-* OCK comes from RING1 through the tap, as in the vco block. The bench clock stands in for RING3, and the first
-* stage's EN is the inverse of CLR, so that RING1 goes high and OCK low when the ring stops. The second stage is
-* the load RING1 carries in the ring.
-Xringen clr_in ringen VBENCH 0 top_inv
-Xring1 RING3 ringen {bias} {code} RING1 VBENCH 0 vco_stage
-Xring2 RING1 VBENCH {bias} {code} RING2 VBENCH 0 vco_stage
-Xtap RING1 OCK VBENCH 0 vco_tap
+{clock}
 Xretime OCK outen_in ENV clr_in VDUT 0 retime
 Xoutbuf OCK ref_in ENV enr_in OUT VDUT 0 outbuf
 Cload OUT 0 {LINK_LOAD:g}
@@ -250,9 +240,10 @@ Cload OUT 0 {LINK_LOAD:g}
 + v(xoutbuf.xring.master)={{vdd}} v(xoutbuf.xref.master)={{vdd}}
 
 * convergence aids. The devices' thermal nodes float with shmod = 0, and the ff operating point went to NaN
-* until rshunt gave every node 100 pS. Nodes hold about 0.1 fC, so chgtol is cut to match. The bench sources
-* carry only pA of gate current, and abstol is eased because the default stalled Newton at some edges.
-.option method=trap abstol=1e-10 chgtol=1e-16 rshunt=1e10
+* until rshunt gave every node 100 pS (1 nS with the band decoder, as in the ring bench). Nodes hold about 0.1 fC,
+* so chgtol is cut to match. The bench sources carry only pA of gate current, and abstol is eased because the
+* default stalled Newton at some edges.
+.option {options}
 .control
 set wr_singlescale
 set wr_vecnames
@@ -297,8 +288,8 @@ def check_lanes(plan, time, out, ck, ref, level):
     return problems
 
 
-def simulate(point, place, plan, name):
-    spicerun.run(deck(point, place, plan, name), place, name)
+def simulate(point, place, plan, name, setting=None):
+    spicerun.run(deck(point, place, plan, name, setting), place, name)
     table = spicerun.waves(place / f"{name}.txt", until=plan.stop)
     time = table["time"]
     level = point.vdd / 2
@@ -333,14 +324,36 @@ def ring_cycles(point, place, band, control, frequency, name):
 
 
 def steady_ring(point, place, target):
-    """CLK_OUT and its sources at target on the whole vco block."""
+    """Band, VCTRL and CLK_OUT's figures at target on the whole vco block; the figures of OCK and RING1 are
+    printed."""
     band = search_band(point, place, target)
     control, run = ring.solve(point, place, band, target, ring.LADDER["VMID"] * point.vdd, source_stepping=True)
     found = ring_cycles(point, place, band, control, run.frequency, f"steady_{target / 1e9:.1f}ghz")
     for probe, (share, high, low) in found.items():
         print(f"{target / 1e9:.1f} GHz, band {band}, VCTRL {control:.4f} V: {probe} {100 * share:.2f}% high, "
               f"shortest high {high * 1e12:.2f} ps, low {low * 1e12:.2f} ps", file=sys.stderr)
-    return found["v(out)"]
+    return band, control, found["v(out)"]
+
+
+def ring_stop(point, place, band, control, phase):
+    """Shortest CLK_OUT half-period from DUTY_SETTLE on, with EN falling and the output enabled phase of a period
+    after the STOP_AFTER-th ring period past DUTY_SETTLE. CLK_OUT must end low and still."""
+    stop_at = DUTY_SETTLE + (STOP_AFTER + phase) * CK_PERIOD
+    end = stop_at + STOP_TAIL
+    name = f"stop_{phase * 8:.0f}"
+    text = ring.deck(point, place, name, band, control, CK_PERIOD, end, points=round(CK_PERIOD / DUTY_STEP),
+                     source_stepping=True, probes=("v(out)",), disable_at=stop_at)
+    spicerun.run(text, place, name)
+    table = spicerun.waves(place / f"{name}.txt", until=end)
+    keep = table["time"] >= DUTY_SETTLE
+    time, out, level = table["time"][keep], table["v(out)"][keep], point.vdd / 2
+    last = max(edges.crossings(time, out, level, kind).max(initial=0.0) for kind in ("rise", "fall"))
+    if last > stop_at + STOP_TAIL / 2 or out[-1] > level:
+        raise spicerun.SimulationError(f"{name}: CLK_OUT did not end low and still after EN fell")
+    width, start, high = pulses.shortest(time, out, level)
+    print(f"{name}: EN falls at {stop_at * 1e9:.4f} ns, shortest half-period {width * 1e12:.2f} ps, "
+          f"{'high' if high else 'low'} from {start * 1e9:.4f} ns", file=sys.stderr)
+    return width
 
 
 def power(plan, table, vdd):
@@ -359,15 +372,19 @@ def main():
     # a folder of its own, because signoff keeps its header.spice in the run folder and spicerun writes one too
     place = spicerun.folder("output", point) / "decks"
     place.mkdir(exist_ok=True)
+    steady = {target: steady_ring(point, place, target) for target in RING_TARGETS}
+    band, control, _ = steady[RING_TARGETS[0]]
+    control, _ = ring.solve(point, place, band, 1 / CK_PERIOD, control, source_stepping=True)
     plan = ring_plan()
     widths = [simulate(point, place, bypass_plan(), "bypass")[0]]
-    width, table = simulate(point, place, plan, "ring")
+    width, table = simulate(point, place, plan, "ring", (band, control))
     widths.append(width)
-    steady = [steady_ring(point, place, target) for target in RING_TARGETS]
-    widths += [min(high, low) for _, high, low in steady]
+    widths += [ring_stop(point, place, band, control, phase) for phase in STOP_PHASES]
+    cycles = [found for _, _, found in steady.values()]
+    widths += [min(high, low) for _, high, low in cycles]
     spicerun.figure("min_half_period_ps", min(widths) * 1e12)
-    spicerun.figure("steady_half_period_ps", min(min(high, low) for _, high, low in steady) * 1e12)
-    spicerun.figure("duty_offset_pct", max(abs(share - 0.5) for share, _, _ in steady) * 100)
+    spicerun.figure("steady_half_period_ps", min(min(high, low) for _, high, low in cycles) * 1e12)
+    spicerun.figure("duty_offset_pct", max(abs(share - 0.5) for share, _, _ in cycles) * 100)
     spicerun.figure("power_uw", power(plan, table, point.vdd) * 1e6)
 
 

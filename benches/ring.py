@@ -148,16 +148,19 @@ def band_code(schedule):
 # 0.1 mV (tt, ss and ff, 0 and 105 C). The converter's floor filter does not move within a run, so that 0.1 mV can
 # move a band by up to 0.02%. The ring benches ask for it, and decks built for other benches keep gmin stepping.
 def deck(point, place, name, band, control, period, stop, enable_at=None, points=POINTS, source_stepping=False,
-         probes=()):
+         probes=(), disable_at=None):
     """One transient of the vco, at one band or with the band code stepping through (band, start) pairs. With
     enable_at, the supply ramps up from zero with EN low and EN rises at that time, else EN is high from the start
     and the ring is released from START. With source_stepping, the operating point is found by source stepping in
-    place of gmin stepping. Probes are written after the clocks, the supply current and EN."""
+    place of gmin stepping. With disable_at, EN falls at that time. Probes are written after the clocks, the supply
+    current and EN."""
     net, source = control_source(control)
     step = min(period / points, LONGEST_STEP)
     supply, uic = "{vdd}", ""
     if enable_at is None:
         enable, start = "venable enablesrc 0 0", initial_conditions()
+        if disable_at is not None:
+            enable = f"venable enablesrc 0 pwl(0 0 {disable_at:.6g} 0 {disable_at + 10e-12:.6g} {{vdd}})"
     else:
         # The prescaler's latches give the disabled state no operating point that ngspice finds, so the run
         # starts from zero with the supply ramping, as the loop's runs do.

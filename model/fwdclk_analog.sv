@@ -30,7 +30,7 @@ module fwdclk_analog (
 
   logic bias_ready;
   logic up, dn;
-  logic ck, ckb;
+  logic ck, ckb, ock;
   logic mc;
   logic env;
   real  current_ua;
@@ -53,9 +53,11 @@ module fwdclk_analog (
 
   fwdclk_swallow swallow (.fp(fp), .nb(nb), .na(na), .mc(mc), .fdiv(fdiv));
 
-  fwdclk_retime retime (.ck(ck), .d(out_en), .clr(en !== 1'b1), .q(env));
+  fwdclk_tap tap (.ck(ck), .ock(ock));
 
-  fwdclk_outbuf outbuf (.ck(ck), .ref_clk(ref_clk), .env(env), .enr(bypass), .out(clk_out));
+  fwdclk_retime retime (.ck(ock), .d(out_en), .clr(en !== 1'b1), .q(env));
+
+  fwdclk_outbuf outbuf (.ck(ock), .ref_clk(ref_clk), .env(env), .enr(bypass), .out(clk_out));
 
   function automatic int violations();
     return lpf.violations + swallow.violations + outbuf.violations;

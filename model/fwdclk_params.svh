@@ -240,6 +240,13 @@ package fwdclk_params;
   localparam real SWC_MC_DELAY_PS = 53.48;
   localparam real SWC_FDIV_DELAY_PS = 35.00;
 
+  // tap: CLK_OUT's share of the period high at two frequencies, the delay of OCK after CK
+  localparam real OUT_DUTY_LOW_GHZ = 4.0000;
+  localparam real OUT_DUTY_LOW = 0.5006;
+  localparam real OUT_DUTY_HIGH_GHZ = 6.0000;
+  localparam real OUT_DUTY_HIGH = 0.5018;
+  localparam real TAP_DELAY_PS = 25.00;
+
   // retime and outbuf
   localparam real RETIME_DELAY_PS = 20.00;
   localparam real OUTBUF_DELAY_PS = 25.00;

@@ -439,3 +439,27 @@ def test_small_signal_runs_at_the_lowest_and_highest_chosen_code(tmp_path, monke
         assert current == pytest.approx(icp[code])
         assert found["icp_slope_a"][str(code)] == pytest.approx(1.5 * icp[code])
     assert found["cp_span_s"] == pytest.approx(10e-12 + np.mean(codes) * 1e-12)
+
+
+def test_output_duty_at_the_lock_point_of_each_end_of_n(tmp_path, monkeypatch):
+    vdd = 0.7
+    taps = np.array([0.32, 0.5, 0.68]) * vdd
+    bands = [{f"{tap}_hz": 3e9 * 1.074 ** band * (1 + (volts - taps[1]))
+              for tap, volts in zip(("vlo", "vmid", "vhi"), taps)} for band in range(16)]
+    parameters = dict(vdd=vdd, ladder={"VLO": 0.32, "VMID": 0.5, "VHI": 0.68}, bands=bands)
+    chosen = {16: (4, 9), 24: (10, 3)}
+    monkeypatch.setattr(model.budget, "chosen_codes", lambda given: chosen)
+    asked = []
+
+    def measured(point, place, band, vctrl, frequency, name):
+        asked.append((band, vctrl, frequency))
+        share = 0.47 if frequency < 5e9 else 0.56
+        return {"v(out)": (share, 1e-12, 2e-12), "v(ock)": (0.5, 1e-12, 1e-12)}
+    monkeypatch.setattr(model.output, "ring_cycles", measured)
+    found = model.output_duty(None, tmp_path, parameters)
+    assert found["output_duty"] == [[4e9, 0.47], [6e9, 0.56]]
+    for band, vctrl, frequency in asked:
+        ratio = round(frequency / 250e6)
+        assert band == chosen[ratio][0]
+        assert vctrl == pytest.approx(model.budget.lock_voltage(parameters, ratio, band)[1])
+    assert sorted(frequency for _, _, frequency in asked) == [4e9, 6e9]

@@ -120,3 +120,53 @@ def test_missing_span_is_refused():
     parameters.pop("cp_span_s")
     with pytest.raises(ParameterError):
         modelparams.render(parameters)
+
+
+DUTY_PROBE = """`timescale 1ps/1fs
+`include "fwdclk_params.svh"
+module probe;
+  logic ck = 1'b0, ock;
+  real rise, high;
+  fwdclk_tap tap (.ck(ck), .ock(ock));
+  always @(posedge ock) rise = $realtime;
+  always @(negedge ock) high = $realtime - rise;
+  task run(input real half);
+    repeat (6) begin
+      #(half) ck = 1'b1;
+      #(half) ck = 1'b0;
+    end
+    #100 $display("%.2f", high);
+  endtask
+  initial begin
+    run(125.0);
+    run(83.333);
+    run(100.0);
+    run(250.0);
+  end
+endmodule
+"""
+
+
+@pytest.mark.parametrize("slow, fast", [(0.47, 0.56), (0.56, 0.47)])
+def test_tap_gives_the_measured_duty_at_either_end(tmp_path, slow, fast):
+    parameters = TYPICAL | {"output_duty": [[4e9, slow], [6e9, fast]]}
+    modelparams.write(parameters, tmp_path / "fwdclk_params.svh")
+    (tmp_path / "probe.sv").write_text(DUTY_PROBE)
+    binary = modelsim.compile_model([modelsim.MODEL / "fwdclk_tap.sv", tmp_path / "probe.sv"], tmp_path / "probe",
+                                    params=tmp_path)
+    highs = [float(line) for line in modelsim.run(binary)]
+    # 4 and 6 GHz, halfway between (5 GHz), and flat below 4 GHz
+    assert highs == pytest.approx([250 * slow, 166.667 * fast, 200 * (slow + fast) / 2, 500 * slow], abs=0.02)
+
+
+@pytest.mark.parametrize("duty", [
+    None, [[4e9, 0.5]], [[6e9, 0.5], [4e9, 0.5]], [[4e9, 0.5], [6e9, 0.7]], [[4e9, 0.5], [6e9, "half"]],
+    [[4e9, 0.5], 6e9]])
+def test_output_duty_missing_or_garbled_fails(duty):
+    parameters = copy.deepcopy(TYPICAL)
+    if duty is None:
+        parameters.pop("output_duty")
+    else:
+        parameters["output_duty"] = duty
+    with pytest.raises(ParameterError):
+        modelparams.render(parameters)
