@@ -335,7 +335,9 @@ where they differ. Rows whose fix is not built yet say so.
      - high
      - Duty centred in the tap alone (finding 48), the output bench clocked by the whole vco block solved to
        4.0 and 6.0 GHz, a duty row of 50 ± 3%, the model's output at the measured duty.
-     - Not built yet.
+     - ``output`` rows output_pulse, output_steady_pulse and output_duty at tt, ss and ff, each at the corner's own
+       temperature; ``model`` row relock_pulse with the measured duty. The other temperature was run by hand at ss
+       and ff only.
    * - 36
      - At ff with passives +20% the output bench's shortest pulse is 69.05 ps.
      - medium
@@ -410,7 +412,7 @@ where they differ. Rows whose fix is not built yet say so.
      - Centring the duty in the splitter moves the overlap rows.
      - medium
      - Centre the duty in the tap alone, with a dummy gate on RING1.
-     - Not built yet.
+     - ``output`` row output_duty; ``ring`` band rows; the divider decks hold neither RING1 nor the tap
    * - 49
      - Runt detector outputs near alignment give the pump 1.4 to 1.55 times its DC current per ps of lag.
      - high

@@ -34,7 +34,7 @@ fwdclk is built from leaf cells drawn in xschem (`cells/*.sch`) and blocks writt
 | pfd | `blocks/pfd.sp` | REF FB UP UPB DN DNB WIDE WCLR VDD VSS | tri-state detector with reset delay; WIDE set when UP or DN outlasts the window, cleared by WCLR |
 | cp | `blocks/cp.sp` | UP UPB DN DNB HOLDUP HOLDDN DUMP TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 NBIAS VCTRL VDD VSS | current-steering pump, Icp = Iu (24 + TRIM), replica-bias amplifier holding the dump node at VCTRL |
 | lpf | `blocks/lpf.sp` | VCTRL VZ FORCE SEL1 SEL0 HOLDUP HOLDDN NBIAS VDD VSS | 3 kΩ, 48 pF and 2 pF, comparators against VLO and VHI, forcing of VCTRL and VZ to V1, VMID or V2 |
-| vco | `blocks/vco.sp` | VCTRL BAND3 BAND2 BAND1 BAND0 EN NBIAS CK CKB VDD VSS | V-I converter, three starved stages with 15 capacitor segments each, and the CK/CKB splitter |
+| vco | `blocks/vco.sp` | VCTRL BAND3 BAND2 BAND1 BAND0 EN NBIAS CK CKB OCK VDD VSS | V-I converter, three starved stages with 15 capacitor segments each, the CK/CKB splitter, and the tap that gives OCK from RING1, switching at mid-swing |
 | prescaler | `blocks/prescaler.sp` | CK CKB MC FP VDD VSS | 4/5 prescaler: (DP)² 2/3 core and asynchronous ÷2; MC high divides by 5 |
 | swallow | `blocks/swallow.sp` | FP NB2 NB1 NB0 NA1 NA0 MC FDIV VDD VSS | program counter B (4 to 6) and swallow counter A (0 to 3); FDIV one FP period wide |
 | retime | `blocks/retime.sp` | CK D Q CLR VDD VSS | flop on the falling edge of CK, cleared while CLR is high |
@@ -73,7 +73,7 @@ The window comparators have no mismatch in these decks, so the bench gives the m
 
 Above the reach the model's prescaler counts each input edge as the share of an edge that the transistor prescaler counted at the next measured frequency up, so a band beyond the reach divides by as much more as the circuit did, or stops. The reach run drives the prescaler as the divider bench does, from a ring stage through the splitter with the swallow counters at N = 18, and steps the input frequency within one transient. The model counts the ring's cycles in each reference period while LOCK is high, so a lock at a multiple of N × REF counts as a slip. With BAND_OVR on every band at N = 16 and N = 24, the model bench saw no false lock at tt, ss or ff.
 
-Four figures stay at their typical values at every corner, and the bench names them in a note: the detector's clock-to-Q (15 ps), the ring's start after EN (3.4 ns), the retime delay (20 ps) and the output buffer delay (25 ps). The prescaler core takes MC two input cycles into each output cycle by its structure. With all four halved and then doubled, the model runs on the tt block measurements gave the same bandwidth (7.13 to 7.53 MHz), phase margin (62.4 deg), relock (1.79 us), shortest half-period (83 ps), loss of lock (4.21 periods) and false lock (0), and a cold start of 2.69 and 2.72 us against 2.66 us.
+Four figures stay at their typical values at every corner, and the bench names them in a note: the detector's clock-to-Q (15 ps), the ring's start after EN (3.4 ns), the retime delay (20 ps) and the output buffer delay (25 ps). The prescaler core takes MC two input cycles into each output cycle by its structure. With all four halved and then doubled, the model runs on the tt block measurements gave the same bandwidth (7.13 to 7.53 MHz), phase margin (62.4 deg), relock (1.79 us), shortest half-period (83 ps), loss of lock (4.21 periods) and false lock (0), and a cold start of 2.69 and 2.72 us against 2.66 us. The tap's delay from CK to OCK (25 ps) also stays typical. It moves both edges of OCK alike, and it was not halved or doubled.
 
 ## Model bench cost
 

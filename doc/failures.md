@@ -370,6 +370,27 @@ The static phase moves by 0.41 and 0.48 ps (under 3% of its margin) and the spur
 
 Attempt 9 is in the loop bench. At tt and ss its first try holds, with 28,167 and 29,865 time points against 47.0k at tt at 10 ps, and the bench took 1,269 and 1,258 core-seconds (21.1 and 21.0 core-minutes). At ff the first try stalls within about a minute and the run at 10 ps throughout gives the figures of the clean-clone run of 47c26ce. Every figure stays within a cycle and 0.4 points of model agreement of that run. Attempt 11 is not in the bench, since it moved the model agreement at ff by 0.78 points and no finer run at ff was made to tell which value is right. The open-loop and lock runs of the whole IP now take longer than the settling run beside them (10.8 against 8.0 minutes at tt), so they set the bench's wall time, and at ff they took 15 of the bench's 20 minutes.
 
+## Output clock 57 to 60% high on the real ring
+
+CLK_OUT ran 59.7% high at ss and 6.0 GHz, so its low half-period was 67.04 ps against 70 ps (57.45% and 70.85 ps at tt). This is the output bench's steady run on the whole vco block (band 14 and 0.3265 V at ss, band 11 and 0.3778 V at tt, as the logic's search takes them and solved to 6.0 GHz), with the prescaler on CK and CKB and the retime flop and output buffer on OCK into 20 fF (`signoff sim ... output` at commit 4a41531, schematic). RING1 itself was 50.7% high. The tap's input inverter, a copy of the splitter input with 8 pull-up fins against 2 pull-down, switches well above mid-swing on RING1's slow edges, and the driver and output buffer added about one point more. The output bench judged a clock from a bench buffer through one ring stage, whose sharp edges hide the skew (76.4 to 77.2 ps), and the model took a 50% duty, so relock_pulse read 83 ps at every corner.
+
+The splitter stays as it is, because its input node sets both CK and CKB and the overlap rows. The tap alone is changed, with a pmos dummy gate on RING1 so that RING1 keeps the 8/2 load that RING2 carries. CLK_OUT share high at 6.0 GHz on the whole vco block at the setting above (1 ps steps, 8 ns read after 2 ns, by hand, schematic):
+
+| Attempt | Input inverter and dummy (pmos/nmos fins) | Second inverter | Driver | tt | ss | ff |
+|---|---|---|---|---|---|---|
+| 0 | 8/2, no dummy | 3/2 | 10/4 | 57.45% | 59.73% | 56.43% |
+| 1 | 2/2, dummy 6 | 3/2 | 10/4 | 50.70% | 51.37% | 50.38% |
+| 2 | 3/2, dummy 5 | 3/2 | 10/4 | | 54.14% | |
+| 3 | 4/3, dummy 4 | 3/2 | 10/4 | | 53.39% | |
+| 4 | 2/2, dummy 6 | 2/2 | 10/4 | 52.80% | 54.28% | 52.05% |
+| 5 | 2/2, dummy 6 | 3/2 | 8/4 | 50.18% | 50.62% | 49.96% |
+
+Attempt 5 is in the cells. At 4.0 GHz the output bench gives 50.02, 50.30 and 49.82% (signoff sim, schematic). At ss 0 °C and ff 105 °C it gives 50.55 and 49.89% at 6.0 GHz (search band, VCTRL solved, by hand, schematic), and 50.33 and 49.69% at 4.0 GHz in a band that the search would not take, since the bench's search then counted at N = 24 for every target. The ring bench at ss gives 1.318 to 7.432 GHz and 8.85% band overlap against 1.32, 7.43 and 8.82%, and at the crossing of ss with passives at 0.8 and 0 °C a band overlap of 5.135% against 5.13% (ring-crossing-overlap, unchanged). The divider, latch and divider mismatch decks drive the splitter from a ring stage and hold neither RING1 nor the tap, so their figures cannot move.
+
+On attempt 5 the output bench's bench-clock runs gave 60.61 ps at ss (71.40 at tt, 73.48 at ff), a high half-period 170.86 ns into the run. That deck made RING1 61.4% high, and the centred tap now passes the skew, inverted, to OCK. Two ring stages ahead of the driven stage made it 71.4% high, because a driven chain adds each stage's skew where a closed ring shares it. The OUT_EN, bypass and handover runs now have the whole vco block enabled throughout, at the search band and VCTRL solved to the bench's ring period, and each ring stop with the output enabled is a short run of the whole vco block with EN falling, four of them a quarter period apart. That deck lost its step at ff 0.24 to 0.83 ns into the run with trap, under the bench's options, the ring bench's options and gmin stepping, so it runs with gear, which gave OCK's duty within 0.05 points of a 1 ps trap run.
+
+With attempt 5 and the bench on the whole vco block, the output bench gives output_pulse 79.38, 79.82 and 78.57 ps at tt, ss and ff (the last pulse before a ring stop, high at tt and ff, low at ss), output_steady_pulse 82.94, 82.21 and 83.16 ps and output_duty 0.18, 0.62 and 0.18 points (signoff sim at commit d976488, schematic), so the three rows left the pending list. The model bench at ss measures CLK_OUT 50.30 and 50.62% high at 4.0 and 6.0 GHz and gives relock_pulse 82.1 ps (signoff sim, schematic). The bench now costs about 17 core-minutes a corner against 5, most of it the whole vco block in the OUT_EN and handover run (10 minutes at ss).
+
 ## Pump gain near alignment 1.4 to 1.55 times its DC current
 
 A locked loop sits within a few ps of alignment, where UP and DN each last about the reset on-time. There the charge into VCTRL per reference period rose by 1.40 times the DC pump current for each ps of lag at tt and by 1.55 times at ss (pfdcp bench's charge_slope by hand, 5 ps step, lags of −6 to +6 ps, schematic), and by the DC current alone once the lag passed about 15 ps. The loop budget and the model took the DC current of each code from operating points, and the model agreement row compared the model with a settling run from 150 ps, where the long pulses hide the small-signal gain, so no bench saw it. With the slope in the budget, the model bench at ss gave a loop gain 44.9 to 54.5% above the trim's aim, bandwidth 10.96 to 11.68 MHz and phase margin 57.2° (signoff sim, schematic, on commit 078c527 with the first detector). A whole-core transistor run with a different source drive, VCTRL held by a source and three periods at each lag gave 1.53 at tt and 1.78 at ss, and 13.3 MHz at ss and N = 16. That deck is not in the project, and the difference from the bench's 1.49 at ss was not traced.
