@@ -104,22 +104,24 @@ def test_small_signal_gain_reaches_the_model(tmp_path):
     assert float(lines[1][1]) == pytest.approx(12.0)
 
 
-@pytest.mark.parametrize("slopes", [None, {}, {"x": 5e-5}, {"32": 5e-5}, {"4": 0.0}, {"4": 1.0}])
-def test_missing_or_garbled_small_signal_current_is_refused(slopes):
+def assert_refused(key, value):
+    """The typical parameters with key dropped (value None) or set to value must be refused."""
     parameters = copy.deepcopy(TYPICAL)
-    if slopes is None:
-        parameters.pop("icp_slope_a")
+    if value is None:
+        parameters.pop(key)
     else:
-        parameters["icp_slope_a"] = slopes
+        parameters[key] = value
     with pytest.raises(ParameterError):
         modelparams.render(parameters)
+
+
+@pytest.mark.parametrize("slopes", [None, {}, {"x": 5e-5}, {"32": 5e-5}, {"4": 0.0}, {"4": 1.0}])
+def test_missing_or_garbled_small_signal_current_is_refused(slopes):
+    assert_refused("icp_slope_a", slopes)
 
 
 def test_missing_span_is_refused():
-    parameters = copy.deepcopy(TYPICAL)
-    parameters.pop("cp_span_s")
-    with pytest.raises(ParameterError):
-        modelparams.render(parameters)
+    assert_refused("cp_span_s", None)
 
 
 DUTY_PROBE = """`timescale 1ps/1fs
@@ -163,10 +165,4 @@ def test_tap_gives_the_measured_duty_at_either_end(tmp_path, slow, fast):
     None, [[4e9, 0.5]], [[6e9, 0.5], [4e9, 0.5]], [[4e9, 0.5], [6e9, 0.7]], [[4e9, 0.5], [6e9, "half"]],
     [[4e9, 0.5], 6e9]])
 def test_output_duty_missing_or_garbled_fails(duty):
-    parameters = copy.deepcopy(TYPICAL)
-    if duty is None:
-        parameters.pop("output_duty")
-    else:
-        parameters["output_duty"] = duty
-    with pytest.raises(ParameterError):
-        modelparams.render(parameters)
+    assert_refused("output_duty", duty)
