@@ -55,9 +55,10 @@ The model bench measures every block on transistors at the corner it runs, and w
 
 | Parameter | Block run in the model bench | tt | ss | ff |
 |---|---|---|---|---|
-| ring frequency of each band at VLO, VMID and VHI | vco with the top level's clock loads, bands stepped from 15 down in two runs a tap, 50 points a period | 1.813 to 9.873 GHz | 1.318 to 7.436 GHz | 2.693 to 13.385 GHz |
+| ring frequency of each band at VLO, VMID and VHI | vco with the top level's clock loads, bands stepped from 15 down in two runs a tap, 50 points a period | 1.813 to 9.876 GHz | 1.319 to 7.438 GHz | 2.694 to 13.387 GHz |
 | pump current of each trim code, UP and DN | operating points of the pump bench's trim sweep | Iu 1.524 µA | Iu 1.220 µA | Iu 2.002 µA |
-| pump gain near alignment (cp_gain, CP_SPAN_PS) | the pump bench's charge_slope: charge per period at lags of −6 to +6 ps and 40 ps, at the lowest and highest code the trim chooses, VCTRL at its lock point | 1.073 to 1.085 times DC, span 0 to 5.6 ps | 1.064 to 1.082, 0 to 2.3 ps | 0.993 to 1.089, 0 to 5.7 ps |
+| pump gain near alignment (cp_gain, CP_SPAN_PS) | the pump bench's charge_slope: charge per period at lags of −6 to +6 ps and 40 ps, at the lowest and highest code the trim chooses, VCTRL at its lock point | 1.053 and 1.067 times DC (codes 2 and 4), span 0 and 7.0 ps | 1.076 and 1.078 (codes 5 and 8), 0 ps | 0.971 and 0.996 (codes 0 and 1), 0 ps |
+| CLK_OUT share of the period high (OUT_DUTY_LOW, OUT_DUTY_HIGH) | the output bench's steady run of the whole vco block at the band the search takes and the lock VCTRL of N = 16 and 24 | 50.02 and 50.18% | 50.30 and 50.62% | 49.82 and 49.96% |
 | reset on-time and WIDE window | the pump bench's coarse and fine feedback-lag sweeps | 28.1 and 238 ps | 38.2 and 341 ps | 22.4 and 186 ps |
 | comparator delay, HOLDUP and HOLDDN | VCTRL stepped 20 mV past each window tap, bias from power-up | 958 and 980 ps | 1120 and 1234 ps | 752 and 749 ps |
 | comparator trip offset, VHI and VLO side | VCTRL ramped at 0.5 mV/ns across each tap, NBIAS held at the bias block's settled level | +3.41 and −3.41 mV | +3.38 and −3.58 mV | +3.01 and −2.97 mV |
@@ -67,7 +68,7 @@ The model bench measures every block on transistors at the corner it runs, and w
 | CK to FP and FP to FDIV delay | same divider run, median over its edges | 53.0 and 37.1 ps | 70.3 and 49.5 ps | 41.3 and 29.3 ps |
 | prescaler reach, and counted edges per input edge above it | the reach run (`benches/reach.py`) at 7.5, 9.0, 10.5, 12.0 and 13.5 GHz | 13.5 GHz | 10.5 GHz; 0.61 at 12.0 GHz, 0 at 13.5 GHz | 13.5 GHz |
 
-The pump-gain and detector rows come from `signoff sim` runs of the model bench on the detector of d6e4764, which measured the charge slope at every chosen code; the bench now measures the lowest and highest of them.
+The ring, pump-gain and output-duty rows come from the model bench in the clean-clone run of f9fb3b4 (schematic).
 
 The window comparators have no mismatch in these decks, so the bench gives the model their systematic trip offset. Their random offset, 8.6 mV at one sigma, is held by the guard between the window taps and the forcing taps and is followed on its own pending row. The comparator offset ramp leaves the comparator's own delay at 0.5 mV/ns in the figure, under 0.7 mV at every corner.
 

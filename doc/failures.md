@@ -391,6 +391,8 @@ On attempt 5 the output bench's bench-clock runs gave 60.61 ps at ss (71.40 at t
 
 With attempt 5 and the bench on the whole vco block, the output bench gives output_pulse 79.38, 79.82 and 78.57 ps at tt, ss and ff (the last pulse before a ring stop, high at tt and ff, low at ss), output_steady_pulse 82.94, 82.21 and 83.16 ps and output_duty 0.18, 0.62 and 0.18 points (signoff sim at commit d976488, schematic), so the three rows left the pending list. The model bench at ss measures CLK_OUT 50.30 and 50.62% high at 4.0 and 6.0 GHz and gives relock_pulse 82.1 ps (signoff sim, schematic). The bench now costs about 17 core-minutes a corner against 5, most of it the whole vco block in the OUT_EN and handover run (10 minutes at ss).
 
+In the clean-clone run of f9fb3b4 every row that held before still holds, but the jitter estimate at ff rose from 3.68 to 3.92 ps against 4 ps. The ring moved by at most 0.02% (2.694 to 13.387 GHz over the bands at ff against 2.693 to 13.385). At N = 24 the model locked in band 7 (code 1) and in band 8 (code 0), and the estimate takes the higher, band 8 at 0.3249 V, low in its window, where the converter's share is 3.20 ps. The search counts 200 for band 8 and 183 for band 7 against its target of 192, so band 8 is the band it takes. The run folders of 6ec1466 were not kept, so which band its estimate took was not checked. The jitter row at ff now has 0.08 ps of margin. With the loop's lowest codes (0 and 1) at ff the bandwidth is 7.16 to 7.64 MHz against 7.40 to 8.32 and the loop gain −4.4 to +2.3% from the trim's aim.
+
 ## Pump gain near alignment 1.4 to 1.55 times its DC current
 
 A locked loop sits within a few ps of alignment, where UP and DN each last about the reset on-time. There the charge into VCTRL per reference period rose by 1.40 times the DC pump current for each ps of lag at tt and by 1.55 times at ss (pfdcp bench's charge_slope by hand, 5 ps step, lags of −6 to +6 ps, schematic), and by the DC current alone once the lag passed about 15 ps. The loop budget and the model took the DC current of each code from operating points, and the model agreement row compared the model with a settling run from 150 ps, where the long pulses hide the small-signal gain, so no bench saw it. With the slope in the budget, the model bench at ss gave a loop gain 44.9 to 54.5% above the trim's aim, bandwidth 10.96 to 11.68 MHz and phase margin 57.2° (signoff sim, schematic, on commit 078c527 with the first detector). A whole-core transistor run with a different source drive, VCTRL held by a source and three periods at each lag gave 1.53 at tt and 1.78 at ss, and 13.3 MHz at ss and N = 16. That deck is not in the project, and the difference from the bench's 1.49 at ss was not traced.
@@ -430,6 +432,8 @@ The clean-clone `.ci/run` of 331533e spent 516 core-minutes (4,848 s on 8 cores)
 | 6 | the pump, bias and filter comparators drawn with m= (entry below, not kept); the divider bench's prescaler reach note dropped; the flow bench and its fault added | merged: pfdcp at tt 252 against 548 core-seconds and loop 858 against 1,578, but two operating points of the model bench lost, so reverted. Clean-clone run of 569fe1c: 450 core-minutes (5,080 s on 8 cores), SIGNOFF OPEN, faults 4 of 4 caught; divider 60.6 against 67.4, the flow bench 8.8 and its fault 8.1, the bias fault 39.5 against 49.0, loop 78.0 against 77.2, model 46.4 against 44.1 |
 
 The clean-clone run of 6ec1466 spent 575 core-minutes (6,081 s on 8 cores, SIGNOFF OPEN, faults 4 of 4 caught). It adds the pump's charge-slope runs to the model bench (82.0 against 46.4 core-minutes) and the loop bench (94.2 against 78.0), and through the model bench to the bias fault (56.3 against 39.5), while benches that did not change cost 13 to 27% more than in the run of 569fe1c (divider 76.7 against 60.6, divider mismatch 120.4 against 106.1), so the machine's load moved them more than in earlier runs. This is no attempt at the budget.
+
+The clean-clone run of f9fb3b4 spent 470 core-minutes (4,850 s on 8 cores, SIGNOFF OPEN, faults 4 of 4 caught). The output bench on the whole vco block costs 53.5 against 19.2 core-minutes, while benches that did not change cost 15 to 30% less than in the run of 6ec1466 on a less loaded machine. This is no attempt at the budget either.
 
 The largest shares left are the divider mismatch bench (104 in the run of f5582a5, most of it the counting run at its 5 ps cap), the loop bench (77, where the whole-IP open-loop and lock runs at 3.33 ps now cost as much as the settling run, and a 5 ps cap there lost lock, loop attempt 7) and the divider bench (67, its counting deck again). Both counting decks lose convergence above a 5 ps step, and at tt 9 of 20 mismatch seeds lost it at 5 ps at 21.839 ns whatever the seed, where ngspice names the sine-driven RING1 node (seed 1 at tt, counting deck run by hand, schematic). A counting input whose phase is a known function of time, moved breakpoints, solver options and a step schedule from the truncation-error control did not remove those losses (divider mismatch attempts 5 to 8). Not tried yet: the loop bench's transistor runs from a state preset in lock (at most about 10 of its 58 transistor nanoseconds), and a counting run split into stretches that each start from the node voltages at the end of the one before, so that a lost convergence costs one stretch and not the whole run.
 
