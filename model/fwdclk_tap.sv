@@ -20,8 +20,8 @@ module fwdclk_tap (
   endfunction
 
   // CK's own half-periods are equal, so the fall moves by (2 duty - 1) times the high half just ended. Both edges
-  // take TAP_DELAY_PS, which leaves room for a fall that comes early; one due further ahead comes with CK's, which
-  // takes a duty under 45% below 2 GHz.
+  // take TAP_DELAY_PS, which leaves room for a fall that comes early; one due further ahead comes with CK's fall,
+  // which takes a duty under 45% at 2 GHz.
   always @(posedge ck) begin
     last_rise = $realtime;
     ock <= #(TAP_DELAY_PS) 1'b1;
